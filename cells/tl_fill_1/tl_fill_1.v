@@ -1,0 +1,9 @@
+// tl_fill_1
+module tl_fill_1 (
+`ifdef USE_POWER_PINS
+    inout PHI,
+    inout PHIB,
+    inout VGND
+`endif
+);
+endmodule

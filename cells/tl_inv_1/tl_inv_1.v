@@ -1,0 +1,13 @@
+// tl_inv_1
+module tl_inv_1 (
+    input  A,
+    output Y
+`ifdef USE_POWER_PINS
+    ,
+    inout  PHI,
+    inout  PHIB,
+    inout  VGND
+`endif
+);
+    assign Y = ~A;
+endmodule

@@ -1,0 +1,8 @@
+# LEF view
+source $env(TOLAS_ROOT)/magic/common.tcl
+
+tolas_view {
+    set cell [tolas_load]
+    file mkdir $env(TOLAS_ROOT)/build/lef
+    lef write $env(TOLAS_ROOT)/build/lef/$cell.lef
+}

@@ -1,0 +1,7 @@
+* tl_inv_1 probe: the extracted layout
+.param wp=0 wn=0 wd=0
+.include extracted.spice
+
+.subckt probe_inv A Y PHI PHIB VGND
+x1 A Y PHI PHIB VGND tl_inv_1
+.ends

@@ -55,6 +55,7 @@ foreach wpv $wpl
   alterparam wd = $wdv
   reset
   tran 5p 40n
+  wrdata fixture.txt v(fa) v(fy)
 
   * delays from the settled state, and 10 ns after the previous edge
   meas tran tr_dc trig v(fa) val=0.9 fall=1 targ v(fy) val=0.9 rise=1

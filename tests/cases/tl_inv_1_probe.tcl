@@ -1,105 +1,134 @@
 # tl_inv_1 probe runner
 
-set root [file normalize [file join [file dirname [info script]] .. ..]]
-set usage "usage: tclsh tests/cases/tl_inv_1_probe.tcl schematic|extracted tt|ss ?wp-list wn-list wd-list? ?tmax?"
-if {[llength $argv] ni {2 5 6}} {
-    puts stderr $usage
-    exit 2
-}
-lassign $argv mode corner wpList wnList wdList tmax
-array set temperature {tt 25 ss 100}
-if {$mode ni {schematic extracted} || ![info exists temperature($corner)]} {
-    puts stderr $usage
-    exit 2
-}
-if {$wpList eq ""} {
-    set wpList 0.92
-    set wnList 1.74
-    set wdList 3.48
-}
-if {$tmax eq ""} {
-    set tmax 5p
+namespace eval probe {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable temperature {tt 25 ss 100}
 }
 
-# Make the run folder
-set runDir [file join $root build probe tl_inv_1 $mode-$corner-$tmax]
-file delete -force $runDir
-file mkdir $runDir
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-
-# Take the extracted netlist that signoff characterises
-if {$mode eq "extracted"} {
-    set netlist [file join $root build extracted tl_inv_1.spice]
-    if {![file exists $netlist]} {
-        puts stderr "no $netlist: run 'signoff extract signoff/tolas.toml tl_inv_1' first"
-        exit 1
+# Read the figures that the deck prints, one dictionary per swept point
+proc probe::rows {path} {
+    if {![file readable $path]} {
+        error "no ngspice output $path"
     }
-    file copy $netlist [file join $runDir extracted.spice]
-}
-
-# Write models, cell and sweep lists
-set setup [open [file join $runDir probe_setup.spice] w]
-puts $setup "* probe set-up: $mode netlist at $corner"
-puts $setup ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
-puts $setup ".temp $temperature($corner)"
-puts $setup ".include $root/tests/cases/tl_inv_1_probe_$mode.spice"
-puts $setup ".control"
-puts $setup "set wpl = ( $wpList )"
-puts $setup "set wnl = ( $wnList )"
-puts $setup "set wdl = ( $wdList )"
-puts $setup ".endc"
-close $setup
-
-# Copy the deck with the chosen maximum step
-set in [open [file join $root tests cases tl_inv_1_probe.sp]]
-set deck [string map [list "tran 5p 40n" "tran $tmax 40n"] [read $in]]
-close $in
-set out [open [file join $runDir probe.sp] w]
-puts -nonewline $out $deck
-close $out
-
-# Run ngspice on one thread
-puts "probe: $mode at $corner, step $tmax, in $runDir"
-set env(OMP_NUM_THREADS) 1
-cd $runDir
-if {[catch {exec ngspice -b probe.sp > probe.out 2>@1} message]} {
-    puts stderr "ngspice failed: $message"
-    exit 1
-}
-
-# Print the rows as a table
-set in [open probe.out]
-set rows 0
-foreach line [split [read $in] \n] {
-    if {[string match "*rror*" $line] && ![string match "*Reference value*" $line]} {
-        puts stderr "ngspice: $line"
-        exit 1
-    }
-    if {![string match "row *" $line]} {
-        continue
-    }
-    set fields {}
-    foreach pair [lrange $line 1 end] {
-        lassign [split $pair =] name value
-        if {![string is double -strict $value]} {
-            puts stderr "unparsed figure $pair"
-            exit 1
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set rows {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error} $line] || [string match "*could not find*" $line]} {
+            error "ngspice: $line"
         }
-        dict set fields $name $value
+        if {![string match "row *" $line]} {
+            continue
+        }
+        set fields {}
+        foreach pair [lrange $line 1 end] {
+            if {![regexp {^([A-Za-z_0-9]+)=(.*)$} $pair -> name value] || ![string is double -strict $value]} {
+                error "unparsed figure '$pair'"
+            }
+            dict set fields $name $value
+        }
+        lappend rows $fields
     }
-    if {$rows == 0} {
-        puts "| [join [dict keys $fields] { | }] |"
-        puts "|[string repeat ---| [dict size $fields]]"
+    if {[llength $rows] == 0} {
+        error "no figures in $path"
     }
-    set values {}
-    dict for {name value} $fields {
-        lappend values [format %.4g $value]
-    }
-    puts "| [join $values { | }] |"
-    incr rows
+    return $rows
 }
-close $in
-if {$rows == 0} {
-    puts stderr "no figures in $runDir/probe.out"
-    exit 1
+
+# Print rows as a Markdown table
+proc probe::table {rows} {
+    puts "| [join [dict keys [lindex $rows 0]] { | }] |"
+    puts "|[string repeat ---| [dict size [lindex $rows 0]]]"
+    foreach fields $rows {
+        set values {}
+        dict for {name value} $fields {
+            lappend values [format %.4g $value]
+        }
+        puts "| [join $values { | }] |"
+    }
+}
+
+# Write the run folder and run ngspice in it; return the output file
+proc probe::run {mode corner wpList wnList wdList tmax netlist} {
+    variable root
+    variable temperature
+
+    set runName $mode-$corner
+    if {$wpList eq ""} {
+        set wpList 0.92
+        set wnList 1.74
+        set wdList 3.48
+    } else {
+        append runName -sweep
+    }
+    set runDir [file join $root build probe tl_inv_1 $runName-$tmax]
+    file delete -force $runDir
+    file mkdir $runDir
+    set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+
+    # Take the extracted netlist that signoff characterises
+    if {$mode eq "extracted"} {
+        if {![file exists $netlist]} {
+            error "no $netlist: run 'signoff extract signoff/tolas.toml tl_inv_1' first"
+        }
+        file copy $netlist [file join $runDir extracted.spice]
+    }
+
+    # Write models, cell and sweep lists
+    set setup [open [file join $runDir probe_setup.spice] w]
+    puts $setup "* probe set-up: $mode netlist at $corner"
+    puts $setup ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
+    puts $setup ".temp [dict get $temperature $corner]"
+    puts $setup ".include $root/tests/cases/tl_inv_1_probe_$mode.spice"
+    puts $setup ".control"
+    puts $setup "set wpl = ( $wpList )"
+    puts $setup "set wnl = ( $wnList )"
+    puts $setup "set wdl = ( $wdList )"
+    puts $setup ".endc"
+    close $setup
+
+    # Copy the deck with the chosen maximum step
+    set in [open [file join $root tests cases tl_inv_1_probe.sp]]
+    set deck [read $in]
+    close $in
+    if {[string first "tran 5p 40n" $deck] < 0} {
+        error "the deck has no 'tran 5p 40n' line"
+    }
+    set out [open [file join $runDir probe.sp] w]
+    puts -nonewline $out [string map [list "tran 5p 40n" "tran $tmax 40n"] $deck]
+    close $out
+
+    # Run ngspice on one thread
+    puts "probe: $mode at $corner, step $tmax, in $runDir"
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $runDir
+    set failed [catch {exec ngspice -b probe.sp < /dev/null > probe.out 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed: $message"
+    }
+    return [file join $runDir probe.out]
+}
+
+if {[info script] eq $::argv0} {
+    set usage "usage: tclsh tests/cases/tl_inv_1_probe.tcl schematic|extracted tt|ss ?wp-list wn-list wd-list? ?tmax?"
+    lassign $argv mode corner wpList wnList wdList tmax
+    if {[llength $argv] ni {2 5 6} || $mode ni {schematic extracted}
+            || ![dict exists $probe::temperature $corner]} {
+        puts stderr $usage
+        exit 2
+    }
+    if {$tmax eq ""} {
+        set tmax 5p
+    }
+    set netlist [file join $probe::root build extracted tl_inv_1.spice]
+    if {[info exists env(TOLAS_PROBE_NETLIST)]} {
+        set netlist $env(TOLAS_PROBE_NETLIST)
+    }
+    if {[catch {probe::table [probe::rows [probe::run $mode $corner $wpList $wnList $wdList $tmax $netlist]]} message]} {
+        puts stderr "probe: $message"
+        exit 1
+    }
 }

@@ -79,7 +79,8 @@ reports/tl_inv_1_sizing.md, which names the commands and the commit.
        adder.
      - Liberty runs use a 5 ps step and adiabatic decks 100 ps, make runs with -j, and .ci/run prints the time
        of each stage.
-     - .ci/run stage times. This step's CI took well under a minute, as the closing note of the step reports.
+     - .ci/run stage times. At commit c578359, `bash .ci/run` on a clean clone took 34 s on this machine: set-up
+       5 s, views 2 s, tests and sign-off 27 s.
    * - R10
      - serious
      - Steps of the order of work bundled two to four issues, so an issue could not land with its CI.

@@ -42,5 +42,5 @@ the verdict is `SIGNOFF OPEN`: every failing item then has a row in signoff/pend
 | check/template.tcl | the template check of the cell layouts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files and all.tcl, with written inputs in cases/ |
-| reports/ | short reports, each naming the command and commit that made it |
-| doc/ | the specification and the design review table |
+| reports/ | short reports, each naming the command and commit that made it, such as the tl_inv_1 sizing |
+| doc/ | the specification and the design review table (design_review.rst) |

@@ -79,7 +79,7 @@ reports/tl_inv_1_sizing.md, which names the commands and the commit.
        adder.
      - Liberty runs use a 5 ps step and adiabatic decks 100 ps, make runs with -j, and .ci/run prints the time
        of each stage.
-     - .ci/run stage times. At commit c578359, `bash .ci/run` on a clean clone took 34 s on this machine: set-up
+     - .ci/run stage times. At commit c578359, ``bash .ci/run`` on a clean clone took 34 s on this machine: set-up
        5 s, views 2 s, tests and sign-off 27 s.
    * - R10
      - serious

@@ -59,9 +59,9 @@ The worst-level reads of 6.1 hold by 0.18 V or more. These are probe figures; th
 that judge the rows are later steps.
 
 On the schematic alone the drawn widths read 10.7% at tt, just past the bound. The schematic has no wiring,
-and the rows of the specification judge the extracted netlist. Extraction slowed the fall more than the rise, so the pull-up that balanced the schematic (about 1.05 um) left
-the extracted fall too slow. The pull-up was then narrowed on the extracted fixture until the two crossed, at
-0.92 um.
+and the rows of the specification judge the extracted netlist. Extraction slowed the fall more than the rise,
+so the pull-up that balanced the schematic (about 1.05 um) left the extracted fall too slow. The pull-up was
+then narrowed on the extracted fixture until the two crossed, at 0.92 um.
 
 ## Why these widths
 

@@ -2,6 +2,10 @@
 
 # Read the cell named in the environment from its source folder
 proc tolas_load {} {
+    # Open without a file lock, because the views of one cell run side by side
+    # and a file that Magic finds locked is opened read-only, which left one LEF without its header
+    locking disable
+
     set root $::env(TOLAS_ROOT)
     set cell $::env(TOLAS_CELL)
     if {![file exists $root/cells/$cell/$cell.mag]} {

@@ -63,6 +63,19 @@ test probe-rows-order {rows keep their order and fields} -body {
     list [llength $rows] [dict get [lindex $rows 0] wp] [dict get [lindex $rows 1] tf_ps]
 } -result {2 1.1 250}
 
+# Drawn widths
+test probe-widths-drawn {the default widths are those of the cell's schematic} -body {
+    probe::drawnWidths [file join $root cells tl_inv_1 tl_inv_1.spice]
+} -result {0.92 1.74 3.48}
+
+test probe-widths-missing {a schematic without D2 fails} -body {
+    probe::drawnWidths [fakeOutput nod2.spice ".subckt tl_inv_1 A Y PHI PHIB VGND\nxpu Y A PHI PHI p w=0.92 l=0.15\nxpd Y A X VGND n w=1.74 l=0.15\n.ends\n"]
+} -returnCodes error -result "no width of xd2 in [file join $scratch nod2.spice]"
+
+test probe-widths-garbled {a width that is not a number fails} -body {
+    probe::drawnWidths [fakeOutput badw.spice "xpu Y A PHI PHI p w=wide l=0.15\nxpd Y A X VGND n w=1.74\nxd2 X X PHIB VGND n w=3.48\n"]
+} -returnCodes error -match glob -result {no width of xpu*}
+
 # Command line
 test probe-usage {a wrong corner is a usage error} -body {
     catch {exec tclsh $runner schematic ff} message options
@@ -79,8 +92,9 @@ test probe-netlist-missing {the extracted mode without a netlist fails} -body {
 # Second measurement of one point, from the written waveform
 test probe-delays-interpolated {the deck's delays equal crossings read from its waveform} -body {
     puts "probe.test: running the schematic probe at tt"
-    set row [lindex [probe::rows [probe::run schematic tt "" "" "" 5p ""]] 0]
-    set in [open [file join $root build probe tl_inv_1 schematic-tt-5p fixture.txt]]
+    set ::probeOutput [probe::run schematic tt "" "" "" 5p ""]
+    set row [lindex [probe::rows $::probeOutput] 0]
+    set in [open [file join [file dirname $::probeOutput] fixture.txt]]
     set times {}
     set input {}
     set output {}
@@ -107,7 +121,7 @@ test probe-delays-interpolated {the deck's delays equal crossings read from its 
 # Hand figure: a high output follows PHI through the open pull-up, so at a PHI crest
 # it lies within 10 mV of the crest, 1.8 V symmetric and 1.74906 V unsymmetrical
 test probe-swing-high-at-crest {a high output sampled at a PHI crest equals the crest} -body {
-    set row [lindex [probe::rows [file join $root build probe tl_inv_1 schematic-tt-5p probe.out]] 0]
+    set row [lindex [probe::rows $::probeOutput] 0]
     list [expr {abs([dict get $row sym_high_V] - 1.8) < 0.01}] \
         [expr {abs([dict get $row unsym_high_V] - 1.74906) < 0.01}]
 } -result {1 1}

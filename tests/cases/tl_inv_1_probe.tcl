@@ -36,6 +36,25 @@ proc probe::rows {path} {
     return $rows
 }
 
+# Read the drawn widths of pull-up, pull-down and D2 from the cell's schematic
+proc probe::drawnWidths {path} {
+    if {![file readable $path]} {
+        error "no schematic $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set widths {}
+    foreach device {xpu xpd xd2} {
+        if {![regexp -line -nocase "^$device\\s.*\\sw=(\\S+)" $text -> width]
+                || ![string is double -strict $width]} {
+            error "no width of $device in $path"
+        }
+        lappend widths $width
+    }
+    return $widths
+}
+
 # Print rows as a Markdown table
 proc probe::table {rows} {
     puts "| [join [dict keys [lindex $rows 0]] { | }] |"
@@ -56,9 +75,7 @@ proc probe::run {mode corner wpList wnList wdList tmax netlist} {
 
     set runName $mode-$corner
     if {$wpList eq ""} {
-        set wpList 0.92
-        set wnList 1.74
-        set wdList 3.48
+        lassign [drawnWidths [file join $root cells tl_inv_1 tl_inv_1.spice]] wpList wnList wdList
     } else {
         append runName -sweep
     }

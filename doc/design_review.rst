@@ -104,14 +104,14 @@ reports/tl_inv_1_sizing.md, which names the commands and the commit.
      - serious
      - A 100 ps maximum step in the delay runs of static.sp can turn a 15% imbalance into a pass, since output
        points may lie 100 ps apart.
-     - The case holds: the extracted tl_inv_1 fixture reads 3.9% imbalance at 100 ps and 0.0% at 5 ps, with a
+     - The case holds: the extracted tl_inv_1 fixture reads 3.9% imbalance at 100 ps and 0.02% at 5 ps, with a
        rise 13 ps shorter. static.sp must run its delay measurements at 5 ps and keep 100 ps for adiabatic
        decks only.
      - The probe itself runs at 5 ps. Pending row brief:bench:static_step: static.sp is not built yet.
    * - P1
      - serious
      - Section 6.3 does not say what state the rise starts from. On the extracted tl_inv_1 at tt the rise from
-       the settled low balances the fall (0.0%), but a rise 10 ns after the fall is 29% faster and the
+       the settled low balances the fall (0.02%), but a rise 10 ns after the fall is 29% faster and the
        imbalance is 41%.
      - tl_inv_1 is sized on the settled start, which 6.2 prescribes for Liberty and which gives the slowest
        rise. No width meets both starts, because the two rises differ by more than 10%. The static bench must

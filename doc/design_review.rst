@@ -36,7 +36,7 @@ reports/tl_inv_1_sizing.md, which names the commands and the commit.
      - In the 6.3 fixture a 0.42 um pull-up rises three times slower than the fall, because the driver's low
        keeps the pull-down partly on.
      - tl_inv_1 was sized on the 6.3 fixture, first on the schematic and then on its extracted netlist, and is
-       drawn with a 0.92 um pull-up, a 1.74 um pull-down and a 3.48 um D2. The extracted fixture reads 0.0%
+       drawn with a 0.92 um pull-up, a 1.74 um pull-down and a 3.48 um D2. The extracted fixture reads 0.02%
        imbalance at tt from the settled state.
      - tests/cases/tl_inv_1_probe.sp with tests/probe.test. Rows inv_1_rise_fall and buf_2_rise_fall: the
        static bench is not built yet.

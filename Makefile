@@ -12,15 +12,21 @@ LEF := $(CELLS:%=build/lef/%.lef)
 CDL := $(CELLS:%=build/cdl/%.cdl)
 LAYOUTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
 
+LOGIC_CELLS := tl_inv_1
+EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
+LIBERTY := tolas__tt_025C_1v80 tolas__ss_100C_1v80
+BUILT_LIB := $(LIBERTY:%=build/lib/%.lib)
+CHAR_JOBS ?= $(shell nproc)
+
 BLOCKS := chain
 OPENROAD := openroad -exit -no_init -no_splash
 FLOW_THREADS ?= 2
 
-.PHONY: all views block test signoff template lef-update clean
+.PHONY: all views lib block test signoff template lef-update lib-update specify clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: views block
+all: views lib block
 
 views: $(GDS) $(LEF) $(CDL)
 
@@ -45,6 +51,30 @@ build/lef/%.lef: cells/$$*/$$*.mag magic/lef.tcl magic/common.tcl
 
 build/cdl/%.cdl: cells/$$*/$$*.mag magic/cdl.tcl magic/common.tcl
 	$(call magic_view,cdl)
+
+# Extract each logic cell as signoff does, in a log folder of its own
+build/extracted/%.spice: cells/$$*/$$*.mag
+	@mkdir -p build/run/extract/$* $(@D)
+	@echo "signoff extract $*"
+	@signoff extract signoff/tolas.toml $* --to build/extracted --out build/run/extract/$* -j 1 \
+	    >build/run/extract/$*.log 2>&1 || { tail -n 20 build/run/extract/$*.log; exit 1; }
+
+# Characterise every logic cell at every corner: one ngspice process per deck, then Liberty
+lib: $(BUILT_LIB)
+
+$(BUILT_LIB) &: $(EXTRACTED) $(wildcard char/*.tcl) $(LOGIC_CELLS:%=lef/%.lef)
+	@rm -f $(BUILT_LIB)
+	$(TCLSH) char/char.tcl decks
+	@$(MAKE) --no-print-directory -f build/char/decks.mk -j$(CHAR_JOBS)
+	$(TCLSH) char/char.tcl liberty build/lib
+
+# Copy rebuilt Liberty over the committed files and write the specify blocks from the tt Liberty
+lib-update: $(BUILT_LIB)
+	cp $(BUILT_LIB) lib/
+	$(MAKE) --no-print-directory specify
+
+specify:
+	$(TCLSH) char/char.tcl specify lib/tolas__tt_025C_1v80.lib $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/$(cell).v)
 
 # Place and route each block in its run folder, check its taps, and merge its GDS
 block: $(foreach block,$(BLOCKS),build/block/$(block)/$(block).gds)

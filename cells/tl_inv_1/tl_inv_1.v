@@ -1,4 +1,6 @@
 // tl_inv_1
+`timescale 1ns / 1ps
+
 module tl_inv_1 (
     input  A,
     output Y
@@ -10,4 +12,9 @@ module tl_inv_1 (
 `endif
 );
     assign Y = ~A;
+    // Specify block written by char/char.tcl from tolas__tt_025C_1v80,
+    // at an input slew of 0.04 ns and a load of 0.004 pF
+    specify
+        (A => Y) = (0.075, 0.146);
+    endspecify
 endmodule

@@ -1,0 +1,260 @@
+# Characterisation decks
+
+namespace eval char {}
+
+# Read a whole file, or fail naming what it was meant to be
+proc char::readText {path what} {
+    if {![file readable $path]} {
+        error "no $what $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc char::writeText {path text} {
+    file mkdir [file dirname $path]
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# Ports of a subcircuit, in order
+proc char::ports {netlist cell} {
+    set text [readText $netlist "netlist of $cell"]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "no subcircuit $cell in $netlist"
+    }
+    return [string tolower $ports]
+}
+
+# Width times height of a cell's LEF macro
+proc char::area {lef} {
+    set text [readText $lef LEF]
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        error "no SIZE in $lef"
+    }
+    return [expr {$width * $height}]
+}
+
+# Value of a Liberty function for one input vector
+proc char::evaluate {function vector} {
+    set expression $function
+    dict for {pin value} $vector {
+        regsub -all "\\m$pin\\M" $expression $value expression
+    }
+    if {[regexp {[A-Za-z_]} $expression]} {
+        error "function '$function' names a pin outside [dict keys $vector]"
+    }
+    return [expr $expression]
+}
+
+# Every vector of a list of pins, as dictionaries
+proc char::vectors {pins} {
+    set vectors [list {}]
+    foreach pin $pins {
+        set next {}
+        foreach vector $vectors {
+            lappend next [dict merge $vector [list $pin 0]] [dict merge $vector [list $pin 1]]
+        }
+        set vectors $next
+    }
+    return $vectors
+}
+
+# Timing arcs of one output: each related pin and output edge with the side states that pass it
+proc char::arcs {inputs output function} {
+    set arcs {}
+    foreach pin $inputs {
+        set side [lsearch -all -inline -exact -not $inputs $pin]
+        set senses {}
+        set states {}
+        foreach vector [vectors $side] {
+            set low [evaluate $function [dict merge $vector [list $pin 0]]]
+            set high [evaluate $function [dict merge $vector [list $pin 1]]]
+            if {$low == $high} {
+                continue
+            }
+            lappend senses [expr {$high ? "positive_unate" : "negative_unate"}]
+            lappend states $vector
+        }
+        if {![llength $states]} {
+            continue
+        }
+        set senses [lsort -unique $senses]
+        if {[llength $senses] > 1} {
+            error "$output: the arc from $pin is not unate, and such arcs are not written yet"
+        }
+        set sense [lindex $senses 0]
+        foreach edge {rise fall} {
+            set inputEdge [expr {($edge eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
+            lappend arcs [dict create related $pin output $output edge $edge input $inputEdge \
+                sense $sense states $states name $pin-$output-$edge]
+        }
+    }
+    return $arcs
+}
+
+# Model header of a corner, as signoff's decks include it
+proc char::header {corner} {
+    variable corners
+    set process [dict get $corners $corner process]
+    set combined $::env(PDK_ROOT)/sky130A/libs.tech/combined
+    set lines {
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
+        ".param process_mc_factor=1" ".param mismatch_factor=1"
+    }
+    foreach file [list parameters_fet_$process parameters_res_nom parameters_cap_nom models_global \
+            models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include $combined/continuous/$file.spice"
+    }
+    lappend lines ".include $combined/corners/$process.spice" \
+        ".include $combined/corners/$process/specialized_cells.spice" \
+        ".include $combined/rescap/res_typical__cap_typical.spice" \
+        ".include $combined/rescap/res_typical__cap_typical__lin.spice" \
+        ".temp [dict get $corners $corner temp]"
+    return [join $lines \n]\n
+}
+
+# Cell instance, supplies, input sources and the load
+proc char::fixture {cell netlist ports inputs output} {
+    variable corners
+    set text ".include $netlist\n"
+    append text "xdut [join $ports] $cell\n"
+    append text "vphi phi 0 1.8\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
+    foreach pin $inputs {
+        set pin [string tolower $pin]
+        append text "v$pin $pin 0 pwl(0 0 1 0)\n"
+    }
+    append text "cload [string tolower $output] 0 1f\n"
+    append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
+    return $text
+}
+
+# Input edge as pwl points: straight ramp over the whole swing, 50 to 80% in the given slew
+proc char::ramp {slew edge} {
+    variable edgeStart
+    set full [expr {$slew * 1e-9 / 0.3}]
+    set end [expr {$edgeStart + $full}]
+    lassign [expr {$edge eq "rise" ? {0 1.8} : {1.8 0}}] from to
+    return [list [format "0 %g %.6e %g %.6e %g 1 %g" $from $edgeStart $from $end $to $to] $end]
+}
+
+# Hold a side input at a level
+proc char::hold {pin value} {
+    set level [expr {$value ? 1.8 : 0}]
+    return "alter @v[string tolower $pin]\[pwl\] = \[ 0 $level 1 $level \]\n"
+}
+
+# One deck for one arc: every side state, slew and load from the DC state before the edge
+proc char::arcDeck {cell corner netlist ports inputs arc} {
+    variable slews
+    variable loads
+    variable maxStep
+    variable tailFixed
+    variable tailPerFarad
+    set pin [string tolower [dict get $arc related]]
+    set out [string tolower [dict get $arc output]]
+    set inputEdge [dict get $arc input]
+    set edge [dict get $arc edge]
+
+    set text "* [dict get $arc name] of $cell at $corner, written by char/char.tcl\n"
+    append text [header $corner]
+    append text [fixture $cell $netlist $ports $inputs $out]
+    append text ".control\n"
+    if {$edge eq "rise"} {
+        set slewMeasure "trig v($out) val=0.9 rise=1 targ v($out) val=1.44 rise=1"
+    } else {
+        set slewMeasure "trig v($out) val=1.44 fall=1 targ v($out) val=0.9 fall=1"
+    }
+    set point 0
+    foreach state [dict get $arc states] {
+        foreach slew $slews {
+            foreach load $loads {
+                incr point
+                lassign [ramp $slew $inputEdge] pwl end
+                set stop [expr {$end + $tailFixed + $load * 1e-12 * $tailPerFarad}]
+                dict for {side value} $state {
+                    append text [hold $side $value]
+                }
+                append text "alter @v$pin\[pwl\] = \[ $pwl \]\n"
+                append text "alter cload = [format %g [expr {$load * 1e-12}]]\n"
+                append text "tran [format %g $maxStep] [format %.6e $stop] 0 [format %g $maxStep]\n"
+                append text "meas tran delay trig v($pin) val=0.9 $inputEdge=1 targ v($out) val=0.9 $edge=1\n"
+                append text "meas tran transition $slewMeasure\n"
+                append text "meas tran qphi integ i(vphi) from=0 to=[format %.6e $stop]\n"
+                append text "meas tran middle when v($pin)=0.9\n"
+                append text "echo \"== point $point state=[stateName $state] slew=$slew load=$load\
+                    stop=[format %.6e $stop] delay=\$&delay transition=\$&transition\
+                    qphi=\$&qphi middle=\$&middle\"\n"
+                append text "destroy all\n"
+            }
+        }
+    }
+    append text "quit\n.endc\n.end\n"
+    return [list $text $point]
+}
+
+proc char::stateName {state} {
+    if {![dict size $state]} {
+        return none
+    }
+    set parts {}
+    dict for {pin value} $state {
+        lappend parts $pin$value
+    }
+    return [join $parts _]
+}
+
+# One deck for a cell's pins: leakage in every input state, then each input's charge on both edges
+proc char::pinsDeck {cell corner netlist ports inputs outputs functions} {
+    variable capSlew
+    variable capLoad
+    variable tailFixed
+    variable tailPerFarad
+
+    set text "* pins of $cell at $corner, written by char/char.tcl\n"
+    append text [header $corner]
+    append text [fixture $cell $netlist $ports $inputs [lindex $outputs 0]]
+    append text ".control\n"
+    set count 0
+    foreach vector [vectors $inputs] {
+        dict for {pin value} $vector {
+            append text [hold $pin $value]
+        }
+        append text "op\n"
+        append text "let power = -1.8 * i(vphi)\n"
+        append text "echo \"== state [incr count] vector=[stateName $vector] power=\$&power\"\n"
+        append text "destroy all\n"
+    }
+    set charges 0
+    foreach pin $inputs {
+        set found 0
+        foreach arc [arcs $inputs [lindex $outputs 0] [dict get $functions [lindex $outputs 0]]] {
+            if {[dict get $arc related] eq $pin} {
+                set state [lindex [dict get $arc states] 0]
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "$cell: input $pin moves no output"
+        }
+        foreach edge {rise fall} {
+            lassign [ramp $capSlew $edge] pwl end
+            set stop [expr {$end + $tailFixed + $capLoad * 1e-12 * $tailPerFarad}]
+            dict for {side value} $state {
+                append text [hold $side $value]
+            }
+            append text "alter @v[string tolower $pin]\[pwl\] = \[ $pwl \]\n"
+            append text "alter cload = [format %g [expr {$capLoad * 1e-12}]]\n"
+            append text "tran 5e-12 [format %.6e $stop] 0 5e-12\n"
+            append text "meas tran charge integ i(v[string tolower $pin]) from=0 to=[format %.6e $stop]\n"
+            append text "echo \"== charge [incr charges] pin=$pin edge=$edge charge=\$&charge\"\n"
+            append text "destroy all\n"
+        }
+    }
+    append text "quit\n.endc\n.end\n"
+    return [list $text [expr {$count + $charges}]]
+}

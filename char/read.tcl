@@ -1,0 +1,62 @@
+# ngspice output reader
+
+namespace eval char {
+    variable wordKeys {state vector pin edge}
+    variable failures {
+        {^\s*error}
+        {error:}
+        {failed}
+        {timestep too small}
+        {aborted}
+        {no such vector}
+        {could not find}
+        {singular matrix}
+    }
+}
+
+# Records of one kind that a deck echoed, as dictionaries in order; any ngspice complaint fails
+proc char::records {path kind expected} {
+    variable wordKeys
+    variable failures
+    set text [readText $path "ngspice output"]
+    set records {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        foreach pattern $failures {
+            if {[regexp -nocase $pattern $line]} {
+                error "ngspice: $path line $number: [string trim $line]"
+            }
+        }
+        set fields [split [string trim $line]]
+        if {[lrange $fields 0 1] ne [list == $kind]} {
+            continue
+        }
+        set fields [lrange $fields 2 end]
+        set fields [lsearch -all -inline -not -exact $fields ""]
+        if {![string is integer -strict [lindex $fields 0]]} {
+            error "$path line $number: unparsed '$line'"
+        }
+        set record [dict create index [lindex $fields 0]]
+        foreach pair [lrange $fields 1 end] {
+            if {![regexp {^([A-Za-z_]+)=(.*)$} $pair -> name value]} {
+                error "$path line $number: unparsed '$pair'"
+            }
+            if {$value eq ""} {
+                error "$path line $number: $kind [lindex $fields 0] has no value of $name"
+            }
+            if {$name ni $wordKeys && ![string is double -strict $value]} {
+                error "$path line $number: $name is '$value', which is no number"
+            }
+            dict set record $name $value
+        }
+        if {[dict get $record index] != [llength $records] + 1} {
+            error "$path line $number: $kind [dict get $record index] out of order"
+        }
+        lappend records $record
+    }
+    if {[llength $records] != $expected} {
+        error "$path: [llength $records] of $expected ${kind}s"
+    }
+    return $records
+}

@@ -1,0 +1,75 @@
+# Verilog specify writer
+
+namespace eval char {
+    # Table entry that each specify delay takes: a 0.04 ns input slew into one tl_inv_1 input
+    variable specifySlew 0.04
+    variable specifyLoad 0.004
+}
+
+# Delay of one table at the specify point, which must be a grid point
+proc char::tableEntry {table} {
+    variable specifySlew
+    variable specifyLoad
+    lassign [liberty::table $table] slews loads rows
+    set row [lsearch -real $slews $specifySlew]
+    set column [lsearch -real $loads $specifyLoad]
+    if {$row < 0 || $column < 0} {
+        error "table [lindex $table 1] has no point at slew $specifySlew, load $specifyLoad"
+    }
+    return [lindex $rows $row $column]
+}
+
+# Specify block of one cell, from its Liberty group
+proc char::specifyBlock {library cell} {
+    variable specifySlew
+    variable specifyLoad
+    set groups [liberty::find [lindex $library 0 3] cell group]
+    set group [lsearch -inline -index 2 $groups $cell]
+    if {$group eq ""} {
+        error "no cell $cell in the Liberty"
+    }
+    set paths {}
+    foreach pin [liberty::find [lindex $group 3] pin group] {
+        foreach timing [liberty::find [lindex $pin 3] timing group] {
+            set body [lindex $timing 3]
+            set delays {}
+            foreach name {cell_rise cell_fall} {
+                set tables [liberty::find $body $name group]
+                if {[llength $tables] != 1} {
+                    error "$cell pin [lindex $pin 2]: [llength $tables] tables $name"
+                }
+                lappend delays [format %.3f [tableEntry [lindex $tables 0]]]
+            }
+            lappend paths "        ([liberty::attr $body related_pin] => [lindex $pin 2]) = ([join $delays {, }]);"
+        }
+    }
+    if {![llength $paths]} {
+        error "cell $cell has no timing arc in the Liberty"
+    }
+    set name [lindex $library 0 2]
+    set text "    // Specify block written by char/char.tcl from $name,\n"
+    append text "    // at an input slew of $specifySlew ns and a load of $specifyLoad pF\n"
+    append text "    specify\n[join $paths \n]\n    endspecify\n"
+    return $text
+}
+
+# Replace or add the specify block of each Verilog model
+proc char::writeSpecify {libertyPath args} {
+    set library [liberty::parse [readText $libertyPath Liberty]]
+    if {[llength $library] != 1 || [lindex $library 0 1] ne "library"} {
+        error "$libertyPath holds no single library group"
+    }
+    foreach path $args {
+        set cell [file rootname [file tail $path]]
+        set text [readText $path Verilog]
+        regsub {    // Specify block written by char/char.tcl.*?    endspecify\n} $text "" text
+        set block [specifyBlock $library $cell]
+        set at [string first "\nendmodule" $text]
+        if {$at < 0 || $at != [string last "\nendmodule" $text]} {
+            error "$path has no single endmodule"
+        }
+        set text [string range $text 0 $at]$block[string range $text [expr {$at + 1}] end]
+        writeText $path $text
+        puts "char: wrote the specify block of $path"
+    }
+}

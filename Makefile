@@ -14,6 +14,7 @@ LAYOUTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
 
 LOGIC_CELLS := tl_inv_1
 EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
+CORNERS := tt ss
 LIBERTY := tolas__tt_025C_1v80 tolas__ss_100C_1v80
 BUILT_LIB := $(LIBERTY:%=build/lib/%.lib)
 CHAR_JOBS ?= $(shell nproc)
@@ -22,11 +23,11 @@ BLOCKS := chain
 OPENROAD := openroad -exit -no_init -no_splash
 FLOW_THREADS ?= 2
 
-.PHONY: all views lib block test signoff template lef-update lib-update specify clean
+.PHONY: all views lib block sdf test signoff template lef-update lib-update specify clean derate
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: views lib block
+all: views lib block derate sdf
 
 views: $(GDS) $(LEF) $(CDL)
 
@@ -62,16 +63,39 @@ build/extracted/%.spice: cells/$$*/$$*.mag
 # Characterise every logic cell at every corner: one ngspice process per deck, then Liberty
 lib: $(BUILT_LIB)
 
-$(BUILT_LIB) &: $(EXTRACTED) $(wildcard char/*.tcl) $(LOGIC_CELLS:%=lef/%.lef)
+CHAR_TCL := char/char.tcl char/setup.tcl char/decks.tcl char/read.tcl char/liberty.tcl
+
+$(BUILT_LIB) &: $(EXTRACTED) $(CHAR_TCL) $(LOGIC_CELLS:%=lef/%.lef)
 	@rm -f $(BUILT_LIB)
 	$(TCLSH) char/char.tcl decks
 	@$(MAKE) --no-print-directory -f build/char/decks.mk -j$(CHAR_JOBS)
 	$(TCLSH) char/char.tcl liberty build/lib
 
-# Copy rebuilt Liberty over the committed files and write the specify blocks from the tt Liberty
+# Chain derates ---------------------------------------------------------------
+# Fit late cell derates on ngspice and OpenSTA chains of tl_inv_1, then check
+# the unfitted paths against them. DERATE_LIB=build/lib times the rebuilt Liberty.
+DERATE_LIB ?= lib
+DERATE_JOBS ?= 2
+DERATE := build/derate/tolas_derate_tt.sdc build/derate/tolas_derate_ss.sdc
+
+derate: $(DERATE)
+	$(TCLSH) char/chain.tcl check $(DERATE_LIB)
+
+$(DERATE) &: $(EXTRACTED) char/chain.tcl $(CHAR_TCL) \
+        $(LIBERTY:%=$(DERATE_LIB)/%.lib)
+	@rm -f $(DERATE)
+	$(TCLSH) char/chain.tcl decks
+	@$(MAKE) --no-print-directory -f build/derate/decks.mk -j$(DERATE_JOBS)
+	$(TCLSH) char/chain.tcl fit $(DERATE_LIB)
+# End of chain derates ---------------------------------------------------------
+
+# Copy rebuilt Liberty over the committed files, write the specify blocks from the tt Liberty,
+# then fit the derates on the new Liberty and copy them too
 lib-update: $(BUILT_LIB)
 	cp $(BUILT_LIB) lib/
 	$(MAKE) --no-print-directory specify
+	$(MAKE) --no-print-directory derate DERATE_LIB=lib
+	cp $(DERATE) lib/
 
 specify:
 	$(TCLSH) char/char.tcl specify lib/tolas__tt_025C_1v80.lib $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/$(cell).v)
@@ -79,7 +103,10 @@ specify:
 # Place and route each block in its run folder, check its taps, and merge its GDS
 block: $(foreach block,$(BLOCKS),build/block/$(block)/$(block).gds)
 
-build/block/%.def: flow/flow.tcl flow/pdn.tcl flow/tracks.tcl $$(wildcard flow/$$(*F)/*) lef/tolas_site.lef $(CELLS:%=lef/%.lef) check/tapgap.tcl
+TIMING := flow/timing.tcl $(LIBERTY:%=lib/%.lib) $(CORNERS:%=lib/tolas_derate_%.sdc)
+
+build/block/%.def: flow/flow.tcl flow/pdn.tcl flow/tracks.tcl $(TIMING) $$(wildcard flow/$$(*F)/*) \
+        lef/tolas_site.lef $(CELLS:%=lef/%.lef) check/tapgap.tcl
 	@rm -f $@ $(@D)/$(*F).odb
 	@mkdir -p $(@D)
 	@echo "openroad flow $(*F)"
@@ -96,6 +123,22 @@ build/block/%.gds: build/block/%.def magic/merge.tcl magic/common.tcl $(GDS)
 	    $(MAGIC) $(CURDIR)/magic/merge.tcl </dev/null >merge.log 2>&1 \
 	    || { tail -n 20 merge.log; exit 1; }
 	@test -s $@ || { echo "magic merge $(*F): no output"; exit 1; }
+
+# SDF of each block at each corner, from OpenSTA with the late derates applied by char/sdf.tcl
+SDF := $(foreach block,$(BLOCKS),$(CORNERS:%=build/block/$(block)/$(block)_%.sdf))
+
+sdf: $(SDF)
+
+define sdf_rule
+build/block/$(1)/$(1)_$(2).sdf: build/block/$(1)/$(1).def flow/sdf.tcl char/sdf.tcl $(TIMING)
+	@echo "openroad sdf $(1) $(2)"
+	@cd $$(@D) && TOLAS_ROOT=$(CURDIR) TOLAS_BLOCK=$(1) TOLAS_OUT=$(CURDIR)/$$(@D) TOLAS_CORNER=$(2) \
+	    $(OPENROAD) $(CURDIR)/flow/sdf.tcl </dev/null >sdf_$(2).log 2>&1 \
+	    || { tail -n 20 sdf_$(2).log; exit 1; }
+	$(TCLSH) char/sdf.tcl $$(@D)/$(1)_$(2)_tables.sdf $$(wildcard lib/tolas__$(2)_*.lib) \
+	    lib/tolas_derate_$(2).sdc $$@
+endef
+$(foreach block,$(BLOCKS),$(foreach corner,$(CORNERS),$(eval $(call sdf_rule,$(block),$(corner)))))
 
 # Copy rebuilt LEF over the committed views, for a change that moves them
 lef-update: $(LEF)

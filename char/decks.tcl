@@ -40,7 +40,7 @@ proc char::area {lef} {
 
 # Value of a Liberty function for one input vector
 proc char::evaluate {function vector} {
-    set expression $function
+    set expression [string map {+ | * &} $function]
     dict for {pin value} $vector {
         regsub -all "\\m$pin\\M" $expression $value expression
     }

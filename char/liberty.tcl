@@ -143,12 +143,17 @@ proc liberty::numbers {text} {
     set list {}
     foreach item [split $text ","] {
         set item [string trim $item]
-        if {![string is double -strict $item]} {
+        if {![finite $item]} {
             error "Liberty: '$item' is no number"
         }
         lappend list $item
     }
     return $list
+}
+
+# A finite number: Tcl takes nan and inf as doubles too
+proc liberty::finite {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
 }
 
 # Refuse an index that is empty, not a number or not strictly rising
@@ -158,7 +163,7 @@ proc liberty::checkIndex {name index} {
     }
     set previous ""
     foreach value $index {
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             error "index $name holds '$value', which is no number"
         }
         if {$previous ne "" && $value <= $previous} {
@@ -182,7 +187,7 @@ proc liberty::tableText {indent name template index1 index2 rows format} {
         }
         set cells {}
         foreach value $row {
-            if {![string is double -strict $value]} {
+            if {![finite $value]} {
                 error "table $name holds '$value', which is no number"
             }
             lappend cells [format $format $value]

@@ -45,7 +45,7 @@ proc char::records {path kind expected} {
             if {$value eq ""} {
                 error "$path line $number: $kind [lindex $fields 0] has no value of $name"
             }
-            if {$name ni $wordKeys && ![string is double -strict $value]} {
+            if {$name ni $wordKeys && ![liberty::finite $value]} {
                 error "$path line $number: $name is '$value', which is no number"
             }
             dict set record $name $value

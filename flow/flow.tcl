@@ -5,6 +5,7 @@ set block $::env(TOLAS_BLOCK)
 set out $::env(TOLAS_OUT)
 set threads [expr {[info exists ::env(TOLAS_THREADS)] ? $::env(TOLAS_THREADS) : 2}]
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set corner [expr {[info exists ::env(TOLAS_CORNER)] ? $::env(TOLAS_CORNER) : "tt"}]
 
 set row_height 4.08
 set tap_distance 13
@@ -58,6 +59,7 @@ proc check_supply_pins {} {
 
 if {[catch {
     source $root/flow/$block/block.tcl
+    source $root/flow/timing.tcl
     file mkdir $out
     set_thread_count $threads
 
@@ -67,8 +69,10 @@ if {[catch {
     foreach lef [lsort [glob $root/lef/tl_*.lef]] {
         read_lef $lef
     }
+    read_timing $root $corner
     read_verilog $root/flow/$block/$netlist
     link_design $design
+    read_constraints $root $block $corner $constraints
     step_done read
 
     # Floorplan on the tolas site, with the core's lower edge on a pair of rows
@@ -124,6 +128,11 @@ if {[catch {
         flow_stop "the detailed router left violations, see $out/route_drc.rpt"
     }
     step_done route
+
+    # Time the routed block with wire loads from the global routes and the derates of its corner
+    estimate_parasitics -global_routing
+    report_timing
+    step_done timing
 
     # Write the results
     write_db $out/$block.odb

@@ -9,13 +9,17 @@ set root [file dirname $here]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tolas-flow-[pid]]
 file mkdir $scratch
 
-# Copy the flow and the LEF into a scratch root and apply one deliberate fault to a flow file.
+# Copy the flow, the LEF and the Liberty into a scratch root and apply one deliberate fault to a flow
+# file, or none where the test damages the copy itself.
 # Each edit must match once, so that a stale edit cannot pass unnoticed.
 proc faultyRoot {name file from to} {
     set copy [file join $::scratch $name]
     file delete -force $copy
     file mkdir $copy
-    file copy [file join $::root flow] [file join $::root lef] $copy
+    file copy [file join $::root flow] [file join $::root lef] [file join $::root lib] $copy
+    if {$file eq ""} {
+        return $copy
+    }
     set path [file join $copy flow $file]
     set channel [open $path r]
     set text [read $channel]
@@ -58,6 +62,19 @@ test flow-core-edge {a core lower edge off the pair pitch stops the flow} -body 
     set copy [faultyRoot edge chain/block.tcl "set core_area {5.52 8.16 42.32 40.80}" "set core_area {5.52 4.08 42.32 36.72}"]
     lassign [runFlow $copy] status errors
     list $status [string match "*core lower edge 4.08 um is not a multiple of 8.16 um*" $errors]
+} -result {1 1}
+
+test flow-missing-derates {a corner without its derate file stops the flow} -body {
+    set copy [faultyRoot derates "" "" ""]
+    file delete [file join $copy lib tolas_derate_tt.sdc]
+    lassign [runFlow $copy] status errors
+    list $status [string match "*no constraints file*tolas_derate_tt.sdc*" $errors]
+} -result {1 1}
+
+test flow-delay-calculator {the default delay calculator diverges on Tolas Liberty and stops the flow} -body {
+    set copy [faultyRoot calculator timing.tcl "    set_delay_calculator arnoldi\n" ""]
+    lassign [runFlow $copy] status errors
+    list $status [string match "*delay calculation diverged*" $errors]
 } -result {1 1}
 
 test flow-missing-netlist {a missing netlist stops the flow} -body {

@@ -2,6 +2,7 @@
 
 set design tl_chain
 set netlist tl_chain.v
+set constraints constraints.sdc
 
 # Floorplan, in um; the core's lower edge lies on two rows (8.16 um)
 set die_area {0 0 47.84 48.96}

@@ -1,0 +1,547 @@
+# Chain derates of tl_inv_1
+
+set here [file dirname [file normalize [info script]]]
+foreach part {setup decks read liberty} {
+    source [file join $here $part.tcl]
+}
+
+namespace eval chain {
+    variable root $::char::root
+    variable build [file join $root build derate]
+    variable cell tl_inv_1
+
+    # Fanout of each stage: the stage drives the next one and the rest as open tl_inv_1 inputs
+    variable fitting {
+        fanout1 {1 1 1 1 1 1}
+        fanout4 {4 4 4 4 4 4}
+    }
+    variable unfitted {
+        single {1}
+        fanout1_5 {1 1 1 1 1}
+        fanout1_3_load4 {1 1 4}
+    }
+
+    variable inputSlew 0.04
+    variable maxStep 5e-12
+
+    # Run 1 ns past the input edge plus 1 ns a stage, above the slowest stage seen (0.85 ns, ss fall at fanout 4)
+    variable tailFixed 1e-9
+    variable tailPerStage 1e-9
+}
+
+# List every chain with its fanouts
+proc chain::chains {} {
+    variable fitting
+    variable unfitted
+    return [dict merge $fitting $unfitted]
+}
+
+# Give the other edge
+proc chain::flip {edge} {
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# Give a stage's input edge from the chain's
+proc chain::stageEdge {edge position} {
+    return [expr {$position % 2 ? $edge : [flip $edge]}]
+}
+
+# Name the output net of a stage, or the chain input at 0
+proc chain::net {position count} {
+    if {$position == 0} {
+        return in
+    }
+    if {$position == $count} {
+        return out
+    }
+    return n$position
+}
+
+# Count the open loads of a stage
+proc chain::dummies {fanouts position} {
+    set fanout [lindex $fanouts [expr {$position - 1}]]
+    return [expr {$position == [llength $fanouts] ? $fanout : $fanout - 1}]
+}
+
+# Write the stages and loads as SPICE instances
+proc chain::spiceInstances {fanouts} {
+    variable cell
+    set count [llength $fanouts]
+    set text ""
+    for {set position 1} {$position <= $count} {incr position} {
+        set from [net [expr {$position - 1}] $count]
+        set to [net $position $count]
+        append text "xs$position $from $to phi phib vgnd $cell\n"
+        for {set load 1} {$load <= [dummies $fanouts $position]} {incr load} {
+            append text "xl${position}_$load $to l${position}_$load phi phib vgnd $cell\n"
+        }
+    }
+    return $text
+}
+
+# Write the chain as a Verilog module
+proc chain::verilog {name fanouts} {
+    variable cell
+    set count [llength $fanouts]
+    set text "// Chain $name of $cell, written by char/chain.tcl\n"
+    append text "module $name (in, out);\n  input in;\n  output out;\n"
+    for {set position 1} {$position < $count} {incr position} {
+        append text "  wire n$position;\n"
+    }
+    for {set position 1} {$position <= $count} {incr position} {
+        set from [net [expr {$position - 1}] $count]
+        set to [net $position $count]
+        append text "  $cell s$position (.A($from), .Y($to));\n"
+        for {set load 1} {$load <= [dummies $fanouts $position]} {incr load} {
+            append text "  $cell l${position}_$load (.A($to), .Y());\n"
+        }
+    }
+    append text "endmodule\n"
+    return $text
+}
+
+# Write one chain's deck: the input rises, then falls, each from the DC state
+proc chain::deck {corner name fanouts netlist {waves 0}} {
+    variable cell
+    variable inputSlew
+    variable maxStep
+    variable tailFixed
+    variable tailPerStage
+    set count [llength $fanouts]
+
+    set text "* chain $name of $cell at $corner, written by char/chain.tcl\n"
+    append text [char::header $corner]
+    append text ".include $netlist\n"
+    append text "vphi phi 0 1.8\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
+    append text "vin in 0 pwl(0 0 1 0)\n"
+    append text [spiceInstances $fanouts]
+    append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
+    append text ".control\n"
+    set stages 0
+    set paths 0
+    foreach edge {rise fall} {
+        lassign [char::ramp $inputSlew $edge] pwl end
+        set stop [expr {$end + $tailFixed + $count * $tailPerStage}]
+        append text "alter @vin\[pwl\] = \[ $pwl \]\n"
+        append text "tran [format %g $maxStep] [format %.6e $stop] 0 [format %g $maxStep]\n"
+        for {set position 1} {$position <= $count} {incr position} {
+            set input [stageEdge $edge $position]
+            set from [net [expr {$position - 1}] $count]
+            set to [net $position $count]
+            append text "meas tran d$position trig v($from) val=0.9 $input=1 targ v($to) val=0.9 [flip $input]=1\n"
+        }
+        set last [flip [stageEdge $edge $count]]
+        append text "meas tran path trig v(in) val=0.9 $edge=1 targ v(out) val=0.9 $last=1\n"
+        for {set position 1} {$position <= $count} {incr position} {
+            append text "echo \"== stage [incr stages] edge=[stageEdge $edge $position] position=$position\
+                delay=\$&d$position\"\n"
+        }
+        append text "echo \"== path [incr paths] edge=$edge delay=\$&path\"\n"
+        if {$waves} {
+            append text "set wr_singlescale\n"
+            append text "wrdata wave_$edge.txt v(in) v([net 1 $count])\n"
+        }
+        append text "destroy all\n"
+    }
+    append text "quit\n.endc\n.end\n"
+    return [list $text $stages $paths]
+}
+
+# Give a deck's run folder
+proc chain::folder {corner name} {
+    variable build
+    return [file join $build $corner $name]
+}
+
+# Write every deck and the makefile that runs them
+proc chain::writeDecks {} {
+    variable root
+    variable build
+    variable cell
+    set netlist [file join $root build extracted $cell.spice]
+    char::readText $netlist "extracted netlist of $cell"
+    set targets {}
+    set rules {}
+    foreach corner [dict keys $char::corners] {
+        dict for {name fanouts} [chains] {
+            set folder [folder $corner $name]
+            lassign [deck $corner $name $fanouts $netlist] text
+            char::writeText [file join $folder deck.sp] $text
+            set log [file join $folder ngspice.log]
+            lappend targets $log
+            append rules "$log: [file join $folder deck.sp]\n"
+            append rules "\t@cd $folder && OMP_NUM_THREADS=1 ngspice -b deck.sp >ngspice.log 2>&1\
+                || { tail -n 20 ngspice.log; rm -f ngspice.log; exit 1; }\n"
+            append rules "\t@tclsh [file join $root char chain.tcl] progress $corner $name\
+                || { rm -f $log; exit 1; }\n\n"
+        }
+    }
+    set text "# Chain decks, written by char/chain.tcl\n\n"
+    append text "all: [join $targets " \\\n    "]\n\n"
+    append text ".DELETE_ON_ERROR:\n\n"
+    append text $rules
+    char::writeText [file join $build decks.mk] $text
+    puts "chain: [llength $targets] decks in $build"
+}
+
+# Read a deck's stage and path delays in ns, keyed by the chain's input edge
+proc chain::spiceDelays {log count} {
+    set stages {}
+    foreach record [char::records $log stage [expr {2 * $count}]] {
+        set edge [dict get $record edge]
+        set position [dict get $record position]
+        if {$position < 1 || $position > $count || $position != int($position)} {
+            error "$log: stage [dict get $record index] sits at position $position of $count"
+        }
+        set first [expr {[dict get $record index] <= $count ? "rise" : "fall"}]
+        if {$edge ne [stageEdge $first $position]} {
+            error "$log: stage [dict get $record index] has input edge $edge, expected [stageEdge $first $position]"
+        }
+        dict set stages $first $position [expr {[dict get $record delay] * 1e9}]
+    }
+    set paths {}
+    foreach record [char::records $log path 2] edge {rise fall} {
+        if {[dict get $record edge] ne $edge} {
+            error "$log: path [dict get $record index] starts on [dict get $record edge], expected $edge"
+        }
+        dict set paths $edge [expr {[dict get $record delay] * 1e9}]
+    }
+    return [dict create stages $stages paths $paths]
+}
+
+# Check one deck's output and print its path delays
+proc chain::progress {corner name} {
+    set fanouts [dict get [chains] $name]
+    set delays [spiceDelays [file join [folder $corner $name] ngspice.log] [llength $fanouts]]
+    set figures {}
+    dict for {edge delay} [dict get $delays paths] {
+        lappend figures "input $edge [format %.4f $delay] ns"
+    }
+    puts "chain $corner $name: [llength $fanouts] stages, [join $figures {, }]"
+}
+
+# Write the OpenSTA script that reports in to out on both input edges
+proc chain::staScript {liberty verilog name sdc} {
+    variable inputSlew
+    set text "read_liberty $liberty\n"
+    append text "read_verilog $verilog\n"
+    append text "link_design $name\n"
+    append text "set_input_transition $inputSlew \[get_ports in\]\n"
+    if {$sdc ne ""} {
+        append text "source $sdc\n"
+    }
+    foreach edge {rise fall} {
+        append text "report_checks -unconstrained -${edge}_from \[get_ports in\] -to \[get_ports out\]\
+            -digits 5 -fields {input_pins}\n"
+    }
+    return $text
+}
+
+# Time one chain in OpenSTA in its own folder and return the report
+proc chain::sta {folder liberty name fanouts {sdc ""}} {
+    char::readText $liberty Liberty
+    if {$sdc ne ""} {
+        char::readText $sdc "derate file"
+    }
+    set verilog [file join $folder $name.v]
+    char::writeText $verilog [verilog $name $fanouts]
+    set script [file join $folder sta.tcl]
+    char::writeText $script [staScript [file normalize $liberty] $verilog $name \
+        [expr {$sdc eq "" ? "" : [file normalize $sdc]}]]
+    set log [file join $folder sta.log]
+    if {[catch {exec sta -no_init -no_splash -exit $script >$log 2>@1} message]} {
+        error "OpenSTA on $name failed: $message"
+    }
+    return [char::readText $log "OpenSTA report"]
+}
+
+# Read each stage's delay and the arrival at out from the report, keyed by the input edge
+proc chain::parseReport {text count} {
+    set number {(-?[0-9]+\.[0-9]+)}
+    set paths {}
+    set edge ""
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {[regexp {^\s*$} $line]
+                || [regexp {^-+$} $line]
+                || [regexp {^\s*Delay\s+Time\s+Description$} $line]
+                || $line in {"Startpoint: in (input port)" "Endpoint: out (output port)"
+                    "Path Group: unconstrained" "Path Type: max" "(Path is unconstrained)"}} {
+            continue
+        }
+        if {[regexp "^\\s*$number\\s+$number\\s+(\[v^\])\\s+input external delay$" $line -> delay time sign]} {
+            set edge [expr {$sign eq "^" ? "rise" : "fall"}]
+            if {[dict exists $paths $edge]} {
+                error "OpenSTA report line $lineNumber: a second path from in on $edge"
+            }
+            dict set paths $edge stages {}
+            continue
+        }
+        if {$edge eq ""} {
+            error "OpenSTA report line $lineNumber: '$line' before any path"
+        }
+        if {[regexp "^\\s*$number\\s+$number\\s+(\[v^\])\\s+(\\S+) \\((\\S+)\\)$" $line -> delay time sign pin kind]} {
+            if {[regexp {^s([0-9]+)/Y$} $pin -> position]} {
+                if {[dict exists $paths $edge stages $position]} {
+                    error "OpenSTA report line $lineNumber: stage $position twice on the $edge path"
+                }
+                set expected [flip [stageEdge $edge $position]]
+                if {($sign eq "^") != ($expected eq "rise")} {
+                    error "OpenSTA report line $lineNumber: stage $position output does not $expected"
+                }
+                dict set paths $edge stages $position $delay
+            }
+            continue
+        }
+        if {[regexp "^\\s*$number\\s+data arrival time$" $line -> time]} {
+            dict set paths $edge arrival $time
+            continue
+        }
+        error "OpenSTA report line $lineNumber: unparsed '$line'"
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $paths $edge]} {
+            error "OpenSTA report: no path from in on $edge"
+        }
+        for {set position 1} {$position <= $count} {incr position} {
+            if {![dict exists $paths $edge stages $position]} {
+                error "OpenSTA report: no stage $position on the $edge path"
+            }
+        }
+        if {[dict size [dict get $paths $edge stages]] != $count} {
+            error "OpenSTA report: [dict size [dict get $paths $edge stages]] stages on the $edge path, expected $count"
+        }
+        if {![dict exists $paths $edge arrival]} {
+            error "OpenSTA report: no arrival time on the $edge path"
+        }
+    }
+    return $paths
+}
+
+# Give a corner's Liberty in a folder
+proc chain::libertyPath {folder corner} {
+    return [file join $folder [dict get $char::corners $corner library].lib]
+}
+
+# Name a corner's derate file
+proc chain::derateName {corner} {
+    return tolas_derate_$corner.sdc
+}
+
+# Round a ratio up to the next 0.01. The small offset keeps float error (1.1 * 100 = 110.00000000000001)
+# from adding a hundredth to an exact value.
+proc chain::roundUp {ratio} {
+    return [format %.2f [expr {ceil($ratio * 100 - 1e-6) / 100.0}]]
+}
+
+# Find the largest ratio and its derate for each corner and output edge
+proc chain::fit {stages} {
+    set worst {}
+    foreach stage $stages {
+        set corner [dict get $stage corner]
+        set edge [dict get $stage output]
+        set ratio [expr {[dict get $stage spice] / [dict get $stage sta]}]
+        if {![dict exists $worst $corner $edge] || $ratio > [dict get $worst $corner $edge ratio]} {
+            dict set worst $corner $edge [dict create ratio $ratio derate [roundUp $ratio] stage $stage]
+        }
+    }
+    return $worst
+}
+
+# Time every stage of the fitting chains at every corner in ngspice and OpenSTA
+proc chain::stages {libertyFolder} {
+    variable fitting
+    set stages {}
+    foreach corner [dict keys $char::corners] {
+        set liberty [libertyPath $libertyFolder $corner]
+        dict for {name fanouts} $fitting {
+            set count [llength $fanouts]
+            set folder [folder $corner $name]
+            set spice [spiceDelays [file join $folder ngspice.log] $count]
+            set sta [parseReport [sta $folder $liberty $name $fanouts] $count]
+            foreach first {rise fall} {
+                for {set position 1} {$position <= $count} {incr position} {
+                    set input [stageEdge $first $position]
+                    lappend stages [dict create corner $corner chain $name first $first position $position \
+                        input $input output [flip $input] \
+                        spice [dict get $spice stages $first $position] \
+                        sta [dict get $sta $first stages $position]]
+                }
+            }
+        }
+    }
+    return $stages
+}
+
+# Write a corner's derate file
+proc chain::derateText {corner fit libertyFolder} {
+    variable cell
+    set library [dict get $char::corners $corner library]
+    set text "# Generated by char/chain.tcl from ngspice and OpenSTA runs on chains of extracted $cell\
+        at $corner, timed with $libertyFolder/$library.lib\n"
+    append text "set_timing_derate -early -cell_delay 1.0 \[get_lib_cells */$cell\]\n"
+    append text "\n# OpenSTA's -rise and -fall name the arc's input edge, so the rising output of $cell takes -fall\n"
+    foreach flag {rise fall} {
+        set output [flip $flag]
+        append text "set_timing_derate -late -cell_delay -$flag [dict get $fit $corner $output derate]\
+            \[get_lib_cells */$cell\]\n"
+    }
+    return $text
+}
+
+# Tabulate the stages and their ratios
+proc chain::stageTable {stages} {
+    set text "| corner | chain | input edge | stage | output edge | ngspice (ns) | OpenSTA (ns) | ratio |\n"
+    append text "|---|---|---|---|---|---|---|---|\n"
+    foreach stage $stages {
+        append text [format "| %s | %s | %s | %d | %s | %.4f | %.4f | %.4f |\n" \
+            [dict get $stage corner] [dict get $stage chain] [dict get $stage first] \
+            [dict get $stage position] [dict get $stage output] [dict get $stage spice] \
+            [dict get $stage sta] [expr {[dict get $stage spice] / [dict get $stage sta]}]]
+    }
+    return $text
+}
+
+# Fit each corner's derates and write them with the table of stages
+proc chain::writeDerates {libertyFolder} {
+    variable build
+    set stages [stages $libertyFolder]
+    set fit [fit $stages]
+    foreach corner [dict keys $char::corners] {
+        foreach edge {rise fall} {
+            if {![dict exists $fit $corner $edge]} {
+                error "no $edge stage at $corner"
+            }
+            set worst [dict get $fit $corner $edge]
+            set stage [dict get $worst stage]
+            puts [format "chain %s: output %s derate %s, largest ratio %.4f at %s stage %d (input %s)" \
+                $corner $edge [dict get $worst derate] [dict get $worst ratio] \
+                [dict get $stage chain] [dict get $stage position] [dict get $stage first]]
+        }
+        set path [file join $build [derateName $corner]]
+        char::writeText $path [derateText $corner $fit $libertyFolder]
+        puts "chain: wrote $path"
+    }
+    char::writeText [file join $build stages.md] [stageTable $stages]
+    puts "chain: wrote [file join $build stages.md]"
+}
+
+# Judge each path's derated OpenSTA delay against ngspice's and tabulate them: {table misses}
+proc chain::judge {paths} {
+    set rows {}
+    set misses {}
+    foreach path $paths {
+        dict with path {
+            set pessimism [expr {100.0 * ($sta / $spice - 1)}]
+            set line [format "%s %s input %s: ngspice %.4f ns, derated OpenSTA %.4f ns, pessimism %+.1f%%" \
+                $corner $name $edge $spice $sta $pessimism]
+            if {$sta < $spice} {
+                lappend misses $line
+                puts "chain: MISS $line"
+            } else {
+                puts "chain: $line"
+            }
+            lappend rows [format "| %s | %s | %s | %.4f | %.4f | %+.1f |" $corner $name $edge $spice $sta $pessimism]
+        }
+    }
+    set table "| corner | path | input edge | ngspice (ns) | derated OpenSTA (ns) | pessimism (%) |\n"
+    append table "|---|---|---|---|---|---|\n"
+    append table [join $rows \n]\n
+    return [list $table $misses]
+}
+
+# Keys of the pending rows that list a path's miss
+proc chain::pendingRows {path} {
+    set rows {}
+    foreach line [split [char::readText $path "pending list"] \n] {
+        set key [lindex [split [string trim $line]] 0]
+        if {[string match brief:derate:* $key]} {
+            lappend rows $key
+        }
+    }
+    return $rows
+}
+
+# Sort the misses into listed and unlisted, and find rows under which nothing misses: {listed unlisted stale}
+proc chain::settle {paths rows} {
+    set listed {}
+    set unlisted {}
+    set missed {}
+    foreach path $paths {
+        dict with path {
+            if {$sta >= $spice} {
+                continue
+            }
+            set key brief:derate:$corner/$name/$edge
+            lappend missed $key
+            if {$key in $rows} {
+                lappend listed $key
+            } else {
+                lappend unlisted $key
+            }
+        }
+    }
+    set stale {}
+    foreach key $rows {
+        if {$key ni $missed} {
+            lappend stale $key
+        }
+    }
+    return [list $listed $unlisted $stale]
+}
+
+# Check each unfitted path's derated OpenSTA delay against ngspice's
+proc chain::check {libertyFolder} {
+    variable build
+    variable unfitted
+    set paths {}
+    foreach corner [dict keys $char::corners] {
+        set liberty [libertyPath $libertyFolder $corner]
+        set sdc [file join $build [derateName $corner]]
+        dict for {name fanouts} $unfitted {
+            set count [llength $fanouts]
+            set folder [folder $corner $name]
+            set spice [spiceDelays [file join $folder ngspice.log] $count]
+            set sta [parseReport [sta $folder $liberty $name $fanouts $sdc] $count]
+            foreach edge {rise fall} {
+                lappend paths [dict create corner $corner name $name edge $edge \
+                    spice [dict get $spice paths $edge] sta [dict get $sta $edge arrival]]
+            }
+        }
+    }
+    lassign [judge $paths] table misses
+    char::writeText [file join $build paths.md] $table
+    puts "chain: wrote [file join $build paths.md]"
+    variable root
+    lassign [settle $paths [pendingRows [file join $root signoff pending]]] listed unlisted stale
+    foreach key $listed {
+        puts "chain: listed miss $key, on signoff/pending"
+    }
+    if {[llength $unlisted]} {
+        error "[llength $unlisted] unfitted paths are faster in OpenSTA than in ngspice and not on\
+            signoff/pending ([join $unlisted {, }]):\n[join $misses \n]"
+    }
+    if {[llength $stale]} {
+        error "nothing misses under the pending rows [join $stale {, }]: remove them"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set command [lindex $argv 0]
+    if {[catch {
+        if {$command in {fit check} && [llength $argv] != 2} {
+            error "usage: chain.tcl $command LIBERTY_FOLDER"
+        }
+        switch -- $command {
+            decks {chain::writeDecks}
+            progress {chain::progress {*}[lrange $argv 1 end]}
+            fit {chain::writeDerates [lindex $argv 1]}
+            check {chain::check [lindex $argv 1]}
+            default {error "usage: chain.tcl decks | progress CORNER CHAIN | fit LIBERTY_FOLDER | check LIBERTY_FOLDER"}
+        }
+    } message]} {
+        puts stderr "chain: $message"
+        exit 1
+    }
+}

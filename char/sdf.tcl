@@ -1,0 +1,117 @@
+# Derated SDF writer
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here decks.tcl]
+source [file join $here liberty.tcl]
+
+namespace eval sdf {}
+
+# Late cell derates of a derate file: cell -> {rise F fall F}, keyed by the input edge as OpenSTA applies them
+proc sdf::derates {path} {
+    set factors {}
+    set number 0
+    foreach line [split [char::readText $path "derate file"] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^set_timing_derate\s+-early\s+-cell_delay\s+(-rise\s+|-fall\s+)?([0-9.]+)\s+\[get_lib_cells\s+\S+\]$} \
+                $line -> edge factor]} {
+            continue
+        }
+        if {![regexp {^set_timing_derate\s+-late\s+-cell_delay\s+-(rise|fall)\s+([0-9.]+)\s+\[get_lib_cells\s+(\S+)\]$} \
+                $line -> edge factor cells]} {
+            error "$path line $number: unparsed '$line'"
+        }
+        if {![liberty::finite $factor] || $factor < 1.0} {
+            error "$path line $number: late derate '$factor' is below 1"
+        }
+        dict set factors [lindex [split $cells /] end] $edge $factor
+    }
+    return $factors
+}
+
+# Timing sense of each cell's arcs: cell -> {RELATED/OUTPUT sense}
+proc sdf::senses {path} {
+    set library [liberty::parse [char::readText $path Liberty]]
+    set senses {}
+    foreach cell [liberty::find [lindex $library 0 3] cell group] {
+        foreach pin [liberty::find [lindex $cell 3] pin group] {
+            foreach timing [liberty::find [lindex $pin 3] timing group] {
+                set body [lindex $timing 3]
+                dict set senses [lindex $cell 2] [liberty::attr $body related_pin]/[lindex $pin 2] \
+                    [liberty::attr $body timing_sense]
+            }
+        }
+    }
+    return $senses
+}
+
+# Scale one IOPATH's output-rise and output-fall triples by the derates of the input edges that cause them
+proc sdf::scaleIopath {line factors sense} {
+    if {![regexp {^(\s*\(IOPATH\s+\S+\s+\S+\s+)\(([^()]*)\)\s+\(([^()]*)\)(\).*)$} $line -> head rise fall tail]} {
+        error "unparsed IOPATH '$line'"
+    }
+    switch -- $sense {
+        negative_unate {set causes {fall rise}}
+        positive_unate {set causes {rise fall}}
+        default {error "no derate for a $sense arc"}
+    }
+    set scaled {}
+    foreach triple [list $rise $fall] cause $causes {
+        set values {}
+        foreach value [split $triple :] {
+            if {$value eq ""} {
+                lappend values ""
+            } elseif {[liberty::finite $value]} {
+                lappend values [format %.4f [expr {$value * [dict get $factors $cause]}]]
+            } else {
+                error "unparsed delay '$value' in '$line'"
+            }
+        }
+        lappend scaled ([join $values :])
+    }
+    return "$head[join $scaled { }]$tail"
+}
+
+# Write an SDF whose cell delays carry the late derates
+proc sdf::derate {input liberty derateFile output} {
+    set factors [derates $derateFile]
+    set senses [senses $liberty]
+    set cell ""
+    set lines {}
+    set scaled 0
+    foreach line [split [char::readText $input SDF] \n] {
+        if {[regexp {\(CELLTYPE\s+"([^"]+)"\)} $line -> cell]} {
+            lappend lines $line
+            continue
+        }
+        if {[regexp {\(IOPATH\s+(\S+)\s+(\S+)\s} $line -> from to]} {
+            if {![dict exists $senses $cell $from/$to]} {
+                error "$input: no Liberty arc $from to $to of $cell"
+            }
+            if {![dict exists $factors $cell rise] || ![dict exists $factors $cell fall]} {
+                error "$derateFile: no late derates of $cell"
+            }
+            set line [scaleIopath $line [dict get $factors $cell] [dict get $senses $cell $from/$to]]
+            incr scaled
+        }
+        lappend lines $line
+    }
+    if {!$scaled} {
+        error "$input holds no IOPATH"
+    }
+    char::writeText $output [join $lines \n]
+    puts "sdf: $scaled cell delays of $input derated into $output"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 4 || [catch {sdf::derate {*}$argv} message]} {
+        if {![info exists message]} {
+            set message "usage: sdf.tcl INPUT.sdf LIBERTY DERATES.sdc OUTPUT.sdf"
+        }
+        puts stderr "sdf: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,494 @@
+# Static characteriser tests
+
+package require tcltest 2.5
+tcltest::configure -verbose {body pass skip error} {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char char.tcl]
+set cases [file join $root tests cases char]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tolas-char-[pid]]
+file mkdir $scratch
+
+# Case helpers
+
+proc casePath {name} {
+    return [file join $::cases $name]
+}
+
+proc readFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Copy a Verilog model into a scratch folder of its own under the name its cell needs
+proc copyModel {source folder name} {
+    set target [file join $::scratch $folder]
+    file delete -force $target
+    file mkdir $target
+    set path [file join $target $name]
+    file copy $source $path
+    return $path
+}
+
+# Turn every number of a list of lists into a double, so that formats compare equal
+proc doubles {rows} {
+    lmap row $rows {lmap value $row {expr {double($value)}}}
+}
+
+# A table of distinct values: base plus a step per row and a smaller one per column
+proc table {base rowStep columnStep rows columns} {
+    set table {}
+    for {set i 0} {$i < $rows} {incr i} {
+        set row {}
+        for {set j 0} {$j < $columns} {incr j} {
+            lappend row [format %.6f [expr {$base + $i * $rowStep + $j * $columnStep}]]
+        }
+        lappend table $row
+    }
+    return $table
+}
+
+# A one-cell library dictionary in the shape char::writeLiberty and char::cellData give
+proc smallLibrary {} {
+    set slews {0.01 0.04 0.16}
+    set loads {0.001 0.004 0.016}
+    set arc [dict create related A sense negative_unate \
+        cell_rise [table 0.030 0.020 0.004 3 3] rise_transition [table 0.015 0.010 0.008 3 3] \
+        rise_power [table 0.0118 0.0004 -0.0030 3 3] \
+        cell_fall [table 0.050 0.060 0.030 3 3] fall_transition [table 0.030 0.050 0.040 3 3] \
+        fall_power [table -0.0015 -0.0002 0.0001 3 3]]
+    set input [dict create pin A capacitance 0.003813 rise_capacitance 0.003619 fall_capacitance 0.004006]
+    set output [dict create pin Y function !A arcs [list $arc]]
+    set cell [dict create name tl_inv_1 area 11.2608 inputs [list $input] outputs [list $output] \
+        leakage [list {when !A value 0.0101884} {when A value 0.256443}]]
+    return [dict create name char_test condition tt_025C_1v80 title "Tolas char test library" \
+        temp 25 vdd 1.8 low 0.72 high 1.62 slews $slews loads $loads cells [list $cell]]
+}
+
+# Read a Liberty file with OpenSTA and return its status, its warning lines and what it read
+proc staRead {path name} {
+    set script [file join $::scratch $name.sta.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty $path"
+    puts $channel {foreach library [get_libs *] {
+    foreach cell [get_lib_cells [get_name $library]/*] {
+        puts "read [get_name $library]/[get_name $cell]"
+    }
+}}
+    close $channel
+    set status [catch {exec sta -no_init -no_splash -exit $script 2>@1} output options]
+    if {$status} {
+        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    foreach line [split $output \n] {
+        puts "    sta: $line"
+    }
+    set lines [split $output \n]
+    list $status [lsearch -all -inline -regexp $lines {(?i)warning|error}] \
+        [lsearch -all -inline -glob $lines {read *}]
+}
+
+# Swap the characterisation grid for the length of one test
+proc setGrid {slews loads} {
+    set ::savedGrid [list $char::slews $char::loads]
+    set char::slews $slews
+    set char::loads $loads
+}
+
+proc restoreGrid {} {
+    lassign $::savedGrid char::slews char::loads
+}
+
+# ngspice reader
+
+tcltest::test char-records-point {a good point log reads as one dictionary per point} -body {
+    set records [char::records [casePath point_good.log] point 3]
+    list [llength $records] [lindex $records 0] [dict get [lindex $records 2] delay]
+} -result {3 {index 1 state none slew 0.01 load 0.0005 stop 2.173333e-09 delay 3.31327E-11 transition 1.64081E-11 qphi -7.41354E-15 middle 1.16667E-10} 5.07222E-11}
+
+tcltest::test char-records-pins {a pins log reads as states and charges, with words kept} -body {
+    set path [casePath pins_good.log]
+    list [char::records $path state 2] [char::records $path charge 2]
+} -result {{{index 1 vector A0 power 1.01884E-11} {index 2 vector A1 power 2.56443E-10}} {{index 1 pin A edge rise charge -6.51472E-15} {index 2 pin A edge fall charge 7.21146E-15}}}
+
+tcltest::test char-records-missing {a missing log fails} -body {
+    char::records [casePath no_such.log] point 3
+} -returnCodes error -match glob -result {no ngspice output */no_such.log}
+
+tcltest::test char-records-error {an Error line after good records fails} -body {
+    char::records [casePath point_error.log] point 3
+} -returnCodes error -match glob -result {ngspice: */point_error.log line 37: Error: no such vector v(y)}
+
+tcltest::test char-records-meas-failed {a failed measure fails even when its record has values} -body {
+    char::records [casePath point_meas_failed.log] point 3
+} -returnCodes error -match glob -result {ngspice: * line 22: meas tran delay * failed!}
+
+tcltest::test char-records-timestep {a timestep too small fails} -body {
+    char::records [casePath point_timestep.log] point 3
+} -returnCodes error -match glob -result {ngspice: * line 31: doAnalyses: TRAN:  Timestep too small*}
+
+tcltest::test char-records-unparsed-pair {a record field without '=' fails} -body {
+    char::records [casePath point_unparsed.log] point 3
+} -returnCodes error -match glob -result {* line 26: unparsed 'load'}
+
+tcltest::test char-records-unparsed-index {a record whose index is no integer fails} -body {
+    char::records [casePath point_index.log] point 3
+} -returnCodes error -match glob -result {* line 26: unparsed '== point two *'}
+
+tcltest::test char-records-empty {an empty value, as ngspice echoes a failed measure, fails} -body {
+    char::records [casePath point_empty.log] point 3
+} -returnCodes error -match glob -result {* line 26: point 2 has no value of delay}
+
+tcltest::test char-records-word {a value with a unit stuck to it fails} -body {
+    char::records [casePath point_word.log] point 3
+} -returnCodes error -match glob -result {* line 26: delay is '4.09497E-11s', which is no number}
+
+tcltest::test char-records-nan {a delay of nan fails} -body {
+    char::records [casePath point_nan.log] point 3
+} -returnCodes error -match glob -result {* line 26: delay is 'nan', which is no number}
+
+tcltest::test char-records-order {records out of order fail} -body {
+    char::records [casePath point_order.log] point 3
+} -returnCodes error -match glob -result {* line 26: point 3 out of order}
+
+tcltest::test char-records-one-more {three records where two are planned fail} -body {
+    char::records [casePath point_good.log] point 2
+} -returnCodes error -match glob -result {*point_good.log: 3 of 2 points}
+
+tcltest::test char-records-one-fewer {three records where four are planned fail} -body {
+    char::records [casePath point_good.log] point 4
+} -returnCodes error -match glob -result {*point_good.log: 3 of 4 points}
+
+# Liberty tables
+
+tcltest::test char-table-no-index1 {a table without index_1 is refused} -body {
+    liberty::tableText 4 cell_rise delay {} {0.002 0.004} {{0.1 0.2}} %.6f
+} -returnCodes error -result {index cell_rise index_1 is missing}
+
+tcltest::test char-table-no-index2 {a table without index_2 is refused} -body {
+    liberty::tableText 4 cell_rise delay {0.01 0.02} {} {{} {}} %.6f
+} -returnCodes error -result {index cell_rise index_2 is missing}
+
+tcltest::test char-table-falling {a falling index is refused} -body {
+    liberty::tableText 4 cell_rise delay {0.04 0.02} {0.002 0.004} {{0.1 0.2} {0.3 0.4}} %.6f
+} -returnCodes error -result {index cell_rise index_1 is not rising at 0.02}
+
+tcltest::test char-table-equal {an index with two equal neighbours is refused} -body {
+    liberty::tableText 4 cell_rise delay {0.01 0.02} {0.002 0.004 0.004} {{0.1 0.2 0.3} {0.4 0.5 0.6}} %.6f
+} -returnCodes error -result {index cell_rise index_2 is not rising at 0.004}
+
+tcltest::test char-table-index-word {an index value that is no number is refused} -body {
+    liberty::tableText 4 cell_rise delay {0.01 fast} {0.002 0.004} {{0.1 0.2} {0.3 0.4}} %.6f
+} -returnCodes error -result {index cell_rise index_1 holds 'fast', which is no number}
+
+tcltest::test char-table-value-word {a table value that is no number is refused} -body {
+    liberty::tableText 4 cell_rise delay {0.01 0.02} {0.002 0.004} {{0.1 0.2} {0.3 slow}} %.6f
+} -returnCodes error -result {table cell_rise holds 'slow', which is no number}
+
+tcltest::test char-table-rows {one row too few is refused} -body {
+    liberty::tableText 4 cell_rise delay {0.01 0.02 0.04} {0.002 0.004} {{0.1 0.2} {0.3 0.4}} %.6f
+} -returnCodes error -result {table cell_rise has 2 rows for 3 index values}
+
+tcltest::test char-table-row-length {a row one value short is refused} -body {
+    liberty::tableText 4 cell_rise delay {0.01 0.02} {0.002 0.004} {{0.1 0.2} {0.3}} %.6f
+} -returnCodes error -result {table cell_rise has a row of 1 values for 2 index values}
+
+tcltest::test char-table-round-trip {a delay table reads back to the same numbers} -body {
+    set index1 {0.01 0.02 0.04}
+    set index2 {0.0005 0.002 0.004 0.008}
+    set rows [table 0.033133 0.0231 0.007817 3 4]
+    set text [liberty::tableText 16 cell_rise delay_7x7 $index1 $index2 $rows %.6f]
+    puts $text
+    lassign [liberty::table [lindex [liberty::parse $text] 0]] readIndex1 readIndex2 readRows
+    list [expr {[doubles [list $readIndex1 $readIndex2]] eq [doubles [list $index1 $index2]]}] \
+        [expr {[doubles $readRows] eq [doubles $rows]}]
+} -result {1 1}
+
+tcltest::test char-table-round-trip-energy {an energy table of small and negative values reads back the same} -body {
+    set index1 {0.01 0.64}
+    set index2 {0.0005 0.064}
+    set rows {{0.0117243 -0.0159301} {-0.000439557 1.23456e-05}}
+    set text [liberty::tableText 16 rise_power energy_7x7 $index1 $index2 $rows %.6g]
+    lassign [liberty::table [lindex [liberty::parse $text] 0]] - - readRows
+    expr {[doubles $readRows] eq [doubles $rows]}
+} -result 1
+
+# Liberty library
+
+tcltest::test char-library-no-slews {a library without input slews is refused} -body {
+    liberty::library [dict replace [smallLibrary] slews {}]
+} -returnCodes error -result {index input slew is missing}
+
+tcltest::test char-library-loads-falling {a library whose loads fall is refused} -body {
+    liberty::library [dict replace [smallLibrary] loads {0.001 0.016 0.004}]
+} -returnCodes error -result {index load is not rising at 0.004}
+
+tcltest::test char-library-short-table {a cell table with a row too few is refused} -body {
+    set data [smallLibrary]
+    set cell [lindex [dict get $data cells] 0]
+    set output [lindex [dict get $cell outputs] 0]
+    set arc [lindex [dict get $output arcs] 0]
+    dict set arc cell_fall [lrange [dict get $arc cell_fall] 0 1]
+    dict set output arcs [list $arc]
+    dict set cell outputs [list $output]
+    liberty::library [dict replace $data cells [list $cell]]
+} -returnCodes error -result {table cell_fall has 2 rows for 3 index values}
+
+tcltest::test char-library-supplies {the library carries the supply pins, voltage maps and output levels} -body {
+    set library [lindex [liberty::parse [liberty::library [smallLibrary]]] 0]
+    set body [lindex $library 3]
+    set maps [lmap node [liberty::find $body voltage_map complex] {lindex $node 2}]
+    set cell [lindex [liberty::find $body cell group] 0]
+    set pins {}
+    foreach node [liberty::find [lindex $cell 3] pg_pin group] {
+        lappend pins [lindex $node 2] [liberty::attr [lindex $node 3] pg_type]
+    }
+    set levels [lindex [liberty::find $body output_voltage group] 0]
+    set output [lindex [liberty::find [lindex $cell 3] pin group] end]
+    list $maps $pins [lindex $levels 2] [liberty::attr [lindex $levels 3] vol] \
+        [liberty::attr [lindex $levels 3] voh] [liberty::attr [lindex $output 3] output_voltage]
+} -result {{{PHI 1.8} {PHIB 0} {VGND 0}} {PHI primary_power PHIB primary_ground VGND pwell} tolas_output 0.72 1.62 tolas_output}
+
+tcltest::test char-library-tables {the library's tables read back as the dictionary gave them} -body {
+    set data [smallLibrary]
+    set library [lindex [liberty::parse [liberty::library $data]] 0]
+    set cell [lindex [liberty::find [lindex $library 3] cell group] 0]
+    set output [lindex [liberty::find [lindex $cell 3] pin group] end]
+    set timing [lindex [liberty::find [lindex $output 3] timing group] 0]
+    set power [lindex [liberty::find [lindex $output 3] internal_power group] 0]
+    set arc [lindex [dict get [lindex [dict get [lindex [dict get $data cells] 0] outputs] 0] arcs] 0]
+    set result {}
+    foreach {group name} {timing cell_rise timing fall_transition power rise_power power fall_power} {
+        set node [lindex [liberty::find [lindex [set $group] 3] $name group] 0]
+        lassign [liberty::table $node] index1 index2 rows
+        lappend result $name [expr {[doubles $rows] eq [doubles [dict get $arc $name]]
+            && [doubles [list $index1 $index2]] eq [doubles [list [dict get $data slews] [dict get $data loads]]]}]
+    }
+    return $result
+} -result {cell_rise 1 fall_transition 1 rise_power 1 fall_power 1}
+
+tcltest::test char-library-sta {OpenSTA reads the small library with no warning} -body {
+    set path [file join $scratch char_test.lib]
+    char::writeText $path [liberty::library [smallLibrary]]
+    puts "    reading $path with OpenSTA"
+    staRead $path small
+} -result {0 {} {{read char_test/tl_inv_1}}}
+
+tcltest::test char-library-sta-committed {OpenSTA reads both committed Liberty files with no warning} -body {
+    set result {}
+    foreach name {tolas__tt_025C_1v80 tolas__ss_100C_1v80} {
+        puts "    reading lib/$name.lib with OpenSTA"
+        lappend result {*}[staRead [file join $root lib $name.lib] $name]
+    }
+    return $result
+} -result {0 {} {{read tolas__tt_025C_1v80/tl_inv_1}} 0 {} {{read tolas__ss_100C_1v80/tl_inv_1}}}
+
+# Liberty parser
+
+tcltest::test char-parse-good {the specify test Liberty parses as one library} -body {
+    set library [liberty::parse [readFile [casePath specify.lib]]]
+    list [llength $library] [lrange [lindex $library 0] 0 2]
+} -result {1 {group library char_test}}
+
+tcltest::test char-parse-unterminated {a string that is never closed fails} -body {
+    liberty::parse [readFile [casePath unterminated.lib]]
+} -returnCodes error -result {Liberty: unterminated string}
+
+tcltest::test char-parse-open-brace {a file that ends inside a group fails} -body {
+    liberty::parse [readFile [casePath open_brace.lib]]
+} -returnCodes error -result {Liberty: the text ends early}
+
+tcltest::test char-parse-close-brace {a closing brace too many fails} -body {
+    liberty::parse [readFile [casePath close_brace.lib]]
+} -returnCodes error -result "Liberty: unexpected '\}' after the last group"
+
+# Timing arcs
+
+proc arcSummary {arcs} {
+    lmap arc $arcs {
+        list [dict get $arc name] [dict get $arc input] [dict get $arc sense] [dict get $arc states]
+    }
+}
+
+tcltest::test char-arcs-inverter {an inverter has two negative-unate arcs, output rise from input fall} -body {
+    arcSummary [char::arcs {A} Y !A]
+} -result {{A-Y-rise fall negative_unate {{}}} {A-Y-fall rise negative_unate {{}}}}
+
+tcltest::test char-arcs-nand2 {a NAND2 arc from each input holds the other input high only} -body {
+    arcSummary [char::arcs {A B} Y {!(A&B)}]
+} -result {{A-Y-rise fall negative_unate {{B 1}}} {A-Y-fall rise negative_unate {{B 1}}} {B-Y-rise fall negative_unate {{A 1}}} {B-Y-fall rise negative_unate {{A 1}}}}
+
+tcltest::test char-arcs-buffer {a buffer has two positive-unate arcs, output rise from input rise} -body {
+    arcSummary [char::arcs {A} Y A]
+} -result {{A-Y-rise rise positive_unate {{}}} {A-Y-fall fall positive_unate {{}}}}
+
+tcltest::test char-arcs-or-plus {an OR written with Liberty's + holds the other input low only} -body {
+    arcSummary [char::arcs {A B} Y {A+B}]
+} -result {{A-Y-rise rise positive_unate {{B 0}}} {A-Y-fall fall positive_unate {{B 0}}} {B-Y-rise rise positive_unate {{A 0}}} {B-Y-fall fall positive_unate {{A 0}}}}
+
+tcltest::test char-arcs-xor {an XOR is not unate and fails} -body {
+    char::arcs {A B} Y {A^B}
+} -returnCodes error -result {Y: the arc from A is not unate, and such arcs are not written yet}
+
+tcltest::test char-arcs-unknown-pin {a function that names an unknown pin fails} -body {
+    char::arcs {A B} Y {!(A&C)}
+} -returnCodes error -match glob -result {function '!(A&C)' names a pin outside *}
+
+tcltest::test char-evaluate-nand2 {a NAND2 function gives its truth table} -body {
+    lmap vector [char::vectors {A B}] {char::evaluate {!(A&B)} $vector}
+} -result {1 1 1 0}
+
+# Slowest side state
+
+# Records of one arc over the whole grid in two side states, in the given order. B0_C1 is the
+# slower by 14 ps at odd points and B1_C0 at even points, and each state has its own transition.
+proc sideRecords {order} {
+    set delta {B0_C1 7e-12 B1_C0 -7e-12}
+    set transitions {B0_C1 11e-12 B1_C0 22e-12}
+    set records {}
+    foreach state $order {
+        set point 0
+        foreach slew $char::slews {
+            foreach load $char::loads {
+                set sign [expr {$point % 2 ? 1 : -1}]
+                set delay [expr {(100 + $point) * 1e-12 + $sign * [dict get $delta $state]}]
+                lappend records [dict create index [expr {[llength $records] + 1}] state $state \
+                    slew $slew load $load stop 2.5e-9 delay $delay \
+                    transition [dict get $transitions $state] qphi -1e-14 middle 1.2e-10]
+                incr point
+            }
+        }
+    }
+    return $records
+}
+
+# The tables the slower state at each point gives
+proc slowestTables {} {
+    set delays {}
+    set transitions {}
+    set point 0
+    foreach slew $char::slews {
+        set delayRow {}
+        set transitionRow {}
+        foreach load $char::loads {
+            lappend delayRow [expr {((100 + $point) * 1e-12 + 7e-12) * 1e9}]
+            lappend transitionRow [expr {($point % 2 ? 11e-12 : 22e-12) * 1e9}]
+            incr point
+        }
+        lappend delays $delayRow
+        lappend transitions $transitionRow
+    }
+    return [list $delays $transitions]
+}
+
+proc sidePower {} {
+    set power {}
+    foreach vector [char::vectors {A B C}] {
+        dict set power [char::stateName $vector] 1e-10
+    }
+    return $power
+}
+
+set orArc [lindex [char::arcs {A B C} Y {!(A&(B|C))}] 0]
+
+foreach {name order} {first {B0_C1 B1_C0} second {B1_C0 B0_C1}} {
+    tcltest::test char-slowest-$name "the slower side state wins at every point, B0_C1 read $name" -body {
+        set tables [char::arcTables $orArc [sideRecords $order] [sidePower]]
+        list [dict keys $tables] [expr {[list [dict get $tables cell_rise] [dict get $tables rise_transition]]
+            eq [slowestTables]}]
+    } -result {{cell_rise rise_transition rise_power} 1}
+}
+
+tcltest::test char-arc-missing-point {an arc with a grid point missing fails} -body {
+    char::arcTables $orArc [lrange [sideRecords {B0_C1}] 0 end-1] [sidePower]
+} -returnCodes error -result {arc A-Y-rise: no point at slew 0.64, load 0.064}
+
+# Energy at one point
+
+# Hand figures with PA0 = 5e-8 W and PA1 = 2e-7 W:
+#   rise  E = 1.8 * 1.32e-14 - 2e-7 * 2.2e-10 - 5e-8 * 2.28e-9 - 0.004e-12 * 1.8^2 = 0.010642 pJ
+#   fall  E = 1.8 * 2.1e-15 - 5e-8 * 1.5e-10 - 2e-7 * 2.45e-9 = 0.0032825 pJ
+tcltest::test char-energy-hand {rise and fall energy at one point equal the hand figures} -setup {
+    setGrid {0.04} {0.004}
+} -body {
+    set power {A0 5e-8 A1 2e-7}
+    set result {}
+    foreach arc [char::arcs {A} Y !A] {
+        if {[dict get $arc edge] eq "rise"} {
+            set record {index 1 state none slew 0.04 load 0.004 stop 2.5e-9 delay 5.1e-11
+                transition 3.4e-11 qphi -1.32e-14 middle 2.2e-10}
+            set name rise_power
+        } else {
+            set record {index 1 state none slew 0.04 load 0.004 stop 2.6e-9 delay 1.46e-10
+                transition 7.4e-11 qphi -2.1e-15 middle 1.5e-10}
+            set name fall_power
+        }
+        set energy [lindex [dict get [char::arcTables $arc [list $record] $power] $name] 0 0]
+        puts "    $name [format %.8g $energy] pJ"
+        lappend result $name [format %.6g $energy]
+    }
+    return $result
+} -cleanup {
+    restoreGrid
+} -result {rise_power 0.010642 fall_power 0.0032825}
+
+# Specify writer
+
+set specifyLib [casePath specify.lib]
+
+tcltest::test char-specify-add {a model without a specify block gets the cell_rise and cell_fall entries at 0.04 ns, 0.004 pF} -body {
+    set path [copyModel [casePath tl_inv_1_bare.v] add tl_inv_1.v]
+    char::writeSpecify $specifyLib $path
+    expr {[readFile $path] eq [readFile [casePath tl_inv_1_specified.v]] ? "as expected" : [readFile $path]}
+} -result {as expected}
+
+tcltest::test char-specify-replace {a written block is replaced, and a second run changes nothing} -body {
+    set path [copyModel [file join $root cells tl_inv_1 tl_inv_1.v] replace tl_inv_1.v]
+    char::writeSpecify $specifyLib $path
+    set first [readFile $path]
+    char::writeSpecify $specifyLib $path
+    list [expr {$first eq [readFile [casePath tl_inv_1_specified.v]]}] [expr {[readFile $path] eq $first}]
+} -result {1 1}
+
+tcltest::test char-specify-no-cell {a Liberty without the model's cell fails and leaves the model alone} -body {
+    set source [file join $root cells tl_tap_1 tl_tap_1.v]
+    set path [copyModel $source nocell tl_tap_1.v]
+    list [catch {char::writeSpecify $specifyLib $path} message] $message \
+        [expr {[readFile $path] eq [readFile $source]}]
+} -result {1 {no cell tl_tap_1 in the Liberty} 1}
+
+tcltest::test char-specify-no-point {a cell_fall table without a load of 0.004 pF fails} -body {
+    set path [copyModel [casePath tl_inv_1_bare.v] nopoint tl_inv_1.v]
+    char::writeSpecify [casePath specify_nopoint.lib] $path
+} -returnCodes error -result {table cell_fall has no point at slew 0.04, load 0.004}
+
+tcltest::test char-specify-no-endmodule {a model without endmodule fails} -body {
+    set path [copyModel [casePath tl_inv_1_noend.v] noend tl_inv_1.v]
+    char::writeSpecify $specifyLib $path
+} -returnCodes error -match glob -result {*/noend/tl_inv_1.v has no single endmodule}
+
+tcltest::test char-specify-no-liberty {a missing Liberty fails} -body {
+    set path [copyModel [casePath tl_inv_1_bare.v] nolib tl_inv_1.v]
+    char::writeSpecify [casePath no_such.lib] $path
+} -returnCodes error -match glob -result {no Liberty */no_such.lib}
+
+# Committed views
+
+tcltest::test char-committed-specify {the specify block of tl_inv_1.v is the one the committed tt Liberty gives} -body {
+    set library [liberty::parse [readFile [file join $root lib tolas__tt_025C_1v80.lib]]]
+    set expected [char::specifyBlock $library tl_inv_1]
+    set model [readFile [file join $root cells tl_inv_1 tl_inv_1.v]]
+    if {![regexp {    // Specify block written by char/char.tcl.*?    endspecify\n} $model found]} {
+        set found ""
+    }
+    puts -nonewline $expected
+    expr {$found eq $expected ? "agree" : "cells/tl_inv_1/tl_inv_1.v holds:\n$found"}
+} -result {agree}
+
+file delete -force $scratch
+tcltest::cleanupTests

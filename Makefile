@@ -2,6 +2,9 @@
 
 CELLS := tl_inv_1 tl_tap_1 tl_fill_1
 
+# ngspice links libgomp, whose spinning threads slowed two decks sharing two cores by 30 to 70 times
+export OMP_WAIT_POLICY := passive
+
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)

@@ -11,14 +11,19 @@ namespace eval chain {
     variable cell tl_inv_1
 
     # Fanout of each stage: the stage drives the next one and the rest as open tl_inv_1 inputs
+    # The alternating chains hold a fanout-4 stage driven by a fanout-1 stage, whose fast edge in the
+    # tables leaves the next rise far more optimistic than in the uniform chains
     variable fitting {
         fanout1 {1 1 1 1 1 1}
         fanout4 {4 4 4 4 4 4}
+        fanout14 {1 4 1 4 1 4}
+        fanout41 {4 1 4 1 4 1}
     }
     variable unfitted {
         single {1}
         fanout1_5 {1 1 1 1 1}
         fanout1_3_load4 {1 1 4}
+        fixture63 {1 4}
     }
 
     variable inputSlew 0.04
@@ -170,7 +175,7 @@ proc chain::writeDecks {} {
             set log [file join $folder ngspice.log]
             lappend targets $log
             append rules "$log: [file join $folder deck.sp]\n"
-            append rules "\t@cd $folder && OMP_NUM_THREADS=1 ngspice -b deck.sp >ngspice.log 2>&1\
+            append rules "\t@cd $folder && OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive ngspice -b deck.sp >ngspice.log 2>&1\
                 || { tail -n 20 ngspice.log; rm -f ngspice.log; exit 1; }\n"
             append rules "\t@tclsh [file join $root char chain.tcl] progress $corner $name\
                 || { rm -f $log; exit 1; }\n\n"
@@ -252,7 +257,25 @@ proc chain::sta {folder liberty name fanouts {sdc ""}} {
     if {[catch {exec sta -no_init -no_splash -exit $script >$log 2>@1} message]} {
         error "OpenSTA on $name failed: $message"
     }
-    return [char::readText $log "OpenSTA report"]
+    return [dropLargeDerateWarnings [char::readText $log "OpenSTA report"] $sdc]
+}
+
+# Drop OpenSTA's warning 469 where the derate file holds a factor above 2.0 on the line it names.
+# The measured derates exceed 2 (pending row brief:derate:opensta_warning), and any other warning stays
+# in the report, so that the parser fails on it.
+proc chain::dropLargeDerateWarnings {text sdc} {
+    set kept {}
+    foreach line [split $text \n] {
+        if {$sdc ne "" && [regexp {^Warning 469: (\S+) line ([0-9]+), derating factor greater than 2\.0\.$} \
+                $line -> file number] && $file eq [file tail $sdc]} {
+            set derate [lindex [split [char::readText $sdc "derate file"] \n] [expr {$number - 1}]]
+            if {[regexp {\s-(rise|fall)\s+([0-9.]+)\s} $derate -> edge factor] && $factor > 2.0} {
+                continue
+            }
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
 }
 
 # Read each stage's delay and the arrival at out from the report, keyed by the input edge
@@ -507,6 +530,11 @@ proc chain::check {libertyFolder} {
             foreach edge {rise fall} {
                 lappend paths [dict create corner $corner name $name edge $edge \
                     spice [dict get $spice paths $edge] sta [dict get $sta $edge arrival]]
+                for {set position 1} {$position <= $count} {incr position} {
+                    lappend paths [dict create corner $corner name $name/s$position edge $edge \
+                        spice [dict get $spice stages $edge $position] \
+                        sta [dict get $sta $edge stages $position]]
+                }
             }
         }
     }

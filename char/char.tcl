@@ -80,7 +80,7 @@ proc char::writeDecks {} {
         set log [file join $folder ngspice.log]
         lappend targets $log
         append rules "$log: [file join $folder deck.sp]\n"
-        append rules "\t@cd $folder && OMP_NUM_THREADS=1 ngspice -b deck.sp >ngspice.log 2>&1\
+        append rules "\t@cd $folder && OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive ngspice -b deck.sp >ngspice.log 2>&1\
             || { tail -n 20 ngspice.log; rm -f ngspice.log; exit 1; }\n"
         append rules "\t@tclsh [file join $root char char.tcl] progress $corner $cell\
             [dict get $deck name] '[dict get $deck counts]' $log\

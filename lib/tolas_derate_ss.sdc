@@ -2,5 +2,5 @@
 set_timing_derate -early -cell_delay 1.0 [get_lib_cells */tl_inv_1]
 
 # OpenSTA's -rise and -fall name the arc's input edge, so the rising output of tl_inv_1 takes -fall
-set_timing_derate -late -cell_delay -rise 1.71 [get_lib_cells */tl_inv_1]
-set_timing_derate -late -cell_delay -fall 1.57 [get_lib_cells */tl_inv_1]
+set_timing_derate -late -cell_delay -rise 2.14 [get_lib_cells */tl_inv_1]
+set_timing_derate -late -cell_delay -fall 1.92 [get_lib_cells */tl_inv_1]

@@ -139,6 +139,19 @@ test chain-report-garbled {a garbled line fails} -body {
     chain::parseReport [char::readText [file join $cases garbled.txt] report] 3
 } -returnCodes error -match glob -result {OpenSTA report line 36: unparsed *}
 
+test chain-large-derate-warning {warning 469 is dropped only where its line holds a factor above 2} -body {
+    set folder [makeDirectory chain-warning]
+    set sdc [file join $folder tolas_derate_tt.sdc]
+    set out [open $sdc w]
+    puts $out "# test derates\nset_timing_derate -late -cell_delay -rise 2.51 \[get_lib_cells */tl_inv_1\]"
+    puts $out "set_timing_derate -late -cell_delay -fall 1.50 \[get_lib_cells */tl_inv_1\]"
+    close $out
+    set report "Warning 469: tolas_derate_tt.sdc line 2, derating factor greater than 2.0.\nStartpoint: in"
+    set other "Warning 469: tolas_derate_tt.sdc line 3, derating factor greater than 2.0.\nStartpoint: in"
+    list [chain::dropLargeDerateWarnings $report $sdc] [llength [split [chain::dropLargeDerateWarnings $other $sdc] \n]] \
+        [llength [split [chain::dropLargeDerateWarnings $report ""] \n]]
+} -result {{Startpoint: in} 2 2}
+
 test chain-report-warning {a warning fails} -body {
     chain::parseReport [char::readText [file join $cases warning.txt] report] 3
 } -returnCodes error -match glob -result {OpenSTA report line 1: 'Warning:*' before any path}

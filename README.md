@@ -11,7 +11,7 @@ The specification is doc/specification.md. Its limits are signoff/tolas.limits.t
 
 | cell | function | width (sites) | state |
 |---|---|---|---|
-| tl_inv_1 | Y = !A | 6 | drawn, through the drawn, logic and routed checks |
+| tl_inv_1 | Y = !A | 6 | drawn, characterised at tt and ss, through the drawn, logic, liberty, arcs and routed checks |
 | tl_tap_1 | n-well to PHI, substrate to VGND | 1 | drawn, through the drawn and routed checks |
 | tl_fill_1 | rails, VGND track, n-well and implants | 1 | drawn, through the drawn and routed checks |
 
@@ -22,7 +22,7 @@ The other cells of the specification are on the pending list, signoff/pending.
 You need the SKY130A PDK in `$PDK_ROOT` (default /opt/pdk), Magic, Netgen, ngspice, KLayout, tclsh with tcllib,
 and the sign-off command `signoff`, which the project needs and does not ship. Then:
 
-    make          # build every view from the layouts (GDS, LEF and CDL in build/), then route the blocks
+    make          # build every view, characterise the logic cells, fit the derates, route the blocks
     make test     # template check, tests, signoff run signoff/tolas.toml, and the pending list
 
 `make -j$(nproc)` runs the Magic view scripts side by side, each cell in its own run folder under build/run/.
@@ -31,6 +31,64 @@ The committed LEF in lef/ is compared with the rebuilt LEF by sign-off. After a 
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While cells and benches are still missing,
 the verdict is `SIGNOFF OPEN`: every failing item then has a row in signoff/pending, which `make test` prints.
+
+## Timing views
+
+These are the files that a timing engineer reads:
+
+| file | contents |
+|---|---|
+| lib/tolas__tt_025C_1v80.lib | Liberty at tt, 25 C, PHI at 1.8 V |
+| lib/tolas__ss_100C_1v80.lib | Liberty at ss, 100 C, PHI at 1.8 V |
+| lib/tolas_derate_tt.sdc, lib/tolas_derate_ss.sdc | late cell derates of each corner, for OpenSTA |
+| cells/NAME/NAME.v | Verilog models, with specify delays from the tt tables |
+| build/block/NAME/NAME_CORNER.sdf | SDF of a routed block with the derates applied (`make sdf`) |
+
+Each Liberty file has the pg_pins PHI (primary_power), PHIB (primary_ground) and VGND (pwell), a voltage_map for
+each, and the output levels of specification 6.1 (vol 0.72 V, voh 1.62 V). Delays run from 50% to 50% of 1.8 V
+and slews from 50% to 80%. Tables are 7 input slews (0.01 to 0.64 ns, doubling) by 7 loads (0.5 fF, then 2 to
+64 fF, doubling), which span the fastest edge that a tl_inv_1 gives into a light load to the slowest it gives
+into sixteen inputs. max_capacitance and max_transition are the last index values, so tools never extrapolate.
+
+Read the derate file of the corner after the Liberty and the constraints:
+
+    read_liberty lib/tolas__tt_025C_1v80.lib
+    read_sdc constraints.sdc
+    read_sdc lib/tolas_derate_tt.sdc
+    set_delay_calculator arnoldi
+
+The tables are measured with inputs that swing from 0 to 1.8 V. Inside a block every input comes from a Tolas
+output, whose low stalls near 0.6 V after a fall, so table delays are optimistic there by up to a factor of 2.5.
+The late derates cover this for every stage of the fitted chains. They exceed 2 at tt, so OpenSTA prints warning
+469 when it reads them, and applies them as written. Early derates are 1.0. The specify delays in the Verilog
+models are those of the tables, without derates; a gate-level simulation that needs derated delays reads the SDF.
+
+Use the arnoldi or lumped_cap delay calculator. OpenSTA's effective-capacitance calculators (dmp_ceff_elmore,
+the default, dmp_ceff_two_pole and ccs_ceff) diverge on a net with resistance when the lower slew threshold
+equals the delay threshold, as both are 50% here, and report slacks beyond 1e17 s. The flow sets arnoldi and stops
+on a slack that is no sane figure.
+
+### Characterising
+
+`make lib` extracts each logic cell with `signoff extract` (build/extracted/), writes one ngspice deck per arc,
+cell and corner under build/char/, runs them side by side and writes build/lib/. Each table point is a
+transient of its own that starts from the DC operating point of its first input vector, because a Tolas low
+keeps falling for microseconds and a rise that starts later is faster. The maximum step is 5 ps. Input
+capacitance is the charge over the swing at 40 ps and 4 fF, leakage is read at the DC operating point of every
+input state, and internal energy is the supply energy of the edge less leakage and, on a rising output, C Vdd^2.
+The load is charged from the low level, not from 0 V, so rise energy is negative above about 30 fF.
+
+`make derate` runs chains of the extracted tl_inv_1 in ngspice at fanouts of 1 and 4, and alternating 1 and 4,
+times the same chains in OpenSTA, and writes the largest ratio of each output edge, rounded up to 0.01, to
+build/derate/. It then checks chains that were not fitted, stage by stage and whole, and fails on a stage whose
+derated delay is below ngspice's unless signoff/pending lists it.
+
+After a change to a cell or to the characteriser, update the committed views and commit them:
+
+    make lib-update    # copy build/lib to lib/, rewrite the specify blocks, refit and copy the derates
+
+Sign-off compares the committed Liberty and derates with those just built, and its arcs check simulates the
+tables again.
 
 ## Implants at row corners
 
@@ -77,12 +135,15 @@ Each block is routed by flow/flow.tcl in its own run folder, build/block/NAME/, 
 | grid_NET.rpt | check_power_grid's report for PHI, PHIB and VGND, written when a net has faults |
 | route_drc.rpt | the detailed router's violations, which must be empty |
 | NAME.gds, merge.log | the merged GDS that magic/merge.tcl writes, and its log |
+| NAME_CORNER.sdf | the SDF of a corner with the derates applied; NAME_CORNER_tables.sdf is OpenSTA's own |
 
 The flow reads the kit's technology LEF and the committed LEF in lef/, places pins, and puts tl_tap_1 at both
 ends of every row and at most 26 um apart (`tapcell -distance 13`). flow/pdn.tcl draws PHI and PHIB as followpins
 and met4 straps, then, in a second pdngen pass, VGND stripes on the rows' VGND tracks and met4 straps. After
 placement and fill the supply pins are connected again, and every supply pin must be on its net and
-check_power_grid must pass on PHI, PHIB and VGND before routing. Any error stops the flow with a non-zero status.
+check_power_grid must pass on PHI, PHIB and VGND before routing. The routed block is timed with the tt Liberty,
+the block's constraints.sdc and the tt derates (set TOLAS_CORNER for another corner). Any error stops the flow
+with a non-zero status.
 After the flow, check/tapgap.tcl reads the DEF, prints the largest tap gap of every row and fails on a row that
 does not start with a tap or has taps more than 26 um apart. Sign-off's routed check reads the ODB and the
 merged GDS named under [routed] in signoff/tolas.toml.
@@ -95,7 +156,9 @@ merged GDS named under [routed] in signoff/tolas.toml.
 | magic/ | Magic batch scripts, one per view, and merge.tcl for a routed block |
 | lef/ | the site (tolas_site.lef) and one LEF per cell |
 | check/ | the template check of the cell layouts, the tap-gap check of a routed block, and the corner check |
-| flow/ | the OpenROAD flow (flow.tcl, pdn.tcl, tracks.tcl) and one folder per block |
+| char/ | the characteriser, the chain derates, and the derated SDF writer |
+| lib/ | Liberty of each corner and the derates |
+| flow/ | the OpenROAD flow (flow.tcl, pdn.tcl, tracks.tcl, timing.tcl, sdf.tcl) and one folder per block |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files and all.tcl, with written inputs in cases/ and fault patches in faults/ |
 | reports/ | short reports, each naming the command and commit that made it, such as the tl_inv_1 sizing |

@@ -2,11 +2,12 @@ Design review
 =============
 
 This table follows every finding of the design review of the Tolas plan (R1 to R11), the cases of the second
-review (Q1, Q2), what the tl_inv_1 probe found (P1), and the review of the flow and timing revision (F1 to F3, T1
-to T4). Each row gives the failing case, its severity, the fix or the reason there is none, and the test or run
-that covers it. A cover that belongs to a later step of the order of work is named and marked as not built yet.
-The probe figures are those of the sizing report, reports/tl_inv_1_sizing.md, and the block figures those of
-reports/first_block.md. Both name the commands and the commit.
+review (Q1, Q2), what the tl_inv_1 probe found (P1), the review of the flow and timing revision (F1 to F3, T1
+to T4), and what characterisation found (C1 to C3). Each row gives the failing case, its severity, the fix or
+the reason there is none, and the test or run that covers it. A cover that belongs to a later step of the order
+of work is named and marked as not built yet. The probe figures are those of the sizing report,
+reports/tl_inv_1_sizing.md, the block figures those of reports/first_block.md, and the timing figures those of
+reports/tl_inv_1_char.md. Each names the commands and the commit.
 
 .. list-table::
    :header-rows: 1
@@ -45,9 +46,12 @@ reports/first_block.md. Both name the commands and the commit.
      - serious
      - The output low keeps decaying through D2, so a rise from the settled low is 48% slower than one 6 ns
        after the fall. A characteriser that starts each point after a pulse disagrees with signoff.
-     - Specification 6.2 starts every arc from the settled DC state. The characteriser will do the same.
-     - The characteriser test against a hand-placed second simulation: not built yet (the characteriser is the
-       third step).
+     - Specification 6.2 starts every arc from the settled DC state. char/char.tcl writes each table point as a
+       transient of its own from the DC operating point of its first input vector, and reads leakage at the DC
+       operating point of every input state.
+     - signoff arcs simulates each table again from the DC state: 24 of 24 items pass at tt and ss. The chain
+       deck of the 6.3 fixture, written apart from the probe, gives the probe's settled rise (334.7 ps at tt,
+       317.2 ps at ss). tests/chain.test reads one stage's delay again from its waveform (0.9 V crossings).
    * - R5
      - serious
      - With levels on inputs, signoff drives inputs between 0.72 and 1.62 V in its arcs check too, so every
@@ -101,10 +105,13 @@ reports/first_block.md. Both name the commands and the commit.
      - Liberty arcs take inputs from 0 V, but inside a block every input comes from a Tolas output whose low is
        well above 0 V. The extracted tl_inv_1 at tt rises in 95 ps from an ideal 0 V input and in 335 ps from a
        tl_inv_1 driver, so static timing would give rises several times too short.
-     - The case holds on the extracted netlist. The specified tables stay as they are. A test will compare
-       Liberty path delays with ngspice on extracted chains of each logic cell at both corners, and the
-       measured rise and fall derates will be shipped to the flow and the specify blocks.
-     - Pending row brief:char:chain_delay. The chain test is not built yet (characteriser step).
+     - The case holds on the extracted netlist. The specified tables stay as they are. char/chain.tcl fits late
+       derates per output edge on extracted chains at fanouts of 1 and 4 and alternating 1 and 4, at tt and ss:
+       2.21 (rise) and 2.51 (fall) at tt, 1.92 and 2.14 at ss. The flow reads them; the specify blocks keep the
+       table delays (T4).
+     - make derate checks four unfitted chains stage by stage and whole at both corners. Every path is 40% to
+       171% pessimistic. One stage misses by 0.1% at tt and less than 0.02% at ss, listed on signoff/pending
+       (brief:derate rows). reports/tl_inv_1_char.md gives every figure.
    * - Q2
      - serious
      - A 100 ps maximum step in the delay runs of static.sp can turn a 15% imbalance into a pass, since output
@@ -157,22 +164,51 @@ reports/first_block.md. Both name the commands and the commit.
      - A path ratio over an inverting chain mixes rises and falls, and OpenSTA applies -rise by the arc's
        input edge, so a path-fitted derate left a fanout-4 rise 34% optimistic.
      - Factors per cell and output edge from per-stage delays, under the flag OpenSTA applies to that edge.
-     - The chain test of the characteriser: not built yet. Pending row brief:char:chain_delay.
+     - tests/chain.test: a late -rise derate of 2 doubles exactly the falling outputs of a three-inverter stub
+       in OpenSTA 3.1.0, and the larger of two ratios is written in either order. make derate checks the
+       unfitted paths.
    * - T2
      - serious
      - The rise ratio grows with load (1.54 at fanout 1, 1.95 at fanout 4).
-     - Chains at fanouts 1 and 4, with the largest factor shipped, as revised specification 6.2 requires.
-     - The chain test of the characteriser: not built yet. Pending row brief:char:chain_delay.
+     - Chains at fanouts 1 and 4, with the largest factor shipped, as revised specification 6.2 requires. The
+       measured rise ratios were 1.78 at fanout 1 and 1.76 at fanout 4 at tt; the spread lies between chains
+       with mixed fanouts instead (C2).
+     - make derate, with the stage checks of the unfitted paths.
    * - T3
      - none
      - The reading that signoff's arcs check starts a rise from a raised low did not hold: its decks start each
        point from the DC operating point.
-     - None needed. No step_ns is set, and the characteriser will start every point from DC.
-     - signoff arcs, once Liberty exists (pending rows tolas:liberty:run and tolas:arcs:run).
+     - None needed. No step_ns is set, and the characteriser starts every point from DC.
+     - signoff arcs at tt and ss: 24 of 24 items pass.
    * - T4
      - serious
      - Derated specify delays would match no Liberty entry, and Verilog keys delays on the output edge while
        OpenSTA keys derates on the input edge.
      - Specify delays stay those of the tables. A gate-level run that needs derated delays reads an SDF from
        OpenSTA with the derate file.
-     - signoff liberty, once Liberty exists (pending row brief:view:liberty).
+     - signoff liberty holds each specify delay inside its tables. tests/char.test requires the committed
+       specify block to equal the one written from the committed tt Liberty. make sdf writes SDF through
+       char/sdf.tcl, because OpenSTA's write_sdf leaves the derates out, and tests/sdf.test checks each edge's
+       factor.
+   * - C1
+     - serious
+     - With resistive wires, OpenSTA's default delay calculator (dmp_ceff_elmore), dmp_ceff_two_pole and
+       ccs_ceff returned slacks beyond 1e17 s on the chain block, because the lower slew threshold equals the
+       delay threshold (both 50% by specification 6.2). A Liberty copy with a 20% lower threshold timed sanely.
+     - The flow sets arnoldi and stops on a worst slack that is no sane figure. The README tells you to use
+       arnoldi or lumped_cap.
+     - tests/flow.test: without set_delay_calculator arnoldi the flow stops on the diverged slack.
+   * - C2
+     - serious
+     - Derates fitted on uniform chains (1.79 and 1.96 at tt) left the fanout-4 stage of the 6.3 fixture 19%
+       optimistic (272 ps derated against 335 ps), because a lighter-loaded driver has a fast edge in the
+       tables while its real low stalls.
+     - The fit also runs chains that alternate fanouts 1 and 4, and the check compares every stage of the
+       unfitted paths, the 6.3 fixture among them.
+     - make derate. Two stages still miss by 0.1% and less than 0.02%, listed on signoff/pending.
+   * - C3
+     - moderate
+     - Two ngspice decks sharing two cores ran 30 to 70 times slower than alone (368 s for make lib in CI),
+       because ngspice links libgomp, whose threads spin while they wait.
+     - Every ngspice run of the Makefile sets OMP_WAIT_POLICY=passive.
+     - .ci/run stage times: characterisation 15 s on two cores.

@@ -59,6 +59,24 @@ test chain-fit-groups {edges and corners are fitted apart} -body {
         [dict exists $fit ss fall]
 } -result {1.30 1.50 1.70 0}
 
+test chain-fit-least-first {the least ratio sets the early derate when it comes first} -body {
+    set fit [chain::fit [list [stage tt fall 0.0935 0.1] [stage tt fall 0.098 0.1 fanout4]]]
+    list [dict get $fit tt fall early] [dict get $fit tt fall fastest chain]
+} -result {0.93 fanout1}
+
+test chain-fit-least-second {the least ratio sets the early derate when it comes second} -body {
+    set fit [chain::fit [list [stage tt fall 0.098 0.1 fanout4] [stage tt fall 0.0935 0.1]]]
+    list [dict get $fit tt fall early] [dict get $fit tt fall fastest chain]
+} -result {0.93 fanout1}
+
+test chain-fit-early-cap {an early derate never exceeds 1} -body {
+    dict get [chain::fit [list [stage ss rise 0.12 0.1]]] ss rise early
+} -result 1.0
+
+test chain-round-down {a ratio rounds down to a hundredth, and an exact one stays} -body {
+    list [chain::roundDown 0.9399] [chain::roundDown 0.93] [chain::roundDown 1.1] [chain::roundDown 0.9301]
+} -result {0.93 0.93 1.10 0.93}
+
 test chain-fit-below-one {a stage that OpenSTA overestimates gives a ratio below 1} -body {
     dict get [chain::fit [list [stage tt fall 0.094 0.1]]] tt fall derate
 } -result 0.94

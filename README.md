@@ -60,7 +60,8 @@ Read the derate file of the corner after the Liberty and the constraints:
 The tables are measured with inputs that swing from 0 to 1.8 V. Inside a block every input comes from a Tolas
 output, whose low stalls near 0.6 V after a fall, so table delays are optimistic there by up to a factor of 2.5.
 The late derates cover this for every stage of the fitted chains. They exceed 2 at tt, so OpenSTA prints warning
-469 when it reads them, and applies them as written. Early derates are 1.0. The specify delays in the Verilog
+469 when it reads them, and applies them as written. The early derates (0.93) come from stages driven by an
+ideal input, which run up to 7% faster than their tables. The specify delays in the Verilog
 models are those of the tables, without derates; a gate-level simulation that needs derated delays reads the SDF.
 
 Use the arnoldi or lumped_cap delay calculator. OpenSTA's effective-capacitance calculators (dmp_ceff_elmore,
@@ -80,8 +81,9 @@ The load is charged from the low level, not from 0 V, so rise energy is negative
 
 `make derate` runs chains of the extracted tl_inv_1 in ngspice at fanouts of 1 and 4, and alternating 1 and 4,
 times the same chains in OpenSTA, and writes the largest ratio of each output edge, rounded up to 0.01, to
-build/derate/. It then checks chains that were not fitted, stage by stage and whole, and fails on a stage whose
-derated delay is below ngspice's unless signoff/pending lists it.
+build/derate/, with the least ratio, rounded down and at most 1, as the early derate. It then checks chains
+that were not fitted, stage by stage and whole, and fails on a stage whose late-derated delay is below
+ngspice's unless signoff/pending lists it, or on a listed stage that no longer misses.
 
 After a change to a cell or to the characteriser, update the committed views and commit them:
 

@@ -165,28 +165,17 @@ proc chain::writeDecks {} {
     variable cell
     set netlist [file join $root build extracted $cell.spice]
     char::readText $netlist "extracted netlist of $cell"
-    set targets {}
-    set rules {}
+    set decks {}
     foreach corner [dict keys $char::corners] {
         dict for {name fanouts} [chains] {
             set folder [folder $corner $name]
             lassign [deck $corner $name $fanouts $netlist] text
             char::writeText [file join $folder deck.sp] $text
-            set log [file join $folder ngspice.log]
-            lappend targets $log
-            append rules "$log: [file join $folder deck.sp]\n"
-            append rules "\t@cd $folder && OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive ngspice -b deck.sp >ngspice.log 2>&1\
-                || { tail -n 20 ngspice.log; rm -f ngspice.log; exit 1; }\n"
-            append rules "\t@tclsh [file join $root char chain.tcl] progress $corner $name\
-                || { rm -f $log; exit 1; }\n\n"
+            lappend decks $folder "tclsh [file join $root char chain.tcl] progress $corner $name"
         }
     }
-    set text "# Chain decks, written by char/chain.tcl\n\n"
-    append text "all: [join $targets " \\\n    "]\n\n"
-    append text ".DELETE_ON_ERROR:\n\n"
-    append text $rules
-    char::writeText [file join $build decks.mk] $text
-    puts "chain: [llength $targets] decks in $build"
+    set count [char::writeMakefile [file join $build decks.mk] "Chain decks, written by char/chain.tcl" $decks]
+    puts "chain: $count decks in $build"
 }
 
 # Read a deck's stage and path delays in ns, keyed by the chain's input edge

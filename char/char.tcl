@@ -58,8 +58,7 @@ proc char::writeDecks {} {
     variable build
     variable root
     set plan [plan]
-    set targets {}
-    set rules {}
+    set decks {}
     foreach deck $plan {
         set cell [dict get $deck cell]
         set corner [dict get $deck corner]
@@ -77,21 +76,11 @@ proc char::writeDecks {} {
         }
         set folder [dict get $deck folder]
         writeText [file join $folder deck.sp] $text
-        set log [file join $folder ngspice.log]
-        lappend targets $log
-        append rules "$log: [file join $folder deck.sp]\n"
-        append rules "\t@cd $folder && OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive ngspice -b deck.sp >ngspice.log 2>&1\
-            || { tail -n 20 ngspice.log; rm -f ngspice.log; exit 1; }\n"
-        append rules "\t@tclsh [file join $root char char.tcl] progress $corner $cell\
-            [dict get $deck name] '[dict get $deck counts]' $log\
-            || { rm -f $log; exit 1; }\n\n"
+        lappend decks $folder "tclsh [file join $root char char.tcl] progress $corner $cell\
+            [dict get $deck name] '[dict get $deck counts]' [file join $folder ngspice.log]"
     }
-    set text "# Characterisation decks, written by char/char.tcl\n\n"
-    append text "all: [join $targets " \\\n    "]\n\n"
-    append text ".DELETE_ON_ERROR:\n\n"
-    append text $rules
-    writeText [file join $build decks.mk] $text
-    puts "char: [llength $plan] decks in $build"
+    set count [writeMakefile [file join $build decks.mk] "Characterisation decks, written by char/char.tcl" $decks]
+    puts "char: $count decks in $build"
 }
 
 # Check one deck's output and print what it holds

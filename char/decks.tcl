@@ -141,6 +141,32 @@ proc char::ramp {slew edge} {
     return [list [format "0 %g %.6e %g %.6e %g 1 %g" $from $edgeStart $from $end $to $to] $end]
 }
 
+# Set the edge of one input and the load, then run the transient from the DC state
+proc char::edgeRun {pin pwl load stop} {
+    variable maxStep
+    set text "alter @v[string tolower $pin]\[pwl\] = \[ $pwl \]\n"
+    append text "alter cload = [format %g [expr {$load * 1e-12}]]\n"
+    append text "tran [format %g $maxStep] [format %.6e $stop] 0 [format %g $maxStep]\n"
+    return $text
+}
+
+# Write the makefile that runs each deck in its folder and then checks its output with a command
+proc char::writeMakefile {path title decks} {
+    set targets {}
+    set rules {}
+    foreach {folder check} $decks {
+        set log [file join $folder ngspice.log]
+        lappend targets $log
+        append rules "$log: [file join $folder deck.sp]\n"
+        append rules "\t@cd $folder && OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive ngspice -b deck.sp\
+            >ngspice.log 2>&1 || { tail -n 20 ngspice.log; rm -f ngspice.log; exit 1; }\n"
+        append rules "\t@$check || { rm -f $log; exit 1; }\n\n"
+    }
+    set text "# $title\n\nall: [join $targets " \\\n    "]\n\n.DELETE_ON_ERROR:\n\n$rules"
+    writeText $path $text
+    return [llength $targets]
+}
+
 # Hold a side input at a level
 proc char::hold {pin value} {
     set level [expr {$value ? 1.8 : 0}]
@@ -151,7 +177,6 @@ proc char::hold {pin value} {
 proc char::arcDeck {cell corner netlist ports inputs arc} {
     variable slews
     variable loads
-    variable maxStep
     variable tailFixed
     variable tailPerFarad
     set pin [string tolower [dict get $arc related]]
@@ -178,9 +203,7 @@ proc char::arcDeck {cell corner netlist ports inputs arc} {
                 dict for {side value} $state {
                     append text [hold $side $value]
                 }
-                append text "alter @v$pin\[pwl\] = \[ $pwl \]\n"
-                append text "alter cload = [format %g [expr {$load * 1e-12}]]\n"
-                append text "tran [format %g $maxStep] [format %.6e $stop] 0 [format %g $maxStep]\n"
+                append text [edgeRun $pin $pwl $load $stop]
                 append text "meas tran delay trig v($pin) val=0.9 $inputEdge=1 targ v($out) val=0.9 $edge=1\n"
                 append text "meas tran transition $slewMeasure\n"
                 append text "meas tran qphi integ i(vphi) from=0 to=[format %.6e $stop]\n"
@@ -247,9 +270,7 @@ proc char::pinsDeck {cell corner netlist ports inputs outputs functions} {
             dict for {side value} $state {
                 append text [hold $side $value]
             }
-            append text "alter @v[string tolower $pin]\[pwl\] = \[ $pwl \]\n"
-            append text "alter cload = [format %g [expr {$capLoad * 1e-12}]]\n"
-            append text "tran 5e-12 [format %.6e $stop] 0 5e-12\n"
+            append text [edgeRun $pin $pwl $capLoad $stop]
             append text "meas tran charge integ i(v[string tolower $pin]) from=0 to=[format %.6e $stop]\n"
             append text "echo \"== charge [incr charges] pin=$pin edge=$edge charge=\$&charge\"\n"
             append text "destroy all\n"

@@ -4,21 +4,11 @@ namespace eval probe {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable temperature {tt 25 ss 100}
 }
-
-# Read a whole file, or fail with what it was meant to be
-proc probe::readText {path what} {
-    if {![file readable $path]} {
-        error "no $what $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    return $text
-}
+source [file join $probe::root char decks.tcl]
 
 # Read the figures that the deck prints, one dictionary per swept point
 proc probe::rows {path} {
-    set text [readText $path "ngspice output"]
+    set text [char::readText $path "ngspice output"]
     set rows {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*error} $line] || [string match "*could not find*" $line]} {
@@ -44,7 +34,7 @@ proc probe::rows {path} {
 
 # Read the drawn widths of pull-up, pull-down and D2 from the cell's schematic
 proc probe::drawnWidths {path} {
-    set text [readText $path schematic]
+    set text [char::readText $path schematic]
     set widths {}
     foreach device {xpu xpd xd2} {
         if {![regexp -line -nocase "^$device\\s.*\\sw=(\\S+)" $text -> width]

@@ -141,13 +141,22 @@ proc char::ramp {slew edge} {
     return [list [format "0 %g %.6e %g %.6e %g 1 %g" $from $edgeStart $from $end $to $to] $end]
 }
 
-# Set the edge of one input and the load, then run the transient from the DC state
-proc char::edgeRun {pin pwl load stop} {
+# Hold the side inputs, set the edge of one input and the load, then run the transient from the DC state;
+# return the deck lines and the stop time
+proc char::edgeRun {pin slew edge load state} {
     variable maxStep
-    set text "alter @v[string tolower $pin]\[pwl\] = \[ $pwl \]\n"
+    variable tailFixed
+    variable tailPerFarad
+    lassign [ramp $slew $edge] pwl end
+    set stop [expr {$end + $tailFixed + $load * 1e-12 * $tailPerFarad}]
+    set text ""
+    dict for {side value} $state {
+        append text [hold $side $value]
+    }
+    append text "alter @v[string tolower $pin]\[pwl\] = \[ $pwl \]\n"
     append text "alter cload = [format %g [expr {$load * 1e-12}]]\n"
     append text "tran [format %g $maxStep] [format %.6e $stop] 0 [format %g $maxStep]\n"
-    return $text
+    return [list $text $stop]
 }
 
 # Write the makefile that runs each deck in its folder and then checks its output with a command
@@ -177,8 +186,6 @@ proc char::hold {pin value} {
 proc char::arcDeck {cell corner netlist ports inputs arc} {
     variable slews
     variable loads
-    variable tailFixed
-    variable tailPerFarad
     set pin [string tolower [dict get $arc related]]
     set out [string tolower [dict get $arc output]]
     set inputEdge [dict get $arc input]
@@ -198,12 +205,8 @@ proc char::arcDeck {cell corner netlist ports inputs arc} {
         foreach slew $slews {
             foreach load $loads {
                 incr point
-                lassign [ramp $slew $inputEdge] pwl end
-                set stop [expr {$end + $tailFixed + $load * 1e-12 * $tailPerFarad}]
-                dict for {side value} $state {
-                    append text [hold $side $value]
-                }
-                append text [edgeRun $pin $pwl $load $stop]
+                lassign [edgeRun $pin $slew $inputEdge $load $state] run stop
+                append text $run
                 append text "meas tran delay trig v($pin) val=0.9 $inputEdge=1 targ v($out) val=0.9 $edge=1\n"
                 append text "meas tran transition $slewMeasure\n"
                 append text "meas tran qphi integ i(vphi) from=0 to=[format %.6e $stop]\n"
@@ -234,8 +237,6 @@ proc char::stateName {state} {
 proc char::pinsDeck {cell corner netlist ports inputs outputs functions} {
     variable capSlew
     variable capLoad
-    variable tailFixed
-    variable tailPerFarad
 
     set text "* pins of $cell at $corner, written by char/char.tcl\n"
     append text [header $corner]
@@ -265,12 +266,8 @@ proc char::pinsDeck {cell corner netlist ports inputs outputs functions} {
             error "$cell: input $pin moves no output"
         }
         foreach edge {rise fall} {
-            lassign [ramp $capSlew $edge] pwl end
-            set stop [expr {$end + $tailFixed + $capLoad * 1e-12 * $tailPerFarad}]
-            dict for {side value} $state {
-                append text [hold $side $value]
-            }
-            append text [edgeRun $pin $pwl $capLoad $stop]
+            lassign [edgeRun $pin $capSlew $edge $capLoad $state] run stop
+            append text $run
             append text "meas tran charge integ i(v[string tolower $pin]) from=0 to=[format %.6e $stop]\n"
             append text "echo \"== charge [incr charges] pin=$pin edge=$edge charge=\$&charge\"\n"
             append text "destroy all\n"

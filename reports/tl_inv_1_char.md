@@ -5,10 +5,10 @@ writes from its layout, at tt (25 C) and ss (100 C). Each of the 49 points of an
 that starts from the DC operating point of its first input vector, with a straight 0 to 1.8 V input ramp and a
 5 ps maximum step. Delays run from 50% to 50% of 1.8 V and slews from 50% to 80%.
 
-The Liberty files were written by `make lib` at commit 31112c8 and rebuilt unchanged at commit b770135. The
-derates, the chain ratios and the path figures come from `make derate` at commit b770135, and the OpenSTA
-lookups from `sta` 3.1.0 with the committed Liberty. The times are those of `bash .ci/run` on a clean clone at
-commit b770135, run on two cores (`taskset -c 0,1`) with an empty HOME.
+The Liberty files were written by `make lib` at commit 31112c8 and rebuilt unchanged at commit 33d3a31. The
+derates, the chain ratios and the path figures come from `make derate` at commit 33d3a31, and the OpenSTA
+lookups from `sta` 3.1.0 with the committed Liberty and derates. The times are those of `bash .ci/run` on a
+clean clone at commit 33d3a31, run on two cores (`taskset -c 0,1`) with an empty HOME.
 
 ## Tables
 
@@ -114,8 +114,10 @@ block timing far more closely, but specification 6.2 defines the tables with inp
 
 | stage of `.ci/run` on two cores | time |
 |---|---|
-| characterisation (`make lib`: extraction, 6 decks, Liberty) | 15 s |
-| derates, routed block and SDF (`make`: 16 chain decks, fit, check, flow, merge) | see the closing figures below |
+| characterisation (`make lib`: extraction, 6 decks of 49 or 4 points, Liberty) | 13 s |
+| the rest of `make` (16 chain decks, fit and check, the routed block, its merge, SDF at tt and ss) | 28 s |
+| tests and sign-off (`make test`) | 94 s |
+| all of `.ci/run` | 144 s |
 
 ngspice links libgomp, whose spinning threads slowed two decks that share two cores by 30 to 70 times (368 s for
-`make lib` in the first CI run). Every ngspice run now sets OMP_WAIT_POLICY=passive.
+`make lib` in a CI run at commit f809f62). Every ngspice run of the Makefile sets OMP_WAIT_POLICY=passive.

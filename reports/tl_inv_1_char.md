@@ -37,7 +37,9 @@ capacitance, leakage and energy agreed (24 of 24 items at tt and ss). Its rise a
 Internal energy follows specification 6.2: the supply energy of the edge, less leakage and, on a rising output,
 less C Vdd^2. The rise charges the load from the low (0.25 V at tt), not from 0 V, so it draws C Vdd (Vdd -
 0.25 V) and its internal energy is negative above about 30 fF (-0.016 pJ at 64 fF). The fall energy is slightly
-negative too, because the falling output gives charge back to PHI through its capacitance to the n-well.
+negative too (about -2 fJ). That matches the charge that the rising input and the falling output move across
+their capacitance to PHI, about 1 fF in the extracted netlist, but this was estimated by hand and not simulated
+apart.
 
 ## Against the 6.3 fixture
 

@@ -250,7 +250,7 @@ proc chain::sta {folder liberty name fanouts {sdc ""}} {
 }
 
 # Drop OpenSTA's warning 469 where the derate file holds a factor above 2.0 on the line it names.
-# The measured derates exceed 2 (pending row brief:derate:opensta_warning), and any other warning stays
+# The measured derates exceed 2 (pending row brief:view:derate_warning), and any other warning stays
 # in the report, so that the parser fails on it.
 proc chain::dropLargeDerateWarnings {text sdc} {
     set kept {}

@@ -74,12 +74,10 @@ $(BUILT_LIB) &: $(EXTRACTED) $(CHAR_TCL) $(LOGIC_CELLS:%=lef/%.lef)
 	@$(MAKE) --no-print-directory -f build/char/decks.mk -j$(CHAR_JOBS)
 	$(TCLSH) char/char.tcl liberty build/lib
 
-# Chain derates ---------------------------------------------------------------
-# Fit late cell derates on ngspice and OpenSTA chains of tl_inv_1, then check
-# the unfitted paths against them. DERATE_LIB=build/lib times the rebuilt Liberty.
+# Fit the late and early derates on ngspice and OpenSTA chains of tl_inv_1, then check the unfitted
+# chains against them; DERATE_LIB=build/lib times the rebuilt Liberty instead of the committed one
 DERATE_LIB ?= lib
-DERATE_JOBS ?= 2
-DERATE := build/derate/tolas_derate_tt.sdc build/derate/tolas_derate_ss.sdc
+DERATE := $(CORNERS:%=build/derate/tolas_derate_%.sdc)
 
 derate: $(DERATE)
 	$(TCLSH) char/chain.tcl check $(DERATE_LIB)
@@ -88,16 +86,15 @@ $(DERATE) &: $(EXTRACTED) char/chain.tcl $(CHAR_TCL) \
         $(LIBERTY:%=$(DERATE_LIB)/%.lib)
 	@rm -f $(DERATE)
 	$(TCLSH) char/chain.tcl decks
-	@$(MAKE) --no-print-directory -f build/derate/decks.mk -j$(DERATE_JOBS)
+	@$(MAKE) --no-print-directory -f build/derate/decks.mk -j$(CHAR_JOBS)
 	$(TCLSH) char/chain.tcl fit $(DERATE_LIB)
-# End of chain derates ---------------------------------------------------------
 
 # Copy rebuilt Liberty over the committed files, write the specify blocks from the tt Liberty,
 # then fit the derates on the new Liberty and copy them too
 lib-update: $(BUILT_LIB)
 	cp $(BUILT_LIB) lib/
 	$(MAKE) --no-print-directory specify
-	$(MAKE) --no-print-directory derate DERATE_LIB=lib
+	$(MAKE) --no-print-directory derate
 	cp $(DERATE) lib/
 
 specify:

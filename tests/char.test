@@ -15,13 +15,6 @@ proc casePath {name} {
     return [file join $::cases $name]
 }
 
-proc readFile {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Copy a Verilog model into a scratch folder of its own under the name its cell needs
 proc copyModel {source folder name} {
     set target [file join $::scratch $folder]
@@ -291,20 +284,20 @@ tcltest::test char-library-sta-committed {OpenSTA reads both committed Liberty f
 # Liberty parser
 
 tcltest::test char-parse-good {the specify test Liberty parses as one library} -body {
-    set library [liberty::parse [readFile [casePath specify.lib]]]
+    set library [liberty::parse [char::readText [casePath specify.lib] file]]
     list [llength $library] [lrange [lindex $library 0] 0 2]
 } -result {1 {group library char_test}}
 
 tcltest::test char-parse-unterminated {a string that is never closed fails} -body {
-    liberty::parse [readFile [casePath unterminated.lib]]
+    liberty::parse [char::readText [casePath unterminated.lib] file]
 } -returnCodes error -result {Liberty: unterminated string}
 
 tcltest::test char-parse-open-brace {a file that ends inside a group fails} -body {
-    liberty::parse [readFile [casePath open_brace.lib]]
+    liberty::parse [char::readText [casePath open_brace.lib] file]
 } -returnCodes error -result {Liberty: the text ends early}
 
 tcltest::test char-parse-close-brace {a closing brace too many fails} -body {
-    liberty::parse [readFile [casePath close_brace.lib]]
+    liberty::parse [char::readText [casePath close_brace.lib] file]
 } -returnCodes error -result "Liberty: unexpected '\}' after the last group"
 
 # Timing arcs
@@ -444,22 +437,22 @@ set specifyLib [casePath specify.lib]
 tcltest::test char-specify-add {a model without a specify block gets the cell_rise and cell_fall entries at 0.04 ns, 0.004 pF} -body {
     set path [copyModel [casePath tl_inv_1_bare.v] add tl_inv_1.v]
     char::writeSpecify $specifyLib $path
-    expr {[readFile $path] eq [readFile [casePath tl_inv_1_specified.v]] ? "as expected" : [readFile $path]}
+    expr {[char::readText $path file] eq [char::readText [casePath tl_inv_1_specified.v] file] ? "as expected" : [char::readText $path file]}
 } -result {as expected}
 
 tcltest::test char-specify-replace {a written block is replaced, and a second run changes nothing} -body {
     set path [copyModel [file join $root cells tl_inv_1 tl_inv_1.v] replace tl_inv_1.v]
     char::writeSpecify $specifyLib $path
-    set first [readFile $path]
+    set first [char::readText $path file]
     char::writeSpecify $specifyLib $path
-    list [expr {$first eq [readFile [casePath tl_inv_1_specified.v]]}] [expr {[readFile $path] eq $first}]
+    list [expr {$first eq [char::readText [casePath tl_inv_1_specified.v] file]}] [expr {[char::readText $path file] eq $first}]
 } -result {1 1}
 
 tcltest::test char-specify-no-cell {a Liberty without the model's cell fails and leaves the model alone} -body {
     set source [file join $root cells tl_tap_1 tl_tap_1.v]
     set path [copyModel $source nocell tl_tap_1.v]
     list [catch {char::writeSpecify $specifyLib $path} message] $message \
-        [expr {[readFile $path] eq [readFile $source]}]
+        [expr {[char::readText $path file] eq [char::readText $source file]}]
 } -result {1 {no cell tl_tap_1 in the Liberty} 1}
 
 tcltest::test char-specify-no-point {a cell_fall table without a load of 0.004 pF fails} -body {
@@ -480,9 +473,9 @@ tcltest::test char-specify-no-liberty {a missing Liberty fails} -body {
 # Committed views
 
 tcltest::test char-committed-specify {the specify block of tl_inv_1.v is the one the committed tt Liberty gives} -body {
-    set library [liberty::parse [readFile [file join $root lib tolas__tt_025C_1v80.lib]]]
+    set library [liberty::parse [char::readText [file join $root lib tolas__tt_025C_1v80.lib] file]]
     set expected [char::specifyBlock $library tl_inv_1]
-    set model [readFile [file join $root cells tl_inv_1 tl_inv_1.v]]
+    set model [char::readText [file join $root cells tl_inv_1 tl_inv_1.v] file]
     if {![regexp {    // Specify block written by char/char.tcl.*?    endspecify\n} $model found]} {
         set found ""
     }

@@ -1,6 +1,6 @@
 # Tolas build and test
 
-CELLS := tl_inv_1 tl_tap_1 tl_fill_1
+CELLS := tl_inv_1 tl_nand2_1 tl_tap_1 tl_fill_1
 
 # ngspice links libgomp, whose spinning threads slowed two decks sharing two cores by 30 to 70 times
 export OMP_WAIT_POLICY := passive
@@ -15,7 +15,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 CDL := $(CELLS:%=build/cdl/%.cdl)
 LAYOUTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
 
-LOGIC_CELLS := tl_inv_1
+LOGIC_CELLS := tl_inv_1 tl_nand2_1
 EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 CORNERS := tt ss
 LIBERTY := tolas__tt_025C_1v80 tolas__ss_100C_1v80
@@ -26,11 +26,11 @@ BLOCKS := chain
 OPENROAD := openroad -exit -no_init -no_splash
 FLOW_THREADS ?= 2
 
-.PHONY: all views lib block sdf test signoff template lef-update lib-update specify clean derate
+.PHONY: all views lib block sdf test signoff template lef-update lib-update specify clean derate bench bench-update
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: views lib block derate sdf
+all: views lib block derate sdf bench
 
 views: $(GDS) $(LEF) $(CDL)
 
@@ -139,6 +139,24 @@ build/block/$(1)/$(1)_$(2).sdf: build/block/$(1)/$(1).def flow/sdf.tcl char/sdf.
 	    lib/tolas_derate_$(2).sdc $$@
 endef
 $(foreach block,$(BLOCKS),$(foreach corner,$(CORNERS),$(eval $(call sdf_rule,$(block),$(corner)))))
+
+# Write the benches afresh and compare them with the committed decks, which signoff runs
+BENCHES := static
+BUILT_BENCHES := $(BENCHES:%=build/benches/%.sp)
+
+bench: $(BUILT_BENCHES)
+	@for deck in $(BENCHES); do \
+	    cmp -s benches/$$deck.sp build/benches/$$deck.sp \
+	    || { echo "benches/$$deck.sp differs from what benches/gen.tcl writes: run make bench-update"; exit 1; }; \
+	done
+	@echo "bench: $(BENCHES) equal to benches/gen.tcl's"
+
+$(BUILT_BENCHES) &: benches/gen.tcl char/setup.tcl char/decks.tcl signoff/tolas.limits.toml \
+        $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/$(cell).spice)
+	$(TCLSH) benches/gen.tcl build/benches
+
+bench-update: $(BUILT_BENCHES)
+	cp $(BUILT_BENCHES) benches/
 
 # Copy rebuilt LEF over the committed views, for a change that moves them
 lef-update: $(LEF)

@@ -1,4 +1,4 @@
-# Chain derates of tl_inv_1
+# Chain derates of the logic cells
 
 set here [file dirname [file normalize [info script]]]
 foreach part {setup decks read liberty} {
@@ -8,11 +8,10 @@ foreach part {setup decks read liberty} {
 namespace eval chain {
     variable root $::char::root
     variable build [file join $root build derate]
-    variable cell tl_inv_1
 
-    # Fanout of each stage: the stage drives the next one and the rest as open tl_inv_1 inputs
-    # The alternating chains hold a fanout-4 stage driven by a fanout-1 stage, whose fast edge in the
-    # tables leaves the next rise far more optimistic than in the uniform chains
+    # Fanout of each stage: the stage drives the next one and the rest as open inputs of the same cell
+    # and pin. The alternating chains hold a fanout-4 stage driven by a fanout-1 stage, whose fast edge
+    # in the tables leaves the next rise far more optimistic than in the uniform chains.
     variable fitting {
         fanout1 {1 1 1 1 1 1}
         fanout4 {4 4 4 4 4 4}
@@ -26,6 +25,11 @@ namespace eval chain {
         fixture63 {1 4}
     }
 
+    # Unfitted chains of a cell with more than one input, whose stages take the inputs in turn
+    variable mixed {
+        fanout1_mixed {1 1 1 1 1 1}
+    }
+
     variable inputSlew 0.04
     variable maxStep 5e-12
 
@@ -34,11 +38,77 @@ namespace eval chain {
     variable tailPerStage 1e-9
 }
 
-# List every chain with its fanouts
-proc chain::chains {} {
+# Describe a chain: its cell, the input pin of each stage, and the fanout of each stage
+proc chain::make {cell pins fanouts} {
+    if {[llength $pins] == 1} {
+        set pins [lrepeat [llength $fanouts] $pins]
+    }
+    if {[llength $pins] != [llength $fanouts]} {
+        error "chain of $cell: [llength $pins] pins for [llength $fanouts] stages"
+    }
+    return [dict create cell $cell pins $pins fanouts $fanouts]
+}
+
+# Ports of a cell from its schematic, and its output
+proc chain::ports {cell} {
+    variable root
+    set ports [string toupper [char::ports [file join $root cells $cell $cell.spice] $cell]]
+    set outputs [dict keys [dict get $char::cells $cell]]
+    if {[llength $outputs] != 1} {
+        error "$cell has [llength $outputs] outputs; chains take cells of one"
+    }
+    set inputs [lsearch -all -inline -not -regexp $ports "^([join [concat $outputs PHI PHIB VGND] |])\$"]
+    return [list $ports $inputs [lindex $outputs 0]]
+}
+
+# Levels of the other inputs while one input switches an inverting stage: the first side state of its arc
+proc chain::sides {cell pin} {
+    lassign [ports $cell] ports inputs output
+    foreach arc [char::arcs $inputs $output [dict get $char::cells $cell $output]] {
+        if {[dict get $arc related] ne $pin} {
+            continue
+        }
+        if {[dict get $arc sense] ne "negative_unate"} {
+            error "$cell: the arc from $pin does not invert, and chains of such stages are not written yet"
+        }
+        return [lindex [dict get $arc states] 0]
+    }
+    error "$cell: input $pin moves no output"
+}
+
+# List every chain of every logic cell: {fitting unfitted} each as name -> chain
+proc chain::plan {} {
     variable fitting
     variable unfitted
-    return [dict merge $fitting $unfitted]
+    variable mixed
+    set plan [dict create fitting {} unfitted {}]
+    foreach cell [dict keys $char::cells] {
+        lassign [ports $cell] ports inputs
+        foreach pin $inputs {
+            dict for {kind fanouts} $fitting {
+                dict set plan fitting $cell/$pin/$kind [make $cell $pin $fanouts]
+            }
+            dict for {kind fanouts} $unfitted {
+                dict set plan unfitted $cell/$pin/$kind [make $cell $pin $fanouts]
+            }
+        }
+        if {[llength $inputs] > 1} {
+            dict for {kind fanouts} $mixed {
+                set pins {}
+                foreach fanout $fanouts {
+                    lappend pins [lindex $inputs [expr {[llength $pins] % [llength $inputs]}]]
+                }
+                dict set plan unfitted $cell/[join $inputs ""]/$kind [make $cell $pins $fanouts]
+            }
+        }
+    }
+    return $plan
+}
+
+# List every chain
+proc chain::chains {} {
+    set plan [plan]
+    return [dict merge [dict get $plan fitting] [dict get $plan unfitted]]
 }
 
 # Give the other edge
@@ -68,37 +138,91 @@ proc chain::dummies {fanouts position} {
     return [expr {$position == [llength $fanouts] ? $fanout : $fanout - 1}]
 }
 
+# Nets of one stage or load in port order: its input, the side inputs tied to PHI or VGND, its output
+proc chain::stageNets {cell pin from to {verilog 0}} {
+    lassign [ports $cell] ports inputs output
+    set sides [sides $cell $pin]
+    set nets {}
+    foreach port $ports {
+        if {$port eq $pin} {
+            set net $from
+        } elseif {$port eq $output} {
+            set net $to
+        } elseif {[dict exists $sides $port]} {
+            if {$verilog} {
+                set net [expr {[dict get $sides $port] ? "1'b1" : "1'b0"}]
+            } else {
+                set net [expr {[dict get $sides $port] ? "phi" : "vgnd"}]
+            }
+        } else {
+            set net [string tolower $port]
+        }
+        lappend nets $port $net
+    }
+    return $nets
+}
+
+# Input pin of the loads of a stage: that of the next stage, or the stage's own at the end
+proc chain::loadPin {chain position} {
+    set pins [dict get $chain pins]
+    set next [expr {min($position, [llength $pins] - 1)}]
+    return [lindex $pins $next]
+}
+
 # Write the stages and loads as SPICE instances
-proc chain::spiceInstances {fanouts} {
-    variable cell
+proc chain::spiceInstances {chain} {
+    set cell [dict get $chain cell]
+    set fanouts [dict get $chain fanouts]
     set count [llength $fanouts]
     set text ""
     for {set position 1} {$position <= $count} {incr position} {
         set from [net [expr {$position - 1}] $count]
         set to [net $position $count]
-        append text "xs$position $from $to phi phib vgnd $cell\n"
+        set pin [lindex [dict get $chain pins] [expr {$position - 1}]]
+        append text "xs$position [join [dict values [stageNets $cell $pin $from $to]]] $cell\n"
         for {set load 1} {$load <= [dummies $fanouts $position]} {incr load} {
-            append text "xl${position}_$load $to l${position}_$load phi phib vgnd $cell\n"
+            set nets [stageNets $cell [loadPin $chain $position] $to l${position}_$load]
+            append text "xl${position}_$load [join [dict values $nets]] $cell\n"
         }
     }
     return $text
 }
 
+# Name a chain's Verilog module
+proc chain::module {name} {
+    return [string map {/ _} $name]
+}
+
 # Write the chain as a Verilog module
-proc chain::verilog {name fanouts} {
-    variable cell
+proc chain::verilog {name chain} {
+    set cell [dict get $chain cell]
+    set fanouts [dict get $chain fanouts]
     set count [llength $fanouts]
-    set text "// Chain $name of $cell, written by char/chain.tcl\n"
-    append text "module $name (in, out);\n  input in;\n  output out;\n"
+    lassign [ports $cell] ports inputs output
+    set text "// Chain $name, written by char/chain.tcl\n"
+    append text "module [module $name] (in, out);\n  input in;\n  output out;\n"
     for {set position 1} {$position < $count} {incr position} {
         append text "  wire n$position;\n"
     }
     for {set position 1} {$position <= $count} {incr position} {
         set from [net [expr {$position - 1}] $count]
         set to [net $position $count]
-        append text "  $cell s$position (.A($from), .Y($to));\n"
+        set pin [lindex [dict get $chain pins] [expr {$position - 1}]]
+        set connections {}
+        dict for {port net} [stageNets $cell $pin $from $to 1] {
+            if {$port ni {PHI PHIB VGND}} {
+                lappend connections .$port\($net\)
+            }
+        }
+        append text "  $cell s$position ([join $connections {, }]);\n"
         for {set load 1} {$load <= [dummies $fanouts $position]} {incr load} {
-            append text "  $cell l${position}_$load (.A($to), .Y());\n"
+            set connections {}
+            dict for {port net} [stageNets $cell [loadPin $chain $position] $to "" 1] {
+                if {$port ni {PHI PHIB VGND}} {
+                    lappend connections .$port\($net\)
+                }
+            }
+            append text "  $cell l${position}_$load ([join $connections {, }]);\n"
         }
     }
     append text "endmodule\n"
@@ -106,20 +230,19 @@ proc chain::verilog {name fanouts} {
 }
 
 # Write one chain's deck: the input rises, then falls, each from the DC state
-proc chain::deck {corner name fanouts netlist {waves 0}} {
-    variable cell
+proc chain::deck {corner name chain netlist {waves 0}} {
     variable inputSlew
     variable maxStep
     variable tailFixed
     variable tailPerStage
-    set count [llength $fanouts]
+    set count [llength [dict get $chain fanouts]]
 
-    set text "* chain $name of $cell at $corner, written by char/chain.tcl\n"
+    set text "* chain $name at $corner, written by char/chain.tcl\n"
     append text [char::header $corner]
     append text ".include $netlist\n"
     append text "vphi phi 0 1.8\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
     append text "vin in 0 pwl(0 0 1 0)\n"
-    append text [spiceInstances $fanouts]
+    append text [spiceInstances $chain]
     append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
     append text ".control\n"
     set stages 0
@@ -162,14 +285,14 @@ proc chain::folder {corner name} {
 proc chain::writeDecks {} {
     variable root
     variable build
-    variable cell
-    set netlist [file join $root build extracted $cell.spice]
-    char::readText $netlist "extracted netlist of $cell"
     set decks {}
     foreach corner [dict keys $char::corners] {
-        dict for {name fanouts} [chains] {
+        dict for {name chain} [chains] {
+            set cell [dict get $chain cell]
+            set netlist [file join $root build extracted $cell.spice]
+            char::readText $netlist "extracted netlist of $cell"
             set folder [folder $corner $name]
-            lassign [deck $corner $name $fanouts $netlist] text
+            lassign [deck $corner $name $chain $netlist] text
             char::writeText [file join $folder deck.sp] $text
             lappend decks $folder "tclsh [file join $root char chain.tcl] progress $corner $name"
         }
@@ -205,7 +328,7 @@ proc chain::spiceDelays {log count} {
 
 # Check one deck's output and print its path delays
 proc chain::progress {corner name} {
-    set fanouts [dict get [chains] $name]
+    set fanouts [dict get [chains] $name fanouts]
     set delays [spiceDelays [file join [folder $corner $name] ngspice.log] [llength $fanouts]]
     set figures {}
     dict for {edge delay} [dict get $delays paths] {
@@ -232,15 +355,15 @@ proc chain::staScript {liberty verilog name sdc} {
 }
 
 # Time one chain in OpenSTA in its own folder and return the report
-proc chain::sta {folder liberty name fanouts {sdc ""}} {
+proc chain::sta {folder liberty name chain {sdc ""}} {
     char::readText $liberty Liberty
     if {$sdc ne ""} {
         char::readText $sdc "derate file"
     }
-    set verilog [file join $folder $name.v]
-    char::writeText $verilog [verilog $name $fanouts]
+    set verilog [file join $folder [module $name].v]
+    char::writeText $verilog [verilog $name $chain]
     set script [file join $folder sta.tcl]
-    char::writeText $script [staScript [file normalize $liberty] $verilog $name \
+    char::writeText $script [staScript [file normalize $liberty] $verilog [module $name] \
         [expr {$sdc eq "" ? "" : [file normalize $sdc]}]]
     set log [file join $folder sta.log]
     if {[catch {exec sta -no_init -no_splash -exit $script >$log 2>@1} message]} {
@@ -268,7 +391,7 @@ proc chain::dropLargeDerateWarnings {text sdc} {
 }
 
 # Read each stage's delay and the arrival at out from the report, keyed by the input edge
-proc chain::parseReport {text count} {
+proc chain::parseReport {text count {output Y}} {
     set number {(-?[0-9]+\.[0-9]+)}
     set paths {}
     set edge ""
@@ -294,7 +417,7 @@ proc chain::parseReport {text count} {
             error "OpenSTA report line $lineNumber: '$line' before any path"
         }
         if {[regexp "^\\s*$number\\s+$number\\s+(\[v^\])\\s+(\\S+) \\((\\S+)\\)$" $line -> delay time sign pin kind]} {
-            if {[regexp {^s([0-9]+)/Y$} $pin -> position]} {
+            if {[regexp "^s(\[0-9\]+)/$output\$" $pin -> position]} {
                 if {[dict exists $paths $edge stages $position]} {
                     error "OpenSTA report line $lineNumber: stage $position twice on the $edge path"
                 }
@@ -374,21 +497,35 @@ proc chain::fit {stages} {
     return $worst
 }
 
+# Fit each cell's stages apart: cell -> fit
+proc chain::fitCells {stages} {
+    set groups {}
+    foreach stage $stages {
+        dict lappend groups [dict get $stage cell] $stage
+    }
+    set fits {}
+    dict for {cell own} $groups {
+        dict set fits $cell [fit $own]
+    }
+    return $fits
+}
+
 # Time every stage of the fitting chains at every corner in ngspice and OpenSTA
 proc chain::stages {libertyFolder} {
-    variable fitting
     set stages {}
     foreach corner [dict keys $char::corners] {
         set liberty [libertyPath $libertyFolder $corner]
-        dict for {name fanouts} $fitting {
-            set count [llength $fanouts]
+        dict for {name chain} [dict get [plan] fitting] {
+            set count [llength [dict get $chain fanouts]]
             set folder [folder $corner $name]
             set spice [spiceDelays [file join $folder ngspice.log] $count]
-            set sta [parseReport [sta $folder $liberty $name $fanouts] $count]
+            set output [lindex [ports [dict get $chain cell]] 2]
+            set sta [parseReport [sta $folder $liberty $name $chain] $count $output]
             foreach first {rise fall} {
                 for {set position 1} {$position <= $count} {incr position} {
                     set input [stageEdge $first $position]
-                    lappend stages [dict create corner $corner chain $name first $first position $position \
+                    lappend stages [dict create corner $corner cell [dict get $chain cell] chain $name \
+                        first $first position $position \
                         input $input output [flip $input] \
                         spice [dict get $spice stages $first $position] \
                         sta [dict get $sta $first stages $position]]
@@ -399,22 +536,23 @@ proc chain::stages {libertyFolder} {
     return $stages
 }
 
-# Write a corner's derate file
-proc chain::derateText {corner fit libertyFolder} {
-    variable cell
+# Write a corner's derate file from each cell's fit
+proc chain::derateText {corner fits libertyFolder} {
     set library [dict get $char::corners $corner library]
-    set text "# Generated by char/chain.tcl from ngspice and OpenSTA runs on chains of extracted $cell\
-        at $corner, timed with $libertyFolder/$library.lib\n"
-    append text "\n# OpenSTA's -rise and -fall name the arc's input edge, so the rising output of $cell takes -fall\n"
-    foreach flag {rise fall} {
-        set output [flip $flag]
-        append text "set_timing_derate -late -cell_delay -$flag [dict get $fit $corner $output derate]\
-            \[get_lib_cells */$cell\]\n"
-    }
-    foreach flag {rise fall} {
-        set output [flip $flag]
-        append text "set_timing_derate -early -cell_delay -$flag\
-            [format %.2f [dict get $fit $corner $output early]] \[get_lib_cells */$cell\]\n"
+    set text "# Generated by char/chain.tcl from ngspice and OpenSTA runs on chains of the extracted\
+        [join [dict keys $fits] {, }] at $corner, timed with $libertyFolder/$library.lib\n"
+    append text "\n# OpenSTA's -rise and -fall name the arc's input edge, so the rising output of an inverting cell takes -fall\n"
+    dict for {cell fit} $fits {
+        foreach flag {rise fall} {
+            set output [flip $flag]
+            append text "set_timing_derate -late -cell_delay -$flag [dict get $fit $corner $output derate]\
+                \[get_lib_cells */$cell\]\n"
+        }
+        foreach flag {rise fall} {
+            set output [flip $flag]
+            append text "set_timing_derate -early -cell_delay -$flag\
+                [format %.2f [dict get $fit $corner $output early]] \[get_lib_cells */$cell\]\n"
+        }
     }
     return $text
 }
@@ -432,28 +570,30 @@ proc chain::stageTable {stages} {
     return $text
 }
 
-# Fit each corner's derates and write them with the table of stages
+# Fit each cell's derates at each corner and write them with the table of stages
 proc chain::writeDerates {libertyFolder} {
     variable build
     set stages [stages $libertyFolder]
-    set fit [fit $stages]
+    set fits [fitCells $stages]
     foreach corner [dict keys $char::corners] {
-        foreach edge {rise fall} {
-            if {![dict exists $fit $corner $edge]} {
-                error "no $edge stage at $corner"
+        dict for {cell fit} $fits {
+            foreach edge {rise fall} {
+                if {![dict exists $fit $corner $edge]} {
+                    error "no $edge stage of $cell at $corner"
+                }
+                set worst [dict get $fit $corner $edge]
+                set stage [dict get $worst stage]
+                puts [format "chain %s %s: output %s derate %s, largest ratio %.4f at %s stage %d (input %s)" \
+                    $corner $cell $edge [dict get $worst derate] [dict get $worst ratio] \
+                    [dict get $stage chain] [dict get $stage position] [dict get $stage first]]
+                set fastest [dict get $worst fastest]
+                puts [format "chain %s %s: output %s early derate %.2f, least ratio %.4f at %s stage %d (input %s)" \
+                    $corner $cell $edge [dict get $worst early] [dict get $worst least] \
+                    [dict get $fastest chain] [dict get $fastest position] [dict get $fastest first]]
             }
-            set worst [dict get $fit $corner $edge]
-            set stage [dict get $worst stage]
-            puts [format "chain %s: output %s derate %s, largest ratio %.4f at %s stage %d (input %s)" \
-                $corner $edge [dict get $worst derate] [dict get $worst ratio] \
-                [dict get $stage chain] [dict get $stage position] [dict get $stage first]]
-            set fastest [dict get $worst fastest]
-            puts [format "chain %s: output %s early derate %.2f, least ratio %.4f at %s stage %d (input %s)" \
-                $corner $edge [dict get $worst early] [dict get $worst least] \
-                [dict get $fastest chain] [dict get $fastest position] [dict get $fastest first]]
         }
         set path [file join $build [derateName $corner]]
-        char::writeText $path [derateText $corner $fit $libertyFolder]
+        char::writeText $path [derateText $corner $fits $libertyFolder]
         puts "chain: wrote $path"
     }
     char::writeText [file join $build stages.md] [stageTable $stages]
@@ -527,16 +667,16 @@ proc chain::settle {paths rows} {
 # Check each unfitted path's derated OpenSTA delay against ngspice's
 proc chain::check {libertyFolder} {
     variable build
-    variable unfitted
     set paths {}
     foreach corner [dict keys $char::corners] {
         set liberty [libertyPath $libertyFolder $corner]
         set sdc [file join $build [derateName $corner]]
-        dict for {name fanouts} $unfitted {
-            set count [llength $fanouts]
+        dict for {name chain} [dict get [plan] unfitted] {
+            set count [llength [dict get $chain fanouts]]
             set folder [folder $corner $name]
             set spice [spiceDelays [file join $folder ngspice.log] $count]
-            set sta [parseReport [sta $folder $liberty $name $fanouts $sdc] $count]
+            set output [lindex [ports [dict get $chain cell]] 2]
+            set sta [parseReport [sta $folder $liberty $name $chain $sdc] $count $output]
             foreach edge {rise fall} {
                 lappend paths [dict create corner $corner name $name edge $edge \
                     spice [dict get $spice paths $edge] sta [dict get $sta $edge arrival]]

@@ -6,6 +6,7 @@ namespace eval char {
     # Logic cells and the Liberty function of each output
     variable cells {
         tl_inv_1 {Y !A}
+        tl_nand2_1 {Y !(A&B)}
     }
 
     # Corners of specification section 5

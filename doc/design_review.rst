@@ -3,7 +3,7 @@ Design review
 
 This table follows every finding of the design review of the Tolas plan (R1 to R11), the cases of the second
 review (Q1, Q2), what the tl_inv_1 probe found (P1), the review of the flow and timing revision (F1 to F3, T1
-to T4), and what characterisation found (C1 to C3). Each row gives the failing case, its severity, the fix or
+to T4), and what characterisation found (C1 to C4). Each row gives the failing case, its severity, the fix or
 the reason there is none, and the test or run that covers it. A cover that belongs to a later step of the order
 of work is named and marked as not built yet. The probe figures are those of the sizing report,
 reports/tl_inv_1_sizing.md, the block figures those of reports/first_block.md, and the timing figures those of
@@ -40,8 +40,9 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - tl_inv_1 was sized on the 6.3 fixture, first on the schematic and then on its extracted netlist, and is
        drawn with a 0.92 um pull-up, a 1.74 um pull-down and a 3.48 um D2. The extracted fixture reads 0.02%
        imbalance at tt from the settled state.
-     - tests/cases/tl_inv_1_probe.sp with tests/probe.test. Rows inv_1_rise_fall and buf_2_rise_fall: the
-       static bench is not built yet.
+     - tests/cases/tl_inv_1_probe.sp with tests/probe.test. Row inv_1_rise_fall in benches/static.sp, whose
+       fixture starts both delays from the settled state: 334.7 ps rise and 355.8 ps fall at tt, 6.3%
+       imbalance, met. Row buf_2_rise_fall: tl_buf_2 is not drawn yet.
    * - R4
      - serious
      - The output low keeps decaying through D2, so a rise from the settled low is 48% slower than one 6 ns
@@ -58,9 +59,11 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        arc would fail.
      - signoff/tolas.toml sets levels on the output only, Y = [0.72, 1.62]. Inputs swing from 0 to 1.8 V. The
        worst-level input case of 6.1 became the static rows.
-     - signoff logic passes for tl_inv_1 at tt and ss with these levels. The probe reads 1.80 V and 0.50 V at
-       the worst input levels on the extracted netlist. Rows CELL_static_low and CELL_static_high: the static
-       bench is not built yet.
+     - signoff logic passes for tl_inv_1 and tl_nand2_1 at tt and ss with these levels. benches/static.sp enters
+       every input vector from every other one at the worst levels, with twelve ordered pairs for tl_nand2_1,
+       and its rows are met: 0.499 and 1.799 V for tl_inv_1 and 0.485 and 1.799 V for tl_nand2_1 at tt (the
+       lows 0.465 and 0.450 V at ss). tests/bench.test checks the pairs and the worst picked in both orders.
+       The other cells' rows wait for their cells.
    * - R6
      - serious
      - tapcell leaves 25.76 um between taps and none at x = 0, and skips a tap master whose symmetry does not
@@ -107,11 +110,13 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        tl_inv_1 driver, so static timing would give rises several times too short.
      - The case holds on the extracted netlist. The specified tables stay as they are. char/chain.tcl fits late
        derates per output edge on extracted chains at fanouts of 1 and 4 and alternating 1 and 4, at tt and ss:
-       2.21 (rise) and 2.51 (fall) at tt, 1.92 and 2.14 at ss. The flow reads them; the specify blocks keep the
-       table delays (T4).
-     - make derate checks four unfitted chains stage by stage and whole at both corners. Every path is 40% to
-       171% pessimistic. One stage misses by 0.1% at tt and less than 0.02% at ss, listed on signoff/pending
-       (brief:derate rows). reports/tl_inv_1_char.md gives every figure.
+       2.21 (rise) and 2.51 (fall) at tt, 1.92 and 2.14 at ss for tl_inv_1, and 2.67 and 3.04 at tt, 2.38 and
+       2.56 at ss for tl_nand2_1, whose chains run on each input with the other at 1.8 V. The flow reads them;
+       the specify blocks keep the table delays (T4).
+     - make derate checks the unfitted chains of each cell and input, and a tl_nand2_1 chain that takes A and B
+       in turn, stage by stage and whole at both corners. Every path is 15% to 226% pessimistic. Eight stages
+       miss (C4), listed on signoff/pending (brief:derate rows). reports/tl_inv_1_char.md gives the
+       tl_inv_1 figures.
    * - Q2
      - serious
      - A 100 ps maximum step in the delay runs of static.sp can turn a 15% imbalance into a pass, since output
@@ -119,7 +124,8 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - The case holds: the extracted tl_inv_1 fixture reads 3.9% imbalance at 100 ps and 0.02% at 5 ps, with a
        rise 13 ps shorter. static.sp must run its delay measurements at 5 ps and keep 100 ps for adiabatic
        decks only.
-     - The probe itself runs at 5 ps. Pending row brief:bench:static_step: static.sp is not built yet.
+     - benches/static.sp runs one transient at a 5 ps maximum step (tran 5p with a 5p step ceiling), which
+       tests/bench.test checks in the written deck, and 6.3 is judged on it (6.3% at tt).
    * - P1
      - serious
      - Section 6.3 does not say what state the rise starts from. On the extracted tl_inv_1 at tt the rise from
@@ -129,7 +135,8 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        rise. No width meets both starts, because the two rises differ by more than 10%. The revised
        specification 6.3 starts each delay from the settled state and prints the rise 10 ns after the fall
        without a bound.
-     - Row inv_1_rise_fall, pending until the static bench exists.
+     - Row inv_1_rise_fall in benches/static.sp: 6.3% from the settled starts at tt, met. The deck also prints
+       the rise 10 ns after the fall, 241.0 ps, with 47.7% imbalance, which no row binds.
    * - F1
      - serious
      - In a routed block the kit's KLayout deck found 12 implant errors (nsdm.1, nsdm.2, psdm.1, psdm.2) where
@@ -138,7 +145,7 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - Every row cell carries nsdm below and psdm above y = 2.38 um over its whole width (tl_fill_1 from mask
        hints). tl_tap_1 keeps its tap implants in islands 0.38 um clear of its top and bottom edges and of the
        band of the same implant, so the bands run unbroken across it. The README describes the rule.
-     - check/corners.py with tests/corners.test: 324 quads of cells meeting at one point, both rails, both
+     - check/corners.py with tests/corners.test: 1024 quads of the four row cells meeting at one point, both rails, both
        mirror images, no marker. The cells before the fix failed 56 quads, and a tl_fill_1 stripped of its
        implants fails its 8 quads with tl_inv_1. signoff routed on the chain block: KLayout no violation.
        Pending row brief:abutment:corners (tool).
@@ -212,3 +219,12 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        because ngspice links libgomp, whose threads spin while they wait.
      - Every ngspice run of the Makefile sets OMP_WAIT_POLICY=passive.
      - .ci/run stage times: characterisation 15 s on two cores.
+   * - C4
+     - moderate
+     - The late derates of tl_nand2_1 are fitted on chains that switch one input with the other at 1.8 V.
+       A stage on B driven by a stage on A, in a chain that takes the inputs in turn, is 3.4% optimistic at tt
+       and 1.6% at ss, and the fanout-4 stage of a 1-1-4 chain on A is 6.0% and 4.9% optimistic, while every
+       whole path stays 15% to 123% pessimistic.
+     - None yet. One factor per cell and output edge cannot follow the driver's history, and the fit set
+       follows specification 6.2 (fanouts 1 and 4). The misses are listed with their figures.
+     - make derate: eight stages listed on signoff/pending (brief:derate rows), two of them tl_inv_1's.

@@ -10,8 +10,8 @@ set scratch [makeDirectory chain-scratch]
 set netlist [file join $root build extracted tl_inv_1.spice]
 set ttLiberty [file join $root lib tolas__tt_025C_1v80.lib]
 
-proc stage {corner output spice sta {chain fanout1}} {
-    return [dict create corner $corner chain $chain output $output spice $spice sta $sta]
+proc stage {corner output spice sta {chain fanout1} {cell tl_inv_1}} {
+    return [dict create corner $corner cell $cell chain $chain output $output spice $spice sta $sta]
 }
 
 # Run one deck in its own folder and return the path of its output
@@ -187,8 +187,8 @@ puts "chain: OpenSTA derate flag"
 test chain-sta-flag {a late -rise derate doubles exactly the falling-output arcs} -body {
     set sdc [file join $scratch rise2.sdc]
     char::writeText $sdc "set_timing_derate -late -cell_delay -rise 2.0 \[get_lib_cells */tl_inv_1\]\n"
-    set plain [chain::parseReport [chain::sta [file join $scratch plain] $ttLiberty stub {1 1 1}] 3]
-    set derated [chain::parseReport [chain::sta [file join $scratch derated] $ttLiberty stub {1 1 1} $sdc] 3]
+    set plain [chain::parseReport [chain::sta [file join $scratch plain] $ttLiberty stub [chain::make tl_inv_1 A {1 1 1}]] 3]
+    set derated [chain::parseReport [chain::sta [file join $scratch derated] $ttLiberty stub [chain::make tl_inv_1 A {1 1 1}] $sdc] 3]
     set found {}
     foreach edge {rise fall} {
         dict for {position delay} [dict get $plain $edge stages] {
@@ -204,7 +204,7 @@ test chain-sta-flag {a late -rise derate doubles exactly the falling-output arcs
 puts "chain: ngspice delays"
 test chain-meas-wave {the meas delay of one stage agrees with its waveform within 1 ps} -body {
     set folder [file join $scratch wave]
-    lassign [chain::deck tt single {1} $netlist 1] text
+    lassign [chain::deck tt single [chain::make tl_inv_1 A {1}] $netlist 1] text
     set delays [chain::spiceDelays [runDeck $folder $text] 1]
     set errors {}
     foreach edge {rise fall} {
@@ -230,7 +230,7 @@ test chain-spice-missing {a missing ngspice output fails} -body {
 } -returnCodes error -match glob -result {no ngspice output*}
 
 test chain-spice-include {a deck whose netlist is missing fails} -body {
-    lassign [chain::deck tt single {1} [file join $scratch nokit.spice] 0] text
+    lassign [chain::deck tt single [chain::make tl_inv_1 A {1}] [file join $scratch nokit.spice] 0] text
     chain::spiceDelays [runDeck [file join $scratch include] $text] 1
 } -returnCodes error -match glob -result {ngspice: *line *: *Could not find include file*}
 
@@ -238,7 +238,7 @@ test chain-spice-short {a run that stops before the output crosses fails} -body 
     set saved [list $chain::tailFixed $chain::tailPerStage]
     set chain::tailFixed 1e-11
     set chain::tailPerStage 0
-    lassign [chain::deck tt single {1} $netlist 0] text
+    lassign [chain::deck tt single [chain::make tl_inv_1 A {1}] $netlist 0] text
     lassign $saved chain::tailFixed chain::tailPerStage
     chain::spiceDelays [runDeck [file join $scratch short] $text] 1
 } -returnCodes error -match glob -result {ngspice: *measure*}
@@ -247,5 +247,65 @@ test chain-spice-count {an output of fewer stages than the chain fails} -body {
     set log [file join $scratch wave ngspice.log]
     chain::spiceDelays $log 2
 } -returnCodes error -match glob -result {*: 2 of 4 stages}
+
+# Chains of every logic cell
+puts "chain: chains of each cell"
+test chain-make-count {a pin list that does not match the stages fails} -body {
+    chain::make tl_nand2_1 {A B} {1 1 1}
+} -returnCodes error -result {chain of tl_nand2_1: 2 pins for 3 stages}
+
+test chain-plan-cells {each input of each cell has the fitting chains, and a cell of two inputs a mixed one} -body {
+    set plan [chain::plan]
+    list [llength [dict keys [dict get $plan fitting] tl_inv_1/*]] \
+        [llength [dict keys [dict get $plan fitting] tl_nand2_1/A/*]] \
+        [llength [dict keys [dict get $plan fitting] tl_nand2_1/B/*]] \
+        [dict get $plan unfitted tl_nand2_1/AB/fanout1_mixed pins] \
+        [llength [dict keys [dict get $plan unfitted] tl_inv_1/*]]
+} -result {4 4 4 {A B A B A B} 4}
+
+test chain-side-tied {the other input of a NAND stage is tied to PHI in SPICE and to 1 in Verilog} -body {
+    set chain [chain::make tl_nand2_1 B {1 2}]
+    list [chain::spiceInstances $chain] [regexp -all -inline -line {^  tl_nand2_1 .*$} [chain::verilog x $chain]]
+} -result {{xs1 phi in n1 phi phib vgnd tl_nand2_1
+xs2 phi n1 out phi phib vgnd tl_nand2_1
+xl2_1 phi out l2_1 phi phib vgnd tl_nand2_1
+xl2_2 phi out l2_2 phi phib vgnd tl_nand2_1
+} {{  tl_nand2_1 s1 (.A(1'b1), .B(in), .Y(n1));} {  tl_nand2_1 s2 (.A(1'b1), .B(n1), .Y(out));} {  tl_nand2_1 l2_1 (.A(1'b1), .B(out), .Y());} {  tl_nand2_1 l2_2 (.A(1'b1), .B(out), .Y());}}}
+
+test chain-load-pin {the loads of a stage take the next stage's input, and the last stage's its own} -body {
+    chain::spiceInstances [chain::make tl_nand2_1 {A B} {2 1}]
+} -result {xs1 in phi n1 phi phib vgnd tl_nand2_1
+xl1_1 phi n1 l1_1 phi phib vgnd tl_nand2_1
+xs2 phi n1 out phi phib vgnd tl_nand2_1
+xl2_1 phi out l2_1 phi phib vgnd tl_nand2_1
+}
+
+test chain-side-positive {a stage that does not invert fails} -body {
+    set saved $char::cells
+    dict set char::cells tl_inv_1 Y A
+    set failed [catch {chain::sides tl_inv_1 A} message]
+    set char::cells $saved
+    list $failed $message
+} -result {1 {tl_inv_1: the arc from A does not invert, and chains of such stages are not written yet}}
+
+test chain-fit-cells {each cell is fitted apart, whichever comes first} -body {
+    set inv [stage tt rise 0.15 0.1]
+    set nand [stage tt rise 0.12 0.1 fanout1 tl_nand2_1]
+    set first [chain::fitCells [list $inv $nand]]
+    set second [chain::fitCells [list $nand $inv]]
+    list [dict get $first tl_inv_1 tt rise derate] [dict get $first tl_nand2_1 tt rise derate] \
+        [dict get $second tl_inv_1 tt rise derate] [dict get $second tl_nand2_1 tt rise derate]
+} -result {1.50 1.20 1.50 1.20}
+
+test chain-derate-cells {the derate file holds the late and early lines of every cell} -body {
+    set fits [chain::fitCells [list [stage tt rise 0.15 0.1] [stage tt fall 0.12 0.1] \
+        [stage tt rise 0.13 0.1 fanout1 tl_nand2_1] [stage tt fall 0.11 0.1 fanout1 tl_nand2_1]]]
+    regexp -all -inline -line {^set_timing_derate -late .*$} [chain::derateText tt $fits lib]
+} -result {{set_timing_derate -late -cell_delay -rise 1.20 [get_lib_cells */tl_inv_1]} {set_timing_derate -late -cell_delay -fall 1.50 [get_lib_cells */tl_inv_1]} {set_timing_derate -late -cell_delay -rise 1.10 [get_lib_cells */tl_nand2_1]} {set_timing_derate -late -cell_delay -fall 1.30 [get_lib_cells */tl_nand2_1]}}
+
+test chain-report-output {a stage is read at the cell's output pin only} -body {
+    set text [char::readText [file join $cases report.txt] report]
+    chain::parseReport $text 3 X
+} -returnCodes error -match glob -result {OpenSTA report: no stage 1 on the rise path}
 
 cleanupTests

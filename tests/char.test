@@ -272,14 +272,16 @@ tcltest::test char-library-sta {OpenSTA reads the small library with no warning}
     staRead $path small
 } -result {0 {} {{read char_test/tl_inv_1}}}
 
-tcltest::test char-library-sta-committed {OpenSTA reads both committed Liberty files with no warning} -body {
+tcltest::test char-library-sta-committed {OpenSTA reads both committed Liberty files, every logic cell in each, with no warning} -body {
     set result {}
     foreach name {tolas__tt_025C_1v80 tolas__ss_100C_1v80} {
         puts "    reading lib/$name.lib with OpenSTA"
         lappend result {*}[staRead [file join $root lib $name.lib] $name]
     }
     return $result
-} -result {0 {} {{read tolas__tt_025C_1v80/tl_inv_1}} 0 {} {{read tolas__ss_100C_1v80/tl_inv_1}}}
+} -result [concat {*}[lmap name {tolas__tt_025C_1v80 tolas__ss_100C_1v80} {
+    list 0 {} [lmap cell [dict keys $char::cells] {list read $name/$cell}]
+}]]
 
 # Liberty parser
 

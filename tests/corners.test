@@ -287,7 +287,7 @@ tcltest::test corners-deck-nokit "a kit that is not there fails" -setup {
 # Built and planted cells
 
 case built "every quad of the built row cells is clean" {} "corners: PASS, exit 0" \
-    {"324 quads checked, 0 markers, 0 quads failing" "deck time *"}
+    {"1024 quads checked, 0 markers, 0 quads failing" "deck time *"}
 
 # Strip the implants from a copy of tl_fill_1
 proc plant {} {

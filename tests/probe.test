@@ -1,10 +1,10 @@
-# tl_inv_1 probe runner tests
+# Sizing probe runner tests
 
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set runner [file join $root tests cases tl_inv_1_probe.tcl]
+set runner [file join $root tests cases probe.tcl]
 source $runner
 set scratch [makeDirectory probe-scratch]
 
@@ -65,26 +65,35 @@ test probe-rows-order {rows keep their order and fields} -body {
 
 # Drawn widths
 test probe-widths-drawn {the default widths are those of the cell's schematic} -body {
-    probe::drawnWidths [file join $root cells tl_inv_1 tl_inv_1.spice]
+    probe::drawnWidths tl_inv_1 [file join $root cells tl_inv_1 tl_inv_1.spice]
 } -result {0.92 1.74 3.48}
 
 test probe-widths-missing {a schematic without D2 fails} -body {
-    probe::drawnWidths [fakeOutput nod2.spice ".subckt tl_inv_1 A Y PHI PHIB VGND\nxpu Y A PHI PHI p w=0.92 l=0.15\nxpd Y A X VGND n w=1.74 l=0.15\n.ends\n"]
+    probe::drawnWidths tl_inv_1 [fakeOutput nod2.spice ".subckt tl_inv_1 A Y PHI PHIB VGND\nxpu Y A PHI PHI p w=0.92 l=0.15\nxpd Y A X VGND n w=1.74 l=0.15\n.ends\n"]
 } -returnCodes error -result "no width of xd2 in [file join $scratch nod2.spice]"
 
 test probe-widths-garbled {a width that is not a number fails} -body {
-    probe::drawnWidths [fakeOutput badw.spice "xpu Y A PHI PHI p w=wide l=0.15\nxpd Y A X VGND n w=1.74\nxd2 X X PHIB VGND n w=3.48\n"]
+    probe::drawnWidths tl_inv_1 [fakeOutput badw.spice "xpu Y A PHI PHI p w=wide l=0.15\nxpd Y A X VGND n w=1.74\nxd2 X X PHIB VGND n w=3.48\n"]
 } -returnCodes error -match glob -result {no width of xpu*}
 
 # Command line
 test probe-usage {a wrong corner is a usage error} -body {
-    catch {exec tclsh $runner schematic ff} message options
+    catch {exec tclsh $runner tl_inv_1 schematic ff} message options
     list [lindex [dict get $options -errorcode] end] [string match usage:* $message]
 } -result {2 1}
 
+test probe-usage-cell {a cell with no probe is a usage error} -body {
+    catch {exec tclsh $runner tl_nor2_1 schematic tt} message options
+    list [lindex [dict get $options -errorcode] end] [string match usage:* $message]
+} -result {2 1}
+
+test probe-widths-nand2 {the NAND2's widths are those of its pull-up A, pull-down A and D2} -body {
+    probe::drawnWidths tl_nand2_1 [file join $root cells tl_nand2_1 tl_nand2_1.spice]
+} -result {0.92 1.74 6.96}
+
 test probe-netlist-missing {the extracted mode without a netlist fails} -body {
     set env(TOLAS_PROBE_NETLIST) [file join $scratch none.spice]
-    catch {exec tclsh $runner extracted tt} message options
+    catch {exec tclsh $runner tl_inv_1 extracted tt} message options
     unset env(TOLAS_PROBE_NETLIST)
     list [lindex [dict get $options -errorcode] end] [string match "*no *none.spice*" $message]
 } -result {1 1}
@@ -92,7 +101,7 @@ test probe-netlist-missing {the extracted mode without a netlist fails} -body {
 # Second measurement of one point, from the written waveform
 test probe-delays-interpolated {the deck's delays equal crossings read from its waveform} -body {
     puts "probe.test: running the schematic probe at tt"
-    set ::probeOutput [probe::run schematic tt "" "" "" 5p ""]
+    set ::probeOutput [probe::run tl_inv_1 schematic tt "" "" "" 5p ""]
     set row [lindex [probe::rows $::probeOutput] 0]
     set in [open [file join [file dirname $::probeOutput] fixture.txt]]
     set times {}

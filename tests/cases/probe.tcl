@@ -1,8 +1,20 @@
-# tl_inv_1 probe runner
+# Sizing probe runner
 
 namespace eval probe {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable temperature {tt 25 ss 100}
+
+    # Devices whose widths the sweep lists set: pull-up, pull-down and D2
+    variable devices {
+        tl_inv_1 {xpu xpd xd2}
+        tl_nand2_1 {xpa xna xd2}
+    }
+
+    # Extracted netlists that each probe deck includes besides its cell's
+    variable loads {
+        tl_inv_1 {}
+        tl_nand2_1 {tl_inv_1}
+    }
 }
 source [file join $probe::root char decks.tcl]
 
@@ -33,10 +45,11 @@ proc probe::rows {path} {
 }
 
 # Read the drawn widths of pull-up, pull-down and D2 from the cell's schematic
-proc probe::drawnWidths {path} {
+proc probe::drawnWidths {cell path} {
+    variable devices
     set text [char::readText $path schematic]
     set widths {}
-    foreach device {xpu xpd xd2} {
+    foreach device [dict get $devices $cell] {
         if {![regexp -line -nocase "^$device\\s.*\\sw=(\\S+)" $text -> width]
                 || ![string is double -strict $width]} {
             error "no width of $device in $path"
@@ -60,17 +73,18 @@ proc probe::table {rows} {
 }
 
 # Write the run folder and run ngspice in it; return the output file
-proc probe::run {mode corner wpList wnList wdList tmax netlist} {
+proc probe::run {cell mode corner wpList wnList wdList tmax netlist} {
     variable root
     variable temperature
+    variable loads
 
     set runName $mode-$corner
     if {$wpList eq ""} {
-        lassign [drawnWidths [file join $root cells tl_inv_1 tl_inv_1.spice]] wpList wnList wdList
+        lassign [drawnWidths $cell [file join $root cells $cell $cell.spice]] wpList wnList wdList
     } else {
         append runName -sweep
     }
-    set runDir [file join $root build probe tl_inv_1 $runName-$tmax]
+    set runDir [file join $root build probe $cell $runName-$tmax]
     file delete -force $runDir
     file mkdir $runDir
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -78,9 +92,16 @@ proc probe::run {mode corner wpList wnList wdList tmax netlist} {
     # Take the extracted netlist that signoff characterises
     if {$mode eq "extracted"} {
         if {![file exists $netlist]} {
-            error "no $netlist: run 'signoff extract signoff/tolas.toml tl_inv_1' first"
+            error "no $netlist: run 'signoff extract signoff/tolas.toml $cell' first"
         }
-        file copy $netlist [file join $runDir extracted.spice]
+        file copy $netlist [file join $runDir $cell.spice]
+        foreach load [dict get $loads $cell] {
+            set path [file join $root build extracted $load.spice]
+            if {![file exists $path]} {
+                error "no $path: run 'signoff extract signoff/tolas.toml $load' first"
+            }
+            file copy $path [file join $runDir $load.spice]
+        }
     }
 
     # Write models, cell and sweep lists
@@ -88,7 +109,7 @@ proc probe::run {mode corner wpList wnList wdList tmax netlist} {
     puts $setup "* probe set-up: $mode netlist at $corner"
     puts $setup ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $corner"
     puts $setup ".temp [dict get $temperature $corner]"
-    puts $setup ".include $root/tests/cases/tl_inv_1_probe_$mode.spice"
+    puts $setup ".include $root/tests/cases/${cell}_probe_$mode.spice"
     puts $setup ".control"
     puts $setup "set wpl = ( $wpList )"
     puts $setup "set wnl = ( $wnList )"
@@ -97,7 +118,7 @@ proc probe::run {mode corner wpList wnList wdList tmax netlist} {
     close $setup
 
     # Copy the deck with the chosen maximum step
-    set in [open [file join $root tests cases tl_inv_1_probe.sp]]
+    set in [open [file join $root tests cases ${cell}_probe.sp]]
     set deck [read $in]
     close $in
     if {[string first "tran 5p 40n" $deck] < 0} {
@@ -108,7 +129,7 @@ proc probe::run {mode corner wpList wnList wdList tmax netlist} {
     close $out
 
     # Run ngspice on one thread
-    puts "probe: $mode at $corner, step $tmax, in $runDir"
+    puts "probe: $cell $mode at $corner, step $tmax, in $runDir"
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $runDir
@@ -121,9 +142,9 @@ proc probe::run {mode corner wpList wnList wdList tmax netlist} {
 }
 
 if {[info script] eq $::argv0} {
-    set usage "usage: tclsh tests/cases/tl_inv_1_probe.tcl schematic|extracted tt|ss ?wp-list wn-list wd-list? ?tmax?"
-    lassign $argv mode corner wpList wnList wdList tmax
-    if {[llength $argv] ni {2 5 6} || $mode ni {schematic extracted}
+    set usage "usage: tclsh tests/cases/probe.tcl CELL schematic|extracted tt|ss ?wp-list wn-list wd-list? ?tmax?"
+    lassign $argv cell mode corner wpList wnList wdList tmax
+    if {[llength $argv] ni {3 6 7} || ![dict exists $probe::devices $cell] || $mode ni {schematic extracted}
             || ![dict exists $probe::temperature $corner]} {
         puts stderr $usage
         exit 2
@@ -131,11 +152,11 @@ if {[info script] eq $::argv0} {
     if {$tmax eq ""} {
         set tmax 5p
     }
-    set netlist [file join $probe::root build extracted tl_inv_1.spice]
+    set netlist [file join $probe::root build extracted $cell.spice]
     if {[info exists env(TOLAS_PROBE_NETLIST)]} {
         set netlist $env(TOLAS_PROBE_NETLIST)
     }
-    if {[catch {probe::table [probe::rows [probe::run $mode $corner $wpList $wnList $wdList $tmax $netlist]]} message]} {
+    if {[catch {probe::table [probe::rows [probe::run $cell $mode $corner $wpList $wnList $wdList $tmax $netlist]]} message]} {
         puts stderr "probe: $message"
         exit 1
     }

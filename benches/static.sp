@@ -1,0 +1,165 @@
+* Static bench (specification 6.1 and 6.3), written by benches/gen.tcl: edit the writer, not this deck
+
+.param vdd=1.8
+
+* static mode: PHI at vdd, PHIB and VGND at 0 V
+vphi phi 0 {vdd}
+vphib phib 0 0
+vgnd vgnd 0 0
+
+* tl_inv_1: every vector entered from every other at 0.72 and 1.62 V
+vinv_1_0_1_a inv_1_0_1_a 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+xinv_1_0_1 inv_1_0_1_a inv_1_0_1_y phi phib vgnd tl_inv_1
+xinv_1_0_1l1 inv_1_0_1_y inv_1_0_1_y_l1 phi phib vgnd tl_inv_1
+xinv_1_0_1l2 inv_1_0_1_y inv_1_0_1_y_l2 phi phib vgnd tl_inv_1
+xinv_1_0_1l3 inv_1_0_1_y inv_1_0_1_y_l3 phi phib vgnd tl_inv_1
+xinv_1_0_1l4 inv_1_0_1_y inv_1_0_1_y_l4 phi phib vgnd tl_inv_1
+vinv_1_1_0_a inv_1_1_0_a 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+xinv_1_1_0 inv_1_1_0_a inv_1_1_0_y phi phib vgnd tl_inv_1
+xinv_1_1_0l1 inv_1_1_0_y inv_1_1_0_y_l1 phi phib vgnd tl_inv_1
+xinv_1_1_0l2 inv_1_1_0_y inv_1_1_0_y_l2 phi phib vgnd tl_inv_1
+xinv_1_1_0l3 inv_1_1_0_y inv_1_1_0_y_l3 phi phib vgnd tl_inv_1
+xinv_1_1_0l4 inv_1_1_0_y inv_1_1_0_y_l4 phi phib vgnd tl_inv_1
+
+* tl_nand2_1: every vector entered from every other at 0.72 and 1.62 V
+vnand2_1_00_01_a nand2_1_00_01_a 0 pwl(0 0.72 1n 0.72 1.1n 0.72)
+vnand2_1_00_01_b nand2_1_00_01_b 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+xnand2_1_00_01 nand2_1_00_01_a nand2_1_00_01_b nand2_1_00_01_y phi phib vgnd tl_nand2_1
+xnand2_1_00_01l1 nand2_1_00_01_y nand2_1_00_01_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_00_01l2 nand2_1_00_01_y nand2_1_00_01_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_00_01l3 nand2_1_00_01_y nand2_1_00_01_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_00_01l4 nand2_1_00_01_y nand2_1_00_01_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_00_10_a nand2_1_00_10_a 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+vnand2_1_00_10_b nand2_1_00_10_b 0 pwl(0 0.72 1n 0.72 1.1n 0.72)
+xnand2_1_00_10 nand2_1_00_10_a nand2_1_00_10_b nand2_1_00_10_y phi phib vgnd tl_nand2_1
+xnand2_1_00_10l1 nand2_1_00_10_y nand2_1_00_10_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_00_10l2 nand2_1_00_10_y nand2_1_00_10_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_00_10l3 nand2_1_00_10_y nand2_1_00_10_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_00_10l4 nand2_1_00_10_y nand2_1_00_10_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_00_11_a nand2_1_00_11_a 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+vnand2_1_00_11_b nand2_1_00_11_b 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+xnand2_1_00_11 nand2_1_00_11_a nand2_1_00_11_b nand2_1_00_11_y phi phib vgnd tl_nand2_1
+xnand2_1_00_11l1 nand2_1_00_11_y nand2_1_00_11_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_00_11l2 nand2_1_00_11_y nand2_1_00_11_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_00_11l3 nand2_1_00_11_y nand2_1_00_11_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_00_11l4 nand2_1_00_11_y nand2_1_00_11_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_01_00_a nand2_1_01_00_a 0 pwl(0 0.72 1n 0.72 1.1n 0.72)
+vnand2_1_01_00_b nand2_1_01_00_b 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+xnand2_1_01_00 nand2_1_01_00_a nand2_1_01_00_b nand2_1_01_00_y phi phib vgnd tl_nand2_1
+xnand2_1_01_00l1 nand2_1_01_00_y nand2_1_01_00_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_01_00l2 nand2_1_01_00_y nand2_1_01_00_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_01_00l3 nand2_1_01_00_y nand2_1_01_00_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_01_00l4 nand2_1_01_00_y nand2_1_01_00_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_01_10_a nand2_1_01_10_a 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+vnand2_1_01_10_b nand2_1_01_10_b 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+xnand2_1_01_10 nand2_1_01_10_a nand2_1_01_10_b nand2_1_01_10_y phi phib vgnd tl_nand2_1
+xnand2_1_01_10l1 nand2_1_01_10_y nand2_1_01_10_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_01_10l2 nand2_1_01_10_y nand2_1_01_10_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_01_10l3 nand2_1_01_10_y nand2_1_01_10_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_01_10l4 nand2_1_01_10_y nand2_1_01_10_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_01_11_a nand2_1_01_11_a 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+vnand2_1_01_11_b nand2_1_01_11_b 0 pwl(0 1.62 1n 1.62 1.1n 1.62)
+xnand2_1_01_11 nand2_1_01_11_a nand2_1_01_11_b nand2_1_01_11_y phi phib vgnd tl_nand2_1
+xnand2_1_01_11l1 nand2_1_01_11_y nand2_1_01_11_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_01_11l2 nand2_1_01_11_y nand2_1_01_11_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_01_11l3 nand2_1_01_11_y nand2_1_01_11_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_01_11l4 nand2_1_01_11_y nand2_1_01_11_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_10_00_a nand2_1_10_00_a 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+vnand2_1_10_00_b nand2_1_10_00_b 0 pwl(0 0.72 1n 0.72 1.1n 0.72)
+xnand2_1_10_00 nand2_1_10_00_a nand2_1_10_00_b nand2_1_10_00_y phi phib vgnd tl_nand2_1
+xnand2_1_10_00l1 nand2_1_10_00_y nand2_1_10_00_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_10_00l2 nand2_1_10_00_y nand2_1_10_00_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_10_00l3 nand2_1_10_00_y nand2_1_10_00_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_10_00l4 nand2_1_10_00_y nand2_1_10_00_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_10_01_a nand2_1_10_01_a 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+vnand2_1_10_01_b nand2_1_10_01_b 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+xnand2_1_10_01 nand2_1_10_01_a nand2_1_10_01_b nand2_1_10_01_y phi phib vgnd tl_nand2_1
+xnand2_1_10_01l1 nand2_1_10_01_y nand2_1_10_01_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_10_01l2 nand2_1_10_01_y nand2_1_10_01_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_10_01l3 nand2_1_10_01_y nand2_1_10_01_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_10_01l4 nand2_1_10_01_y nand2_1_10_01_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_10_11_a nand2_1_10_11_a 0 pwl(0 1.62 1n 1.62 1.1n 1.62)
+vnand2_1_10_11_b nand2_1_10_11_b 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+xnand2_1_10_11 nand2_1_10_11_a nand2_1_10_11_b nand2_1_10_11_y phi phib vgnd tl_nand2_1
+xnand2_1_10_11l1 nand2_1_10_11_y nand2_1_10_11_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_10_11l2 nand2_1_10_11_y nand2_1_10_11_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_10_11l3 nand2_1_10_11_y nand2_1_10_11_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_10_11l4 nand2_1_10_11_y nand2_1_10_11_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_11_00_a nand2_1_11_00_a 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+vnand2_1_11_00_b nand2_1_11_00_b 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+xnand2_1_11_00 nand2_1_11_00_a nand2_1_11_00_b nand2_1_11_00_y phi phib vgnd tl_nand2_1
+xnand2_1_11_00l1 nand2_1_11_00_y nand2_1_11_00_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_11_00l2 nand2_1_11_00_y nand2_1_11_00_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_11_00l3 nand2_1_11_00_y nand2_1_11_00_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_11_00l4 nand2_1_11_00_y nand2_1_11_00_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_11_01_a nand2_1_11_01_a 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+vnand2_1_11_01_b nand2_1_11_01_b 0 pwl(0 1.62 1n 1.62 1.1n 1.62)
+xnand2_1_11_01 nand2_1_11_01_a nand2_1_11_01_b nand2_1_11_01_y phi phib vgnd tl_nand2_1
+xnand2_1_11_01l1 nand2_1_11_01_y nand2_1_11_01_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_11_01l2 nand2_1_11_01_y nand2_1_11_01_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_11_01l3 nand2_1_11_01_y nand2_1_11_01_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_11_01l4 nand2_1_11_01_y nand2_1_11_01_y_l4 phi phib vgnd tl_inv_1
+vnand2_1_11_10_a nand2_1_11_10_a 0 pwl(0 1.62 1n 1.62 1.1n 1.62)
+vnand2_1_11_10_b nand2_1_11_10_b 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+xnand2_1_11_10 nand2_1_11_10_a nand2_1_11_10_b nand2_1_11_10_y phi phib vgnd tl_nand2_1
+xnand2_1_11_10l1 nand2_1_11_10_y nand2_1_11_10_y_l1 phi phib vgnd tl_inv_1
+xnand2_1_11_10l2 nand2_1_11_10_y nand2_1_11_10_y_l2 phi phib vgnd tl_inv_1
+xnand2_1_11_10l3 nand2_1_11_10_y nand2_1_11_10_y_l3 phi phib vgnd tl_inv_1
+xnand2_1_11_10l4 nand2_1_11_10_y nand2_1_11_10_y_l4 phi phib vgnd tl_inv_1
+
+* tl_inv_1 in the 6.3 fixture: an ideal 50 ps ramp, a tl_inv_1 driver and four tl_inv_1 loads
+vinv_1_rin inv_1_rin 0 pwl(0 0 1n 0 1.05n {vdd})
+vinv_1_fin inv_1_fin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 11n 0 11.05n {vdd})
+xinv_1_rdrv inv_1_rin inv_1_ra phi phib vgnd tl_inv_1
+xinv_1_rdut inv_1_ra inv_1_ry phi phib vgnd tl_inv_1
+xinv_1_rl1 inv_1_ry inv_1_ry_l1 phi phib vgnd tl_inv_1
+xinv_1_rl2 inv_1_ry inv_1_ry_l2 phi phib vgnd tl_inv_1
+xinv_1_rl3 inv_1_ry inv_1_ry_l3 phi phib vgnd tl_inv_1
+xinv_1_rl4 inv_1_ry inv_1_ry_l4 phi phib vgnd tl_inv_1
+xinv_1_fdrv inv_1_fin inv_1_fa phi phib vgnd tl_inv_1
+xinv_1_fdut inv_1_fa inv_1_fy phi phib vgnd tl_inv_1
+xinv_1_fl1 inv_1_fy inv_1_fy_l1 phi phib vgnd tl_inv_1
+xinv_1_fl2 inv_1_fy inv_1_fy_l2 phi phib vgnd tl_inv_1
+xinv_1_fl3 inv_1_fy inv_1_fy_l3 phi phib vgnd tl_inv_1
+xinv_1_fl4 inv_1_fy inv_1_fy_l4 phi phib vgnd tl_inv_1
+
+* one transient from the settled state of every first vector, at a 5 ps maximum step
+.control
+tran 5p 14.1n 0 5p
+meas tran l_inv_1_0_1_y find v(inv_1_0_1_y) at=11.1n
+meas tran l_inv_1_1_0_y find v(inv_1_1_0_y) at=11.1n
+let inv_1_low = l_inv_1_0_1_y
+let inv_1_high = l_inv_1_1_0_y
+echo "inv_1_low_V = $&inv_1_low"
+echo "inv_1_high_V = $&inv_1_high"
+meas tran l_nand2_1_00_01_y find v(nand2_1_00_01_y) at=11.1n
+meas tran l_nand2_1_00_10_y find v(nand2_1_00_10_y) at=11.1n
+meas tran l_nand2_1_00_11_y find v(nand2_1_00_11_y) at=11.1n
+meas tran l_nand2_1_01_00_y find v(nand2_1_01_00_y) at=11.1n
+meas tran l_nand2_1_01_10_y find v(nand2_1_01_10_y) at=11.1n
+meas tran l_nand2_1_01_11_y find v(nand2_1_01_11_y) at=11.1n
+meas tran l_nand2_1_10_00_y find v(nand2_1_10_00_y) at=11.1n
+meas tran l_nand2_1_10_01_y find v(nand2_1_10_01_y) at=11.1n
+meas tran l_nand2_1_10_11_y find v(nand2_1_10_11_y) at=11.1n
+meas tran l_nand2_1_11_00_y find v(nand2_1_11_00_y) at=11.1n
+meas tran l_nand2_1_11_01_y find v(nand2_1_11_01_y) at=11.1n
+meas tran l_nand2_1_11_10_y find v(nand2_1_11_10_y) at=11.1n
+let nand2_1_low = max(max(l_nand2_1_00_11_y, l_nand2_1_01_11_y), l_nand2_1_10_11_y)
+let nand2_1_high = min(min(min(min(min(min(min(min(l_nand2_1_00_01_y, l_nand2_1_00_10_y), l_nand2_1_01_00_y), l_nand2_1_01_10_y), l_nand2_1_10_00_y), l_nand2_1_10_01_y), l_nand2_1_11_00_y), l_nand2_1_11_01_y), l_nand2_1_11_10_y)
+echo "nand2_1_low_V = $&nand2_1_low"
+echo "nand2_1_high_V = $&nand2_1_high"
+meas tran d_inv_1_rise trig v(inv_1_ra) val=0.9 fall=1 targ v(inv_1_ry) val=0.9 rise=1
+meas tran d_inv_1_fall trig v(inv_1_fa) val=0.9 rise=1 targ v(inv_1_fy) val=0.9 fall=1
+meas tran d_inv_1_rise_10ns trig v(inv_1_fa) val=0.9 fall=1 targ v(inv_1_fy) val=0.9 rise=1
+let inv_1_rise_ps = d_inv_1_rise * 1e12
+let inv_1_fall_ps = d_inv_1_fall * 1e12
+let inv_1_rise_10ns_ps = d_inv_1_rise_10ns * 1e12
+let inv_1_imbalance = 100 * abs(d_inv_1_rise - d_inv_1_fall) / min(d_inv_1_rise, d_inv_1_fall)
+let inv_1_imbalance_10ns = 100 * abs(d_inv_1_rise_10ns - d_inv_1_fall) / min(d_inv_1_rise_10ns, d_inv_1_fall)
+echo "inv_1_imbalance_pct = $&inv_1_imbalance"
+echo "inv_1_rise_ps = $&inv_1_rise_ps"
+echo "inv_1_fall_ps = $&inv_1_fall_ps"
+echo "inv_1_rise_10ns_ps = $&inv_1_rise_10ns_ps"
+echo "inv_1_imbalance_10ns_pct = $&inv_1_imbalance_10ns"
+.endc
+.end

@@ -1,0 +1,3 @@
+* inv_9 ports
+.subckt inv_9 A Y PHI PHIB VGND
+.ends

@@ -1,0 +1,3 @@
+* tl_nand2_1 ports
+.subckt tl_nand2_1 A B Y PHI PHIB VGND
+.ends

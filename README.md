@@ -11,7 +11,8 @@ The specification is doc/specification.md. Its limits are signoff/tolas.limits.t
 
 | cell | function | width (sites) | state |
 |---|---|---|---|
-| tl_inv_1 | Y = !A | 6 | drawn, characterised at tt and ss, through the drawn, logic, liberty, arcs and routed checks |
+| tl_inv_1 | Y = !A | 6 | drawn, characterised at tt and ss, through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 and 6.3 met |
+| tl_nand2_1 | Y = !(A & B) | 9 | drawn, characterised at tt and ss (arcs from A and B), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met |
 | tl_tap_1 | n-well to PHI, substrate to VGND | 1 | drawn, through the drawn and routed checks |
 | tl_fill_1 | rails, VGND track, n-well and implants | 1 | drawn, through the drawn and routed checks |
 
@@ -22,7 +23,8 @@ The other cells of the specification are on the pending list, signoff/pending.
 You need the SKY130A PDK in `$PDK_ROOT` (default /opt/pdk), Magic, Netgen, ngspice, KLayout, tclsh with tcllib,
 and the sign-off command `signoff`, which the project needs and does not ship. Then:
 
-    make          # build every view, characterise the logic cells, fit the derates, route the blocks
+    make          # build every view, characterise the logic cells, fit the derates, route the blocks,
+                  # and check that the committed benches equal what benches/gen.tcl writes
     make test     # template check, tests, signoff run signoff/tolas.toml, and the pending list
 
 `make -j$(nproc)` runs the Magic view scripts side by side, each cell in its own run folder under build/run/.
@@ -58,8 +60,8 @@ Read the derate file of the corner after the Liberty and the constraints:
     set_delay_calculator arnoldi
 
 The tables are measured with inputs that swing from 0 to 1.8 V. Inside a block every input comes from a Tolas
-output, whose low stalls near 0.6 V after a fall, so table delays are optimistic there by up to a factor of 2.5.
-The late derates cover this for every stage of the fitted chains. They exceed 2 at tt, so OpenSTA prints warning
+output, whose low stalls near 0.6 V after a fall, so table delays are optimistic there by up to a factor of 3.
+The late derates cover this for every stage of the fitted chains. Most of them exceed 2, so OpenSTA prints warning
 469 when it reads them, and applies them as written. The early derates (0.93) come from stages driven by an
 ideal input, which run up to 7% faster than their tables. The specify delays in the Verilog
 models are those of the tables, without derates; a gate-level simulation that needs derated delays reads the SDF.
@@ -79,11 +81,14 @@ capacitance is the charge over the swing at 40 ps and 4 fF, leakage is read at t
 input state, and internal energy is the supply energy of the edge less leakage and, on a rising output, C Vdd^2.
 The load is charged from the low level, not from 0 V, so rise energy is negative above about 30 fF.
 
-`make derate` runs chains of the extracted tl_inv_1 in ngspice at fanouts of 1 and 4, and alternating 1 and 4,
-times the same chains in OpenSTA, and writes the largest ratio of each output edge, rounded up to 0.01, to
-build/derate/, with the least ratio, rounded down and at most 1, as the early derate. It then checks chains
-that were not fitted, stage by stage and whole, and fails on a stage whose late-derated delay is below
-ngspice's unless signoff/pending lists it, or on a listed stage that no longer misses.
+`make derate` runs chains of each extracted logic cell in ngspice at fanouts of 1 and 4, and alternating 1 and
+4, once for each input with the other inputs held where the input switches the output (tl_nand2_1's other
+input at 1.8 V). It times the same chains in OpenSTA and writes, for each cell, the largest ratio of each output
+edge, rounded up to 0.01, to build/derate/, with the least ratio, rounded down and at most 1, as the early
+derate. It then checks chains that were not fitted, stage by stage and whole, among them a tl_nand2_1 chain
+whose stages take A and B in turn, and fails on a stage whose late-derated delay is below ngspice's unless
+signoff/pending lists it, or on a listed stage that no longer misses. The chains are named CELL/PIN/SHAPE, and
+their decks and OpenSTA runs sit under build/derate/CORNER/CELL/PIN/SHAPE/.
 
 After a change to a cell or to the characteriser, update the committed views and commit them:
 
@@ -91,6 +96,27 @@ After a change to a cell or to the characteriser, update the committed views and
 
 Sign-off compares the committed Liberty and derates with those just built, and its arcs check simulates the
 tables again.
+
+## Static bench
+
+benches/gen.tcl writes benches/static.sp, the deck that sign-off runs at tt and ss on the extracted cells for
+specification 6.1 and 6.3. The deck is committed, and `make bench` (part of `make`) fails when it differs from
+what the writer gives. After adding a cell to char/setup.tcl or changing the writer, run `make bench-update` and
+commit the deck.
+
+For each logic cell the deck enters every input vector from every other one at the worst levels of another
+Tolas output (0.72 V for 0, 1.62 V for 1): one instance for each ordered pair, settled at the first vector, moved
+to the second at 1 ns with 0.1 ns edges, and read 10 ns later, with four tl_inv_1 loads. It prints the greatest
+output that should be 0 as CELL_low_V and the least that should be 1 as CELL_high_V (without the tl_ prefix). A
+two-input cell has twelve pairs.
+
+tl_inv_1 also runs in the 6.3 fixture: an ideal 50 ps ramp, a tl_inv_1 driver and four tl_inv_1 loads. One
+instance rises from the settled low, and another falls from the settled high and then rises again 10 ns later.
+The deck prints inv_1_imbalance_pct from the two settled delays, and the rise 10 ns after the fall with its
+imbalance, which no row binds. Delays run from 0.9 V to 0.9 V at a 5 ps maximum step, because a 100 ps step read
+the fixture as 3.9% imbalance against 0.02% at 5 ps.
+
+While you design, `signoff sim signoff/tolas.toml static --corner tt` prints every figure of the deck.
 
 ## Implants at row corners
 
@@ -123,7 +149,8 @@ built cells, which sign-off's abutment check does not place corner to corner.
 A block is a folder under flow/ with its structural netlist of Tolas cells and a block.tcl that names the top
 module and sets the die, the core and the met4 strap pitch. The core's lower edge must lie on a multiple of
 8.16 um (two rows), because the VGND stripes are counted from it. The first block, flow/chain/, holds four
-chains of eight tl_inv_1 between the inputs a[3:0] and the outputs y[3:0].
+chains of eight stages between the inputs a[3:0] and the outputs y[3:0]. Stages 3 and 6 of each chain are
+tl_nand2_1 gates that also take the neighbouring chain's net, and the others are tl_inv_1.
 
     make block                         # route every block in BLOCKS of the Makefile
     make build/block/chain/chain.gds   # route one block
@@ -159,9 +186,10 @@ merged GDS named under [routed] in signoff/tolas.toml.
 | lef/ | the site (tolas_site.lef) and one LEF per cell |
 | check/ | the template check of the cell layouts, the tap-gap check of a routed block, and the corner check |
 | char/ | the characteriser, the chain derates, and the derated SDF writer |
+| benches/ | the bench writer gen.tcl and the decks that it writes, which sign-off runs |
 | lib/ | Liberty of each corner and the derates |
 | flow/ | the OpenROAD flow (flow.tcl, pdn.tcl, tracks.tcl, timing.tcl, sdf.tcl) and one folder per block |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files and all.tcl, with written inputs in cases/ and fault patches in faults/ |
-| reports/ | short reports, each naming the command and commit that made it, such as the tl_inv_1 sizing |
+| reports/ | short reports, each naming the command and commit that made it, such as the sizing of each cell |
 | doc/ | the specification and the design review table (design_review.rst) |

@@ -123,3 +123,15 @@ All at commit 47ba54d, on one ngspice thread per run:
 
 tests/probe.test checks the deck's delays against crossings read from its own waveform, and its high levels
 against the PHI crest, at one point.
+
+## Since then
+
+The runner is now tests/cases/probe.tcl, which takes the cell first, so the runs above read
+`tclsh tests/cases/probe.tcl tl_inv_1 schematic tt` and so on.
+
+The static bench, benches/static.sp, now judges 6.1 and 6.3 under signoff (see the tl_nand2_1 sizing report
+for its commit). It starts the fall from the settled state as well, whereas this probe's fall follows the
+rise by 10 ns, when the driver's low has not settled. At tt the bench reads a rise of 334.7 ps (the probe's
+figure), a fall of 355.8 ps against the probe's 334.6 ps, and 6.3% imbalance, inside the 10% bound. Its
+worst-level reads are 0.499 V and 1.799 V, the probe's within 1 mV. The 5 ps step and the settled start of
+the two open points above are both in the bench, and their pending rows are gone.

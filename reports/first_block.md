@@ -72,3 +72,12 @@ tl_inv_1_d2_cut in logic:tl_inv_1/tt/verilog/Y (12 of 24 steps differ, Y at 2.06
 | magic/merge.tcl | 0.9 s |
 | signoff run --only routed | 8.2 s |
 | .ci/run in all | 77 s (set-up 5 s, views and block 5 s, tests and sign-off 67 s) |
+
+## Since then
+
+At commit 82c0642 stages 3 and 6 of each chain are tl_nand2_1 gates that also take the neighbouring chain's
+net (8 NAND gates and 24 inverters, 405.39 um2 of logic, 34% of the core). The same flow routed it, and
+`signoff run signoff/tolas.toml` in the working tree at that commit passed the routed check with 7 of 7 items:
+uses of tl_fill_1, tl_inv_1, tl_nand2_1 and tl_tap_1 as now drawn, LVS with 144 devices matching, and no
+violation in Magic or KLayout (456 routed instances). The worst slack at tt with the derates is 7.08 ns
+(flow.log).

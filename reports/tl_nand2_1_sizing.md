@@ -2,7 +2,7 @@
 
 tl_nand2_1 is drawn with the widths below. They were chosen on the 7.1 swing bench at fx = 100 MHz in both clock
 sets and on the worst input levels of 6.1, at tt and ss, first on the schematic and then on the netlist that
-`signoff extract` writes from the layout. Every figure in this report comes from commit COMMIT and the commands
+`signoff extract` writes from the layout. Every figure in this report comes from commit 82c0642 and the commands
 listed under Runs.
 
 | device | net (drain, gate, source) | width (um) | drawn as |
@@ -88,9 +88,25 @@ The pull-ups are each 0.92 um, as in tl_inv_1. One pull-up charges Y in every ri
 as fast as tl_inv_1 (327.8 against 334.7 ps extracted at tt), and its highs follow the PHI crest. A rise on B is
 slower (387.0 ps), because the pull-up then also charges N1 through the pull-down on A, which is on.
 
+## Timing
+
+`make lib-update` at commit 82c0642 wrote the NAND's arcs from A and B into both Liberty files and its specify
+block from the tt tables (at 0.04 ns and 4 fF):
+
+| arc | rise (ns) | fall (ns) |
+|---|---|---|
+| A to Y | 0.074 | 0.072 |
+| B to Y | 0.091 | 0.163 |
+
+The same run fitted its late derates on chains of the extracted cell, one for each input with the other at
+1.8 V: output rise 2.67 and fall 3.04 at tt, 2.38 and 2.56 at ss, with early derates of 0.93 and 0.94. Two
+unfitted cases leave single stages optimistic, a stage on B driven by a stage on A (3.4% at tt) and the fanout-4
+stage of a 1-1-4 chain (6.0% at tt). They are listed on signoff/pending, and the design review records them as
+C4. signoff's arcs check simulates every table again and passes (70 of 70 items with tl_inv_1).
+
 ## Runs
 
-All at commit COMMIT, on one ngspice thread per run:
+All at commit 82c0642, on one ngspice thread per run:
 
     signoff extract signoff/tolas.toml tl_nand2_1
     signoff extract signoff/tolas.toml tl_inv_1

@@ -107,7 +107,7 @@ proc bench::seconds {value} {
 }
 
 # Source of one input: the level of the first vector, then the second from the edge on
-proc bench::source {name net from to} {
+proc bench::inputSource {name net from to} {
     variable low
     variable high
     variable edgeStart
@@ -132,6 +132,8 @@ proc bench::loads {instance net} {
 # return the netlist lines and the control lines
 proc bench::levelRuns {cell ports inputs outputs functions figures} {
     variable hold
+    variable low
+    variable high
     variable edgeStart
     variable edgeTime
     set name [prefix $cell]
@@ -143,7 +145,7 @@ proc bench::levelRuns {cell ports inputs outputs functions figures} {
     }
     set read [seconds [expr {$edgeStart + $edgeTime + $hold}]]
 
-    set netlist "\n* $cell: every vector entered from every other at 0.72 and 1.62 V\n"
+    set netlist "\n* $cell: every vector entered from every other at $low and $high V\n"
     set lows {}
     set highs {}
     set control ""
@@ -156,7 +158,7 @@ proc bench::levelRuns {cell ports inputs outputs functions figures} {
         }
         foreach pin $inputs {
             set net [dict get $nets $pin]
-            append netlist [source v$net $net [dict get $from $pin] [dict get $to $pin]]
+            append netlist [inputSource v$net $net [dict get $from $pin] [dict get $to $pin]]
         }
         append netlist "x$run [connect $ports $nets] $cell\n"
         foreach output $outputs {

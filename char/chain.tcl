@@ -193,12 +193,22 @@ proc chain::module {name} {
     return [string map {/ _} $name]
 }
 
+# Named Verilog connections of one stage or load, without the supplies
+proc chain::connections {cell pin from to} {
+    set connections {}
+    dict for {port net} [stageNets $cell $pin $from $to 1] {
+        if {$port ni {PHI PHIB VGND}} {
+            lappend connections .$port\($net\)
+        }
+    }
+    return [join $connections {, }]
+}
+
 # Write the chain as a Verilog module
 proc chain::verilog {name chain} {
     set cell [dict get $chain cell]
     set fanouts [dict get $chain fanouts]
     set count [llength $fanouts]
-    lassign [ports $cell] ports inputs output
     set text "// Chain $name, written by char/chain.tcl\n"
     append text "module [module $name] (in, out);\n  input in;\n  output out;\n"
     for {set position 1} {$position < $count} {incr position} {
@@ -208,21 +218,9 @@ proc chain::verilog {name chain} {
         set from [net [expr {$position - 1}] $count]
         set to [net $position $count]
         set pin [lindex [dict get $chain pins] [expr {$position - 1}]]
-        set connections {}
-        dict for {port net} [stageNets $cell $pin $from $to 1] {
-            if {$port ni {PHI PHIB VGND}} {
-                lappend connections .$port\($net\)
-            }
-        }
-        append text "  $cell s$position ([join $connections {, }]);\n"
+        append text "  $cell s$position ([connections $cell $pin $from $to]);\n"
         for {set load 1} {$load <= [dummies $fanouts $position]} {incr load} {
-            set connections {}
-            dict for {port net} [stageNets $cell [loadPin $chain $position] $to "" 1] {
-                if {$port ni {PHI PHIB VGND}} {
-                    lappend connections .$port\($net\)
-                }
-            }
-            append text "  $cell l${position}_$load ([join $connections {, }]);\n"
+            append text "  $cell l${position}_$load ([connections $cell [loadPin $chain $position] $to {}]);\n"
         }
     }
     append text "endmodule\n"

@@ -62,7 +62,7 @@ Read the derate file of the corner after the Liberty and the constraints:
 The tables are measured with inputs that swing from 0 to 1.8 V. Inside a block every input comes from a Tolas
 output, whose low stalls near 0.6 V after a fall, so table delays are optimistic there by up to a factor of 3.
 The late derates cover this for every stage of the fitted chains. Most of them exceed 2, so OpenSTA prints warning
-469 when it reads them, and applies them as written. The early derates (0.93) come from stages driven by an
+469 when it reads them, and applies them as written. The early derates (0.93 and 0.94) come from stages driven by an
 ideal input, which run up to 7% faster than their tables. The specify delays in the Verilog
 models are those of the tables, without derates; a gate-level simulation that needs derated delays reads the SDF.
 

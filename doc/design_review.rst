@@ -228,3 +228,22 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - None yet. One factor per cell and output edge cannot follow the driver's history, and the fit set
        follows specification 6.2 (fanouts 1 and 4). The misses are listed with their figures.
      - make derate: eight stages listed on signoff/pending (brief:derate rows), two of them tl_inv_1's.
+
+Lesser notes
+------------
+
+The first review also sent these notes to the designers. Each is answered as follows.
+
+- tl_nand2_1's unsymmetrical low at 100 MHz read 0.651 to 0.654 V before parasitics, and tl_inv_1's 0.604 to
+  0.635 V. Both cells were sized on their extracted netlists. tl_nand2_1 has a 6.96 um D2 in four fingers and
+  reads 0.654 V at tt and 0.649 V at ss extracted, and tl_inv_1 reads 0.659 and 0.654 V
+  (reports/tl_nand2_1_sizing.md, reports/tl_inv_1_sizing.md). The rows of 7.1 wait for the swing benches.
+- The D2-cut fault also breaks LVS, so its entry had to be tried at once. tests/faults/tl_inv_1_d2_cut.patch is
+  caught by signoff's faults check in logic:tl_inv_1/tt/verilog/Y.
+- tl_row_demo needs a way through signoff's logic and liberty checks. It is not built yet (step 8 of the order
+  of work).
+- The VGND tracks of N and FS rows lie 3.74 and 4.42 um apart. flow/pdn.tcl draws two VGND stripe sets at the
+  8.16 um pitch of a row pair, 2.21 and 5.95 um above its lower edge, and the routed block's LVS joins every
+  cell's VGND.
+- `make -j` without a number starts a process per deck. The Makefile runs the deck sets with CHAR_JOBS, which
+  is the machine's core count unless set, and .ci/run passes `-j$(nproc)`.

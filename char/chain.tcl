@@ -169,21 +169,32 @@ proc chain::loadPin {chain position} {
     return [lindex $pins $next]
 }
 
-# Write the stages and loads as SPICE instances
-proc chain::spiceInstances {chain} {
-    set cell [dict get $chain cell]
+# List the stages and loads of a chain as {instance pin input output}, loads with no output net
+proc chain::instances {chain} {
     set fanouts [dict get $chain fanouts]
     set count [llength $fanouts]
-    set text ""
+    set instances {}
     for {set position 1} {$position <= $count} {incr position} {
         set from [net [expr {$position - 1}] $count]
         set to [net $position $count]
-        set pin [lindex [dict get $chain pins] [expr {$position - 1}]]
-        append text "xs$position [join [dict values [stageNets $cell $pin $from $to]]] $cell\n"
+        lappend instances [list s$position [lindex [dict get $chain pins] [expr {$position - 1}]] $from $to]
         for {set load 1} {$load <= [dummies $fanouts $position]} {incr load} {
-            set nets [stageNets $cell [loadPin $chain $position] $to l${position}_$load]
-            append text "xl${position}_$load [join [dict values $nets]] $cell\n"
+            lappend instances [list l${position}_$load [loadPin $chain $position] $to ""]
         }
+    }
+    return $instances
+}
+
+# Write the stages and loads as SPICE instances, each load's output on a net of its own
+proc chain::spiceInstances {chain} {
+    set cell [dict get $chain cell]
+    set text ""
+    foreach instance [instances $chain] {
+        lassign $instance name pin from to
+        if {$to eq ""} {
+            set to $name
+        }
+        append text "x$name [join [dict values [stageNets $cell $pin $from $to]]] $cell\n"
     }
     return $text
 }
@@ -207,21 +218,15 @@ proc chain::connections {cell pin from to} {
 # Write the chain as a Verilog module
 proc chain::verilog {name chain} {
     set cell [dict get $chain cell]
-    set fanouts [dict get $chain fanouts]
-    set count [llength $fanouts]
+    set count [llength [dict get $chain fanouts]]
     set text "// Chain $name, written by char/chain.tcl\n"
     append text "module [module $name] (in, out);\n  input in;\n  output out;\n"
     for {set position 1} {$position < $count} {incr position} {
         append text "  wire n$position;\n"
     }
-    for {set position 1} {$position <= $count} {incr position} {
-        set from [net [expr {$position - 1}] $count]
-        set to [net $position $count]
-        set pin [lindex [dict get $chain pins] [expr {$position - 1}]]
-        append text "  $cell s$position ([connections $cell $pin $from $to]);\n"
-        for {set load 1} {$load <= [dummies $fanouts $position]} {incr load} {
-            append text "  $cell l${position}_$load ([connections $cell [loadPin $chain $position] $to {}]);\n"
-        }
+    foreach instance [instances $chain] {
+        lassign $instance name pin from to
+        append text "  $cell $name ([connections $cell $pin $from $to]);\n"
     }
     append text "endmodule\n"
     return $text

@@ -12,14 +12,25 @@ namespace eval bench {
     variable edgeStart 1e-9
     variable edgeTime 0.1e-9
 
-    # Cells timed in the 6.3 fixture
+    # Cells timed in the 6.3 chain
     variable delayCells {tl_inv_1}
 
-    # Delay runs read 3.9% imbalance at a 100 ps maximum step against 0.02% at 5 ps
+    # Maximum step, the characteriser's
     variable maxStep 5e-12
 
-    # The load of every static output: the inputs of four tl_inv_1, as in the 6.3 fixture
+    # Fanout of every level-run output (tl_inv_1 loads) and of every stage of the 6.3 chain
     variable fanout 4
+
+    # 6.3 chain: stage 3 of five is timed at 1.2 V, after an ideal 50 ps ramp
+    variable stages 5
+    variable timedStage 3
+    variable threshold 1.2
+    variable rampTime 50e-12
+
+    # Gaps between the two source edges of a chain, and the time left after the last edge. Stage 3
+    # of the 10 ns chains crossed about 1.3 ns after its source edge at tt and at ss.
+    variable gaps {2ns 2e-9 10ns 10e-9}
+    variable tail 4e-9
 }
 source [file join $bench::root char setup.tcl]
 source [file join $bench::root char decks.tcl]
@@ -192,13 +203,48 @@ proc bench::fold {function names} {
     return $expression
 }
 
-# The 6.3 fixture twice: a rise from the settled state, and a fall from the settled state followed
-# 10 ns later by a rise that is printed but not bound. The driver inverts, so the ideal ramp takes
-# the edge opposite to the one that the cell's input needs.
-proc bench::delayRuns {cell ports inputs outputs functions figures} {
+# Stages and loads of one 6.3 chain, each load a copy of the cell on a net of its own
+proc bench::chain {cell ports input output chain} {
+    variable stages
+    variable fanout
+    set text ""
+    set from ${chain}_in
+    for {set stage 1} {$stage <= $stages} {incr stage} {
+        set to ${chain}_s$stage
+        append text "x${chain}_s$stage [connect $ports [list $input $from $output $to]] $cell\n"
+        set loads [expr {$stage < $stages ? $fanout - 1 : $fanout}]
+        for {set index 1} {$index <= $loads} {incr index} {
+            append text "x${chain}_s${stage}l$index [connect $ports [list $input $to $output ${to}_l$index]] $cell\n"
+        }
+        set from $to
+    }
+    return $text
+}
+
+proc bench::flip {edge} {
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# Ideal source of a chain, with one 0 to vdd edge from the settled state and the opposite edge a gap later
+proc bench::chainSource {chain first gap} {
     variable edgeStart
+    variable rampTime
+    set levels [list 0 {{vdd}}]
+    lassign [expr {$first eq "rise" ? $levels : [lreverse $levels]}] from to
+    set points [list 0 $from [seconds $edgeStart] $from [seconds [expr {$edgeStart + $rampTime}]] $to]
+    lappend points [seconds [expr {$edgeStart + $gap}]] $to [seconds [expr {$edgeStart + $gap + $rampTime}]] $from
+    return "v${chain}_in ${chain}_in 0 pwl([join $points])\n"
+}
+
+# The 6.3 chain four times, one for each first edge of stage 3 and each gap. The chain whose stage 3
+# rises from the settled state and falls 2 ns later gives the settled rise and the fall 2 ns after a
+# rise. The 10 ns chains are timed on their second edge only.
+proc bench::delayRuns {cell ports inputs outputs functions figures} {
+    variable gaps
+    variable timedStage
+    variable threshold
     if {[llength $inputs] != 1 || [llength $outputs] != 1} {
-        error "cell $cell has more than one input or output, and the 6.3 fixture holds one of each"
+        error "cell $cell has more than one input or output, and the 6.3 chain takes one of each"
     }
     set name [prefix $cell]
     set figure [require $figures static ${name}_imbalance_pct]
@@ -209,56 +255,64 @@ proc bench::delayRuns {cell ports inputs outputs functions figures} {
     if {$positive == [char::evaluate $function [list $input 0]]} {
         error "cell $cell: $output does not follow $input"
     }
-    set riseInput [expr {$positive ? "rise" : "fall"}]
-    set fallInput [expr {$positive ? "fall" : "rise"}]
 
-    set start [seconds $edgeStart]
-    set ramp [seconds [expr {$edgeStart + 50e-12}]]
-    set again [seconds [expr {$edgeStart + 10e-9}]]
-    set againRamp [seconds [expr {$edgeStart + 10e-9 + 50e-12}]]
-    set levels [list 0 {{vdd}}]
-    lassign [expr {$riseInput eq "fall" ? $levels : [lreverse $levels]}] riseFrom riseTo
-    set fallFrom $riseTo
-    set fallTo $riseFrom
-
-    set netlist "\n* $cell in the 6.3 fixture: an ideal 50 ps ramp, a tl_inv_1 driver and four tl_inv_1 loads\n"
-    append netlist "v${name}_rin ${name}_rin 0 pwl(0 $riseFrom $start $riseFrom $ramp $riseTo)\n"
-    append netlist "v${name}_fin ${name}_fin 0 pwl(0 $fallFrom $start $fallFrom $ramp $fallTo\
-        $again $fallTo $againRamp $fallFrom)\n"
-    foreach run {r f} {
-        append netlist "x${name}_${run}drv ${name}_${run}in ${name}_${run}a phi phib vgnd tl_inv_1\n"
-        set nets [list $input ${name}_${run}a $output ${name}_${run}y]
-        append netlist "x${name}_${run}dut [connect $ports $nets] $cell\n"
-        append netlist [loads ${name}_$run ${name}_${run}y]
+    # Write the chains. Stage 3's input follows the source, so the source of an inverting cell starts
+    # with the edge opposite to stage 3's.
+    set netlist "\n* $cell in the 6.3 chain: five stages at fanout 4 after an ideal 50 ps ramp, stage 3 timed\n"
+    set chains {}
+    dict for {label gap} $gaps {
+        foreach first {rise fall} {
+            set chain ${name}_[string index $first 0]$label
+            set sourceFirst [expr {$positive ? $first : [flip $first]}]
+            append netlist [chainSource $chain $sourceFirst $gap]
+            append netlist [chain $cell $ports $input $output $chain]
+            dict set chains $first $label $chain
+        }
     }
 
-    set control "meas tran d_${name}_rise trig v(${name}_ra) val=0.9 $riseInput=1\
-        targ v(${name}_ry) val=0.9 rise=1\n"
-    append control "meas tran d_${name}_fall trig v(${name}_fa) val=0.9 $fallInput=1\
-        targ v(${name}_fy) val=0.9 fall=1\n"
-    append control "meas tran d_${name}_rise_10ns trig v(${name}_fa) val=0.9 $riseInput=1\
-        targ v(${name}_fy) val=0.9 rise=1\n"
-    foreach edge {rise fall rise_10ns} {
-        append control "let ${name}_${edge}_ps = d_${name}_${edge} * 1e12\n"
+    # Time each edge from the settled state and a gap after the opposite edge. Stage 3 crosses 1.2 V
+    # once each way in a chain, so rise=1 and fall=1 pick the measured edge.
+    set control ""
+    set driving [expr {$timedStage - 1}]
+    foreach edge {rise fall} {
+        set runs [list dc [dict get $chains $edge [lindex [dict keys $gaps] 0]]]
+        foreach label [dict keys $gaps] {
+            lappend runs $label [dict get $chains [flip $edge] $label]
+        }
+        set inputEdge [expr {$positive ? $edge : [flip $edge]}]
+        set measures {}
+        foreach {run chain} $runs {
+            set measure d_${name}_${edge}_$run
+            append control "meas tran $measure trig v(${chain}_s$driving) val=$threshold $inputEdge=1\
+                targ v(${chain}_s$timedStage) val=$threshold $edge=1\n"
+            lappend measures $measure
+        }
+        append control "let ${name}_$edge = [fold max $measures]\n"
     }
-    append control "let ${name}_imbalance = 100 * abs(d_${name}_rise - d_${name}_fall)\
-        / min(d_${name}_rise, d_${name}_fall)\n"
-    append control "let ${name}_imbalance_10ns = 100 * abs(d_${name}_rise_10ns - d_${name}_fall)\
-        / min(d_${name}_rise_10ns, d_${name}_fall)\n"
+
+    # Print the bound figure, then each run and the worst of each edge
+    append control "let ${name}_imbalance = 100 * abs(${name}_rise - ${name}_fall)\
+        / min(${name}_rise, ${name}_fall)\n"
     append control "echo \"$figure = \$&${name}_imbalance\"\n"
-    foreach extra {rise_ps fall_ps rise_10ns_ps imbalance_10ns} {
-        set printed [expr {$extra eq "imbalance_10ns" ? "${name}_imbalance_10ns_pct" : "${name}_$extra"}]
-        append control "echo \"$printed = \$&${name}_$extra\"\n"
+    foreach edge {rise fall} {
+        foreach run [concat dc [dict keys $gaps]] {
+            append control "let ${name}_${edge}_${run}_ps = d_${name}_${edge}_$run * 1e12\n"
+            append control "echo \"${name}_${edge}_${run}_ps = \$&${name}_${edge}_${run}_ps\"\n"
+        }
+        append control "let ${name}_${edge}_ps = ${name}_$edge * 1e12\n"
+        append control "echo \"${name}_${edge}_ps = \$&${name}_${edge}_ps\"\n"
     }
     return [list $netlist $control]
 }
 
-# The static bench: each cell's level runs and the delay fixtures, in one transient
+# The static bench: each cell's level runs and the 6.3 chains, in one transient
 proc bench::staticDeck {cells delayCells cellFolder limits} {
     variable maxStep
     variable hold
     variable edgeStart
     variable edgeTime
+    variable gaps
+    variable tail
     set figures [figures $limits static]
     if {![llength $cells]} {
         error "no cells for the static bench"
@@ -274,7 +328,7 @@ proc bench::staticDeck {cells delayCells cellFolder limits} {
     }
     foreach cell $delayCells {
         if {![dict exists $cells $cell]} {
-            error "cell $cell is timed in the 6.3 fixture but is not a logic cell of the bench"
+            error "cell $cell is timed in the 6.3 chain but is not a logic cell of the bench"
         }
         set functions [dict get $cells $cell]
         lassign [pins $cell [file join $cellFolder $cell $cell.spice] $functions] ports inputs outputs
@@ -283,15 +337,20 @@ proc bench::staticDeck {cells delayCells cellFolder limits} {
         append control $cellControl
     }
 
-    set stop [seconds [expr {$edgeStart + $edgeTime + $hold + 3e-9}]]
+    # Stop after the level reads and after stage 3 of the last chain edge has crossed at ss
+    set lastGap [lindex [lsort -real [dict values $gaps]] end]
+    set stop [seconds [expr {max($edgeStart + $edgeTime + $hold, $edgeStart + $lastGap + $tail)}]]
     set step [format %gp [expr {$maxStep * 1e12}]]
     set text "* Static bench (specification 6.1 and 6.3), written by benches/gen.tcl: edit the writer, not this deck\n"
     append text "\n.param vdd=1.8\n"
     append text "\n* static mode: PHI at vdd, PHIB and VGND at 0 V\n"
     append text "vphi phi 0 {vdd}\nvphib phib 0 0\nvgnd vgnd 0 0\n"
     append text $netlist
-    append text "\n* one transient from the settled state of every first vector, at a 5 ps maximum step\n"
+    append text "\n* one transient from the DC operating point, at a 5 ps maximum step\n"
     append text ".control\n"
+
+    # Run one thread, because ngspice ignores OMP_NUM_THREADS and starts two
+    append text "set num_threads=1\n"
     append text "tran $step $stop 0 $step\n"
     append text $control
     append text ".endc\n.end\n"

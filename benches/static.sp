@@ -107,25 +107,100 @@ xnand2_1_11_10l2 nand2_1_11_10_y nand2_1_11_10_y_l2 phi phib vgnd tl_inv_1
 xnand2_1_11_10l3 nand2_1_11_10_y nand2_1_11_10_y_l3 phi phib vgnd tl_inv_1
 xnand2_1_11_10l4 nand2_1_11_10_y nand2_1_11_10_y_l4 phi phib vgnd tl_inv_1
 
-* tl_inv_1 in the 6.3 fixture: an ideal 50 ps ramp, a tl_inv_1 driver and four tl_inv_1 loads
-vinv_1_rin inv_1_rin 0 pwl(0 0 1n 0 1.05n {vdd})
-vinv_1_fin inv_1_fin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 11n 0 11.05n {vdd})
-xinv_1_rdrv inv_1_rin inv_1_ra phi phib vgnd tl_inv_1
-xinv_1_rdut inv_1_ra inv_1_ry phi phib vgnd tl_inv_1
-xinv_1_rl1 inv_1_ry inv_1_ry_l1 phi phib vgnd tl_inv_1
-xinv_1_rl2 inv_1_ry inv_1_ry_l2 phi phib vgnd tl_inv_1
-xinv_1_rl3 inv_1_ry inv_1_ry_l3 phi phib vgnd tl_inv_1
-xinv_1_rl4 inv_1_ry inv_1_ry_l4 phi phib vgnd tl_inv_1
-xinv_1_fdrv inv_1_fin inv_1_fa phi phib vgnd tl_inv_1
-xinv_1_fdut inv_1_fa inv_1_fy phi phib vgnd tl_inv_1
-xinv_1_fl1 inv_1_fy inv_1_fy_l1 phi phib vgnd tl_inv_1
-xinv_1_fl2 inv_1_fy inv_1_fy_l2 phi phib vgnd tl_inv_1
-xinv_1_fl3 inv_1_fy inv_1_fy_l3 phi phib vgnd tl_inv_1
-xinv_1_fl4 inv_1_fy inv_1_fy_l4 phi phib vgnd tl_inv_1
+* tl_inv_1 in the 6.3 chain: five stages at fanout 4 after an ideal 50 ps ramp, stage 3 timed
+vinv_1_r2ns_in inv_1_r2ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})
+xinv_1_r2ns_s1 inv_1_r2ns_in inv_1_r2ns_s1 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s1l1 inv_1_r2ns_s1 inv_1_r2ns_s1_l1 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s1l2 inv_1_r2ns_s1 inv_1_r2ns_s1_l2 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s1l3 inv_1_r2ns_s1 inv_1_r2ns_s1_l3 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s2 inv_1_r2ns_s1 inv_1_r2ns_s2 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s2l1 inv_1_r2ns_s2 inv_1_r2ns_s2_l1 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s2l2 inv_1_r2ns_s2 inv_1_r2ns_s2_l2 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s2l3 inv_1_r2ns_s2 inv_1_r2ns_s2_l3 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s3 inv_1_r2ns_s2 inv_1_r2ns_s3 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s3l1 inv_1_r2ns_s3 inv_1_r2ns_s3_l1 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s3l2 inv_1_r2ns_s3 inv_1_r2ns_s3_l2 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s3l3 inv_1_r2ns_s3 inv_1_r2ns_s3_l3 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s4 inv_1_r2ns_s3 inv_1_r2ns_s4 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s4l1 inv_1_r2ns_s4 inv_1_r2ns_s4_l1 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s4l2 inv_1_r2ns_s4 inv_1_r2ns_s4_l2 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s4l3 inv_1_r2ns_s4 inv_1_r2ns_s4_l3 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s5 inv_1_r2ns_s4 inv_1_r2ns_s5 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s5l1 inv_1_r2ns_s5 inv_1_r2ns_s5_l1 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s5l2 inv_1_r2ns_s5 inv_1_r2ns_s5_l2 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s5l3 inv_1_r2ns_s5 inv_1_r2ns_s5_l3 phi phib vgnd tl_inv_1
+xinv_1_r2ns_s5l4 inv_1_r2ns_s5 inv_1_r2ns_s5_l4 phi phib vgnd tl_inv_1
+vinv_1_f2ns_in inv_1_f2ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)
+xinv_1_f2ns_s1 inv_1_f2ns_in inv_1_f2ns_s1 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s1l1 inv_1_f2ns_s1 inv_1_f2ns_s1_l1 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s1l2 inv_1_f2ns_s1 inv_1_f2ns_s1_l2 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s1l3 inv_1_f2ns_s1 inv_1_f2ns_s1_l3 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s2 inv_1_f2ns_s1 inv_1_f2ns_s2 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s2l1 inv_1_f2ns_s2 inv_1_f2ns_s2_l1 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s2l2 inv_1_f2ns_s2 inv_1_f2ns_s2_l2 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s2l3 inv_1_f2ns_s2 inv_1_f2ns_s2_l3 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s3 inv_1_f2ns_s2 inv_1_f2ns_s3 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s3l1 inv_1_f2ns_s3 inv_1_f2ns_s3_l1 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s3l2 inv_1_f2ns_s3 inv_1_f2ns_s3_l2 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s3l3 inv_1_f2ns_s3 inv_1_f2ns_s3_l3 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s4 inv_1_f2ns_s3 inv_1_f2ns_s4 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s4l1 inv_1_f2ns_s4 inv_1_f2ns_s4_l1 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s4l2 inv_1_f2ns_s4 inv_1_f2ns_s4_l2 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s4l3 inv_1_f2ns_s4 inv_1_f2ns_s4_l3 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s5 inv_1_f2ns_s4 inv_1_f2ns_s5 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s5l1 inv_1_f2ns_s5 inv_1_f2ns_s5_l1 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s5l2 inv_1_f2ns_s5 inv_1_f2ns_s5_l2 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s5l3 inv_1_f2ns_s5 inv_1_f2ns_s5_l3 phi phib vgnd tl_inv_1
+xinv_1_f2ns_s5l4 inv_1_f2ns_s5 inv_1_f2ns_s5_l4 phi phib vgnd tl_inv_1
+vinv_1_r10ns_in inv_1_r10ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 11n 0 11.05n {vdd})
+xinv_1_r10ns_s1 inv_1_r10ns_in inv_1_r10ns_s1 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s1l1 inv_1_r10ns_s1 inv_1_r10ns_s1_l1 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s1l2 inv_1_r10ns_s1 inv_1_r10ns_s1_l2 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s1l3 inv_1_r10ns_s1 inv_1_r10ns_s1_l3 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s2 inv_1_r10ns_s1 inv_1_r10ns_s2 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s2l1 inv_1_r10ns_s2 inv_1_r10ns_s2_l1 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s2l2 inv_1_r10ns_s2 inv_1_r10ns_s2_l2 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s2l3 inv_1_r10ns_s2 inv_1_r10ns_s2_l3 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s3 inv_1_r10ns_s2 inv_1_r10ns_s3 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s3l1 inv_1_r10ns_s3 inv_1_r10ns_s3_l1 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s3l2 inv_1_r10ns_s3 inv_1_r10ns_s3_l2 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s3l3 inv_1_r10ns_s3 inv_1_r10ns_s3_l3 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s4 inv_1_r10ns_s3 inv_1_r10ns_s4 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s4l1 inv_1_r10ns_s4 inv_1_r10ns_s4_l1 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s4l2 inv_1_r10ns_s4 inv_1_r10ns_s4_l2 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s4l3 inv_1_r10ns_s4 inv_1_r10ns_s4_l3 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s5 inv_1_r10ns_s4 inv_1_r10ns_s5 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s5l1 inv_1_r10ns_s5 inv_1_r10ns_s5_l1 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s5l2 inv_1_r10ns_s5 inv_1_r10ns_s5_l2 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s5l3 inv_1_r10ns_s5 inv_1_r10ns_s5_l3 phi phib vgnd tl_inv_1
+xinv_1_r10ns_s5l4 inv_1_r10ns_s5 inv_1_r10ns_s5_l4 phi phib vgnd tl_inv_1
+vinv_1_f10ns_in inv_1_f10ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 11n {vdd} 11.05n 0)
+xinv_1_f10ns_s1 inv_1_f10ns_in inv_1_f10ns_s1 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s1l1 inv_1_f10ns_s1 inv_1_f10ns_s1_l1 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s1l2 inv_1_f10ns_s1 inv_1_f10ns_s1_l2 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s1l3 inv_1_f10ns_s1 inv_1_f10ns_s1_l3 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s2 inv_1_f10ns_s1 inv_1_f10ns_s2 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s2l1 inv_1_f10ns_s2 inv_1_f10ns_s2_l1 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s2l2 inv_1_f10ns_s2 inv_1_f10ns_s2_l2 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s2l3 inv_1_f10ns_s2 inv_1_f10ns_s2_l3 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s3 inv_1_f10ns_s2 inv_1_f10ns_s3 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s3l1 inv_1_f10ns_s3 inv_1_f10ns_s3_l1 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s3l2 inv_1_f10ns_s3 inv_1_f10ns_s3_l2 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s3l3 inv_1_f10ns_s3 inv_1_f10ns_s3_l3 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s4 inv_1_f10ns_s3 inv_1_f10ns_s4 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s4l1 inv_1_f10ns_s4 inv_1_f10ns_s4_l1 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s4l2 inv_1_f10ns_s4 inv_1_f10ns_s4_l2 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s4l3 inv_1_f10ns_s4 inv_1_f10ns_s4_l3 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s5 inv_1_f10ns_s4 inv_1_f10ns_s5 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s5l1 inv_1_f10ns_s5 inv_1_f10ns_s5_l1 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s5l2 inv_1_f10ns_s5 inv_1_f10ns_s5_l2 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s5l3 inv_1_f10ns_s5 inv_1_f10ns_s5_l3 phi phib vgnd tl_inv_1
+xinv_1_f10ns_s5l4 inv_1_f10ns_s5 inv_1_f10ns_s5_l4 phi phib vgnd tl_inv_1
 
-* one transient from the settled state of every first vector, at a 5 ps maximum step
+* one transient from the DC operating point, at a 5 ps maximum step
 .control
-tran 5p 14.1n 0 5p
+set num_threads=1
+tran 5p 15n 0 5p
 meas tran l_inv_1_0_1_y find v(inv_1_0_1_y) at=11.1n
 meas tran l_inv_1_1_0_y find v(inv_1_1_0_y) at=11.1n
 let inv_1_low = l_inv_1_0_1_y
@@ -148,18 +223,31 @@ let nand2_1_low = max(max(l_nand2_1_00_11_y, l_nand2_1_01_11_y), l_nand2_1_10_11
 let nand2_1_high = min(min(min(min(min(min(min(min(l_nand2_1_00_01_y, l_nand2_1_00_10_y), l_nand2_1_01_00_y), l_nand2_1_01_10_y), l_nand2_1_10_00_y), l_nand2_1_10_01_y), l_nand2_1_11_00_y), l_nand2_1_11_01_y), l_nand2_1_11_10_y)
 echo "nand2_1_low_V = $&nand2_1_low"
 echo "nand2_1_high_V = $&nand2_1_high"
-meas tran d_inv_1_rise trig v(inv_1_ra) val=0.9 fall=1 targ v(inv_1_ry) val=0.9 rise=1
-meas tran d_inv_1_fall trig v(inv_1_fa) val=0.9 rise=1 targ v(inv_1_fy) val=0.9 fall=1
-meas tran d_inv_1_rise_10ns trig v(inv_1_fa) val=0.9 fall=1 targ v(inv_1_fy) val=0.9 rise=1
-let inv_1_rise_ps = d_inv_1_rise * 1e12
-let inv_1_fall_ps = d_inv_1_fall * 1e12
-let inv_1_rise_10ns_ps = d_inv_1_rise_10ns * 1e12
-let inv_1_imbalance = 100 * abs(d_inv_1_rise - d_inv_1_fall) / min(d_inv_1_rise, d_inv_1_fall)
-let inv_1_imbalance_10ns = 100 * abs(d_inv_1_rise_10ns - d_inv_1_fall) / min(d_inv_1_rise_10ns, d_inv_1_fall)
+meas tran d_inv_1_rise_dc trig v(inv_1_r2ns_s2) val=1.2 fall=1 targ v(inv_1_r2ns_s3) val=1.2 rise=1
+meas tran d_inv_1_rise_2ns trig v(inv_1_f2ns_s2) val=1.2 fall=1 targ v(inv_1_f2ns_s3) val=1.2 rise=1
+meas tran d_inv_1_rise_10ns trig v(inv_1_f10ns_s2) val=1.2 fall=1 targ v(inv_1_f10ns_s3) val=1.2 rise=1
+let inv_1_rise = max(max(d_inv_1_rise_dc, d_inv_1_rise_2ns), d_inv_1_rise_10ns)
+meas tran d_inv_1_fall_dc trig v(inv_1_f2ns_s2) val=1.2 rise=1 targ v(inv_1_f2ns_s3) val=1.2 fall=1
+meas tran d_inv_1_fall_2ns trig v(inv_1_r2ns_s2) val=1.2 rise=1 targ v(inv_1_r2ns_s3) val=1.2 fall=1
+meas tran d_inv_1_fall_10ns trig v(inv_1_r10ns_s2) val=1.2 rise=1 targ v(inv_1_r10ns_s3) val=1.2 fall=1
+let inv_1_fall = max(max(d_inv_1_fall_dc, d_inv_1_fall_2ns), d_inv_1_fall_10ns)
+let inv_1_imbalance = 100 * abs(inv_1_rise - inv_1_fall) / min(inv_1_rise, inv_1_fall)
 echo "inv_1_imbalance_pct = $&inv_1_imbalance"
-echo "inv_1_rise_ps = $&inv_1_rise_ps"
-echo "inv_1_fall_ps = $&inv_1_fall_ps"
+let inv_1_rise_dc_ps = d_inv_1_rise_dc * 1e12
+echo "inv_1_rise_dc_ps = $&inv_1_rise_dc_ps"
+let inv_1_rise_2ns_ps = d_inv_1_rise_2ns * 1e12
+echo "inv_1_rise_2ns_ps = $&inv_1_rise_2ns_ps"
+let inv_1_rise_10ns_ps = d_inv_1_rise_10ns * 1e12
 echo "inv_1_rise_10ns_ps = $&inv_1_rise_10ns_ps"
-echo "inv_1_imbalance_10ns_pct = $&inv_1_imbalance_10ns"
+let inv_1_rise_ps = inv_1_rise * 1e12
+echo "inv_1_rise_ps = $&inv_1_rise_ps"
+let inv_1_fall_dc_ps = d_inv_1_fall_dc * 1e12
+echo "inv_1_fall_dc_ps = $&inv_1_fall_dc_ps"
+let inv_1_fall_2ns_ps = d_inv_1_fall_2ns * 1e12
+echo "inv_1_fall_2ns_ps = $&inv_1_fall_2ns_ps"
+let inv_1_fall_10ns_ps = d_inv_1_fall_10ns * 1e12
+echo "inv_1_fall_10ns_ps = $&inv_1_fall_10ns_ps"
+let inv_1_fall_ps = inv_1_fall * 1e12
+echo "inv_1_fall_ps = $&inv_1_fall_ps"
 .endc
 .end

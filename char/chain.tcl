@@ -22,7 +22,7 @@ namespace eval chain {
         single {1}
         fanout1_5 {1 1 1 1 1}
         fanout1_3_load4 {1 1 4}
-        fixture63 {1 4}
+        chain63 {4 4 4 4 4}
     }
 
     # Unfitted chains of a cell with more than one input, whose stages take the inputs in turn
@@ -33,9 +33,15 @@ namespace eval chain {
     variable inputSlew 0.04
     variable maxStep 5e-12
 
+    # Runs of each edge: from the DC state, and 2 ns and 10 ns after the opposite edge of the chain input
+    variable runs {dc 0 2ns 2e-9 10ns 10e-9}
+
     # Run 1 ns past the input edge plus 1 ns a stage, above the slowest stage seen (0.85 ns, ss fall at fanout 4)
     variable tailFixed 1e-9
     variable tailPerStage 1e-9
+
+    # OpenSTA warns above a derate of 2.0 (warning 469), and specification 6.2 keeps every late derate below it
+    variable derateLimit 2.0
 }
 
 # Describe a chain: its cell, the input pin of each stage, and the fanout of each stage
@@ -232,47 +238,76 @@ proc chain::verilog {name chain} {
     return $text
 }
 
-# Write one chain's deck: the input rises, then falls, each from the DC state
-proc chain::deck {corner name chain netlist {waves 0}} {
+# Input wave of one run: the measured edge from the DC state, or the opposite edge first and the measured
+# edge a gap later; return the pwl points and the end of the measured edge
+proc chain::inputWave {pin edge gap} {
     variable inputSlew
+    lassign [char::ramp $inputSlew $edge $pin] pwl end
+    if {$gap == 0} {
+        return [list $pwl $end]
+    }
+    lassign [char::ramp $inputSlew [flip $edge] $pin] first firstEnd
+    lassign [char::levels $pin] low high
+    lassign [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}] before after
+    set start [expr {$char::edgeStart + $gap}]
+    set end [expr {$start + $firstEnd - $char::edgeStart}]
+    set points [lrange $first 0 5]
+    lappend points [format %.6e $start] $before [format %.6e $end] $after 1 $after
+    return [list [join $points] $end]
+}
+
+# Write one chain's deck: each input edge from the DC state and after the opposite edge
+proc chain::deck {corner name chain netlist {waves 0}} {
     variable maxStep
+    variable runs
     variable tailFixed
     variable tailPerStage
     set count [llength [dict get $chain fanouts]]
+    set pin [lindex [dict get $chain pins] 0]
+    set input [char::inputThreshold $pin]
+    set output [char::outputThreshold $corner]
 
     set text "* chain $name at $corner, written by char/chain.tcl\n"
     append text [char::header $corner]
     append text ".include $netlist\n"
     append text "vphi phi 0 1.8\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
-    append text "vin in 0 pwl(0 0 1 0)\n"
+    set low [lindex [char::levels $pin] 0]
+    append text "vin in 0 pwl(0 $low 1 $low)\n"
     append text [spiceInstances $chain]
     append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
-    append text ".control\n"
+    append text ".control\nset num_threads=1\n"
     set stages 0
     set paths 0
     foreach edge {rise fall} {
-        lassign [char::ramp $inputSlew $edge] pwl end
-        set stop [expr {$end + $tailFixed + $count * $tailPerStage}]
-        append text "alter @vin\[pwl\] = \[ $pwl \]\n"
-        append text "tran [format %g $maxStep] [format %.6e $stop] 0 [format %g $maxStep]\n"
-        for {set position 1} {$position <= $count} {incr position} {
-            set input [stageEdge $edge $position]
-            set from [net [expr {$position - 1}] $count]
-            set to [net $position $count]
-            append text "meas tran d$position trig v($from) val=0.9 $input=1 targ v($to) val=0.9 [flip $input]=1\n"
+        foreach {run gap} $runs {
+            lassign [inputWave $pin $edge $gap] pwl end
+            set stop [expr {$end + $tailFixed + $count * $tailPerStage}]
+            append text "alter @vin\[pwl\] = \[ $pwl \]\n"
+            append text "tran [format %g $maxStep] [format %.6e $stop] 0 [format %g $maxStep]\n"
+
+            # Each node crosses once in each sense in a run, so the first crossing in the measured sense is
+            # that of the measured edge
+            for {set position 1} {$position <= $count} {incr position} {
+                set sense [stageEdge $edge $position]
+                set from [net [expr {$position - 1}] $count]
+                set to [net $position $count]
+                set trigger [expr {$position == 1 ? $input : $output}]
+                append text "meas tran d$position trig v($from) val=$trigger $sense=1\
+                    targ v($to) val=$output [flip $sense]=1\n"
+            }
+            set last [flip [stageEdge $edge $count]]
+            append text "meas tran path trig v(in) val=$input $edge=1 targ v(out) val=$output $last=1\n"
+            for {set position 1} {$position <= $count} {incr position} {
+                append text "echo \"== stage [incr stages] run=$run edge=[stageEdge $edge $position]\
+                    position=$position delay=\$&d$position\"\n"
+            }
+            append text "echo \"== path [incr paths] run=$run edge=$edge delay=\$&path\"\n"
+            if {$waves} {
+                append text "set wr_singlescale\n"
+                append text "wrdata wave_${edge}_$run.txt v(in) v([net 1 $count])\n"
+            }
+            append text "destroy all\n"
         }
-        set last [flip [stageEdge $edge $count]]
-        append text "meas tran path trig v(in) val=0.9 $edge=1 targ v(out) val=0.9 $last=1\n"
-        for {set position 1} {$position <= $count} {incr position} {
-            append text "echo \"== stage [incr stages] edge=[stageEdge $edge $position] position=$position\
-                delay=\$&d$position\"\n"
-        }
-        append text "echo \"== path [incr paths] edge=$edge delay=\$&path\"\n"
-        if {$waves} {
-            append text "set wr_singlescale\n"
-            append text "wrdata wave_$edge.txt v(in) v([net 1 $count])\n"
-        }
-        append text "destroy all\n"
     }
     append text "quit\n.endc\n.end\n"
     return [list $text $stages $paths]
@@ -304,27 +339,43 @@ proc chain::writeDecks {} {
     puts "chain: $count decks in $build"
 }
 
-# Read a deck's stage and path delays in ns, keyed by the chain's input edge
+# Read a deck's stage and path delays in ns, keyed by the chain's input edge and the run
 proc chain::spiceDelays {log count} {
+    variable runs
+    set names [dict keys $runs]
+    set runCount [llength $names]
     set stages {}
-    foreach record [char::records $log stage [expr {2 * $count}]] {
-        set edge [dict get $record edge]
+    foreach record [char::records $log stage [expr {2 * $runCount * $count}]] {
+        set index [expr {[dict get $record index] - 1}]
+        set first [expr {$index < $runCount * $count ? "rise" : "fall"}]
+        set run [lindex $names [expr {($index / $count) % $runCount}]]
         set position [dict get $record position]
-        if {$position < 1 || $position > $count || $position != int($position)} {
-            error "$log: stage [dict get $record index] sits at position $position of $count"
+        if {$position != $index % $count + 1} {
+            error "$log: stage [dict get $record index] sits at position $position, expected [expr {$index % $count + 1}]"
         }
-        set first [expr {[dict get $record index] <= $count ? "rise" : "fall"}]
-        if {$edge ne [stageEdge $first $position]} {
-            error "$log: stage [dict get $record index] has input edge $edge, expected [stageEdge $first $position]"
+        if {[dict get $record run] ne $run} {
+            error "$log: stage [dict get $record index] belongs to run [dict get $record run], expected $run"
         }
-        dict set stages $first $position [expr {[dict get $record delay] * 1e9}]
+        if {[dict get $record edge] ne [stageEdge $first $position]} {
+            error "$log: stage [dict get $record index] has input edge [dict get $record edge],\
+                expected [stageEdge $first $position]"
+        }
+        dict set stages $first $run $position [expr {[dict get $record delay] * 1e9}]
     }
     set paths {}
-    foreach record [char::records $log path 2] edge {rise fall} {
-        if {[dict get $record edge] ne $edge} {
-            error "$log: path [dict get $record index] starts on [dict get $record edge], expected $edge"
+    set expected {}
+    foreach edge {rise fall} {
+        foreach run $names {
+            lappend expected [list $edge $run]
         }
-        dict set paths $edge [expr {[dict get $record delay] * 1e9}]
+    }
+    foreach record [char::records $log path [llength $expected]] pair $expected {
+        lassign $pair edge run
+        if {[dict get $record edge] ne $edge || [dict get $record run] ne $run} {
+            error "$log: path [dict get $record index] is run [dict get $record run] on [dict get $record edge],\
+                expected $run on $edge"
+        }
+        dict set paths $edge $run [expr {[dict get $record delay] * 1e9}]
     }
     return [dict create stages $stages paths $paths]
 }
@@ -334,13 +385,15 @@ proc chain::progress {corner name} {
     set fanouts [dict get [chains] $name fanouts]
     set delays [spiceDelays [file join [folder $corner $name] ngspice.log] [llength $fanouts]]
     set figures {}
-    dict for {edge delay} [dict get $delays paths] {
-        lappend figures "input $edge [format %.4f $delay] ns"
+    dict for {edge runs} [dict get $delays paths] {
+        dict for {run delay} $runs {
+            lappend figures "input $edge $run [format %.4f $delay] ns"
+        }
     }
     puts "chain $corner $name: [llength $fanouts] stages, [join $figures {, }]"
 }
 
-# Write the OpenSTA script that reports in to out on both input edges
+# Write the OpenSTA script that reports in to out on both input edges, late and early
 proc chain::staScript {liberty verilog name sdc} {
     variable inputSlew
     set text "read_liberty $liberty\n"
@@ -350,9 +403,11 @@ proc chain::staScript {liberty verilog name sdc} {
     if {$sdc ne ""} {
         append text "source $sdc\n"
     }
-    foreach edge {rise fall} {
-        append text "report_checks -unconstrained -${edge}_from \[get_ports in\] -to \[get_ports out\]\
-            -digits 5 -fields {input_pins}\n"
+    foreach type {max min} {
+        foreach edge {rise fall} {
+            append text "report_checks -unconstrained -path_delay $type -${edge}_from \[get_ports in\]\
+                -to \[get_ports out\] -digits 5 -fields {input_pins}\n"
+        }
     }
     return $text
 }
@@ -372,31 +427,15 @@ proc chain::sta {folder liberty name chain {sdc ""}} {
     if {[catch {exec sta -no_init -no_splash -exit $script >$log 2>@1} message]} {
         error "OpenSTA on $name failed: $message"
     }
-    return [dropLargeDerateWarnings [char::readText $log "OpenSTA report"] $sdc]
+    return [char::readText $log "OpenSTA report"]
 }
 
-# Drop OpenSTA's warning 469 where the derate file holds a factor above 2.0 on the line it names.
-# The measured derates exceed 2 (pending row brief:view:derate_warning), and any other warning stays
-# in the report, so that the parser fails on it.
-proc chain::dropLargeDerateWarnings {text sdc} {
-    set kept {}
-    foreach line [split $text \n] {
-        if {$sdc ne "" && [regexp {^Warning 469: (\S+) line ([0-9]+), derating factor greater than 2\.0\.$} \
-                $line -> file number] && $file eq [file tail $sdc]} {
-            set derate [lindex [split [char::readText $sdc "derate file"] \n] [expr {$number - 1}]]
-            if {[regexp {\s-(rise|fall)\s+([0-9.]+)\s} $derate -> edge factor] && $factor > 2.0} {
-                continue
-            }
-        }
-        lappend kept $line
-    }
-    return [join $kept \n]
-}
-
-# Read each stage's delay and the arrival at out from the report, keyed by the input edge
+# Read each stage's delay and the arrival at out from the report, keyed by the path type (max is late,
+# min early) and the input edge
 proc chain::parseReport {text count {output Y}} {
     set number {(-?[0-9]+\.[0-9]+)}
     set paths {}
+    set type ""
     set edge ""
     set lineNumber 0
     foreach line [split $text \n] {
@@ -405,53 +444,63 @@ proc chain::parseReport {text count {output Y}} {
                 || [regexp {^-+$} $line]
                 || [regexp {^\s*Delay\s+Time\s+Description$} $line]
                 || $line in {"Startpoint: in (input port)" "Endpoint: out (output port)"
-                    "Path Group: unconstrained" "Path Type: max" "(Path is unconstrained)"}} {
+                    "Path Group: unconstrained" "(Path is unconstrained)"}} {
             continue
+        }
+        if {[regexp {^Path Type: (max|min)$} $line -> type]} {
+            set edge ""
+            continue
+        }
+        if {$type eq ""} {
+            error "OpenSTA report line $lineNumber: '$line' before any path"
         }
         if {[regexp "^\\s*$number\\s+$number\\s+(\[v^\])\\s+input external delay$" $line -> delay time sign]} {
             set edge [expr {$sign eq "^" ? "rise" : "fall"}]
-            if {[dict exists $paths $edge]} {
-                error "OpenSTA report line $lineNumber: a second path from in on $edge"
+            if {[dict exists $paths $type $edge]} {
+                error "OpenSTA report line $lineNumber: a second $type path from in on $edge"
             }
-            dict set paths $edge stages {}
+            dict set paths $type $edge stages {}
             continue
         }
         if {$edge eq ""} {
-            error "OpenSTA report line $lineNumber: '$line' before any path"
+            error "OpenSTA report line $lineNumber: '$line' before the path's input"
         }
         if {[regexp "^\\s*$number\\s+$number\\s+(\[v^\])\\s+(\\S+) \\((\\S+)\\)$" $line -> delay time sign pin kind]} {
             if {[regexp "^s(\[0-9\]+)/$output\$" $pin -> position]} {
-                if {[dict exists $paths $edge stages $position]} {
-                    error "OpenSTA report line $lineNumber: stage $position twice on the $edge path"
+                if {[dict exists $paths $type $edge stages $position]} {
+                    error "OpenSTA report line $lineNumber: stage $position twice on the $type $edge path"
                 }
                 set expected [flip [stageEdge $edge $position]]
                 if {($sign eq "^") != ($expected eq "rise")} {
                     error "OpenSTA report line $lineNumber: stage $position output does not $expected"
                 }
-                dict set paths $edge stages $position $delay
+                dict set paths $type $edge stages $position $delay
             }
             continue
         }
         if {[regexp "^\\s*$number\\s+data arrival time$" $line -> time]} {
-            dict set paths $edge arrival $time
+            dict set paths $type $edge arrival $time
             continue
         }
         error "OpenSTA report line $lineNumber: unparsed '$line'"
     }
-    foreach edge {rise fall} {
-        if {![dict exists $paths $edge]} {
-            error "OpenSTA report: no path from in on $edge"
-        }
-        for {set position 1} {$position <= $count} {incr position} {
-            if {![dict exists $paths $edge stages $position]} {
-                error "OpenSTA report: no stage $position on the $edge path"
+    foreach type {max min} {
+        foreach edge {rise fall} {
+            if {![dict exists $paths $type $edge]} {
+                error "OpenSTA report: no $type path from in on $edge"
             }
-        }
-        if {[dict size [dict get $paths $edge stages]] != $count} {
-            error "OpenSTA report: [dict size [dict get $paths $edge stages]] stages on the $edge path, expected $count"
-        }
-        if {![dict exists $paths $edge arrival]} {
-            error "OpenSTA report: no arrival time on the $edge path"
+            for {set position 1} {$position <= $count} {incr position} {
+                if {![dict exists $paths $type $edge stages $position]} {
+                    error "OpenSTA report: no stage $position on the $type $edge path"
+                }
+            }
+            if {[dict size [dict get $paths $type $edge stages]] != $count} {
+                error "OpenSTA report: [dict size [dict get $paths $type $edge stages]] stages on the $type $edge\
+                    path, expected $count"
+            }
+            if {![dict exists $paths $type $edge arrival]} {
+                error "OpenSTA report: no arrival time on the $type $edge path"
+            }
         }
     }
     return $paths
@@ -525,13 +574,15 @@ proc chain::stages {libertyFolder} {
             set output [lindex [ports [dict get $chain cell]] 2]
             set sta [parseReport [sta $folder $liberty $name $chain] $count $output]
             foreach first {rise fall} {
-                for {set position 1} {$position <= $count} {incr position} {
-                    set input [stageEdge $first $position]
-                    lappend stages [dict create corner $corner cell [dict get $chain cell] chain $name \
-                        first $first position $position \
-                        input $input output [flip $input] \
-                        spice [dict get $spice stages $first $position] \
-                        sta [dict get $sta $first stages $position]]
+                dict for {run delays} [dict get $spice stages $first] {
+                    for {set position 1} {$position <= $count} {incr position} {
+                        set input [stageEdge $first $position]
+                        lappend stages [dict create corner $corner cell [dict get $chain cell] chain $name \
+                            first $first run $run position $position \
+                            input $input output [flip $input] \
+                            spice [dict get $delays $position] \
+                            sta [dict get $sta max $first stages $position]]
+                    }
                 }
             }
         }
@@ -562,11 +613,11 @@ proc chain::derateText {corner fits libertyFolder} {
 
 # Tabulate the stages and their ratios
 proc chain::stageTable {stages} {
-    set text "| corner | chain | input edge | stage | output edge | ngspice (ns) | OpenSTA (ns) | ratio |\n"
-    append text "|---|---|---|---|---|---|---|---|\n"
+    set text "| corner | chain | input edge | run | stage | output edge | ngspice (ns) | OpenSTA (ns) | ratio |\n"
+    append text "|---|---|---|---|---|---|---|---|---|\n"
     foreach stage $stages {
-        append text [format "| %s | %s | %s | %d | %s | %.4f | %.4f | %.4f |\n" \
-            [dict get $stage corner] [dict get $stage chain] [dict get $stage first] \
+        append text [format "| %s | %s | %s | %s | %d | %s | %.4f | %.4f | %.4f |\n" \
+            [dict get $stage corner] [dict get $stage chain] [dict get $stage first] [dict get $stage run] \
             [dict get $stage position] [dict get $stage output] [dict get $stage spice] \
             [dict get $stage sta] [expr {[dict get $stage spice] / [dict get $stage sta]}]]
     }
@@ -586,43 +637,72 @@ proc chain::writeDerates {libertyFolder} {
                 }
                 set worst [dict get $fit $corner $edge]
                 set stage [dict get $worst stage]
-                puts [format "chain %s %s: output %s derate %s, largest ratio %.4f at %s stage %d (input %s)" \
+                puts [format "chain %s %s: output %s derate %s, largest ratio %.4f at %s stage %d (input %s, run %s)" \
                     $corner $cell $edge [dict get $worst derate] [dict get $worst ratio] \
-                    [dict get $stage chain] [dict get $stage position] [dict get $stage first]]
+                    [dict get $stage chain] [dict get $stage position] [dict get $stage first] [dict get $stage run]]
                 set fastest [dict get $worst fastest]
-                puts [format "chain %s %s: output %s early derate %.2f, least ratio %.4f at %s stage %d (input %s)" \
+                puts [format "chain %s %s: output %s early derate %.2f, least ratio %.4f at %s stage %d (input %s, run %s)" \
                     $corner $cell $edge [dict get $worst early] [dict get $worst least] \
-                    [dict get $fastest chain] [dict get $fastest position] [dict get $fastest first]]
+                    [dict get $fastest chain] [dict get $fastest position] [dict get $fastest first] \
+                    [dict get $fastest run]]
             }
         }
+    }
+    char::writeText [file join $build stages.md] [stageTable $stages]
+    puts "chain: wrote [file join $build stages.md]"
+    limit $fits
+    foreach corner [dict keys $char::corners] {
         set path [file join $build [derateName $corner]]
         char::writeText $path [derateText $corner $fits $libertyFolder]
         puts "chain: wrote $path"
     }
-    char::writeText [file join $build stages.md] [stageTable $stages]
-    puts "chain: wrote [file join $build stages.md]"
 }
 
-# Judge each path's derated OpenSTA delay against ngspice's and tabulate them: {table misses}
+# Fail on any late derate that reaches the limit, naming each
+proc chain::limit {fits} {
+    variable derateLimit
+    set over {}
+    dict for {cell fit} $fits {
+        dict for {corner edges} $fit {
+            dict for {edge worst} $edges {
+                if {[dict get $worst derate] >= $derateLimit} {
+                    lappend over "$cell $corner output $edge [dict get $worst derate]"
+                }
+            }
+        }
+    }
+    if {[llength $over]} {
+        error "late derates reach $derateLimit: [join $over {, }]"
+    }
+}
+
+# Margin of a derated delay on its safe side in percent: late above ngspice, early below it
+proc chain::margin {path} {
+    set ratio [expr {[dict get $path sta] / [dict get $path spice]}]
+    return [expr {100.0 * ([dict get $path bound] eq "late" ? $ratio - 1 : 1 - $ratio)}]
+}
+
+# Judge each path's late and early derated OpenSTA delays against ngspice's and tabulate them: {table misses}
 proc chain::judge {paths} {
     set rows {}
     set misses {}
     foreach path $paths {
+        set margin [margin $path]
         dict with path {
-            set pessimism [expr {100.0 * ($sta / $spice - 1)}]
-            set line [format "%s %s input %s: ngspice %.4f ns, derated OpenSTA %.4f ns, pessimism %+.1f%%" \
-                $corner $name $edge $spice $sta $pessimism]
-            if {$sta < $spice} {
+            set line [format "%s %s input %s run %s: ngspice %.4f ns, %s-derated OpenSTA %.4f ns, margin %+.1f%%" \
+                $corner $name $edge $run $spice $bound $sta $margin]
+            if {$margin < 0} {
                 lappend misses $line
                 puts "chain: MISS $line"
-            } elseif {![string match */s* $name]} {
+            } elseif {![string match */s* $name] && $bound eq "late"} {
                 puts "chain: $line"
             }
-            lappend rows [format "| %s | %s | %s | %.4f | %.4f | %+.1f |" $corner $name $edge $spice $sta $pessimism]
+            lappend rows [format "| %s | %s | %s | %s | %s | %.4f | %.4f | %+.1f |" \
+                $corner $name $edge $run $bound $spice $sta $margin]
         }
     }
-    set table "| corner | path | input edge | ngspice (ns) | derated OpenSTA (ns) | pessimism (%) |\n"
-    append table "|---|---|---|---|---|---|\n"
+    set table "| corner | path | input edge | run | derate | ngspice (ns) | derated OpenSTA (ns) | margin (%) |\n"
+    append table "|---|---|---|---|---|---|---|---|\n"
     append table [join $rows \n]\n
     return [list $table $misses]
 }
@@ -645,11 +725,11 @@ proc chain::settle {paths rows} {
     set unlisted {}
     set missed {}
     foreach path $paths {
+        if {[margin $path] >= 0} {
+            continue
+        }
         dict with path {
-            if {$sta >= $spice} {
-                continue
-            }
-            set key brief:derate:$corner/$name/$edge
+            set key brief:derate:$corner/$name/$edge/$run/$bound
             lappend missed $key
             if {$key in $rows} {
                 lappend listed $key
@@ -667,7 +747,7 @@ proc chain::settle {paths rows} {
     return [list $listed $unlisted $stale]
 }
 
-# Check each unfitted path's derated OpenSTA delay against ngspice's
+# Check each unfitted path's late and early derated OpenSTA delays against ngspice's in every run
 proc chain::check {libertyFolder} {
     variable build
     set paths {}
@@ -681,12 +761,16 @@ proc chain::check {libertyFolder} {
             set output [lindex [ports [dict get $chain cell]] 2]
             set sta [parseReport [sta $folder $liberty $name $chain $sdc] $count $output]
             foreach edge {rise fall} {
-                lappend paths [dict create corner $corner name $name edge $edge \
-                    spice [dict get $spice paths $edge] sta [dict get $sta $edge arrival]]
-                for {set position 1} {$position <= $count} {incr position} {
-                    lappend paths [dict create corner $corner name $name/s$position edge $edge \
-                        spice [dict get $spice stages $edge $position] \
-                        sta [dict get $sta $edge stages $position]]
+                dict for {run delay} [dict get $spice paths $edge] {
+                    foreach {bound type} {late max early min} {
+                        lappend paths [dict create corner $corner name $name edge $edge run $run bound $bound \
+                            spice $delay sta [dict get $sta $type $edge arrival]]
+                        for {set position 1} {$position <= $count} {incr position} {
+                            lappend paths [dict create corner $corner name $name/s$position edge $edge run $run \
+                                bound $bound spice [dict get $spice stages $edge $run $position] \
+                                sta [dict get $sta $type $edge stages $position]]
+                        }
+                    }
                 }
             }
         }
@@ -700,7 +784,7 @@ proc chain::check {libertyFolder} {
         puts "chain: listed miss $key, on signoff/pending"
     }
     if {[llength $unlisted]} {
-        error "[llength $unlisted] unfitted paths are faster in OpenSTA than in ngspice and not on\
+        error "[llength $unlisted] unfitted paths are not bounded by their derated OpenSTA delays and not on\
             signoff/pending ([join $unlisted {, }]):\n[join $misses \n]"
     }
     if {[llength $stale]} {

@@ -117,7 +117,7 @@ proc char::cellData {corner cell} {
     set ports [ports $netlist $cell]
     lassign [cellPins $cell $ports] inputs outputs functions
 
-    # Leakage of every input state and each pin's charge over the swing
+    # Leakage of every input state and each pin's charge over its swing
     set arcDecks {}
     foreach deck $plan {
         if {[dict get $deck kind] eq "pins"} {
@@ -142,8 +142,7 @@ proc char::cellData {corner cell} {
     }
     set caps {}
     foreach record [records $log charge [expr {2 * [llength $inputs]}]] {
-        set sign [expr {[dict get $record edge] eq "rise" ? -1 : 1}]
-        set farads [expr {$sign * [dict get $record charge] / 1.8}]
+        set farads [capacitance [dict get $record pin] [dict get $record edge] [dict get $record charge]]
         if {$farads <= 0} {
             error "$log: [dict get $record pin] draws [dict get $record charge] C on its [dict get $record edge]"
         }
@@ -182,6 +181,13 @@ proc char::cellData {corner cell} {
     }
     return [dict create name $cell area [area [file join $root lef $cell.lef]] \
         inputs $inputData outputs $outputData leakage $leakage]
+}
+
+# Capacitance of an input from the charge that its source delivers on one edge over the pin's swing
+proc char::capacitance {pin edge charge} {
+    lassign [levels $pin] low high
+    set sign [expr {$edge eq "rise" ? -1 : 1}]
+    return [expr {$sign * $charge / ($high - $low)}]
 }
 
 # Delay, transition and energy tables of one arc, in ns and pJ
@@ -260,6 +266,10 @@ proc char::writeLiberty {folder} {
     variable loads
     variable low
     variable high
+    variable inputThresholdPct
+    variable outputThresholdPct
+    variable slewLowerPct
+    variable slewUpperPct
     foreach corner [dict keys $corners] {
         set cellList {}
         foreach cell [dict keys $cells] {
@@ -269,7 +279,8 @@ proc char::writeLiberty {folder} {
         set data [dict create name $library condition [dict get $corners $corner condition] \
             title "Tolas at $corner, [dict get $corners $corner temp] C, written by char/char.tcl from ngspice runs on the extracted cells" \
             temp [dict get $corners $corner temp] vdd [dict get $corners $corner vdd] \
-            low $low high $high slews $slews loads $loads cells $cellList]
+            low $low high $high slews $slews loads $loads cells $cellList \
+            thresholds [list $inputThresholdPct $outputThresholdPct $slewLowerPct $slewUpperPct]]
         set path [file join $folder $library.lib]
         writeText $path [liberty::library $data]
         puts "char: wrote $path"

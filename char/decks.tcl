@@ -117,27 +117,116 @@ proc char::header {corner} {
     return [join $lines \n]\n
 }
 
-# Cell instance, supplies, input sources and the load
-proc char::fixture {cell netlist ports inputs output} {
+# Input levels of the [library] table of a sign-off configuration: pin -> {low high}
+proc char::readLevels {path} {
+    set section ""
+    set levels ""
+    set number 0
+    foreach line [split [readText $path "sign-off configuration"] \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^\[\[?\s*([A-Za-z_.]+)\s*\]\]?\s*(#.*)?$} $line -> name]} {
+            set section $name
+            continue
+        }
+        if {$section ne "library" || ![regexp {^levels\s*=(.*)$} $line -> value]} {
+            continue
+        }
+        if {$levels ne ""} {
+            error "$path line $number: a second levels key in \[library\]"
+        }
+        if {![regexp {^\s*\{(.*)\}\s*(#.*)?$} $value -> body]} {
+            error "$path line $number: levels is no inline table"
+        }
+        set levels {}
+        set entry {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*\[\s*([^],\s]+)\s*,\s*([^],\s]+)\s*\]\s*(,|$)}
+        while {[string trim $body] ne ""} {
+            if {![regexp $entry $body whole pin low high]} {
+                error "$path line $number: unparsed levels '[string trim $body]'"
+            }
+            foreach level [list $low $high] {
+                if {![liberty::finite $level]} {
+                    error "$path line $number: level '$level' of $pin is no number"
+                }
+            }
+            dict set levels $pin [list $low $high]
+            set body [string range $body [string length $whole] end]
+        }
+    }
+    if {$levels eq ""} {
+        error "$path has no levels in \[library\]"
+    }
+    return $levels
+}
+
+# Low and high level of an input pin, checked against the supply
+proc char::levels {pin} {
+    variable config
     variable corners
+    variable levelCache
+    if {![info exists levelCache]} {
+        set levelCache [readLevels $config]
+    }
+    set pin [string toupper $pin]
+    if {![dict exists $levelCache $pin]} {
+        error "$config gives input $pin no levels"
+    }
+    lassign [dict get $levelCache $pin] low high
+    set supply [tcl::mathfunc::min {*}[lmap corner [dict keys $corners] {dict get $corners $corner vdd}]]
+    if {$low < 0 || $high > $supply || $low >= $high} {
+        error "levels of input $pin, $low and $high V, are not a rising pair within 0 and $supply V"
+    }
+    return [list $low $high]
+}
+
+# Voltage at which an input is timed, as a share of its own swing
+proc char::inputThreshold {pin} {
+    variable inputThresholdPct
+    lassign [levels $pin] low high
+    return [format %.6g [expr {$low + $inputThresholdPct / 100.0 * ($high - $low)}]]
+}
+
+# Voltage at which an output is timed, as a share of PHI
+proc char::outputThreshold {corner} {
+    variable corners
+    variable outputThresholdPct
+    return [format %.6g [expr {$outputThresholdPct / 100.0 * [dict get $corners $corner vdd]}]]
+}
+
+# Output slew thresholds of a corner, lower and upper
+proc char::slewThresholds {corner} {
+    variable corners
+    variable slewLowerPct
+    variable slewUpperPct
+    set vdd [dict get $corners $corner vdd]
+    return [list [format %.6g [expr {$slewLowerPct / 100.0 * $vdd}]] [format %.6g [expr {$slewUpperPct / 100.0 * $vdd}]]]
+}
+
+# Cell instance, supplies, input sources at their low levels, and the load
+proc char::fixture {cell netlist ports inputs output} {
     set text ".include $netlist\n"
     append text "xdut [join $ports] $cell\n"
     append text "vphi phi 0 1.8\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
     foreach pin $inputs {
+        set low [lindex [levels $pin] 0]
         set pin [string tolower $pin]
-        append text "v$pin $pin 0 pwl(0 0 1 0)\n"
+        append text "v$pin $pin 0 pwl(0 $low 1 $low)\n"
     }
     append text "cload [string tolower $output] 0 1f\n"
     append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
     return $text
 }
 
-# Input edge as pwl points: straight ramp over the whole swing, 50 to 80% in the given slew
-proc char::ramp {slew edge} {
+# Input edge as pwl points: a straight ramp between the pin's levels that crosses the slew thresholds
+# of its swing in the given slew
+proc char::ramp {slew edge pin} {
     variable edgeStart
-    set full [expr {$slew * 1e-9 / 0.3}]
+    variable slewLowerPct
+    variable slewUpperPct
+    set full [expr {$slew * 1e-9 * 100.0 / ($slewUpperPct - $slewLowerPct)}]
     set end [expr {$edgeStart + $full}]
-    lassign [expr {$edge eq "rise" ? {0 1.8} : {1.8 0}}] from to
+    lassign [levels $pin] low high
+    lassign [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}] from to
     return [list [format "0 %g %.6e %g %.6e %g 1 %g" $from $edgeStart $from $end $to $to] $end]
 }
 
@@ -147,7 +236,7 @@ proc char::edgeRun {pin slew edge load state} {
     variable maxStep
     variable tailFixed
     variable tailPerFarad
-    lassign [ramp $slew $edge] pwl end
+    lassign [ramp $slew $edge $pin] pwl end
     set stop [expr {$end + $tailFixed + $load * 1e-12 * $tailPerFarad}]
     set text ""
     dict for {side value} $state {
@@ -176,9 +265,9 @@ proc char::writeMakefile {path title decks} {
     return [llength $targets]
 }
 
-# Hold a side input at a level
+# Hold a side input at its low or high level
 proc char::hold {pin value} {
-    set level [expr {$value ? 1.8 : 0}]
+    set level [lindex [levels $pin] [expr {$value ? 1 : 0}]]
     return "alter @v[string tolower $pin]\[pwl\] = \[ 0 $level 1 $level \]\n"
 }
 
@@ -194,11 +283,14 @@ proc char::arcDeck {cell corner netlist ports inputs arc} {
     set text "* [dict get $arc name] of $cell at $corner, written by char/char.tcl\n"
     append text [header $corner]
     append text [fixture $cell $netlist $ports $inputs $out]
-    append text ".control\n"
+    append text ".control\nset num_threads=1\n"
+    set trigger [inputThreshold $pin]
+    set target [outputThreshold $corner]
+    lassign [slewThresholds $corner] lower upper
     if {$edge eq "rise"} {
-        set slewMeasure "trig v($out) val=0.9 rise=1 targ v($out) val=1.44 rise=1"
+        set slewMeasure "trig v($out) val=$lower rise=1 targ v($out) val=$upper rise=1"
     } else {
-        set slewMeasure "trig v($out) val=1.44 fall=1 targ v($out) val=0.9 fall=1"
+        set slewMeasure "trig v($out) val=$upper fall=1 targ v($out) val=$lower fall=1"
     }
     set point 0
     foreach state [dict get $arc states] {
@@ -207,10 +299,10 @@ proc char::arcDeck {cell corner netlist ports inputs arc} {
                 incr point
                 lassign [edgeRun $pin $slew $inputEdge $load $state] run stop
                 append text $run
-                append text "meas tran delay trig v($pin) val=0.9 $inputEdge=1 targ v($out) val=0.9 $edge=1\n"
+                append text "meas tran delay trig v($pin) val=$trigger $inputEdge=1 targ v($out) val=$target $edge=1\n"
                 append text "meas tran transition $slewMeasure\n"
                 append text "meas tran qphi integ i(vphi) from=0 to=[format %.6e $stop]\n"
-                append text "meas tran middle when v($pin)=0.9\n"
+                append text "meas tran middle when v($pin)=$trigger\n"
                 append text "echo \"== point $point state=[stateName $state] slew=$slew load=$load\
                     stop=[format %.6e $stop] delay=\$&delay transition=\$&transition\
                     qphi=\$&qphi middle=\$&middle\"\n"
@@ -233,7 +325,8 @@ proc char::stateName {state} {
     return [join $parts _]
 }
 
-# One deck for a cell's pins: leakage in every input state, then each input's charge on both edges
+# One deck for a cell's pins: leakage of every source in every input state, then each input's charge on
+# both edges
 proc char::pinsDeck {cell corner netlist ports inputs outputs functions} {
     variable capSlew
     variable capLoad
@@ -241,14 +334,17 @@ proc char::pinsDeck {cell corner netlist ports inputs outputs functions} {
     set text "* pins of $cell at $corner, written by char/char.tcl\n"
     append text [header $corner]
     append text [fixture $cell $netlist $ports $inputs [lindex $outputs 0]]
-    append text ".control\n"
+    append text ".control\nset num_threads=1\n"
     set count 0
     foreach vector [vectors $inputs] {
+        set power "-1.8 * i(vphi)"
         dict for {pin value} $vector {
             append text [hold $pin $value]
+            set level [lindex [levels $pin] $value]
+            append power " - $level * i(v[string tolower $pin])"
         }
         append text "op\n"
-        append text "let power = -1.8 * i(vphi)\n"
+        append text "let power = $power\n"
         append text "echo \"== state [incr count] vector=[stateName $vector] power=\$&power\"\n"
         append text "destroy all\n"
     }

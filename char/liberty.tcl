@@ -223,6 +223,7 @@ proc liberty::library {data} {
     set vdd [dict get $data vdd]
     set low [dict get $data low]
     set high [dict get $data high]
+    lassign [dict get $data thresholds] inputPct outputPct slewLower slewUpper
 
     set text "/* [dict get $data title] */\n"
     append text "library ($name) \{\n"
@@ -235,10 +236,10 @@ proc liberty::library {data} {
             default_cell_leakage_power 0 default_fanout_load 1 default_inout_pin_cap 0 \
             default_input_pin_cap 0 default_output_pin_cap 0 \
             default_max_transition [lindex $slews end] \
-            input_threshold_pct_rise 50 input_threshold_pct_fall 50 \
-            output_threshold_pct_rise 50 output_threshold_pct_fall 50 \
-            slew_lower_threshold_pct_rise 50 slew_upper_threshold_pct_rise 80 \
-            slew_lower_threshold_pct_fall 50 slew_upper_threshold_pct_fall 80 \
+            input_threshold_pct_rise $inputPct input_threshold_pct_fall $inputPct \
+            output_threshold_pct_rise $outputPct output_threshold_pct_fall $outputPct \
+            slew_lower_threshold_pct_rise $slewLower slew_upper_threshold_pct_rise $slewUpper \
+            slew_lower_threshold_pct_fall $slewLower slew_upper_threshold_pct_fall $slewUpper \
             slew_derate_from_library 1] {
         if {[string index $value 0] eq "("} {
             append text "    $key $value;\n"

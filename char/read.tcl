@@ -1,7 +1,7 @@
 # ngspice output reader
 
 namespace eval char {
-    variable wordKeys {state vector pin edge}
+    variable wordKeys {state vector pin edge run}
     variable failures {
         {^\s*error}
         {error:}

@@ -6,7 +6,8 @@ source [file join $here liberty.tcl]
 
 namespace eval sdf {}
 
-# Late cell derates of a derate file: cell -> {rise F fall F}, keyed by the input edge as OpenSTA applies them
+# Cell derates of a derate file: cell -> {late {rise F fall F} early {rise F fall F}}, keyed by the input
+# edge as OpenSTA applies them; an early line without an edge sets both
 proc sdf::derates {path} {
     set factors {}
     set number 0
@@ -16,18 +17,34 @@ proc sdf::derates {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^set_timing_derate\s+-early\s+-cell_delay\s+(-rise\s+|-fall\s+)?([0-9.]+)\s+\[get_lib_cells\s+\S+\]$} \
-                $line -> edge factor]} {
-            continue
-        }
-        if {![regexp {^set_timing_derate\s+-late\s+-cell_delay\s+-(rise|fall)\s+([0-9.]+)\s+\[get_lib_cells\s+(\S+)\]$} \
-                $line -> edge factor cells]} {
+        if {![regexp {^set_timing_derate\s+-(late|early)\s+-cell_delay\s+(?:-(rise|fall)\s+)?([0-9.]+)\s+\[get_lib_cells\s+(\S+)\]$} \
+                $line -> bound edge factor cells]} {
             error "$path line $number: unparsed '$line'"
         }
-        if {![liberty::finite $factor] || $factor < 1.0} {
-            error "$path line $number: late derate '$factor' is below 1"
+        if {$edge eq "" && $bound eq "late"} {
+            error "$path line $number: a late derate without its edge"
         }
-        dict set factors [lindex [split $cells /] end] $edge $factor
+        if {![liberty::finite $factor] || $factor <= 0} {
+            error "$path line $number: $bound derate '$factor' is no positive number"
+        }
+        set cell [lindex [split $cells /] end]
+        foreach edge [expr {$edge eq "" ? {rise fall} : $edge}] {
+            dict set factors $cell $bound $edge $factor
+        }
+    }
+    dict for {cell bounds} $factors {
+        foreach bound {late early} {
+            foreach edge {rise fall} {
+                if {![dict exists $bounds $bound $edge]} {
+                    error "$path: no $bound $edge derate of $cell"
+                }
+            }
+        }
+        foreach edge {rise fall} {
+            if {[dict get $bounds early $edge] > [dict get $bounds late $edge]} {
+                error "$path: the early $edge derate of $cell exceeds its late derate"
+            }
+        }
     }
     return $factors
 }
@@ -48,7 +65,8 @@ proc sdf::senses {path} {
     return $senses
 }
 
-# Scale one IOPATH's output-rise and output-fall triples by the derates of the input edges that cause them
+# Scale one IOPATH's output-rise and output-fall triples by the derates of the input edges that cause them:
+# the minimum by the early derate, the typical and maximum by the late one
 proc sdf::scaleIopath {line factors sense} {
     if {![regexp {^(\s*\(IOPATH\s+\S+\s+\S+\s+)\(([^()]*)\)\s+\(([^()]*)\)(\).*)$} $line -> head rise fall tail]} {
         error "unparsed IOPATH '$line'"
@@ -61,11 +79,15 @@ proc sdf::scaleIopath {line factors sense} {
     set scaled {}
     foreach triple [list $rise $fall] cause $causes {
         set values {}
-        foreach value [split $triple :] {
+        set fields [split $triple :]
+        if {[llength $fields] != 3} {
+            error "unparsed delay triple '$triple' in '$line'"
+        }
+        foreach value $fields bound {early late late} {
             if {$value eq ""} {
                 lappend values ""
             } elseif {[liberty::finite $value]} {
-                lappend values [format %.4f [expr {$value * [dict get $factors $cause]}]]
+                lappend values [format %.4f [expr {$value * [dict get $factors $bound $cause]}]]
             } else {
                 error "unparsed delay '$value' in '$line'"
             }
@@ -75,7 +97,7 @@ proc sdf::scaleIopath {line factors sense} {
     return "$head[join $scaled { }]$tail"
 }
 
-# Write an SDF whose cell delays carry the late derates
+# Write an SDF whose cell delays carry the early and late derates
 proc sdf::derate {input liberty derateFile output} {
     set factors [derates $derateFile]
     set senses [senses $liberty]
@@ -91,8 +113,8 @@ proc sdf::derate {input liberty derateFile output} {
             if {![dict exists $senses $cell $from/$to]} {
                 error "$input: no Liberty arc $from to $to of $cell"
             }
-            if {![dict exists $factors $cell rise] || ![dict exists $factors $cell fall]} {
-                error "$derateFile: no late derates of $cell"
+            if {![dict exists $factors $cell]} {
+                error "$derateFile: no derates of $cell"
             }
             set line [scaleIopath $line [dict get $factors $cell] [dict get $senses $cell $from/$to]]
             incr scaled

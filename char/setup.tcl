@@ -19,7 +19,16 @@ namespace eval char {
     variable low 0.72
     variable high 1.62
 
-    # Input slews in ns (50 to 80%), doubling from the fastest edge a tl_inv_1 gives into a small load
+    # Input levels come from the sign-off configuration, so that signoff and the characteriser drive alike
+    variable config [file join $root signoff tolas.toml]
+
+    # Thresholds of specification 6.2: inputs as shares of their own swing, outputs as shares of PHI
+    variable inputThresholdPct 50
+    variable outputThresholdPct 66.67
+    variable slewLowerPct 50
+    variable slewUpperPct 80
+
+    # Input slews in ns (50 to 80% of the input swing), doubling from the fastest edge a tl_inv_1 gives into a small load
     # (about 15 ps) to the slowest it gives into the largest load (about 0.7 ns)
     variable slews {0.01 0.02 0.04 0.08 0.16 0.32 0.64}
 

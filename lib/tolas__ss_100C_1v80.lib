@@ -19,8 +19,8 @@ library (tolas__ss_100C_1v80) {
     default_max_transition : 0.64;
     input_threshold_pct_rise : 50;
     input_threshold_pct_fall : 50;
-    output_threshold_pct_rise : 50;
-    output_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 66.67;
+    output_threshold_pct_fall : 66.67;
     slew_lower_threshold_pct_rise : 50;
     slew_upper_threshold_pct_rise : 80;
     slew_lower_threshold_pct_fall : 50;
@@ -61,10 +61,10 @@ library (tolas__ss_100C_1v80) {
     }
     cell (tl_inv_1) {
         area : 11.2608;
-        cell_leakage_power : 1.29561;
+        cell_leakage_power : 3.30483;
         leakage_power () {
             when : "!A";
-            value : 0.0269446;
+            value : 4.04538;
         }
         leakage_power () {
             when : "A";
@@ -87,9 +87,9 @@ library (tolas__ss_100C_1v80) {
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.003815;
-            rise_capacitance : 0.003645;
-            fall_capacitance : 0.003984;
+            capacitance : 0.004157;
+            rise_capacitance : 0.003943;
+            fall_capacitance : 0.004372;
         }
         pin (Y) {
             direction : output;
@@ -105,46 +105,46 @@ library (tolas__ss_100C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.035666, 0.043813, 0.054045, 0.073707, 0.111854, 0.187003, 0.336478", \
-                            "0.043406, 0.051509, 0.061815, 0.081647, 0.120034, 0.195412, 0.345038", \
-                            "0.058003, 0.067333, 0.077543, 0.097351, 0.135838, 0.211355, 0.361100", \
-                            "0.076087, 0.089630, 0.104514, 0.128403, 0.167140, 0.242647, 0.392418", \
-                            "0.094613, 0.114439, 0.136435, 0.171699, 0.224987, 0.304723, 0.454400", \
-                            "0.101569, 0.131000, 0.163969, 0.217202, 0.297503, 0.413007, 0.577887", \
-                            "0.063501, 0.108187, 0.158524, 0.240272, 0.363898, 0.540401, 0.784490");
+                    values ("0.104357, 0.138837, 0.183367, 0.270143, 0.440289, 0.776929, 1.447300", \
+                            "0.114457, 0.148730, 0.193329, 0.280400, 0.451030, 0.788168, 1.458800", \
+                            "0.135673, 0.169494, 0.213802, 0.300800, 0.471592, 0.808968, 1.479780", \
+                            "0.178604, 0.211589, 0.255208, 0.341495, 0.511822, 0.849038, 1.519830", \
+                            "0.263309, 0.295212, 0.337699, 0.422651, 0.591792, 0.928220, 1.598600", \
+                            "0.400118, 0.447008, 0.498963, 0.584567, 0.751537, 1.086240, 1.755460", \
+                            "0.597058, 0.669852, 0.750544, 0.879554, 1.071790, 1.402720, 2.069230");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.018959, 0.027280, 0.038472, 0.060674, 0.105212, 0.194280, 0.372431", \
-                            "0.018916, 0.027317, 0.038425, 0.060700, 0.105208, 0.194283, 0.372424", \
-                            "0.020484, 0.027301, 0.038439, 0.060697, 0.105215, 0.194278, 0.372423", \
-                            "0.028710, 0.035633, 0.042998, 0.061013, 0.105206, 0.194272, 0.372425", \
-                            "0.040720, 0.049907, 0.060137, 0.077476, 0.109329, 0.194283, 0.372427", \
-                            "0.061361, 0.074511, 0.088618, 0.111242, 0.147031, 0.208338, 0.372425", \
-                            "0.096915, 0.116753, 0.137557, 0.169490, 0.216936, 0.288846, 0.408331");
+                    values ("0.047105, 0.068465, 0.097064, 0.154449, 0.269376, 0.499366, 0.959432", \
+                            "0.046996, 0.068436, 0.097010, 0.154364, 0.269225, 0.499133, 0.959062", \
+                            "0.046759, 0.068216, 0.096900, 0.154259, 0.269120, 0.498994, 0.958859", \
+                            "0.046445, 0.067959, 0.096680, 0.154118, 0.269022, 0.498896, 0.958734", \
+                            "0.051144, 0.068290, 0.096499, 0.153971, 0.268909, 0.498803, 0.958638", \
+                            "0.079754, 0.096374, 0.113754, 0.156064, 0.268818, 0.498716, 0.958546", \
+                            "0.129097, 0.154803, 0.181436, 0.221528, 0.288530, 0.498652, 0.958464");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.052594, 0.086329, 0.129273, 0.212766, 0.377469, 0.705031, 1.358990", \
-                            "0.060615, 0.094774, 0.138326, 0.222576, 0.387960, 0.716003, 1.370260", \
-                            "0.083027, 0.116862, 0.160573, 0.245385, 0.411571, 0.740343, 1.395090", \
-                            "0.135647, 0.167962, 0.210997, 0.295547, 0.462128, 0.791660, 1.447130", \
-                            "0.239523, 0.276844, 0.318440, 0.401453, 0.567117, 0.896734, 1.552840", \
-                            "0.436787, 0.489959, 0.537732, 0.618461, 0.781579, 1.109530, 1.765320", \
-                            "0.801432, 0.878890, 0.951820, 1.054150, 1.214970, 1.539430, 2.192790");
+                    values ("0.040899, 0.060742, 0.086913, 0.138622, 0.241378, 0.446423, 0.856245", \
+                            "0.050636, 0.070699, 0.097116, 0.149047, 0.251986, 0.457135, 0.867006", \
+                            "0.072649, 0.092516, 0.119154, 0.171382, 0.274607, 0.479948, 0.889929", \
+                            "0.116036, 0.138705, 0.165087, 0.217535, 0.321042, 0.526654, 0.936824", \
+                            "0.186461, 0.224881, 0.258782, 0.311001, 0.414557, 0.620393, 1.030780", \
+                            "0.301264, 0.363844, 0.420398, 0.496401, 0.602353, 0.807946, 1.218400", \
+                            "0.488315, 0.585995, 0.678460, 0.805765, 0.968851, 1.184040, 1.593640");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.031463, 0.058776, 0.088759, 0.141455, 0.245601, 0.453761, 0.869993", \
-                            "0.029674, 0.057313, 0.088485, 0.141472, 0.245606, 0.453762, 0.869993", \
-                            "0.036689, 0.057853, 0.087870, 0.141463, 0.245607, 0.453761, 0.869990", \
-                            "0.063257, 0.072184, 0.089470, 0.141418, 0.245604, 0.453755, 0.869993", \
-                            "0.114773, 0.110395, 0.106845, 0.141399, 0.245605, 0.453759, 0.869993", \
-                            "0.185694, 0.170036, 0.151649, 0.159576, 0.245465, 0.453760, 0.869991", \
-                            "0.251771, 0.238558, 0.230253, 0.230656, 0.270931, 0.453754, 0.869992");
+                    values ("0.040702, 0.062582, 0.089315, 0.141468, 0.245606, 0.453762, 0.869993", \
+                            "0.040104, 0.062435, 0.089254, 0.141469, 0.245607, 0.453754, 0.869993", \
+                            "0.042372, 0.061933, 0.089218, 0.141466, 0.245598, 0.453756, 0.869993", \
+                            "0.059487, 0.067595, 0.088943, 0.141454, 0.245607, 0.453761, 0.869991", \
+                            "0.103203, 0.098701, 0.104102, 0.142218, 0.245607, 0.453754, 0.869992", \
+                            "0.173917, 0.166920, 0.165359, 0.175514, 0.248405, 0.453761, 0.869993", \
+                            "0.274755, 0.276407, 0.280222, 0.291129, 0.318671, 0.460743, 0.869993");
                 }
             }
             internal_power () {
@@ -152,42 +152,42 @@ library (tolas__ss_100C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0120934, 0.0116656, 0.010951, 0.00930527, 0.00572739, -0.00170124, -0.0167495", \
-                            "0.0120835, 0.0116539, 0.0109672, 0.00937651, 0.00586703, -0.00150185, -0.0165101", \
-                            "0.0122094, 0.011735, 0.0110385, 0.00945454, 0.00597944, -0.00134713, -0.0163212", \
-                            "0.0125149, 0.0119902, 0.0112339, 0.00960737, 0.00612021, -0.00119826, -0.0161594", \
-                            "0.0130133, 0.0124078, 0.0115824, 0.0098736, 0.00631264, -0.00104345, -0.0160175", \
-                            "0.013666, 0.0129894, 0.0120885, 0.0102774, 0.00660949, -0.000832461, -0.015858", \
-                            "0.0144049, 0.0136778, 0.01272, 0.0108199, 0.00703939, -0.000515423, -0.0156326");
+                    values ("0.0108101, 0.0101705, 0.00930741, 0.00754373, 0.00391648, -0.00349767, -0.0184918", \
+                            "0.0108175, 0.0101752, 0.00931756, 0.00756864, 0.00397325, -0.00340796, -0.0183929", \
+                            "0.0108554, 0.0102156, 0.0093582, 0.00762098, 0.00404557, -0.00331476, -0.0182869", \
+                            "0.0109828, 0.0103423, 0.00948322, 0.0077379, 0.00415295, -0.00321116, -0.0181847", \
+                            "0.0113063, 0.0106459, 0.0097617, 0.00797408, 0.00433675, -0.00307147, -0.018074", \
+                            "0.0119011, 0.011193, 0.010256, 0.00839118, 0.00465737, -0.00284355, -0.0179156", \
+                            "0.012637, 0.0118904, 0.0109093, 0.00897247, 0.0051366, -0.00248419, -0.0176635");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-0.00169624, -0.00152029, -0.00139699, -0.00128679, -0.00121376, -0.0011761, -0.0011632", \
-                            "-0.00198915, -0.0017884, -0.00162267, -0.00145167, -0.00131713, -0.00123509, -0.00119527", \
-                            "-0.00224983, -0.00207777, -0.00190561, -0.00169001, -0.00148563, -0.00133728, -0.00125215", \
-                            "-0.00234727, -0.00226006, -0.00214437, -0.00195486, -0.00171766, -0.00150079, -0.00135073", \
-                            "-0.00215532, -0.00217919, -0.00217001, -0.00210122, -0.00193944, -0.00171236, -0.0015024", \
-                            "-0.00159137, -0.00171663, -0.00182222, -0.00192643, -0.00196368, -0.00187192, -0.00168272", \
-                            "-0.000741912, -0.000912032, -0.00108597, -0.00132739, -0.00158973, -0.0017679, -0.00177232");
+                    values ("-0.000195709, -0.00014255, -0.000114708, -9.62154e-05, -9.15005e-05, -9.64161e-05, -0.000107756", \
+                            "-0.000303304, -0.000225632, -0.000174969, -0.000135446, -0.000114036, -0.000108285, -0.000113804", \
+                            "-0.000438255, -0.00034325, -0.00027039, -0.000201379, -0.000154605, -0.000131073, -0.000125969", \
+                            "-0.000554918, -0.000468681, -0.000388945, -0.000297249, -0.000219631, -0.00016975, -0.000147233", \
+                            "-0.000577865, -0.000536276, -0.000481847, -0.000398608, -0.000304928, -0.000227779, -0.000181637", \
+                            "-0.000417404, -0.000440344, -0.000446057, -0.000426746, -0.000370055, -0.000292976, -0.000228293", \
+                            "1.0878e-05, -7.71369e-05, -0.000155104, -0.000241593, -0.000300366, -0.000301548, -0.0002619");
                 }
             }
         }
     }
     cell (tl_nand2_1) {
         area : 16.8912;
-        cell_leakage_power : 1.30145;
+        cell_leakage_power : 4.56923;
         leakage_power () {
             when : "!A&!B";
-            value : 0.0216365;
+            value : 2.5062;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.0296599;
+            value : 5.83985;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.0359213;
+            value : 4.81231;
         }
         leakage_power () {
             when : "A&B";
@@ -210,18 +210,18 @@ library (tolas__ss_100C_1v80) {
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.003862;
-            rise_capacitance : 0.003690;
-            fall_capacitance : 0.004035;
+            capacitance : 0.004204;
+            rise_capacitance : 0.003991;
+            fall_capacitance : 0.004417;
         }
         pin (B) {
             direction : input;
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.003613;
-            rise_capacitance : 0.003474;
-            fall_capacitance : 0.003751;
+            capacitance : 0.003843;
+            rise_capacitance : 0.003654;
+            fall_capacitance : 0.004033;
         }
         pin (Y) {
             direction : output;
@@ -237,46 +237,46 @@ library (tolas__ss_100C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.035696, 0.043791, 0.054035, 0.073713, 0.111876, 0.187063, 0.336557", \
-                            "0.042688, 0.050707, 0.061001, 0.080876, 0.119341, 0.194829, 0.344540", \
-                            "0.056256, 0.065771, 0.076016, 0.095886, 0.134546, 0.210328, 0.360298", \
-                            "0.072321, 0.086346, 0.101707, 0.126229, 0.165438, 0.241331, 0.391479", \
-                            "0.088024, 0.108862, 0.131760, 0.168184, 0.222689, 0.303300, 0.453437", \
-                            "0.093597, 0.124065, 0.158063, 0.212684, 0.294519, 0.411348, 0.577034", \
-                            "0.061326, 0.105679, 0.155891, 0.237792, 0.361980, 0.539227, 0.783911");
+                    values ("0.103760, 0.138186, 0.182828, 0.269798, 0.440044, 0.776761, 1.447000", \
+                            "0.112017, 0.146056, 0.190628, 0.277948, 0.449044, 0.786700, 1.457670", \
+                            "0.131818, 0.165336, 0.209552, 0.296747, 0.468233, 0.806609, 1.478290", \
+                            "0.173723, 0.206510, 0.250091, 0.336625, 0.507755, 0.846225, 1.518250", \
+                            "0.258362, 0.290558, 0.332982, 0.418126, 0.587950, 0.925557, 1.597200", \
+                            "0.397612, 0.444490, 0.496607, 0.582385, 0.749514, 1.084830, 1.754890", \
+                            "0.608105, 0.678043, 0.756499, 0.883289, 1.073890, 1.404430, 2.070770");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.020009, 0.028351, 0.039538, 0.061804, 0.106316, 0.195378, 0.373518", \
-                            "0.020014, 0.028369, 0.039529, 0.061797, 0.106316, 0.195375, 0.373515", \
-                            "0.021902, 0.028511, 0.039552, 0.061757, 0.106300, 0.195378, 0.373522", \
-                            "0.031052, 0.037738, 0.044764, 0.062316, 0.106307, 0.195377, 0.373520", \
-                            "0.044596, 0.053237, 0.062958, 0.079673, 0.110828, 0.195378, 0.373516", \
-                            "0.066745, 0.079139, 0.092583, 0.114333, 0.149238, 0.209794, 0.373522", \
-                            "0.102647, 0.121562, 0.141669, 0.172806, 0.219415, 0.290567, 0.409562");
+                    values ("0.048870, 0.070411, 0.099135, 0.156589, 0.271538, 0.501459, 0.961336", \
+                            "0.048891, 0.070416, 0.099148, 0.156607, 0.271549, 0.501453, 0.961307", \
+                            "0.048885, 0.070403, 0.099152, 0.156615, 0.271548, 0.501445, 0.961281", \
+                            "0.048872, 0.070414, 0.099127, 0.156611, 0.271544, 0.501435, 0.961254", \
+                            "0.055844, 0.071678, 0.099114, 0.156572, 0.271519, 0.501411, 0.961228", \
+                            "0.085543, 0.101348, 0.118038, 0.159249, 0.271481, 0.501374, 0.961188", \
+                            "0.134018, 0.158486, 0.184388, 0.223931, 0.290972, 0.501332, 0.961138");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.024779, 0.033348, 0.051296, 0.136533, 0.343424, 0.750126, 1.559290", \
-                            "0.033291, 0.041641, 0.059048, 0.143370, 0.351130, 0.758434, 1.567970", \
-                            "0.047227, 0.060133, 0.078126, 0.160834, 0.369457, 0.777570, 1.587660", \
-                            "0.070017, 0.092038, 0.121414, 0.204364, 0.413062, 0.821766, 1.632490", \
-                            "0.113325, 0.152459, 0.205009, 0.305103, 0.511211, 0.918942, 1.729690", \
-                            "0.214507, 0.285822, 0.379702, 0.518768, 0.718541, 1.121500, 1.929850", \
-                            "0.482243, 0.610050, 0.752731, 0.928503, 1.140940, 1.534420, 2.335470");
+                    values ("0.024842, 0.033028, 0.048549, 0.102642, 0.233500, 0.494026, 1.013830", \
+                            "0.032893, 0.041061, 0.056449, 0.110504, 0.241545, 0.502206, 1.022090", \
+                            "0.044851, 0.058044, 0.074765, 0.128376, 0.259633, 0.520482, 1.040470", \
+                            "0.060484, 0.083710, 0.112511, 0.168385, 0.299515, 0.560516, 1.080620", \
+                            "0.080658, 0.122583, 0.174056, 0.254208, 0.382969, 0.643722, 1.163770", \
+                            "0.112082, 0.187565, 0.277157, 0.403604, 0.552866, 0.811694, 1.330910", \
+                            "0.189428, 0.318625, 0.459357, 0.647369, 0.869663, 1.149990, 1.665890");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.008118, 0.014433, 0.029187, 0.106811, 0.286683, 0.552901, 1.055120", \
-                            "0.011631, 0.015996, 0.028824, 0.105029, 0.286057, 0.552905, 1.055120", \
-                            "0.019362, 0.025727, 0.036036, 0.105049, 0.284966, 0.552904, 1.055120", \
-                            "0.034156, 0.045490, 0.061845, 0.120799, 0.283695, 0.552900, 1.055120", \
-                            "0.064326, 0.085713, 0.116058, 0.173508, 0.295746, 0.552901, 1.055120", \
-                            "0.130031, 0.170758, 0.225758, 0.288541, 0.337414, 0.552782, 1.055120", \
-                            "0.264770, 0.338909, 0.412935, 0.453231, 0.420713, 0.559644, 1.055120");
+                    values ("0.016484, 0.033668, 0.073146, 0.160014, 0.301360, 0.552904, 1.055120", \
+                            "0.018285, 0.033682, 0.072553, 0.159794, 0.301366, 0.552902, 1.055120", \
+                            "0.029117, 0.041429, 0.075347, 0.159179, 0.301337, 0.552907, 1.055120", \
+                            "0.051305, 0.068869, 0.094830, 0.163274, 0.301176, 0.552904, 1.055120", \
+                            "0.095344, 0.124932, 0.152683, 0.191082, 0.299454, 0.552906, 1.055120", \
+                            "0.182170, 0.230048, 0.261833, 0.272993, 0.320472, 0.552861, 1.055120", \
+                            "0.343291, 0.402965, 0.430189, 0.424167, 0.426834, 0.571276, 1.055120");
                 }
             }
             timing () {
@@ -285,46 +285,46 @@ library (tolas__ss_100C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.052967, 0.060560, 0.070416, 0.089709, 0.127635, 0.202718, 0.352211", \
-                            "0.060637, 0.068340, 0.078331, 0.097832, 0.135981, 0.211265, 0.360891", \
-                            "0.076163, 0.083929, 0.094015, 0.113687, 0.152096, 0.227644, 0.377477", \
-                            "0.103029, 0.112930, 0.124668, 0.145038, 0.183573, 0.259308, 0.409326", \
-                            "0.135315, 0.149879, 0.167121, 0.196671, 0.244331, 0.321580, 0.471618", \
-                            "0.164524, 0.186220, 0.212012, 0.256318, 0.327413, 0.434994, 0.595328", \
-                            "0.164843, 0.197362, 0.236333, 0.303631, 0.411980, 0.574987, 0.808714");
+                    values ("0.169401, 0.202660, 0.246227, 0.332116, 0.501827, 0.838694, 1.509810", \
+                            "0.179078, 0.212613, 0.256551, 0.343054, 0.513529, 0.851070, 1.522550", \
+                            "0.199166, 0.232796, 0.276924, 0.363814, 0.534920, 0.873200, 1.545280", \
+                            "0.240250, 0.273663, 0.317618, 0.404371, 0.575533, 0.914098, 1.586530", \
+                            "0.322972, 0.355857, 0.399270, 0.485311, 0.655755, 0.993822, 1.666020", \
+                            "0.483800, 0.519712, 0.562669, 0.647301, 0.816064, 1.152570, 1.823590", \
+                            "0.734628, 0.789369, 0.853689, 0.962460, 1.137210, 1.470270, 2.138450");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.025419, 0.033813, 0.044971, 0.067283, 0.111937, 0.201224, 0.379690", \
-                            "0.025397, 0.033819, 0.044996, 0.067271, 0.111953, 0.201223, 0.379693", \
-                            "0.025421, 0.033782, 0.044974, 0.067290, 0.111936, 0.201220, 0.379691", \
-                            "0.029432, 0.035980, 0.045557, 0.067308, 0.111942, 0.201226, 0.379693", \
-                            "0.040305, 0.049228, 0.059478, 0.076940, 0.113325, 0.201231, 0.379688", \
-                            "0.059516, 0.071902, 0.085872, 0.108754, 0.145401, 0.210692, 0.379693", \
-                            "0.092156, 0.110736, 0.131082, 0.163381, 0.212192, 0.286018, 0.409660");
+                    values ("0.062283, 0.084332, 0.113525, 0.171671, 0.287524, 0.518551, 0.979777", \
+                            "0.062291, 0.084302, 0.113534, 0.171658, 0.287472, 0.518443, 0.979565", \
+                            "0.062285, 0.084315, 0.113523, 0.171642, 0.287436, 0.518371, 0.979422", \
+                            "0.062261, 0.084302, 0.113496, 0.171622, 0.287407, 0.518330, 0.979349", \
+                            "0.062223, 0.084263, 0.113475, 0.171584, 0.287374, 0.518298, 0.979303", \
+                            "0.076453, 0.092469, 0.116016, 0.171564, 0.287344, 0.518264, 0.979262", \
+                            "0.121272, 0.145260, 0.171265, 0.211894, 0.294305, 0.518234, 0.979222");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.071906, 0.109699, 0.161573, 0.264074, 0.467172, 0.871805, 1.679880", \
-                            "0.078715, 0.116550, 0.168916, 0.272003, 0.475642, 0.880611, 1.688920", \
-                            "0.095209, 0.132769, 0.185432, 0.289165, 0.493527, 0.899122, 1.707820", \
-                            "0.135935, 0.173754, 0.226593, 0.330727, 0.535860, 0.942326, 1.751710", \
-                            "0.219647, 0.268234, 0.321841, 0.426100, 0.631552, 1.038760, 1.849030", \
-                            "0.382351, 0.454118, 0.520641, 0.626593, 0.831856, 1.239040, 2.049860", \
-                            "0.706726, 0.808942, 0.900166, 1.029980, 1.237840, 1.644310, 2.454620");
+                    values ("0.061974, 0.085153, 0.117597, 0.182840, 0.312962, 0.572817, 1.092260", \
+                            "0.069954, 0.093256, 0.125850, 0.191253, 0.321484, 0.581410, 1.100890", \
+                            "0.086563, 0.110120, 0.142923, 0.208573, 0.339018, 0.599089, 1.118660", \
+                            "0.121542, 0.148085, 0.181395, 0.247500, 0.378359, 0.638737, 1.158500", \
+                            "0.182729, 0.222155, 0.263025, 0.330721, 0.462260, 0.723187, 1.243320", \
+                            "0.277917, 0.345399, 0.407763, 0.495676, 0.631783, 0.893672, 1.414480", \
+                            "0.423322, 0.536530, 0.640515, 0.779109, 0.961141, 1.233480, 1.755780");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.036142, 0.066342, 0.105784, 0.175072, 0.301653, 0.552906, 1.055120", \
-                            "0.034878, 0.065131, 0.105181, 0.174995, 0.301656, 0.552905, 1.055120", \
-                            "0.035433, 0.064183, 0.104355, 0.174885, 0.301658, 0.552907, 1.055120", \
-                            "0.047481, 0.071865, 0.107082, 0.174793, 0.301651, 0.552906, 1.055120", \
-                            "0.083619, 0.107389, 0.129247, 0.178440, 0.301654, 0.552906, 1.055120", \
-                            "0.164667, 0.189512, 0.195954, 0.204464, 0.302368, 0.552903, 1.055120", \
-                            "0.313450, 0.330163, 0.314090, 0.283301, 0.328776, 0.552940, 1.055120");
+                    values ("0.050712, 0.077900, 0.111792, 0.175816, 0.301656, 0.552902, 1.055120", \
+                            "0.050505, 0.077807, 0.111741, 0.175806, 0.301661, 0.552906, 1.055120", \
+                            "0.051017, 0.077856, 0.111741, 0.175814, 0.301662, 0.552906, 1.055120", \
+                            "0.061130, 0.082524, 0.112361, 0.175835, 0.301652, 0.552905, 1.055120", \
+                            "0.095597, 0.108335, 0.125882, 0.177408, 0.301656, 0.552906, 1.055120", \
+                            "0.171596, 0.175545, 0.178846, 0.203542, 0.304253, 0.552906, 1.055120", \
+                            "0.308424, 0.303498, 0.294821, 0.299699, 0.354390, 0.557234, 1.055120");
                 }
             }
             internal_power () {
@@ -332,24 +332,24 @@ library (tolas__ss_100C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0120608, 0.0116291, 0.0109243, 0.00928858, 0.00571953, -0.00169687, -0.0167372", \
-                            "0.0118407, 0.0113935, 0.0107121, 0.00914486, 0.00566166, -0.00167122, -0.0166527", \
-                            "0.011775, 0.0112839, 0.0105791, 0.00902481, 0.00561109, -0.00163719, -0.0165467", \
-                            "0.0119014, 0.0113682, 0.010622, 0.00903508, 0.00563342, -0.00156661, -0.0164192", \
-                            "0.0122934, 0.0117015, 0.0108978, 0.00924014, 0.00577728, -0.00144256, -0.0162849", \
-                            "0.0130515, 0.01238, 0.011494, 0.00972224, 0.00613393, -0.00119139, -0.0160973", \
-                            "0.0142032, 0.0134531, 0.0124807, 0.0105752, 0.00681086, -0.000699499, -0.015758");
+                    values ("0.00988368, 0.00941826, 0.00870334, 0.00708867, 0.00356125, -0.0038048, -0.0187983", \
+                            "0.00976402, 0.00926713, 0.00854295, 0.00695709, 0.00350257, -0.00378159, -0.0187193", \
+                            "0.0097926, 0.00925775, 0.00850839, 0.00691226, 0.0034905, -0.00373191, -0.018608", \
+                            "0.0100224, 0.0094424, 0.00865166, 0.00701197, 0.00356591, -0.00364606, -0.0184936", \
+                            "0.0105543, 0.00991399, 0.00906006, 0.00733361, 0.00379881, -0.00347526, -0.018351", \
+                            "0.0114936, 0.0107761, 0.00983888, 0.00799039, 0.00430259, -0.00312035, -0.0181055", \
+                            "0.0128241, 0.012035, 0.0110182, 0.00904132, 0.00517226, -0.00246757, -0.0176542");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-0.00136105, -0.00124017, -0.00113657, -0.00103187, -0.000957993, -0.000920929, -0.00091077", \
-                            "-0.0016122, -0.00147031, -0.00133341, -0.00117887, -0.00105279, -0.00097486, -0.000940017", \
-                            "-0.00181495, -0.00170073, -0.00156178, -0.00137574, -0.00119593, -0.00106404, -0.000990627", \
-                            "-0.00179278, -0.00177056, -0.00169578, -0.00155207, -0.00136265, -0.00118551, -0.00106487", \
-                            "-0.00128564, -0.0014046, -0.00146751, -0.00148423, -0.00141795, -0.00128426, -0.00114854", \
-                            "5.94073e-06, -0.000283376, -0.000527618, -0.000807151, -0.0010465, -0.00116076, -0.00114916", \
-                            "0.00219106, 0.001778, 0.00137636, 0.000823544, 0.000176006, -0.000421424, -0.0008129");
+                    values ("8.17818e-05, 0.000123383, 0.000152533, 0.000174031, 0.00018205, 0.000178486, 0.000164141", \
+                            "-5.86655e-06, 5.6085e-05, 9.99419e-05, 0.000138278, 0.000162113, 0.000167437, 0.000158634", \
+                            "-0.00011318, -3.79181e-05, 2.33327e-05, 8.35945e-05, 0.000127645, 0.000147667, 0.000148408", \
+                            "-0.000191727, -0.000125988, -6.22864e-05, 1.34541e-05, 7.88984e-05, 0.000118483, 0.000131856", \
+                            "-0.000136478, -0.000117526, -8.52361e-05, -2.94422e-05, 3.64711e-05, 8.80752e-05, 0.000113818", \
+                            "0.000224632, 0.000156576, 0.000111652, 8.06565e-05, 7.88331e-05, 9.76444e-05, 0.000112867", \
+                            "0.00110682, 0.000929652, 0.000773265, 0.000585042, 0.000405552, 0.000276287, 0.0002001");
                 }
             }
             internal_power () {
@@ -357,24 +357,24 @@ library (tolas__ss_100C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0183282, 0.0176813, 0.0167967, 0.0149866, 0.0112932, 0.00381488, -0.0112239", \
-                            "0.018324, 0.0177089, 0.0168625, 0.0151095, 0.0114764, 0.00405059, -0.0109539", \
-                            "0.0183488, 0.017755, 0.0169392, 0.0152366, 0.0116762, 0.00432222, -0.0106283", \
-                            "0.0184775, 0.0178833, 0.0170719, 0.0153887, 0.0118686, 0.00457244, -0.0103227", \
-                            "0.018799, 0.0181815, 0.0173436, 0.0156245, 0.0120803, 0.00478577, -0.0100947", \
-                            "0.0193764, 0.0187138, 0.0178271, 0.0160399, 0.0124161, 0.00505008, -0.00987472", \
-                            "0.0202196, 0.0195119, 0.0185721, 0.0167001, 0.0129614, 0.00547033, -0.00956427");
+                    values ("0.0163061, 0.0156748, 0.0148059, 0.0130188, 0.00935902, 0.0019338, -0.0130363", \
+                            "0.0163101, 0.0157033, 0.0148654, 0.0131299, 0.00953165, 0.00215503, -0.0128007", \
+                            "0.0163733, 0.0157741, 0.0149529, 0.01325, 0.0097052, 0.00238816, -0.0125256", \
+                            "0.0165746, 0.0159617, 0.015129, 0.0134185, 0.00988094, 0.00258802, -0.0122995", \
+                            "0.0169997, 0.0163528, 0.0154839, 0.0137228, 0.0101327, 0.00280108, -0.0121046", \
+                            "0.0177142, 0.0170212, 0.0161008, 0.0142593, 0.0105653, 0.00312945, -0.0118607", \
+                            "0.018696, 0.0179587, 0.0169897, 0.0150658, 0.011249, 0.00365965, -0.0114772");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-0.000994163, -0.000915217, -0.000857149, -0.00080604, -0.00077263, -0.000760503, -0.000763044", \
-                            "-0.00118984, -0.00107896, -0.000990926, -0.000901636, -0.0008319, -0.000793369, -0.000781535", \
-                            "-0.00140979, -0.00129362, -0.00118403, -0.0010545, -0.000937185, -0.000856526, -0.000816467", \
-                            "-0.00158658, -0.00149449, -0.00139603, -0.00125641, -0.00109834, -0.000965414, -0.000881096", \
-                            "-0.00165798, -0.00160574, -0.00154363, -0.00143966, -0.00128917, -0.00112272, -0.000987076", \
-                            "-0.00149969, -0.00150896, -0.0015043, -0.0014763, -0.00140461, -0.00127858, -0.00112682", \
-                            "-0.000799676, -0.000926881, -0.00103252, -0.00115012, -0.00124579, -0.00127703, -0.00122104");
+                    values ("0.000252196, 0.000269502, 0.000279287, 0.000284127, 0.000281933, 0.000270741, 0.000253677", \
+                            "0.000196491, 0.000228066, 0.000248149, 0.000263874, 0.000270168, 0.000265264, 0.000251215", \
+                            "0.000111354, 0.000159386, 0.000194626, 0.000226729, 0.000247228, 0.000252612, 0.000244107", \
+                            "4.90983e-06, 6.30062e-05, 0.000111589, 0.000164187, 0.000206562, 0.000228206, 0.000231243", \
+                            "-8.18768e-05, -3.29056e-05, 1.64146e-05, 8.00062e-05, 0.000143285, 0.00018744, 0.000207656", \
+                            "-8.61161e-05, -6.37807e-05, -3.56857e-05, 1.08587e-05, 7.31027e-05, 0.000132631, 0.000171586", \
+                            "0.0001357, 0.000104151, 8.37954e-05, 7.0242e-05, 7.58481e-05, 0.000104597, 0.000139655");
                 }
             }
         }

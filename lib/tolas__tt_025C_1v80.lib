@@ -19,8 +19,8 @@ library (tolas__tt_025C_1v80) {
     default_max_transition : 0.64;
     input_threshold_pct_rise : 50;
     input_threshold_pct_fall : 50;
-    output_threshold_pct_rise : 50;
-    output_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 66.67;
+    output_threshold_pct_fall : 66.67;
     slew_lower_threshold_pct_rise : 50;
     slew_upper_threshold_pct_rise : 80;
     slew_lower_threshold_pct_fall : 50;
@@ -61,10 +61,10 @@ library (tolas__tt_025C_1v80) {
     }
     cell (tl_inv_1) {
         area : 11.2608;
-        cell_leakage_power : 0.133316;
+        cell_leakage_power : 0.443091;
         leakage_power () {
             when : "!A";
-            value : 0.0101884;
+            value : 0.629739;
         }
         leakage_power () {
             when : "A";
@@ -87,9 +87,9 @@ library (tolas__tt_025C_1v80) {
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.003813;
-            rise_capacitance : 0.003619;
-            fall_capacitance : 0.004006;
+            capacitance : 0.004139;
+            rise_capacitance : 0.003890;
+            fall_capacitance : 0.004388;
         }
         pin (Y) {
             direction : output;
@@ -105,46 +105,46 @@ library (tolas__tt_025C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.033133, 0.040950, 0.050722, 0.069361, 0.105378, 0.176150, 0.316762", \
-                            "0.041342, 0.049036, 0.058857, 0.077631, 0.113854, 0.184826, 0.325580", \
-                            "0.056431, 0.065584, 0.075367, 0.094046, 0.130323, 0.201398, 0.342241", \
-                            "0.076021, 0.089256, 0.103659, 0.126562, 0.163170, 0.234190, 0.375033", \
-                            "0.098641, 0.118072, 0.139430, 0.173370, 0.224231, 0.299560, 0.440199", \
-                            "0.115935, 0.144966, 0.177132, 0.228515, 0.305276, 0.414967, 0.570577", \
-                            "0.103203, 0.147520, 0.196826, 0.275920, 0.394164, 0.561672, 0.792501");
+                    values ("0.103412, 0.139358, 0.185879, 0.276519, 0.454021, 0.804835, 1.503130", \
+                            "0.114138, 0.149914, 0.196439, 0.287326, 0.465258, 0.816559, 1.515150", \
+                            "0.136405, 0.171746, 0.217963, 0.308734, 0.486823, 0.838363, 1.537180", \
+                            "0.181420, 0.215876, 0.261474, 0.351601, 0.529303, 0.880769, 1.579630", \
+                            "0.271019, 0.304055, 0.348474, 0.437294, 0.613914, 0.964756, 1.663350", \
+                            "0.426000, 0.472065, 0.522450, 0.609191, 0.783491, 1.132680, 1.830300", \
+                            "0.666806, 0.738611, 0.817043, 0.940839, 1.125530, 1.470110, 2.164790");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.016408, 0.024108, 0.034239, 0.054583, 0.095278, 0.176693, 0.339574", \
-                            "0.016374, 0.024059, 0.034202, 0.054581, 0.095273, 0.176701, 0.339575", \
-                            "0.018307, 0.024227, 0.034255, 0.054552, 0.095275, 0.176696, 0.339577", \
-                            "0.026051, 0.032418, 0.039177, 0.055077, 0.095266, 0.176703, 0.339576", \
-                            "0.038280, 0.046662, 0.055929, 0.071502, 0.099774, 0.176707, 0.339576", \
-                            "0.059603, 0.071773, 0.084627, 0.104961, 0.136994, 0.191413, 0.339572", \
-                            "0.097324, 0.115946, 0.135004, 0.163794, 0.206219, 0.270434, 0.376520");
+                    values ("0.047810, 0.070396, 0.100743, 0.161730, 0.283991, 0.528733, 1.018310", \
+                            "0.047618, 0.070324, 0.100682, 0.161652, 0.283902, 0.528600, 1.018110", \
+                            "0.047289, 0.070100, 0.100552, 0.161576, 0.283838, 0.528530, 1.018020", \
+                            "0.046850, 0.069808, 0.100355, 0.161477, 0.283778, 0.528483, 1.017960", \
+                            "0.049905, 0.069603, 0.100201, 0.161370, 0.283714, 0.528439, 1.017920", \
+                            "0.078978, 0.094499, 0.111756, 0.161613, 0.283658, 0.528400, 1.017890", \
+                            "0.132264, 0.156479, 0.180950, 0.217146, 0.293167, 0.528369, 1.017850");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.046983, 0.075657, 0.112135, 0.183035, 0.322919, 0.601217, 1.156910", \
-                            "0.056068, 0.085249, 0.122222, 0.193740, 0.334223, 0.612917, 1.168860", \
-                            "0.079746, 0.108777, 0.145907, 0.217986, 0.359126, 0.638444, 1.194790", \
-                            "0.133463, 0.161208, 0.197896, 0.269768, 0.411324, 0.691328, 1.248300", \
-                            "0.235923, 0.271129, 0.306745, 0.377597, 0.518594, 0.798834, 1.356450", \
-                            "0.429109, 0.482916, 0.527875, 0.597297, 0.736589, 1.015850, 1.573480", \
-                            "0.790456, 0.871620, 0.942489, 1.037570, 1.176660, 1.453420, 2.009570");
+                    values ("0.036040, 0.052761, 0.074680, 0.118009, 0.204230, 0.376353, 0.720426", \
+                            "0.046717, 0.063634, 0.085720, 0.129196, 0.215524, 0.387707, 0.731807", \
+                            "0.070052, 0.086822, 0.109095, 0.152780, 0.239272, 0.411581, 0.755748", \
+                            "0.114247, 0.135021, 0.157083, 0.200955, 0.287679, 0.460159, 0.804441", \
+                            "0.186175, 0.222491, 0.253385, 0.298003, 0.384814, 0.557476, 0.901913", \
+                            "0.302413, 0.365151, 0.418396, 0.487807, 0.579546, 0.752095, 1.096630", \
+                            "0.489337, 0.594827, 0.686396, 0.806145, 0.954736, 1.142130, 1.486050");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.027571, 0.050336, 0.075025, 0.120022, 0.209576, 0.388627, 0.746682", \
-                            "0.026812, 0.049267, 0.074893, 0.120005, 0.209579, 0.388621, 0.746684", \
-                            "0.035229, 0.050803, 0.074491, 0.120029, 0.209574, 0.388621, 0.746685", \
-                            "0.063627, 0.066049, 0.076674, 0.119996, 0.209580, 0.388625, 0.746685", \
-                            "0.119137, 0.107569, 0.094883, 0.120649, 0.209575, 0.388620, 0.746685", \
-                            "0.208896, 0.179260, 0.145265, 0.141531, 0.209687, 0.388627, 0.746681", \
-                            "0.318953, 0.266959, 0.231696, 0.217367, 0.240803, 0.388592, 0.746685");
+                    values ("0.034115, 0.052491, 0.075229, 0.120028, 0.209580, 0.388621, 0.746684", \
+                            "0.033694, 0.052410, 0.075231, 0.120017, 0.209579, 0.388620, 0.746683", \
+                            "0.036979, 0.051955, 0.075169, 0.120031, 0.209575, 0.388625, 0.746684", \
+                            "0.054935, 0.058704, 0.075454, 0.120026, 0.209575, 0.388624, 0.746681", \
+                            "0.098936, 0.090240, 0.091834, 0.121891, 0.209578, 0.388619, 0.746685", \
+                            "0.176846, 0.158480, 0.152416, 0.157462, 0.214644, 0.388628, 0.746683", \
+                            "0.302321, 0.277215, 0.267877, 0.269808, 0.288731, 0.400180, 0.746681");
                 }
             }
             internal_power () {
@@ -152,42 +152,42 @@ library (tolas__tt_025C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0117243, 0.0113609, 0.010713, 0.00917436, 0.00575922, -0.00139418, -0.0159301", \
-                            "0.0117328, 0.0113612, 0.0107308, 0.0092379, 0.00588485, -0.00121238, -0.0157105", \
-                            "0.0118742, 0.0114462, 0.0107985, 0.00930449, 0.00597574, -0.00108891, -0.0155611", \
-                            "0.0121656, 0.0116843, 0.0109722, 0.00943191, 0.00609255, -0.000964368, -0.0154261", \
-                            "0.0126216, 0.0120543, 0.0112765, 0.00965544, 0.00624641, -0.000839483, -0.0153074", \
-                            "0.0132029, 0.0125618, 0.0117081, 0.00998639, 0.00647944, -0.000678814, -0.0151832", \
-                            "0.0138433, 0.0131517, 0.0122409, 0.0104314, 0.00681734, -0.000439557, -0.015016");
+                    values ("0.0103919, 0.00976959, 0.00893892, 0.00725374, 0.00377951, -0.00337197, -0.0178821", \
+                            "0.0103984, 0.0097766, 0.00895042, 0.00728252, 0.00384322, -0.00326849, -0.0177579", \
+                            "0.0104301, 0.00981136, 0.00898639, 0.00732857, 0.00391141, -0.00317906, -0.0176518", \
+                            "0.0105365, 0.00992143, 0.00910136, 0.00744047, 0.00401341, -0.00307778, -0.0175474", \
+                            "0.0108265, 0.0101971, 0.00935612, 0.00765456, 0.00417547, -0.00295513, -0.0174449", \
+                            "0.0113558, 0.0106816, 0.00979148, 0.00801468, 0.00444308, -0.00276925, -0.017312", \
+                            "0.011991, 0.0112804, 0.0103467, 0.00850003, 0.00483284, -0.0024855, -0.0171145");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-0.0018384, -0.00165527, -0.00152652, -0.00141301, -0.00133814, -0.00129679, -0.00127992", \
-                            "-0.00213807, -0.001927, -0.00175442, -0.00157829, -0.00144017, -0.00135449, -0.00131057", \
-                            "-0.00241141, -0.00223018, -0.00204957, -0.00182473, -0.00161279, -0.00145946, -0.00136845", \
-                            "-0.00256646, -0.00245858, -0.00232571, -0.00211663, -0.00186179, -0.0016314, -0.00147137", \
-                            "-0.00253075, -0.00250927, -0.002459, -0.00234291, -0.00213593, -0.00187387, -0.00163943", \
-                            "-0.00224082, -0.00230461, -0.00234493, -0.00235873, -0.0022955, -0.00211757, -0.00186731", \
-                            "-0.00169459, -0.00181596, -0.00192971, -0.00206851, -0.00218494, -0.00220284, -0.0020737");
+                    values ("-0.00028989, -0.000244488, -0.000222445, -0.000209269, -0.000205939, -0.000209621, -0.000217113", \
+                            "-0.000381445, -0.000310122, -0.000268464, -0.000237297, -0.000222976, -0.000218273, -0.000221587", \
+                            "-0.000507426, -0.000414849, -0.000348115, -0.00029057, -0.000253977, -0.000235653, -0.000230656", \
+                            "-0.000640512, -0.000544218, -0.000462384, -0.00037596, -0.000308442, -0.000266737, -0.000247426", \
+                            "-0.00073316, -0.000664022, -0.000589834, -0.000491224, -0.00039345, -0.000320736, -0.000277991", \
+                            "-0.000743548, -0.000715853, -0.000675475, -0.000602962, -0.000502293, -0.000402034, -0.000328586", \
+                            "-0.000617527, -0.000636971, -0.000644524, -0.000633145, -0.000582972, -0.000494717, -0.000401369");
                 }
             }
         }
     }
     cell (tl_nand2_1) {
         area : 16.8912;
-        cell_leakage_power : 0.136345;
+        cell_leakage_power : 0.616697;
         leakage_power () {
             when : "!A&!B";
-            value : 0.00997669;
+            value : 0.326729;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.0103544;
+            value : 0.904397;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.0154477;
+            value : 0.726062;
         }
         leakage_power () {
             when : "A&B";
@@ -210,18 +210,18 @@ library (tolas__tt_025C_1v80) {
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.003860;
-            rise_capacitance : 0.003662;
-            fall_capacitance : 0.004059;
+            capacitance : 0.004188;
+            rise_capacitance : 0.003939;
+            fall_capacitance : 0.004437;
         }
         pin (B) {
             direction : input;
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.003600;
-            rise_capacitance : 0.003436;
-            fall_capacitance : 0.003765;
+            capacitance : 0.003821;
+            rise_capacitance : 0.003600;
+            fall_capacitance : 0.004041;
         }
         pin (Y) {
             direction : output;
@@ -237,46 +237,46 @@ library (tolas__tt_025C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.032871, 0.040564, 0.050317, 0.068978, 0.105040, 0.175873, 0.316529", \
-                            "0.040472, 0.048030, 0.057771, 0.076563, 0.112889, 0.184037, 0.324929", \
-                            "0.054582, 0.063854, 0.073754, 0.092462, 0.128931, 0.200317, 0.341446", \
-                            "0.072240, 0.085969, 0.100856, 0.124405, 0.161497, 0.232918, 0.374167", \
-                            "0.092064, 0.112577, 0.134875, 0.169964, 0.222026, 0.298230, 0.439327", \
-                            "0.107390, 0.137665, 0.171007, 0.223900, 0.302289, 0.413343, 0.569780", \
-                            "0.098041, 0.142452, 0.192096, 0.271961, 0.391371, 0.560079, 0.791765");
+                    values ("0.101860, 0.137749, 0.184370, 0.275277, 0.453087, 0.804205, 1.502670", \
+                            "0.111100, 0.146623, 0.193113, 0.284203, 0.462753, 0.814851, 1.514100", \
+                            "0.132194, 0.167214, 0.213393, 0.304407, 0.483287, 0.836028, 1.535960", \
+                            "0.176323, 0.210604, 0.256177, 0.346600, 0.525198, 0.878075, 1.578340", \
+                            "0.266250, 0.299083, 0.343448, 0.432494, 0.609917, 0.962118, 1.662160", \
+                            "0.422303, 0.468602, 0.519361, 0.606198, 0.780802, 1.130870, 1.829620", \
+                            "0.672798, 0.742341, 0.819259, 0.941806, 1.125910, 1.470500, 2.165510");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.017333, 0.024999, 0.035205, 0.055571, 0.096265, 0.177685, 0.340563", \
-                            "0.017342, 0.024986, 0.035176, 0.055563, 0.096261, 0.177689, 0.340559", \
-                            "0.019770, 0.025387, 0.035233, 0.055563, 0.096269, 0.177678, 0.340564", \
-                            "0.028437, 0.034443, 0.040938, 0.056326, 0.096270, 0.177693, 0.340562", \
-                            "0.042246, 0.049985, 0.058679, 0.073599, 0.101178, 0.177683, 0.340564", \
-                            "0.065395, 0.076654, 0.088687, 0.108064, 0.139136, 0.192776, 0.340564", \
-                            "0.104081, 0.121636, 0.139840, 0.167580, 0.208924, 0.272205, 0.377701");
+                    values ("0.049460, 0.072390, 0.102961, 0.164143, 0.286494, 0.531241, 1.020750", \
+                            "0.049433, 0.072397, 0.102973, 0.164150, 0.286493, 0.531238, 1.020730", \
+                            "0.049462, 0.072395, 0.102981, 0.164152, 0.286499, 0.531234, 1.020720", \
+                            "0.049443, 0.072397, 0.102966, 0.164140, 0.286491, 0.531229, 1.020710", \
+                            "0.054639, 0.072753, 0.102957, 0.164125, 0.286481, 0.531220, 1.020700", \
+                            "0.085523, 0.100061, 0.116299, 0.164711, 0.286470, 0.531207, 1.020690", \
+                            "0.138620, 0.161603, 0.185276, 0.220645, 0.296214, 0.531193, 1.020680");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.020991, 0.027937, 0.043254, 0.120436, 0.298615, 0.648156, 1.343440", \
-                            "0.029372, 0.036902, 0.051696, 0.128081, 0.307030, 0.657098, 1.352690", \
-                            "0.042336, 0.055137, 0.072311, 0.147145, 0.326948, 0.677751, 1.373840", \
-                            "0.063412, 0.086028, 0.116225, 0.193091, 0.373102, 0.724540, 1.421270", \
-                            "0.101893, 0.143247, 0.198930, 0.295639, 0.473705, 0.824633, 1.521660", \
-                            "0.185919, 0.262543, 0.365541, 0.508416, 0.682792, 1.030370, 1.726050", \
-                            "0.398676, 0.541606, 0.717803, 0.912233, 1.108070, 1.448150, 2.138790");
+                    values ("0.021049, 0.027699, 0.040819, 0.088781, 0.200810, 0.423297, 0.867170", \
+                            "0.029029, 0.036477, 0.049536, 0.097425, 0.209571, 0.432132, 0.876043", \
+                            "0.040241, 0.053241, 0.069476, 0.116913, 0.229187, 0.451844, 0.895813", \
+                            "0.055076, 0.078646, 0.107874, 0.159630, 0.271726, 0.494432, 0.938446", \
+                            "0.073163, 0.117088, 0.170856, 0.248463, 0.359316, 0.581760, 1.025690", \
+                            "0.093719, 0.176057, 0.274221, 0.401086, 0.536751, 0.757402, 1.200690", \
+                            "0.123782, 0.276244, 0.447098, 0.650379, 0.861163, 1.110810, 1.551310");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.006683, 0.011316, 0.024101, 0.095123, 0.249743, 0.476057, 0.910425", \
-                            "0.010712, 0.014444, 0.024851, 0.093556, 0.249239, 0.476059, 0.910424", \
-                            "0.018357, 0.024794, 0.034466, 0.095817, 0.248333, 0.476060, 0.910423", \
-                            "0.033044, 0.044991, 0.062155, 0.114693, 0.247707, 0.476057, 0.910425", \
-                            "0.062413, 0.085750, 0.118628, 0.170877, 0.261075, 0.476059, 0.910425", \
-                            "0.124630, 0.169829, 0.232278, 0.293848, 0.305753, 0.475946, 0.910425", \
-                            "0.255052, 0.342039, 0.445382, 0.491590, 0.404089, 0.487485, 0.910425");
+                    values ("0.012833, 0.027734, 0.063262, 0.138654, 0.258707, 0.476059, 0.910425", \
+                            "0.016315, 0.028898, 0.062944, 0.138451, 0.258705, 0.476056, 0.910423", \
+                            "0.027766, 0.039100, 0.068178, 0.137923, 0.258686, 0.476060, 0.910425", \
+                            "0.050304, 0.068370, 0.090739, 0.144512, 0.258583, 0.476060, 0.910424", \
+                            "0.095110, 0.126887, 0.151503, 0.174457, 0.257780, 0.476055, 0.910424", \
+                            "0.183781, 0.239238, 0.268007, 0.260241, 0.282147, 0.476006, 0.910425", \
+                            "0.357357, 0.443433, 0.469012, 0.424842, 0.393275, 0.500123, 0.910423");
                 }
             }
             timing () {
@@ -285,46 +285,46 @@ library (tolas__tt_025C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.049416, 0.056598, 0.065907, 0.084106, 0.119819, 0.190458, 0.331040", \
-                            "0.057480, 0.064765, 0.074206, 0.092622, 0.128594, 0.199469, 0.340218", \
-                            "0.073806, 0.081112, 0.090611, 0.109151, 0.145344, 0.216475, 0.357436", \
-                            "0.101866, 0.111408, 0.122684, 0.142065, 0.178288, 0.249522, 0.390613", \
-                            "0.137637, 0.151749, 0.168387, 0.196747, 0.242192, 0.314993, 0.455976", \
-                            "0.176186, 0.197293, 0.222291, 0.264946, 0.332941, 0.435217, 0.586460", \
-                            "0.199574, 0.231422, 0.269363, 0.334376, 0.438171, 0.593226, 0.814608");
+                    values ("0.168982, 0.203751, 0.249282, 0.338945, 0.515905, 0.866869, 1.565810", \
+                            "0.179248, 0.214256, 0.260134, 0.350420, 0.528217, 0.880004, 1.579520", \
+                            "0.200408, 0.235470, 0.281483, 0.372071, 0.550424, 0.902918, 1.603060", \
+                            "0.243644, 0.278486, 0.324316, 0.414764, 0.593158, 0.945904, 1.646380", \
+                            "0.330816, 0.365102, 0.410387, 0.500145, 0.677894, 1.030250, 1.730590", \
+                            "0.504335, 0.539370, 0.583513, 0.671682, 0.847714, 1.198630, 1.898000", \
+                            "0.794084, 0.847869, 0.910412, 1.015150, 1.189760, 1.536710, 2.233160");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.021793, 0.029464, 0.039718, 0.060099, 0.100925, 0.182535, 0.345646", \
-                            "0.021793, 0.029453, 0.039705, 0.060083, 0.100935, 0.182532, 0.345646", \
-                            "0.021799, 0.029446, 0.039703, 0.060127, 0.100918, 0.182531, 0.345646", \
-                            "0.025996, 0.032031, 0.040547, 0.060130, 0.100914, 0.182532, 0.345646", \
-                            "0.036661, 0.044998, 0.054428, 0.070423, 0.102611, 0.182535, 0.345640", \
-                            "0.055836, 0.067625, 0.080582, 0.101562, 0.134718, 0.192717, 0.345644", \
-                            "0.089302, 0.107203, 0.126381, 0.156237, 0.200601, 0.267007, 0.376854");
+                    values ("0.062489, 0.085927, 0.116979, 0.178778, 0.301938, 0.547639, 1.038280", \
+                            "0.062505, 0.085933, 0.116970, 0.178760, 0.301904, 0.547574, 1.038160", \
+                            "0.062486, 0.085936, 0.116960, 0.178745, 0.301891, 0.547546, 1.038100", \
+                            "0.062477, 0.085925, 0.116950, 0.178734, 0.301876, 0.547529, 1.038080", \
+                            "0.062469, 0.085889, 0.116938, 0.178720, 0.301866, 0.547517, 1.038060", \
+                            "0.073107, 0.090516, 0.117587, 0.178717, 0.301853, 0.547504, 1.038050", \
+                            "0.119751, 0.143082, 0.167812, 0.206316, 0.303587, 0.547492, 1.038030");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.058376, 0.091164, 0.135893, 0.223926, 0.398378, 0.745977, 1.440260", \
-                            "0.065929, 0.098761, 0.143860, 0.232410, 0.407303, 0.755202, 1.449670", \
-                            "0.084684, 0.117346, 0.162785, 0.251856, 0.427363, 0.775758, 1.470550", \
-                            "0.128298, 0.162601, 0.208339, 0.297857, 0.474054, 0.823200, 1.518580", \
-                            "0.214721, 0.261741, 0.309075, 0.398987, 0.575615, 0.925480, 1.621640", \
-                            "0.376385, 0.452057, 0.513929, 0.606925, 0.784050, 1.134320, 1.831180", \
-                            "0.685132, 0.806431, 0.899821, 1.020580, 1.203250, 1.554400, 2.251760");
+                    values ("0.051875, 0.071929, 0.099749, 0.155459, 0.266538, 0.488413, 0.931956", \
+                            "0.060672, 0.080817, 0.108746, 0.164547, 0.275690, 0.497604, 0.941173", \
+                            "0.079655, 0.100076, 0.128178, 0.184163, 0.295452, 0.517458, 0.961082", \
+                            "0.118361, 0.142541, 0.171169, 0.227556, 0.339180, 0.561416, 1.005180", \
+                            "0.185432, 0.223170, 0.259529, 0.317744, 0.430028, 0.652737, 1.096800", \
+                            "0.291173, 0.358176, 0.416211, 0.494537, 0.611891, 0.835699, 1.280450", \
+                            "0.448906, 0.569593, 0.671592, 0.800935, 0.964082, 1.199640, 1.646390");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.029131, 0.055811, 0.090247, 0.149648, 0.258795, 0.476060, 0.910425", \
-                            "0.028093, 0.054836, 0.089687, 0.149607, 0.258790, 0.476057, 0.910424", \
-                            "0.030414, 0.055010, 0.089158, 0.149537, 0.258796, 0.476055, 0.910425", \
-                            "0.045536, 0.065971, 0.093880, 0.149523, 0.258795, 0.476058, 0.910425", \
-                            "0.085456, 0.106206, 0.119779, 0.153770, 0.258788, 0.476055, 0.910425", \
-                            "0.171247, 0.196358, 0.192695, 0.181449, 0.259746, 0.476059, 0.910425", \
-                            "0.341747, 0.367229, 0.335759, 0.267040, 0.287692, 0.476104, 0.910424");
+                    values ("0.042628, 0.066029, 0.095030, 0.150053, 0.258789, 0.476056, 0.910425", \
+                            "0.042530, 0.066047, 0.095053, 0.150050, 0.258794, 0.476057, 0.910425", \
+                            "0.043890, 0.066167, 0.095057, 0.150047, 0.258796, 0.476055, 0.910424", \
+                            "0.055636, 0.071774, 0.095939, 0.150056, 0.258796, 0.476060, 0.910425", \
+                            "0.091495, 0.098336, 0.109472, 0.151774, 0.258792, 0.476060, 0.910424", \
+                            "0.169051, 0.164733, 0.160768, 0.177377, 0.261552, 0.476060, 0.910425", \
+                            "0.318614, 0.297685, 0.275445, 0.269831, 0.310683, 0.480807, 0.910425");
                 }
             }
             internal_power () {
@@ -332,24 +332,24 @@ library (tolas__tt_025C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0115906, 0.0112085, 0.0105634, 0.00904311, 0.00564867, -0.00148223, -0.0160039", \
-                            "0.0114086, 0.011002, 0.010365, 0.00889496, 0.00558926, -0.0014502, -0.0159031", \
-                            "0.011363, 0.0109163, 0.0102568, 0.00879289, 0.00554334, -0.00141529, -0.0157988", \
-                            "0.0114735, 0.0109879, 0.0102932, 0.00880365, 0.00556581, -0.00135071, -0.0156818", \
-                            "0.0118024, 0.0112592, 0.0105175, 0.00896486, 0.00567536, -0.00125214, -0.0155703", \
-                            "0.0124364, 0.0118161, 0.010994, 0.0093366, 0.00594018, -0.0010703, -0.01543", \
-                            "0.0133973, 0.0126984, 0.0117914, 0.0100057, 0.00644912, -0.000716153, -0.0151909");
+                    values ("0.00935065, 0.00893346, 0.00827927, 0.00677382, 0.00342506, -0.00365514, -0.0181379", \
+                            "0.00925585, 0.00880436, 0.0081383, 0.00664869, 0.00336852, -0.0036233, -0.0180353", \
+                            "0.00928585, 0.00879735, 0.00810604, 0.00661139, 0.00336073, -0.00357367, -0.0179274", \
+                            "0.00948915, 0.00895851, 0.00822744, 0.00669283, 0.00342273, -0.00349798, -0.0178213", \
+                            "0.00995043, 0.0093589, 0.00856673, 0.00695004, 0.00360219, -0.00336605, -0.0177045", \
+                            "0.0107477, 0.0100802, 0.00920806, 0.00747563, 0.00398881, -0.00310291, -0.0175212", \
+                            "0.0118651, 0.0111265, 0.0101753, 0.00831871, 0.00466341, -0.00261658, -0.0171944");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-0.00152671, -0.00140017, -0.00129214, -0.00118365, -0.00110704, -0.0010631, -0.00104528", \
-                            "-0.00178585, -0.00164102, -0.00149631, -0.00133408, -0.00120293, -0.001118, -0.00107362", \
-                            "-0.00201909, -0.00189925, -0.00174866, -0.00154999, -0.00135752, -0.00121392, -0.00112815", \
-                            "-0.0020937, -0.00205468, -0.00195533, -0.00178363, -0.00156462, -0.0013608, -0.00121715", \
-                            "-0.00184213, -0.00191729, -0.00192594, -0.00187577, -0.00173646, -0.00153568, -0.00134572", \
-                            "-0.00104874, -0.0012692, -0.00142453, -0.00157199, -0.00165189, -0.00160947, -0.00146833", \
-                            "0.000425277, 7.49381e-05, -0.000229019, -0.000608215, -0.00100221, -0.001303, -0.00141958");
+                    values ("-3.93708e-05, -2.30381e-06, 2.0895e-05, 3.87762e-05, 4.56936e-05, 4.49591e-05, 3.88881e-05", \
+                            "-0.000115892, -6.03526e-05, -2.14885e-05, 1.21149e-05, 2.99485e-05, 3.57377e-05, 3.3983e-05", \
+                            "-0.000223375, -0.00014869, -9.11623e-05, -3.66616e-05, 9.44768e-07, 2.04653e-05, 2.52636e-05", \
+                            "-0.000338248, -0.000258796, -0.000188937, -0.000110426, -4.73787e-05, -7.30098e-06, 1.04806e-05", \
+                            "-0.000403256, -0.000348669, -0.000286988, -0.0002036, -0.00011768, -5.25588e-05, -1.50114e-05", \
+                            "-0.000339517, -0.000335455, -0.000314303, -0.000264504, -0.000188299, -0.000109306, -5.13285e-05", \
+                            "-3.07179e-05, -9.83811e-05, -0.000143916, -0.000177639, -0.0001769, -0.000137216, -8.40339e-05");
                 }
             }
             internal_power () {
@@ -357,24 +357,24 @@ library (tolas__tt_025C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.017767, 0.017162, 0.0163304, 0.0146082, 0.0110629, 0.00384647, -0.0106976", \
-                            "0.0177607, 0.0171895, 0.0163983, 0.0147432, 0.0112722, 0.00412312, -0.0103754", \
-                            "0.0177805, 0.0172239, 0.0164575, 0.0148472, 0.0114446, 0.00437132, -0.0100658", \
-                            "0.0178881, 0.0173259, 0.016562, 0.0149659, 0.0115981, 0.00457325, -0.00981743", \
-                            "0.0181512, 0.0175732, 0.0167841, 0.0151509, 0.0117604, 0.00473734, -0.0096393", \
-                            "0.0186309, 0.0180077, 0.0171718, 0.0154762, 0.0120157, 0.00493376, -0.00947204", \
-                            "0.0193279, 0.0186592, 0.01777, 0.0159932, 0.0124276, 0.00524128, -0.00924912");
+                    values ("0.0156847, 0.0151007, 0.0142865, 0.0125903, 0.00907855, 0.00190282, -0.0126016", \
+                            "0.0156877, 0.0151257, 0.0143419, 0.0127013, 0.00926303, 0.00215696, -0.0123047", \
+                            "0.0157375, 0.0151808, 0.014409, 0.0127961, 0.00940753, 0.00236248, -0.0120491", \
+                            "0.0159132, 0.0153403, 0.0145567, 0.0129343, 0.00955036, 0.00252727, -0.0118566", \
+                            "0.0162758, 0.0156685, 0.0148479, 0.0131773, 0.00974622, 0.00269379, -0.0117002", \
+                            "0.0168726, 0.0162206, 0.01535, 0.0136034, 0.0100789, 0.00294006, -0.0115151", \
+                            "0.0176861, 0.0169912, 0.0160731, 0.0142459, 0.0106081, 0.00333648, -0.0112331");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-0.00114842, -0.00106647, -0.00100847, -0.000956371, -0.000920585, -0.000901949, -0.000897636", \
-                            "-0.00133088, -0.00122253, -0.00113597, -0.00104726, -0.000977802, -0.000934818, -0.000914663", \
-                            "-0.00153195, -0.00142088, -0.0013167, -0.00119141, -0.0010774, -0.000994574, -0.000948303", \
-                            "-0.00169721, -0.00161058, -0.00151667, -0.00138338, -0.00123197, -0.00109858, -0.00100972", \
-                            "-0.00180112, -0.00174328, -0.00167764, -0.0015726, -0.00142395, -0.00125631, -0.00111483", \
-                            "-0.00180328, -0.00177922, -0.00174665, -0.00168743, -0.00158745, -0.00143844, -0.00126855", \
-                            "-0.00155931, -0.00160056, -0.00162496, -0.00163797, -0.00162217, -0.0015558, -0.00142784");
+                    values ("0.000117316, 0.000132269, 0.000139509, 0.000143012, 0.00014146, 0.000136775, 0.000128191", \
+                            "7.78562e-05, 0.000101863, 0.00011826, 0.000129193, 0.000133252, 0.000132033, 0.000125463", \
+                            "1.35354e-05, 5.22676e-05, 7.9423e-05, 0.000103242, 0.000117416, 0.000123194, 0.000120697", \
+                            "-7.43292e-05, -2.45304e-05, 1.5382e-05, 5.65204e-05, 8.8003e-05, 0.000106134, 0.000111439", \
+                            "-0.000161006, -0.000113803, -6.83165e-05, -1.30303e-05, 3.85897e-05, 7.57633e-05, 9.43399e-05", \
+                            "-0.000223547, -0.000188109, -0.000151113, -9.71636e-05, -3.31799e-05, 2.48552e-05, 6.36275e-05", \
+                            "-0.000233111, -0.000215786, -0.000194619, -0.000159047, -0.00010605, -4.1767e-05, 1.58966e-05");
                 }
             }
         }

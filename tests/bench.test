@@ -43,23 +43,10 @@ proc level {bit} {
     return [expr {$bit ? 1.62 : 0.72}]
 }
 
-# Set each measure, run the deck's own let and echo lines in ngspice, and return the echoed figures
-proc figures {text values} {
-    set deck "* bench figures\nv1 a 0 1\nr1 a 0 1\n.control\nop\n"
-    dict for {name value} $values {
-        append deck "let $name = $value\n"
-    }
-    foreach line [split $text \n] {
-        if {[regexp {^(let|echo) } $line]} {
-            append deck $line\n
-        }
-    }
-    append deck ".endc\n.end\n"
-
-    # Run in a folder of its own
+# Run a deck in ngspice in a folder of its own, and return the figures that it echoes
+proc ngspice {deck} {
     set folder [file join $::scratch run[incr ::runs]]
     char::writeText [file join $folder deck.sp] $deck
-    set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
     try {
@@ -73,6 +60,103 @@ proc figures {text values} {
         dict set figures $name [format %.3f $value]
     }
     return $figures
+}
+
+# Set each measure, run the deck's own let and echo lines in ngspice, and return the echoed figures
+proc figures {text values} {
+    set deck "* bench figures\nv1 a 0 1\nr1 a 0 1\n.control\nset num_threads=1\nop\n"
+    dict for {name value} $values {
+        append deck "let $name = $value\n"
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^(let|echo) } $line]} {
+            append deck $line\n
+        }
+    }
+    append deck ".endc\n.end\n"
+    return [ngspice $deck]
+}
+
+# Run a whole deck on the behavioural cells, which the level runs' tl_inv_1 loads need too
+proc simulate {text} {
+    set lines [split $text \n]
+    foreach model [lsort [glob -directory [file join $::cases behavioral] *.spice]] {
+        set lines [linsert $lines 1 ".include $model"]
+    }
+    return [ngspice [join $lines \n]]
+}
+
+# Settled level runs of tl_inv_1, for decks whose delays are set by hand
+set levels {l_inv_1_0_1_y 0.5 l_inv_1_1_0_y 1.7}
+
+# Set the six delays of tl_inv_1 in ps, in the order rise dc, 2 ns, 10 ns, then fall
+proc delays {rises falls} {
+    set values $::levels
+    foreach edge {rise fall} list [list $rises $falls] {
+        foreach run {dc 2ns 10ns} value $list {
+            dict set values d_inv_1_${edge}_$run ${value}e-12
+        }
+    }
+    return $values
+}
+
+# Stage and load counts of one 6.3 chain of a one-input cell: the instances, those that are not the
+# cell, the instances on the chain input and on each stage output, and whether stage k runs from
+# stage k - 1
+proc chainShape {text cell chain} {
+    set ports [string toupper [char::ports [file join $::cellFolder $cell $cell.spice] $cell]]
+    set inputIndex [lsearch $ports A]
+    set outputIndex [lsearch $ports Y]
+    set total 0
+    set others 0
+    set fanins {}
+    set links {}
+    foreach {- instance nets model} [regexp -all -line -inline "^x(${chain}_\\S+) (.*) (\\S+)\$" $text] {
+        incr total
+        if {$model ne $cell} {
+            incr others
+        }
+        set input [lindex $nets $inputIndex]
+        dict incr fanins $input
+        if {[regexp {_s(\d)$} $instance -> stage]} {
+            set from [expr {$stage == 1 ? "${chain}_in" : "${chain}_s[expr {$stage - 1}]"}]
+            lappend links [expr {$input eq $from && [lindex $nets $outputIndex] eq "${chain}_s$stage"}]
+        }
+    }
+    set counts {}
+    foreach net [list in s1 s2 s3 s4 s5] {
+        lappend counts [expr {[dict exists $fanins ${chain}_$net] ? [dict get $fanins ${chain}_$net] : 0}]
+    }
+    return [list $total $others $counts $links]
+}
+
+# Convert a pwl time such as 1.05n to ns
+proc nanoseconds {time} {
+    if {![regexp {^([0-9.]+)n$} $time -> value]} {
+        error "time $time is not in ns"
+    }
+    return $value
+}
+
+# Which run a delay measure times: dc for the first edge of its chain's stage 3, or the gap in ns after
+# the opposite edge for the second; also whether its input and output edges agree with the cell's sense
+proc measuredRun {text measure positive} {
+    set pattern "^meas tran $measure trig v\\((\\w+)_s2\\) val=\\S+ (rise|fall)=1\
+        targ v\\((\\w+)_s3\\) val=\\S+ (rise|fall)=1\$"
+    if {![regexp -line $pattern $text -> chain inputEdge target edge] || $chain ne $target} {
+        error "no stage 3 measure $measure"
+    }
+    if {![regexp -line "^v${chain}_in ${chain}_in 0 pwl\\((.*)\\)\$" $text -> points]} {
+        error "no source for chain $chain"
+    }
+    lassign $points - from - - - - second
+    set sourceFirst [expr {$from eq "0" ? "rise" : "fall"}]
+    set stageFirst [expr {$positive ? $sourceFirst : [bench::flip $sourceFirst]}]
+    set sense [expr {($inputEdge eq $edge) == $positive}]
+    if {$edge eq $stageFirst} {
+        return [list dc $sense]
+    }
+    return [list [format %gns [expr {[nanoseconds $second] - [nanoseconds [lindex $points 2]]}]] $sense]
 }
 
 # Missing and garbled inputs
@@ -99,7 +183,7 @@ tcltest::test bench-cell-missing {a cell without a schematic fails} -body {
 
 tcltest::test bench-delay-cell-missing {a 6.3 cell outside the bench's cells fails} -body {
     deck $inv tl_buf_2
-} -returnCodes error -result {cell tl_buf_2 is timed in the 6.3 fixture but is not a logic cell of the bench}
+} -returnCodes error -result {cell tl_buf_2 is timed in the 6.3 chain but is not a logic cell of the bench}
 
 tcltest::test bench-limits-missing {a missing limits file fails} -body {
     deck $inv {} none.toml
@@ -116,6 +200,18 @@ tcltest::test bench-no-subckt {a schematic without a subcircuit of the cell fail
 tcltest::test bench-no-prefix {a cell name without tl_ fails} -body {
     deck {inv_9 {Y !A}}
 } -returnCodes error -result {cell inv_9 has no tl_ prefix}
+
+tcltest::test bench-chain-two-inputs {a two-input cell in the 6.3 chain fails} -body {
+    deck $nand2 tl_nand2_1
+} -returnCodes error -result {cell tl_nand2_1 has more than one input or output, and the 6.3 chain takes one of each}
+
+tcltest::test bench-chain-constant {a 6.3 cell whose output does not follow its input fails} -body {
+    bench::delayRuns tl_inv_1 {A Y PHI PHIB VGND} A Y {Y 1} inv_1_imbalance_pct
+} -returnCodes error -result {cell tl_inv_1: Y does not follow A}
+
+tcltest::test bench-chain-garbled {a 6.3 cell whose function names another pin fails} -body {
+    bench::delayRuns tl_inv_1 {A Y PHI PHIB VGND} A Y {Y !B} inv_1_imbalance_pct
+} -returnCodes error -result {function '!B' names a pin outside A}
 
 # Vectors
 
@@ -171,21 +267,52 @@ tcltest::test bench-worst-falling {the greatest low and least high are echoed fr
     list [dict get $figures nand2_1_low_V] [dict get $figures nand2_1_high_V]
 } -result {0.600 1.600}
 
-tcltest::test bench-imbalance-fall-slower {imbalance divides by the faster delay when the fall is slower} -body {
-    set figures [figures [deck $inv tl_inv_1] {l_inv_1_0_1_y 0.5 l_inv_1_1_0_y 1.7
-        d_inv_1_rise 100e-12 d_inv_1_fall 110e-12 d_inv_1_rise_10ns 120e-12}]
+tcltest::test bench-worst-rise-last {the worst rise is the 10 ns run and the worst fall the settled run} -body {
+    set figures [figures [deck $inv tl_inv_1] [delays {500 600 700} {530 520 510}]]
     dict with figures {
-        list $inv_1_imbalance_pct $inv_1_imbalance_10ns_pct $inv_1_rise_ps $inv_1_fall_ps $inv_1_rise_10ns_ps
+        list $inv_1_rise_ps $inv_1_fall_ps $inv_1_imbalance_pct
     }
-} -result {10.000 9.091 100.000 110.000 120.000}
+} -result {700.000 530.000 32.075}
 
-tcltest::test bench-imbalance-rise-slower {imbalance divides by the faster delay when the rise is slower} -body {
-    set figures [figures [deck $inv tl_inv_1] {l_inv_1_0_1_y 0.5 l_inv_1_1_0_y 1.7
-        d_inv_1_rise 110e-12 d_inv_1_fall 100e-12 d_inv_1_rise_10ns 80e-12}]
+tcltest::test bench-worst-rise-first {the worst rise is the settled run and the worst fall the 10 ns run} -body {
+    set figures [figures [deck $inv tl_inv_1] [delays {700 600 500} {510 520 530}]]
     dict with figures {
-        list $inv_1_imbalance_pct $inv_1_imbalance_10ns_pct
+        list $inv_1_rise_ps $inv_1_fall_ps $inv_1_imbalance_pct
     }
-} -result {10.000 25.000}
+} -result {700.000 530.000 32.075}
+
+tcltest::test bench-worst-middle {the worst of each edge is the 2 ns run} -body {
+    set figures [figures [deck $inv tl_inv_1] [delays {600 700 500} {520 530 510}]]
+    dict with figures {
+        list $inv_1_rise_ps $inv_1_fall_ps $inv_1_imbalance_pct
+    }
+} -result {700.000 530.000 32.075}
+
+tcltest::test bench-runs-printed {every run of each edge is printed in ps} -body {
+    set figures [figures [deck $inv tl_inv_1] [delays {501 502 503} {504 505 506}]]
+    dict with figures {
+        list $inv_1_rise_dc_ps $inv_1_rise_2ns_ps $inv_1_rise_10ns_ps $inv_1_fall_dc_ps $inv_1_fall_2ns_ps\
+            $inv_1_fall_10ns_ps
+    }
+} -result {501.000 502.000 503.000 504.000 505.000 506.000}
+
+# Imbalance near the 10% bound
+
+tcltest::test bench-imbalance-rise-over {a rise 10.1% slower than the fall reads 10.1} -body {
+    dict get [figures [deck $inv tl_inv_1] [delays {550.5 400 300} {500 450 400}]] inv_1_imbalance_pct
+} -result 10.100
+
+tcltest::test bench-imbalance-rise-under {a rise 9.9% slower than the fall reads 9.9} -body {
+    dict get [figures [deck $inv tl_inv_1] [delays {549.5 400 300} {500 450 400}]] inv_1_imbalance_pct
+} -result 9.900
+
+tcltest::test bench-imbalance-fall-over {a fall 10.1% slower than the rise divides by the rise and reads 10.1} -body {
+    dict get [figures [deck $inv tl_inv_1] [delays {300 400 500} {400 450 550.5}]] inv_1_imbalance_pct
+} -result 10.100
+
+tcltest::test bench-imbalance-fall-under {a fall 9.9% slower than the rise divides by the rise and reads 9.9} -body {
+    dict get [figures [deck $inv tl_inv_1] [delays {300 400 500} {400 450 549.5}]] inv_1_imbalance_pct
+} -result 9.900
 
 # Deck
 
@@ -193,26 +320,90 @@ tcltest::test bench-title {the title line names the writer} -body {
     string match {\* *written by benches/gen.tcl*} [lindex [split [deck $inv] \n] 0]
 } -result 1
 
-tcltest::test bench-step {the transient steps at 5 ps at most} -body {
-    regexp -line -inline {^tran 5p \S+ 0 5p$} [deck $inv]
-} -result {{tran 5p 14.1n 0 5p}}
+tcltest::test bench-step {the transient steps at 5 ps at most and stops 4 ns after the last chain edge} -body {
+    regexp -line -inline {^tran 5p \S+ 0 5p$} [deck $inv tl_inv_1]
+} -result {{tran 5p 15n 0 5p}}
 
-tcltest::test bench-delay-prints {the 6.3 fixture prints its imbalance and the rise 10 ns after the fall} -body {
+tcltest::test bench-threads {the control block starts by setting one thread} -body {
+    set lines [split [deck $inv tl_inv_1] \n]
+    lindex $lines [expr {[lsearch -exact $lines .control] + 1}]
+} -result {set num_threads=1}
+
+tcltest::test bench-threshold {every delay measure times its input and output at 1.2 V} -body {
     set text [deck $inv tl_inv_1]
-    regexp -line {^vinv_1_fin .*$} $text source
-    list $source [regexp -all -line -inline {^echo "inv_1_(?:imbalance_pct|rise_10ns_ps) = .*$} $text]
-} -result {{vinv_1_fin inv_1_fin 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 11n 0 11.05n {vdd})}\
-    {{echo "inv_1_imbalance_pct = $&inv_1_imbalance"} {echo "inv_1_rise_10ns_ps = $&inv_1_rise_10ns_ps"}}}
+    set measures [regexp -all -line -inline {^meas tran d_.*$} $text]
+    set at12 [regexp -all -line -inline {^meas tran d_\w+ trig \S+ val=1.2 \S+ targ \S+ val=1.2 \S+$} $text]
+    list [llength $measures] [expr {$measures eq $at12}]
+} -result {6 1}
 
-tcltest::test bench-delay-buffer {a buffer in the 6.3 fixture is measured to an output edge of its input's sense} -body {
-    set senses {}
-    foreach {- trigger target} [regexp -all -line -inline \
-            {^meas tran d_\w+ trig \S+ val=\S+ (rise|fall)=1 targ \S+ val=\S+ (rise|fall)=1$} \
-            [deck {tl_buf_2 {Y A}} tl_buf_2]] {
-        lappend senses $trigger-$target
+tcltest::test bench-chain-sources {each chain starts from an ideal 50 ps ramp at 1 ns and turns back 2 or 10 ns later} -body {
+    regexp -all -line -inline {^v\w+_in .*$} [deck $inv tl_inv_1]
+} -result {{vinv_1_r2ns_in inv_1_r2ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})}\
+    {vinv_1_f2ns_in inv_1_f2ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)}\
+    {vinv_1_r10ns_in inv_1_r10ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 11n 0 11.05n {vdd})}\
+    {vinv_1_f10ns_in inv_1_f10ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 11n {vdd} 11.05n 0)}}
+
+tcltest::test bench-chain-shape {each chain holds five stages of tl_inv_1 at fanout 4, the fifth with four loads} -body {
+    set text [deck $inv tl_inv_1]
+    set shapes {}
+    foreach chain {r2ns f2ns r10ns f10ns} {
+        lappend shapes [chainShape $text tl_inv_1 inv_1_$chain]
     }
-    lsort $senses
-} -result {fall-fall rise-rise rise-rise}
+    lsort -unique $shapes
+} -result {{21 0 {1 4 4 4 4 4} {1 1 1 1 1}}}
+
+tcltest::test bench-chain-own-cell {a buffer's chain and loads are copies of the buffer} -body {
+    chainShape [deck {tl_buf_2 {Y A}} tl_buf_2] tl_buf_2 buf_2_r2ns
+} -result {21 0 {1 4 4 4 4 4} {1 1 1 1 1}}
+
+tcltest::test bench-chain-port-order {a chain follows its cell's port order} -body {
+    chainShape [deck {tl_inv_2 {Y !A}} tl_inv_2] tl_inv_2 inv_2_f10ns
+} -result {21 0 {1 4 4 4 4 4} {1 1 1 1 1}}
+
+tcltest::test bench-runs-inverter {each inverter measure times the run that its name says, on stage 3} -body {
+    set text [deck $inv tl_inv_1]
+    set found {}
+    foreach measure {rise_dc rise_2ns rise_10ns fall_dc fall_2ns fall_10ns} {
+        lappend found $measure [measuredRun $text d_inv_1_$measure 0]
+    }
+    set found
+} -result {rise_dc {dc 1} rise_2ns {2ns 1} rise_10ns {10ns 1} fall_dc {dc 1} fall_2ns {2ns 1} fall_10ns {10ns 1}}
+
+tcltest::test bench-runs-buffer {each buffer measure times the run that its name says, on stage 3} -body {
+    set text [deck {tl_buf_2 {Y A}} tl_buf_2]
+    set found {}
+    foreach measure {rise_dc rise_2ns rise_10ns fall_dc fall_2ns fall_10ns} {
+        lappend found $measure [measuredRun $text d_buf_2_$measure 1]
+    }
+    set found
+} -result {rise_dc {dc 1} rise_2ns {2ns 1} rise_10ns {10ns 1} fall_dc {dc 1} fall_2ns {2ns 1} fall_10ns {10ns 1}}
+
+# Whole deck in ngspice on behavioural cells, which rise in 109.9 ps and fall in 20.3 ps at 1.2 V.
+# A measure on the wrong crossing would be off by about 2 ns or would fail.
+
+tcltest::test bench-sim-inverter {every run of an inverter chain reads the model's delays} -body {
+    set figures [simulate [deck $inv tl_inv_1]]
+    set delays {}
+    foreach name {rise_dc rise_2ns rise_10ns rise fall_dc fall_2ns fall_10ns fall} {
+        lappend delays [expr {round([dict get $figures inv_1_${name}_ps])}]
+    }
+    dict with figures {
+        set imbalance [expr {100 * ($inv_1_rise_ps - $inv_1_fall_ps) / $inv_1_fall_ps}]
+        list $delays [expr {abs($inv_1_imbalance_pct - $imbalance) < 0.01}]
+    }
+} -result {{110 110 110 110 20 20 20 20} 1}
+
+tcltest::test bench-sim-buffer {every run of a buffer chain reads the model's delays} -body {
+    set figures [simulate [deck {tl_buf_2 {Y A}} tl_buf_2]]
+    set delays {}
+    foreach name {rise_dc rise_2ns rise_10ns rise fall_dc fall_2ns fall_10ns fall} {
+        lappend delays [expr {round([dict get $figures buf_2_${name}_ps])}]
+    }
+    dict with figures {
+        set imbalance [expr {100 * ($buf_2_rise_ps - $buf_2_fall_ps) / $buf_2_fall_ps}]
+        list $delays [expr {abs($buf_2_imbalance_pct - $imbalance) < 0.01}]
+    }
+} -result {{110 110 110 110 20 20 20 20} 1}
 
 # Committed deck
 

@@ -91,17 +91,29 @@ test chain-round-exact {an exact hundredth stays} -body {
 } -result {1.00 1.10 1.01 0.57}
 
 # Path check
-proc path {name spice sta} {
-    return [dict create corner tt name $name edge rise spice $spice sta $sta]
+proc path {name spice sta {bound late} {run dc}} {
+    return [dict create corner tt name $name edge rise run $run bound $bound spice $spice sta $sta]
 }
 
-test chain-judge-equal {a derated delay equal to ngspice's passes} -body {
+test chain-judge-equal {a late-derated delay equal to ngspice's passes} -body {
     lindex [chain::judge [list [path single 0.1354 0.1354]]] 1
 } -result {}
 
-test chain-judge-short {a derated delay just short of ngspice's is a miss with its figures} -body {
+test chain-judge-short {a late-derated delay just short of ngspice's is a miss with its figures} -body {
     lindex [chain::judge [list [path single 0.1354 0.1353]]] 1
-} -result {{tt single input rise: ngspice 0.1354 ns, derated OpenSTA 0.1353 ns, pessimism -0.1%}}
+} -result {{tt single input rise run dc: ngspice 0.1354 ns, late-derated OpenSTA 0.1353 ns, margin -0.1%}}
+
+test chain-judge-early-equal {an early-derated delay equal to ngspice's passes} -body {
+    lindex [chain::judge [list [path single 0.1354 0.1354 early]]] 1
+} -result {}
+
+test chain-judge-early-long {an early-derated delay just above ngspice's is a miss with its figures} -body {
+    lindex [chain::judge [list [path single 0.1354 0.1355 early 10ns]]] 1
+} -result {{tt single input rise run 10ns: ngspice 0.1354 ns, early-derated OpenSTA 0.1355 ns, margin -0.1%}}
+
+test chain-judge-early-short {an early-derated delay below ngspice's passes} -body {
+    lindex [chain::judge [list [path single 0.1354 0.1000 early]]] 1
+} -result {}
 
 test chain-judge-orders {a miss is named whether it comes first or last} -body {
     set good [path fanout1_5 1.0 1.2]
@@ -116,18 +128,22 @@ test chain-judge-table {the table holds one row a path} -body {
 
 # Misses against the pending list
 test chain-settle-listed {a miss whose row is on the pending list is a listed miss} -body {
-    set bad [dict create corner ss name fanout1_5 edge fall spice 0.86 sta 0.85]
-    chain::settle [list [path single 0.1 0.2] $bad] {brief:derate:ss/fanout1_5/fall}
-} -result {brief:derate:ss/fanout1_5/fall {} {}}
+    set bad [dict create corner ss name fanout1_5 edge fall run 2ns bound late spice 0.86 sta 0.85]
+    chain::settle [list [path single 0.1 0.2] $bad] {brief:derate:ss/fanout1_5/fall/2ns/late}
+} -result {brief:derate:ss/fanout1_5/fall/2ns/late {} {}}
 
 test chain-settle-unlisted {a miss with no row is unlisted, whichever path comes first} -body {
     set bad [path fanout1_5 0.86 0.85]
     list [chain::settle [list [path single 0.1 0.2] $bad] {}] [chain::settle [list $bad [path single 0.1 0.2]] {}]
-} -result {{{} brief:derate:tt/fanout1_5/rise {}} {{} brief:derate:tt/fanout1_5/rise {}}}
+} -result {{{} brief:derate:tt/fanout1_5/rise/dc/late {}} {{} brief:derate:tt/fanout1_5/rise/dc/late {}}}
+
+test chain-settle-early {an early miss is keyed apart from the late bound of the same run} -body {
+    chain::settle [list [path single 0.1 0.2 late] [path single 0.1 0.11 early]] {brief:derate:tt/single/rise/dc/late}
+} -result {{} brief:derate:tt/single/rise/dc/early brief:derate:tt/single/rise/dc/late}
 
 test chain-settle-stale {a row under which nothing misses is stale} -body {
-    chain::settle [list [path single 0.1 0.2]] {brief:derate:tt/single/rise}
-} -result {{} {} brief:derate:tt/single/rise}
+    chain::settle [list [path single 0.1 0.2]] {brief:derate:tt/single/rise/dc/late}
+} -result {{} {} brief:derate:tt/single/rise/dc/late}
 
 test chain-pending-rows {only the derate rows of the pending list are read} -body {
     set pending [file join [makeDirectory chain-pending] pending]
@@ -143,32 +159,29 @@ test chain-pending-missing {a missing pending list fails} -body {
 
 # OpenSTA report
 puts "chain: OpenSTA report"
-test chain-report-good {each stage and the arrival of both edges} -body {
+test chain-report-good {each stage and the arrival of both edges, late and early} -body {
     set paths [chain::parseReport [char::readText [file join $cases report.txt] report] 3]
-    list [dict get $paths rise stages] [dict get $paths rise arrival] \
-        [dict get $paths fall stages] [dict get $paths fall arrival]
-} -result {{1 0.14602 2 0.09719 3 0.14262} 0.38582 {1 0.07350 2 0.13695 3 0.09729} 0.30774}
+    set result {}
+    foreach type {max min} {
+        foreach edge {rise fall} {
+            lappend result $type $edge [dict get $paths $type $edge stages] [dict get $paths $type $edge arrival]
+        }
+    }
+    set result
+} -result {max rise {1 0.14602 2 0.09719 3 0.14262} 0.38582 max fall {1 0.07350 2 0.13695 3 0.09729} 0.30774 min rise {1 0.11682 2 0.07775 3 0.11410} 0.30866 min fall {1 0.05145 2 0.09586 3 0.06810} 0.21542}
 
-test chain-report-missing-stage {a missing stage fails} -body {
+test chain-report-missing-stage {a missing stage of an early path fails} -body {
     chain::parseReport [char::readText [file join $cases missing_stage.txt] report] 3
-} -returnCodes error -result {OpenSTA report: no stage 2 on the fall path}
+} -returnCodes error -result {OpenSTA report: no stage 2 on the min fall path}
+
+test chain-report-no-min {a report of late paths only fails} -body {
+    set text [char::readText [file join $cases report.txt] report]
+    chain::parseReport [string range $text 0 [string first "Path Type: min" $text]-1] 3
+} -returnCodes error -result {OpenSTA report: no min path from in on rise}
 
 test chain-report-garbled {a garbled line fails} -body {
     chain::parseReport [char::readText [file join $cases garbled.txt] report] 3
 } -returnCodes error -match glob -result {OpenSTA report line 36: unparsed *}
-
-test chain-large-derate-warning {warning 469 is dropped only where its line holds a factor above 2} -body {
-    set folder [makeDirectory chain-warning]
-    set sdc [file join $folder tolas_derate_tt.sdc]
-    set out [open $sdc w]
-    puts $out "# test derates\nset_timing_derate -late -cell_delay -rise 2.51 \[get_lib_cells */tl_inv_1\]"
-    puts $out "set_timing_derate -late -cell_delay -fall 1.50 \[get_lib_cells */tl_inv_1\]"
-    close $out
-    set report "Warning 469: tolas_derate_tt.sdc line 2, derating factor greater than 2.0.\nStartpoint: in"
-    set other "Warning 469: tolas_derate_tt.sdc line 3, derating factor greater than 2.0.\nStartpoint: in"
-    list [chain::dropLargeDerateWarnings $report $sdc] [llength [split [chain::dropLargeDerateWarnings $other $sdc] \n]] \
-        [llength [split [chain::dropLargeDerateWarnings $report ""] \n]]
-} -result {{Startpoint: in} 2 2}
 
 test chain-report-warning {a warning fails} -body {
     chain::parseReport [char::readText [file join $cases warning.txt] report] 3
@@ -176,11 +189,44 @@ test chain-report-warning {a warning fails} -body {
 
 test chain-report-short {a report of fewer stages than the chain fails} -body {
     chain::parseReport [char::readText [file join $cases report.txt] report] 4
-} -returnCodes error -result {OpenSTA report: no stage 4 on the rise path}
+} -returnCodes error -result {OpenSTA report: no stage 4 on the max rise path}
 
 test chain-report-empty {an empty report fails} -body {
     chain::parseReport "" 3
-} -returnCodes error -result {OpenSTA report: no path from in on rise}
+} -returnCodes error -result {OpenSTA report: no max path from in on rise}
+
+# Derate limit
+puts "chain: derate limit"
+proc fits {inv nand} {
+    return [chain::fitCells [list [stage tt rise $inv 1.0] [stage tt fall 0.9 1.0] \
+        [stage tt rise $nand 1.0 fanout1 tl_nand2_1] [stage tt fall 0.9 1.0 fanout1 tl_nand2_1]]]
+}
+
+test chain-limit-below {late derates of 1.99 pass} -body {
+    chain::limit [fits 1.99 1.99]
+} -result {}
+
+test chain-limit-reached {a late derate of 2.00 fails, whichever cell holds it} -body {
+    list [catch {chain::limit [fits 2.00 1.99]} first] $first [catch {chain::limit [fits 1.99 2.00]} second] $second
+} -result {1 {late derates reach 2.0: tl_inv_1 tt output rise 2.00} 1 {late derates reach 2.0: tl_nand2_1 tt output rise 2.00}}
+
+test chain-limit-rounded {a ratio just above 1.99 rounds up to 2.00 and fails} -body {
+    chain::limit [fits 1.9901 1.5]
+} -returnCodes error -result {late derates reach 2.0: tl_inv_1 tt output rise 2.00}
+
+test chain-committed-no-warning {OpenSTA reads both committed derate files after their Liberty with no warning} -body {
+    set warnings {}
+    foreach corner [dict keys $char::corners] {
+        set library [chain::libertyPath [file join $root lib] $corner]
+        set sdc [file join $root lib [chain::derateName $corner]]
+        set report [chain::sta [file join $scratch committed_$corner] $library committed \
+            [chain::make tl_nand2_1 A {1}] $sdc]
+        puts "chain: read $sdc"
+        lappend warnings {*}[lsearch -all -inline -regexp [split $report \n] {(?i)warning|error}]
+        chain::parseReport $report 1
+    }
+    set warnings
+} -result {}
 
 # OpenSTA's derate flag
 puts "chain: OpenSTA derate flag"
@@ -191,9 +237,9 @@ test chain-sta-flag {a late -rise derate doubles exactly the falling-output arcs
     set derated [chain::parseReport [chain::sta [file join $scratch derated] $ttLiberty stub [chain::make tl_inv_1 A {1 1 1}] $sdc] 3]
     set found {}
     foreach edge {rise fall} {
-        dict for {position delay} [dict get $plain $edge stages] {
+        dict for {position delay} [dict get $plain max $edge stages] {
             set output [chain::flip [chain::stageEdge $edge $position]]
-            set factor [expr {[dict get $derated $edge stages $position] / $delay}]
+            set factor [expr {[dict get $derated max $edge stages $position] / $delay}]
             lappend found $output [expr {abs($factor - 2) < 1e-3 ? 2 : abs($factor - 1) < 1e-3 ? 1 : $factor}]
         }
     }
@@ -202,28 +248,56 @@ test chain-sta-flag {a late -rise derate doubles exactly the falling-output arcs
 
 # ngspice delays
 puts "chain: ngspice delays"
-test chain-meas-wave {the meas delay of one stage agrees with its waveform within 1 ps} -body {
+test chain-meas-wave {the meas delay of one stage agrees with its waveform within 1 ps in every run} -body {
     set folder [file join $scratch wave]
     lassign [chain::deck tt single [chain::make tl_inv_1 A {1}] $netlist 1] text
     set delays [chain::spiceDelays [runDeck $folder $text] 1]
+    set input [char::inputThreshold A]
+    set output [char::outputThreshold tt]
     set errors {}
     foreach edge {rise fall} {
-        set times {}
-        set inputs {}
-        set outputs {}
-        foreach line [split [string trim [char::readText [file join $folder wave_$edge.txt] wave]] \n] {
-            lassign $line time input output
-            lappend times $time
-            lappend inputs $input
-            lappend outputs $output
+        foreach run {dc 2ns 10ns} gap {0 2e-9 10e-9} {
+            set times {}
+            set inputs {}
+            set outputs {}
+            foreach line [split [string trim [char::readText [file join $folder wave_${edge}_$run.txt] wave]] \n] {
+                lassign $line time in out
+                lappend times $time
+                lappend inputs $in
+                lappend outputs $out
+            }
+
+            # Take the crossings of the measured edge, after the opposite edge of the gap runs
+            set start [expr {$gap ? $char::edgeStart + $gap : 0}]
+            set from [lsearch -sorted -real -bisect $times $start]
+            set times [lrange $times $from end]
+            set wave [expr {[crossing $times [lrange $outputs $from end] $output [chain::flip $edge]]
+                - [crossing $times [lrange $inputs $from end] $input $edge]}]
+            set meas [dict get $delays stages $edge $run 1]
+            puts "chain: input $edge $run meas [format %.3f [expr {$meas * 1e3}]] ps,\
+                wave [format %.3f [expr {$wave * 1e12}]] ps"
+            lappend errors [expr {abs($wave * 1e9 - $meas) < 1e-3}]
         }
-        set wave [expr {[crossing $times $outputs 0.9 [chain::flip $edge]] - [crossing $times $inputs 0.9 $edge]}]
-        set meas [dict get $delays stages $edge 1]
-        puts "chain: input $edge meas [format %.3f [expr {$meas * 1e3}]] ps, wave [format %.3f [expr {$wave * 1e12}]] ps"
-        lappend errors [expr {abs($wave * 1e9 - $meas) < 1e-3}]
     }
     set errors
-} -result {1 1}
+} -result {1 1 1 1 1 1}
+
+test chain-input-wave {a gap run makes the opposite edge first and the measured edge a gap later, between the levels} -body {
+    lassign [chain::inputWave A rise 2e-9] pwl end
+    list $pwl [format %.4e $end]
+} -result {{0 1.8 1.000000e-10 1.8 2.333333e-10 0.6 2.100000e-09 0.6 2.233333e-09 1.8 1 1.8} 2.2333e-09}
+
+test chain-input-wave-dc {a run from the DC state makes the measured edge alone} -body {
+    lindex [chain::inputWave A fall 0] 0
+} -result {0 1.8 1.000000e-10 1.8 2.333333e-10 0.6 1 0.6}
+
+test chain-spice-run-order {a record of the wrong run fails} -body {
+    set log [file join $scratch wave ngspice.log]
+    set text [string map {"run=2ns edge=fall" "run=10ns edge=fall"} [char::readText $log log]]
+    set bad [file join $scratch wave_order ngspice.log]
+    char::writeText $bad $text
+    chain::spiceDelays $bad 1
+} -returnCodes error -match glob -result {*: stage 5 belongs to run 10ns, expected 2ns}
 
 test chain-spice-missing {a missing ngspice output fails} -body {
     chain::spiceDelays [file join $scratch none ngspice.log] 1
@@ -246,7 +320,7 @@ test chain-spice-short {a run that stops before the output crosses fails} -body 
 test chain-spice-count {an output of fewer stages than the chain fails} -body {
     set log [file join $scratch wave ngspice.log]
     chain::spiceDelays $log 2
-} -returnCodes error -match glob -result {*: 2 of 4 stages}
+} -returnCodes error -match glob -result {*: 6 of 12 stages}
 
 # Chains of every logic cell
 puts "chain: chains of each cell"
@@ -306,6 +380,6 @@ test chain-derate-cells {the derate file holds the late and early lines of every
 test chain-report-output {a stage is read at the cell's output pin only} -body {
     set text [char::readText [file join $cases report.txt] report]
     chain::parseReport $text 3 X
-} -returnCodes error -match glob -result {OpenSTA report: no stage 1 on the rise path}
+} -returnCodes error -match glob -result {OpenSTA report: no stage 1 on the max rise path}
 
 cleanupTests

@@ -57,7 +57,8 @@ proc smallLibrary {} {
     set cell [dict create name tl_inv_1 area 11.2608 inputs [list $input] outputs [list $output] \
         leakage [list {when !A value 0.0101884} {when A value 0.256443}]]
     return [dict create name char_test condition tt_025C_1v80 title "Tolas char test library" \
-        temp 25 vdd 1.8 low 0.72 high 1.62 slews $slews loads $loads cells [list $cell]]
+        temp 25 vdd 1.8 low 0.72 high 1.62 slews $slews loads $loads cells [list $cell] \
+        thresholds {50 66.67 50 80}]
 }
 
 # Read a Liberty file with OpenSTA and return its status, its warning lines and what it read
@@ -95,6 +96,48 @@ proc setGrid {slews loads} {
 
 proc restoreGrid {} {
     lassign $::savedGrid char::slews char::loads
+}
+
+# Read input levels from a case configuration for the length of one test
+proc useLevels {name} {
+    set ::savedConfig $char::config
+    set char::config [casePath levels/$name]
+    unset -nocomplain char::levelCache
+}
+
+proc restoreLevels {} {
+    set char::config $::savedConfig
+    unset -nocomplain char::levelCache
+}
+
+# Time at which a sampled wave first crosses a level in one sense, after a start time
+proc crossing {times values level sense {after 0}} {
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 < $after} {
+            continue
+        }
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {($sense eq "rise" && $v0 < $level && $v1 >= $level)
+                || ($sense eq "fall" && $v0 > $level && $v1 <= $level)} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            return [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        }
+    }
+    error "no $sense crossing of $level"
+}
+
+# Run a deck in a scratch folder of its own and return the folder
+proc runDeck {name text} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    char::writeText [file join $folder deck.sp] $text
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b deck.sp >ngspice.log 2>@1}
+    cd $here
+    return $folder
 }
 
 # ngspice reader
@@ -156,6 +199,185 @@ tcltest::test char-records-one-more {three records where two are planned fail} -
 tcltest::test char-records-one-fewer {three records where four are planned fail} -body {
     char::records [casePath point_good.log] point 4
 } -returnCodes error -match glob -result {*point_good.log: 3 of 4 points}
+
+# Input levels
+
+tcltest::test char-levels-good {each input takes its levels from the configuration} -setup {
+    useLevels good.toml
+} -body {
+    list [char::levels A] [char::levels b] [char::inputThreshold A] [char::outputThreshold tt]
+} -cleanup {
+    restoreLevels
+} -result {{0.6 1.8} {0.6 1.8} 1.2 1.20006}
+
+tcltest::test char-levels-committed {the committed configuration drives every input of every logic cell at 0.6 and 1.8 V} -body {
+    set result {}
+    foreach cell [dict keys $char::cells] {
+        set netlist [file join $root cells $cell $cell.spice]
+        lassign [char::cellPins $cell [char::ports $netlist $cell]] inputs
+        foreach pin $inputs {
+            lappend result $cell $pin [char::levels $pin]
+        }
+    }
+    set result
+} -result {tl_inv_1 A {0.6 1.8} tl_nand2_1 A {0.6 1.8} tl_nand2_1 B {0.6 1.8}}
+
+tcltest::test char-levels-missing-pin {an input without levels fails} -setup {
+    useLevels no_b.toml
+} -body {
+    char::levels B
+} -cleanup {
+    restoreLevels
+} -returnCodes error -match glob -result {*/no_b.toml gives input B no levels}
+
+tcltest::test char-levels-missing-key {a configuration without levels fails} -setup {
+    useLevels no_levels.toml
+} -body {
+    char::levels A
+} -cleanup {
+    restoreLevels
+} -returnCodes error -match glob -result {*/no_levels.toml has no levels in \[library\]}
+
+tcltest::test char-levels-other-table {levels outside the library table are not read} -setup {
+    useLevels outside_library.toml
+} -body {
+    char::levels A
+} -cleanup {
+    restoreLevels
+} -returnCodes error -match glob -result {*/outside_library.toml has no levels in \[library\]}
+
+tcltest::test char-levels-missing-file {a missing configuration fails} -setup {
+    useLevels none.toml
+} -body {
+    char::levels A
+} -cleanup {
+    restoreLevels
+} -returnCodes error -match glob -result {no sign-off configuration */none.toml}
+
+foreach {name file message} {
+    above high_1v81.toml {levels of input A, 0.6 and 1.81 V, are not a rising pair within 0 and 1.8 V}
+    below low_negative.toml {levels of input A, -0.01 and 1.8 V, are not a rising pair within 0 and 1.8 V}
+    falling falling.toml {levels of input A, 1.8 and 0.6 V, are not a rising pair within 0 and 1.8 V}
+} {
+    tcltest::test char-levels-$name "a level $name fails" -setup {
+        useLevels $file
+    } -body {
+        char::levels A
+    } -cleanup {
+        restoreLevels
+    } -returnCodes error -result $message
+}
+
+tcltest::test char-levels-rails {levels at 0 and 1.8 V pass} -setup {
+    useLevels low_zero.toml
+} -body {
+    char::levels A
+} -cleanup {
+    restoreLevels
+} -result {0 1.8}
+
+tcltest::test char-levels-garbled {a pair without its comma fails} -setup {
+    useLevels garbled.toml
+} -body {
+    char::levels A
+} -cleanup {
+    restoreLevels
+} -returnCodes error -match glob -result {*/garbled.toml line 5: unparsed levels 'A = \[0.6 1.8\], *}
+
+tcltest::test char-levels-word {a level that is no number fails} -setup {
+    useLevels word.toml
+} -body {
+    char::levels A
+} -cleanup {
+    restoreLevels
+} -returnCodes error -match glob -result {*/word.toml line 5: level 'low' of A is no number}
+
+tcltest::test char-levels-formula {a level given as a formula, which signoff reads and the characteriser does not, fails} -setup {
+    useLevels formula.toml
+} -body {
+    char::levels A
+} -cleanup {
+    restoreLevels
+} -returnCodes error -match glob -result {*/formula.toml line 5: unparsed levels 'A = \["vdd - 1.2", 1.8\], *}
+
+tcltest::test char-capacitance-swing {input capacitance is the charge over the 1.2 V swing, positive on both edges} -body {
+    list [format %.4g [char::capacitance A fall 4.8e-15]] [format %.4g [char::capacitance A rise -4.8e-15]]
+} -result {4e-15 4e-15}
+
+tcltest::test char-ramp-levels {an input edge runs between the levels, 80 ps from 50 to 80% taking 266.7 ps} -body {
+    list [char::ramp 0.08 rise A] [char::ramp 0.08 fall A]
+} -result {{{0 0.6 1.000000e-10 0.6 3.666667e-10 1.8 1 1.8} 3.666666666666667e-10} {{0 1.8 1.000000e-10 1.8 3.666667e-10 0.6 1 0.6} 3.666666666666667e-10}}
+
+tcltest::test char-hold-levels {a side input is held at 0.6 or 1.8 V} -body {
+    list [string trim [char::hold B 0]] [string trim [char::hold B 1]]
+} -result {{alter @vb[pwl] = [ 0 0.6 1 0.6 ]} {alter @vb[pwl] = [ 0 1.8 1 1.8 ]}}
+
+tcltest::test char-deck-thresholds {an arc deck times input and output at 1.2 V and the slew from 0.9 to 1.44 V} -body {
+    set netlist [file join $root build extracted tl_inv_1.spice]
+    set arc [lindex [char::arcs {A} Y !A] 0]
+    lassign [char::arcDeck tl_inv_1 tt $netlist {a y phi phib vgnd} {A} $arc] text
+    list [lindex [regexp -all -inline -line {^meas tran delay .*$} $text] 0] \
+        [lindex [regexp -all -inline -line {^meas tran transition .*$} $text] 0] \
+        [regexp -line {^set num_threads=1$} $text]
+} -result {{meas tran delay trig v(a) val=1.2 fall=1 targ v(y) val=1.20006 rise=1} {meas tran transition trig v(y) val=0.9 rise=1 targ v(y) val=1.44 rise=1} 1}
+
+tcltest::test char-pins-leakage-inputs {leakage counts the power of the input sources at their levels} -body {
+    set netlist [file join $root build extracted tl_nand2_1.spice]
+    lassign [char::pinsDeck tl_nand2_1 tt $netlist {a b y phi phib vgnd} {A B} {Y} {Y !(A&B)}] text
+    regexp -all -inline -line {^let power = .*$} $text
+} -result {{let power = -1.8 * i(vphi) - 0.6 * i(va) - 0.6 * i(vb)} {let power = -1.8 * i(vphi) - 0.6 * i(va) - 1.8 * i(vb)} {let power = -1.8 * i(vphi) - 1.8 * i(va) - 0.6 * i(vb)} {let power = -1.8 * i(vphi) - 1.8 * i(va) - 1.8 * i(vb)}}
+
+# One table point against a second simulation
+
+tcltest::test char-point-second-simulation {a rise and a fall point equal a hand-drawn deck's crossings within 1 ps} -setup {
+    setGrid {0.08} {0.016}
+} -body {
+    set netlist [file join $root build extracted tl_inv_1.spice]
+    set result {}
+    set hand [string map [list @HEADER@ [string trimright [char::header tt]] @NETLIST@ $netlist] \
+        [char::readText [casePath tl_inv_1_point.sp] deck]]
+    set folder [runDeck hand $hand]
+    set columns {}
+    foreach line [split [string trim [char::readText [file join $folder point.txt] waves]] \n] {
+        foreach value $line index {0 1 2 3 4} {
+            dict lappend columns $index $value
+        }
+    }
+    set times [dict get $columns 0]
+    foreach arc [char::arcs {A} Y !A] {
+        set edge [dict get $arc edge]
+        lassign [expr {$edge eq "rise" ? {1 2} : {3 4}}] in out
+        set delay [expr {[crossing $times [dict get $columns $out] 1.2 $edge]
+            - [crossing $times [dict get $columns $in] 1.2 [dict get $arc input]]}]
+        lassign [expr {$edge eq "rise" ? {0.9 1.44} : {1.44 0.9}}] first second
+        set slew [expr {[crossing $times [dict get $columns $out] $second $edge]
+            - [crossing $times [dict get $columns $out] $first $edge]}]
+
+        lassign [char::arcDeck tl_inv_1 tt $netlist {a y phi phib vgnd} {A} $arc] text count
+        set record [lindex [char::records [file join [runDeck point_$edge $text] ngspice.log] point $count] 0]
+        puts [format "    %s: characteriser %.2f ps delay, %.2f ps slew; hand deck %.2f ps, %.2f ps" $edge \
+            [expr {[dict get $record delay] * 1e12}] [expr {[dict get $record transition] * 1e12}] \
+            [expr {$delay * 1e12}] [expr {$slew * 1e12}]]
+        lappend result $edge [expr {abs([dict get $record delay] - $delay) < 1e-12}] \
+            [expr {abs([dict get $record transition] - $slew) < 1e-12}]
+    }
+    set result
+} -cleanup {
+    restoreGrid
+} -result {rise 1 1 fall 1 1}
+
+tcltest::test char-point-no-crossing {a point whose output never reaches 1.2 V fails} -setup {
+    useLevels low_swing.toml
+    setGrid {0.08} {0.016}
+} -body {
+    set netlist [file join $root build extracted tl_inv_1.spice]
+    set arc [lindex [char::arcs {A} Y !A] 1]
+    lassign [char::arcDeck tl_inv_1 tt $netlist {a y phi phib vgnd} {A} $arc] text count
+    char::records [file join [runDeck nocross $text] ngspice.log] point $count
+} -cleanup {
+    restoreGrid
+    restoreLevels
+} -returnCodes error -match glob -result {ngspice: * line *: Error: measure  delay  trig(TARG) : out of interval}
 
 # Liberty tables
 
@@ -246,6 +468,12 @@ tcltest::test char-library-supplies {the library carries the supply pins, voltag
     list $maps $pins [lindex $levels 2] [liberty::attr [lindex $levels 3] vol] \
         [liberty::attr [lindex $levels 3] voh] [liberty::attr [lindex $output 3] output_voltage]
 } -result {{{PHI 1.8} {PHIB 0} {VGND 0}} {PHI primary_power PHIB primary_ground VGND pwell} tolas_output 0.72 1.62 tolas_output}
+
+tcltest::test char-library-thresholds {the library times inputs at half their swing and outputs at two thirds of PHI} -body {
+    set body [lindex [liberty::parse [liberty::library [smallLibrary]]] 0 3]
+    lmap name {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_upper_threshold_pct_fall} {liberty::attr $body $name}
+} -result {50 50 66.67 66.67 50 80}
 
 tcltest::test char-library-tables {the library's tables read back as the dictionary gave them} -body {
     set data [smallLibrary]

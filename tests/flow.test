@@ -71,11 +71,30 @@ test flow-missing-derates {a corner without its derate file stops the flow} -bod
     list $status [string match "*no constraints file*tolas_derate_tt.sdc*" $errors]
 } -result {1 1}
 
-test flow-delay-calculator {the default delay calculator diverges on Tolas Liberty and stops the flow} -body {
+test flow-delay-calculator {the default delay calculator on a Liberty timed at its lower slew threshold diverges and stops the flow} -body {
     set copy [faultyRoot calculator timing.tcl "    set_delay_calculator arnoldi\n" ""]
+
+    # Put the output delay threshold back on the lower slew threshold, where dmp_ceff_elmore diverges
+    foreach path [glob [file join $copy lib tolas__*.lib]] {
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        set edited [regsub -all {output_threshold_pct_(rise|fall) : 66.67;} $text {output_threshold_pct_\1 : 50;}]
+        if {$edited eq $text} {
+            error "no output threshold of 66.67 in $path"
+        }
+        set channel [open $path w]
+        puts -nonewline $channel $edited
+        close $channel
+    }
     lassign [runFlow $copy] status errors
     list $status [string match "*delay calculation diverged*" $errors]
 } -result {1 1}
+
+test flow-delay-calculator-default {the default delay calculator times the chain block sanely at the Liberty's own thresholds} -body {
+    set copy [faultyRoot calculator_default timing.tcl "    set_delay_calculator arnoldi\n" ""]
+    lindex [runFlow $copy] 0
+} -result 0
 
 test flow-missing-netlist {a missing netlist stops the flow} -body {
     set copy [faultyRoot netlist chain/block.tcl "set netlist tl_chain.v" "set netlist none.v"]

@@ -30,13 +30,36 @@ proc derated {derateText} {
 
 set good [char::readText [file join $cases derate.sdc] derates]
 
-test sdf-edges {an inverter's output rise takes the input-fall factor and its fall the input-rise factor} -body {
+test sdf-edges {an inverter's output rise takes the input-fall factors and its fall the input-rise factors} -body {
     derated $good
-} -result {(IOPATH A Y (0.1500::0.3000) (0.0625::0.0750))}
+} -result {(IOPATH A Y (0.0900::0.3000) (0.0400::0.0750))}
 
-test sdf-edges-swapped {swapping the two factors swaps the scaled edges} -body {
-    derated [string map {"-fall 1.5" "-fall 1.25" "-rise 1.25" "-rise 1.5"} $good]
-} -result {(IOPATH A Y (0.1250::0.2500) (0.0750::0.0900))}
+test sdf-edges-swapped {swapping the two late factors swaps the scaled maxima} -body {
+    derated [string map {"-late -cell_delay -fall 1.5" "-late -cell_delay -fall 1.25"
+        "-late -cell_delay -rise 1.25" "-late -cell_delay -rise 1.5"} $good]
+} -result {(IOPATH A Y (0.0900::0.2500) (0.0400::0.0900))}
+
+test sdf-early-swapped {swapping the two early factors swaps the scaled minima} -body {
+    derated [string map {"-early -cell_delay -fall 0.9" "-early -cell_delay -fall 0.8"
+        "-early -cell_delay -rise 0.8" "-early -cell_delay -rise 0.9"} $good]
+} -result {(IOPATH A Y (0.0800::0.3000) (0.0450::0.0750))}
+
+test sdf-early-both {an early derate without an edge scales both minima} -body {
+    derated [string map {"-early -cell_delay -fall 0.9" "-early -cell_delay 0.7"} \
+        [join [lsearch -all -inline -not [split $good \n] {*-early -cell_delay -rise*}] \n]]
+} -result {(IOPATH A Y (0.0700::0.3000) (0.0350::0.0750))}
+
+test sdf-late-below-one {a late derate below 1 scales the maximum down} -body {
+    derated [string map {"-late -cell_delay -rise 1.25" "-late -cell_delay -rise 0.93"} $good]
+} -result {(IOPATH A Y (0.0900::0.3000) (0.0400::0.0558))}
+
+test sdf-early-above-late {an early derate just above the late one fails} -body {
+    derated [string map {"-late -cell_delay -rise 1.25" "-late -cell_delay -rise 0.79"} $good]
+} -returnCodes error -match glob -result {*the early rise derate of tl_inv_1 exceeds its late derate}
+
+test sdf-early-equal-late {an early derate equal to the late one passes} -body {
+    derated [string map {"-late -cell_delay -rise 1.25" "-late -cell_delay -rise 0.8"} $good]
+} -result {(IOPATH A Y (0.0900::0.3000) (0.0400::0.0480))}
 
 test sdf-interconnect {wire delays are left as they are} -body {
     derated $good
@@ -47,13 +70,21 @@ test sdf-unparsed {an unparsed derate line fails} -body {
     derated "$good\nset_timing_derate -late 1.5\n"
 } -returnCodes error -match glob -result {*unparsed*}
 
-test sdf-below-one {a late derate below 1 fails} -body {
-    derated [string map {"-rise 1.25" "-rise 0.99"} $good]
-} -returnCodes error -match glob -result {*below 1*}
+test sdf-zero {a late derate of 0 fails} -body {
+    derated [string map {"-late -cell_delay -rise 1.25" "-late -cell_delay -rise 0"} $good]
+} -returnCodes error -match glob -result {*late derate '0' is no positive number}
 
-test sdf-missing-edge {a cell with one edge's derate only fails} -body {
-    derated [join [lrange [split $good \n] 0 2] \n]
-} -returnCodes error -match glob -result {*no late derates of tl_inv_1*}
+test sdf-missing-edge {a cell with one edge's late derate only fails} -body {
+    derated [join [lsearch -all -inline -not [split $good \n] {*-late -cell_delay -rise*}] \n]
+} -returnCodes error -match glob -result {*no late rise derate of tl_inv_1}
+
+test sdf-missing-early {a cell without an early derate fails} -body {
+    derated [join [lsearch -all -inline -not [split $good \n] {*-early*}] \n]
+} -returnCodes error -match glob -result {*no early rise derate of tl_inv_1}
+
+test sdf-late-no-edge {a late derate without its edge fails} -body {
+    derated "$good\nset_timing_derate -late -cell_delay 1.5 \[get_lib_cells */tl_inv_1\]\n"
+} -returnCodes error -match glob -result {*a late derate without its edge}
 
 test sdf-missing-file {a missing derate file fails} -body {
     sdf::derate [file join $cases chain.sdf] $liberty [file join $scratch none.sdc] [file join $scratch out.sdf]

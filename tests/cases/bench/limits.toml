@@ -71,3 +71,9 @@ name = "buf_2_rise_fall"
 figure = "static.buf_2_imbalance_pct"
 max = 10
 unit = "%"
+
+[[spec]]
+name = "inv_2_rise_fall"
+figure = "static.inv_2_imbalance_pct"
+max = 10
+unit = "%"

@@ -1,0 +1,8 @@
+# Test configuration: input levels of a Tolas output in a block
+
+[library]
+cells = ["tl_inv_1", "tl_nand2_1"]
+
+[[corner]]
+name = "tt"
+lib = ["lib/tolas__tt_025C_1v80.lib"]

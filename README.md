@@ -110,11 +110,35 @@ to the second at 1 ns with 0.1 ns edges, and read 10 ns later, with four tl_inv_
 output that should be 0 as CELL_low_V and the least that should be 1 as CELL_high_V (without the tl_ prefix). A
 two-input cell has twelve pairs.
 
-tl_inv_1 also runs in the 6.3 fixture: an ideal 50 ps ramp, a tl_inv_1 driver and four tl_inv_1 loads. One
-instance rises from the settled low, and another falls from the settled high and then rises again 10 ns later.
-The deck prints inv_1_imbalance_pct from the two settled delays, and the rise 10 ns after the fall with its
-imbalance, which no row binds. Delays run from 0.9 V to 0.9 V at a 5 ps maximum step, because a 100 ps step read
-the fixture as 3.9% imbalance against 0.02% at 5 ps.
+For delay balance, tl_inv_1 is also timed as stage 3 of a chain of five copies of itself, and you add a cell
+to these runs in bench::delayCells. An ideal 0 to 1.8 V ramp of 50 ps drives stage 1. Stages 1 to 4 each drive
+the next stage and three more copies of the cell, and stage 5 drives four copies, so every stage has a fanout of
+4. The source of a chain makes one edge at 1 ns from the DC operating point and the opposite edge 2 ns or 10 ns
+later, counted from the start of one edge to the start of the next. Four chains give the three runs of each
+edge of stage 3:
+
+| chain | stage 3 moves | runs timed |
+|---|---|---|
+| inv_1_r2ns | rises, then falls 2 ns later | rise from the DC point, fall 2 ns after a rise |
+| inv_1_f2ns | falls, then rises 2 ns later | fall from the DC point, rise 2 ns after a fall |
+| inv_1_r10ns | rises, then falls 10 ns later | fall 10 ns after a rise |
+| inv_1_f10ns | falls, then rises 10 ns later | rise 10 ns after a fall |
+
+Each delay runs from stage 3's input crossing 1.2 V to its output crossing 1.2 V. A node crosses 1.2 V once in
+each direction in a chain, so every measure takes the first rising or falling crossing. The worst of the three
+runs of each edge gives tr and tf, from which the deck prints the figure that the inv_1_rise_fall row bounds at
+tt. It prints all of these figures at both corners (CELL is the cell name without the tl_ prefix):
+
+| figure | value |
+|---|---|
+| CELL_imbalance_pct | 100 \|tr - tf\| / min(tr, tf) |
+| CELL_rise_dc_ps, CELL_rise_2ns_ps, CELL_rise_10ns_ps | stage 3 rise from the DC point, and 2 ns and 10 ns after a fall |
+| CELL_fall_dc_ps, CELL_fall_2ns_ps, CELL_fall_10ns_ps | stage 3 fall from the DC point, and 2 ns and 10 ns after a rise |
+| CELL_rise_ps, CELL_fall_ps | tr and tf, the worst of the three runs of each edge |
+
+The deck runs one transient to 15 ns at a 5 ps maximum step. Stage 3 of the 10 ns chains crosses about 1.3 ns
+after its source edge at tt and at ss. The control block sets num_threads=1, because ngspice ignores
+OMP_NUM_THREADS and otherwise runs the transient on two threads.
 
 While you design, `signoff sim signoff/tolas.toml static --corner tt` prints every figure of the deck.
 

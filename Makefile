@@ -74,7 +74,7 @@ $(BUILT_LIB) &: $(EXTRACTED) $(CHAR_TCL) $(LOGIC_CELLS:%=lef/%.lef)
 	@$(MAKE) --no-print-directory -f build/char/decks.mk -j$(CHAR_JOBS)
 	$(TCLSH) char/char.tcl liberty build/lib
 
-# Fit the late and early derates on ngspice and OpenSTA chains of tl_inv_1, then check the unfitted
+# Fit the late and early derates on ngspice and OpenSTA chains of each logic cell, then check the unfitted
 # chains against them; DERATE_LIB=build/lib times the rebuilt Liberty instead of the committed one
 DERATE_LIB ?= lib
 DERATE := $(CORNERS:%=build/derate/tolas_derate_%.sdc)

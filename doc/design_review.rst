@@ -3,7 +3,8 @@ Design review
 
 This table follows every finding of the design review of the Tolas plan (R1 to R11), the cases of the second
 review (Q1, Q2), what the tl_inv_1 probe found (P1), the review of the flow and timing revision (F1 to F3, T1
-to T4), and what characterisation found (C1 to C4). Each row gives the failing case, its severity, the fix or
+to T4), what characterisation found (C1 to C4), and the review of the block-timing revision (L1 to L3; L4
+belongs to the corner-window step). Each row gives the failing case, its severity, the fix or
 the reason there is none, and the test or run that covers it. A cover that belongs to a later step of the order
 of work is named and marked as not built yet. The probe figures are those of the sizing report,
 reports/tl_inv_1_sizing.md, the block figures those of reports/first_block.md, and the timing figures those of
@@ -35,35 +36,41 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - Rows row_sym_* and rca_*_errors and their stretch rows: the row bench and the adder are not built yet.
    * - R3
      - serious
-     - In the 6.3 fixture a 0.42 um pull-up rises three times slower than the fall, because the driver's low
-       keeps the pull-down partly on.
-     - tl_inv_1 was sized on the 6.3 fixture, first on the schematic and then on its extracted netlist, and is
-       drawn with a 0.92 um pull-up, a 1.74 um pull-down and a 3.48 um D2. The extracted fixture reads 0.02%
-       imbalance at tt from the settled state.
-     - tests/cases/tl_inv_1_probe.sp with tests/probe.test. Row inv_1_rise_fall in benches/static.sp, whose
-       fixture starts both delays from the settled state: 334.7 ps rise and 355.8 ps fall at tt, 6.3%
-       imbalance, met. Row buf_2_rise_fall: tl_buf_2 is not drawn yet.
+     - In the 6.3 fixture a 0.42 um pull-up rises three times slower than the fall, because the driver's low keeps
+       the pull-down partly on.
+     - tl_inv_1 was sized on the first 6.3 fixture, first on the schematic and then on its extracted netlist, and
+       is drawn with a 0.92 um pull-up, a 1.74 um pull-down and a 3.48 um D2. The sizing probe read 0.02% imbalance
+       at tt from the settled state, but the signed-off bench read 6.32%. The revised 6.3 times the cell as stage 3
+       of its own fanout-4 chain, where the drawn cell misses, and the resizing step of the order of work takes it
+       up.
+     - Row inv_1_rise_fall in benches/static.sp. Before the block-timing revision its fixture read 334.7 ps rise
+       and 355.8 ps fall at tt, 6.32%, met. The revised chain reads a worst rise of 715.0 ps (from the DC state)
+       and a worst fall of 503.5 ps (10 ns after a rise) at tt, 42.0%, listed on signoff/pending. Row
+       buf_2_rise_fall: tl_buf_2 is not drawn yet.
    * - R4
      - serious
-     - The output low keeps decaying through D2, so a rise from the settled low is 48% slower than one 6 ns
-       after the fall. A characteriser that starts each point after a pulse disagrees with signoff.
+     - The output low keeps decaying through D2, so a rise from the settled low is 48% slower than one 6 ns after
+       the fall. A characteriser that starts each point after a pulse disagrees with signoff.
      - Specification 6.2 starts every arc from the settled DC state. char/char.tcl writes each table point as a
        transient of its own from the DC operating point of its first input vector, and reads leakage at the DC
        operating point of every input state.
-     - signoff arcs simulates each table again from the DC state: 24 of 24 items pass at tt and ss. The chain
-       deck of the 6.3 fixture, written apart from the probe, gives the probe's settled rise (334.7 ps at tt,
-       317.2 ps at ss). tests/chain.test reads one stage's delay again from its waveform (0.9 V crossings).
+     - signoff arcs simulates each table again from the DC state: 58 of 58 items pass at tt and ss with the revised
+       thresholds. tests/char.test times a rise and a fall point of tl_inv_1 against a deck whose input edges are
+       drawn by hand, with crossings read from its waveform (within 0.2 ps), and tests/chain.test reads one stage's
+       delay again from its waveform at 1.2 V in all six runs.
    * - R5
      - serious
-     - With levels on inputs, signoff drives inputs between 0.72 and 1.62 V in its arcs check too, so every
-       arc would fail.
-     - signoff/tolas.toml sets levels on the output only, Y = [0.72, 1.62]. Inputs swing from 0 to 1.8 V. The
-       worst-level input case of 6.1 became the static rows.
-     - signoff logic passes for tl_inv_1 and tl_nand2_1 at tt and ss with these levels. benches/static.sp enters
-       every input vector from every other one at the worst levels, with twelve ordered pairs for tl_nand2_1,
-       and its rows are met: 0.499 and 1.799 V for tl_inv_1 and 0.485 and 1.799 V for tl_nand2_1 at tt (the
-       lows 0.465 and 0.450 V at ss). tests/bench.test checks the pairs and the worst picked in both orders.
-       The other cells' rows wait for their cells.
+     - With levels on inputs, signoff drives inputs between 0.72 and 1.62 V in its arcs check too, so every arc
+       would fail.
+     - At first signoff/tolas.toml set levels on the output only and inputs swung from 0 to 1.8 V. The block-timing
+       revision gives every input the levels 0.6 and 1.8 V of a Tolas output in a block, times inputs at the middle
+       of their swing and outputs at two thirds of PHI (1.2 V at both), and the characteriser drives and times
+       every point the same way (L1). The worst-level input case of 6.1 stays in the static rows.
+     - signoff logic passes for tl_inv_1 and tl_nand2_1 at tt and ss with the input levels, and arcs passes 58 of
+       58 items. benches/static.sp enters every input vector from every other one at the worst levels, with twelve
+       ordered pairs for tl_nand2_1, and its rows are met: 0.499 and 1.799 V for tl_inv_1 and 0.485 and 1.799 V for
+       tl_nand2_1 at tt (the lows 0.465 and 0.450 V at ss). tests/bench.test checks the pairs and the worst picked
+       in both orders. The other cells' rows wait for their cells.
    * - R6
      - serious
      - tapcell leaves 25.76 um between taps and none at x = 0, and skips a tap master whose symmetry does not
@@ -108,35 +115,35 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - Liberty arcs take inputs from 0 V, but inside a block every input comes from a Tolas output whose low is
        well above 0 V. The extracted tl_inv_1 at tt rises in 95 ps from an ideal 0 V input and in 335 ps from a
        tl_inv_1 driver, so static timing would give rises several times too short.
-     - The case holds on the extracted netlist. The specified tables stay as they are. char/chain.tcl fits late
-       derates per output edge on extracted chains at fanouts of 1 and 4 and alternating 1 and 4, at tt and ss:
-       2.21 (rise) and 2.51 (fall) at tt, 1.92 and 2.14 at ss for tl_inv_1, and 2.67 and 3.04 at tt, 2.38 and
-       2.56 at ss for tl_nand2_1, whose chains run on each input with the other at 1.8 V. The flow reads them;
-       the specify blocks keep the table delays (T4).
-     - make derate checks the unfitted chains of each cell and input, and a tl_nand2_1 chain that takes A and B
-       in turn, stage by stage and whole at both corners. Every path is 15% to 226% pessimistic. Eight stages
-       miss (C4), listed on signoff/pending (brief:derate rows). reports/tl_inv_1_char.md gives the
-       tl_inv_1 figures.
+     - The first fix kept 0 V tables and fitted late derates of 2.21 to 3.04, above the 2.0 at which OpenSTA warns.
+       The block-timing revision drives every Liberty input between 0.6 and 1.8 V (L1), so the derates fitted on
+       extracted chains at fanouts 1 and 4 and alternating 1 and 4, at tt and ss, are now 0.93 to 1.13 late and
+       0.36 to 0.72 early, and OpenSTA reads them without warning 469. The flow reads them, and the specify blocks
+       keep the table delays (T4).
+     - make derate checks the unfitted chains of each cell and input, and a tl_nand2_1 chain that takes A and B in
+       turn, stage by stage and whole, in all three runs, late and early, at both corners. Every whole path is
+       bounded, late-derated 1.7% to 62.6% above ngspice. One stage misses at each corner (C4). tests/chain.test
+       reads both committed derate files in OpenSTA and requires no warning.
    * - Q2
      - serious
      - A 100 ps maximum step in the delay runs of static.sp can turn a 15% imbalance into a pass, since output
        points may lie 100 ps apart.
-     - The case holds: the extracted tl_inv_1 fixture reads 3.9% imbalance at 100 ps and 0.02% at 5 ps, with a
-       rise 13 ps shorter. static.sp must run its delay measurements at 5 ps and keep 100 ps for adiabatic
+     - The case held on the first fixture: the extracted tl_inv_1 read 3.9% imbalance at 100 ps and 0.02% at 5 ps,
+       with a rise 13 ps shorter. static.sp runs its delay measurements at 5 ps and keeps 100 ps for adiabatic
        decks only.
-     - benches/static.sp runs one transient at a 5 ps maximum step (tran 5p with a 5p step ceiling), which
-       tests/bench.test checks in the written deck, and 6.3 is judged on it (6.3% at tt).
+     - benches/static.sp runs one transient at a 5 ps maximum step, which tests/bench.test checks in the written
+       deck. On the revised 6.3 chain a 100 ps step moved the delays by 1.2 ps at most (35.14% against 35.36%
+       imbalance at ss).
    * - P1
      - serious
-     - Section 6.3 does not say what state the rise starts from. On the extracted tl_inv_1 at tt the rise from
-       the settled low balances the fall (0.02%), but a rise 10 ns after the fall is 29% faster and the
-       imbalance is 41%.
-     - tl_inv_1 is sized on the settled start, which 6.2 prescribes for Liberty and which gives the slowest
-       rise. No width meets both starts, because the two rises differ by more than 10%. The revised
-       specification 6.3 starts each delay from the settled state and prints the rise 10 ns after the fall
-       without a bound.
-     - Row inv_1_rise_fall in benches/static.sp: 6.3% from the settled starts at tt, met. The deck also prints
-       the rise 10 ns after the fall, 241.0 ps, with 47.7% imbalance, which no row binds.
+     - Section 6.3 did not say what state the rise starts from. On the extracted tl_inv_1 at tt the rise from the
+       settled low balanced the fall (0.02% in the probe), but a rise 10 ns after the fall was 29% faster.
+     - The first revision started each delay from the settled state and printed the rise 10 ns after the fall
+       without a bound. The block-timing revision binds the largest of three runs of each edge (from the DC state,
+       and 2 ns and 10 ns after the opposite edge), because after activity the fall can be the slow edge (L2).
+     - Row inv_1_rise_fall in benches/static.sp, which prints all six delays: at tt the rise reads 715.0, 509.3 and
+       587.7 ps and the fall 501.5, 496.1 and 503.5 ps (DC, 2 ns, 10 ns). tests/bench.test picks the worst run of
+       each edge wherever it stands.
    * - F1
      - serious
      - In a routed block the kit's KLayout deck found 12 implant errors (nsdm.1, nsdm.2, psdm.1, psdm.2) where
@@ -199,20 +206,23 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        factor.
    * - C1
      - serious
-     - With resistive wires, OpenSTA's default delay calculator (dmp_ceff_elmore), dmp_ceff_two_pole and
-       ccs_ceff returned slacks beyond 1e17 s on the chain block, because the lower slew threshold equals the
-       delay threshold (both 50% by specification 6.2). A Liberty copy with a 20% lower threshold timed sanely.
-     - The flow sets arnoldi and stops on a worst slack that is no sane figure. The README tells you to use
-       arnoldi or lumped_cap.
-     - tests/flow.test: without set_delay_calculator arnoldi the flow stops on the diverged slack.
+     - With resistive wires, OpenSTA's default delay calculator (dmp_ceff_elmore), dmp_ceff_two_pole and ccs_ceff
+       returned slacks beyond 1e17 s on the chain block, because the lower slew threshold equalled the delay
+       threshold (both 50% before the block-timing revision). A Liberty copy with a 20% lower threshold timed
+       sanely.
+     - The flow sets arnoldi and stops on a worst slack that is no sane figure. With the output threshold at 66.67%
+       the default calculator times the chain block sanely, and arnoldi stays.
+     - tests/flow.test: with the output threshold put back at 50% and without set_delay_calculator arnoldi the flow
+       stops on the diverged slack, and with the committed Liberty the default calculator passes.
    * - C2
      - serious
      - Derates fitted on uniform chains (1.79 and 1.96 at tt) left the fanout-4 stage of the 6.3 fixture 19%
-       optimistic (272 ps derated against 335 ps), because a lighter-loaded driver has a fast edge in the
-       tables while its real low stalls.
-     - The fit also runs chains that alternate fanouts 1 and 4, and the check compares every stage of the
-       unfitted paths, the 6.3 fixture among them.
-     - make derate. Two stages still miss by 0.1% and less than 0.02%, listed on signoff/pending.
+       optimistic (272 ps derated against 335 ps), because a lighter-loaded driver has a fast edge in the tables
+       while its real low stalls.
+     - The fit also runs chains that alternate fanouts 1 and 4, and the check compares every stage of the unfitted
+       paths, the 6.3 chain among them.
+     - make derate. The 6.3 chain (tl_inv_1/A/chain63 and the tl_nand2_1 ones) is bounded on every stage in every
+       run at tt and ss.
    * - C3
      - moderate
      - Two ngspice decks sharing two cores ran 30 to 70 times slower than alone (368 s for make lib in CI),
@@ -221,13 +231,50 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - .ci/run stage times: characterisation 15 s on two cores.
    * - C4
      - moderate
-     - The late derates of tl_nand2_1 are fitted on chains that switch one input with the other at 1.8 V.
-       A stage on B driven by a stage on A, in a chain that takes the inputs in turn, is 3.4% optimistic at tt
-       and 1.6% at ss, and the fanout-4 stage of a 1-1-4 chain on A is 6.0% and 4.9% optimistic, while every
-       whole path stays 15% to 123% pessimistic.
-     - None yet. One factor per cell and output edge cannot follow the driver's history, and the fit set
-       follows specification 6.2 (fanouts 1 and 4). The misses are listed with their figures.
-     - make derate: eight stages listed on signoff/pending (brief:derate rows), two of them tl_inv_1's.
+     - The late derates of tl_nand2_1 are fitted on chains that switch one input with the other at 1.8 V. Before
+       the block-timing revision a stage on B driven by a stage on A, in a chain that takes the inputs in turn, was
+       3.4% optimistic at tt and 1.6% at ss, and the fanout-4 stage of a 1-1-4 chain on A was 6.0% and 4.9%
+       optimistic, while every whole path stayed 15% to 226% pessimistic (build/derate/paths.md then reached
+       225.7%).
+     - None yet. One factor per cell and output edge cannot follow the driver's history, and the fit set follows
+       specification 6.2 (fanouts 1 and 4). The misses are listed with their figures.
+     - make derate. With the revised tables the first B stage of the alternating chain (fanout1_mixed/s2), driven
+       by an A stage, rises from the DC state 2.0% short of its late-derated delay at tt and 2.1% at ss, listed on
+       signoff/pending. The 1-1-4 stages are bounded.
+   * - L1
+     - serious
+     - signoff times an input that has levels at the middle of its swing (1.2 V for 0.6 to 1.8 V) and its slew from
+       1.2 to 1.56 V, while the draft timed inputs at 0.9 V. At a 640 ps slew the rise of tl_inv_1 read 714 ps
+       signoff's way and 197 ps the draft's way.
+     - Specification 6.2 times inputs and outputs at 1.2 V (input_threshold_pct 50 of the input's swing,
+       output_threshold_pct 66.67 of PHI). char/decks.tcl reads each input's levels from signoff/tolas.toml, ramps
+       between them over the slew divided by 0.3, holds side inputs at a level, and times both ends at 1.2 V, as
+       signoff's saved arcs decks show. A probe with input_threshold_pct 66.67 showed that signoff then times
+       inputs at 1.4 V, so 50 stays.
+     - signoff arcs: 58 of 58 items at tt and ss. tests/char.test: a rise and a fall point equal a hand-drawn
+       deck's 1.2 V crossings within 1 ps, and the characteriser fails on an input without levels, on levels
+       outside 0 to 1.8 V (1.81 and -0.01 V fail, 0 and 1.8 V pass) and on an output that never crosses 1.2 V.
+   * - L2
+     - serious
+     - A resized inverter (wd2 20 um, schematic) fell in 202 ps from DC but in 314 ps 10 ns after a rise and 329 ps
+       2 ns after it, because its X node is empty only after a long rest. 6.3 would have passed at 7.4% from DC
+       while in operation the imbalance is 107%, and derates fitted from DC runs would be 35 to 50% optimistic for
+       falls.
+     - 6.3 binds the largest of the DC run and the runs 2 ns and 10 ns after the opposite edge. char/chain.tcl runs
+       every edge of every chain the same three ways and fits the late derate on the largest ratio of all runs.
+     - benches/static.sp prints the six 6.3 delays and binds the worst of each edge (tests/bench.test). make derate
+       fits over 3 runs of each edge and checks the unfitted paths in every run. The drawn tl_inv_1 falls in 501.5,
+       496.1 and 503.5 ps in the 6.3 chain at tt, so its wd2 of 3.48 um shows the effect only weakly.
+   * - L3
+     - moderate
+     - Early derates fitted from DC miss the fast rise that follows a recent fall: 136 ps 2 ns after a fall against
+       188 ps from DC for the resized inverter, and 200 against 337 ps for the drawn one.
+     - The early derate is the least ratio over every run of L2, and make derate checks the early-derated delays of
+       the unfitted paths too.
+     - tests/chain.test: an early-derated delay just above ngspice's is a miss, and an early miss is keyed apart
+       from the late bound. make derate: every unfitted stage and path is bounded early at tt and ss, by 0.1% at
+       the least (the rise of the first stage of the tl_inv_1 6.3 chain, 2 ns after a fall). The least ratio of
+       tl_inv_1's rise, 0.64, comes from a run 2 ns after a fall.
 
 Lesser notes
 ------------

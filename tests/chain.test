@@ -246,6 +246,24 @@ test chain-sta-flag {a late -rise derate doubles exactly the falling-output arcs
     set found
 } -result {fall 2 rise 1 fall 2 rise 1 fall 2 rise 1}
 
+test chain-sta-early-flag {an early -rise derate of 0.5 halves exactly the falling-output arcs of the early path} -body {
+    set sdc [file join $scratch early.sdc]
+    char::writeText $sdc "set_timing_derate -early -cell_delay -rise 0.5 \[get_lib_cells */tl_inv_1\]\n"
+    set plain [chain::parseReport [chain::sta [file join $scratch early_plain] $ttLiberty stub [chain::make tl_inv_1 A {1 1 1}]] 3]
+    set derated [chain::parseReport [chain::sta [file join $scratch early_derated] $ttLiberty stub [chain::make tl_inv_1 A {1 1 1}] $sdc] 3]
+    set found {}
+    foreach type {min max} {
+        foreach edge {rise fall} {
+            dict for {position delay} [dict get $plain $type $edge stages] {
+                set output [chain::flip [chain::stageEdge $edge $position]]
+                set factor [expr {[dict get $derated $type $edge stages $position] / $delay}]
+                lappend found $type $output [expr {abs($factor - 0.5) < 1e-3 ? 0.5 : abs($factor - 1) < 1e-3 ? 1 : $factor}]
+            }
+        }
+    }
+    set found
+} -result {min fall 0.5 min rise 1 min fall 0.5 min rise 1 min fall 0.5 min rise 1 max fall 1 max rise 1 max fall 1 max rise 1 max fall 1 max rise 1}
+
 # ngspice delays
 puts "chain: ngspice delays"
 test chain-meas-wave {the meas delay of one stage agrees with its waveform within 1 ps in every run} -body {

@@ -11,7 +11,7 @@ The specification is doc/specification.md. Its limits are signoff/tolas.limits.t
 
 | cell | function | width (sites) | state |
 |---|---|---|---|
-| tl_inv_1 | Y = !A | 6 | drawn, characterised at tt and ss, through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 and 6.3 met |
+| tl_inv_1 | Y = !A | 6 | drawn, characterised at tt and ss, through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met, 6.3 missed (42.0%, on signoff/pending) |
 | tl_nand2_1 | Y = !(A & B) | 9 | drawn, characterised at tt and ss (arcs from A and B), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met |
 | tl_tap_1 | n-well to PHI, substrate to VGND | 1 | drawn, through the drawn and routed checks |
 | tl_fill_1 | rails, VGND track, n-well and implants | 1 | drawn, through the drawn and routed checks |
@@ -42,15 +42,33 @@ These are the files that a timing engineer reads:
 |---|---|
 | lib/tolas__tt_025C_1v80.lib | Liberty at tt, 25 C, PHI at 1.8 V |
 | lib/tolas__ss_100C_1v80.lib | Liberty at ss, 100 C, PHI at 1.8 V |
-| lib/tolas_derate_tt.sdc, lib/tolas_derate_ss.sdc | late cell derates of each corner, for OpenSTA |
+| lib/tolas_derate_tt.sdc, lib/tolas_derate_ss.sdc | late and early cell derates of each corner, for OpenSTA |
 | cells/NAME/NAME.v | Verilog models, with specify delays from the tt tables |
-| build/block/NAME/NAME_CORNER.sdf | SDF of a routed block with the derates applied (`make sdf`) |
+| build/block/NAME/NAME_CORNER.sdf | SDF of a routed block with the early and late derates applied (`make sdf`) |
 
 Each Liberty file has the pg_pins PHI (primary_power), PHIB (primary_ground) and VGND (pwell), a voltage_map for
-each, and the output levels of specification 6.1 (vol 0.72 V, voh 1.62 V). Delays run from 50% to 50% of 1.8 V
-and slews from 50% to 80%. Tables are 7 input slews (0.01 to 0.64 ns, doubling) by 7 loads (0.5 fF, then 2 to
-64 fF, doubling), which span the fastest edge that a tl_inv_1 gives into a light load to the slowest it gives
-into sixteen inputs. max_capacitance and max_transition are the last index values, so tools never extrapolate.
+each, and the output levels of specification 6.1 (vol 0.72 V, voh 1.62 V). Tables are 7 input slews (0.01 to
+0.64 ns, doubling) by 7 loads (0.5 fF, then 2 to 64 fF, doubling). max_capacitance and max_transition are the
+last index values, so tools never extrapolate.
+
+Inside a block every input comes from a Tolas output, whose high follows PHI and whose low sits near 0.6 V, so
+the tables are measured the same way. Every input is driven between 0.6 and 1.8 V, and the side inputs of an arc
+are held at one of these levels. Inputs and outputs are timed at 1.2 V, so an output and the input that it
+drives are timed at the same voltage:
+
+| Liberty attribute | value | voltage |
+|---|---|---|
+| input_threshold_pct_rise, _fall | 50 | 1.2 V, half of the input's own 0.6 to 1.8 V swing |
+| output_threshold_pct_rise, _fall | 66.67 | 1.2 V, two thirds of PHI |
+| slew_lower_threshold_pct_rise, _fall | 50 | 1.2 V on an input, 0.9 V on an output |
+| slew_upper_threshold_pct_rise, _fall | 80 | 1.56 V on an input, 1.44 V on an output |
+
+Note that input thresholds are shares of the input's swing and output thresholds are shares of PHI, as
+specification 6.2 defines them. An input slew therefore stands for a straight 0.6 to 1.8 V ramp that lasts the
+slew divided by 0.3, which is 1.5 times slower than an output edge of the same slew figure. OpenSTA passes a
+driver's output slew on to the input that it drives as the same number, and the derates absorb the difference.
+signoff/tolas.toml gives every input pin the levels 0.6 and 1.8 V, so signoff's logic and arcs checks drive the
+cells as the characteriser does.
 
 Read the derate file of the corner after the Liberty and the constraints:
 
@@ -59,36 +77,64 @@ Read the derate file of the corner after the Liberty and the constraints:
     read_sdc lib/tolas_derate_tt.sdc
     set_delay_calculator arnoldi
 
-The tables are measured with inputs that swing from 0 to 1.8 V. Inside a block every input comes from a Tolas
-output, whose low stalls near 0.6 V after a fall, so table delays are optimistic there by up to a factor of 3.
-The late derates cover this for every stage of the fitted chains. Most of them exceed 2, so OpenSTA prints warning
-469 when it reads them, and applies them as written. The early derates (0.93 and 0.94) come from stages driven by an
-ideal input, which run up to 7% faster than their tables. The specify delays in the Verilog
-models are those of the tables, without derates; a gate-level simulation that needs derated delays reads the SDF.
+A real edge is not a straight ramp, and a stage that switched a few nanoseconds earlier starts from another state
+than one at rest, so each cell carries a late and an early derate for each output edge at each corner. They are
+fitted on extracted chains of the cell (see Characterising) and bound every stage of those chains in ngspice.
+These are the factors of commit 509bb63 (`make lib-update`), by output edge:
 
-Use the arnoldi or lumped_cap delay calculator. OpenSTA's effective-capacitance calculators (dmp_ceff_elmore,
-the default, dmp_ceff_two_pole and ccs_ceff) diverge on a net with resistance when the lower slew threshold
-equals the delay threshold, as both are 50% here, and report slacks beyond 1e17 s. The flow sets arnoldi and stops
-on a slack that is no sane figure.
+| cell | output edge | late tt | early tt | late ss | early ss |
+|---|---|---|---|---|---|
+| tl_inv_1 | rise | 1.13 | 0.64 | 1.06 | 0.64 |
+| tl_inv_1 | fall | 0.93 | 0.71 | 0.93 | 0.72 |
+| tl_nand2_1 | rise | 1.07 | 0.68 | 1.04 | 0.67 |
+| tl_nand2_1 | fall | 0.96 | 0.36 | 0.95 | 0.39 |
+
+OpenSTA applies `-rise` and `-fall` by the arc's input edge, so the file writes an inverting cell's rise factor
+under `-fall`. A late derate below 1 means that the tables are pessimistic for that edge in every run. Every late
+derate must lie below 2.0, above which OpenSTA prints warning 469, and `make derate` fails on one that reaches
+it. The least ratios come from a run 2 ns after the opposite edge (tl_inv_1's rise, 0.64, at the first stage of
+a fanout-4 chain) and from a fanout-1 stage driven by a fanout-4 stage (tl_nand2_1's fall, 0.36), whose input
+OpenSTA takes as a ramp 1.5 times slower than the driver's output edge. The specify delays
+in the Verilog models are those of the tables, without derates. A gate-level simulation that needs derated
+delays reads the SDF, whose minimum delays carry the early derates and whose typical and maximum delays the late
+ones.
+
+The flow sets the arnoldi delay calculator and stops on a slack that is no sane figure. OpenSTA's
+effective-capacitance calculators (dmp_ceff_elmore, the default, dmp_ceff_two_pole and ccs_ceff) diverged on
+the chain block, reporting slacks beyond 1e17 s, while the output delay threshold equalled the lower slew
+threshold (50%). With the output threshold at 66.67% the default calculator times the chain block sanely, and
+tests/flow.test keeps both cases.
 
 ### Characterising
 
 `make lib` extracts each logic cell with `signoff extract` (build/extracted/), writes one ngspice deck per arc,
 cell and corner under build/char/, runs them side by side and writes build/lib/. Each table point is a
 transient of its own that starts from the DC operating point of its first input vector, because a Tolas low
-keeps falling for microseconds and a rise that starts later is faster. The maximum step is 5 ps. Input
-capacitance is the charge over the swing at 40 ps and 4 fF, leakage is read at the DC operating point of every
-input state, and internal energy is the supply energy of the edge less leakage and, on a rising output, C Vdd^2.
-The load is charged from the low level, not from 0 V, so rise energy is negative above about 30 fF.
+keeps falling for microseconds and a rise that starts later is faster. The input is a straight ramp between its
+levels and the maximum step is 5 ps. The levels come from the [library] table of signoff/tolas.toml, and the
+characteriser stops on an input without levels, on levels outside 0 to 1.8 V, and on a point whose input or
+output never crosses its threshold. Input capacitance is the charge over the 1.2 V swing at 40 ps and 4 fF.
+Leakage is the power of every source, inputs included, at the DC operating point of every input state with the
+inputs at their levels, which is the in-block figure (630 pW for tl_inv_1 with A low at tt, against 10 pW from
+a 0 V input). Internal energy is the supply energy of the edge less leakage and, on a rising output, C Vdd^2.
+The load is charged from the low level, not from 0 V, so rise energy is negative at large loads.
 
 `make derate` runs chains of each extracted logic cell in ngspice at fanouts of 1 and 4, and alternating 1 and
 4, once for each input with the other inputs held where the input switches the output (tl_nand2_1's other
-input at 1.8 V). It times the same chains in OpenSTA and writes, for each cell, the largest ratio of each output
-edge, rounded up to 0.01, to build/derate/, with the least ratio, rounded down and at most 1, as the early
-derate. It then checks chains that were not fitted, stage by stage and whole, among them a tl_nand2_1 chain
-whose stages take A and B in turn, and fails on a stage whose late-derated delay is below ngspice's unless
-signoff/pending lists it, or on a listed stage that no longer misses. The chains are named CELL/PIN/SHAPE, and
-their decks and OpenSTA runs sit under build/derate/CORNER/CELL/PIN/SHAPE/.
+input at 1.8 V, on PHI). The chain input is a straight 0.6 to 1.8 V ramp of 40 ps slew. Every edge of a chain
+runs three times: from the DC state, and 2 ns and 10 ns after the opposite edge of the chain input. Each stage
+is timed at 1.2 V on both sides. OpenSTA times the same chains, and the ratio of a stage is its ngspice delay
+over OpenSTA's. For each cell and output edge the largest ratio over all runs, rounded up to 0.01, is the late
+derate, and the least, rounded down and at most 1, is the early derate.
+
+It then checks chains that were not fitted (one stage, five stages, 1-1-4, the 5-stage fanout-4 chain of
+specification 6.3, and a tl_nand2_1 chain whose stages take A and B in turn), stage by stage and whole, in every
+run. A stage or path fails when its late-derated delay is below ngspice's or its early-derated delay above it,
+unless signoff/pending lists it, and a listed miss that no longer misses fails too. At commit 509bb63 every
+whole path was bounded, late-derated 1.7% to 62.6% above ngspice and early-derated 1.8% to 61.6% below it, and
+one stage missed at each corner (listed on signoff/pending). The chains are named CELL/PIN/SHAPE, and their decks
+and OpenSTA runs sit under build/derate/CORNER/CELL/PIN/SHAPE/, with every stage ratio in build/derate/stages.md
+and every path in build/derate/paths.md.
 
 After a change to a cell or to the characteriser, update the committed views and commit them:
 

@@ -5,6 +5,10 @@ writes from its layout, at tt (25 C) and ss (100 C). Each of the 49 points of an
 that starts from the DC operating point of its first input vector, with a straight 0 to 1.8 V input ramp and a
 5 ps maximum step. Delays run from 50% to 50% of 1.8 V and slews from 50% to 80%.
 
+The sections up to "Time" describe the first tables, measured from 0 V inputs and timed at 0.9 V. The section
+"Inputs between 0.6 and 1.8 V, timed at 1.2 V" gives the tables of the block-timing revision of specification
+6.2, which replace them.
+
 The Liberty files were written by `make lib` at commit 31112c8 and rebuilt unchanged at commit 33d3a31. The
 derates, the chain ratios and the path figures come from `make derate` at commit 33d3a31, and the OpenSTA
 lookups from `sta` 3.1.0 with the committed Liberty and derates. The times are those of `bash .ci/run` on a
@@ -123,3 +127,88 @@ block timing far more closely, but specification 6.2 defines the tables with inp
 
 ngspice links libgomp, whose spinning threads slowed two decks that share two cores by 30 to 70 times (368 s for
 `make lib` in a CI run at commit f809f62). Every ngspice run of the Makefile sets OMP_WAIT_POLICY=passive.
+
+## Inputs between 0.6 and 1.8 V, timed at 1.2 V
+
+The revised specification 6.2 drives every input between 0.6 and 1.8 V, the levels of a Tolas output in a
+block, and times inputs and outputs at 1.2 V. An input edge is a straight ramp between the levels that lasts the
+slew divided by 0.3, side inputs are held at 0.6 or 1.8 V, and output slews still run from 0.9 to 1.44 V. The
+Liberty files, the specify blocks and the derates were written by `make lib-update` at commit 509bb63, and the
+figures below come from that run, from `signoff run signoff/tolas.toml` on the same tree, and from
+`signoff sim signoff/tolas.toml static --corner tt` (and `--corner ss`).
+
+| corner | input slew (ns) | load (fF) | rise delay | rise slew | fall delay | fall slew |
+|---|---|---|---|---|---|---|
+| tt | 0.01 | 0.5 | 103.4 | 47.8 | 36.0 | 34.1 |
+| tt | 0.04 | 4 | 218.0 | 100.6 | 109.1 | 75.2 |
+| tt | 0.16 | 16 | 613.9 | 283.7 | 384.8 | 209.6 |
+| tt | 0.64 | 64 | 2164.8 | 1017.8 | 1486.1 | 746.7 |
+| ss | 0.01 | 0.5 | 104.4 | 47.1 | 40.9 | 40.7 |
+| ss | 0.04 | 4 | 213.8 | 96.9 | 119.2 | 89.2 |
+| ss | 0.16 | 16 | 591.8 | 268.9 | 414.6 | 245.6 |
+| ss | 0.64 | 64 | 2069.2 | 958.5 | 1593.6 | 870.0 |
+
+The rise is now the slow edge. An input low of 0.6 V keeps the pull-down partly on against the pull-up, so the
+rise at 4 fF takes 2.9 times its 0 V table figure (218.0 against 75.4 ps), while the fall, timed at 1.2 V on
+the way down, is faster than before. Input capacitance over the 1.2 V swing is 3.89 fF on a rising input and
+4.39 fF on a falling one at tt. Leakage with A at 0.6 V is 0.630 nW at tt and 4.05 nW at ss, against 0.010 and
+0.027 nW from a 0 V input, and with A at 1.8 V it is unchanged (0.256 and 2.56 nW).
+
+signoff's arcs check simulated the tables again with the same levels and passed 58 of 58 items at tt and ss.
+Its saved decks show the input ramp that the characteriser writes, and a probe with input_threshold_pct at
+66.67 showed that signoff then times an input at 1.4 V, two thirds of its swing, so the Liberty keeps 50% on
+inputs and 66.67% on outputs. tests/char.test times one rise and one fall (80 ps, 16 fF, tt) against a deck
+whose input edges are drawn by hand and whose crossings are read from its waveform: 529.30 against 529.36 ps
+for the rise delay and 287.68 against 287.84 ps for the fall.
+
+### Derates
+
+The chains now run every edge three times, from the DC state and 2 ns and 10 ns after the opposite edge, with
+the chain input a 0.6 to 1.8 V ramp of 40 ps slew. The ratios of all runs give these factors, by output edge:
+
+| cell | output edge | late tt | early tt | late ss | early ss |
+|---|---|---|---|---|---|
+| tl_inv_1 | rise | 1.13 | 0.64 | 1.06 | 0.64 |
+| tl_inv_1 | fall | 0.93 | 0.71 | 0.93 | 0.72 |
+| tl_nand2_1 | rise | 1.07 | 0.68 | 1.04 | 0.67 |
+| tl_nand2_1 | fall | 0.96 | 0.36 | 0.95 | 0.39 |
+
+The largest ratio of tl_inv_1's rise, 1.122 at tt, is the sixth stage of the fanout-1 chain from the DC state,
+and its least, 0.641, the first stage of the fanout-4 chain 2 ns after a fall. Every late derate lies below 2.0,
+and OpenSTA reads both files without a warning (tests/chain.test). The falls have late derates below 1, so their
+tables are pessimistic in every run.
+
+### Paths that were not fitted
+
+Every whole path of the unfitted chains is bounded in every run at both corners. The late-derated delay lies
+1.7% to 62.6% above ngspice and the early-derated delay 1.8% to 61.6% below it. The least late margin is the
+single tl_nand2_1 stage on B from the DC state at ss, and the largest the single tl_nand2_1 stage on A falling 2 ns
+after a rise at tt. One stage misses at each corner. The first B stage of the tl_nand2_1 chain that takes A and
+B in turn rises from the DC state in 339.7 ps at tt against 332.8 ps late-derated (2.0% short), and in 333.0
+against 325.9 ps at ss (2.1% short). Both are listed on signoff/pending.
+
+The 6.3 chain of tl_inv_1 (tl_inv_1/A/chain63), whose stage 3 the static bench times, reads at tt:
+
+| stage 3 | DC | 2 ns after | 10 ns after | late-derated OpenSTA | early-derated OpenSTA |
+|---|---|---|---|---|---|
+| rise (ps) | 740.3 | 549.1 | 612.2 | 767.0 | 434.4 |
+| fall (ps) | 501.2 | 486.4 | 504.1 | 505.8 | 386.2 |
+
+Its chain input is the 0.6 to 1.8 V ramp of the derate chains, while static.sp drives stage 1 from an ideal 0
+to 1.8 V ramp of 50 ps. There stage 3 rises in 715.0, 509.3 and 587.7 ps and falls in 501.5, 496.1 and
+503.5 ps (DC, 2 ns, 10 ns), so the worst rise and fall are 42.0% apart against the 10% of row
+inv_1_rise_fall, a listed miss. At ss they read 698.1, 500.9 and 591.0 ps and 507.7, 506.2 and 515.7 ps
+(35.4%).
+
+
+### Time
+
+`bash .ci/run` on a clean clone at commit 509bb63, on two cores (`taskset -c 0,1`) with an empty HOME, took
+375 s. The chain decks run three times as many transients as before, so the rest of `make` grew the most.
+
+| stage of `.ci/run` on two cores | time |
+|---|---|
+| set-up and views | 6 s |
+| characterisation (`make lib`) | 22 s |
+| the rest of `make` (50 chain decks of six runs, fit and check, the routed block, its merge, SDF) | 218 s |
+| tests and sign-off (`make test`) | 129 s |

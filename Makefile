@@ -68,7 +68,7 @@ lib: $(BUILT_LIB)
 
 CHAR_TCL := char/char.tcl char/setup.tcl char/decks.tcl char/read.tcl char/liberty.tcl
 
-$(BUILT_LIB) &: $(EXTRACTED) $(CHAR_TCL) $(LOGIC_CELLS:%=lef/%.lef)
+$(BUILT_LIB) &: $(EXTRACTED) $(CHAR_TCL) $(LOGIC_CELLS:%=lef/%.lef) signoff/tolas.toml
 	@rm -f $(BUILT_LIB)
 	$(TCLSH) char/char.tcl decks
 	@$(MAKE) --no-print-directory -f build/char/decks.mk -j$(CHAR_JOBS)
@@ -82,7 +82,7 @@ DERATE := $(CORNERS:%=build/derate/tolas_derate_%.sdc)
 derate: $(DERATE)
 	$(TCLSH) char/chain.tcl check $(DERATE_LIB)
 
-$(DERATE) &: $(EXTRACTED) char/chain.tcl $(CHAR_TCL) \
+$(DERATE) &: $(EXTRACTED) char/chain.tcl $(CHAR_TCL) signoff/tolas.toml \
         $(LIBERTY:%=$(DERATE_LIB)/%.lib)
 	@rm -f $(DERATE)
 	$(TCLSH) char/chain.tcl decks

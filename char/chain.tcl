@@ -242,18 +242,14 @@ proc chain::verilog {name chain} {
 # edge a gap later; return the pwl points and the end of the measured edge
 proc chain::inputWave {pin edge gap} {
     variable inputSlew
-    lassign [char::ramp $inputSlew $edge $pin] pwl end
     if {$gap == 0} {
-        return [list $pwl $end]
+        return [char::ramp $inputSlew $edge $pin]
     }
-    lassign [char::ramp $inputSlew [flip $edge] $pin] first firstEnd
-    lassign [char::levels $pin] low high
-    lassign [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}] before after
-    set start [expr {$char::edgeStart + $gap}]
-    set end [expr {$start + $firstEnd - $char::edgeStart}]
-    set points [lrange $first 0 5]
-    lappend points [format %.6e $start] $before [format %.6e $end] $after 1 $after
-    return [list [join $points] $end]
+
+    # Join the opposite edge up to its end and the measured edge from its start
+    set first [lindex [char::ramp $inputSlew [flip $edge] $pin] 0]
+    lassign [char::ramp $inputSlew $edge $pin [expr {$char::edgeStart + $gap}]] second end
+    return [list [concat [lrange $first 0 5] [lrange $second 2 end]] $end]
 }
 
 # Write one chain's deck: each input edge from the DC state and after the opposite edge

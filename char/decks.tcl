@@ -218,16 +218,19 @@ proc char::fixture {cell netlist ports inputs output} {
 }
 
 # Input edge as pwl points: a straight ramp between the pin's levels that crosses the slew thresholds
-# of its swing in the given slew
-proc char::ramp {slew edge pin} {
+# of its swing in the given slew, from the edge start or a later time
+proc char::ramp {slew edge pin {start ""}} {
     variable edgeStart
     variable slewLowerPct
     variable slewUpperPct
+    if {$start eq ""} {
+        set start $edgeStart
+    }
     set full [expr {$slew * 1e-9 * 100.0 / ($slewUpperPct - $slewLowerPct)}]
-    set end [expr {$edgeStart + $full}]
+    set end [expr {$start + $full}]
     lassign [levels $pin] low high
     lassign [expr {$edge eq "rise" ? [list $low $high] : [list $high $low]}] from to
-    return [list [format "0 %g %.6e %g %.6e %g 1 %g" $from $edgeStart $from $end $to $to] $end]
+    return [list [format "0 %g %.6e %g %.6e %g 1 %g" $from $start $from $end $to $to] $end]
 }
 
 # Hold the side inputs, set the edge of one input and the load, then run the transient from the DC state;

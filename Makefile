@@ -20,7 +20,6 @@ EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 CORNERS := tt ss
 LIBERTY := tolas__tt_025C_1v80 tolas__ss_100C_1v80
 BUILT_LIB := $(LIBERTY:%=build/lib/%.lib)
-CHAR_JOBS ?= $(shell nproc)
 
 BLOCKS := chain
 OPENROAD := openroad -exit -no_init -no_splash
@@ -30,7 +29,7 @@ FLOW_THREADS ?= 2
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: views lib block derate sdf bench
+all: views lib block derate sdf path bench
 
 views: $(GDS) $(LEF) $(CDL)
 
@@ -71,7 +70,7 @@ CHAR_TCL := char/char.tcl char/setup.tcl char/decks.tcl char/read.tcl char/liber
 $(BUILT_LIB) &: $(EXTRACTED) $(CHAR_TCL) $(LOGIC_CELLS:%=lef/%.lef) signoff/tolas.toml
 	@rm -f $(BUILT_LIB)
 	$(TCLSH) char/char.tcl decks
-	@$(MAKE) --no-print-directory -f build/char/decks.mk -j$(CHAR_JOBS)
+	@$(MAKE) --no-print-directory -f build/char/decks.mk
 	$(TCLSH) char/char.tcl liberty build/lib
 
 # Fit the late and early derates on ngspice and OpenSTA chains of each logic cell, then check the unfitted
@@ -86,7 +85,7 @@ $(DERATE) &: $(EXTRACTED) char/chain.tcl $(CHAR_TCL) signoff/tolas.toml \
         $(LIBERTY:%=$(DERATE_LIB)/%.lib)
 	@rm -f $(DERATE)
 	$(TCLSH) char/chain.tcl decks
-	@$(MAKE) --no-print-directory -f build/derate/decks.mk -j$(CHAR_JOBS)
+	@$(MAKE) --no-print-directory -f build/derate/decks.mk
 	$(TCLSH) char/chain.tcl fit $(DERATE_LIB)
 
 # Copy rebuilt Liberty over the committed files, write the specify blocks from the tt Liberty,
@@ -107,7 +106,7 @@ TIMING := flow/timing.tcl $(LIBERTY:%=lib/%.lib) $(CORNERS:%=lib/tolas_derate_%.
 
 build/block/%.def: flow/flow.tcl flow/pdn.tcl flow/tracks.tcl $(TIMING) $$(wildcard flow/$$(*F)/*) \
         lef/tolas_site.lef $(CELLS:%=lef/%.lef) check/tapgap.tcl
-	@rm -f $@ $(@D)/$(*F).odb
+	@rm -f $@ $(@D)/$(*F).odb $(@D)/$(*F).spef
 	@mkdir -p $(@D)
 	@echo "openroad flow $(*F)"
 	@cd $(@D) && TOLAS_ROOT=$(CURDIR) TOLAS_BLOCK=$(*F) TOLAS_OUT=$(CURDIR)/$(@D) TOLAS_THREADS=$(FLOW_THREADS) \
@@ -124,21 +123,22 @@ build/block/%.gds: build/block/%.def magic/merge.tcl magic/common.tcl $(GDS)
 	    || { tail -n 20 merge.log; exit 1; }
 	@test -s $@ || { echo "magic merge $(*F): no output"; exit 1; }
 
-# SDF of each block at each corner, from OpenSTA with the late derates applied by char/sdf.tcl
+# SDF of each block at each corner, from OpenSTA with the derates applied by char/sdf.tcl; the rule serves any
+# block folder, so build/block/NAME/NAME_tt.sdf works for a block outside BLOCKS too
 SDF := $(foreach block,$(BLOCKS),$(CORNERS:%=build/block/$(block)/$(block)_%.sdf))
 
 sdf: $(SDF)
 
 define sdf_rule
-build/block/$(1)/$(1)_$(2).sdf: build/block/$(1)/$(1).def flow/sdf.tcl char/sdf.tcl $(TIMING)
-	@echo "openroad sdf $(1) $(2)"
-	@cd $$(@D) && TOLAS_ROOT=$(CURDIR) TOLAS_BLOCK=$(1) TOLAS_OUT=$(CURDIR)/$$(@D) TOLAS_CORNER=$(2) \
-	    $(OPENROAD) $(CURDIR)/flow/sdf.tcl </dev/null >sdf_$(2).log 2>&1 \
-	    || { tail -n 20 sdf_$(2).log; exit 1; }
-	$(TCLSH) char/sdf.tcl $$(@D)/$(1)_$(2)_tables.sdf $$(wildcard lib/tolas__$(2)_*.lib) \
-	    lib/tolas_derate_$(2).sdc $$@
+build/block/%_$(1).sdf: build/block/%.def flow/sdf.tcl char/sdf.tcl $(TIMING)
+	@echo "openroad sdf $$(*F) $(1)"
+	@cd $$(@D) && TOLAS_ROOT=$(CURDIR) TOLAS_BLOCK=$$(*F) TOLAS_OUT=$(CURDIR)/$$(@D) TOLAS_CORNER=$(1) \
+	    $(OPENROAD) $(CURDIR)/flow/sdf.tcl </dev/null >sdf_$(1).log 2>&1 \
+	    || { tail -n 20 sdf_$(1).log; exit 1; }
+	$(TCLSH) char/sdf.tcl $$(@D)/$$(*F)_$(1)_tables.sdf $$(wildcard lib/tolas__$(1)_*.lib) \
+	    lib/tolas_derate_$(1).sdc $$@
 endef
-$(foreach block,$(BLOCKS),$(foreach corner,$(CORNERS),$(eval $(call sdf_rule,$(block),$(corner)))))
+$(foreach corner,$(CORNERS),$(eval $(call sdf_rule,$(corner))))
 
 # Write the benches afresh and compare them with the committed decks, which signoff runs
 BENCHES := static
@@ -170,11 +170,32 @@ test: views
 	$(TCLSH) tests/all.tcl
 	$(MAKE) --no-print-directory signoff
 
-# Print the pending list whatever the verdict, then pass the verdict on
+# Print the pending list, then run sign-off, whose verdict is the last line
 signoff:
-	@status=0; signoff run signoff/tolas.toml || status=$$?; \
-	echo; echo "signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending; \
-	exit $$status
+	@echo "signoff/pending:"; grep -vE '^[[:space:]]*(#|$$)' signoff/pending; echo
+	signoff run signoff/tolas.toml
+
+# Time the chain block's longest routed path in ngspice on its SPEF, one deck a corner, then check it against
+# OpenSTA's late and early derated delays on the same SPEF
+PATH_RUN := build/block/chain/path
+PATH_INPUTS := build/block/chain/chain.def $(wildcard flow/chain/*) flow/path.tcl char/chain.tcl $(CHAR_TCL) \
+    $(EXTRACTED) signoff/tolas.toml
+
+.PHONY: path
+
+path: $(CORNERS:%=$(PATH_RUN)/%/ngspice.log) $(CORNERS:%=$(PATH_RUN)/%/sta.log)
+	$(TCLSH) flow/path.tcl check $(PATH_RUN) $(CORNERS)
+
+$(PATH_RUN)/%/deck.sp: $(PATH_INPUTS)
+	$(TCLSH) flow/path.tcl deck $* $(@D)
+
+$(PATH_RUN)/%/ngspice.log: $(PATH_RUN)/%/deck.sp
+	@echo "ngspice path $*"
+	@cd $(@D) && ngspice -b deck.sp >ngspice.log 2>&1 \
+	    || { tail -n 20 ngspice.log; rm -f ngspice.log; exit 1; }
+
+$(PATH_RUN)/%/sta.log: $(PATH_INPUTS) $(TIMING)
+	$(TCLSH) flow/path.tcl sta $* $(@D)
 
 clean:
 	rm -rf build

@@ -22,21 +22,50 @@ MARGIN = 1.0
 DECK = "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 IMPLANT_RULES = ("nsdm.1", "nsdm.2", "psdm.1", "psdm.2")
 
+# A window holds a cell's shapes within this distance of a corner, inside the cell and past its edges. The widest
+# spacing the kit's deck checks between layers of a row cell is nwell.2a (1.27 um), and nwell reaches 0.19 um past
+# a cell edge, so shapes of two diagonal cells closer than that both lie within 1.46 um of the junction.
+SIDE = 1.5
+
+# Limit how far a cell may draw past its own edges, so that its windows still hold every shape that the deck
+# spaces from a diagonal neighbour: nwell by SIDE less its 1.27 um spacing, any other layer by SIDE less 1.0 um,
+# above the 0.38 um implant spacing, the widest among the other layers of a row cell
+NWELL = (64, 20)
+OVERHANG = {NWELL: SIDE - 1.27}
+OVERHANG_OTHER = SIDE - 1.0
+
 # List the row orientations at each shared rail, lower row first
 RAILS = (
-    ("PHI", (("N", "FS"), ("FN", "S"))),
-    ("PHIB", (("FS", "N"), ("S", "FN"))),
+    ("PHI", (("N", "FN"), ("FS", "S"))),
+    ("PHIB", (("FS", "S"), ("N", "FN"))),
 )
 
 # Map each orientation to a KLayout code and a shift of one cell width or height
 ORIENTATIONS = {
-    "N": (db.DTrans.R0, 0, 0),
-    "FS": (db.DTrans.M0, 0, 1),
-    "FN": (db.DTrans.M90, 1, 0),
-    "S": (db.DTrans.R180, 1, 1),
+    "N": (db.Trans.R0, 0, 0),
+    "FS": (db.Trans.M0, 0, 1),
+    "FN": (db.Trans.M90, 1, 0),
+    "S": (db.Trans.R180, 1, 1),
 }
 
-Quad = collections.namedtuple("Quad", "index rail below above cells box")
+# Name each corner by its offset in cell widths and heights
+CORNERS = {
+    "lower-left": (0, 0),
+    "lower-right": (1, 0),
+    "upper-left": (0, 1),
+    "upper-right": (1, 1),
+}
+
+# Give each place of a quad its row and the corner of its cell that meets the junction
+POSITIONS = (
+    ("lower-left", 0, "upper-right"),
+    ("lower-right", 0, "upper-left"),
+    ("upper-left", 1, "lower-right"),
+    ("upper-right", 1, "lower-left"),
+)
+
+Window = collections.namedtuple("Window", "shapes holders")
+Quad = collections.namedtuple("Quad", "index rail windows junction box")
 
 
 class CheckError(Exception):
@@ -91,39 +120,105 @@ def read_cell(path, cell):
     tops = [top.name for top in layout.top_cells()]
     if tops != [cell]:
         raise CheckError(f"GDS {path} has top cells {tops}, expected [{cell}]")
+    if abs(layout.dbu - 0.001) > 1e-9:
+        raise CheckError(f"GDS {path}: database unit {layout.dbu}, expected 0.001")
     return layout
 
 
-def make_quads(cells, widths, height):
-    count = len(RAILS) * 2 * len(cells) ** 4
-    columns = math.ceil(math.sqrt(count))
+def check_overhang(layout, cell, width, height):
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        region = db.Region(top.begin_shapes_rec(index))
+        if region.is_empty():
+            continue
+        info = layout.get_info(index)
+        layer = (info.layer, info.datatype)
+        box = region.bbox().to_dtype(layout.dbu)
+        overhang = max(-box.left, box.right - width, -box.bottom, box.top - height)
+        limit = OVERHANG.get(layer, OVERHANG_OTHER)
+        if overhang > limit + 1e-6:
+            raise CheckError(f"{cell}: layer {layer[0]}/{layer[1]} reaches {overhang:.3f} um past the cell's edge, "
+                             f"more than the {limit:.2f} um that its corner windows cover")
+
+
+def cut_windows(layout, width, height):
+    top = layout.top_cell()
+    size = (round(width / layout.dbu), round(height / layout.dbu))
+    side = round(SIDE / layout.dbu)
+
+    # Flatten each layer once, leaving out labels
+    layers = {}
+    for index in layout.layer_indexes():
+        region = db.Region(top.begin_shapes_rec(index))
+        if not region.is_empty():
+            info = layout.get_info(index)
+            layers[(info.layer, info.datatype)] = region
+
+    # Clip each orientation around each of its corners
+    windows = {}
+    for orientation, (rotation, shift_x, shift_y) in ORIENTATIONS.items():
+        trans = db.Trans(rotation, shift_x * size[0], shift_y * size[1])
+        placed = {layer: region.transformed(trans) for layer, region in layers.items()}
+        for corner, (across, up) in CORNERS.items():
+            x, y = across * size[0], up * size[1]
+            box = db.Region(db.Box(x - side, y - side, x + side, y + side))
+            shapes = {}
+            for layer, region in placed.items():
+                clipped = (region & box).merged().moved(-x, -y)
+                if not clipped.is_empty():
+                    shapes[layer] = clipped
+            windows[(orientation, corner)] = shapes
+    return windows
+
+
+def same_window(first, second):
+    if first.keys() != second.keys():
+        return False
+    return all((first[layer] ^ second[layer]).is_empty() for layer in first)
+
+
+def distinct_windows(cells, windows):
+    distinct = {}
+    for rail, rows in RAILS:
+        for position, row, corner in POSITIONS:
+            found = []
+            for cell in cells:
+                for orientation in rows[row]:
+                    shapes = windows[cell][(orientation, corner)]
+                    match = next((window for window in found if same_window(window.shapes, shapes)), None)
+                    if match:
+                        match.holders.append((cell, orientation))
+                    else:
+                        found.append(Window(shapes, [(cell, orientation)]))
+            distinct[(rail, position)] = found
+    return distinct
+
+
+def make_quads(distinct, widths, height):
+    combinations = []
+    for rail, rows in RAILS:
+        places = [distinct[(rail, position)] for position, row, corner in POSITIONS]
+        combinations += [(rail, chosen) for chosen in itertools.product(*places)]
+    columns = math.ceil(math.sqrt(len(combinations)))
     widest = max(widths.values())
     pitch_x = 2 * widest + SPACING
     pitch_y = 2 * height + SPACING
 
     quads = []
-    for rail, flips in RAILS:
-        for below, above in flips:
-            for chosen in itertools.product(cells, repeat=4):
-                index = len(quads)
-                junction = (index % columns) * pitch_x + widest
-                bottom = (index // columns) * pitch_y
-                left = junction - max(widths[chosen[0]], widths[chosen[2]])
-                right = junction + max(widths[chosen[1]], widths[chosen[3]])
-                box = db.DBox(left, bottom, right, bottom + 2 * height)
-                quads.append(Quad(index, rail, below, above, chosen, box))
+    for index, (rail, chosen) in enumerate(combinations):
+        sizes = [widths[window.holders[0][0]] for window in chosen]
+        junction = db.DPoint((index % columns) * pitch_x + widest, (index // columns) * pitch_y + height)
+        box = db.DBox(junction.x - max(sizes[0], sizes[2]), junction.y - height,
+                      junction.x + max(sizes[1], sizes[3]), junction.y + height)
+        quads.append(Quad(index, rail, chosen, junction, box))
     return quads
 
 
 def placements(quad, widths, height):
-    junction = quad.box.left + max(widths[quad.cells[0]], widths[quad.cells[2]])
-    places = (
-        (quad.cells[0], quad.below, junction - widths[quad.cells[0]], quad.box.bottom),
-        (quad.cells[1], quad.below, junction, quad.box.bottom),
-        (quad.cells[2], quad.above, junction - widths[quad.cells[2]], quad.box.bottom + height),
-        (quad.cells[3], quad.above, junction, quad.box.bottom + height),
-    )
-    for cell, orientation, x, y in places:
+    for (position, row, corner), window in zip(POSITIONS, quad.windows):
+        cell, orientation = window.holders[0]
+        x = quad.junction.x - widths[cell] if position.endswith("left") else quad.junction.x
+        y = quad.junction.y - height if row == 0 else quad.junction.y
         rotation, shift_x, shift_y = ORIENTATIONS[orientation]
         yield cell, db.DTrans(rotation, x + shift_x * widths[cell], y + shift_y * height)
 
@@ -133,14 +228,15 @@ def compose(sources, quads, widths, height, path):
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
 
-    # Copy each cell's tree in under its own name
+    # Copy each representative's tree in under its own name
     copies = {}
-    for cell, source in sources.items():
-        if abs(source.dbu - layout.dbu) > 1e-9:
-            raise CheckError(f"{cell}: database unit {source.dbu}, expected {layout.dbu}")
-        copy = layout.create_cell(cell)
-        copy.copy_tree(source.top_cell())
-        copies[cell] = copy.cell_index()
+    for quad in quads:
+        for window in quad.windows:
+            cell = window.holders[0][0]
+            if cell not in copies:
+                copy = layout.create_cell(cell)
+                copy.copy_tree(sources[cell].top_cell())
+                copies[cell] = copy.cell_index()
 
     # Place the quads
     for quad in quads:
@@ -152,12 +248,26 @@ def compose(sources, quads, widths, height, path):
     layout.write(path)
 
 
+def place_name(holder):
+    return f"{holder[0]}/{holder[1]}"
+
+
+def write_windows(distinct, path):
+    with open(path, "w") as stream:
+        stream.write("# rail position cell orientation representative\n")
+        for (rail, position), found in distinct.items():
+            for window in found:
+                for cell, orientation in window.holders:
+                    stream.write(f"{rail} {position} {cell} {orientation} {place_name(window.holders[0])}\n")
+
+
 def write_table(quads, path):
     with open(path, "w") as stream:
-        stream.write("# index rail below above lower-left lower-right upper-left upper-right left bottom right top\n")
+        stream.write("# index rail lower-left lower-right upper-left upper-right left bottom right top\n")
         for quad in quads:
             box = quad.box
-            stream.write(f"{quad.index} {quad.rail} {quad.below} {quad.above} {' '.join(quad.cells)} "
+            names = " ".join(place_name(window.holders[0]) for window in quad.windows)
+            stream.write(f"{quad.index} {quad.rail} {names} "
                          f"{box.left:.3f} {box.bottom:.3f} {box.right:.3f} {box.top:.3f}\n")
 
 
@@ -263,8 +373,9 @@ def find_quad(quads, box):
 
 
 def describe(quad):
-    a, b, c, d = quad.cells
-    return f"{quad.rail} rail, below {quad.below} {a} + {b}, above {quad.above} {c} + {d}"
+    places = ", ".join(f"{position} {'|'.join(place_name(holder) for holder in window.holders)}"
+                       for (position, row, corner), window in zip(POSITIONS, quad.windows))
+    return f"{quad.rail} rail, {places}"
 
 
 def main():
@@ -292,16 +403,29 @@ def main():
         sources = {cell: read_cell(os.path.join(arguments.gds, f"{cell}.gds"), cell) for cell in cells}
         say(f"cells: {' '.join(f'{cell} {widths[cell]:g}' for cell in cells)}, height {height:g}")
 
+        # Cut the corner windows and keep the distinct ones at each place of a quad
+        for cell in cells:
+            check_overhang(sources[cell], cell, widths[cell], height)
+        windows = {cell: cut_windows(sources[cell], widths[cell], height) for cell in cells}
+        distinct = distinct_windows(cells, windows)
+        for (rail, position), found in distinct.items():
+            count = sum(len(window.holders) for window in found)
+            say(f"{rail} rail, {position}: {count} windows, {len(found)} distinct")
+        quads = make_quads(distinct, widths, height)
+        total = sum(len(shapes) for shapes in windows.values())
+        kept = sum(len(found) for found in distinct.values())
+        say(f"{total} windows, {kept} distinct, {len(quads)} quads")
+
         # Compose the quads in a fresh run folder
         folder = os.path.abspath(arguments.out)
         os.makedirs(folder, exist_ok=True)
         gds = os.path.join(folder, "quads.gds")
         report = os.path.join(folder, "quads.lyrdb")
-        for name in ("quads.gds", "quads.txt", "quads.lyrdb", "klayout.log", "klayout.log.cmd"):
+        for name in ("quads.gds", "quads.txt", "windows.txt", "quads.lyrdb", "klayout.log", "klayout.log.cmd"):
             if os.path.exists(os.path.join(folder, name)):
                 os.remove(os.path.join(folder, name))
-        quads = make_quads(cells, widths, height)
         compose(sources, quads, widths, height, gds)
+        write_windows(distinct, os.path.join(folder, "windows.txt"))
         write_table(quads, os.path.join(folder, "quads.txt"))
         say(f"wrote {len(quads)} quads to {gds}")
 

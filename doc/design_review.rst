@@ -3,8 +3,8 @@ Design review
 
 This table follows every finding of the design review of the Tolas plan (R1 to R11), the cases of the second
 review (Q1, Q2), what the tl_inv_1 probe found (P1), the review of the flow and timing revision (F1 to F3, T1
-to T4), what characterisation found (C1 to C4), and the review of the block-timing revision (L1 to L3; L4
-belongs to the corner-window step). Each row gives the failing case, its severity, the fix or
+to T4), what characterisation found (C1 to C4), the review of the block-timing revision (L1 to L4), and what
+the wiring of the routed block showed (W1 to W3). Each row gives the failing case, its severity, the fix or
 the reason there is none, and the test or run that covers it. A cover that belongs to a later step of the order
 of work is named and marked as not built yet. The probe figures are those of the sizing report,
 reports/tl_inv_1_sizing.md, the block figures those of reports/first_block.md, and the timing figures those of
@@ -148,14 +148,17 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - serious
      - In a routed block the kit's KLayout deck found 12 implant errors (nsdm.1, nsdm.2, psdm.1, psdm.2) where
        a tl_inv_1 met a tl_fill_1 corner to corner across a shared rail. tl_fill_1 carried no implant, and
-       signoff's abutment check places cells beside, above and below, never at a corner only.
+       signoff's abutment array holds cells that meet only at a corner (164 pairs) but never two tl_fill_1, the
+       only such corner where the implant-free fill leaves a pinch. With that fill its abutment and drc checks
+       passed.
      - Every row cell carries nsdm below and psdm above y = 2.38 um over its whole width (tl_fill_1 from mask
        hints). tl_tap_1 keeps its tap implants in islands 0.38 um clear of its top and bottom edges and of the
        band of the same implant, so the bands run unbroken across it. The README describes the rule.
-     - check/corners.py with tests/corners.test: 1024 quads of the four row cells meeting at one point, both rails, both
-       mirror images, no marker. The cells before the fix failed 56 quads, and a tl_fill_1 stripped of its
-       implants fails its 8 quads with tl_inv_1. signoff routed on the chain block: KLayout no violation.
-       Pending row brief:abutment:corners (tool).
+     - check/corners.py with tests/corners.test: 1921 quads of the 44 distinct corner windows of the four row
+       cells in all four orientations, both rails, no marker. The fill before the fix failed 72 of the old check's
+       1024 quads with the three other cells, and a tl_fill_1 stripped of its implants fails, in every
+       orientation, where tl_inv_1 meets tl_inv_1 corner to corner beside it. signoff routed on the chain block:
+       KLayout no violation. Pending row brief:abutment:corners (tool).
    * - F2
      - serious
      - Fill placed after global_connect had no supply nets on its pins, and check_power_grid failed on VGND
@@ -275,6 +278,44 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        from the late bound. make derate: every unfitted stage and path is bounded early at tt and ss, by 0.1% at
        the least (the rise of the first stage of the tl_inv_1 6.3 chain, 2 ns after a fall). The least ratio of
        tl_inv_1's rise, 0.64, comes from a run 2 ns after a fall.
+   * - L4
+     - moderate
+     - The routed chain block holds FN and S cells, and the corner check paired only N with FS and FN with S
+       rows, so an N cell beside an FN end cap was never checked. It also placed 4 N^4 quads, 1,024 for four
+       cells in 19 s and about 25 minutes for twelve.
+     - Corner windows are cut in all four orientations, each row holds both of its orientations, and quads are
+       built from the distinct windows alone, with whole cells standing in for each window.
+     - tests/corners.test: a copy that differs from tl_inv_1 in one corner is caught and named, an li box that
+       fails only where an N cell meets an FN one (17 quads, which the old pairing passed), twelve renamed cells
+       in 1921 quads (34 to 37 s on two cores), and the stripped tl_fill_1. Pending row brief:abutment:sides.
+   * - W1
+     - serious
+     - The routed block was timed with estimate_parasitics, which in this OpenROAD build annotated no driver of
+       the routed chain block (36 unannotated drivers), so the flow's slacks equalled a run with no wires and
+       every INTERCONNECT of the block's SDF read 0.
+     - After detailed routing the flow extracts the wires with OpenRCX into NAME.spef and times the block and
+       writes its SDF from that file. It stops when the rules file is missing or any driver is left without
+       wires, in whole or in part.
+     - tests/flow.test: flow-missing-rules, flow-unannotated-net, flow-partial-net, and flow-sdf-wires (44
+       wires in the tt SDF, the largest 0.4 ps).
+   * - W2
+     - moderate
+     - ngspice ignores OMP_NUM_THREADS and starts two threads of its own. A project deck took 2.58 s of user and
+       1.37 s of system time in 3.41 s of wall time, against 2.12 s on one thread.
+     - Every deck the project writes sets num_threads=1 in its .control block: the characteriser's, the
+       chains', the static bench, the routed path, and the probe's set-up and decks.
+     - tests char-deck-thresholds, char-pins-leakage-inputs, chain-deck-threads, probe-threads,
+       path-deck-threads and the bench writer's tests.
+   * - W3
+     - moderate
+     - The longest routed path of the chain block (a[1] to y[0]) is bounded by its derated delays at tt and ss,
+       but eight of its stages run up to 4.5% slower in ngspice than late-derated in OpenSTA, five of them
+       falling tl_inv_1 outputs, whose late derate is 0.93.
+     - None yet. The derates are fitted on unwired chains, and the routed stages see wire loads and the history
+       of a whole block. The stages are listed on signoff/pending for the resizing of tl_inv_1, after which the
+       derates are fitted again.
+     - make path: every path bound at both corners (late pessimism 5.8 to 8.1%, early 22.9 to 26.5%); the
+       stage table of reports/first_block.md.
 
 Lesser notes
 ------------
@@ -292,5 +333,7 @@ The first review also sent these notes to the designers. Each is answered as fol
 - The VGND tracks of N and FS rows lie 3.74 and 4.42 um apart. flow/pdn.tcl draws two VGND stripe sets at the
   8.16 um pitch of a row pair, 2.21 and 5.95 um above its lower edge, and the routed block's LVS joins every
   cell's VGND.
-- `make -j` without a number starts a process per deck. The Makefile runs the deck sets with CHAR_JOBS, which
-  is the machine's core count unless set, and .ci/run passes `-j$(nproc)`.
+- `make -j` without a number starts a process per deck. The deck sets first ran with CHAR_JOBS, the machine's
+  core count unless set, but that forced a job count on the sub-make ("-j8 forced in submake"), so `make -j3`
+  ran up to 16 ngspice decks at once. The deck makefiles now run under the caller's jobserver, so `make -jN`
+  bounds every process, and .ci/run passes `-j$(nproc)` to each stage.

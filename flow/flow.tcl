@@ -129,8 +129,9 @@ if {[catch {
     }
     step_done route
 
-    # Time the routed block with wire loads from the global routes and the derates of its corner
-    estimate_parasitics -global_routing
+    # Extract the routed wires and time the block on them with the derates of its corner
+    extract_wires $out/$block.spef
+    read_wires $out/$block.spef
     report_timing
     step_done timing
 
@@ -138,6 +139,7 @@ if {[catch {
     write_db $out/$block.odb
     write_def $out/$block.def
     write_verilog $out/$block.v
+    write_verilog -include_pwr_gnd $out/${block}_pg.v
     report_design_area
     report_cell_usage -verbose
     step_done write

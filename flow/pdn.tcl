@@ -19,3 +19,4 @@ add_pdn_stripe -grid substrate -layer met1 -width 0.26 -pitch [expr {2 * $row_he
 add_pdn_stripe -grid substrate -layer met4 -width 1.60 -pitch $strap_pitch -offset [expr {$strap_offset + $strap_pitch / 2}] -nets VGND
 add_pdn_connect -grid substrate -layers {met1 met4}
 pdngen -skip_trim
+puts "pdn: the VGND pass draws nothing for PHI, its domain's power net, so the PDN-0213 warning above for PHI is expected"

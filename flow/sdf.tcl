@@ -13,7 +13,7 @@ if {[catch {
     read_db $out/$block.odb
     read_timing $root $corner
     read_constraints $root $block $corner $constraints
-    estimate_parasitics -placement
+    read_wires $out/$block.spef
     report_timing
 
     # Write the cell and wire delays, which OpenSTA writes without the derates

@@ -18,11 +18,9 @@ proc read_constraints {root block corner constraints} {
         read_sdc $sdc
     }
 
-    # Use arnoldi: the effective-capacitance calculators diverge when the lower slew threshold
-    # equals the delay threshold (both 50% in Tolas Liberty) and a net has resistance
+    # Use arnoldi: the effective-capacitance calculators diverge when the lower slew threshold equals the
+    # output delay threshold (tests/flow.test plants it) and a net has resistance
     set_delay_calculator arnoldi
-    set flow_home [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
-    source $flow_home/platforms/sky130hd/setRC.tcl
 }
 
 # Report the worst path and stop on a figure that shows a diverged delay calculation
@@ -33,4 +31,43 @@ proc report_timing {} {
     if {![string is double -strict $slack] || abs($slack) > 1e-6} {
         error "worst slack $slack s is no sane figure, so the delay calculation diverged"
     }
+}
+
+# Rules of OpenRCX for the kit's metal stack, from OpenROAD-flow-scripts
+proc rcx_rules {} {
+    set flow_home [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    set rules $flow_home/platforms/sky130hd/rcx_patterns.rules
+    if {![file readable $rules]} {
+        error "no extraction rules file $rules"
+    }
+    return $rules
+}
+
+# Extract the routed wires with OpenRCX and write them as SPEF
+proc extract_wires {spef} {
+    define_process_corner -ext_model_index 0 X
+    extract_parasitics -ext_model_file [rcx_rules]
+    write_spef $spef
+}
+
+# Read a SPEF and stop on any driver whose net it leaves without wires, in whole or in part
+proc read_wires {spef} {
+    if {![file readable $spef] || [file size $spef] == 0} {
+        error "no SPEF $spef"
+    }
+    read_spef $spef
+    sta::redirect_string_begin
+    report_parasitic_annotation -report_unannotated
+    set report [sta::redirect_string_end]
+    foreach kind {unannotated "partially unannotated"} {
+        if {![regexp "Found (\\d+) $kind drivers\\." $report -> count]} {
+            error "no count of $kind drivers in the annotation report of $spef"
+        }
+        if {$count > 0} {
+            set drivers [lsearch -all -inline -regexp [split $report \n] {^\s+\S+$}]
+            set named [lmap driver [lrange $drivers 0 4] {string trim $driver}]
+            error "$count $kind drivers after reading $spef, such as [join $named {, }]"
+        }
+    }
+    puts "wires: every driver annotated from [file tail $spef]"
 }

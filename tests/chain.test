@@ -300,6 +300,13 @@ test chain-meas-wave {the meas delay of one stage agrees with its waveform withi
     set errors
 } -result {1 1 1 1 1 1}
 
+test chain-deck-threads {a chain deck runs ngspice on one thread, set before its first transient} -body {
+    lassign [chain::deck tt single [chain::make tl_nand2_1 B {1 4}] $netlist] text
+    set threads [regexp -line -indices {^set num_threads=1$} $text at]
+    set transient [string first "\ntran " $text]
+    list $threads [expr {$threads && [lindex $at 0] < $transient}]
+} -result {1 1}
+
 test chain-input-wave {a gap run makes the opposite edge first and the measured edge a gap later, between the levels} -body {
     lassign [chain::inputWave A rise 2e-9] pwl end
     list $pwl [format %.4e $end]

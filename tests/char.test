@@ -321,11 +321,11 @@ tcltest::test char-deck-thresholds {an arc deck times input and output at 1.2 V 
         [regexp -line {^set num_threads=1$} $text]
 } -result {{meas tran delay trig v(a) val=1.2 fall=1 targ v(y) val=1.20006 rise=1} {meas tran transition trig v(y) val=0.9 rise=1 targ v(y) val=1.44 rise=1} 1}
 
-tcltest::test char-pins-leakage-inputs {leakage counts the power of the input sources at their levels} -body {
+tcltest::test char-pins-leakage-inputs {leakage counts the power of the input sources at their levels, on one ngspice thread} -body {
     set netlist [file join $root build extracted tl_nand2_1.spice]
     lassign [char::pinsDeck tl_nand2_1 tt $netlist {a b y phi phib vgnd} {A B} {Y} {Y !(A&B)}] text
-    regexp -all -inline -line {^let power = .*$} $text
-} -result {{let power = -1.8 * i(vphi) - 0.6 * i(va) - 0.6 * i(vb)} {let power = -1.8 * i(vphi) - 0.6 * i(va) - 1.8 * i(vb)} {let power = -1.8 * i(vphi) - 1.8 * i(va) - 0.6 * i(vb)} {let power = -1.8 * i(vphi) - 1.8 * i(va) - 1.8 * i(vb)}}
+    list [regexp -all -inline -line {^let power = .*$} $text] [regexp -line {^set num_threads=1$} $text]
+} -result {{{let power = -1.8 * i(vphi) - 0.6 * i(va) - 0.6 * i(vb)} {let power = -1.8 * i(vphi) - 0.6 * i(va) - 1.8 * i(vb)} {let power = -1.8 * i(vphi) - 1.8 * i(va) - 0.6 * i(vb)} {let power = -1.8 * i(vphi) - 1.8 * i(va) - 1.8 * i(vb)}} 1}
 
 # One table point against a second simulation
 

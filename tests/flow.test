@@ -34,10 +34,11 @@ proc faultyRoot {name file from to} {
     return $copy
 }
 
-# Run the flow on the chain block and return its status and the lines that name an error
-proc runFlow {copy} {
+# Run the flow on the chain block, with any extra environment, and return its status and the lines that
+# name an error
+proc runFlow {copy args} {
     set out [file join $copy out]
-    set command [list env TOLAS_ROOT=$copy TOLAS_BLOCK=chain TOLAS_OUT=$out TOLAS_THREADS=1 \
+    set command [list env TOLAS_ROOT=$copy TOLAS_BLOCK=chain TOLAS_OUT=$out TOLAS_THREADS=1 {*}$args \
         openroad -exit -no_init -no_splash [file join $copy flow flow.tcl]]
     set status [catch {exec {*}$command </dev/null 2>@1} log]
     set errors [lsearch -all -inline -regexp [split $log \n] {flow error|ERROR}]
@@ -95,6 +96,66 @@ test flow-delay-calculator-default {the default delay calculator times the chain
     set copy [faultyRoot calculator_default timing.tcl "    set_delay_calculator arnoldi\n" ""]
     lindex [runFlow $copy] 0
 } -result 0
+
+test flow-missing-rules {a missing extraction rules file stops the flow} -body {
+    set copy [faultyRoot rules "" "" ""]
+    set home [file join $copy no_flow_home]
+    file mkdir $home
+    lassign [runFlow $copy FLOW_HOME=$home] status errors
+    list $status [string match "*no extraction rules file $home/platforms/sky130hd/rcx_patterns.rules*" $errors]
+} -result {1 1}
+
+# Drop the D_NET section of one net from the written SPEF before the flow reads it back.
+# The edit is a deliberate test bug, applied only to the copy.
+set dropNet {    extract_wires $out/$block.spef
+    set spef_channel [open $out/$block.spef r]
+    set spef_text [read $spef_channel]
+    close $spef_channel
+    set spef_text [regsub {\*D_NET \*\d+? .*?\*END\n} $spef_text ""]
+    set spef_channel [open $out/$block.spef w]
+    puts -nonewline $spef_channel $spef_text
+    close $spef_channel
+}
+
+test flow-unannotated-net {a net that the SPEF leaves without wires stops the flow} -body {
+    set copy [faultyRoot unannotated flow.tcl "    extract_wires \$out/\$block.spef\n" $dropNet]
+    lassign [runFlow $copy] status errors
+    list $status [string match "*1 unannotated drivers after reading *chain.spef*" $errors]
+} -result {1 1}
+
+# Drop the first resistor of the written SPEF, which cuts its net's driver off from its load, a deliberate
+# test bug in the copy
+set cutResistor [string map [list {\*D_NET \*\d+? .*?\*END\n} {(\*RES\n)1 [^\n]*\n} {$spef_text ""} {$spef_text {\1}}] \
+    $dropNet]
+
+test flow-partial-net {a net that the SPEF leaves partly without wires stops the flow} -body {
+    set copy [faultyRoot partial flow.tcl "    extract_wires \$out/\$block.spef\n" $cutResistor]
+    lassign [runFlow $copy] status errors
+    list $status [string match "*1 partially unannotated drivers after reading *chain.spef*" $errors]
+} -result {1 1}
+
+test flow-sdf-wires {the SDF of the routed chain block carries wire delays, some above zero} -body {
+    set copy [faultyRoot sdf_wires "" "" ""]
+    lassign [runFlow $copy] status errors
+    set out [file join $copy out]
+    set sdf [file join $out chain_tt_tables.sdf]
+    exec env TOLAS_ROOT=$copy TOLAS_BLOCK=chain TOLAS_OUT=$out TOLAS_CORNER=tt \
+        openroad -exit -no_init -no_splash [file join $copy flow sdf.tcl] </dev/null
+    exec [info nameofexecutable] [file join $root char sdf.tcl] $sdf [file join $copy lib tolas__tt_025C_1v80.lib] \
+        [file join $copy lib tolas_derate_tt.sdc] [file join $out chain_tt.sdf]
+    set channel [open [file join $out chain_tt.sdf] r]
+    set wires 0
+    set largest 0.0
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^\s*\(INTERCONNECT\s+\S+\s+\S+\s+\(([0-9.]+)::([0-9.]+)\)} $line -> low high]} {
+            incr wires
+            set largest [expr {max($largest, $high)}]
+        }
+    }
+    close $channel
+    puts "  flow status $status, $wires wires in the SDF, largest delay $largest ns"
+    list $status [expr {$wires >= 36}] [expr {$largest > 0}]
+} -result {0 1 1}
 
 test flow-missing-netlist {a missing netlist stops the flow} -body {
     set copy [faultyRoot netlist chain/block.tcl "set netlist tl_chain.v" "set netlist none.v"]

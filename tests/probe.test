@@ -127,6 +127,17 @@ test probe-delays-interpolated {the deck's delays equal crossings read from its 
         [expr {$rise > 50 && $fall > 50}]
 } -result {1 1 1 1 1}
 
+test probe-threads {the probe's set-up and deck run ngspice on one thread} -body {
+    set folder [file dirname $::probeOutput]
+    set setup [open [file join $folder probe_setup.spice]]
+    set setupText [read $setup]
+    close $setup
+    set deck [open [file join $folder probe.sp]]
+    set deckText [read $deck]
+    close $deck
+    list [regexp -line {^set num_threads=1$} $setupText] [regexp -line {^set num_threads=1$} $deckText]
+} -result {1 1}
+
 # Hand figure: a high output follows PHI through the open pull-up, so at a PHI crest
 # it lies within 10 mV of the crest, 1.8 V symmetric and 1.74906 V unsymmetrical
 test probe-swing-high-at-crest {a high output sampled at a PHI crest equals the crest} -body {

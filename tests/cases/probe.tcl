@@ -111,6 +111,7 @@ proc probe::run {cell mode corner wpList wnList wdList tmax netlist} {
     puts $setup ".temp [dict get $temperature $corner]"
     puts $setup ".include $root/tests/cases/${cell}_probe_$mode.spice"
     puts $setup ".control"
+    puts $setup "set num_threads=1"
     puts $setup "set wpl = ( $wpList )"
     puts $setup "set wnl = ( $wnList )"
     puts $setup "set wdl = ( $wdList )"
@@ -128,9 +129,11 @@ proc probe::run {cell mode corner wpList wnList wdList tmax netlist} {
     puts -nonewline $out [string map [list "tran 5p 40n" "tran $tmax 40n"] $deck]
     close $out
 
-    # Run ngspice on one thread
+    # Run ngspice, on the one thread that the set-up and the deck ask for
     puts "probe: $cell $mode at $corner, step $tmax, in $runDir"
-    set ::env(OMP_NUM_THREADS) 1
+    if {[string first "\nset num_threads=1\n" $deck] < 0} {
+        error "the deck does not set num_threads=1"
+    }
     set here [pwd]
     cd $runDir
     set failed [catch {exec ngspice -b probe.sp < /dev/null > probe.out 2>@1} message]

@@ -47,6 +47,7 @@ xuns sa uy uphi uphib vgnd probe_inv
 cuns uy 0 10f
 
 .control
+set num_threads=1
 foreach wnv $wnl
 foreach wdv $wdl
 foreach wpv $wpl

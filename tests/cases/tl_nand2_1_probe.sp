@@ -139,6 +139,7 @@ xuns sa sb uy uphi uphib vgnd probe_nand2
 cuns uy 0 10f
 
 .control
+set num_threads=1
 foreach wnv $wnl
 foreach wdv $wdl
 foreach wpv $wpl

@@ -20,19 +20,36 @@ The other cells of the specification are on the pending list, signoff/pending.
 
 ## Building and testing
 
-You need the SKY130A PDK in `$PDK_ROOT` (default /opt/pdk), Magic, Netgen, ngspice, KLayout, tclsh with tcllib,
-and the sign-off command `signoff`, which the project needs and does not ship. Then:
+You need these on the machine:
 
-    make          # build every view, characterise the logic cells, fit the derates, route the blocks,
-                  # and check that the committed benches equal what benches/gen.tcl writes
-    make test     # template check, tests, signoff run signoff/tolas.toml, and the pending list
+| tool | used for |
+|---|---|
+| the SKY130A PDK in `$PDK_ROOT` (default /opt/pdk) | models, Magic and netgen set-ups, the KLayout DRC deck, the technology LEF |
+| Magic, Netgen | views, extraction, the merge of a routed block |
+| ngspice | characterisation, chain derates, benches |
+| OpenROAD (with OpenSTA and OpenRCX) | the block flow, the chain timing and the SDF |
+| KLayout, and python3 with the klayout module (`$PYTHON_EXE` if not python3) | the corner check, check/corners.py |
+| tclsh 8.6 with tcllib, GNU make | the characteriser, the checks and the tests |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow) | OpenRCX rules, platforms/sky130hd/rcx_patterns.rules (a link to the sky130hs rules) |
+| `signoff` | sign-off, which the project needs and does not ship |
 
-`make -j$(nproc)` runs the Magic view scripts side by side, each cell in its own run folder under build/run/.
-The committed LEF in lef/ is compared with the rebuilt LEF by sign-off. After a layout change, run
-`make lef-update` and commit the new LEF.
+Yosys is needed only to synthesise a block of your own (see "Routing your own block"). Then:
+
+    make -j$(nproc)   # build every view, characterise the logic cells, fit the derates, route the blocks,
+                      # time the routed path in ngspice, and check that the committed benches equal what
+                      # benches/gen.tcl writes
+    make test         # template check, tests, the pending list, and signoff run signoff/tolas.toml
+
+The job count of `make -jN` bounds every process of the build. The characteriser and the chain derates write
+one ngspice deck per arc or chain and run them from a makefile of their own, under the caller's jobserver, so
+`make` alone runs one deck at a time and `make -j2` runs two. Each Magic view script runs in its own run folder
+under build/run/. The committed LEF in lef/ is compared with the rebuilt LEF by sign-off. After a layout change,
+run `make lef-update` and commit the new LEF.
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While cells and benches are still missing,
-the verdict is `SIGNOFF OPEN`: every failing item then has a row in signoff/pending, which `make test` prints.
+the verdict is `SIGNOFF OPEN`: every failing item then has a row in signoff/pending. `make test` prints the
+pending list before it runs sign-off, so the verdict is the last line that sign-off prints (make adds its own
+error line after a failing verdict).
 
 ## Timing views
 
@@ -190,8 +207,9 @@ While you design, `signoff sim signoff/tolas.toml static --corner tt` prints eve
 
 ## Implants at row corners
 
-Rows alternate N and FS and share their rails, so a cell meets the cells beside it, above and below it, and
-corner to corner across a rail. Every row cell therefore carries nsdm from y = 0 to 2.38 um and psdm from 2.38 to
+Rows alternate unflipped and flipped and share their rails. A cell of an unflipped row stands N or FN (the
+router mirrors some cells, such as the end caps), and a cell of a flipped row FS or S, so a cell meets the cells
+beside it, above and below it, and corner to corner across a rail. Every row cell therefore carries nsdm from y = 0 to 2.38 um and psdm from 2.38 to
 4.08 um over its whole width, written by Magic from MASKHINTS_NSDM and MASKHINTS_PSDM where no device supplies
 them (fill has no device, so it gets both from hints). A row is then two continuous implant bands, and no two
 cells can meet at a corner with a gap between them. A cell with no transistor must still carry both hints.
@@ -210,9 +228,25 @@ cell's top and bottom edges and from the band of the same implant at y = 2.38 um
 | 3.70 to 4.08 | psdm (band) |
 
 The bands then run unbroken across the tap's top and bottom edges, and two taps that meet corner to corner keep
-their islands 0.76 um apart. check/corners.py places every quad of row cells that meet at one point, for both
-shared rails and both mirror images, and runs the kit's KLayout deck over them. tests/corners.test runs it on the
-built cells, which sign-off's abutment check does not place corner to corner.
+their islands 0.76 um apart.
+
+check/corners.py checks the four cells that meet at one point across a shared rail. At the PHI rail a row of N
+and FN cells lies below a row of FS and S cells, and at the PHIB rail the flipped row lies below. The check cuts a
+window at every corner of every cell in all four orientations, holding whatever the cell draws within 1.5 um of
+that corner on either side of its edges. This covers the kit's widest spacing between layers of a row cell (nwell,
+1.27 um) plus the 0.19 um by which nwell reaches past a cell edge, and the check fails on a cell whose nwell
+reaches more than 0.23 um past its edge, or any other layer more than 0.5 um. At each of the four places around a
+junction only the distinct windows are kept, and one quad of whole cells is placed for each combination of them,
+with one cell and orientation standing in for each window. The kit's KLayout deck is run over the quads, and a
+failing quad names every cell and orientation that shares each of its windows, because the error holds for all of
+them. The four cells give 44 distinct windows of 64 and 1921 quads, which the deck checks in about 35 s on two
+cores, and twelve renamed copies of them give the same 1921 quads. tests/corners.test runs the check on the built
+cells and on planted copies.
+
+The side that two cells share in one row is checked in full only where both cells stand in for their windows,
+and elsewhere within 1.5 um of the rails. Sign-off's abutment check places a sample of side-by-side pairs in all
+four orientations, so a pair outside both is not checked along the middle 1.08 um of its side. This is listed on
+signoff/pending.
 
 ## Routing a block
 
@@ -231,21 +265,265 @@ Each block is routed by flow/flow.tcl in its own run folder, build/block/NAME/, 
 |---|---|
 | flow.log | the OpenROAD log, with a `== flow` line giving the time of each step |
 | NAME.odb, NAME.def, NAME.v | the routed database, its DEF and the netlist with fill and taps |
+| NAME_pg.v | the same netlist with the supply pins PHI, PHIB and VGND, for LVS |
 | grid_NET.rpt | check_power_grid's report for PHI, PHIB and VGND, written when a net has faults |
 | route_drc.rpt | the detailed router's violations, which must be empty |
 | NAME.gds, merge.log | the merged GDS that magic/merge.tcl writes, and its log |
+| NAME.spef | the routed wires as OpenRCX extracted them |
 | NAME_CORNER.sdf | the SDF of a corner with the derates applied; NAME_CORNER_tables.sdf is OpenSTA's own |
 
 The flow reads the kit's technology LEF and the committed LEF in lef/, places pins, and puts tl_tap_1 at both
 ends of every row and at most 26 um apart (`tapcell -distance 13`). flow/pdn.tcl draws PHI and PHIB as followpins
-and met4 straps, then, in a second pdngen pass, VGND stripes on the rows' VGND tracks and met4 straps. After
-placement and fill the supply pins are connected again, and every supply pin must be on its net and
-check_power_grid must pass on PHI, PHIB and VGND before routing. The routed block is timed with the tt Liberty,
-the block's constraints.sdc and the tt derates (set TOLAS_CORNER for another corner). Any error stops the flow
-with a non-zero status.
+and met4 straps, then, in a second pdngen pass, VGND stripes on the rows' VGND tracks and met4 straps. That pass
+names PHI as its domain's power net but draws nothing for it, so pdngen warns `PDN-0213 No shapes were created
+for net PHI`, which is expected; the flow log says so on the next line. After placement and fill the supply pins
+are connected again, and every supply pin must be on its net and check_power_grid must pass on PHI, PHIB and VGND
+before routing.
+
+After detailed routing, OpenRCX extracts the wires with the rules of OpenROAD-flow-scripts
+($FLOW_HOME/platforms/sky130hd/rcx_patterns.rules) and writes NAME.spef. OpenSTA reads it back and times the block
+with the tt Liberty, the block's constraints.sdc and the tt derates (set TOLAS_CORNER for another corner). The
+flow stops when the rules file is missing or when any driver's net is left without wires, in whole or in part,
+because timing would then run on pin loads alone. flow/sdf.tcl writes the SDF of each corner from the same SPEF,
+which holds nominal wire RC at both corners. Any error stops the flow with a non-zero status.
+
+`make path` times the chain block's longest path (a[1] to y[0]) in ngspice, with the extracted cells and the
+SPEF's wires, and fails unless OpenSTA's late-derated delay on the same SPEF is no less than ngspice's slowest run
+and the early-derated delay no more than its fastest (reports/first_block.md).
+
 After the flow, check/tapgap.tcl reads the DEF, prints the largest tap gap of every row and fails on a row that
 does not start with a tap or has taps more than 26 um apart. Sign-off's routed check reads the ODB and the
 merged GDS named under [routed] in signoff/tolas.toml.
+
+## Routing your own block
+
+You can place and route a combinational block of your own with the flow that routes the chain block. Your block
+is a folder flow/NAME/ holding a structural netlist of Tolas cells, a block.tcl and a constraints.sdc, and it is
+routed into build/block/NAME/ as described in Routing a block. The example here is eq4, a 4-bit equality
+comparator (`eq = (a == b)`).
+
+Run the commands from the project's root with PDK_ROOT in the environment. None of them rebuilds the Liberty or the
+derates, because the flow times a block with the committed files in lib/. Start with the RTL:
+
+    mkdir -p flow/eq4
+    cat > flow/eq4/eq4.sv <<'EOF'
+    // Equality comparator of two 4-bit words
+    module eq4 (
+        input  logic [3:0] a,
+        input  logic [3:0] b,
+        output logic       eq
+    );
+        assign eq = (a == b);
+    endmodule
+    EOF
+
+### Synthesis
+
+Only tl_inv_1 and tl_nand2_1 carry logic so far, so a block can hold no flip-flop, buffer or tie cell. ABC
+cannot map onto the Tolas Liberty, and `abc -liberty` stops with `Library with only 2 cell classes cannot be
+used`. Map onto NAND and NOT gates instead and rename them, since the Yosys gates $_NOT_ (A, Y) and $_NAND_
+(A, B, Y) have the pins of tl_inv_1 and tl_nand2_1:
+
+    yosys -q -p '
+    read_slang flow/eq4/eq4.sv
+    synth -top eq4
+    abc -g NAND
+    opt_clean
+    chtype -map $_NOT_ tl_inv_1 -map $_NAND_ tl_nand2_1
+    select -assert-none t:$*
+    tee -a /dev/stdout stat -liberty lib/tolas__tt_025C_1v80.lib
+    write_verilog -noattr flow/eq4/eq4.v'
+
+eq4 comes out as 13 tl_inv_1 and 15 tl_nand2_1, with 399.76 um2 of cells. `select -assert-none t:$*` stops on
+any gate that has no Tolas cell, such as the flip-flop of a register. Use read_verilog in place of read_slang
+for plain Verilog.
+
+There is no tie cell, so hilomap cannot be used and the netlist must hold no constant. Yosys folds constant
+inputs into the gates, but a constant output is written as `assign y = 1'h1;`, and the detailed router then stops
+with `[ERROR DRT-0305] Net one_ of signal type POWER is not routable by TritonRoute`. Drive such an output in the
+parent, or leave it out of the block. The command below must print nothing. An output that equals an input
+(`assign y = a;`) is routed as a plain wire between the two pins.
+
+    grep -n "'h" flow/eq4/eq4.v
+
+### Block files
+
+block.tcl sets these variables, with lengths in um:
+
+| variable | eq4 | meaning |
+|---|---|---|
+| design | eq4 | top module of the netlist, and the top cell of the merged GDS |
+| netlist | eq4.v | structural netlist, in flow/NAME/ |
+| constraints | constraints.sdc | SDC, in flow/NAME/, read before the derates of the corner |
+| die_area | {0 0 44.16 40.80} | lower-left and upper-right corners of the die |
+| core_area | {5.52 8.16 38.64 32.64} | lower-left and upper-right corners of the rows |
+| strap_pitch | 16.56 | pitch of each set of met4 straps |
+| strap_offset | 4.60 | centre of the first PHIB strap, from the core's left edge |
+
+For eq4, copy the chain's constraints (a 10 ns virtual clock, zero port delays, 40 ps input edges and a 4 fF load
+on each output), change their title line, and write block.tcl:
+
+    cp flow/chain/constraints.sdc flow/eq4/
+    sed -i '1s/.*/# Equality comparator constraints/' flow/eq4/constraints.sdc
+    cat > flow/eq4/block.tcl <<'EOF'
+    # Equality comparator block
+
+    set design eq4
+    set netlist eq4.v
+    set constraints constraints.sdc
+
+    # Floorplan, in um: a core of 72 sites by 6 rows, its lower edge on two rows (8.16 um)
+    set die_area {0 0 44.16 40.80}
+    set core_area {5.52 8.16 38.64 32.64}
+
+    # Power straps on met4 (pitch and offsets from the core's left edge)
+    set strap_pitch 16.56
+    set strap_offset 4.60
+    EOF
+
+Every file in flow/NAME/ is a prerequisite of the route, so a change to any of them, the RTL included, routes the
+block again.
+
+### Sizing the die
+
+Size the core from the cell area that `stat` prints:
+
+1. Divide the cell area by a utilisation of about 0.5. The taps take about 5% more, and global placement aims at
+   a density of 0.6. For eq4, 399.76 / 0.5 gives 800 um2.
+2. Choose a whole number of 4.08 um rows for the height. eq4 has 6 rows (24.48 um).
+3. Divide the area by the height and round up to a whole number of 0.46 um sites. For eq4, 800 / 24.48 is
+   32.7 um, which rounds up to 72 sites (33.12 um). The cells then fill 49.3% of the 810.78 um2 core.
+4. Put the core's lower-left corner on the site grid (x a multiple of 0.46 um) and its lower edge on a pair of
+   rows (y a multiple of 8.16 um), because the VGND stripes are counted from it.
+5. Add margins for the pins. place_pins puts them on the die's edge, on met2 at the top and bottom and on met3
+   at the sides, at least 2 um apart and 2 um from the corners. That gives a slot about every 2.3 um along the
+   top and bottom and every 2.04 um along the sides, and flow.log gives the count (PPL-0001). eq4 takes the
+   chain's margins, 12 sites (5.52 um) at each side and two rows (8.16 um) below and above, so its die of 44.16
+   by 40.80 um has 72 slots for 9 pins. Keep a margin even when the pins fit without one, because the row
+   rails and the met4 straps reach 0.24 um beyond a core that lies on the die's edge.
+
+flow/pdn.tcl draws a set of three met4 straps, each 1.60 um wide, in every strap pitch. PHIB is centred at
+strap_offset from the core's left edge, PHI 3.20 um to its right, and VGND at strap_offset + strap_pitch / 2.
+The straps are the block's supply pins, where a parent connects PHI, PHIB and VGND, and signals are routed on
+met1 to met4 between them. Two rules follow:
+
+- strap_pitch must be at least 11.04 um (24 sites). pdngen drops the VGND straps when they come within about
+  0.6 um of the PHI straps, which happened at a pitch of 10.80 um and not at 10.84 um.
+- The first VGND strap must lie inside the core, so strap_offset + strap_pitch / 2 + 0.80 um must not exceed
+  the core's width.
+
+The chain block takes a pitch of 18.40 um (40 sites) and an offset of 4.60 um, which gives its 36.80 um core two
+sets of straps. eq4 takes 16.56 um (36 sites) and 4.60 um, which gives its 33.12 um core two sets as well.
+
+OpenROAD fits a core that is off the site grid, or not a whole number of sites or rows, to the grid without a
+message, and the flow stops on the other mistakes. These variants of eq4 were run:
+
+| change to eq4 | result |
+|---|---|
+| core_area {5.52 4.08 38.64 28.56} | `flow error: core lower edge 4.08 um is not a multiple of 8.16 um` |
+| core's right edge at 38.50 um | routed, with the core cut to 71 sites (right edge 38.18 um) |
+| core's upper edge at 31.00 um | routed, with the core cut to 5 rows (upper edge 28.56 um) |
+| core's left edge at 5.60 um | routed, with the core moved to the next site (5.98 um) |
+| core of 51 sites (utilisation 0.70) | routed after `[WARNING GPL-0302] Target density 0.6000 is too low for the available free area`, at a density of 0.74 |
+| core of 42 sites (utilisation 0.85) | `[ERROR DPL-0036] Detailed placement failed.` |
+| core of 44 sites by 3 rows | `[ERROR GPL-0301] Utilization 171.774 % exceeds 100%.` |
+| strap_pitch 10.12 | `[WARNING PDN-0213] No shapes were created for net VGND.`, then `[ERROR PSM-0025] VGND does not contain any terminals` |
+| strap_pitch 66.24 | `[ERROR PDN-0185] Insufficient width (33.12 um) to add straps on layer met4 in grid "substrate" with total strap width 1.6 um and offset 37.7 um.` |
+
+A block of 32 inverters (64 pins) on a die of 27.60 by 28.56 um without margins stopped with `[ERROR PPL-0024]
+Number of IO pins (64) exceeds maximum number of available positions (44). Increase the die perimeter from
+112.32um to 130.56um.`
+
+### Routing and SDF
+
+Route the block, check its taps, merge its GDS and write the SDF of both corners:
+
+    make build/block/eq4/eq4_tt.sdf build/block/eq4/eq4_ss.sdf build/block/eq4/eq4.gds
+
+`make BLOCKS=eq4 block sdf` does the same, and `BLOCKS="chain eq4"` routes the chain block as well.
+
+eq4 routes with these figures:
+
+| figure | value |
+|---|---|
+| instances | 13 tl_inv_1, 15 tl_nand2_1, 20 tl_tap_1, 199 tl_fill_1 |
+| core | 33.12 by 24.48 um (72 sites by 6 rows), 49.3% logic cells, 54% with the taps |
+| largest tap gap | 25.76 um |
+| wires | 363 um (143 um on met1, 219 um on met2) and 117 vias, with no violation |
+| worst path | b[3] to eq through 8 cells, 2.066 ns at tt and 2.065 ns at ss (slack 7.93 ns) |
+
+### DRC and LVS
+
+Sign-off's routed check judges only the block named under [routed] of signoff/tolas.toml, so run the kit's
+decks on your block directly. The top cell of the merged GDS takes the design's name (tl_chain for the chain
+block). Set both names and make the folders first:
+
+    export BLOCK=eq4 DESIGN=eq4
+    mkdir -p build/block/$BLOCK/drc build/block/$BLOCK/lvs
+
+Magic's DRC must print `drc count: 0`:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc <<'EOF'
+    gds read build/block/$env(BLOCK)/$env(BLOCK).gds
+    load $env(DESIGN)
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "drc count: [drc list count total]"
+    quit -noprompt
+    EOF
+
+The kit's KLayout deck runs with the options of the corner check and two threads. Its report must hold no item,
+so the `grep` below must print 0. Give the report an absolute path, since the deck takes a relative one from the
+folder of the GDS.
+
+    klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+        -rd input=$PWD/build/block/$BLOCK/$BLOCK.gds -rd report=$PWD/build/block/$BLOCK/drc/$BLOCK.lyrdb \
+        -rd top_cell=$DESIGN -rd topcell=$DESIGN -rd thr=2 -rd threads=2 -rd feol=1 -rd beol=1 -rd offgrid=1 \
+        >build/block/$BLOCK/drc/klayout.log
+    grep -c '<item>' build/block/$BLOCK/drc/$BLOCK.lyrdb
+
+For LVS, compare the merged GDS, extracted by Magic, with the routed netlist that has supply pins, NAME_pg.v,
+in netgen with the cells' schematics. (The plain NAME.v has no supply pins, and netgen would report PHI, PHIB
+and VGND as disconnected nodes and fail the top cell.)
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc <<'EOF'
+    gds read build/block/$env(BLOCK)/$env(BLOCK).gds
+    load $env(DESIGN)
+    extract path build/block/$env(BLOCK)/lvs
+    extract all
+    ext2spice lvs
+    ext2spice -p build/block/$env(BLOCK)/lvs -o build/block/$env(BLOCK)/lvs/$env(DESIGN).spice
+    quit -noprompt
+    EOF
+
+    netgen -batch source /dev/stdin <<'EOF'
+    set schematic [readnet spice cells/tl_inv_1/tl_inv_1.spice]
+    foreach cell {tl_nand2_1 tl_tap_1 tl_fill_1} {
+        readnet spice cells/$cell/$cell.spice $schematic
+    }
+    readnet verilog build/block/$env(BLOCK)/$env(BLOCK)_pg.v $schematic
+    set layout [readnet spice build/block/$env(BLOCK)/lvs/$env(DESIGN).spice]
+    lvs "$layout $env(DESIGN)" "$schematic $env(DESIGN)" \
+        $env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl build/block/$env(BLOCK)/lvs/lvs.out
+    EOF
+    grep 'Final result\|property errors' build/block/$BLOCK/lvs/lvs.out
+
+netgen exits with status 0 whatever it finds, so read the report. Its final result must be `Circuits match
+uniquely.`, and it must list no cell with property errors. The tap and fill cells hold no device, and netgen
+flattens them away (`Flattening unmatched subcell tl_fill_1 in circuit eq4 (0)(199 instances)`), so eq4 matches
+with 28 cells and 39 nets on each side. Each cell's extracted layout is compared with its schematic on the way.
+The CDL in build/cdl/ gives the same result, but it is extracted from the layouts themselves and checks only the
+wiring between the cells.
+
+For eq4, the two DRC runs take about 1 s and 5 s, and the extraction about 5 s.
+
+Note that signoff's early run cannot judge your block before routing.
+`signoff run signoff/tolas.toml --early build/block/eq4/eq4.odb` stops with `SIGNOFF ERROR: --early takes a
+block's .odb, .def or synthesised .v file` (status 2) for the database, the DEF and the netlist alike, because
+signoff/tolas.toml describes a cell library and the early run takes a block configuration. The flow reads your
+constraints when it times the block, and check/tapgap.tcl judges the taps after routing.
 
 ## Layout
 

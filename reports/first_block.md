@@ -81,3 +81,110 @@ net (8 NAND gates and 24 inverters, 405.39 um2 of logic, 34% of the core). The s
 uses of tl_fill_1, tl_inv_1, tl_nand2_1 and tl_tap_1 as now drawn, LVS with 144 devices matching, and no
 violation in Magic or KLayout (456 routed instances). The worst slack at tt with the derates is 7.08 ns
 (flow.log).
+
+## Longest routed path against ngspice
+
+OpenSTA's longest path through the routed block runs from a[1] to y[0] through eight inverting stages, so a
+rising a[1] gives a rising y[0]. It leaves chain 1 after its third stage on the B input of c0_s3 and enters
+c0_s6 on B.
+
+| stage | instance | input pin | cell |
+|---|---|---|---|
+| 1 to 3 | c1_s0, c1_s1, c1_s2 | A | tl_inv_1 |
+| 4 | c0_s3 | B | tl_nand2_1 |
+| 5, 6 | c0_s4, c0_s5 | A | tl_inv_1 |
+| 7 | c0_s6 | B | tl_nand2_1 |
+| 8 | c0_s7 | A | tl_inv_1 |
+
+To time this path in ngspice and check it against OpenSTA on the same SPEF, run:
+
+    make -j2 path
+
+flow/path.tcl writes one deck a corner in build/block/chain/path/CORNER/, make runs ngspice once per deck, and
+OpenSTA times the path on build/block/chain/chain.spef with the block flow's own procedures (the corner's
+Liberty, the constraints and derates, the arnoldi delay calculator). The check then prints every figure and
+writes build/block/chain/path/paths.md. It fails when the late-derated delay is below ngspice's slowest run of
+an input edge or the early-derated delay is above its fastest run, and when OpenSTA's longest path of the block
+no longer runs along these pins. The target depends on the routed block, so make reroutes the block first when
+the flow is newer than chain.def.
+
+### Deck
+
+The deck holds the whole block at the corner. Each of the 32 logic instances is its extracted netlist from
+`signoff extract`, and the 36 nets are their SPEF networks, 81 ground caps and 49 resistors in all. The 51
+nonzero coupling caps sit between the nodes of their two nets, once each, although the SPEF lists each under
+both nets, and the 17 couplings of 0 F are left out. Instance pins in the SPEF become the instance's ports. Each output y[i] drives one extracted tl_inv_1,
+which the constraints' 4 fF load stands for. PHI is at 1.8 V, and PHIB and VGND are at 0 V.
+
+a[1] is driven by a straight ramp from 0.6 to 1.8 V over 133 ps, the levels of signoff/tolas.toml. It crosses
+50 and 80% of its swing 40 ps apart, which is how the Liberty's slew thresholds read the constraints' 40 ps
+input transition. The delay runs from a[1] at 1.2 V to y[0] at 66.67% of PHI (1.20 V). Each input edge runs
+from the DC state and 2 ns and 10 ns after the opposite edge, as in the chain decks. Each stage is timed as well,
+from its input pin to the next stage's input pin.
+
+The other inputs are held so that the side input of each NAND on the path is steady and non-controlling.
+
+| input | level | effect |
+|---|---|---|
+| a[0] | 0.6 V | n0[3] is high on c0_s3/A |
+| a[2] | 1.8 V | n2[3] is low, so c1_s3 holds n1[4] high and n1[6] on c0_s6/A stays high |
+| a[3] | 0.6 V | does not reach y[0] |
+
+n1[6] lies on a[1]'s own chain. With a[2] low it follows a[1] through c1_s3 to c1_s5 and reconverges on
+c0_s6/A. flow/path.tcl evaluates the block's logic for each state of the other inputs and takes the first that
+holds every side input, so it chooses a[2] high. Runs of the tt deck with a[2] low, outside the target, show why
+this matters. n1[6] then reached c0_s6/A about 0.16 ns ahead of n0[6] on c0_s6/B on both edges. A rising a[1]
+still ended on B, because the NAND's output falls only once both inputs are high (2.395 ns from the DC state),
+but a falling a[1] left through A after 2.051 ns instead of 2.363 ns.
+
+### Results
+
+The figures below come from the working tree on top of commit 0d6822b, with the routed block of that tree
+(chain.spef written by OpenRCX, 1084 lines). `make -j2 -o build/block/chain/chain.def path` was run under
+`taskset -c 6,7`, where `-o` kept make from rerouting the block because flow/pdn.tcl and flow/timing.tcl in the
+working tree were newer than chain.def. Every bound holds.
+
+| corner | a[1] edge | ngspice, DC (ns) | ngspice, 2 ns (ns) | ngspice, 10 ns (ns) | OpenSTA underated (ns) | OpenSTA late (ns) | OpenSTA early (ns) | late pessimism | early pessimism |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | rise | 2.4051 | 2.0350 | 2.1374 | 2.4464 | 2.5635 | 1.4953 | 6.6% | 26.5% |
+| tt | fall | 2.3629 | 2.0200 | 2.1229 | 2.4545 | 2.5535 | 1.5253 | 8.1% | 24.5% |
+| ss | rise | 2.3813 | 2.0492 | 2.1744 | 2.4980 | 2.5203 | 1.5544 | 5.8% | 24.1% |
+| ss | fall | 2.3463 | 2.0415 | 2.1655 | 2.4907 | 2.5012 | 1.5732 | 6.6% | 22.9% |
+
+The late pessimism is the late-derated delay over ngspice's slowest run, less one. The early pessimism is one
+less the early-derated delay over ngspice's fastest run. The run from the DC state is the slowest and the run
+2 ns after the opposite edge the fastest, at both corners and on both edges. The underated OpenSTA delay is
+1.7 to 6.2% above the DC run, and the late derates add 0.4 to 4.8% to it. ngspice gives the path at ss
+within 2% of tt.
+
+Single stages are not bounded as the whole path is. Each stage record in ngspice.log runs from a stage's input
+pin to the next one's, and OpenSTA's stage is the difference of its arrival times at the same pins. In eight
+stages the slowest of the three runs is above the late-derated OpenSTA stage. Five of them are tl_inv_1 with a
+falling output, whose late derate is 0.93 at both corners.
+
+| corner | a[1] edge | stage | output edge | ngspice, slowest run (ns) | OpenSTA late (ns) | shortfall |
+|---|---|---|---|---|---|---|
+| tt | rise | c1_s2 | fall | 0.2433 | 0.2359 | 3.1% |
+| tt | rise | c0_s3 (B) | rise | 0.4239 | 0.4166 | 1.7% |
+| tt | fall | c0_s5 | fall | 0.2686 | 0.2565 | 4.5% |
+| tt | fall | c0_s6 (B) | rise | 0.4673 | 0.4598 | 1.6% |
+| tt | fall | c0_s7 | fall | 0.2178 | 0.2082 | 4.4% |
+| ss | rise | c0_s5 | rise | 0.4739 | 0.4697 | 0.9% |
+| ss | fall | c0_s5 | fall | 0.2830 | 0.2760 | 2.5% |
+| ss | fall | c0_s7 | fall | 0.2246 | 0.2150 | 4.3% |
+
+The check judges only the path from a[1] to y[0], and paths.md lists the stages of the slowest path run.
+
+The SPEF gives net n0[6], between c0_s5 and c0_s6, a total of 4.14165 fF. The deck's capacitors on the nodes
+that its resistors join to c0_s5/Y add up to 4.1417 fF (tests/path.test).
+
+### Times
+
+| step | time |
+|---|---|
+| flow/path.tcl deck, one corner | 0.1 s |
+| ngspice, one deck on one core | 24 s |
+| OpenSTA in openroad, one corner | 0.25 s |
+| check of both corners | 0.07 s |
+| make -j2 path, both corners on two cores | 21 to 25 s |
+| tests/path.test, 35 tests | 0.25 s |

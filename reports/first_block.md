@@ -139,10 +139,9 @@ but a falling a[1] left through A after 2.051 ns instead of 2.363 ns.
 
 ### Results
 
-The figures below come from the working tree on top of commit 0d6822b, with the routed block of that tree
-(chain.spef written by OpenRCX, 1084 lines). `make -j2 -o build/block/chain/chain.def path` was run under
-`taskset -c 6,7`, where `-o` kept make from rerouting the block because flow/pdn.tcl and flow/timing.tcl in the
-working tree were newer than chain.def. Every bound holds.
+The figures below come from commit 4645a28, in the `make -j2` stage of `HOME=$(mktemp -d) CI=true bash .ci/run`
+in a clean clone on two cores (`taskset -c 0,1`), with the block that the same run routed (chain.spef written by
+OpenRCX). Every bound holds.
 
 | corner | a[1] edge | ngspice, DC (ns) | ngspice, 2 ns (ns) | ngspice, 10 ns (ns) | OpenSTA underated (ns) | OpenSTA late (ns) | OpenSTA early (ns) | late pessimism | early pessimism |
 |---|---|---|---|---|---|---|---|---|---|

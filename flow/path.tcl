@@ -8,8 +8,8 @@ namespace eval path {
     variable block chain
 
     # Longest path at tt in the block flow's report: the input port, each stage's input pin, the output port
-    variable start a\[1\]
-    variable stages {c1_s0/A c1_s1/A c1_s2/A c0_s3/B c0_s4/A c0_s5/A c0_s6/B c0_s7/A}
+    variable start a\[0\]
+    variable stages {c0_s0/A c0_s1/A c0_s2/A c0_s3/A c0_s4/A c0_s5/A c0_s6/B c0_s7/A}
     variable end y\[0\]
 
     # Every output port drives one tl_inv_1 input, which the constraints' 4 fF load stands for
@@ -780,6 +780,7 @@ proc path::parseSta {text route} {
         if {[regexp {^\s*$} $line] || [regexp {^-+$} $line] || [regexp {^\s*Delay\s+Time\s+Description$} $line]
                 || [regexp "^Startpoint: [regsub -all {\W} $start {\\&}] \\(input port clocked by \\S+\\)$" $line]
                 || [regexp "^Endpoint: [regsub -all {\W} $end {\\&}] \\(output port clocked by \\S+\\)$" $line]
+                || ($label eq "longest" && [regexp {^(Startpoint|Endpoint): \S+ \((input|output) port clocked by \S+\)$} $line])
                 || [regexp {^Path Group: \S+$} $line]
                 || [regexp "^\\s*$number\\s+$number\\s+(clock \\S+ \\((rise|fall) edge\\)|clock network delay \\(ideal\\)|clock reconvergence pessimism|output external delay)$" $line]
                 || [regexp "^\\s*$number\\s+data required time$" $line]

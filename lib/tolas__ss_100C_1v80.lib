@@ -60,15 +60,15 @@ library (tolas__ss_100C_1v80) {
         index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
     }
     cell (tl_inv_1) {
-        area : 11.2608;
-        cell_leakage_power : 3.30483;
+        area : 16.8912;
+        cell_leakage_power : 2.07397;
         leakage_power () {
             when : "!A";
-            value : 4.04538;
+            value : 1.42086;
         }
         leakage_power () {
             when : "A";
-            value : 2.56428;
+            value : 2.72708;
         }
         pg_pin (PHI) {
             voltage_name : PHI;
@@ -87,9 +87,9 @@ library (tolas__ss_100C_1v80) {
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.004157;
-            rise_capacitance : 0.003943;
-            fall_capacitance : 0.004372;
+            capacitance : 0.002321;
+            rise_capacitance : 0.002241;
+            fall_capacitance : 0.002401;
         }
         pin (Y) {
             direction : output;
@@ -105,46 +105,46 @@ library (tolas__ss_100C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.104357, 0.138837, 0.183367, 0.270143, 0.440289, 0.776929, 1.447300", \
-                            "0.114457, 0.148730, 0.193329, 0.280400, 0.451030, 0.788168, 1.458800", \
-                            "0.135673, 0.169494, 0.213802, 0.300800, 0.471592, 0.808968, 1.479780", \
-                            "0.178604, 0.211589, 0.255208, 0.341495, 0.511822, 0.849038, 1.519830", \
-                            "0.263309, 0.295212, 0.337699, 0.422651, 0.591792, 0.928220, 1.598600", \
-                            "0.400118, 0.447008, 0.498963, 0.584567, 0.751537, 1.086240, 1.755460", \
-                            "0.597058, 0.669852, 0.750544, 0.879554, 1.071790, 1.402720, 2.069230");
+                    values ("0.067968, 0.101813, 0.146024, 0.233652, 0.408088, 0.756348, 1.452500", \
+                            "0.076738, 0.110608, 0.154973, 0.242835, 0.417482, 0.765924, 1.462180", \
+                            "0.095857, 0.129417, 0.173799, 0.261840, 0.436767, 0.785437, 1.481840", \
+                            "0.136054, 0.168771, 0.212727, 0.300549, 0.475524, 0.824367, 1.520930", \
+                            "0.204538, 0.247998, 0.292584, 0.379361, 0.553695, 0.902273, 1.598780", \
+                            "0.307707, 0.373762, 0.440502, 0.539673, 0.711760, 1.058820, 1.754460", \
+                            "0.459185, 0.559199, 0.661515, 0.814719, 1.030440, 1.374390, 2.066990");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.047105, 0.068465, 0.097064, 0.154449, 0.269376, 0.499366, 0.959432", \
-                            "0.046996, 0.068436, 0.097010, 0.154364, 0.269225, 0.499133, 0.959062", \
-                            "0.046759, 0.068216, 0.096900, 0.154259, 0.269120, 0.498994, 0.958859", \
-                            "0.046445, 0.067959, 0.096680, 0.154118, 0.269022, 0.498896, 0.958734", \
-                            "0.051144, 0.068290, 0.096499, 0.153971, 0.268909, 0.498803, 0.958638", \
-                            "0.079754, 0.096374, 0.113754, 0.156064, 0.268818, 0.498716, 0.958546", \
-                            "0.129097, 0.154803, 0.181436, 0.221528, 0.288530, 0.498652, 0.958464");
+                    values ("0.031431, 0.052973, 0.081674, 0.139114, 0.254037, 0.483902, 0.943675", \
+                            "0.031461, 0.052968, 0.081650, 0.139118, 0.254037, 0.483905, 0.943677", \
+                            "0.031395, 0.052972, 0.081662, 0.139117, 0.254030, 0.483902, 0.943676", \
+                            "0.034076, 0.052964, 0.081677, 0.139123, 0.254037, 0.483906, 0.943675", \
+                            "0.052790, 0.063910, 0.083221, 0.139124, 0.254037, 0.483906, 0.943674", \
+                            "0.083692, 0.101115, 0.118118, 0.148914, 0.254032, 0.483903, 0.943674", \
+                            "0.134500, 0.162330, 0.188879, 0.226829, 0.284572, 0.483902, 0.943672");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.040899, 0.060742, 0.086913, 0.138622, 0.241378, 0.446423, 0.856245", \
-                            "0.050636, 0.070699, 0.097116, 0.149047, 0.251986, 0.457135, 0.867006", \
-                            "0.072649, 0.092516, 0.119154, 0.171382, 0.274607, 0.479948, 0.889929", \
-                            "0.116036, 0.138705, 0.165087, 0.217535, 0.321042, 0.526654, 0.936824", \
-                            "0.186461, 0.224881, 0.258782, 0.311001, 0.414557, 0.620393, 1.030780", \
-                            "0.301264, 0.363844, 0.420398, 0.496401, 0.602353, 0.807946, 1.218400", \
-                            "0.488315, 0.585995, 0.678460, 0.805765, 0.968851, 1.184040, 1.593640");
+                    values ("0.033836, 0.050211, 0.077876, 0.170280, 0.432420, 0.955805, 1.997620", \
+                            "0.040539, 0.056924, 0.084518, 0.176758, 0.439185, 0.962794, 2.004720", \
+                            "0.053211, 0.071982, 0.099420, 0.191272, 0.454124, 0.978087, 2.020220", \
+                            "0.068097, 0.099089, 0.134124, 0.225158, 0.488291, 1.012690, 2.055110", \
+                            "0.084136, 0.136098, 0.197066, 0.305861, 0.568297, 1.092910, 2.135560", \
+                            "0.103253, 0.192217, 0.300726, 0.483709, 0.746919, 1.270430, 2.312740", \
+                            "0.147353, 0.303651, 0.497642, 0.801426, 1.120830, 1.639580, 2.679340");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.040702, 0.062582, 0.089315, 0.141468, 0.245606, 0.453762, 0.869993", \
-                            "0.040104, 0.062435, 0.089254, 0.141469, 0.245607, 0.453754, 0.869993", \
-                            "0.042372, 0.061933, 0.089218, 0.141466, 0.245598, 0.453756, 0.869993", \
-                            "0.059487, 0.067595, 0.088943, 0.141454, 0.245607, 0.453761, 0.869991", \
-                            "0.103203, 0.098701, 0.104102, 0.142218, 0.245607, 0.453754, 0.869992", \
-                            "0.173917, 0.166920, 0.165359, 0.175514, 0.248405, 0.453761, 0.869993", \
-                            "0.274755, 0.276407, 0.280222, 0.291129, 0.318671, 0.460743, 0.869993");
+                    values ("0.020494, 0.043573, 0.098393, 0.273311, 0.578681, 1.103530, 2.149560", \
+                            "0.020440, 0.043165, 0.097678, 0.272846, 0.578652, 1.103520, 2.149560", \
+                            "0.027993, 0.045173, 0.096698, 0.272063, 0.578606, 1.103530, 2.149560", \
+                            "0.046883, 0.065430, 0.105901, 0.271000, 0.578535, 1.103530, 2.149560", \
+                            "0.081133, 0.114965, 0.156460, 0.288350, 0.578283, 1.103530, 2.149560", \
+                            "0.145890, 0.210422, 0.284916, 0.369274, 0.577697, 1.103530, 2.149560", \
+                            "0.275871, 0.397315, 0.516406, 0.568938, 0.629701, 1.103500, 2.149560");
                 }
             }
             internal_power () {
@@ -152,46 +152,46 @@ library (tolas__ss_100C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0108101, 0.0101705, 0.00930741, 0.00754373, 0.00391648, -0.00349767, -0.0184918", \
-                            "0.0108175, 0.0101752, 0.00931756, 0.00756864, 0.00397325, -0.00340796, -0.0183929", \
-                            "0.0108554, 0.0102156, 0.0093582, 0.00762098, 0.00404557, -0.00331476, -0.0182869", \
-                            "0.0109828, 0.0103423, 0.00948322, 0.0077379, 0.00415295, -0.00321116, -0.0181847", \
-                            "0.0113063, 0.0106459, 0.0097617, 0.00797408, 0.00433675, -0.00307147, -0.018074", \
-                            "0.0119011, 0.011193, 0.010256, 0.00839118, 0.00465737, -0.00284355, -0.0179156", \
-                            "0.012637, 0.0118904, 0.0109093, 0.00897247, 0.0051366, -0.00248419, -0.0176635");
+                    values ("0.00570424, 0.00522134, 0.00449667, 0.00297635, -0.000130282, -0.0063979, -0.0189663", \
+                            "0.00561384, 0.00513917, 0.0044327, 0.00293632, -0.000149251, -0.00640013, -0.0189591", \
+                            "0.00557036, 0.00507852, 0.00437874, 0.00290504, -0.00015461, -0.00638281, -0.0189269", \
+                            "0.00562525, 0.0050977, 0.00437913, 0.00290188, -0.000141206, -0.00634834, -0.0188749", \
+                            "0.00584246, 0.00525962, 0.00450155, 0.00298521, -7.98392e-05, -0.00629022, -0.0188107", \
+                            "0.00630801, 0.00566457, 0.00484531, 0.00325194, 0.000112015, -0.00615524, -0.0187092", \
+                            "0.00710496, 0.00639528, 0.00550883, 0.00381709, 0.000551882, -0.00583922, -0.0184936");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-0.000195709, -0.00014255, -0.000114708, -9.62154e-05, -9.15005e-05, -9.64161e-05, -0.000107756", \
-                            "-0.000303304, -0.000225632, -0.000174969, -0.000135446, -0.000114036, -0.000108285, -0.000113804", \
-                            "-0.000438255, -0.00034325, -0.00027039, -0.000201379, -0.000154605, -0.000131073, -0.000125969", \
-                            "-0.000554918, -0.000468681, -0.000388945, -0.000297249, -0.000219631, -0.00016975, -0.000147233", \
-                            "-0.000577865, -0.000536276, -0.000481847, -0.000398608, -0.000304928, -0.000227779, -0.000181637", \
-                            "-0.000417404, -0.000440344, -0.000446057, -0.000426746, -0.000370055, -0.000292976, -0.000228293", \
-                            "1.0878e-05, -7.71369e-05, -0.000155104, -0.000241593, -0.000300366, -0.000301548, -0.0002619");
+                    values ("-0.000221346, -0.000204053, -0.000184375, -0.000175331, -0.000185854, -0.000214663, -0.000256528", \
+                            "-0.000304651, -0.00026838, -0.000231416, -0.000204855, -0.000202225, -0.000223687, -0.000261561", \
+                            "-0.000391954, -0.000349706, -0.000297453, -0.000249851, -0.000229116, -0.000237712, -0.000268205", \
+                            "-0.00043607, -0.000417884, -0.000366529, -0.000308637, -0.000268023, -0.000260663, -0.000280649", \
+                            "-0.00036281, -0.000397505, -0.000383224, -0.000345562, -0.000305605, -0.000286805, -0.000296119", \
+                            "-3.8236e-05, -0.00015563, -0.000215782, -0.000258388, -0.000276182, -0.000283035, -0.000298627", \
+                            "0.000733891, 0.00050689, 0.000339597, 0.000155, -1.55231e-05, -0.000143873, -0.000231045");
                 }
             }
         }
     }
     cell (tl_nand2_1) {
-        area : 16.8912;
-        cell_leakage_power : 4.56923;
+        area : 24.3984;
+        cell_leakage_power : 4.07577;
         leakage_power () {
             when : "!A&!B";
-            value : 2.5062;
+            value : 2.06793;
         }
         leakage_power () {
             when : "!A&B";
-            value : 5.83985;
+            value : 4.95029;
         }
         leakage_power () {
             when : "A&!B";
-            value : 4.81231;
+            value : 3.9276;
         }
         leakage_power () {
             when : "A&B";
-            value : 5.11857;
+            value : 5.35725;
         }
         pg_pin (PHI) {
             voltage_name : PHI;
@@ -210,18 +210,18 @@ library (tolas__ss_100C_1v80) {
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.004204;
-            rise_capacitance : 0.003991;
-            fall_capacitance : 0.004417;
+            capacitance : 0.002514;
+            rise_capacitance : 0.002421;
+            fall_capacitance : 0.002606;
         }
         pin (B) {
             direction : input;
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.003843;
-            rise_capacitance : 0.003654;
-            fall_capacitance : 0.004033;
+            capacitance : 0.002412;
+            rise_capacitance : 0.002321;
+            fall_capacitance : 0.002503;
         }
         pin (Y) {
             direction : output;
@@ -237,46 +237,46 @@ library (tolas__ss_100C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.103760, 0.138186, 0.182828, 0.269798, 0.440044, 0.776761, 1.447000", \
-                            "0.112017, 0.146056, 0.190628, 0.277948, 0.449044, 0.786700, 1.457670", \
-                            "0.131818, 0.165336, 0.209552, 0.296747, 0.468233, 0.806609, 1.478290", \
-                            "0.173723, 0.206510, 0.250091, 0.336625, 0.507755, 0.846225, 1.518250", \
-                            "0.258362, 0.290558, 0.332982, 0.418126, 0.587950, 0.925557, 1.597200", \
-                            "0.397612, 0.444490, 0.496607, 0.582385, 0.749514, 1.084830, 1.754890", \
-                            "0.608105, 0.678043, 0.756499, 0.883289, 1.073890, 1.404430, 2.070770");
+                    values ("0.077109, 0.110987, 0.155124, 0.242201, 0.415085, 0.759994, 1.449130", \
+                            "0.085386, 0.119230, 0.163583, 0.251043, 0.424299, 0.769488, 1.458800", \
+                            "0.104167, 0.137568, 0.181803, 0.269428, 0.443119, 0.788695, 1.478290", \
+                            "0.144377, 0.176891, 0.220543, 0.307769, 0.481448, 0.827261, 1.517120", \
+                            "0.218562, 0.257948, 0.300951, 0.386933, 0.559698, 0.905103, 1.594890", \
+                            "0.333560, 0.392471, 0.454240, 0.548714, 0.718967, 1.062490, 1.751120", \
+                            "0.509672, 0.597022, 0.689964, 0.833554, 1.041050, 1.380420, 2.065420");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.048870, 0.070411, 0.099135, 0.156589, 0.271538, 0.501459, 0.961336", \
-                            "0.048891, 0.070416, 0.099148, 0.156607, 0.271549, 0.501453, 0.961307", \
-                            "0.048885, 0.070403, 0.099152, 0.156615, 0.271548, 0.501445, 0.961281", \
-                            "0.048872, 0.070414, 0.099127, 0.156611, 0.271544, 0.501435, 0.961254", \
-                            "0.055844, 0.071678, 0.099114, 0.156572, 0.271519, 0.501411, 0.961228", \
-                            "0.085543, 0.101348, 0.118038, 0.159249, 0.271481, 0.501374, 0.961188", \
-                            "0.134018, 0.158486, 0.184388, 0.223931, 0.290972, 0.501332, 0.961138");
+                    values ("0.036721, 0.058253, 0.086939, 0.144409, 0.259331, 0.489209, 0.948997", \
+                            "0.036693, 0.058238, 0.086959, 0.144412, 0.259331, 0.489207, 0.948996", \
+                            "0.036747, 0.058240, 0.086943, 0.144409, 0.259332, 0.489209, 0.948996", \
+                            "0.037816, 0.058255, 0.086951, 0.144408, 0.259332, 0.489209, 0.948995", \
+                            "0.054987, 0.066169, 0.087700, 0.144413, 0.259331, 0.489209, 0.948994", \
+                            "0.085511, 0.102353, 0.119357, 0.152290, 0.259323, 0.489205, 0.948989", \
+                            "0.134629, 0.161099, 0.187629, 0.226466, 0.286863, 0.489195, 0.948979");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.024842, 0.033028, 0.048549, 0.102642, 0.233500, 0.494026, 1.013830", \
-                            "0.032893, 0.041061, 0.056449, 0.110504, 0.241545, 0.502206, 1.022090", \
-                            "0.044851, 0.058044, 0.074765, 0.128376, 0.259633, 0.520482, 1.040470", \
-                            "0.060484, 0.083710, 0.112511, 0.168385, 0.299515, 0.560516, 1.080620", \
-                            "0.080658, 0.122583, 0.174056, 0.254208, 0.382969, 0.643722, 1.163770", \
-                            "0.112082, 0.187565, 0.277157, 0.403604, 0.552866, 0.811694, 1.330910", \
-                            "0.189428, 0.318625, 0.459357, 0.647369, 0.869663, 1.149990, 1.665890");
+                    values ("0.036896, 0.052309, 0.076078, 0.140941, 0.362247, 0.861693, 1.856780", \
+                            "0.042621, 0.058132, 0.081919, 0.146757, 0.368101, 0.867762, 1.862970", \
+                            "0.053827, 0.071045, 0.094792, 0.159458, 0.380804, 0.880768, 1.876150", \
+                            "0.065732, 0.092458, 0.123267, 0.188250, 0.409302, 0.909583, 1.905190", \
+                            "0.074488, 0.116757, 0.166220, 0.255461, 0.475547, 0.975646, 1.971270", \
+                            "0.075797, 0.143906, 0.225822, 0.375609, 0.627107, 1.124700, 2.119200", \
+                            "0.073827, 0.186845, 0.326189, 0.580922, 0.945950, 1.442280, 2.432140");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.016484, 0.033668, 0.073146, 0.160014, 0.301360, 0.552904, 1.055120", \
-                            "0.018285, 0.033682, 0.072553, 0.159794, 0.301366, 0.552902, 1.055120", \
-                            "0.029117, 0.041429, 0.075347, 0.159179, 0.301337, 0.552907, 1.055120", \
-                            "0.051305, 0.068869, 0.094830, 0.163274, 0.301176, 0.552904, 1.055120", \
-                            "0.095344, 0.124932, 0.152683, 0.191082, 0.299454, 0.552906, 1.055120", \
-                            "0.182170, 0.230048, 0.261833, 0.272993, 0.320472, 0.552861, 1.055120", \
-                            "0.343291, 0.402965, 0.430189, 0.424167, 0.426834, 0.571276, 1.055120");
+                    values ("0.023229, 0.042409, 0.078754, 0.208386, 0.517408, 1.017540, 1.970510", \
+                            "0.023024, 0.042243, 0.078430, 0.207922, 0.517245, 1.017540, 1.970510", \
+                            "0.029272, 0.044074, 0.078000, 0.207233, 0.517025, 1.017540, 1.970510", \
+                            "0.046222, 0.062204, 0.088345, 0.207145, 0.516661, 1.017540, 1.970510", \
+                            "0.076067, 0.101867, 0.135623, 0.232765, 0.515799, 1.017530, 1.970510", \
+                            "0.130381, 0.175586, 0.233986, 0.335162, 0.541041, 1.017470, 1.970510", \
+                            "0.236296, 0.318385, 0.421596, 0.560578, 0.659262, 1.017370, 1.970510");
                 }
             }
             timing () {
@@ -285,46 +285,46 @@ library (tolas__ss_100C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.169401, 0.202660, 0.246227, 0.332116, 0.501827, 0.838694, 1.509810", \
-                            "0.179078, 0.212613, 0.256551, 0.343054, 0.513529, 0.851070, 1.522550", \
-                            "0.199166, 0.232796, 0.276924, 0.363814, 0.534920, 0.873200, 1.545280", \
-                            "0.240250, 0.273663, 0.317618, 0.404371, 0.575533, 0.914098, 1.586530", \
-                            "0.322972, 0.355857, 0.399270, 0.485311, 0.655755, 0.993822, 1.666020", \
-                            "0.483800, 0.519712, 0.562669, 0.647301, 0.816064, 1.152570, 1.823590", \
-                            "0.734628, 0.789369, 0.853689, 0.962460, 1.137210, 1.470270, 2.138450");
+                    values ("0.098715, 0.132081, 0.175952, 0.262957, 0.436034, 0.781286, 1.470870", \
+                            "0.107548, 0.141072, 0.185148, 0.272386, 0.445676, 0.791051, 1.480700", \
+                            "0.126560, 0.160112, 0.204269, 0.291730, 0.465304, 0.810969, 1.500820", \
+                            "0.166315, 0.199538, 0.243511, 0.330927, 0.504659, 0.850577, 1.540650", \
+                            "0.246478, 0.280517, 0.323766, 0.410428, 0.583642, 0.929377, 1.619460", \
+                            "0.376080, 0.427024, 0.482522, 0.571840, 0.743071, 1.087250, 1.776390", \
+                            "0.572471, 0.649139, 0.733331, 0.867036, 1.065240, 1.405090, 2.090880");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.062283, 0.084332, 0.113525, 0.171671, 0.287524, 0.518551, 0.979777", \
-                            "0.062291, 0.084302, 0.113534, 0.171658, 0.287472, 0.518443, 0.979565", \
-                            "0.062285, 0.084315, 0.113523, 0.171642, 0.287436, 0.518371, 0.979422", \
-                            "0.062261, 0.084302, 0.113496, 0.171622, 0.287407, 0.518330, 0.979349", \
-                            "0.062223, 0.084263, 0.113475, 0.171584, 0.287374, 0.518298, 0.979303", \
-                            "0.076453, 0.092469, 0.116016, 0.171564, 0.287344, 0.518264, 0.979262", \
-                            "0.121272, 0.145260, 0.171265, 0.211894, 0.294305, 0.518234, 0.979222");
+                    values ("0.041763, 0.063337, 0.092104, 0.149710, 0.264895, 0.495112, 0.955327", \
+                            "0.041736, 0.063299, 0.092117, 0.149716, 0.264892, 0.495110, 0.955326", \
+                            "0.041718, 0.063343, 0.092120, 0.149719, 0.264893, 0.495111, 0.955324", \
+                            "0.041753, 0.063321, 0.092117, 0.149721, 0.264894, 0.495110, 0.955321", \
+                            "0.049977, 0.065253, 0.092114, 0.149720, 0.264890, 0.495108, 0.955316", \
+                            "0.077550, 0.095434, 0.113523, 0.153163, 0.264889, 0.495105, 0.955311", \
+                            "0.122046, 0.150358, 0.178430, 0.219237, 0.285226, 0.495099, 0.955305");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.061974, 0.085153, 0.117597, 0.182840, 0.312962, 0.572817, 1.092260", \
-                            "0.069954, 0.093256, 0.125850, 0.191253, 0.321484, 0.581410, 1.100890", \
-                            "0.086563, 0.110120, 0.142923, 0.208573, 0.339018, 0.599089, 1.118660", \
-                            "0.121542, 0.148085, 0.181395, 0.247500, 0.378359, 0.638737, 1.158500", \
-                            "0.182729, 0.222155, 0.263025, 0.330721, 0.462260, 0.723187, 1.243320", \
-                            "0.277917, 0.345399, 0.407763, 0.495676, 0.631783, 0.893672, 1.414480", \
-                            "0.423322, 0.536530, 0.640515, 0.779109, 0.961141, 1.233480, 1.755780");
+                    values ("0.048390, 0.066719, 0.095624, 0.176721, 0.415099, 0.913793, 1.908380", \
+                            "0.053581, 0.072020, 0.100985, 0.182082, 0.420593, 0.919450, 1.914130", \
+                            "0.063279, 0.082382, 0.111413, 0.192457, 0.431213, 0.930372, 1.925220", \
+                            "0.076729, 0.101899, 0.134950, 0.216135, 0.455248, 0.954950, 1.950130", \
+                            "0.091252, 0.130491, 0.178084, 0.274684, 0.514402, 1.015030, 2.010820", \
+                            "0.099419, 0.166568, 0.247812, 0.397024, 0.657177, 1.158970, 2.155590", \
+                            "0.101993, 0.219094, 0.363735, 0.620452, 0.965232, 1.472130, 2.469040");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.050712, 0.077900, 0.111792, 0.175816, 0.301656, 0.552902, 1.055120", \
-                            "0.050505, 0.077807, 0.111741, 0.175806, 0.301661, 0.552906, 1.055120", \
-                            "0.051017, 0.077856, 0.111741, 0.175814, 0.301662, 0.552906, 1.055120", \
-                            "0.061130, 0.082524, 0.112361, 0.175835, 0.301652, 0.552905, 1.055120", \
-                            "0.095597, 0.108335, 0.125882, 0.177408, 0.301656, 0.552906, 1.055120", \
-                            "0.171596, 0.175545, 0.178846, 0.203542, 0.304253, 0.552906, 1.055120", \
-                            "0.308424, 0.303498, 0.294821, 0.299699, 0.354390, 0.557234, 1.055120");
+                    values ("0.027746, 0.051691, 0.098334, 0.242904, 0.532016, 1.017590, 1.970510", \
+                            "0.027640, 0.051459, 0.097943, 0.242598, 0.531961, 1.017590, 1.970510", \
+                            "0.030042, 0.051856, 0.097391, 0.242027, 0.531849, 1.017590, 1.970510", \
+                            "0.040492, 0.061741, 0.102078, 0.241314, 0.531662, 1.017590, 1.970510", \
+                            "0.065081, 0.091625, 0.133353, 0.255600, 0.531266, 1.017590, 1.970510", \
+                            "0.115645, 0.159910, 0.218384, 0.328113, 0.543554, 1.017570, 1.970510", \
+                            "0.218107, 0.299319, 0.398310, 0.514060, 0.621487, 1.017770, 1.970510");
                 }
             }
             internal_power () {
@@ -332,24 +332,24 @@ library (tolas__ss_100C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.00988368, 0.00941826, 0.00870334, 0.00708867, 0.00356125, -0.0038048, -0.0187983", \
-                            "0.00976402, 0.00926713, 0.00854295, 0.00695709, 0.00350257, -0.00378159, -0.0187193", \
-                            "0.0097926, 0.00925775, 0.00850839, 0.00691226, 0.0034905, -0.00373191, -0.018608", \
-                            "0.0100224, 0.0094424, 0.00865166, 0.00701197, 0.00356591, -0.00364606, -0.0184936", \
-                            "0.0105543, 0.00991399, 0.00906006, 0.00733361, 0.00379881, -0.00347526, -0.018351", \
-                            "0.0114936, 0.0107761, 0.00983888, 0.00799039, 0.00430259, -0.00312035, -0.0181055", \
-                            "0.0128241, 0.012035, 0.0110182, 0.00904132, 0.00517226, -0.00246757, -0.0176542");
+                    values ("0.00638161, 0.00589913, 0.00516497, 0.00359036, 0.000338016, -0.0062493, -0.0194796", \
+                            "0.00624276, 0.00576448, 0.00505302, 0.00351423, 0.000294284, -0.00626459, -0.0194779", \
+                            "0.00617054, 0.00565969, 0.00494285, 0.00342803, 0.00024822, -0.00627394, -0.0194621", \
+                            "0.0062393, 0.0056781, 0.00492552, 0.00338846, 0.000220173, -0.0062748, -0.0194358", \
+                            "0.00653945, 0.00591436, 0.00510587, 0.00350355, 0.000285219, -0.00622704, -0.0193849", \
+                            "0.00719631, 0.00650149, 0.00561918, 0.00391552, 0.00058523, -0.00602369, -0.0192419", \
+                            "0.00835458, 0.00758188, 0.00661808, 0.00479166, 0.00129379, -0.0055007, -0.0188856");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("8.17818e-05, 0.000123383, 0.000152533, 0.000174031, 0.00018205, 0.000178486, 0.000164141", \
-                            "-5.86655e-06, 5.6085e-05, 9.99419e-05, 0.000138278, 0.000162113, 0.000167437, 0.000158634", \
-                            "-0.00011318, -3.79181e-05, 2.33327e-05, 8.35945e-05, 0.000127645, 0.000147667, 0.000148408", \
-                            "-0.000191727, -0.000125988, -6.22864e-05, 1.34541e-05, 7.88984e-05, 0.000118483, 0.000131856", \
-                            "-0.000136478, -0.000117526, -8.52361e-05, -2.94422e-05, 3.64711e-05, 8.80752e-05, 0.000113818", \
-                            "0.000224632, 0.000156576, 0.000111652, 8.06565e-05, 7.88331e-05, 9.76444e-05, 0.000112867", \
-                            "0.00110682, 0.000929652, 0.000773265, 0.000585042, 0.000405552, 0.000276287, 0.0002001");
+                    values ("0.000272558, 0.000257069, 0.000261822, 0.000267511, 0.000256837, 0.000225909, 0.000177803", \
+                            "0.000198867, 0.000199486, 0.000219681, 0.000240481, 0.000241277, 0.00021691, 0.000174024", \
+                            "0.000119068, 0.000127639, 0.00015985, 0.000197458, 0.000216016, 0.000202785, 0.000165698", \
+                            "8.10868e-05, 7.24422e-05, 0.000102858, 0.000149541, 0.000182024, 0.000183573, 0.000155868", \
+                            "0.00017412, 0.000116091, 0.000111563, 0.000134797, 0.000162113, 0.000168898, 0.000147058", \
+                            "0.000570669, 0.000426293, 0.000343897, 0.00027964, 0.00023797, 0.000205784, 0.000165699", \
+                            "0.00155158, 0.00127958, 0.00107353, 0.000844212, 0.000623309, 0.000439821, 0.000297743");
                 }
             }
             internal_power () {
@@ -357,24 +357,24 @@ library (tolas__ss_100C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0163061, 0.0156748, 0.0148059, 0.0130188, 0.00935902, 0.0019338, -0.0130363", \
-                            "0.0163101, 0.0157033, 0.0148654, 0.0131299, 0.00953165, 0.00215503, -0.0128007", \
-                            "0.0163733, 0.0157741, 0.0149529, 0.01325, 0.0097052, 0.00238816, -0.0125256", \
-                            "0.0165746, 0.0159617, 0.015129, 0.0134185, 0.00988094, 0.00258802, -0.0122995", \
-                            "0.0169997, 0.0163528, 0.0154839, 0.0137228, 0.0101327, 0.00280108, -0.0121046", \
-                            "0.0177142, 0.0170212, 0.0161008, 0.0142593, 0.0105653, 0.00312945, -0.0118607", \
-                            "0.018696, 0.0179587, 0.0169897, 0.0150658, 0.011249, 0.00365965, -0.0114772");
+                    values ("0.00871419, 0.00813392, 0.00733582, 0.00571078, 0.00242813, -0.00416508, -0.0173861", \
+                            "0.00863588, 0.00807366, 0.0072948, 0.00569317, 0.00243157, -0.00415012, -0.0173664", \
+                            "0.00859534, 0.0080394, 0.00727253, 0.00569232, 0.00245754, -0.00409678, -0.0172947", \
+                            "0.00865981, 0.00808573, 0.00731169, 0.0057376, 0.0025246, -0.00400254, -0.0171783", \
+                            "0.00892997, 0.00831667, 0.00750828, 0.00589854, 0.00266431, -0.00386302, -0.0170284", \
+                            "0.00954077, 0.00887527, 0.00800998, 0.00632086, 0.00299753, -0.00360594, -0.0168185", \
+                            "0.0106119, 0.00989279, 0.00896533, 0.00717217, 0.0037025, -0.00306963, -0.0164328");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.000252196, 0.000269502, 0.000279287, 0.000284127, 0.000281933, 0.000270741, 0.000253677", \
-                            "0.000196491, 0.000228066, 0.000248149, 0.000263874, 0.000270168, 0.000265264, 0.000251215", \
-                            "0.000111354, 0.000159386, 0.000194626, 0.000226729, 0.000247228, 0.000252612, 0.000244107", \
-                            "4.90983e-06, 6.30062e-05, 0.000111589, 0.000164187, 0.000206562, 0.000228206, 0.000231243", \
-                            "-8.18768e-05, -3.29056e-05, 1.64146e-05, 8.00062e-05, 0.000143285, 0.00018744, 0.000207656", \
-                            "-8.61161e-05, -6.37807e-05, -3.56857e-05, 1.08587e-05, 7.31027e-05, 0.000132631, 0.000171586", \
-                            "0.0001357, 0.000104151, 8.37954e-05, 7.0242e-05, 7.58481e-05, 0.000104597, 0.000139655");
+                    values ("0.000178229, 0.000178879, 0.000183863, 0.000183522, 0.000168786, 0.000135086, 8.56603e-05", \
+                            "0.000113889, 0.000132399, 0.000149555, 0.000162613, 0.000157173, 0.000128709, 8.27074e-05", \
+                            "2.43158e-05, 5.91412e-05, 9.38655e-05, 0.000124601, 0.000133699, 0.00011601, 7.67862e-05", \
+                            "-5.80697e-05, -2.53576e-05, 1.93817e-05, 6.81185e-05, 9.80662e-05, 9.60884e-05, 6.57037e-05", \
+                            "-7.70644e-05, -6.82813e-05, -3.74581e-05, 1.0087e-05, 5.33548e-05, 6.79415e-05, 5.02379e-05", \
+                            "0.000108637, 5.36953e-05, 3.52356e-05, 3.57223e-05, 4.99655e-05, 5.78636e-05, 4.2677e-05", \
+                            "0.000804258, 0.000617821, 0.000487477, 0.000357839, 0.000248903, 0.00016583, 9.81428e-05");
                 }
             }
         }

@@ -60,15 +60,15 @@ library (tolas__tt_025C_1v80) {
         index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
     }
     cell (tl_inv_1) {
-        area : 11.2608;
-        cell_leakage_power : 0.443091;
+        area : 16.8912;
+        cell_leakage_power : 0.305138;
         leakage_power () {
             when : "!A";
-            value : 0.629739;
+            value : 0.331704;
         }
         leakage_power () {
             when : "A";
-            value : 0.256443;
+            value : 0.278572;
         }
         pg_pin (PHI) {
             voltage_name : PHI;
@@ -87,9 +87,9 @@ library (tolas__tt_025C_1v80) {
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.004139;
-            rise_capacitance : 0.003890;
-            fall_capacitance : 0.004388;
+            capacitance : 0.002293;
+            rise_capacitance : 0.002202;
+            fall_capacitance : 0.002383;
         }
         pin (Y) {
             direction : output;
@@ -105,46 +105,46 @@ library (tolas__tt_025C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.103412, 0.139358, 0.185879, 0.276519, 0.454021, 0.804835, 1.503130", \
-                            "0.114138, 0.149914, 0.196439, 0.287326, 0.465258, 0.816559, 1.515150", \
-                            "0.136405, 0.171746, 0.217963, 0.308734, 0.486823, 0.838363, 1.537180", \
-                            "0.181420, 0.215876, 0.261474, 0.351601, 0.529303, 0.880769, 1.579630", \
-                            "0.271019, 0.304055, 0.348474, 0.437294, 0.613914, 0.964756, 1.663350", \
-                            "0.426000, 0.472065, 0.522450, 0.609191, 0.783491, 1.132680, 1.830300", \
-                            "0.666806, 0.738611, 0.817043, 0.940839, 1.125530, 1.470110, 2.164790");
+                    values ("0.067294, 0.102431, 0.148289, 0.238991, 0.419282, 0.779026, 1.497960", \
+                            "0.076817, 0.111854, 0.157829, 0.248759, 0.429337, 0.789331, 1.508410", \
+                            "0.097480, 0.132064, 0.177960, 0.269029, 0.449890, 0.810157, 1.529440", \
+                            "0.140564, 0.174229, 0.219623, 0.310409, 0.491277, 0.851714, 1.571190", \
+                            "0.219384, 0.260643, 0.304989, 0.394563, 0.574690, 0.934805, 1.654190", \
+                            "0.345831, 0.408739, 0.471685, 0.566007, 0.743420, 1.101810, 1.820260", \
+                            "0.548655, 0.644307, 0.741016, 0.884674, 1.086260, 1.438950, 2.153870");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.047810, 0.070396, 0.100743, 0.161730, 0.283991, 0.528733, 1.018310", \
-                            "0.047618, 0.070324, 0.100682, 0.161652, 0.283902, 0.528600, 1.018110", \
-                            "0.047289, 0.070100, 0.100552, 0.161576, 0.283838, 0.528530, 1.018020", \
-                            "0.046850, 0.069808, 0.100355, 0.161477, 0.283778, 0.528483, 1.017960", \
-                            "0.049905, 0.069603, 0.100201, 0.161370, 0.283714, 0.528439, 1.017920", \
-                            "0.078978, 0.094499, 0.111756, 0.161613, 0.283658, 0.528400, 1.017890", \
-                            "0.132264, 0.156479, 0.180950, 0.217146, 0.293167, 0.528369, 1.017850");
+                    values ("0.032058, 0.055020, 0.085617, 0.146780, 0.269134, 0.513864, 1.003340", \
+                            "0.032073, 0.055026, 0.085606, 0.146783, 0.269137, 0.513863, 1.003340", \
+                            "0.032125, 0.055031, 0.085607, 0.146781, 0.269133, 0.513865, 1.003340", \
+                            "0.033774, 0.055042, 0.085609, 0.146782, 0.269132, 0.513865, 1.003340", \
+                            "0.051826, 0.062559, 0.085980, 0.146796, 0.269135, 0.513861, 1.003340", \
+                            "0.084618, 0.100401, 0.115627, 0.151634, 0.269136, 0.513863, 1.003340", \
+                            "0.140448, 0.165921, 0.189740, 0.223568, 0.286593, 0.513861, 1.003340");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.036040, 0.052761, 0.074680, 0.118009, 0.204230, 0.376353, 0.720426", \
-                            "0.046717, 0.063634, 0.085720, 0.129196, 0.215524, 0.387707, 0.731807", \
-                            "0.070052, 0.086822, 0.109095, 0.152780, 0.239272, 0.411581, 0.755748", \
-                            "0.114247, 0.135021, 0.157083, 0.200955, 0.287679, 0.460159, 0.804441", \
-                            "0.186175, 0.222491, 0.253385, 0.298003, 0.384814, 0.557476, 0.901913", \
-                            "0.302413, 0.365151, 0.418396, 0.487807, 0.579546, 0.752095, 1.096630", \
-                            "0.489337, 0.594827, 0.686396, 0.806145, 0.954736, 1.142130, 1.486050");
+                    values ("0.026320, 0.038444, 0.059446, 0.132379, 0.325819, 0.708748, 1.471080", \
+                            "0.033684, 0.045875, 0.066780, 0.139640, 0.333262, 0.716301, 1.478690", \
+                            "0.044469, 0.061897, 0.083316, 0.155893, 0.349781, 0.733012, 1.495510", \
+                            "0.056719, 0.086166, 0.119797, 0.193712, 0.387882, 0.771385, 1.534040", \
+                            "0.067911, 0.119336, 0.180033, 0.281372, 0.475038, 0.858807, 1.621680", \
+                            "0.072453, 0.164869, 0.277624, 0.458154, 0.661586, 1.045080, 1.808010", \
+                            "0.065337, 0.234243, 0.445368, 0.758909, 1.043020, 1.424410, 2.186500");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.034115, 0.052491, 0.075229, 0.120028, 0.209580, 0.388621, 0.746684", \
-                            "0.033694, 0.052410, 0.075231, 0.120017, 0.209579, 0.388620, 0.746683", \
-                            "0.036979, 0.051955, 0.075169, 0.120031, 0.209575, 0.388625, 0.746684", \
-                            "0.054935, 0.058704, 0.075454, 0.120026, 0.209575, 0.388624, 0.746681", \
-                            "0.098936, 0.090240, 0.091834, 0.121891, 0.209578, 0.388619, 0.746685", \
-                            "0.176846, 0.158480, 0.152416, 0.157462, 0.214644, 0.388628, 0.746683", \
-                            "0.302321, 0.277215, 0.267877, 0.269808, 0.288731, 0.400180, 0.746681");
+                    values ("0.014797, 0.032522, 0.076957, 0.208773, 0.429014, 0.817972, 1.594860", \
+                            "0.016098, 0.032328, 0.076517, 0.208533, 0.429007, 0.817970, 1.594860", \
+                            "0.025366, 0.037624, 0.076968, 0.208136, 0.428995, 0.817971, 1.594860", \
+                            "0.043183, 0.061616, 0.092560, 0.209088, 0.428971, 0.817970, 1.594860", \
+                            "0.076831, 0.111320, 0.152445, 0.235285, 0.428725, 0.817971, 1.594860", \
+                            "0.141720, 0.209402, 0.283997, 0.325857, 0.433648, 0.817971, 1.594860", \
+                            "0.269925, 0.403412, 0.529040, 0.542416, 0.505927, 0.817816, 1.594860");
                 }
             }
             internal_power () {
@@ -152,46 +152,46 @@ library (tolas__tt_025C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0103919, 0.00976959, 0.00893892, 0.00725374, 0.00377951, -0.00337197, -0.0178821", \
-                            "0.0103984, 0.0097766, 0.00895042, 0.00728252, 0.00384322, -0.00326849, -0.0177579", \
-                            "0.0104301, 0.00981136, 0.00898639, 0.00732857, 0.00391141, -0.00317906, -0.0176518", \
-                            "0.0105365, 0.00992143, 0.00910136, 0.00744047, 0.00401341, -0.00307778, -0.0175474", \
-                            "0.0108265, 0.0101971, 0.00935612, 0.00765456, 0.00417547, -0.00295513, -0.0174449", \
-                            "0.0113558, 0.0106816, 0.00979148, 0.00801468, 0.00444308, -0.00276925, -0.017312", \
-                            "0.011991, 0.0112804, 0.0103467, 0.00850003, 0.00483284, -0.0024855, -0.0171145");
+                    values ("0.0054605, 0.0049997, 0.00429826, 0.00280295, -0.000280846, -0.00652187, -0.0190518", \
+                            "0.0053769, 0.00491352, 0.00422603, 0.00275776, -0.000298856, -0.00651594, -0.019032", \
+                            "0.00534486, 0.00485929, 0.00417145, 0.0027194, -0.000307157, -0.00649796, -0.0189942", \
+                            "0.00540001, 0.00488162, 0.00417552, 0.00271918, -0.000293157, -0.00646146, -0.0189385", \
+                            "0.00558948, 0.0050255, 0.00428372, 0.00279181, -0.000240499, -0.0064115, -0.018881", \
+                            "0.00599061, 0.00537062, 0.00457401, 0.00301521, -8.28013e-05, -0.00630259, -0.0188001", \
+                            "0.00666421, 0.00598431, 0.00512819, 0.00348109, 0.000274173, -0.00605019, -0.0186294");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-0.00028989, -0.000244488, -0.000222445, -0.000209269, -0.000205939, -0.000209621, -0.000217113", \
-                            "-0.000381445, -0.000310122, -0.000268464, -0.000237297, -0.000222976, -0.000218273, -0.000221587", \
-                            "-0.000507426, -0.000414849, -0.000348115, -0.00029057, -0.000253977, -0.000235653, -0.000230656", \
-                            "-0.000640512, -0.000544218, -0.000462384, -0.00037596, -0.000308442, -0.000266737, -0.000247426", \
-                            "-0.00073316, -0.000664022, -0.000589834, -0.000491224, -0.00039345, -0.000320736, -0.000277991", \
-                            "-0.000743548, -0.000715853, -0.000675475, -0.000602962, -0.000502293, -0.000402034, -0.000328586", \
-                            "-0.000617527, -0.000636971, -0.000644524, -0.000633145, -0.000582972, -0.000494717, -0.000401369");
+                    values ("-0.000330669, -0.000318421, -0.000300715, -0.000291621, -0.000295523, -0.000309022, -0.000327173", \
+                            "-0.000401536, -0.000368728, -0.000336198, -0.000314448, -0.00030772, -0.00031521, -0.000330823", \
+                            "-0.000487508, -0.0004429, -0.000392683, -0.000351069, -0.0003293, -0.000326966, -0.00033636", \
+                            "-0.000564846, -0.000526977, -0.000468847, -0.000407691, -0.000365264, -0.000347357, -0.000347403", \
+                            "-0.0005903, -0.000584579, -0.000541663, -0.000478518, -0.000418319, -0.000380915, -0.000366384", \
+                            "-0.000504142, -0.000550115, -0.000547485, -0.00051904, -0.000469901, -0.000422629, -0.000393131", \
+                            "-0.000201904, -0.00032224, -0.000384572, -0.000432736, -0.000450559, -0.000437778, -0.000413869");
                 }
             }
         }
     }
     cell (tl_nand2_1) {
-        area : 16.8912;
-        cell_leakage_power : 0.616697;
+        area : 24.3984;
+        cell_leakage_power : 0.505997;
         leakage_power () {
             when : "!A&!B";
-            value : 0.326729;
+            value : 0.252754;
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.904397;
+            value : 0.681862;
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.726062;
+            value : 0.547406;
         }
         leakage_power () {
             when : "A&B";
-            value : 0.5096;
+            value : 0.541965;
         }
         pg_pin (PHI) {
             voltage_name : PHI;
@@ -210,18 +210,18 @@ library (tolas__tt_025C_1v80) {
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.004188;
-            rise_capacitance : 0.003939;
-            fall_capacitance : 0.004437;
+            capacitance : 0.002484;
+            rise_capacitance : 0.002376;
+            fall_capacitance : 0.002592;
         }
         pin (B) {
             direction : input;
             related_power_pin : PHI;
             related_ground_pin : PHIB;
             input_voltage : tolas_input;
-            capacitance : 0.003821;
-            rise_capacitance : 0.003600;
-            fall_capacitance : 0.004041;
+            capacitance : 0.002380;
+            rise_capacitance : 0.002278;
+            fall_capacitance : 0.002483;
         }
         pin (Y) {
             direction : output;
@@ -237,46 +237,46 @@ library (tolas__tt_025C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.101860, 0.137749, 0.184370, 0.275277, 0.453087, 0.804205, 1.502670", \
-                            "0.111100, 0.146623, 0.193113, 0.284203, 0.462753, 0.814851, 1.514100", \
-                            "0.132194, 0.167214, 0.213393, 0.304407, 0.483287, 0.836028, 1.535960", \
-                            "0.176323, 0.210604, 0.256177, 0.346600, 0.525198, 0.878075, 1.578340", \
-                            "0.266250, 0.299083, 0.343448, 0.432494, 0.609917, 0.962118, 1.662160", \
-                            "0.422303, 0.468602, 0.519361, 0.606198, 0.780802, 1.130870, 1.829620", \
-                            "0.672798, 0.742341, 0.819259, 0.941806, 1.125910, 1.470500, 2.165510");
+                    values ("0.076197, 0.111383, 0.157256, 0.247597, 0.426737, 0.783827, 1.497130", \
+                            "0.085159, 0.120177, 0.166172, 0.256871, 0.436459, 0.793874, 1.507410", \
+                            "0.105394, 0.139901, 0.185674, 0.276451, 0.456412, 0.814288, 1.528160", \
+                            "0.148214, 0.181816, 0.227014, 0.317377, 0.497294, 0.855424, 1.569610", \
+                            "0.230595, 0.268566, 0.312406, 0.401512, 0.580563, 0.938336, 1.652510", \
+                            "0.364797, 0.422354, 0.481743, 0.573436, 0.749740, 1.105680, 1.818830", \
+                            "0.583395, 0.669655, 0.759900, 0.897257, 1.093810, 1.443960, 2.153360");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.049460, 0.072390, 0.102961, 0.164143, 0.286494, 0.531241, 1.020750", \
-                            "0.049433, 0.072397, 0.102973, 0.164150, 0.286493, 0.531238, 1.020730", \
-                            "0.049462, 0.072395, 0.102981, 0.164152, 0.286499, 0.531234, 1.020720", \
-                            "0.049443, 0.072397, 0.102966, 0.164140, 0.286491, 0.531229, 1.020710", \
-                            "0.054639, 0.072753, 0.102957, 0.164125, 0.286481, 0.531220, 1.020700", \
-                            "0.085523, 0.100061, 0.116299, 0.164711, 0.286470, 0.531207, 1.020690", \
-                            "0.138620, 0.161603, 0.185276, 0.220645, 0.296214, 0.531193, 1.020680");
+                    values ("0.037418, 0.060371, 0.090973, 0.152148, 0.274487, 0.519219, 1.008700", \
+                            "0.037497, 0.060378, 0.090975, 0.152134, 0.274488, 0.519220, 1.008700", \
+                            "0.037438, 0.060394, 0.090968, 0.152139, 0.274485, 0.519219, 1.008700", \
+                            "0.037955, 0.060370, 0.090973, 0.152138, 0.274490, 0.519220, 1.008700", \
+                            "0.054274, 0.065756, 0.091022, 0.152151, 0.274485, 0.519219, 1.008700", \
+                            "0.087615, 0.102622, 0.117550, 0.155961, 0.274488, 0.519218, 1.008700", \
+                            "0.143157, 0.167330, 0.190887, 0.224897, 0.290378, 0.519217, 1.008690");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.021049, 0.027699, 0.040819, 0.088781, 0.200810, 0.423297, 0.867170", \
-                            "0.029029, 0.036477, 0.049536, 0.097425, 0.209571, 0.432132, 0.876043", \
-                            "0.040241, 0.053241, 0.069476, 0.116913, 0.229187, 0.451844, 0.895813", \
-                            "0.055076, 0.078646, 0.107874, 0.159630, 0.271726, 0.494432, 0.938446", \
-                            "0.073163, 0.117088, 0.170856, 0.248463, 0.359316, 0.581760, 1.025690", \
-                            "0.093719, 0.176057, 0.274221, 0.401086, 0.536751, 0.757402, 1.200690", \
-                            "0.123782, 0.276244, 0.447098, 0.650379, 0.861163, 1.110810, 1.551310");
+                    values ("0.028375, 0.039875, 0.057871, 0.108943, 0.298329, 0.723108, 1.568080", \
+                            "0.034790, 0.046316, 0.064304, 0.115342, 0.304730, 0.729632, 1.574680", \
+                            "0.044279, 0.059822, 0.078424, 0.129302, 0.318643, 0.743741, 1.588890", \
+                            "0.053183, 0.077913, 0.106392, 0.161069, 0.350074, 0.775389, 1.620680", \
+                            "0.056467, 0.097222, 0.144747, 0.231087, 0.422888, 0.848093, 1.693410", \
+                            "0.043321, 0.112422, 0.195079, 0.347147, 0.585294, 1.008610, 1.853270", \
+                            "-0.003622, 0.116084, 0.264034, 0.538910, 0.910624, 1.343740, 2.185520");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.012833, 0.027734, 0.063262, 0.138654, 0.258707, 0.476059, 0.910425", \
-                            "0.016315, 0.028898, 0.062944, 0.138451, 0.258705, 0.476056, 0.910423", \
-                            "0.027766, 0.039100, 0.068178, 0.137923, 0.258686, 0.476060, 0.910425", \
-                            "0.050304, 0.068370, 0.090739, 0.144512, 0.258583, 0.476060, 0.910424", \
-                            "0.095110, 0.126887, 0.151503, 0.174457, 0.257780, 0.476055, 0.910424", \
-                            "0.183781, 0.239238, 0.268007, 0.260241, 0.282147, 0.476006, 0.910425", \
-                            "0.357357, 0.443433, 0.469012, 0.424842, 0.393275, 0.500123, 0.910423");
+                    values ("0.016882, 0.031574, 0.060495, 0.174082, 0.445512, 0.875021, 1.696390", \
+                            "0.017798, 0.031476, 0.060282, 0.173764, 0.445415, 0.875020, 1.696390", \
+                            "0.026082, 0.036523, 0.061419, 0.173227, 0.445256, 0.875021, 1.696390", \
+                            "0.042098, 0.057006, 0.077866, 0.176828, 0.444926, 0.875020, 1.696390", \
+                            "0.071425, 0.096555, 0.129852, 0.213105, 0.445722, 0.875018, 1.696390", \
+                            "0.125878, 0.171935, 0.232621, 0.333230, 0.484077, 0.874966, 1.696390", \
+                            "0.230540, 0.318756, 0.434029, 0.583209, 0.623924, 0.879989, 1.696390");
                 }
             }
             timing () {
@@ -285,46 +285,46 @@ library (tolas__tt_025C_1v80) {
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.168982, 0.203751, 0.249282, 0.338945, 0.515905, 0.866869, 1.565810", \
-                            "0.179248, 0.214256, 0.260134, 0.350420, 0.528217, 0.880004, 1.579520", \
-                            "0.200408, 0.235470, 0.281483, 0.372071, 0.550424, 0.902918, 1.603060", \
-                            "0.243644, 0.278486, 0.324316, 0.414764, 0.593158, 0.945904, 1.646380", \
-                            "0.330816, 0.365102, 0.410387, 0.500145, 0.677894, 1.030250, 1.730590", \
-                            "0.504335, 0.539370, 0.583513, 0.671682, 0.847714, 1.198630, 1.898000", \
-                            "0.794084, 0.847869, 0.910412, 1.015150, 1.189760, 1.536710, 2.233160");
+                    values ("0.098323, 0.132875, 0.178325, 0.268401, 0.447549, 0.804843, 1.518490", \
+                            "0.107808, 0.142512, 0.188172, 0.278537, 0.457961, 0.815458, 1.529240", \
+                            "0.128107, 0.162789, 0.208512, 0.299125, 0.478906, 0.836768, 1.550790", \
+                            "0.170337, 0.204686, 0.250233, 0.340790, 0.520774, 0.878979, 1.593330", \
+                            "0.256692, 0.290583, 0.335328, 0.425109, 0.604596, 0.962682, 1.677130", \
+                            "0.404654, 0.454246, 0.507599, 0.596490, 0.773801, 1.130360, 1.843950", \
+                            "0.642558, 0.718018, 0.799641, 0.927580, 1.117060, 1.468460, 2.178600");
                 }
                 rise_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.062489, 0.085927, 0.116979, 0.178778, 0.301938, 0.547639, 1.038280", \
-                            "0.062505, 0.085933, 0.116970, 0.178760, 0.301904, 0.547574, 1.038160", \
-                            "0.062486, 0.085936, 0.116960, 0.178745, 0.301891, 0.547546, 1.038100", \
-                            "0.062477, 0.085925, 0.116950, 0.178734, 0.301876, 0.547529, 1.038080", \
-                            "0.062469, 0.085889, 0.116938, 0.178720, 0.301866, 0.547517, 1.038060", \
-                            "0.073107, 0.090516, 0.117587, 0.178717, 0.301853, 0.547504, 1.038050", \
-                            "0.119751, 0.143082, 0.167812, 0.206316, 0.303587, 0.547492, 1.038030");
+                    values ("0.042306, 0.065302, 0.095978, 0.157295, 0.279890, 0.524925, 1.014780", \
+                            "0.042280, 0.065298, 0.095976, 0.157295, 0.279890, 0.524925, 1.014780", \
+                            "0.042273, 0.065302, 0.095961, 0.157309, 0.279893, 0.524924, 1.014780", \
+                            "0.042301, 0.065307, 0.095982, 0.157308, 0.279891, 0.524925, 1.014780", \
+                            "0.048230, 0.066056, 0.095980, 0.157304, 0.279892, 0.524924, 1.014780", \
+                            "0.077576, 0.094321, 0.111258, 0.158296, 0.279892, 0.524924, 1.014780", \
+                            "0.127088, 0.153988, 0.179808, 0.216570, 0.290445, 0.524922, 1.014770");
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.051875, 0.071929, 0.099749, 0.155459, 0.266538, 0.488413, 0.931956", \
-                            "0.060672, 0.080817, 0.108746, 0.164547, 0.275690, 0.497604, 0.941173", \
-                            "0.079655, 0.100076, 0.128178, 0.184163, 0.295452, 0.517458, 0.961082", \
-                            "0.118361, 0.142541, 0.171169, 0.227556, 0.339180, 0.561416, 1.005180", \
-                            "0.185432, 0.223170, 0.259529, 0.317744, 0.430028, 0.652737, 1.096800", \
-                            "0.291173, 0.358176, 0.416211, 0.494537, 0.611891, 0.835699, 1.280450", \
-                            "0.448906, 0.569593, 0.671592, 0.800935, 0.964082, 1.199640, 1.646390");
+                    values ("0.037007, 0.050843, 0.073109, 0.139203, 0.343724, 0.767488, 1.611920", \
+                            "0.042841, 0.056778, 0.079076, 0.145142, 0.349748, 0.773606, 1.618090", \
+                            "0.053221, 0.069067, 0.091560, 0.157622, 0.362400, 0.786462, 1.631060", \
+                            "0.067275, 0.089934, 0.118519, 0.186305, 0.391550, 0.816085, 1.660960", \
+                            "0.081335, 0.119577, 0.165466, 0.254909, 0.462061, 0.887717, 1.733250", \
+                            "0.085263, 0.153932, 0.237267, 0.389442, 0.624162, 1.051910, 1.898720", \
+                            "0.058850, 0.185031, 0.341520, 0.622366, 0.957736, 1.395440, 2.244410");
                 }
                 fall_transition (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.042628, 0.066029, 0.095030, 0.150053, 0.258789, 0.476056, 0.910425", \
-                            "0.042530, 0.066047, 0.095053, 0.150050, 0.258794, 0.476057, 0.910425", \
-                            "0.043890, 0.066167, 0.095057, 0.150047, 0.258796, 0.476055, 0.910424", \
-                            "0.055636, 0.071774, 0.095939, 0.150056, 0.258796, 0.476060, 0.910425", \
-                            "0.091495, 0.098336, 0.109472, 0.151774, 0.258792, 0.476060, 0.910424", \
-                            "0.169051, 0.164733, 0.160768, 0.177377, 0.261552, 0.476060, 0.910425", \
-                            "0.318614, 0.297685, 0.275445, 0.269831, 0.310683, 0.480807, 0.910425");
+                    values ("0.020438, 0.039135, 0.077716, 0.206167, 0.458128, 0.875033, 1.696390", \
+                            "0.020494, 0.039051, 0.077447, 0.205968, 0.458096, 0.875032, 1.696390", \
+                            "0.024629, 0.040844, 0.077417, 0.205584, 0.458029, 0.875033, 1.696390", \
+                            "0.035970, 0.053421, 0.085723, 0.206484, 0.457925, 0.875034, 1.696390", \
+                            "0.061315, 0.086593, 0.123875, 0.227509, 0.457527, 0.875033, 1.696390", \
+                            "0.111661, 0.157908, 0.218369, 0.314179, 0.474502, 0.875026, 1.696390", \
+                            "0.212066, 0.301580, 0.414470, 0.524459, 0.562802, 0.876034, 1.696390");
                 }
             }
             internal_power () {
@@ -332,24 +332,24 @@ library (tolas__tt_025C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.00935065, 0.00893346, 0.00827927, 0.00677382, 0.00342506, -0.00365514, -0.0181379", \
-                            "0.00925585, 0.00880436, 0.0081383, 0.00664869, 0.00336852, -0.0036233, -0.0180353", \
-                            "0.00928585, 0.00879735, 0.00810604, 0.00661139, 0.00336073, -0.00357367, -0.0179274", \
-                            "0.00948915, 0.00895851, 0.00822744, 0.00669283, 0.00342273, -0.00349798, -0.0178213", \
-                            "0.00995043, 0.0093589, 0.00856673, 0.00695004, 0.00360219, -0.00336605, -0.0177045", \
-                            "0.0107477, 0.0100802, 0.00920806, 0.00747563, 0.00398881, -0.00310291, -0.0175212", \
-                            "0.0118651, 0.0111265, 0.0101753, 0.00831871, 0.00466341, -0.00261658, -0.0171944");
+                    values ("0.00608077, 0.00562757, 0.00492437, 0.00339167, 0.000195149, -0.00630084, -0.0193693", \
+                            "0.00594179, 0.00547691, 0.00478998, 0.00329408, 0.000140949, -0.00632282, -0.0193693", \
+                            "0.00587463, 0.0053753, 0.0046756, 0.00319432, 7.98877e-05, -0.00634069, -0.019355", \
+                            "0.00591807, 0.00537729, 0.00464697, 0.00314726, 4.23661e-05, -0.00634797, -0.0193299", \
+                            "0.00613072, 0.00554078, 0.00476663, 0.00321784, 7.85629e-05, -0.00631861, -0.0192886", \
+                            "0.0066122, 0.00596135, 0.00512645, 0.00349867, 0.000275697, -0.006187, -0.0191936", \
+                            "0.00748313, 0.00676166, 0.00585642, 0.00412334, 0.000765004, -0.00583701, -0.0189584");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("-3.93708e-05, -2.30381e-06, 2.0895e-05, 3.87762e-05, 4.56936e-05, 4.49591e-05, 3.88881e-05", \
-                            "-0.000115892, -6.03526e-05, -2.14885e-05, 1.21149e-05, 2.99485e-05, 3.57377e-05, 3.3983e-05", \
-                            "-0.000223375, -0.00014869, -9.11623e-05, -3.66616e-05, 9.44768e-07, 2.04653e-05, 2.52636e-05", \
-                            "-0.000338248, -0.000258796, -0.000188937, -0.000110426, -4.73787e-05, -7.30098e-06, 1.04806e-05", \
-                            "-0.000403256, -0.000348669, -0.000286988, -0.0002036, -0.00011768, -5.25588e-05, -1.50114e-05", \
-                            "-0.000339517, -0.000335455, -0.000314303, -0.000264504, -0.000188299, -0.000109306, -5.13285e-05", \
-                            "-3.07179e-05, -9.83811e-05, -0.000143916, -0.000177639, -0.0001769, -0.000137216, -8.40339e-05");
+                    values ("0.00015034, 0.000109189, 0.000108509, 0.000113581, 0.000108893, 9.22459e-05, 6.87609e-05", \
+                            "8.83001e-05, 6.45073e-05, 7.64658e-05, 9.33822e-05, 9.78562e-05, 8.65494e-05, 6.57856e-05", \
+                            "1.07133e-05, -2.25246e-06, 2.43064e-05, 5.89178e-05, 7.65628e-05, 7.48663e-05, 5.87969e-05", \
+                            "-5.9806e-05, -7.5994e-05, -4.31058e-05, 8.34905e-06, 4.51694e-05, 5.59859e-05, 4.99971e-05", \
+                            "-7.84401e-05, -0.000121917, -0.000101795, -5.06035e-05, -2.34575e-07, 2.86438e-05, 3.41331e-05", \
+                            "3.67495e-05, -5.83889e-05, -7.97597e-05, -6.61406e-05, -3.17509e-05, 8.59689e-07, 1.62056e-05", \
+                            "0.000433999, 0.000253416, 0.000158056, 8.27079e-05, 3.78859e-05, 2.30085e-05, 2.02367e-05");
                 }
             }
             internal_power () {
@@ -357,24 +357,24 @@ library (tolas__tt_025C_1v80) {
                 rise_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.0156847, 0.0151007, 0.0142865, 0.0125903, 0.00907855, 0.00190282, -0.0126016", \
-                            "0.0156877, 0.0151257, 0.0143419, 0.0127013, 0.00926303, 0.00215696, -0.0123047", \
-                            "0.0157375, 0.0151808, 0.014409, 0.0127961, 0.00940753, 0.00236248, -0.0120491", \
-                            "0.0159132, 0.0153403, 0.0145567, 0.0129343, 0.00955036, 0.00252727, -0.0118566", \
-                            "0.0162758, 0.0156685, 0.0148479, 0.0131773, 0.00974622, 0.00269379, -0.0117002", \
-                            "0.0168726, 0.0162206, 0.01535, 0.0136034, 0.0100789, 0.00294006, -0.0115151", \
-                            "0.0176861, 0.0169912, 0.0160731, 0.0142459, 0.0106081, 0.00333648, -0.0112331");
+                    values ("0.00835922, 0.00779734, 0.00702028, 0.00542602, 0.00218837, -0.00432527, -0.017392", \
+                            "0.00827967, 0.007737, 0.00698012, 0.00541322, 0.00220329, -0.00429037, -0.0173452", \
+                            "0.00823525, 0.00769421, 0.00694894, 0.00540761, 0.0022326, -0.00422758, -0.0172606", \
+                            "0.00827339, 0.0077193, 0.00696903, 0.00543652, 0.00229031, -0.0041328, -0.0171329", \
+                            "0.00845843, 0.0078752, 0.00710011, 0.00554239, 0.0023852, -0.00402638, -0.0170052", \
+                            "0.00889784, 0.00826958, 0.00744757, 0.00582866, 0.00260721, -0.00385513, -0.0168597", \
+                            "0.00969697, 0.00901828, 0.00814017, 0.00643144, 0.00309209, -0.00349643, -0.0166047");
                 }
                 fall_power (energy_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
                     index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
-                    values ("0.000117316, 0.000132269, 0.000139509, 0.000143012, 0.00014146, 0.000136775, 0.000128191", \
-                            "7.78562e-05, 0.000101863, 0.00011826, 0.000129193, 0.000133252, 0.000132033, 0.000125463", \
-                            "1.35354e-05, 5.22676e-05, 7.9423e-05, 0.000103242, 0.000117416, 0.000123194, 0.000120697", \
-                            "-7.43292e-05, -2.45304e-05, 1.5382e-05, 5.65204e-05, 8.8003e-05, 0.000106134, 0.000111439", \
-                            "-0.000161006, -0.000113803, -6.83165e-05, -1.30303e-05, 3.85897e-05, 7.57633e-05, 9.43399e-05", \
-                            "-0.000223547, -0.000188109, -0.000151113, -9.71636e-05, -3.31799e-05, 2.48552e-05, 6.36275e-05", \
-                            "-0.000233111, -0.000215786, -0.000194619, -0.000159047, -0.00010605, -4.1767e-05, 1.58966e-05");
+                    values ("3.54922e-05, 2.51803e-05, 2.75212e-05, 2.86505e-05, 2.16755e-05, 3.23124e-06, -2.16741e-05", \
+                            "-1.18831e-05, -7.49076e-06, 4.24694e-06, 1.47631e-05, 1.29959e-05, -1.53151e-06, -2.44315e-05", \
+                            "-8.19867e-05, -6.18469e-05, -3.60407e-05, -1.11666e-05, -2.14931e-06, -9.89267e-06, -2.92985e-05", \
+                            "-0.000162201, -0.000137113, -9.91012e-05, -5.74412e-05, -3.09409e-05, -2.57713e-05, -3.65488e-05", \
+                            "-0.000226028, -0.000212229, -0.000174819, -0.000122659, -7.65343e-05, -5.31538e-05, -5.16639e-05", \
+                            "-0.000223446, -0.000238019, -0.00021954, -0.000179986, -0.000130852, -9.24803e-05, -7.54408e-05", \
+                            "-4.56739e-05, -0.000118973, -0.000146119, -0.000154727, -0.000142087, -0.000117441, -9.70791e-05");
                 }
             }
         }

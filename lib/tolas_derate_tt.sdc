@@ -2,10 +2,10 @@
 
 # OpenSTA's -rise and -fall name the arc's input edge, so the rising output of an inverting cell takes -fall
 set_timing_derate -late -cell_delay -rise 0.93 [get_lib_cells */tl_inv_1]
-set_timing_derate -late -cell_delay -fall 1.13 [get_lib_cells */tl_inv_1]
-set_timing_derate -early -cell_delay -rise 0.71 [get_lib_cells */tl_inv_1]
-set_timing_derate -early -cell_delay -fall 0.64 [get_lib_cells */tl_inv_1]
+set_timing_derate -late -cell_delay -fall 1.05 [get_lib_cells */tl_inv_1]
+set_timing_derate -early -cell_delay -rise 0.27 [get_lib_cells */tl_inv_1]
+set_timing_derate -early -cell_delay -fall 0.65 [get_lib_cells */tl_inv_1]
 set_timing_derate -late -cell_delay -rise 0.96 [get_lib_cells */tl_nand2_1]
-set_timing_derate -late -cell_delay -fall 1.07 [get_lib_cells */tl_nand2_1]
-set_timing_derate -early -cell_delay -rise 0.36 [get_lib_cells */tl_nand2_1]
-set_timing_derate -early -cell_delay -fall 0.68 [get_lib_cells */tl_nand2_1]
+set_timing_derate -late -cell_delay -fall 1.06 [get_lib_cells */tl_nand2_1]
+set_timing_derate -early -cell_delay -rise 0.22 [get_lib_cells */tl_nand2_1]
+set_timing_derate -early -cell_delay -fall 0.57 [get_lib_cells */tl_nand2_1]

@@ -162,19 +162,19 @@ proc quadWidth {places} {
 
 tcltest::test corners-layout-left-below "a wide cell below left sets the left side" -body {
     quadWidth {tl_inv_1/N tl_fill_1/N tl_fill_1/FS tl_fill_1/FS}
-} -result 3.22
+} -result 4.60
 
 tcltest::test corners-layout-left-above "a wide cell above left sets the left side" -body {
     quadWidth {tl_fill_1/N tl_fill_1/N tl_inv_1/S tl_fill_1/FS}
-} -result 3.22
+} -result 4.60
 
 tcltest::test corners-layout-right-below "a wide cell below right sets the right side" -body {
     quadWidth {tl_fill_1/N tl_inv_1/FN tl_fill_1/FS tl_fill_1/FS}
-} -result 3.22
+} -result 4.60
 
 tcltest::test corners-layout-right-above "a wide cell above right sets the right side" -body {
     quadWidth {tl_fill_1/N tl_fill_1/N tl_fill_1/FS tl_inv_1/FS}
-} -result 3.22
+} -result 4.60
 
 # Find the smallest gap between two quads of a table
 proc smallestGap {table} {
@@ -206,7 +206,7 @@ tcltest::test corners-layout-gap-wide-last "quads stay 10 um apart with the wide
 
 set checker [findQuad $table PHI {tl_inv_1/N tl_fill_1/N tl_fill_1/FS tl_inv_1/FS}]
 lassign [dict get $checker box] left bottom right top
-set junctionX [expr {$left + 2.76}]
+set junctionX [expr {$left + 4.14}]
 set junctionY [expr {$bottom + 4.08}]
 set checkerLine "quad [dict get $checker index]: PHI rail, lower-left tl_inv_1/N,"
 append checkerLine " lower-right tl_fill_1/N|tl_fill_1/FN, upper-left tl_fill_1/FS|tl_fill_1/S,"
@@ -448,7 +448,7 @@ case overhang-other-out "li 0.51 um past the cell's edge fails" \
 # Built and planted cells
 
 case built "every quad of the built row cells is clean" {} "corners: PASS, exit 0" \
-    {"64 windows, 44 distinct, 1921 quads" "1921 quads checked, 0 markers, 0 quads failing" "deck time *"}
+    {"64 windows, 48 distinct, 2592 quads" "2592 quads checked, 0 markers, 0 quads failing" "deck time *"}
 
 # Strip the implants from a copy of tl_fill_1
 proc plant {} {
@@ -585,6 +585,6 @@ tcltest::test corners-twelve-cells "twelve cells run as many quads as the four b
     set lines [variantRun twelve $twelveCases $twelveCells]
     puts "    run time [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     list [lsearch -inline -glob $lines "* windows, * distinct, * quads"] [lindex $lines end-1] [lindex $lines end]
-} -result {{192 windows, 44 distinct, 1921 quads} {corners: PASS} {exit 0}}
+} -result {{192 windows, 48 distinct, 2592 quads} {corners: PASS} {exit 0}}
 
 tcltest::cleanupTests

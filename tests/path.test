@@ -161,11 +161,11 @@ test path-deck-broken-route {a path whose pins do not follow one another fails} 
         [dict create start a stages {u1/A u2/B} end y]
 } -returnCodes error -result "path pin u2/B is on net b, not on n1"
 
-test path-sides-chain {in the chain block a[2] high holds c0_s6/A, which a[2] low lets switch with a[1]} -body {
+test path-sides-chain {in the chain block a[1] low and a[2] high let a[0] through, and a[2] low holds c0_s6/Y} -body {
     set sides [path::sides [path::readVerilog [dict get [path::inputs] netlist]] [path::route]]
     set state [join [lmap {port value} [dict get $sides state] {string cat $port = $value}]]
-    list $state [lsearch -inline -exact [dict get $sides report] "a\[3\]=0 a\[2\]=0 a\[0\]=0: c0_s6/A (n1\[6\]) switches with a\[1\]"]
-} -result {{a[3]=0 a[2]=1 a[0]=0} {a[3]=0 a[2]=0 a[0]=0: c0_s6/A (n1[6]) switches with a[1]}}
+    list $state [lsearch -inline -exact [dict get $sides report] "a\[3\]=0 a\[2\]=0 a\[1\]=0: c0_s6/Y holds"]
+} -result {{a[3]=0 a[2]=1 a[1]=0} {a[3]=0 a[2]=0 a[1]=0: c0_s6/Y holds}}
 
 # Chain block deck against its SPEF: the deck's capacitors on the path net n0[6], found through the deck's
 # resistors from the driver pin, must add up to the SPEF's total for the net
@@ -200,8 +200,10 @@ test path-chain-net-cap {the deck's capacitors on n0[6] add up to the SPEF's tot
     expr {abs($sum * 1e12 / $total - 1) < 0.01}
 } -result 1
 
-# Check
+# Check, on a recorded run of the path from a[1] to y[0], the block's longest before the cells were resized
 puts "path: check"
+set path::start {a[1]}
+set path::stages {c1_s0/A c1_s1/A c1_s2/A c0_s3/B c0_s4/A c0_s5/A c0_s6/B c0_s7/A}
 test path-late-equal {a late-derated delay equal to ngspice's worst run passes} -body {
     misses {dc 2.0 2ns 2.1 10ns 2.05} {dc 1.9 2ns 2.0 10ns 1.95} 2.1 1.9
 } -result {}

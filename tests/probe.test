@@ -66,7 +66,7 @@ test probe-rows-order {rows keep their order and fields} -body {
 # Drawn widths
 test probe-widths-drawn {the default widths are those of the cell's schematic} -body {
     probe::drawnWidths tl_inv_1 [file join $root cells tl_inv_1 tl_inv_1.spice]
-} -result {0.92 1.74 3.48}
+} -result {0.92 0.42 10.44}
 
 test probe-widths-missing {a schematic without D2 fails} -body {
     probe::drawnWidths tl_inv_1 [fakeOutput nod2.spice ".subckt tl_inv_1 A Y PHI PHIB VGND\nxpu Y A PHI PHI p w=0.92 l=0.15\nxpd Y A X VGND n w=1.74 l=0.15\n.ends\n"]
@@ -89,7 +89,7 @@ test probe-usage-cell {a cell with no probe is a usage error} -body {
 
 test probe-widths-nand2 {the NAND2's widths are those of its pull-up A, pull-down A and D2} -body {
     probe::drawnWidths tl_nand2_1 [file join $root cells tl_nand2_1 tl_nand2_1.spice]
-} -result {0.92 1.74 6.96}
+} -result {0.92 0.65 15.66}
 
 test probe-netlist-missing {the extracted mode without a netlist fails} -body {
     set env(TOLAS_PROBE_NETLIST) [file join $scratch none.spice]

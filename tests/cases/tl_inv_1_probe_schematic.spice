@@ -1,5 +1,5 @@
 * tl_inv_1 probe: the schematic with swept widths
-.param wp=0.92 wn=1.74 wd=3.48 w1=0.42
+.param wp=0.92 wn=0.42 wd=10.44 w1=0.42
 
 * one 2PASCL inverter stage, with drain and source areas of an unshared
 * contacted diffusion 0.29 um long, in place of the layout's own

@@ -1,5 +1,5 @@
 * tl_nand2_1 probe: the schematic with swept widths, and tl_inv_1 loads at their drawn widths
-.param wp=0.92 wn=1.74 wd=3.48 w1=0.42
+.param wp=0.92 wn=0.65 wd=15.66 w1=0.42
 
 * one 2PASCL NAND2 stage, with drain and source areas of an unshared
 * contacted diffusion 0.29 um long, in place of the layout's own
@@ -14,7 +14,7 @@ xd2 X X PHIB VGND sky130_fd_pr__nfet_01v8 w={wd} l=0.15 ad={wd*0.29} as={wd*0.29
 
 .subckt probe_load A Y PHI PHIB VGND
 xp Y A PHI PHI sky130_fd_pr__pfet_01v8 w=0.92 l=0.15 ad=0.2668 as=0.2668 pd=2.42 ps=2.42
-xn Y A X VGND sky130_fd_pr__nfet_01v8 w=1.74 l=0.15 ad=0.5046 as=0.5046 pd=4.06 ps=4.06
+xn Y A X VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd1 Y Y PHI VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2 X X PHIB VGND sky130_fd_pr__nfet_01v8 w=3.48 l=0.15 ad=1.0092 as=1.0092 pd=7.54 ps=7.54
+xd2 X X PHIB VGND sky130_fd_pr__nfet_01v8 w=10.44 l=0.15 ad=3.0276 as=3.0276 pd=21.46 ps=21.46
 .ends

@@ -1,0 +1,683 @@
+# Sizing runner
+
+source [file join [file dirname [file normalize [info script]]] .. .. .. char chain.tcl]
+
+namespace eval sizing {
+    variable root $::char::root
+    variable build [file join $root build sizing]
+    variable script [file normalize [info script]]
+
+    # Devices of a schematic point: name, drain, gate, source, body, type and the width that sets it
+    variable devices {
+        tl_inv_1 {
+            {xpu Y A PHI PHI pfet wp}
+            {xpd Y A X VGND nfet wn}
+            {xd1 Y Y PHI VGND nfet wd1}
+            {xd2 X X PHIB VGND nfet wd2}
+        }
+        tl_nand2_1 {
+            {xpa Y A PHI PHI pfet wp}
+            {xpb Y B PHI PHI pfet wp}
+            {xna Y A N1 VGND nfet wn}
+            {xnb N1 B X VGND nfet wn}
+            {xd1 Y Y PHI VGND nfet wd1}
+            {xd2 X X PHIB VGND nfet wd2}
+        }
+    }
+    variable widthNames {wp wn wd1 wd2}
+
+    # Each schematic device has an unshared contacted diffusion of this length on both sides
+    variable diffusion 0.29
+
+    # Kit twins, and the Tolas ports that take the kit's supply and body ports
+    variable twins {tl_inv_1 sky130_fd_sc_hd__inv_1 tl_nand2_1 sky130_fd_sc_hd__nand2_1}
+    variable kitPorts {VPWR PHI VPB PHI VGND VGND VNB VGND}
+    variable kitLibrary [file join sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+
+    # Chain of specification 6.3 and its measured stage
+    variable fanouts {4 4 4 4 4}
+    variable stage 3
+
+    # Energy: input frequency, load, input edges, and the window of whole periods of A
+    variable frequency 10e6
+    variable load 10e-15
+    variable vdd 1.8
+    variable inputEdge 0.1e-9
+    variable skipped 2
+    variable periods 2
+    variable energyStep 10e-12
+
+    # Supplies of each netlist kind as PHI and PHIB sources, at fc = 4 fx
+    variable clockSets {
+        symmetric {"sin(1.35 0.45 FC)" "sin(0.45 -0.45 FC)"}
+        unsymmetrical {"sin(1.59906 0.15 FC)" "sin(0.75 -0.75 FC)"}
+    }
+    variable kitSupplies {
+        static {1.8 0}
+    }
+
+    # Columns of the probe runner's output that the table joins: 7.1 at 100 MHz and the 6.1 static rows
+    variable probeColumns {sym_high_V sym_low_V unsym_high_V unsym_low_V static_high_V static_low_V}
+}
+
+# Give a cell's Tolas ports, inputs and output, refusing a cell with no sizing
+proc sizing::ports {cell} {
+    variable devices
+    if {![dict exists $devices $cell]} {
+        error "no sizing of $cell: cells are [join [dict keys $devices] {, }]"
+    }
+    return [chain::ports $cell]
+}
+
+# Split a width into its finger count and finger width: 6.96 is one finger, 4x1.74 four
+proc sizing::fingers {width} {
+    if {[regexp {^([0-9]+)x(.+)$} $width -> count each]} {
+        if {[scan $count %d] < 1} {
+            error "width '$width' has no fingers"
+        }
+    } else {
+        set count 1
+        set each $width
+    }
+    if {![liberty::finite $each] || $each <= 0} {
+        error "width '$width' is no positive number"
+    }
+    return [list $count $each]
+}
+
+# Give a width's total over its fingers
+proc sizing::total {width} {
+    lassign [fingers $width] count each
+    return [expr {$count * $each}]
+}
+
+# Write the schematic of a cell at the given widths, each finger with its own diffusion
+proc sizing::schematic {cell widths} {
+    variable devices
+    variable diffusion
+    lassign [ports $cell] ports
+    set text "* $cell schematic, [join [lmap {name width} $widths {list $name=$width}]]\n"
+    append text ".subckt $cell $ports\n"
+    foreach device [dict get $devices $cell] {
+        lassign $device name drain gate source body type widthName
+        lassign [fingers [dict get $widths $widthName]] count each
+        set area [format %.6g [expr {$each * $diffusion}]]
+        set perimeter [format %.6g [expr {2 * $each + 2 * $diffusion}]]
+        for {set finger 1} {$finger <= $count} {incr finger} {
+            set instance [expr {$count == 1 ? $name : "${name}_$finger"}]
+            append text "$instance $drain $gate $source $body sky130_fd_pr__${type}_01v8 w=$each l=0.15\
+                ad=$area as=$area pd=$perimeter ps=$perimeter\n"
+        }
+    }
+    append text ".ends\n"
+    return $text
+}
+
+# Check that a netlist holds the cell with its Tolas ports, and return its text
+proc sizing::extracted {cell path} {
+    lassign [ports $cell] ports
+    set text [char::readText $path "extracted netlist of $cell"]
+    set found [string toupper [char::ports $path $cell]]
+    if {$found ne $ports} {
+        error "$path: $cell has ports $found, expected $ports"
+    }
+    return $text
+}
+
+# Give the subcircuit of a kit cell from the kit's SPICE library: {ports text}
+proc sizing::kitCell {library name} {
+    set text ""
+    set ports ""
+    foreach line [split [char::readText $library "kit SPICE library"] \n] {
+        if {$ports eq "" && [regexp -nocase "^\\.subckt\\s+$name\\s+(.*)$" $line -> ports]} {
+            set text $line\n
+            continue
+        }
+        if {$text eq ""} {
+            continue
+        }
+        append text $line\n
+        if {[regexp -nocase {^\.ends} $line]} {
+            return [list [string toupper $ports] $text]
+        }
+    }
+    error "no subcircuit $name in $library"
+}
+
+# Wrap a cell's kit twin in a subcircuit of the cell's name and Tolas ports: the kit's VPWR and VPB go on PHI
+# and its VGND and VNB on VGND, so the chain and energy decks take it as they take the cell
+proc sizing::kit {cell} {
+    variable twins
+    variable kitPorts
+    variable kitLibrary
+    lassign [ports $cell] ports
+    if {![dict exists $twins $cell]} {
+        error "no kit twin of $cell"
+    }
+    set twin [dict get $twins $cell]
+    lassign [kitCell [file join $::env(PDK_ROOT) $kitLibrary] $twin] twinPorts text
+    set nets {}
+    foreach port $twinPorts {
+        if {[dict exists $kitPorts $port]} {
+            lappend nets [dict get $kitPorts $port]
+        } elseif {$port in $ports} {
+            lappend nets $port
+        } else {
+            error "$twin port $port has no Tolas port of $cell"
+        }
+    }
+    append text "\n* $twin with the Tolas ports of $cell\n"
+    append text ".subckt $cell $ports\nxtwin $nets $twin\n.ends\n"
+    return $text
+}
+
+# Parse a point from its words: CELL schematic CORNER WP WN WD1 WD2, CELL extracted CORNER ?NETLIST?
+# or CELL kit CORNER
+proc sizing::point {words} {
+    variable root
+    variable widthNames
+    lassign $words cell kind corner
+    ports $cell
+    if {![dict exists $char::corners $corner]} {
+        error "no corner '$corner': corners are [join [dict keys $char::corners] {, }]"
+    }
+    set point [dict create cell $cell kind $kind corner $corner]
+    set rest [lrange $words 3 end]
+    switch -- $kind {
+        schematic {
+            if {[llength $rest] != [llength $widthNames]} {
+                error "a schematic point takes [llength $widthNames] widths ([join $widthNames]), not '$rest'"
+            }
+            foreach name $widthNames width $rest {
+                fingers $width
+                dict set point widths $name $width
+            }
+        }
+        extracted {
+            if {[llength $rest] > 1} {
+                error "an extracted point takes one netlist, not '$rest'"
+            }
+            set path [expr {[llength $rest] ? [lindex $rest 0] : [file join $root build extracted $cell.spice]}]
+            dict set point netlist [file normalize $path]
+        }
+        kit {
+            if {[llength $rest]} {
+                error "a kit point takes no more words, not '$rest'"
+            }
+        }
+        default {
+            error "no netlist kind '$kind': kinds are schematic, extracted and kit"
+        }
+    }
+    return $point
+}
+
+# Name a point's run folder
+proc sizing::name {point} {
+    variable root
+    set name [dict get $point cell]-[dict get $point kind]
+    switch -- [dict get $point kind] {
+        schematic {
+            append name -[join [dict values [dict get $point widths]] -]
+        }
+        extracted {
+            set path [dict get $point netlist]
+            if {$path ne [file join $root build extracted [dict get $point cell].spice]} {
+                append name -[file rootname [file tail $path]]
+            }
+        }
+    }
+    return $name
+}
+
+# Give a point's run folder
+proc sizing::folder {point} {
+    variable build
+    return [file join $build [dict get $point corner] [name $point]]
+}
+
+# Give the netlist text of a point
+proc sizing::netlist {point} {
+    set cell [dict get $point cell]
+    switch -- [dict get $point kind] {
+        schematic {return [schematic $cell [dict get $point widths]]}
+        extracted {return [extracted $cell [dict get $point netlist]]}
+        kit {return [kit $cell]}
+    }
+}
+
+# Give the supply sets of a point: clock sets for Tolas netlists and the static 1.8 V for the kit
+proc sizing::supplies {point} {
+    variable clockSets
+    variable kitSupplies
+    return [expr {[dict get $point kind] eq "kit" ? $kitSupplies : $clockSets}]
+}
+
+# Give the energy window: {from to} in s
+proc sizing::window {} {
+    variable frequency
+    variable skipped
+    variable periods
+    return [list [expr {$skipped / $frequency}] [expr {($skipped + $periods) / $frequency}]]
+}
+
+# Write the energy deck: one copy of the cell on each supply set, the inputs of specification section 4, 10 fF
+# on the output, and the energy that the PHI and PHIB sources deliver over the window
+proc sizing::energyDeck {cell corner netlist supplies} {
+    variable frequency
+    variable load
+    variable vdd
+    variable inputEdge
+    variable periods
+    variable energyStep
+    lassign [ports $cell] ports inputs output
+    lassign [window] from to
+    set clock [format %g [expr {4 * $frequency}]]
+
+    set text "* energy of $cell at $corner, written by tests/cases/sizing/sizing.tcl\n"
+    append text [char::header $corner]
+    append text ".include $netlist\n"
+    append text "vvgnd vgnd 0 0\n"
+
+    # Drive input k at period 2^k / fx, each switching half a period after its start
+    set period [expr {1.0 / $frequency}]
+    foreach pin $inputs {
+        set half [expr {$period / 2}]
+        append text [format "v%s %s 0 pulse(0 %g %g %g %g %g %g)\n" [string tolower $pin] [string tolower $pin] \
+            $vdd $half $inputEdge $inputEdge [expr {$half - $inputEdge}] $period]
+        set period [expr {2 * $period}]
+    }
+
+    # Place one copy on each supply set
+    dict for {set sources} $supplies {
+        lassign $sources phi phib
+        append text "vphi_$set phi_$set 0 [string map [list FC $clock] $phi]\n"
+        append text "vphib_$set phib_$set 0 [string map [list FC $clock] $phib]\n"
+        set nets {}
+        foreach port $ports {
+            if {$port eq $output} {
+                lappend nets y_$set
+            } elseif {$port in {PHI PHIB}} {
+                lappend nets [string tolower $port]_$set
+            } else {
+                lappend nets [string tolower $port]
+            }
+        }
+        append text "x$set $nets $cell\n"
+        append text "cload_$set y_$set 0 [format %g $load]\n"
+    }
+    append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
+
+    append text ".control\nset num_threads=1\n"
+    append text [format "tran %g %.6e 0 %g\n" $energyStep $to $energyStep]
+    set index 0
+    dict for {set sources} $supplies {
+        append text "let p_$set = -v(phi_$set) * i(vphi_$set) - v(phib_$set) * i(vphib_$set)\n"
+        append text [format "meas tran e_%s integ p_%s from=%.6e to=%.6e\n" $set $set $from $to]
+        append text [format "meas tran low_%s min v(y_%s) from=%.6e to=%.6e\n" $set $set $from $to]
+        append text [format "meas tran high_%s max v(y_%s) from=%.6e to=%.6e\n" $set $set $from $to]
+        append text [format "echo \"== energy %d run=%s periods=%d from=%.6e to=%.6e energy=\$&e_%s\
+            low=\$&low_%s high=\$&high_%s\"\n" [incr index] $set $periods $from $to $set $set $set]
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Write a point's netlist and decks; return the make entries of its two decks
+proc sizing::prepare {point} {
+    variable fanouts
+    variable script
+    set folder [folder $point]
+    set cell [dict get $point cell]
+    set corner [dict get $point corner]
+    set netlist [file join $folder cell.spice]
+    char::writeText $netlist [netlist $point]
+
+    set chain [chain::make $cell A $fanouts]
+    lassign [chain::deck $corner [name $point] $chain $netlist] text
+    char::writeText [file join $folder chain deck.sp] $text
+    char::writeText [file join $folder energy deck.sp] [energyDeck $cell $corner $netlist [supplies $point]]
+
+    set count [dict size [supplies $point]]
+    return [list \
+        [file join $folder chain] "tclsh $script progress chain [file join $folder chain]" \
+        [file join $folder energy] "tclsh $script progress energy [file join $folder energy] $count"]
+}
+
+# Pick the worst of a run -> delay dictionary: {run delay}, the first of equal delays
+proc sizing::worst {runs} {
+    set worst {}
+    dict for {run delay} $runs {
+        if {![llength $worst] || $delay > [lindex $worst 1]} {
+            set worst [list $run $delay]
+        }
+    }
+    if {![llength $worst]} {
+        error "no runs to pick the worst of"
+    }
+    return $worst
+}
+
+# Read the measured stage's output edges of a chain log in ps: fall and rise, each run -> delay
+proc sizing::stageDelays {log} {
+    variable fanouts
+    variable stage
+    set delays [chain::spiceDelays $log [llength $fanouts]]
+    set edges {}
+    foreach first {rise fall} {
+        set output [chain::flip [chain::stageEdge $first $stage]]
+        dict for {run positions} [dict get $delays stages $first] {
+            dict set edges $output $run [expr {1e3 * [dict get $positions $stage]}]
+        }
+    }
+    return [dict create fall [dict get $edges fall] rise [dict get $edges rise]]
+}
+
+# Read an energy log: supply set -> energy per period of A in fJ, and the least and greatest output in V
+proc sizing::energies {log count} {
+    variable periods
+    lassign [window] from to
+    set energies {}
+    foreach record [char::records $log energy $count] {
+        if {[dict get $record periods] != $periods || abs([dict get $record from] - $from) > 1e-12
+                || abs([dict get $record to] - $to) > 1e-12} {
+            error [format "%s: energy %d is over %g periods from %g to %g s, expected %d from %g to %g s" $log \
+                [dict get $record index] [dict get $record periods] [dict get $record from] [dict get $record to] \
+                $periods $from $to]
+        }
+        dict set energies [dict get $record run] [dict create energy [expr {1e15 * [dict get $record energy] / $periods}] \
+            low [dict get $record low] high [dict get $record high]]
+    }
+    return $energies
+}
+
+# Sum the worst fall and rise and give their imbalance in percent
+proc sizing::balance {fall rise} {
+    return [list [expr {$fall + $rise}] [expr {100.0 * abs($rise - $fall) / min($rise, $fall)}]]
+}
+
+# Read a point's figures from its run folder
+proc sizing::measure {point} {
+    set folder [folder $point]
+    set edges [stageDelays [file join $folder chain ngspice.log]]
+    lassign [worst [dict get $edges fall]] fallRun fall
+    lassign [worst [dict get $edges rise]] riseRun rise
+    lassign [balance $fall $rise] sum imbalance
+    set energies [energies [file join $folder energy ngspice.log] [dict size [supplies $point]]]
+    return [dict merge $point [dict create edges $edges fall $fall fallRun $fallRun rise $rise riseRun $riseRun \
+        sum $sum imbalance $imbalance energies $energies]]
+}
+
+# Describe a point's netlist in a few words
+proc sizing::netlistText {result} {
+    switch -- [dict get $result kind] {
+        schematic {
+            return "schematic [join [lmap {name width} [dict get $result widths] {list $name=$width}]]"
+        }
+        extracted {
+            return "extracted [dict get $result netlist]"
+        }
+        kit {
+            variable twins
+            return "kit [dict get $twins [dict get $result cell]], timed at 1.2 V in the Tolas chain\
+                (the kit's own Liberty times at 0.9 V)"
+        }
+    }
+}
+
+# Describe energies and output swings in words
+proc sizing::energyText {energies} {
+    set parts {}
+    dict for {set figures} $energies {
+        lappend parts [format "%s %.2f fJ (Y %.2f to %.2f V)" $set [dict get $figures energy] \
+            [dict get $figures low] [dict get $figures high]]
+    }
+    return [join $parts {, }]
+}
+
+# Format one point's row
+proc sizing::row {result} {
+    set runs [lmap {run delay} [dict get $result edges fall] {format "%s %.0f" $run $delay}]
+    set line "sizing: [dict get $result cell] [dict get $result corner], [netlistText $result]:"
+    append line " stage 3 fall ([join $runs {, }]) ps,"
+    set runs [lmap {run delay} [dict get $result edges rise] {format "%s %.0f" $run $delay}]
+    append line " rise ([join $runs {, }]) ps,"
+    append line [format " worst fall %.0f ps (%s), worst rise %.0f ps (%s), sum %.0f ps, imbalance %.0f%%," \
+        [dict get $result fall] [dict get $result fallRun] [dict get $result rise] [dict get $result riseRun] \
+        [dict get $result sum] [dict get $result imbalance]]
+    append line " energy per period of A [energyText [dict get $result energies]]"
+    return $line
+}
+
+# Read a probe runner's output: {cell kind corner rows}, each row a column -> value dictionary
+proc sizing::probeRows {path} {
+    set lines [split [string trim [char::readText $path "probe output"]] \n]
+    if {![regexp {^probe: (\S+) (\S+) at (\S+),} [lindex $lines 0] -> cell kind corner]} {
+        error "$path: no 'probe: CELL KIND at CORNER' line first"
+    }
+    set header {}
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set line [string trim $line]
+        set fields [lmap field [lrange [split $line |] 1 end-1] {string trim $field}]
+        if {![string match |* $line] || ![llength $fields]} {
+            error "$path: unparsed line '$line'"
+        }
+        if {![llength $header]} {
+            foreach name {wp wn wd} {
+                if {$name ni $fields} {
+                    error "$path: no column $name"
+                }
+            }
+            set header $fields
+            continue
+        }
+        if {[string match ---* [lindex $fields 0]]} {
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$path: [llength $fields] columns in '$line', expected [llength $header]"
+        }
+        set row {}
+        foreach name $header value $fields {
+            if {![liberty::finite $value]} {
+                error "$path: $name is '$value', which is no number"
+            }
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        error "$path: no probe rows"
+    }
+    return [list $cell $kind $corner $rows]
+}
+
+# Give the D1 width that a cell's probe schematic holds
+proc sizing::probeD1 {cell} {
+    variable root
+    set path [file join $root tests cases ${cell}_probe_schematic.spice]
+    if {![regexp -line {^\.param\s.*\mw1=([0-9.]+)} [char::readText $path "probe schematic"] -> width]} {
+        error "no w1 in $path"
+    }
+    return $width
+}
+
+# Find the probe row of a schematic point: its 7.1 and 6.1 figures, or nothing. The probe draws every device
+# as one finger, so a point with fingers takes nothing.
+proc sizing::probeFigures {result probes} {
+    variable probeColumns
+    if {[dict get $result kind] ne "schematic"} {
+        return {}
+    }
+    set widths [dict get $result widths]
+    foreach width [dict values $widths] {
+        if {[lindex [fingers $width] 0] != 1} {
+            return {}
+        }
+    }
+    foreach probe $probes {
+        lassign $probe cell kind corner rows
+        if {$cell ne [dict get $result cell] || $kind ne "schematic" || $corner ne [dict get $result corner]
+                || abs([dict get $widths wd1] - [probeD1 $cell]) > 1e-6} {
+            continue
+        }
+        foreach row $rows {
+            set match 1
+            foreach {column name} {wp wp wn wn wd wd2} {
+                if {abs([dict get $row $column] - [dict get $widths $name]) > 1e-6} {
+                    set match 0
+                }
+            }
+            if {$match} {
+                return [dict filter $row script {column value} {expr {$column in $probeColumns}}]
+            }
+        }
+    }
+    return {}
+}
+
+# Tabulate points in Markdown, with the probe's figures where a probe row matches
+proc sizing::table {results {probes {}}} {
+    variable clockSets
+    variable kitSupplies
+    variable probeColumns
+    variable twins
+    set sets [concat [dict keys $clockSets] [dict keys $kitSupplies]]
+    set text "| cell | netlist | corner | wp | wn | wd1 | wd2 | fall dc / 2ns / 10ns (ps) | rise dc / 2ns / 10ns (ps) |\
+        worst fall (ps) | worst rise (ps) | sum (ps) | imbalance (%) |"
+    foreach set $sets {
+        append text " E $set (fJ) |"
+    }
+    set joined [expr {[llength $probes] > 0}]
+    if {$joined} {
+        append text " [join $probeColumns { | }] |"
+    }
+    append text "\n|[string repeat ---| [expr {13 + [llength $sets] + ($joined ? [llength $probeColumns] : 0)}]]\n"
+    foreach result $results {
+        set kind [dict get $result kind]
+        set widths [expr {$kind eq "schematic" ? [dict values [dict get $result widths]] : {- - - -}}]
+        set netlist [expr {$kind eq "kit" ? "kit [dict get $twins [dict get $result cell]]" : $kind}]
+        if {$kind eq "extracted"} {
+            set netlist "extracted [file tail [dict get $result netlist]]"
+        }
+        set fall [join [lmap delay [dict values [dict get $result edges fall]] {format %.0f $delay}] " / "]
+        set rise [join [lmap delay [dict values [dict get $result edges rise]] {format %.0f $delay}] " / "]
+        append text "| [dict get $result cell] | $netlist | [dict get $result corner] | [join $widths { | }] | $fall |\
+            $rise | [format "%.0f | %.0f | %.0f | %.0f" [dict get $result fall] [dict get $result rise] \
+            [dict get $result sum] [dict get $result imbalance]] |"
+        foreach set $sets {
+            if {[dict exists $result energies $set]} {
+                append text [format " %.2f |" [dict get $result energies $set energy]]
+            } else {
+                append text " - |"
+            }
+        }
+        if {$joined} {
+            set figures [probeFigures $result $probes]
+            foreach column $probeColumns {
+                if {[dict exists $figures $column]} {
+                    append text [format " %.3f |" [dict get $figures $column]]
+                } else {
+                    append text " - |"
+                }
+            }
+        }
+        append text \n
+    }
+    return $text
+}
+
+# Write every point's decks, run them with a number of parallel jobs, and read the figures
+proc sizing::run {points jobs} {
+    variable build
+    set decks {}
+    foreach point $points {
+        lappend decks {*}[prepare $point]
+    }
+    set makefile [file join $build decks-[pid].mk]
+    set count [char::writeMakefile $makefile "Sizing decks, written by tests/cases/sizing/sizing.tcl" $decks]
+    puts "sizing: [llength $points] points, $count ngspice runs on $jobs jobs"
+
+    # Name the makefile by process, so that two runs in one build folder keep apart, and remove it after the run
+    set failed [catch {exec make -f $makefile -j $jobs >@ stdout 2>@ stderr} message]
+    file delete $makefile
+    if {$failed} {
+        error "ngspice runs failed: $message"
+    }
+    return [lmap point $points {measure $point}]
+}
+
+# Print one deck's figures as make finishes it
+proc sizing::progress {kind folder {count 1}} {
+    set log [file join $folder ngspice.log]
+    if {$kind eq "chain"} {
+        set edges [stageDelays $log]
+        puts [format "sizing: %s, stage 3 worst fall %.0f ps, worst rise %.0f ps" $folder \
+            [lindex [worst [dict get $edges fall]] 1] [lindex [worst [dict get $edges rise]] 1]]
+    } else {
+        set energies [energies $log $count]
+        puts "sizing: $folder, energy per period of A [energyText $energies]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
+    set usage "usage: tclsh tests/cases/sizing/sizing.tcl ?-jobs N? ?-read? ?-probe PROBE_OUTPUT?... POINT...\n\
+        POINT is one word of \"CELL schematic CORNER WP WN WD1 WD2\", \"CELL extracted CORNER ?NETLIST?\"\
+        or \"CELL kit CORNER\", a width N fingers as NxW. -read reads the run folders of an earlier run."
+    if {[lindex $argv 0] eq "progress"} {
+        if {[catch {sizing::progress {*}[lrange $argv 1 end]} message]} {
+            puts stderr "sizing: $message"
+            exit 1
+        }
+        exit 0
+    }
+    set jobs 1
+    set readOnly 0
+    set probeFiles {}
+    set words {}
+    for {set index 0} {$index < [llength $argv]} {incr index} {
+        set word [lindex $argv $index]
+        if {$word eq "-jobs" && [string is integer -strict [lindex $argv $index+1]] && [lindex $argv $index+1] > 0} {
+            set jobs [lindex $argv [incr index]]
+        } elseif {$word eq "-read"} {
+            set readOnly 1
+        } elseif {$word eq "-probe" && $index + 1 < [llength $argv]} {
+            lappend probeFiles [lindex $argv [incr index]]
+        } elseif {[string match -* $word]} {
+            puts stderr $usage
+            exit 2
+        } else {
+            lappend words $word
+        }
+    }
+    if {![llength $words]} {
+        puts stderr $usage
+        exit 2
+    }
+    if {[catch {
+        set start [clock milliseconds]
+        set points [lmap word $words {sizing::point $word}]
+        set probes [lmap path $probeFiles {sizing::probeRows $path}]
+        if {$readOnly} {
+            set results [lmap point $points {sizing::measure $point}]
+        } else {
+            set results [sizing::run $points $jobs]
+        }
+        foreach result $results {
+            puts [sizing::row $result]
+        }
+        puts ""
+        puts -nonewline [sizing::table $results $probes]
+        puts ""
+        puts [format "sizing: %d points in %.0f s. Stage 3 of the 6.3 chain is timed at 1.2 V on every netlist,\
+            the kit twins included (the kit's own Liberty times at 0.9 V). The energy is delivered by PHI and PHIB,\
+            or by the kit's VPWR and VPB at a static 1.8 V, per period of A over %.0f to %.0f ns (one period of B\
+            for tl_nand2_1)." \
+            [llength $results] [expr {([clock milliseconds] - $start) / 1000.0}] \
+            {*}[lmap time [sizing::window] {expr {$time * 1e9}}]]
+    } message]} {
+        puts stderr "sizing: $message"
+        exit 1
+    }
+}

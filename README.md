@@ -11,8 +11,8 @@ The specification is doc/specification.md. Its limits are signoff/tolas.limits.t
 
 | cell | function | width (sites) | state |
 |---|---|---|---|
-| tl_inv_1 | Y = !A | 6 | drawn, characterised at tt and ss, through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met, 6.3 missed (42.0%, on signoff/pending) |
-| tl_nand2_1 | Y = !(A & B) | 9 | drawn, characterised at tt and ss (arcs from A and B), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met |
+| tl_inv_1 | Y = !A | 9 | drawn, characterised at tt and ss, through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met, 6.3 missed (99.4% at tt, on signoff/pending) |
+| tl_nand2_1 | Y = !(A & B) | 13 | drawn, characterised at tt and ss (arcs from A and B), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met |
 | tl_tap_1 | n-well to PHI, substrate to VGND | 1 | drawn, through the drawn and routed checks |
 | tl_fill_1 | rails, VGND track, n-well and implants | 1 | drawn, through the drawn and routed checks |
 
@@ -97,21 +97,22 @@ Read the derate file of the corner after the Liberty and the constraints:
 A real edge is not a straight ramp, and a stage that switched a few nanoseconds earlier starts from another state
 than one at rest, so each cell carries a late and an early derate for each output edge at each corner. They are
 fitted on extracted chains of the cell (see Characterising) and bound every stage of those chains in ngspice.
-These are the factors of commit 509bb63 (`make lib-update`), by output edge:
+These are the factors of the resized cells (`make lib-update`, in the commit that resized them), by output
+edge:
 
 | cell | output edge | late tt | early tt | late ss | early ss |
 |---|---|---|---|---|---|
-| tl_inv_1 | rise | 1.13 | 0.64 | 1.06 | 0.64 |
-| tl_inv_1 | fall | 0.93 | 0.71 | 0.93 | 0.72 |
-| tl_nand2_1 | rise | 1.07 | 0.68 | 1.04 | 0.67 |
-| tl_nand2_1 | fall | 0.96 | 0.36 | 0.95 | 0.39 |
+| tl_inv_1 | rise | 1.05 | 0.65 | 1.02 | 0.67 |
+| tl_inv_1 | fall | 0.93 | 0.27 | 0.92 | 0.37 |
+| tl_nand2_1 | rise | 1.06 | 0.58 | 1.06 | 0.61 |
+| tl_nand2_1 | fall | 0.95 | 0.30 | 0.96 | 0.42 |
 
 OpenSTA applies `-rise` and `-fall` by the arc's input edge, so the file writes an inverting cell's rise factor
 under `-fall`. A late derate below 1 means that the tables are pessimistic for that edge in every run. Every late
 derate must lie below 2.0, above which OpenSTA prints warning 469, and `make derate` fails on one that reaches
-it. The least ratios come from a run 2 ns after the opposite edge (tl_inv_1's rise, 0.64, at the first stage of
-a fanout-4 chain) and from a fanout-1 stage driven by a fanout-4 stage (tl_nand2_1's fall, 0.36), whose input
-OpenSTA takes as a ramp 1.5 times slower than the driver's output edge. The specify delays
+it. The least ratios of both falls (0.28 for tl_inv_1 and 0.31 for tl_nand2_1 at tt) come from a fanout-1 stage
+driven by a fanout-4 stage from the DC state, whose input OpenSTA takes as a ramp 1.5 times slower than the
+driver's output edge. The specify delays
 in the Verilog models are those of the tables, without derates. A gate-level simulation that needs derated
 delays reads the SDF, whose minimum delays carry the early derates and whose typical and maximum delays the late
 ones.
@@ -147,9 +148,9 @@ derate, and the least, rounded down and at most 1, is the early derate.
 It then checks chains that were not fitted (one stage, five stages, 1-1-4, the 5-stage fanout-4 chain of
 specification 6.3, and a tl_nand2_1 chain whose stages take A and B in turn), stage by stage and whole, in every
 run. A stage or path fails when its late-derated delay is below ngspice's or its early-derated delay above it,
-unless signoff/pending lists it, and a listed miss that no longer misses fails too. At commit 509bb63 every
-whole path was bounded, late-derated 1.7% to 62.6% above ngspice and early-derated 1.8% to 61.6% below it, and
-one stage missed at each corner (listed on signoff/pending). The chains are named CELL/PIN/SHAPE, and their decks
+unless signoff/pending lists it, and a listed miss that no longer misses fails too. With the resized cells every
+whole path is bounded, late-derated 0.3% to 47.7% above ngspice and early-derated 19.5% to 70.5% below it, and
+one stage misses at tt by 0.1 ps (listed on signoff/pending). The chains are named CELL/PIN/SHAPE, and their decks
 and OpenSTA runs sit under build/derate/CORNER/CELL/PIN/SHAPE/, with every stage ratio in build/derate/stages.md
 and every path in build/derate/paths.md.
 
@@ -199,7 +200,7 @@ tt. It prints all of these figures at both corners (CELL is the cell name withou
 | CELL_fall_dc_ps, CELL_fall_2ns_ps, CELL_fall_10ns_ps | stage 3 fall from the DC point, and 2 ns and 10 ns after a rise |
 | CELL_rise_ps, CELL_fall_ps | tr and tf, the worst of the three runs of each edge |
 
-The deck runs one transient to 15 ns at a 5 ps maximum step. Stage 3 of the 10 ns chains crosses about 1.3 ns
+The deck runs one transient to 15 ns at a 5 ps maximum step. Stage 3 of the 10 ns chains crosses about 1 ns
 after its source edge at tt and at ss. The control block sets num_threads=1, because ngspice ignores
 OMP_NUM_THREADS and otherwise runs the transient on two threads.
 
@@ -239,8 +240,8 @@ reaches more than 0.23 um past its edge, or any other layer more than 0.5 um. At
 junction only the distinct windows are kept, and one quad of whole cells is placed for each combination of them,
 with one cell and orientation standing in for each window. The kit's KLayout deck is run over the quads, and a
 failing quad names every cell and orientation that shares each of its windows, because the error holds for all of
-them. The four cells give 44 distinct windows of 64 and 1921 quads, which the deck checks in about 35 s on two
-cores, and twelve renamed copies of them give the same 1921 quads. tests/corners.test runs the check on the built
+them. The four cells give 48 distinct windows of 64 and 2592 quads, which the deck checks in about 50 s on two
+cores, and twelve renamed copies of them give the same 2592 quads. tests/corners.test runs the check on the built
 cells and on planted copies.
 
 The side that two cells share in one row is checked in full only where both cells stand in for their windows,

@@ -39,14 +39,15 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - In the 6.3 fixture a 0.42 um pull-up rises three times slower than the fall, because the driver's low keeps
        the pull-down partly on.
      - tl_inv_1 was sized on the first 6.3 fixture, first on the schematic and then on its extracted netlist, and
-       is drawn with a 0.92 um pull-up, a 1.74 um pull-down and a 3.48 um D2. The sizing probe read 0.02% imbalance
+       was drawn with a 0.92 um pull-up, a 1.74 um pull-down and a 3.48 um D2. The sizing probe read 0.02% imbalance
        at tt from the settled state, but the signed-off bench read 6.32%. The revised 6.3 times the cell as stage 3
-       of its own fanout-4 chain, where the drawn cell misses, and the resizing step of the order of work takes it
-       up.
+       of its own fanout-4 chain. The chain resizing (reports/tl_inv_1_sizing.md) drew it with a 0.92 um pull-up,
+       a 0.42 um pull-down and a 10.44 um D2, which cut the chain sum from 1244 to 808 ps, and found no point that
+       balances the edges and meets 7.1 at 100 MHz and ss. 7.1 binds, and 6.3 stays a listed miss.
      - Row inv_1_rise_fall in benches/static.sp. Before the block-timing revision its fixture read 334.7 ps rise
        and 355.8 ps fall at tt, 6.32%, met. The revised chain reads a worst rise of 715.0 ps (from the DC state)
-       and a worst fall of 503.5 ps (10 ns after a rise) at tt, 42.0%, listed on signoff/pending. Row
-       buf_2_rise_fall: tl_buf_2 is not drawn yet.
+       and a worst fall of 503.5 ps (10 ns after a rise) at tt, 42.0%. The resized cell reads 516.0 ps and
+       258.8 ps, 99.4%, listed on signoff/pending. Row buf_2_rise_fall: tl_buf_2 is not drawn yet.
    * - R4
      - serious
      - The output low keeps decaying through D2, so a rise from the settled low is 48% slower than one 6 ns after
@@ -154,7 +155,7 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - Every row cell carries nsdm below and psdm above y = 2.38 um over its whole width (tl_fill_1 from mask
        hints). tl_tap_1 keeps its tap implants in islands 0.38 um clear of its top and bottom edges and of the
        band of the same implant, so the bands run unbroken across it. The README describes the rule.
-     - check/corners.py with tests/corners.test: 1921 quads of the 44 distinct corner windows of the four row
+     - check/corners.py with tests/corners.test: 2592 quads of the 48 distinct corner windows of the four row
        cells in all four orientations, both rails, no marker. The fill before the fix failed 72 of the old check's
        1024 quads with the three other cells, and a tl_fill_1 stripped of its implants fails, in every
        orientation, where tl_inv_1 meets tl_inv_1 corner to corner beside it. signoff routed on the chain block:
@@ -287,7 +288,8 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        built from the distinct windows alone, with whole cells standing in for each window.
      - tests/corners.test: a copy that differs from tl_inv_1 in one corner is caught and named, an li box that
        fails only where an N cell meets an FN one (17 quads, which the old pairing passed), twelve renamed cells
-       in 1921 quads (34 to 37 s on two cores), and the stripped tl_fill_1. Pending row brief:abutment:sides.
+       in 1921 quads (34 to 37 s on two cores; 2592 quads and about 50 s with the resized cells), and the stripped
+       tl_fill_1. Pending row brief:abutment:sides.
    * - W1
      - serious
      - The routed block was timed with estimate_parasitics, which in this OpenROAD build annotated no driver of
@@ -308,14 +310,14 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        path-deck-threads and the bench writer's tests.
    * - W3
      - moderate
-     - The longest routed path of the chain block (a[1] to y[0]) is bounded by its derated delays at tt and ss,
-       but eight of its stages run up to 4.5% slower in ngspice than late-derated in OpenSTA, five of them
-       falling tl_inv_1 outputs, whose late derate is 0.93.
+     - The longest routed path of the chain block is bounded by its derated delays at tt and ss, but single stages
+       run slower in ngspice than late-derated in OpenSTA: eight of the path from a[1] by up to 4.5% before the
+       resizing, and four of the path from a[0] after it (c0_s5 falling by 6.3% at tt and 15.6% at ss). Most are
+       falling tl_inv_1 outputs (five of the eight before, all four after), whose late derate is 0.92 to 0.93.
      - None yet. The derates are fitted on unwired chains, and the routed stages see wire loads and the history
-       of a whole block. The stages are listed on signoff/pending for the resizing of tl_inv_1, after which the
-       derates are fitted again.
-     - make path: every path bound at both corners (late pessimism 5.8 to 8.1%, early 22.9 to 26.5%); the
-       stage table of reports/first_block.md.
+       of a whole block. The stages are listed on signoff/pending.
+     - make path: every path bound at both corners (after the resizing, late pessimism 8.6 to 25.3%, early 26.1
+       to 38.6%); the stage table of reports/first_block.md.
 
 Lesser notes
 ------------
@@ -323,9 +325,10 @@ Lesser notes
 The first review also sent these notes to the designers. Each is answered as follows.
 
 - tl_nand2_1's unsymmetrical low at 100 MHz read 0.651 to 0.654 V before parasitics, and tl_inv_1's 0.604 to
-  0.635 V. Both cells were sized on their extracted netlists. tl_nand2_1 has a 6.96 um D2 in four fingers and
-  reads 0.654 V at tt and 0.649 V at ss extracted, and tl_inv_1 reads 0.659 and 0.654 V
-  (reports/tl_nand2_1_sizing.md, reports/tl_inv_1_sizing.md). The rows of 7.1 wait for the swing benches.
+  0.635 V. Both cells were sized on their extracted netlists, and again on the 6.3 chain. tl_nand2_1 now has
+  0.65 um pull-downs and a 15.66 um D2 in nine fingers and reads 0.658 V at tt and 0.666 V at ss extracted, and
+  tl_inv_1, with a 0.42 um pull-down and a 10.44 um D2, reads 0.660 and 0.700 V (reports/tl_nand2_1_sizing.md,
+  reports/tl_inv_1_sizing.md). The rows of 7.1 wait for the swing benches.
 - The D2-cut fault also breaks LVS, so its entry had to be tried at once. tests/faults/tl_inv_1_d2_cut.patch is
   caught by signoff's faults check in logic:tl_inv_1/tt/verilog/Y.
 - tl_row_demo needs a way through signoff's logic and liberty checks. It is not built yet (step 8 of the order

@@ -97,20 +97,19 @@ Read the derate file of the corner after the Liberty and the constraints:
 A real edge is not a straight ramp, and a stage that switched a few nanoseconds earlier starts from another state
 than one at rest, so each cell carries a late and an early derate for each output edge at each corner. They are
 fitted on extracted chains of the cell (see Characterising) and bound every stage of those chains in ngspice.
-These are the factors of the resized cells (`make lib-update`, in the commit that resized them), by output
-edge:
+These are the factors of commit 7f6a698 (`make lib-update`), by output edge:
 
 | cell | output edge | late tt | early tt | late ss | early ss |
 |---|---|---|---|---|---|
 | tl_inv_1 | rise | 1.05 | 0.65 | 1.02 | 0.67 |
 | tl_inv_1 | fall | 0.93 | 0.27 | 0.92 | 0.37 |
-| tl_nand2_1 | rise | 1.06 | 0.58 | 1.06 | 0.61 |
-| tl_nand2_1 | fall | 0.95 | 0.30 | 0.96 | 0.42 |
+| tl_nand2_1 | rise | 1.06 | 0.57 | 1.04 | 0.61 |
+| tl_nand2_1 | fall | 0.96 | 0.22 | 0.95 | 0.37 |
 
 OpenSTA applies `-rise` and `-fall` by the arc's input edge, so the file writes an inverting cell's rise factor
 under `-fall`. A late derate below 1 means that the tables are pessimistic for that edge in every run. Every late
 derate must lie below 2.0, above which OpenSTA prints warning 469, and `make derate` fails on one that reaches
-it. The least ratios of both falls (0.28 for tl_inv_1 and 0.31 for tl_nand2_1 at tt) come from a fanout-1 stage
+it. The least ratios of both falls (0.28 for tl_inv_1 and 0.23 for tl_nand2_1 at tt) come from a fanout-1 stage
 driven by a fanout-4 stage from the DC state, whose input OpenSTA takes as a ramp 1.5 times slower than the
 driver's output edge. The specify delays
 in the Verilog models are those of the tables, without derates. A gate-level simulation that needs derated
@@ -133,8 +132,8 @@ levels and the maximum step is 5 ps. The levels come from the [library] table of
 characteriser stops on an input without levels, on levels outside 0 to 1.8 V, and on a point whose input or
 output never crosses its threshold. Input capacitance is the charge over the 1.2 V swing at 40 ps and 4 fF.
 Leakage is the power of every source, inputs included, at the DC operating point of every input state with the
-inputs at their levels, which is the in-block figure (630 pW for tl_inv_1 with A low at tt, against 10 pW from
-a 0 V input). Internal energy is the supply energy of the edge less leakage and, on a rising output, C Vdd^2.
+inputs at their levels, which is the in-block figure (332 pW for the resized tl_inv_1 with A low at tt, where
+the drawn cell before read 630 pW, against 10 pW from a 0 V input). Internal energy is the supply energy of the edge less leakage and, on a rising output, C Vdd^2.
 The load is charged from the low level, not from 0 V, so rise energy is negative at large loads.
 
 `make derate` runs chains of each extracted logic cell in ngspice at fanouts of 1 and 4, and alternating 1 and
@@ -148,9 +147,9 @@ derate, and the least, rounded down and at most 1, is the early derate.
 It then checks chains that were not fitted (one stage, five stages, 1-1-4, the 5-stage fanout-4 chain of
 specification 6.3, and a tl_nand2_1 chain whose stages take A and B in turn), stage by stage and whole, in every
 run. A stage or path fails when its late-derated delay is below ngspice's or its early-derated delay above it,
-unless signoff/pending lists it, and a listed miss that no longer misses fails too. With the resized cells every
-whole path is bounded, late-derated 0.3% to 47.7% above ngspice and early-derated 19.5% to 70.5% below it, and
-one stage misses at tt by 0.1 ps (listed on signoff/pending). The chains are named CELL/PIN/SHAPE, and their decks
+unless signoff/pending lists it, and a listed miss that no longer misses fails too. At commit 7f6a698 every stage
+and every whole path is bounded, the paths late-derated 0.9% to 50.1% above ngspice and early-derated 19.5% to
+76.8% below it. The chains are named CELL/PIN/SHAPE, and their decks
 and OpenSTA runs sit under build/derate/CORNER/CELL/PIN/SHAPE/, with every stage ratio in build/derate/stages.md
 and every path in build/derate/paths.md.
 
@@ -539,6 +538,6 @@ constraints when it times the block, and check/tapgap.tcl judges the taps after 
 | lib/ | Liberty of each corner and the derates |
 | flow/ | the OpenROAD flow (flow.tcl, pdn.tcl, tracks.tcl, timing.tcl, sdf.tcl) and one folder per block |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tcltest files and all.tcl, with written inputs in cases/ and fault patches in faults/ |
+| tests/ | tcltest files and all.tcl, with written inputs in cases/ (among them the probe and sizing runners) and fault patches in faults/ |
 | reports/ | short reports, each naming the command and commit that made it, such as the sizing of each cell |
 | doc/ | the specification and the design review table (design_review.rst) |

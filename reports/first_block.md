@@ -82,16 +82,23 @@ uses of tl_fill_1, tl_inv_1, tl_nand2_1 and tl_tap_1 as now drawn, LVS with 144 
 violation in Magic or KLayout (456 routed instances). The worst slack at tt with the derates is 7.08 ns
 (flow.log).
 
+At commit 7f6a698 tl_inv_1 is nine sites wide and tl_nand2_1 thirteen. The same die then holds 405.39 um2 of
+inverters and 195.19 um2 of NAND gates, 50% of the core, with 294 fill cells and 26 taps (352 instances). The
+flow routed it with no violation, and `signoff run signoff/tolas.toml` in the working tree of that commit passed
+the routed check with 7 of 7 items (LVS with 144 devices matching, no violation in Magic or KLayout). The wires
+come from OpenRCX, and the worst slack at tt with the derates is 8.19 ns (flow.log).
+
 ## Longest routed path against ngspice
 
-OpenSTA's longest path through the routed block runs from a[1] to y[0] through eight inverting stages, so a
-rising a[1] gives a rising y[0]. It leaves chain 1 after its third stage on the B input of c0_s3 and enters
-c0_s6 on B.
+With the resized cells of commit 7f6a698 (tl_inv_1 at 9 sites, tl_nand2_1 at 13), OpenSTA's longest path through
+the routed block runs from a[0] to y[0] along chain 0, through eight inverting stages, so a rising a[0] gives a
+rising y[0]. It enters c0_s3 on A and c0_s6 on B. Before the resizing it ran from a[1] and left chain 1 on the B
+input of c0_s3.
 
 | stage | instance | input pin | cell |
 |---|---|---|---|
-| 1 to 3 | c1_s0, c1_s1, c1_s2 | A | tl_inv_1 |
-| 4 | c0_s3 | B | tl_nand2_1 |
+| 1 to 3 | c0_s0, c0_s1, c0_s2 | A | tl_inv_1 |
+| 4 | c0_s3 | A | tl_nand2_1 |
 | 5, 6 | c0_s4, c0_s5 | A | tl_inv_1 |
 | 7 | c0_s6 | B | tl_nand2_1 |
 | 8 | c0_s7 | A | tl_inv_1 |
@@ -111,14 +118,14 @@ the flow is newer than chain.def.
 ### Deck
 
 The deck holds the whole block at the corner. Each of the 32 logic instances is its extracted netlist from
-`signoff extract`, and the 36 nets are their SPEF networks, 81 ground caps and 49 resistors in all. The 51
-nonzero coupling caps sit between the nodes of their two nets, once each, although the SPEF lists each under
-both nets, and the 17 couplings of 0 F are left out. Instance pins in the SPEF become the instance's ports. Each output y[i] drives one extracted tl_inv_1,
-which the constraints' 4 fF load stands for. PHI is at 1.8 V, and PHIB and VGND are at 0 V.
+`signoff extract`, and the 36 nets are their SPEF networks, 83 ground caps and 51 resistors in all at commit
+7f6a698. Each nonzero coupling cap sits between the nodes of its two nets once, although the SPEF lists it under
+both nets, and couplings of 0 F are left out. Instance pins in the SPEF become the instance's ports. Each output
+y[i] drives one extracted tl_inv_1, which the constraints' 4 fF load stands for. PHI is at 1.8 V, and PHIB and VGND are at 0 V.
 
-a[1] is driven by a straight ramp from 0.6 to 1.8 V over 133 ps, the levels of signoff/tolas.toml. It crosses
+a[0] is driven by a straight ramp from 0.6 to 1.8 V over 133 ps, the levels of signoff/tolas.toml. It crosses
 50 and 80% of its swing 40 ps apart, which is how the Liberty's slew thresholds read the constraints' 40 ps
-input transition. The delay runs from a[1] at 1.2 V to y[0] at 66.67% of PHI (1.20 V). Each input edge runs
+input transition. The delay runs from a[0] at 1.2 V to y[0] at 66.67% of PHI (1.20 V). Each input edge runs
 from the DC state and 2 ns and 10 ns after the opposite edge, as in the chain decks. Each stage is timed as well,
 from its input pin to the next stage's input pin.
 
@@ -126,56 +133,48 @@ The other inputs are held so that the side input of each NAND on the path is ste
 
 | input | level | effect |
 |---|---|---|
-| a[0] | 0.6 V | n0[3] is high on c0_s3/A |
+| a[1] | 0.6 V | n1[3] is high on c0_s3/B |
 | a[2] | 1.8 V | n2[3] is low, so c1_s3 holds n1[4] high and n1[6] on c0_s6/A stays high |
 | a[3] | 0.6 V | does not reach y[0] |
 
-n1[6] lies on a[1]'s own chain. With a[2] low it follows a[1] through c1_s3 to c1_s5 and reconverges on
-c0_s6/A. flow/path.tcl evaluates the block's logic for each state of the other inputs and takes the first that
-holds every side input, so it chooses a[2] high. Runs of the tt deck with a[2] low, outside the target, show why
-this matters. n1[6] then reached c0_s6/A about 0.16 ns ahead of n0[6] on c0_s6/B on both edges. A rising a[1]
-still ended on B, because the NAND's output falls only once both inputs are high (2.395 ns from the DC state),
-but a falling a[1] left through A after 2.051 ns instead of 2.363 ns.
+flow/path.tcl evaluates the block's logic for each state of the other inputs and takes the first that holds every
+side input. With a[2] low, c1_s3 drives n1[6] low, and c0_s6 then holds y[0]'s driver whatever a[0] does.
 
 ### Results
 
-The figures below come from commit 4645a28, in the `make -j2` stage of `HOME=$(mktemp -d) CI=true bash .ci/run`
-in a clean clone on two cores (`taskset -c 0,1`), with the block that the same run routed (chain.spef written by
-OpenRCX). Every bound holds.
+The figures below come from commit 7f6a698, from `make -j8` in the working tree of that commit, with the block that
+the same run routed (chain.spef written by OpenRCX). Every bound holds.
 
-| corner | a[1] edge | ngspice, DC (ns) | ngspice, 2 ns (ns) | ngspice, 10 ns (ns) | OpenSTA underated (ns) | OpenSTA late (ns) | OpenSTA early (ns) | late pessimism | early pessimism |
+| corner | a[0] edge | ngspice, DC (ns) | ngspice, 2 ns (ns) | ngspice, 10 ns (ns) | OpenSTA underated (ns) | OpenSTA late (ns) | OpenSTA early (ns) | late pessimism | early pessimism |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | rise | 2.4051 | 2.0350 | 2.1374 | 2.4464 | 2.5635 | 1.4953 | 6.6% | 26.5% |
-| tt | fall | 2.3629 | 2.0200 | 2.1229 | 2.4545 | 2.5535 | 1.5253 | 8.1% | 24.5% |
-| ss | rise | 2.3813 | 2.0492 | 2.1744 | 2.4980 | 2.5203 | 1.5544 | 5.8% | 24.1% |
-| ss | fall | 2.3463 | 2.0415 | 2.1655 | 2.4907 | 2.5012 | 1.5732 | 6.6% | 22.9% |
+| tt | rise | 1.3495 | 1.3956 | 1.4357 | 1.7691 | 1.7991 | 0.8794 | 25.3% | 34.8% |
+| tt | fall | 1.4110 | 1.5198 | 1.5653 | 1.7913 | 1.8090 | 0.8669 | 15.6% | 38.6% |
+| ss | rise | 1.3918 | 1.5514 | 1.6036 | 1.8805 | 1.8677 | 1.0287 | 16.5% | 26.1% |
+| ss | fall | 1.5290 | 1.7596 | 1.8168 | 1.9995 | 1.9734 | 1.0628 | 8.6% | 30.5% |
 
 The late pessimism is the late-derated delay over ngspice's slowest run, less one. The early pessimism is one
-less the early-derated delay over ngspice's fastest run. The run from the DC state is the slowest and the run
-2 ns after the opposite edge the fastest, at both corners and on both edges. The underated OpenSTA delay is
-1.7 to 6.2% above the DC run, and the late derates add 0.4 to 4.8% to it. ngspice gives the path at ss
-within 2% of tt.
+less the early-derated delay over ngspice's fastest run. Here the run 10 ns after the opposite edge is the
+slowest and the run from the DC state the fastest, the other way round from the path before the resizing, whose
+DC run was the slowest. The slowest runs are 0.8 to 1.0 ns shorter than the path before (2.4051 ns rising at tt, in the clean-clone
+run of commit 4645a28).
 
 Single stages are not bounded as the whole path is. Each stage record in ngspice.log runs from a stage's input
-pin to the next one's, and OpenSTA's stage is the difference of its arrival times at the same pins. In eight
-stages the slowest of the three runs is above the late-derated OpenSTA stage. Five of them are tl_inv_1 with a
-falling output, whose late derate is 0.93 at both corners.
+pin to the next one's, and OpenSTA's stage is the difference of its arrival times at the same pins. Four stages,
+all falling tl_inv_1 outputs, are slower at their slowest run than late-derated in OpenSTA (late derate 0.93 at
+tt and 0.92 at ss):
 
-| corner | a[1] edge | stage | output edge | ngspice, slowest run (ns) | OpenSTA late (ns) | shortfall |
-|---|---|---|---|---|---|---|
-| tt | rise | c1_s2 | fall | 0.2433 | 0.2359 | 3.1% |
-| tt | rise | c0_s3 (B) | rise | 0.4239 | 0.4166 | 1.7% |
-| tt | fall | c0_s5 | fall | 0.2686 | 0.2565 | 4.5% |
-| tt | fall | c0_s6 (B) | rise | 0.4673 | 0.4598 | 1.6% |
-| tt | fall | c0_s7 | fall | 0.2178 | 0.2082 | 4.4% |
-| ss | rise | c0_s5 | rise | 0.4739 | 0.4697 | 0.9% |
-| ss | fall | c0_s5 | fall | 0.2830 | 0.2760 | 2.5% |
-| ss | fall | c0_s7 | fall | 0.2246 | 0.2150 | 4.3% |
+| corner | a[0] edge | stage | ngspice, slowest run (ns) | OpenSTA late (ns) | shortfall |
+|---|---|---|---|---|---|
+| tt | fall | c0_s5 | 0.2610 | 0.2455 | 6.3% |
+| ss | rise | c0_s2 | 0.2159 | 0.2119 | 1.9% |
+| ss | fall | c0_s1 | 0.1302 | 0.1291 | 0.9% |
+| ss | fall | c0_s5 | 0.3501 | 0.3028 | 15.6% |
 
-The check judges only the path from a[1] to y[0], and paths.md lists the stages of the slowest path run.
+The check judges only the path from a[0] to y[0], and paths.md lists the stages of the slowest path run. The
+stages are listed on signoff/pending (brief:path:stages).
 
-The SPEF gives net n0[6], between c0_s5 and c0_s6, a total of 4.14165 fF. The deck's capacitors on the nodes
-that its resistors join to c0_s5/Y add up to 4.1417 fF (tests/path.test).
+The SPEF gives net n0[6], between c0_s5 and c0_s6, its total wire cap, and the deck's capacitors on the nodes
+that its resistors join to c0_s5/Y add up to the same within 1% (tests/path.test).
 
 ### Times
 

@@ -1,125 +1,101 @@
 # tl_nand2_1 sizing
 
-tl_nand2_1 is drawn with the widths below. They were chosen on the 7.1 swing bench at fx = 100 MHz in both clock
-sets and on the worst input levels of 6.1, at tt and ss, first on the schematic and then on the netlist that
-`signoff extract` writes from the layout. Every figure in this report comes from commit 82c0642 and the commands
-listed under Runs.
+tl_nand2_1 is sized by the method of the tl_inv_1 sizing report: on a chain of five copies of itself at fanout 4,
+switching on A with B held at 1.8 V, then against 7.1 at 100 MHz and ss, the static rows of 6.1 and its area.
+Section 6.3 binds no NAND, so the chain judges speed alone. It is drawn with these widths:
 
 | device | net (drain, gate, source) | width (um) | drawn as |
 |---|---|---|---|
 | pull-up A, pfet_01v8 | Y, A, PHI | 0.92 | one finger |
 | pull-up B, pfet_01v8 | Y, B, PHI | 0.92 | one finger, sharing the Y contact with pull-up A |
-| pull-down A, nfet_01v8 | Y, A, N1 | 1.74 | one finger |
-| pull-down B, nfet_01v8 | N1, B, X | 1.74 | one finger, sharing the uncontacted N1 with pull-down A |
-| D1, nfet_01v8 | Y, Y, PHI | 0.42 | one finger |
-| D2, nfet_01v8 | X, X, PHIB | 6.96 | four fingers of 1.74 |
+| pull-down A, nfet_01v8 | Y, A, N1 | 0.65 | one finger |
+| pull-down B, nfet_01v8 | N1, B, X | 0.65 | one finger, sharing the uncontacted N1 with pull-down A |
+| D1, nfet_01v8 | Y, Y, PHI | 0.42 | one finger, at the left edge |
+| D2, nfet_01v8 | X, X, PHIB | 15.66 | nine fingers of 1.74, X and PHIB columns alternating |
 
-All lengths are 0.15 um. The cell is nine sites wide (4.14 by 4.08 um). A drives the pull-down next to Y and B
-the one next to X.
+All lengths are 0.15 um. A drives the pull-down next to Y and B the one next to X. The cell is thirteen sites
+wide (5.98 by 4.08 um, 24.40 um2), against nine sites before. Every figure in this report comes from commit
+7f6a698 and the commands listed under Runs.
 
-## Probe
+## Bench
 
-The deck is tests/cases/tl_nand2_1_probe.sp, and `tclsh tests/cases/probe.tcl tl_nand2_1 MODE CORNER` runs it in
-a run folder of its own under build/probe/. One transient of 40 ns with a 5 ps maximum step holds three sets of
-circuits, each on the cell under test with PHI at 1.8 V and PHIB and VGND at 0 V unless stated.
+The chain and energy decks are those of tests/cases/sizing/sizing.tcl, described in the tl_inv_1 sizing report.
+For the NAND, B is held at 1.8 V in the chain, and in the energy deck B is a square wave of twice A's period,
+so the energy per period of A is averaged over one period of B. The kit twin is sky130_fd_sc_hd__nand2_1. The
+probe (`tclsh tests/cases/probe.tcl tl_nand2_1 MODE CORNER`) gives 7.1 at 100 MHz and the 6.1 reads, with
+tl_inv_1 loads at their drawn widths.
 
-- The worst input levels of 6.1. Each of the twelve ordered pairs of input vectors has its own instance with
-  four tl_inv_1 loads. The inputs start settled at the first vector, move to the second at 1 ns with 0.1 ns
-  edges between 0.72 and 1.62 V, and the output is read 10 ns later. The high figure is the least of the nine
-  pairs that end with an output of 1, and the low figure the greatest of the three that end at AB = 11.
-- The 7.1 bench at fx = 100 MHz in both clock sets: the clocks of section 4 at fc = 400 MHz, A a 0 to 1.8 V
-  square wave of period Ts and B of period 2 Ts, with 0.1 ns edges, and 10 fF on Y. Y is sampled at the last PHI
-  crest of input levels 4 to 7, which are AB = 00, 10, 01 and 11.
-- Delays in the 6.3 fixture, for reference only, since 6.3 binds no NAND. An ideal 50 ps ramp drives a
-  tl_inv_1, which drives one input while the other sits at 1.8 V, and the output drives four tl_inv_1. Each
-  edge starts from the settled state.
+## Points tried
 
-The schematic run (tests/cases/tl_nand2_1_probe_schematic.spice) gives each device the drain and source areas
-of an unshared contacted diffusion 0.29 um long, and its tl_inv_1 loads have the drawn widths of tl_inv_1. The
-extracted run uses the extracted tl_nand2_1 and tl_inv_1 with their wiring capacitance.
+Chain delays and energy at tt, 7.1 at ss. The 7.1 margin is the least high less 1.62 V and 0.72 V less the
+greatest low, over both clock sets.
+
+| wp / wn / wd1 / wd2 (um) | netlist | sites | worst fall / rise (ps) | sum (ps) | imbalance | 7.1 margin high / low (V) | energy sym / unsym (fJ) |
+|---|---|---|---|---|---|---|---|
+| 0.92 / 1.74 / 0.42 / 4x1.74 | schematic | | 318 / 664 | 982 | 109% | 0.126 / 0.104 | 10.02 / 13.06 |
+| 0.92 / 0.65 / 0.42 / 6x1.74 | schematic | | 199 / 468 | 667 | 134% | 0.126 / 0.056 | 7.82 / 10.45 |
+| 0.92 / 0.5 / 0.42 / 9x1.74 | schematic | | 165 / 360 | 525 | 118% | 0.126 / 0.044 | 7.55 / 9.96 |
+| 0.92 / 0.42 / 0.42 / 8x1.74 | schematic | | 182 / 378 | 560 | 108% | 0.126 / -0.055 | 7.40 / 9.89 |
+| 2.0 / 0.65 / 0.42 / 4x1.74 | schematic | | 426 / 601 | 1027 | 41% | 0.128 / -0.052 | 8.81 / 12.02 |
+| 0.92 / 0.65 / 0.42 / 9x1.74 | schematic | | 157 / 374 | 531 | 139% | 0.126 / 0.097 | 7.83 / 10.24 |
+| 0.92 / 1.74 / 0.42 / 6.96, drawn before | extracted | 9 | 417 / 766 | 1183 | 84% | | 9.66 / 12.52 |
+| 0.92 / 0.65 / 0.42 / 10.44, first redraw | extracted | 10 | 303 / 617 | 920 | 104% | | 7.60 / 10.04 |
+| 0.92 / 0.5 / 0.42 / 15.66, second redraw | extracted | 13 | 248 / 522 | 770 | 110% | 0.126 / -0.014 | 7.32 / 9.51 |
+| 0.92 / 0.65 / 0.42 / 15.66, drawn | extracted | 13 | 229 / 537 | 765 | 135% | 0.126 / 0.054 | 7.55 / 9.73 |
+| sky130_fd_sc_hd__nand2_1 | kit | 3 | 33 / 224 | 257 | | | 19.28 (static 1.8 V) |
+
+The drawn cell at ss reads 266 / 527 ps (792 ps) and 8.12 / 10.33 fJ, and the kit twin 51 / 247 ps and 19.48 fJ.
+The 7.1 margins of the schematic rows come from the probe's single D2 of the same total width.
 
 ## Result
 
-| figure | schematic tt | schematic ss | extracted tt | extracted ss |
-|---|---|---|---|---|
-| 6.1 output 1, least of nine pairs (V) | 1.799 | 1.799 | 1.799 | 1.799 |
-| 6.1 output 0, greatest of three pairs (V) | 0.458 | 0.425 | 0.485 | 0.450 |
-| 7.1 symmetric high (V) | 1.792 | 1.789 | 1.792 | 1.789 |
-| 7.1 symmetric low (V) | 0.589 | 0.579 | 0.619 | 0.605 |
-| 7.1 unsymmetrical high (V) | 1.746 | 1.746 | 1.746 | 1.745 |
-| 7.1 unsymmetrical low (V) | 0.619 | 0.616 | 0.654 | 0.649 |
-| rise on A / fall on A (ps) | 271.1 / 233.4 | 269.6 / 266.9 | 327.8 / 336.0 | 310.6 / 400.1 |
-| rise on B / fall on B (ps) | 339.7 / 320.3 | 339.7 / 377.5 | 387.0 / 418.2 | 367.5 / 499.2 |
+The chain sum of the drawn cell is 765 ps at tt, 64.7% of the 1183 ps that the cell drawn before reads in the
+same chain, and under the aim of 813 ps (65% of 1250 ps, the figure that the resizing was planned on). Energy
+per input period falls by 22% in both clock sets, and the cell takes 39% of the kit NAND's energy with
+symmetric clocks and 50% with unsymmetrical ones. The kit twin's sum is 257 ps, so the Tolas NAND is 3.0 times
+slower in the same chain.
 
-On the extracted netlist the cell meets every 7.1 bound at 100 MHz at both corners and both 6.1 rows. The
-tightest margin is again the unsymmetrical low, 0.066 V under 0.72 V at tt, a little more than tl_inv_1's
-0.061 V. The static bench, benches/static.sp, reads the same 6.1 figures under signoff (0.485 V at tt).
+| figure | extracted tt | extracted ss |
+|---|---|---|
+| 6.1 output 0, inputs at 1.62 V (V) | 0.452 | 0.411 |
+| 6.1 output 1 (V) | 1.800 | 1.800 |
+| 7.1 symmetric high / low (V) | 1.793 / 0.602 | 1.791 / 0.590 |
+| 7.1 unsymmetrical high / low (V) | 1.747 / 0.658 | 1.746 / 0.666 |
+
+The 6.1 figures are sign-off's runs of benches/static.sp, and the 7.1 figures the probe's. Both hold, the
+unsymmetrical low at ss by 54 mV. The Liberty at tt gives A to Y 0.186 ns rising and 0.078 ns falling at 0.04 ns
+and 4 fF, and B to Y 0.209 and 0.092 ns.
 
 ## Why these widths
 
-The low of a 2PASCL stage is set by the path from Y through the pull-down and D2 to PHIB, and in the NAND two
-series nfets stand in that path. The schematic sweep at wp = 0.92 um shows that D2 sets the low and the series
-pull-downs barely move it.
+The chain behaves as tl_inv_1's does. The rise waits for the driver's fall and fights its own pull-down stack,
+whose gates sit at the driver's low of about 0.5 V. A wide D2 and narrow pull-downs make the chain faster, and
+the pull-ups stay at 0.92 um because their gates load the driver.
 
-| wn | wd | unsym low tt / ss (V) | sym low tt / ss (V) | 6.1 low tt / ss (V) | rise / fall on A, tt (ps) |
-|---|---|---|---|---|---|
-| 1.74 | 3.48 | 0.689 / 0.697 | 0.646 / 0.640 | 0.498 / 0.466 | 274.3 / 361.9 |
-| 1.74 | 5.22 | 0.653 / 0.662 | 0.618 / 0.614 | 0.478 / 0.445 | 277.0 / 279.7 |
-| 1.74 | 6.96 | 0.619 / 0.616 | 0.589 / 0.579 | 0.458 / 0.425 | 271.1 / 233.4 |
-| 2.61 | 3.48 | 0.682 / 0.685 | 0.647 / 0.640 | 0.503 / 0.471 | 302.8 / 269.9 |
-| 2.61 | 5.22 | 0.648 / 0.652 | 0.620 / 0.615 | 0.483 / 0.450 | 305.5 / 210.0 |
-| 2.61 | 6.96 | 0.616 / 0.610 | 0.592 / 0.581 | 0.463 / 0.429 | 298.2 / 178.7 |
-| 3.48 | 3.48 | 0.682 / 0.684 | 0.651 / 0.645 | 0.508 / 0.477 | 331.5 / 226.3 |
-| 3.48 | 5.22 | 0.648 / 0.652 | 0.624 / 0.620 | 0.487 / 0.456 | 334.4 / 178.1 |
-| 3.48 | 6.96 | 0.618 / 0.611 | 0.597 / 0.585 | 0.467 / 0.434 | 325.7 / 154.4 |
+The pull-downs cannot shrink as far as the inverter's. Two of them stand in series between Y and D2, so the 7.1
+low at 100 MHz rises as they narrow. At 0.42 um the schematic reads an unsymmetrical low of 0.775 V at ss, and
+the second redraw, with 0.5 um pull-downs and nine D2 fingers, read 0.734 V extracted, 14 mV over the bound
+although its chain sum (770 ps) met the aim. Widening the pull-downs to 0.65 um brought the extracted low to
+0.666 V and left the chain sum where it was (765 ps), the fall faster and the rise slower by about as much. 7.1 therefore
+binds the pull-down width, and the chain binds D2, which takes nine fingers and the cell's thirteen sites.
 
-Each 1.74 um of D2 lowers the unsymmetrical low by about 35 mV, while doubling the pull-downs lowers it by 13 mV
-at most and slows the rise by a fifth, because the driver's low of about 0.6 V keeps the wider pull-down partly
-on. A pull-down wider than 1.74 um would also need two fingers per series device on the template (the
-n-diffusion is at most 1.745 um tall), which doubles the stack. The pull-downs therefore stay at one finger of
-1.74 um each, and D2 takes the width.
-
-Extraction raised the unsymmetrical low by about 35 mV, more than for tl_inv_1 (13 mV). A variant with three D2
-fingers (5.22 um, eight sites), tests/cases/tl_nand2_1_d2x3.patch, read 0.672 V at tt and 0.671 V at ss when
-extracted, 0.048 V inside the bound. Four fingers give 0.654 and 0.649 V for one more site, so the cell is drawn
-with four.
-
-The pull-ups are each 0.92 um, as in tl_inv_1. One pull-up charges Y in every rise, so the NAND rises on A about
-as fast as tl_inv_1 (327.8 against 334.7 ps extracted at tt), and its highs follow the PHI crest. A rise on B is
-slower (387.0 ps), because the pull-up then also charges N1 through the pull-down on A, which is on.
-
-## Timing
-
-`make lib-update` at commit 82c0642 wrote the NAND's arcs from A and B into both Liberty files and its specify
-block from the tt tables (at 0.04 ns and 4 fF):
-
-| arc | rise (ns) | fall (ns) |
-|---|---|---|
-| A to Y | 0.074 | 0.072 |
-| B to Y | 0.091 | 0.163 |
-
-The same run fitted its late derates on chains of the extracted cell, one for each input with the other at
-1.8 V: output rise 2.67 and fall 3.04 at tt, 2.38 and 2.56 at ss, with early derates of 0.93 and 0.94. Two
-unfitted cases leave single stages optimistic, a stage on B driven by a stage on A (3.4% at tt) and the fanout-4
-stage of a 1-1-4 chain (6.0% at tt). They are listed on signoff/pending, and the design review records them as
-C4. signoff's arcs check simulates every table again and passes (70 of 70 items with tl_inv_1).
+Pull-ups of 2.0 um with four D2 fingers balance the chain best (41%), but that point is the slowest and misses
+7.1 (an unsymmetrical low of 0.772 V at ss).
 
 ## Runs
 
-All at commit 82c0642, on one ngspice thread per run:
+All at commit 7f6a698, from the project's root:
 
-    signoff extract signoff/tolas.toml tl_nand2_1
-    signoff extract signoff/tolas.toml tl_inv_1
-    tclsh tests/cases/probe.tcl tl_nand2_1 schematic tt 0.92 "1.74 2.61 3.48" "3.48 5.22 6.96"
-    tclsh tests/cases/probe.tcl tl_nand2_1 schematic ss 0.92 "1.74 2.61 3.48" "3.48 5.22 6.96"
+    tclsh tests/cases/sizing/sizing.tcl -jobs 6 "tl_nand2_1 schematic tt 0.92 1.74 0.42 4x1.74" \
+        "tl_nand2_1 schematic tt 0.92 0.65 0.42 6x1.74" "tl_nand2_1 schematic tt 0.92 0.5 0.42 9x1.74" \
+        "tl_nand2_1 schematic tt 0.92 0.42 0.42 8x1.74" "tl_nand2_1 schematic tt 2.0 0.65 0.42 4x1.74" \
+        "tl_nand2_1 schematic tt 0.92 0.65 0.42 9x1.74" "tl_nand2_1 extracted tt" "tl_nand2_1 extracted ss" \
+        "tl_nand2_1 kit tt" "tl_nand2_1 kit ss"
+    tclsh tests/cases/probe.tcl tl_nand2_1 schematic ss WP WN WD     # one run for each schematic row
     tclsh tests/cases/probe.tcl tl_nand2_1 extracted tt
     tclsh tests/cases/probe.tcl tl_nand2_1 extracted ss
+    signoff run signoff/tolas.toml                                   # 6.1 rows, through benches/static.sp
 
-The three-finger variant was extracted from a copy of the project with the patch applied (`git apply
-tests/cases/tl_nand2_1_d2x3.patch`, then `signoff extract signoff/tolas.toml tl_nand2_1` in the copy), and probed
-with `TOLAS_PROBE_NETLIST` set to that netlist:
-
-    TOLAS_PROBE_NETLIST=COPY/build/extracted/tl_nand2_1.spice tclsh tests/cases/probe.tcl tl_nand2_1 extracted tt 0.92 1.74 5.22
-    TOLAS_PROBE_NETLIST=COPY/build/extracted/tl_nand2_1.spice tclsh tests/cases/probe.tcl tl_nand2_1 extracted ss 0.92 1.74 5.22
-
-The widths on the command line only label the row of an extracted run.
+The cell drawn before is the layout of commit e3a32d0, and its extracted row is the same sizing runner on that
+layout's netlist. The two redraws were not committed; their rows are the runner and the probe on their extracted
+netlists.

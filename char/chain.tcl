@@ -9,6 +9,9 @@ namespace eval chain {
     variable root $::char::root
     variable build [file join $root build derate]
 
+    # Schematics of cells that are not under cells/, by cell
+    variable schematics {}
+
     # Fanout of each stage: the stage drives the next one and the rest as open inputs of the same cell
     # and pin. The alternating chains hold a fanout-4 stage driven by a fanout-1 stage, whose fast edge
     # in the tables leaves the next rise far more optimistic than in the uniform chains.
@@ -25,7 +28,8 @@ namespace eval chain {
         chain63 {4 4 4 4 4}
     }
 
-    # Unfitted chains of a cell with more than one input, whose stages take the inputs in turn
+    # Unfitted chains of a cell with more than one input, whose stages take the inputs in turn. A cell whose
+    # output follows an input for some side states has one such chain of each sense.
     variable mixed {
         fanout1_mixed {1 1 1 1 1 1}
     }
@@ -44,21 +48,37 @@ namespace eval chain {
     variable derateLimit 2.0
 }
 
-# Describe a chain: its cell, the input pin of each stage, and the fanout of each stage
-proc chain::make {cell pins fanouts} {
+# Describe a chain: its cell, and the input pin, side state, sense and fanout of each stage. The side states
+# are one for each stage, or one for all; without them each stage holds its pin's only sense.
+proc chain::make {cell pins fanouts {states {}}} {
+    set count [llength $fanouts]
     if {[llength $pins] == 1} {
-        set pins [lrepeat [llength $fanouts] $pins]
+        set pins [lrepeat $count $pins]
     }
-    if {[llength $pins] != [llength $fanouts]} {
-        error "chain of $cell: [llength $pins] pins for [llength $fanouts] stages"
+    if {[llength $pins] != $count} {
+        error "chain of $cell: [llength $pins] pins for $count stages"
     }
-    return [dict create cell $cell pins $pins fanouts $fanouts]
+    if {![llength $states]} {
+        set states [lmap pin $pins {sides $cell $pin}]
+    } elseif {[llength $states] == 1} {
+        set states [lrepeat $count [lindex $states 0]]
+    }
+    if {[llength $states] != $count} {
+        error "chain of $cell: [llength $states] side states for $count stages"
+    }
+    set senses [lmap pin $pins state $states {sense $cell $pin $state}]
+    return [dict create cell $cell pins $pins fanouts $fanouts states $states senses $senses]
 }
 
 # Ports of a cell from its schematic, and its output
 proc chain::ports {cell} {
     variable root
-    set ports [string toupper [char::ports [file join $root cells $cell $cell.spice] $cell]]
+    variable schematics
+    set schematic [file join $root cells $cell $cell.spice]
+    if {[dict exists $schematics $cell]} {
+        set schematic [dict get $schematics $cell]
+    }
+    set ports [string toupper [char::ports $schematic $cell]]
     set outputs [dict keys [dict get $char::cells $cell]]
     if {[llength $outputs] != 1} {
         error "$cell has [llength $outputs] outputs; chains take cells of one"
@@ -67,22 +87,49 @@ proc chain::ports {cell} {
     return [list $ports $inputs [lindex $outputs 0]]
 }
 
-# Levels of the other inputs while one input switches an inverting stage: the first side state of its arc
-proc chain::sides {cell pin} {
+# Side states under which one input moves the output, each with the sense of the stage: {state sense ...}
+proc chain::pinStates {cell pin} {
     lassign [ports $cell] ports inputs output
+    set pairs {}
     foreach arc [char::arcs $inputs $output [dict get $char::cells $cell $output]] {
-        if {[dict get $arc related] ne $pin} {
+        if {[dict get $arc related] ne $pin || [dict get $arc edge] ne "rise"} {
             continue
         }
-        if {[dict get $arc sense] ne "negative_unate"} {
-            error "$cell: the arc from $pin does not invert, and chains of such stages are not written yet"
+        foreach state [dict get $arc states] {
+            lappend pairs $state [dict get $arc sense]
         }
-        return [lindex [dict get $arc states] 0]
     }
-    error "$cell: input $pin moves no output"
+    if {![llength $pairs]} {
+        error "$cell: input $pin moves no output"
+    }
+    return $pairs
 }
 
-# List every chain of every logic cell: {fitting unfitted} each as name -> chain
+# Give the senses of an input's stages, once each
+proc chain::pinSenses {cell pin} {
+    return [lsort -unique [dict values [pinStates $cell $pin]]]
+}
+
+# Levels of the other inputs while one input switches a stage of one sense: the first side state of its arc
+proc chain::sides {cell pin} {
+    if {[llength [pinSenses $cell $pin]] > 1} {
+        error "$cell: input $pin moves the output both ways, so each stage needs its side state"
+    }
+    return [lindex [pinStates $cell $pin] 0]
+}
+
+# Sense of a stage whose input switches with the other inputs in one side state
+proc chain::sense {cell pin state} {
+    foreach {known sense} [pinStates $cell $pin] {
+        if {$known eq $state} {
+            return $sense
+        }
+    }
+    error "$cell: input $pin moves no output in side state [char::stateName $state]"
+}
+
+# List every chain of every logic cell: {fitting unfitted} each as name -> chain. An input that moves the
+# output both ways has a chain of each shape in each side state, named by that state.
 proc chain::plan {} {
     variable fitting
     variable unfitted
@@ -90,12 +137,24 @@ proc chain::plan {} {
     set plan [dict create fitting {} unfitted {}]
     foreach cell [dict keys $char::cells] {
         lassign [ports $cell] ports inputs
+        set split 0
         foreach pin $inputs {
-            dict for {kind fanouts} $fitting {
-                dict set plan fitting $cell/$pin/$kind [make $cell $pin $fanouts]
+            set variants {}
+            if {[llength [pinSenses $cell $pin]] == 1} {
+                lappend variants $cell/$pin [sides $cell $pin]
+            } else {
+                set split 1
+                foreach {state sense} [pinStates $cell $pin] {
+                    lappend variants $cell/$pin/[char::stateName $state] $state
+                }
             }
-            dict for {kind fanouts} $unfitted {
-                dict set plan unfitted $cell/$pin/$kind [make $cell $pin $fanouts]
+            foreach {prefix state} $variants {
+                dict for {kind fanouts} $fitting {
+                    dict set plan fitting $prefix/$kind [make $cell $pin $fanouts [list $state]]
+                }
+                dict for {kind fanouts} $unfitted {
+                    dict set plan unfitted $prefix/$kind [make $cell $pin $fanouts [list $state]]
+                }
             }
         }
         if {[llength $inputs] > 1} {
@@ -104,11 +163,30 @@ proc chain::plan {} {
                 foreach fanout $fanouts {
                     lappend pins [lindex $inputs [expr {[llength $pins] % [llength $inputs]}]]
                 }
-                dict set plan unfitted $cell/[join $inputs ""]/$kind [make $cell $pins $fanouts]
+                if {!$split} {
+                    dict set plan unfitted $cell/[join $inputs ""]/$kind [make $cell $pins $fanouts]
+                    continue
+                }
+                foreach sense {positive_unate negative_unate} {
+                    set states [lmap pin $pins {stateOfSense $cell $pin $sense}]
+                    dict set plan unfitted $cell/[join $inputs ""]/[lindex [split $sense _] 0]/$kind \
+                        [make $cell $pins $fanouts $states]
+                }
             }
         }
     }
     return $plan
+}
+
+# First side state in which an input's stage has a given sense, or its first state if it never has
+proc chain::stateOfSense {cell pin sense} {
+    set pairs [pinStates $cell $pin]
+    foreach {state known} $pairs {
+        if {$known eq $sense} {
+            return $state
+        }
+    }
+    return [lindex $pairs 0]
 }
 
 # List every chain
@@ -122,9 +200,15 @@ proc chain::flip {edge} {
     return [expr {$edge eq "rise" ? "fall" : "rise"}]
 }
 
-# Give a stage's input edge from the chain's
-proc chain::stageEdge {edge position} {
-    return [expr {$position % 2 ? $edge : [flip $edge]}]
+# Give a stage's input edge from the chain's, or the last stage's output edge at one past the last; every
+# stage inverts unless its sense says otherwise
+proc chain::stageEdge {edge position {senses {}}} {
+    for {set stage 0} {$stage < $position - 1} {incr stage} {
+        if {[lindex $senses $stage] ne "positive_unate"} {
+            set edge [flip $edge]
+        }
+    }
+    return $edge
 }
 
 # Name the output net of a stage, or the chain input at 0
@@ -144,21 +228,20 @@ proc chain::dummies {fanouts position} {
     return [expr {$position == [llength $fanouts] ? $fanout : $fanout - 1}]
 }
 
-# Nets of one stage or load in port order: its input, the side inputs tied to PHI or VGND, its output
-proc chain::stageNets {cell pin from to {verilog 0}} {
+# Nets of one stage or load in port order: its input, the side inputs tied to PHI or held low, its output
+proc chain::stageNets {cell pin state from to {verilog 0}} {
     lassign [ports $cell] ports inputs output
-    set sides [sides $cell $pin]
     set nets {}
     foreach port $ports {
         if {$port eq $pin} {
             set net $from
         } elseif {$port eq $output} {
             set net $to
-        } elseif {[dict exists $sides $port]} {
+        } elseif {[dict exists $state $port]} {
             if {$verilog} {
-                set net [expr {[dict get $sides $port] ? "1'b1" : "1'b0"}]
+                set net [expr {[dict get $state $port] ? "1'b1" : "1'b0"}]
             } else {
-                set net [expr {[dict get $sides $port] ? "phi" : "vgnd"}]
+                set net [expr {[dict get $state $port] ? "phi" : [lowNet $port]}]
             }
         } else {
             set net [string tolower $port]
@@ -168,14 +251,19 @@ proc chain::stageNets {cell pin from to {verilog 0}} {
     return $nets
 }
 
-# Input pin of the loads of a stage: that of the next stage, or the stage's own at the end
-proc chain::loadPin {chain position} {
-    set pins [dict get $chain pins]
-    set next [expr {min($position, [llength $pins] - 1)}]
-    return [lindex $pins $next]
+# Name the net that holds a side input at its low level
+proc chain::lowNet {pin} {
+    return low_[string tolower $pin]
 }
 
-# List the stages and loads of a chain as {instance pin input output}, loads with no output net
+# Input pin and side state of the loads of a stage: those of the next stage, or the stage's own at the end
+proc chain::loadInput {chain position} {
+    set pins [dict get $chain pins]
+    set next [expr {min($position, [llength $pins] - 1)}]
+    return [list [lindex $pins $next] [lindex [dict get $chain states] $next]]
+}
+
+# List the stages and loads of a chain as {instance pin state input output}, loads with no output net
 proc chain::instances {chain} {
     set fanouts [dict get $chain fanouts]
     set count [llength $fanouts]
@@ -183,12 +271,31 @@ proc chain::instances {chain} {
     for {set position 1} {$position <= $count} {incr position} {
         set from [net [expr {$position - 1}] $count]
         set to [net $position $count]
-        lappend instances [list s$position [lindex [dict get $chain pins] [expr {$position - 1}]] $from $to]
+        set index [expr {$position - 1}]
+        lappend instances [list s$position [lindex [dict get $chain pins] $index] \
+            [lindex [dict get $chain states] $index] $from $to]
         for {set load 1} {$load <= [dummies $fanouts $position]} {incr load} {
-            lappend instances [list l${position}_$load [loadPin $chain $position] $to ""]
+            lappend instances [list l${position}_$load {*}[loadInput $chain $position] $to ""]
         }
     }
     return $instances
+}
+
+# Sources that hold side inputs at their low levels, one for each such pin of the chain
+proc chain::lowSources {chain} {
+    set pins {}
+    foreach instance [instances $chain] {
+        dict for {pin value} [lindex $instance 2] {
+            if {!$value && $pin ni $pins} {
+                lappend pins $pin
+            }
+        }
+    }
+    set text ""
+    foreach pin $pins {
+        append text "v[lowNet $pin] [lowNet $pin] 0 [lindex [char::levels $pin] 0]\n"
+    }
+    return $text
 }
 
 # Write the stages and loads as SPICE instances, each load's output on a net of its own
@@ -196,11 +303,11 @@ proc chain::spiceInstances {chain} {
     set cell [dict get $chain cell]
     set text ""
     foreach instance [instances $chain] {
-        lassign $instance name pin from to
+        lassign $instance name pin state from to
         if {$to eq ""} {
             set to $name
         }
-        append text "x$name [join [dict values [stageNets $cell $pin $from $to]]] $cell\n"
+        append text "x$name [join [dict values [stageNets $cell $pin $state $from $to]]] $cell\n"
     }
     return $text
 }
@@ -211,9 +318,9 @@ proc chain::module {name} {
 }
 
 # Named Verilog connections of one stage or load, without the supplies
-proc chain::connections {cell pin from to} {
+proc chain::connections {cell pin state from to} {
     set connections {}
-    dict for {port net} [stageNets $cell $pin $from $to 1] {
+    dict for {port net} [stageNets $cell $pin $state $from $to 1] {
         if {$port ni {PHI PHIB VGND}} {
             lappend connections .$port\($net\)
         }
@@ -231,8 +338,8 @@ proc chain::verilog {name chain} {
         append text "  wire n$position;\n"
     }
     foreach instance [instances $chain] {
-        lassign $instance name pin from to
-        append text "  $cell $name ([connections $cell $pin $from $to]);\n"
+        lassign $instance name pin state from to
+        append text "  $cell $name ([connections $cell $pin $state $from $to]);\n"
     }
     append text "endmodule\n"
     return $text
@@ -259,6 +366,7 @@ proc chain::deck {corner name chain netlist {waves 0}} {
     variable tailFixed
     variable tailPerStage
     set count [llength [dict get $chain fanouts]]
+    set senses [dict get $chain senses]
     set pin [lindex [dict get $chain pins] 0]
     set input [char::inputThreshold $pin]
     set output [char::outputThreshold $corner]
@@ -269,6 +377,7 @@ proc chain::deck {corner name chain netlist {waves 0}} {
     append text "vphi phi 0 1.8\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
     set low [lindex [char::levels $pin] 0]
     append text "vin in 0 pwl(0 $low 1 $low)\n"
+    append text [lowSources $chain]
     append text [spiceInstances $chain]
     append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
     append text ".control\nset num_threads=1\n"
@@ -284,17 +393,17 @@ proc chain::deck {corner name chain netlist {waves 0}} {
             # Each node crosses once in each sense in a run, so the first crossing in the measured sense is
             # that of the measured edge
             for {set position 1} {$position <= $count} {incr position} {
-                set sense [stageEdge $edge $position]
+                set sense [stageEdge $edge $position $senses]
                 set from [net [expr {$position - 1}] $count]
                 set to [net $position $count]
                 set trigger [expr {$position == 1 ? $input : $output}]
                 append text "meas tran d$position trig v($from) val=$trigger $sense=1\
-                    targ v($to) val=$output [flip $sense]=1\n"
+                    targ v($to) val=$output [stageEdge $edge [expr {$position + 1}] $senses]=1\n"
             }
-            set last [flip [stageEdge $edge $count]]
+            set last [stageEdge $edge [expr {$count + 1}] $senses]
             append text "meas tran path trig v(in) val=$input $edge=1 targ v(out) val=$output $last=1\n"
             for {set position 1} {$position <= $count} {incr position} {
-                append text "echo \"== stage [incr stages] run=$run edge=[stageEdge $edge $position]\
+                append text "echo \"== stage [incr stages] run=$run edge=[stageEdge $edge $position $senses]\
                     position=$position delay=\$&d$position\"\n"
             }
             append text "echo \"== path [incr paths] run=$run edge=$edge delay=\$&path\"\n"
@@ -336,7 +445,7 @@ proc chain::writeDecks {} {
 }
 
 # Read a deck's stage and path delays in ns, keyed by the chain's input edge and the run
-proc chain::spiceDelays {log count} {
+proc chain::spiceDelays {log count {senses {}}} {
     variable runs
     set names [dict keys $runs]
     set runCount [llength $names]
@@ -352,9 +461,9 @@ proc chain::spiceDelays {log count} {
         if {[dict get $record run] ne $run} {
             error "$log: stage [dict get $record index] belongs to run [dict get $record run], expected $run"
         }
-        if {[dict get $record edge] ne [stageEdge $first $position]} {
-            error "$log: stage [dict get $record index] has input edge [dict get $record edge],\
-                expected [stageEdge $first $position]"
+        set expected [stageEdge $first $position $senses]
+        if {[dict get $record edge] ne $expected} {
+            error "$log: stage [dict get $record index] has input edge [dict get $record edge], expected $expected"
         }
         dict set stages $first $run $position [expr {[dict get $record delay] * 1e9}]
     }
@@ -378,8 +487,10 @@ proc chain::spiceDelays {log count} {
 
 # Check one deck's output and print its path delays
 proc chain::progress {corner name} {
-    set fanouts [dict get [chains] $name fanouts]
-    set delays [spiceDelays [file join [folder $corner $name] ngspice.log] [llength $fanouts]]
+    set chain [dict get [chains] $name]
+    set fanouts [dict get $chain fanouts]
+    set delays [spiceDelays [file join [folder $corner $name] ngspice.log] [llength $fanouts] \
+        [dict get $chain senses]]
     set figures {}
     dict for {edge runs} [dict get $delays paths] {
         dict for {run delay} $runs {
@@ -428,7 +539,7 @@ proc chain::sta {folder liberty name chain {sdc ""}} {
 
 # Read each stage's delay and the arrival at out from the report, keyed by the path type (max is late,
 # min early) and the input edge
-proc chain::parseReport {text count {output Y}} {
+proc chain::parseReport {text count {output Y} {senses {}}} {
     set number {(-?[0-9]+\.[0-9]+)}
     set paths {}
     set type ""
@@ -466,7 +577,7 @@ proc chain::parseReport {text count {output Y}} {
                 if {[dict exists $paths $type $edge stages $position]} {
                     error "OpenSTA report line $lineNumber: stage $position twice on the $type $edge path"
                 }
-                set expected [flip [stageEdge $edge $position]]
+                set expected [stageEdge $edge [expr {$position + 1}] $senses]
                 if {($sign eq "^") != ($expected eq "rise")} {
                     error "OpenSTA report line $lineNumber: stage $position output does not $expected"
                 }
@@ -566,16 +677,17 @@ proc chain::stages {libertyFolder} {
         dict for {name chain} [dict get [plan] fitting] {
             set count [llength [dict get $chain fanouts]]
             set folder [folder $corner $name]
-            set spice [spiceDelays [file join $folder ngspice.log] $count]
+            set senses [dict get $chain senses]
+            set spice [spiceDelays [file join $folder ngspice.log] $count $senses]
             set output [lindex [ports [dict get $chain cell]] 2]
-            set sta [parseReport [sta $folder $liberty $name $chain] $count $output]
+            set sta [parseReport [sta $folder $liberty $name $chain] $count $output $senses]
             foreach first {rise fall} {
                 dict for {run delays} [dict get $spice stages $first] {
                     for {set position 1} {$position <= $count} {incr position} {
-                        set input [stageEdge $first $position]
                         lappend stages [dict create corner $corner cell [dict get $chain cell] chain $name \
                             first $first run $run position $position \
-                            input $input output [flip $input] \
+                            input [stageEdge $first $position $senses] \
+                            output [stageEdge $first [expr {$position + 1}] $senses] \
                             spice [dict get $delays $position] \
                             sta [dict get $sta max $first stages $position]]
                     }
@@ -586,22 +698,60 @@ proc chain::stages {libertyFolder} {
     return $stages
 }
 
-# Write a corner's derate file from each cell's fit
+# Output edges that each input edge of a cell's arcs gives: {rise OUTPUTS fall OUTPUTS}
+proc chain::causes {cell} {
+    lassign [ports $cell] ports inputs output
+    set causes {}
+    foreach arc [char::arcs $inputs $output [dict get $char::cells $cell $output]] {
+        set outputs {}
+        if {[dict exists $causes [dict get $arc input]]} {
+            set outputs [dict get $causes [dict get $arc input]]
+        }
+        if {[dict get $arc edge] ni $outputs} {
+            dict lappend causes [dict get $arc input] [dict get $arc edge]
+        }
+    }
+    return $causes
+}
+
+# Write a corner's derate file from each cell's fit. OpenSTA derates an arc by its input edge, so an input edge
+# that gives both output edges takes the larger late and the smaller early derate of the two.
 proc chain::derateText {corner fits libertyFolder} {
     set library [dict get $char::corners $corner library]
     set text "# Generated by char/chain.tcl from ngspice and OpenSTA runs on chains of the extracted\
         [join [dict keys $fits] {, }] at $corner, timed with $libertyFolder/$library.lib\n"
     append text "\n# OpenSTA's -rise and -fall name the arc's input edge, so the rising output of an inverting cell takes -fall\n"
+    set late {}
+    set early {}
+    set both {}
+    dict for {cell fit} $fits {
+        dict for {flag outputs} [causes $cell] {
+            foreach output $outputs {
+                set worst [dict get $fit $corner $output]
+                if {![dict exists $late $cell $flag] || [dict get $worst derate] > [dict get $late $cell $flag]} {
+                    dict set late $cell $flag [dict get $worst derate]
+                }
+                if {![dict exists $early $cell $flag] || [dict get $worst early] < [dict get $early $cell $flag]} {
+                    dict set early $cell $flag [dict get $worst early]
+                }
+            }
+            if {[llength $outputs] > 1} {
+                lappend both $cell
+            }
+        }
+    }
+    if {[llength $both]} {
+        append text "# An input edge of [join [lsort -unique $both] { or }] gives both output edges, so it takes the\
+            worse derate of the two\n"
+    }
     dict for {cell fit} $fits {
         foreach flag {rise fall} {
-            set output [flip $flag]
-            append text "set_timing_derate -late -cell_delay -$flag [dict get $fit $corner $output derate]\
+            append text "set_timing_derate -late -cell_delay -$flag [dict get $late $cell $flag]\
                 \[get_lib_cells */$cell\]\n"
         }
         foreach flag {rise fall} {
-            set output [flip $flag]
             append text "set_timing_derate -early -cell_delay -$flag\
-                [format %.2f [dict get $fit $corner $output early]] \[get_lib_cells */$cell\]\n"
+                [format %.2f [dict get $early $cell $flag]] \[get_lib_cells */$cell\]\n"
         }
     }
     return $text
@@ -690,7 +840,7 @@ proc chain::judge {paths} {
             if {$margin < 0} {
                 lappend misses $line
                 puts "chain: MISS $line"
-            } elseif {![string match */s* $name] && $bound eq "late"} {
+            } elseif {![regexp {/s\d+$} $name] && $bound eq "late"} {
                 puts "chain: $line"
             }
             lappend rows [format "| %s | %s | %s | %s | %s | %.4f | %.4f | %+.1f |" \
@@ -753,9 +903,10 @@ proc chain::check {libertyFolder} {
         dict for {name chain} [dict get [plan] unfitted] {
             set count [llength [dict get $chain fanouts]]
             set folder [folder $corner $name]
-            set spice [spiceDelays [file join $folder ngspice.log] $count]
+            set senses [dict get $chain senses]
+            set spice [spiceDelays [file join $folder ngspice.log] $count $senses]
             set output [lindex [ports [dict get $chain cell]] 2]
-            set sta [parseReport [sta $folder $liberty $name $chain $sdc] $count $output]
+            set sta [parseReport [sta $folder $liberty $name $chain $sdc] $count $output $senses]
             foreach edge {rise fall} {
                 dict for {run delay} [dict get $spice paths $edge] {
                     foreach {bound type} {late max early min} {

@@ -93,15 +93,6 @@ proc char::progress {corner cell name counts log} {
     puts "char $corner $cell $name: [join $parts {, }]"
 }
 
-# Liberty's when string of an input vector
-proc char::when {vector} {
-    set terms {}
-    dict for {pin value} $vector {
-        lappend terms [expr {$value ? $pin : "!$pin"}]
-    }
-    return [join $terms &]
-}
-
 # One cell's Liberty dictionary at one corner, from its decks' outputs
 proc char::cellData {corner cell} {
     variable root
@@ -159,7 +150,7 @@ proc char::cellData {corner cell} {
     # Tables of each arc, from the slowest side state at each point
     set outputData {}
     foreach output $outputs {
-        set arcsByPin {}
+        set entries {}
         foreach deck $arcDecks {
             set arc [dict get $deck arc]
             if {[dict get $arc output] ne $output} {
@@ -167,20 +158,35 @@ proc char::cellData {corner cell} {
             }
             set log [file join [dict get $deck folder] ngspice.log]
             set records [records $log point [dict get $deck counts point]]
-            set tables [arcTables $arc $records $power]
-            dict set arcsByPin [dict get $arc related] sense [dict get $arc sense]
-            dict for {name rows} $tables {
-                dict set arcsByPin [dict get $arc related] $name $rows
-            }
+            lappend entries $arc [arcTables $arc $records $power]
         }
-        set arcList {}
-        dict for {pin tables} $arcsByPin {
-            lappend arcList [dict merge [dict create related $pin] $tables]
-        }
-        lappend outputData [dict create pin $output function [dict get $functions $output] arcs $arcList]
+        lappend outputData [dict create pin $output function [dict get $functions $output] \
+            arcs [timingGroups $entries]]
     }
     return [dict create name $cell area [area [file join $root lef $cell.lef]] \
         inputs $inputData outputs $outputData leakage $leakage]
+}
+
+# Join the rise and fall tables of each related pin and when into one timing group, in the order of the arcs
+proc char::timingGroups {entries} {
+    set groups {}
+    foreach {arc tables} $entries {
+        set key [list [dict get $arc related] [dict get $arc when]]
+        if {![dict exists $groups $key]} {
+            dict set groups $key related [dict get $arc related]
+            dict set groups $key sense [dict get $arc sense]
+            if {[dict get $arc when] ne ""} {
+                dict set groups $key when [dict get $arc when]
+                dict set groups $key sdf_cond [dict get $arc sdf_cond]
+            }
+        } elseif {[dict get $groups $key sense] ne [dict get $arc sense]} {
+            error "arcs from [dict get $arc related] when '[dict get $arc when]' differ in sense"
+        }
+        dict for {name rows} $tables {
+            dict set groups $key $name $rows
+        }
+    }
+    return [dict values $groups]
 }
 
 # Capacitance of an input from the charge that its source delivers on one edge over the pin's swing
@@ -196,8 +202,13 @@ proc char::arcTables {arc records power} {
     variable loads
     set edge [dict get $arc edge]
     set pin [dict get $arc related]
+    set names [lmap state [arcStates $arc] {stateName $state}]
     set worst {}
     foreach record $records {
+        if {[dict get $record state] ni $names} {
+            error "arc [dict get $arc name]: point [dict get $record index] is in state [dict get $record state],\
+                which is none of its side states"
+        }
         set key [list [dict get $record slew] [dict get $record load]]
         if {![dict exists $worst $key] || [dict get $record delay] > [dict get $worst $key delay]} {
             dict set worst $key $record

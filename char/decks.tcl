@@ -63,37 +63,96 @@ proc char::vectors {pins} {
     return $vectors
 }
 
-# Timing arcs of one output: each related pin and output edge with the side states that pass it
+# Timing arcs of one output: each related pin and output edge with the side states that pass it. A pin that
+# moves the output both ways gets the arcs of each sense apart, each under a when that allows its own states.
 proc char::arcs {inputs output function} {
     set arcs {}
     foreach pin $inputs {
         set side [lsearch -all -inline -exact -not $inputs $pin]
-        set senses {}
-        set states {}
+        set groups {}
         foreach vector [vectors $side] {
             set low [evaluate $function [dict merge $vector [list $pin 0]]]
             set high [evaluate $function [dict merge $vector [list $pin 1]]]
             if {$low == $high} {
                 continue
             }
-            lappend senses [expr {$high ? "positive_unate" : "negative_unate"}]
-            lappend states $vector
+            dict lappend groups [expr {$high ? "positive_unate" : "negative_unate"}] $vector
         }
-        if {![llength $states]} {
-            continue
-        }
-        set senses [lsort -unique $senses]
-        if {[llength $senses] > 1} {
-            error "$output: the arc from $pin is not unate, and such arcs are not written yet"
-        }
-        set sense [lindex $senses 0]
-        foreach edge {rise fall} {
-            set inputEdge [expr {($edge eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
-            lappend arcs [dict create related $pin output $output edge $edge input $inputEdge \
-                sense $sense states $states name $pin-$output-$edge]
+        set split [expr {[dict size $groups] > 1}]
+        dict for {sense states} $groups {
+            set condition ""
+            set sdfCondition ""
+            if {$split} {
+                set condition [whenStates $states]
+                set sdfCondition [sdfCondition $states]
+            }
+            foreach edge {rise fall} {
+                set inputEdge [expr {($edge eq "rise") == ($sense eq "positive_unate") ? "rise" : "fall"}]
+                set name $pin-$output-$edge
+                if {$split} {
+                    append name -[join [lmap state $states {stateName $state}] +]
+                }
+                lappend arcs [dict create related $pin output $output edge $edge input $inputEdge \
+                    sense $sense states $states name $name when $condition sdf_cond $sdfCondition]
+            }
         }
     }
     return $arcs
+}
+
+# Liberty's when string of an input vector
+proc char::when {vector} {
+    set terms {}
+    dict for {pin value} $vector {
+        lappend terms [expr {$value ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# Liberty's when string that allows exactly a list of side states
+proc char::whenStates {states} {
+    if {![llength $states]} {
+        error "no side state to write a when of"
+    }
+    return [join [lmap state $states {when $state}] |]
+}
+
+# SDF condition that allows exactly a list of side states, as sdf_cond gives it
+proc char::sdfCondition {states} {
+    if {![llength $states]} {
+        error "no side state to write a condition of"
+    }
+    set products {}
+    foreach state $states {
+        set terms {}
+        dict for {pin value} $state {
+            lappend terms "$pin == 1'b$value"
+        }
+        lappend products [join $terms " && "]
+    }
+    return [join $products " || "]
+}
+
+# Products of a when string as lists of pin and level, or an error for anything but sums of products
+proc char::parseWhen {condition} {
+    set products {}
+    foreach product [split $condition |] {
+        set terms {}
+        foreach term [split $product &] {
+            if {![regexp {^\s*(!?)([A-Za-z_][A-Za-z0-9_]*)\s*$} $term -> bar pin] || [dict exists $terms $pin]} {
+                error "when '$condition' is garbled"
+            }
+            dict set terms $pin [expr {$bar eq "" ? 1 : 0}]
+        }
+        if {![dict size $terms]} {
+            error "when '$condition' is garbled"
+        }
+        lappend products $terms
+    }
+    if {![llength $products]} {
+        error "when '$condition' is garbled"
+    }
+    return $products
 }
 
 # Model header of a corner, as signoff's decks include it
@@ -278,6 +337,7 @@ proc char::hold {pin value} {
 proc char::arcDeck {cell corner netlist ports inputs arc} {
     variable slews
     variable loads
+    set states [arcStates $arc]
     set pin [string tolower [dict get $arc related]]
     set out [string tolower [dict get $arc output]]
     set inputEdge [dict get $arc input]
@@ -296,7 +356,7 @@ proc char::arcDeck {cell corner netlist ports inputs arc} {
         set slewMeasure "trig v($out) val=$upper fall=1 targ v($out) val=$lower fall=1"
     }
     set point 0
-    foreach state [dict get $arc states] {
+    foreach state $states {
         foreach slew $slews {
             foreach load $loads {
                 incr point
@@ -315,6 +375,15 @@ proc char::arcDeck {cell corner netlist ports inputs arc} {
     }
     append text "quit\n.endc\n.end\n"
     return [list $text $point]
+}
+
+# Side states of an arc, of which it must hold at least one
+proc char::arcStates {arc} {
+    set states [dict get $arc states]
+    if {![llength $states]} {
+        error "arc [dict get $arc name] holds no side state"
+    }
+    return $states
 }
 
 proc char::stateName {state} {

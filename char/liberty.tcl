@@ -324,6 +324,10 @@ proc liberty::cellText {cell slews loads} {
             append text "            timing () \{\n"
             append text "                related_pin : \"[dict get $arc related]\";\n"
             append text "                timing_sense : [dict get $arc sense];\n"
+            if {[dict exists $arc when]} {
+                append text "                when : \"[dict get $arc when]\";\n"
+                append text "                sdf_cond : \"[dict get $arc sdf_cond]\";\n"
+            }
             foreach table {cell_rise rise_transition cell_fall fall_transition} {
                 append text [tableText 16 $table delay_7x7 $slews $loads [dict get $arc $table] %.6f]
             }
@@ -332,6 +336,9 @@ proc liberty::cellText {cell slews loads} {
         foreach arc [dict get $output arcs] {
             append text "            internal_power () \{\n"
             append text "                related_pin : \"[dict get $arc related]\";\n"
+            if {[dict exists $arc when]} {
+                append text "                when : \"[dict get $arc when]\";\n"
+            }
             foreach table {rise_power fall_power} {
                 append text [tableText 16 $table energy_7x7 $slews $loads [dict get $arc $table] %.6g]
             }

@@ -49,7 +49,8 @@ proc sdf::derates {path} {
     return $factors
 }
 
-# Timing sense of each cell's arcs: cell -> {RELATED/OUTPUT sense}
+# Timing sense of each cell's arcs: cell -> {RELATED/OUTPUT {CONDITION sense ...}}, where the condition is the
+# group's sdf_cond with its spaces evened, or empty for an arc without one
 proc sdf::senses {path} {
     set library [liberty::parse [char::readText $path Liberty]]
     set senses {}
@@ -57,18 +58,30 @@ proc sdf::senses {path} {
         foreach pin [liberty::find [lindex $cell 3] pin group] {
             foreach timing [liberty::find [lindex $pin 3] timing group] {
                 set body [lindex $timing 3]
-                dict set senses [lindex $cell 2] [liberty::attr $body related_pin]/[lindex $pin 2] \
-                    [liberty::attr $body timing_sense]
+                set arc [liberty::attr $body related_pin]/[lindex $pin 2]
+                set condition ""
+                if {[llength [liberty::find $body sdf_cond attr]]} {
+                    set condition [condition [liberty::attr $body sdf_cond]]
+                }
+                if {[dict exists $senses [lindex $cell 2] $arc $condition]} {
+                    error "$path: two arcs $arc of [lindex $cell 2] under the condition '$condition'"
+                }
+                dict set senses [lindex $cell 2] $arc $condition [liberty::attr $body timing_sense]
             }
         }
     }
     return $senses
 }
 
+# Even the spaces of an SDF condition
+proc sdf::condition {text} {
+    return [regsub -all {\s+} [string trim $text] " "]
+}
+
 # Scale one IOPATH's output-rise and output-fall triples by the derates of the input edges that cause them:
 # the minimum by the early derate, the typical and maximum by the late one
 proc sdf::scaleIopath {line factors sense} {
-    if {![regexp {^(\s*\(IOPATH\s+\S+\s+\S+\s+)\(([^()]*)\)\s+\(([^()]*)\)(\).*)$} $line -> head rise fall tail]} {
+    if {![regexp {^(.*\(IOPATH\s+\S+\s+\S+\s+)\(([^()]*)\)\s+\(([^()]*)\)(\).*)$} $line -> head rise fall tail]} {
         error "unparsed IOPATH '$line'"
     }
     switch -- $sense {
@@ -97,29 +110,55 @@ proc sdf::scaleIopath {line factors sense} {
     return "$head[join $scaled { }]$tail"
 }
 
-# Write an SDF whose cell delays carry the early and late derates
+# Write an SDF whose cell delays carry the early and late derates. OpenSTA writes a conditional arc as a COND
+# line and its IOPATH on the next line, so a COND is held for the IOPATH that follows it.
 proc sdf::derate {input liberty derateFile output} {
     set factors [derates $derateFile]
     set senses [senses $liberty]
     set cell ""
+    set pending ""
+    set pendingLine 0
     set lines {}
     set scaled 0
+    set number 0
     foreach line [split [char::readText $input SDF] \n] {
-        if {[regexp {\(CELLTYPE\s+"([^"]+)"\)} $line -> cell]} {
-            lappend lines $line
-            continue
+        incr number
+        regexp {\(CELLTYPE\s+"([^"]+)"\)} $line -> cell
+        set condition $pending
+        set conditionLine $pendingLine
+        set pending ""
+        if {[regexp {^\s*\(COND\s+(.*)$} $line -> rest]} {
+            set at [string first "(IOPATH" $rest]
+            set text [expr {$at < 0 ? $rest : [string range $rest 0 [expr {$at - 1}]]}]
+            if {[condition $text] eq ""} {
+                error "$input line $number: a COND without its condition"
+            }
+            if {$at < 0} {
+                set pending [condition $text]
+                set pendingLine $number
+                lappend lines $line
+                continue
+            }
+            set condition [condition $text]
+            set conditionLine $number
         }
         if {[regexp {\(IOPATH\s+(\S+)\s+(\S+)\s} $line -> from to]} {
-            if {![dict exists $senses $cell $from/$to]} {
-                error "$input: no Liberty arc $from to $to of $cell"
+            if {![dict exists $senses $cell $from/$to $condition]} {
+                set under [expr {$condition eq "" ? "" : " under '$condition'"}]
+                error "$input: no Liberty arc $from to $to of $cell$under"
             }
             if {![dict exists $factors $cell]} {
                 error "$derateFile: no derates of $cell"
             }
-            set line [scaleIopath $line [dict get $factors $cell] [dict get $senses $cell $from/$to]]
+            set line [scaleIopath $line [dict get $factors $cell] [dict get $senses $cell $from/$to $condition]]
             incr scaled
+        } elseif {$condition ne ""} {
+            error "$input line $conditionLine: the COND '$condition' holds no IOPATH"
         }
         lappend lines $line
+    }
+    if {$pending ne ""} {
+        error "$input line $pendingLine: the COND '$pending' holds no IOPATH"
     }
     if {!$scaled} {
         error "$input holds no IOPATH"

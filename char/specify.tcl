@@ -19,6 +19,19 @@ proc char::tableEntry {table} {
     return [lindex $rows $row $column]
 }
 
+# Verilog condition of a Liberty when
+proc char::verilogCondition {condition} {
+    set products {}
+    foreach product [parseWhen $condition] {
+        set terms {}
+        dict for {pin value} $product {
+            lappend terms [expr {$value ? $pin : "!$pin"}]
+        }
+        lappend products [join $terms " && "]
+    }
+    return [join $products " || "]
+}
+
 # Specify block of one cell, from its Liberty group
 proc char::specifyBlock {library cell} {
     variable specifySlew
@@ -40,7 +53,15 @@ proc char::specifyBlock {library cell} {
                 }
                 lappend delays [format %.3f [tableEntry [lindex $tables 0]]]
             }
-            lappend paths "        ([liberty::attr $body related_pin] => [lindex $pin 2]) = ([join $delays {, }]);"
+            set condition ""
+            set whens [liberty::find $body when attr]
+            if {[llength $whens] > 1} {
+                error "$cell pin [lindex $pin 2]: [llength $whens] whens in one timing group"
+            } elseif {[llength $whens]} {
+                set condition "if ([verilogCondition [lindex $whens 0 2]]) "
+            }
+            set path "([liberty::attr $body related_pin] => [lindex $pin 2])"
+            lappend paths "        $condition$path = ([join $delays {, }]);"
         }
     }
     if {![llength $paths]} {

@@ -379,13 +379,13 @@ xs2 phi n1 out phi phib vgnd tl_nand2_1
 xl2_1 phi out l2_1 phi phib vgnd tl_nand2_1
 }
 
-test chain-side-positive {a stage that does not invert fails} -body {
+test chain-side-positive {a stage that follows its input is a positive-unate stage with no side input} -body {
     set saved $char::cells
     dict set char::cells tl_inv_1 Y A
-    set failed [catch {chain::sides tl_inv_1 A} message]
+    set chain [chain::make tl_inv_1 A {1 1}]
     set char::cells $saved
-    list $failed $message
-} -result {1 {tl_inv_1: the arc from A does not invert, and chains of such stages are not written yet}}
+    list [dict get $chain states] [dict get $chain senses]
+} -result {{{} {}} {positive_unate positive_unate}}
 
 test chain-fit-cells {each cell is fitted apart, whichever comes first} -body {
     set inv [stage tt rise 0.15 0.1]
@@ -406,5 +406,180 @@ test chain-report-output {a stage is read at the cell's output pin only} -body {
     set text [char::readText [file join $cases report.txt] report]
     chain::parseReport $text 3 X
 } -returnCodes error -match glob -result {OpenSTA report: no stage 1 on the max rise path}
+
+# Chains of a cell whose output follows an input for some side states: the XOR test fixture, a NOR2 stage and
+# an AOI21 stage drawn as a schematic
+puts "chain: chains of a split cell"
+set xorNetlist [file join $root tests cases char tl_xor2_1.spice]
+set xorLiberty [file join $root tests cases char tl_xor2_1.lib]
+
+# Take the fixture as a logic cell for the length of one test
+proc useXor {} {
+    set ::savedCells $char::cells
+    dict set char::cells tl_xor2_1 {X (A^B)}
+    dict set chain::schematics tl_xor2_1 $::xorNetlist
+}
+
+proc restoreCells {} {
+    set char::cells $::savedCells
+    dict unset chain::schematics tl_xor2_1
+}
+
+test chain-plan-split {an XOR input has the fitting and unfitted chains in each side state, and the mixed chain one of each sense} -setup {
+    useXor
+} -body {
+    set plan [chain::plan]
+    list [dict keys [dict get $plan fitting] tl_xor2_1/*/fanout4] \
+        [dict keys [dict get $plan unfitted] tl_xor2_1/*/single] \
+        [dict get $plan unfitted tl_xor2_1/AB/positive/fanout1_mixed states] \
+        [dict get $plan unfitted tl_xor2_1/AB/negative/fanout1_mixed senses] \
+        [llength [dict keys [dict get $plan fitting] tl_inv_1/*]]
+} -cleanup {
+    restoreCells
+} -result {{tl_xor2_1/A/B0/fanout4 tl_xor2_1/A/B1/fanout4 tl_xor2_1/B/A0/fanout4 tl_xor2_1/B/A1/fanout4} {tl_xor2_1/A/B0/single tl_xor2_1/A/B1/single tl_xor2_1/B/A0/single tl_xor2_1/B/A1/single} {{B 0} {A 0} {B 0} {A 0} {B 0} {A 0}} {negative_unate negative_unate negative_unate negative_unate negative_unate negative_unate} 4}
+
+test chain-split-senses {a chain holding B at 0 follows its input, and one holding B at 1 inverts} -setup {
+    useXor
+} -body {
+    list [dict get [chain::make tl_xor2_1 A {1 1} [list {B 0}]] senses] \
+        [dict get [chain::make tl_xor2_1 A {1 1} [list {B 1}]] senses]
+} -cleanup {
+    restoreCells
+} -result {{positive_unate positive_unate} {negative_unate negative_unate}}
+
+test chain-split-no-state {an XOR chain without side states fails} -setup {
+    useXor
+} -body {
+    chain::make tl_xor2_1 A {1 1}
+} -cleanup {
+    restoreCells
+} -returnCodes error -result {tl_xor2_1: input A moves the output both ways, so each stage needs its side state}
+
+test chain-split-state-count {side states that do not match the stages fail} -setup {
+    useXor
+} -body {
+    chain::make tl_xor2_1 A {1 1 1} [list {B 0} {B 1}]
+} -cleanup {
+    restoreCells
+} -returnCodes error -result {chain of tl_xor2_1: 2 side states for 3 stages}
+
+test chain-split-dead-state {a side state in which the input moves nothing fails} -body {
+    chain::make tl_nand2_1 A {1} [list {B 0}]
+} -returnCodes error -result {tl_nand2_1: input A moves no output in side state B0}
+
+test chain-split-low {a side input held at 0 sits on a 0.6 V source in SPICE and on 1'b0 in Verilog} -setup {
+    useXor
+} -body {
+    set chain [chain::make tl_xor2_1 {A B} {1 1} [list {B 0} {A 0}]]
+    list [chain::lowSources $chain] [chain::spiceInstances $chain] \
+        [regexp -all -inline -line {^  tl_xor2_1 .*$} [chain::verilog x $chain]]
+} -cleanup {
+    restoreCells
+} -result {{vlow_b low_b 0 0.6
+vlow_a low_a 0 0.6
+} {xs1 in low_b n1 phi phib vgnd tl_xor2_1
+xs2 low_a n1 out phi phib vgnd tl_xor2_1
+xl2_1 low_a out l2_1 phi phib vgnd tl_xor2_1
+} {{  tl_xor2_1 s1 (.A(in), .B(1'b0), .X(n1));} {  tl_xor2_1 s2 (.A(1'b0), .B(n1), .X(out));} {  tl_xor2_1 l2_1 (.A(1'b0), .B(out), .X());}}}
+
+test chain-split-high-only {an inverting chain has no low source} -body {
+    chain::lowSources [chain::make tl_nand2_1 B {1 4}]
+} -result {}
+
+test chain-stage-edges {stages take the chain's edge until an inverting stage turns it} -body {
+    set senses {positive_unate negative_unate positive_unate}
+    list [lmap position {1 2 3 4} {chain::stageEdge rise $position $senses}] \
+        [lmap position {1 2 3 4} {chain::stageEdge fall $position}]
+} -result {{rise rise fall fall} {fall rise fall rise}}
+
+# Run one fixture chain of two fanout-1 stages with B held in a state and return its ngspice output
+proc xorRun {state} {
+    set chain [chain::make tl_xor2_1 A {1 1} [list $state]]
+    lassign [chain::deck tt xor $chain $::xorNetlist] text
+    return [list $chain [runDeck [file join $::scratch xor_[char::stateName $state]] $text]]
+}
+
+test chain-split-spice {a chain of non-inverting stages times every stage on the chain's edge, and an inverting one alternates} -setup {
+    useXor
+} -body {
+    set result {}
+    foreach state {{B 0} {B 1}} {
+        lassign [xorRun $state] chain log
+        set edges {}
+        set positive 1
+        foreach line [split [char::readText $log log] \n] {
+            if {[regexp {^== stage \d+ run=dc edge=(\S+) position=\d+ delay=(\S+)} $line -> edge delay]} {
+                lappend edges $edge
+                set positive [expr {$positive && $delay > 0}]
+            }
+        }
+        set delays [chain::spiceDelays $log 2 [dict get $chain senses]]
+        puts "chain: B[dict get $state B] input rise dc [format %.4f [dict get $delays paths rise dc]] ns,\
+            fall dc [format %.4f [dict get $delays paths fall dc]] ns"
+        lappend result [char::stateName $state] $edges $positive
+    }
+    set result
+} -cleanup {
+    restoreCells
+} -result {B0 {rise rise fall fall} 1 B1 {rise fall fall rise} 1}
+
+test chain-split-spice-sense {a non-inverting chain's output read as an inverting chain's fails} -setup {
+    useXor
+} -body {
+    chain::spiceDelays [file join $scratch xor_B0 ngspice.log] 2
+} -cleanup {
+    restoreCells
+} -returnCodes error -match glob -result {*: stage 2 has input edge rise, expected fall}
+
+test chain-split-sta {OpenSTA times each stage of a B0 chain on the chain's edge and of a B1 chain on alternate edges} -setup {
+    useXor
+} -body {
+    set result {}
+    foreach state {{B 0} {B 1}} {
+        set chain [chain::make tl_xor2_1 A {1 1 1} [list $state]]
+        set name xor_sta_[char::stateName $state]
+        set report [chain::sta [file join $scratch $name] $xorLiberty $name $chain]
+        set paths [chain::parseReport $report 3 X [dict get $chain senses]]
+        set signs [regexp -all -inline -line {^.*[v^] s[0-9]/X .*$} $report]
+        lappend result [char::stateName $state] [lmap line [lrange $signs 0 2] {lindex $line 2}] \
+            [lsearch -all -inline [split $report \n] *arning*]
+    }
+    set result
+} -cleanup {
+    restoreCells
+} -result {B0 {^ ^ ^} {} B1 {v ^ v} {}}
+
+test chain-split-sta-sense {a B0 report read as an inverting chain's fails} -setup {
+    useXor
+} -body {
+    set report [char::readText [file join $scratch xor_sta_B0 sta.log] report]
+    chain::parseReport $report 3 X
+} -cleanup {
+    restoreCells
+} -returnCodes error -match glob -result {OpenSTA report line *: stage 1 output does not fall}
+
+# Fits of an inverter and an XOR whose output rise and fall derates differ
+proc splitFits {riseRatio fallRatio} {
+    return [chain::fitCells [list [stage tt rise 0.15 0.1] [stage tt fall 0.12 0.1] \
+        [stage tt rise $riseRatio 1.0 fanout1 tl_xor2_1] [stage tt fall $fallRatio 1.0 fanout1 tl_xor2_1]]]
+}
+
+test chain-derate-split {each input edge of an XOR takes the larger late and the smaller early derate of its two outputs, whichever edge holds it} -setup {
+    useXor
+} -body {
+    set result {}
+    foreach {rise fall} {1.30 0.90 0.90 1.30} {
+        set text [chain::derateText tt [splitFits $rise $fall] lib]
+        lappend result [regexp -all -inline -line {^set_timing_derate .*tl_xor2_1.*$} $text]
+    }
+    list {*}$result [llength [regexp -all -inline -line {^# An input edge of tl_xor2_1 gives both output edges} $text]]
+} -cleanup {
+    restoreCells
+} -result {{{set_timing_derate -late -cell_delay -rise 1.30 [get_lib_cells */tl_xor2_1]} {set_timing_derate -late -cell_delay -fall 1.30 [get_lib_cells */tl_xor2_1]} {set_timing_derate -early -cell_delay -rise 0.90 [get_lib_cells */tl_xor2_1]} {set_timing_derate -early -cell_delay -fall 0.90 [get_lib_cells */tl_xor2_1]}} {{set_timing_derate -late -cell_delay -rise 1.30 [get_lib_cells */tl_xor2_1]} {set_timing_derate -late -cell_delay -fall 1.30 [get_lib_cells */tl_xor2_1]} {set_timing_derate -early -cell_delay -rise 0.90 [get_lib_cells */tl_xor2_1]} {set_timing_derate -early -cell_delay -fall 0.90 [get_lib_cells */tl_xor2_1]}} 1}
+
+test chain-derate-inverting-kept {an inverter's input edge takes its one output's derates, and the file has no split note} -body {
+    set text [chain::derateText tt [chain::fitCells [list [stage tt rise 0.15 0.1] [stage tt fall 0.12 0.1]]] lib]
+    list [regexp -all -inline -line {^set_timing_derate -.*$} $text] [regexp -line {give both} $text]
+} -result {{{set_timing_derate -late -cell_delay -rise 1.20 [get_lib_cells */tl_inv_1]} {set_timing_derate -late -cell_delay -fall 1.50 [get_lib_cells */tl_inv_1]} {set_timing_derate -early -cell_delay -rise 1.00 [get_lib_cells */tl_inv_1]} {set_timing_derate -early -cell_delay -fall 1.00 [get_lib_cells */tl_inv_1]}} 0}
 
 cleanupTests

@@ -511,6 +511,116 @@ tcltest::test char-library-sta-committed {OpenSTA reads both committed Liberty f
     list 0 {} [lmap cell [dict keys $char::cells] {list read $name/$cell}]
 }]]
 
+# Split arcs in Liberty
+
+# Tables of every arc of a two-input XOR, each arc's own: its index times 0.1 ns plus a small grid step
+proc xorEntries {} {
+    set entries {}
+    set index 0
+    foreach arc [char::arcs {A B} X {(A^B)}] {
+        incr index
+        set edge [dict get $arc edge]
+        lappend entries $arc [dict create cell_$edge [table [expr {$index * 0.1}] 0.020 0.004 3 3] \
+            ${edge}_transition [table [expr {$index * 0.01}] 0.010 0.008 3 3] \
+            ${edge}_power [table [expr {$index * 0.001}] 0.0004 0.0001 3 3]]
+    }
+    return $entries
+}
+
+# The small library with a cell tl_xor2_1 beside its inverter, from xorEntries
+proc xorLibrary {} {
+    set data [smallLibrary]
+    set inputs [lmap pin {A B} {dict create pin $pin capacitance 0.0038 rise_capacitance 0.0036 fall_capacitance 0.004}]
+    set leakage [lmap vector [char::vectors {A B}] {dict create when [char::when $vector] value 0.3}]
+    set output [dict create pin X function (A^B) arcs [char::timingGroups [xorEntries]]]
+    set cell [dict create name tl_xor2_1 area 30.0288 inputs $inputs outputs [list $output] leakage $leakage]
+    dict lappend data cells $cell
+    return $data
+}
+
+# Each group of a pin as its related pin and the values of some attributes
+proc groupSummary {pin kind names} {
+    set result {}
+    foreach node [liberty::find [lindex $pin 3] $kind group] {
+        set body [lindex $node 3]
+        lappend result [lmap name $names {
+            expr {[llength [liberty::find $body $name attr]] ? [liberty::attr $body $name] : "-"}
+        }]
+    }
+    return $result
+}
+
+proc xorPin {} {
+    set library [lindex [liberty::parse [liberty::library [xorLibrary]]] 0]
+    set cell [lindex [liberty::find [lindex $library 3] cell group] end]
+    return [lindex [liberty::find [lindex $cell 3] pin group] end]
+}
+
+tcltest::test char-split-timing {an XOR output has a timing group for each related pin and when, with its sense and sdf_cond} -body {
+    groupSummary [xorPin] timing {related_pin timing_sense when sdf_cond}
+} -result {{A positive_unate !B {B == 1'b0}} {A negative_unate B {B == 1'b1}} {B positive_unate !A {A == 1'b0}} {B negative_unate A {A == 1'b1}}}
+
+tcltest::test char-split-power {each internal_power group of an XOR output carries its timing group's when} -body {
+    groupSummary [xorPin] internal_power {related_pin when sdf_cond}
+} -result {{A !B -} {A B -} {B !A -} {B A -}}
+
+tcltest::test char-split-tables {each group holds the tables of its own arcs} -body {
+    set result {}
+    set index 0
+    foreach timing [liberty::find [lindex [xorPin] 3] timing group] {
+        foreach name {cell_rise cell_fall} {
+            incr index
+            lassign [liberty::table [lindex [liberty::find [lindex $timing 3] $name group] 0]] - - rows
+            lappend result [expr {[doubles $rows] eq [doubles [table [expr {$index * 0.1}] 0.020 0.004 3 3]]}]
+        }
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
+tcltest::test char-split-unate {the timing groups of a NAND2 carry no when} -body {
+    set entries {}
+    foreach arc [char::arcs {A B} Y {!(A&B)}] {
+        lappend entries $arc [dict create cell_[dict get $arc edge] {}]
+    }
+    lmap group [char::timingGroups $entries] {dict keys $group}
+} -result {{related sense cell_rise cell_fall} {related sense cell_rise cell_fall}}
+
+tcltest::test char-split-sense {two arcs of one group that differ in sense fail} -body {
+    lassign [xorEntries] arc tables
+    char::timingGroups [list $arc $tables [dict replace $arc sense negative_unate edge fall] $tables]
+} -returnCodes error -result {arcs from A when '!B' differ in sense}
+
+tcltest::test char-split-sta {OpenSTA reads a library with a split XOR with no warning} -body {
+    set path [file join $scratch char_xor.lib]
+    char::writeText $path [liberty::library [xorLibrary]]
+    puts "    reading $path with OpenSTA"
+    staRead $path xor
+} -result {0 {} {{read char_test/tl_inv_1} {read char_test/tl_xor2_1}}}
+
+# Split arcs in ngspice: one point of the XOR test fixture, a NOR2 stage and an AOI21 stage
+
+tcltest::test char-split-decks {the decks of A's rise hold B at 0.6 V or 1.8 V and time the edge that each sense gives} -setup {
+    setGrid {0.04} {0.004}
+} -body {
+    set netlist [casePath tl_xor2_1.spice]
+    set result {}
+    foreach arc [char::arcs {A B} X {(A^B)}] {
+        if {[dict get $arc related] ne "A" || [dict get $arc edge] ne "rise"} {
+            continue
+        }
+        lassign [char::arcDeck tl_xor2_1 tt $netlist {a b x phi phib vgnd} {A B} $arc] text count
+        set record [lindex [char::records [file join [runDeck [dict get $arc name] $text] ngspice.log] point $count] 0]
+        puts [format "    %s: %.2f ps delay, %.2f ps slew" [dict get $arc name] \
+            [expr {[dict get $record delay] * 1e12}] [expr {[dict get $record transition] * 1e12}]]
+        lappend result [dict get $arc name] [string trim [lindex [regexp -all -inline -line {^alter @vb.*$} $text] 0]] \
+            [lindex [regexp -all -inline -line {^meas tran delay .*$} $text] 0] \
+            [expr {[dict get $record delay] > 0 && [dict get $record transition] > 0}]
+    }
+    set result
+} -cleanup {
+    restoreGrid
+} -result {A-X-rise-B0 {alter @vb[pwl] = [ 0 0.6 1 0.6 ]} {meas tran delay trig v(a) val=1.2 rise=1 targ v(x) val=1.20006 rise=1} 1 A-X-rise-B1 {alter @vb[pwl] = [ 0 1.8 1 1.8 ]} {meas tran delay trig v(a) val=1.2 fall=1 targ v(x) val=1.20006 rise=1} 1}
+
 # Liberty parser
 
 tcltest::test char-parse-good {the specify test Liberty parses as one library} -body {
@@ -554,9 +664,47 @@ tcltest::test char-arcs-or-plus {an OR written with Liberty's + holds the other 
     arcSummary [char::arcs {A B} Y {A+B}]
 } -result {{A-Y-rise rise positive_unate {{B 0}}} {A-Y-fall fall positive_unate {{B 0}}} {B-Y-rise rise positive_unate {{A 0}}} {B-Y-fall fall positive_unate {{A 0}}}}
 
-tcltest::test char-arcs-xor {an XOR is not unate and fails} -body {
-    char::arcs {A B} Y {A^B}
-} -returnCodes error -result {Y: the arc from A is not unate, and such arcs are not written yet}
+proc splitSummary {arcs} {
+    lmap arc $arcs {
+        list [dict get $arc name] [dict get $arc input] [dict get $arc sense] [dict get $arc states] \
+            [dict get $arc when] [dict get $arc sdf_cond]
+    }
+}
+
+tcltest::test char-arcs-xor {an XOR gives each input an arc of each sense and edge, under a when on the other input} -body {
+    splitSummary [char::arcs {A B} X {(A^B)}]
+} -result [list \
+    {A-X-rise-B0 rise positive_unate {{B 0}} !B {B == 1'b0}} {A-X-fall-B0 fall positive_unate {{B 0}} !B {B == 1'b0}} \
+    {A-X-rise-B1 fall negative_unate {{B 1}} B {B == 1'b1}} {A-X-fall-B1 rise negative_unate {{B 1}} B {B == 1'b1}} \
+    {B-X-rise-A0 rise positive_unate {{A 0}} !A {A == 1'b0}} {B-X-fall-A0 fall positive_unate {{A 0}} !A {A == 1'b0}} \
+    {B-X-rise-A1 fall negative_unate {{A 1}} A {A == 1'b1}} {B-X-fall-A1 rise negative_unate {{A 1}} A {A == 1'b1}}]
+
+tcltest::test char-arcs-xor3 {a when allows every side state of its sense} -body {
+    lrange [splitSummary [char::arcs {A B C} X {A^B^C}]] 0 2
+} -result [list \
+    {A-X-rise-B0_C0+B1_C1 rise positive_unate {{B 0 C 0} {B 1 C 1}} !B&!C|B&C {B == 1'b0 && C == 1'b0 || B == 1'b1 && C == 1'b1}} \
+    {A-X-fall-B0_C0+B1_C1 fall positive_unate {{B 0 C 0} {B 1 C 1}} !B&!C|B&C {B == 1'b0 && C == 1'b0 || B == 1'b1 && C == 1'b1}} \
+    {A-X-rise-B0_C1+B1_C0 fall negative_unate {{B 0 C 1} {B 1 C 0}} !B&C|B&!C {B == 1'b0 && C == 1'b1 || B == 1'b1 && C == 1'b0}}]
+
+tcltest::test char-arcs-unate-no-when {a unate arc has no when, even with a side input} -body {
+    lmap arc [char::arcs {A B} Y {!(A&B)}] {list [dict get $arc when] [dict get $arc sdf_cond]}
+} -result {{{} {}} {{} {}} {{} {}} {{} {}}}
+
+tcltest::test char-when-parse {a when reads back as the side states it allows} -body {
+    list [char::parseWhen !B&!C|B&C] [char::parseWhen { B }]
+} -result {{{B 0 C 0} {B 1 C 1}} {{B 1}}}
+
+foreach {name condition} {
+    empty {} trailing-and B& leading-or |B double-bar !!B space {B C} repeated B&!B word {B==1}
+} {
+    tcltest::test char-when-garbled-$name "a garbled when ($name) fails" -body {
+        char::parseWhen $condition
+    } -returnCodes error -result "when '$condition' is garbled"
+}
+
+tcltest::test char-when-no-state {a when or an SDF condition of no side state fails} -body {
+    list [catch {char::whenStates {}} first] $first [catch {char::sdfCondition {}} second] $second
+} -result {1 {no side state to write a when of} 1 {no side state to write a condition of}}
 
 tcltest::test char-arcs-unknown-pin {a function that names an unknown pin fails} -body {
     char::arcs {A B} Y {!(A&C)}
@@ -568,11 +716,12 @@ tcltest::test char-evaluate-nand2 {a NAND2 function gives its truth table} -body
 
 # Slowest side state
 
-# Records of one arc over the whole grid in two side states, in the given order. B0_C1 is the
-# slower by 14 ps at odd points and B1_C0 at even points, and each state has its own transition.
-proc sideRecords {order} {
-    set delta {B0_C1 7e-12 B1_C0 -7e-12}
-    set transitions {B0_C1 11e-12 B1_C0 22e-12}
+# Records of one arc over the whole grid in two side states, in the given order. The first named state
+# (B0_C1 unless given) is the slower by 14 ps at odd points and the second at even points, and each state
+# has its own transition.
+proc sideRecords {order {first B0_C1} {second B1_C0}} {
+    set delta [list $first 7e-12 $second -7e-12]
+    set transitions [list $first 11e-12 $second 22e-12]
     set records {}
     foreach state $order {
         set point 0
@@ -630,6 +779,27 @@ foreach {name order} {first {B0_C1 B1_C0} second {B1_C0 B0_C1}} {
 tcltest::test char-arc-missing-point {an arc with a grid point missing fails} -body {
     char::arcTables $orArc [lrange [sideRecords {B0_C1}] 0 end-1] [sidePower]
 } -returnCodes error -result {arc A-Y-rise: no point at slew 0.64, load 0.064}
+
+# The positive-unate arc of an XOR3 from A, whose when allows B0_C0 and B1_C1
+set xorArc [lindex [char::arcs {A B C} X {A^B^C}] 0]
+
+foreach {name order} {first {B0_C0 B1_C1} second {B1_C1 B0_C0}} {
+    tcltest::test char-slowest-split-$name "the slower state that a when allows wins at every point, B0_C0 read $name" -body {
+        set tables [char::arcTables $xorArc [sideRecords $order B0_C0 B1_C1] [sidePower]]
+        expr {[list [dict get $tables cell_rise] [dict get $tables rise_transition]] eq [slowestTables]}
+    } -result 1
+}
+
+tcltest::test char-arc-foreign-state {a point in a side state that the arc's when does not allow fails} -body {
+    char::arcTables $xorArc [sideRecords {B0_C0 B0_C1} B0_C0 B0_C1] [sidePower]
+} -returnCodes error -result {arc A-X-rise-B0_C0+B1_C1: point 50 is in state B0_C1, which is none of its side states}
+
+tcltest::test char-arc-no-state {an arc with no side state fails, in its deck and in its tables} -body {
+    set arc [dict replace $xorArc states {}]
+    set netlist [casePath tl_xor2_1.spice]
+    list [catch {char::arcDeck tl_xor2_1 tt $netlist {a b x phi phib vgnd} {A B C} $arc} deck] $deck \
+        [catch {char::arcTables $arc [sideRecords {B0_C0} B0_C0 B1_C1] [sidePower]} tables] $tables
+} -result {1 {arc A-X-rise-B0_C0+B1_C1 holds no side state} 1 {arc A-X-rise-B0_C0+B1_C1 holds no side state}}
 
 # Energy at one point
 
@@ -699,6 +869,25 @@ tcltest::test char-specify-no-liberty {a missing Liberty fails} -body {
     set path [copyModel [casePath tl_inv_1_bare.v] nolib tl_inv_1.v]
     char::writeSpecify [casePath no_such.lib] $path
 } -returnCodes error -match glob -result {no Liberty */no_such.lib}
+
+tcltest::test char-specify-split {a split arc gives a conditional path for each when, from its own tables} -body {
+    set library [liberty::parse [liberty::library [xorLibrary]]]
+    regexp -all -inline -line {^.*=>.*$} [char::specifyBlock $library tl_xor2_1]
+} -result {{        if (!B) (A => X) = (0.124, 0.224);} {        if (B) (A => X) = (0.324, 0.424);} {        if (!A) (B => X) = (0.524, 0.624);} {        if (A) (B => X) = (0.724, 0.824);}}
+
+tcltest::test char-specify-split-sum {a when of two products becomes a Verilog condition of two terms} -body {
+    char::verilogCondition !B&!C|B&C
+} -result {!B && !C || B && C}
+
+tcltest::test char-specify-garbled-when {a garbled when fails} -body {
+    set text [string map {{when : "B";} {when : "B&";}} [liberty::library [xorLibrary]]]
+    char::specifyBlock [liberty::parse $text] tl_xor2_1
+} -returnCodes error -result {when 'B&' is garbled}
+
+tcltest::test char-specify-two-whens {a timing group with two whens fails} -body {
+    set text [string map {{when : "B";} {when : "B"; when : "!B";}} [liberty::library [xorLibrary]]]
+    char::specifyBlock [liberty::parse $text] tl_xor2_1
+} -returnCodes error -result {tl_xor2_1 pin X: 2 whens in one timing group}
 
 # Committed views
 

@@ -1,0 +1,240 @@
+# Mapping tests
+
+package require tcltest 2.5
+tcltest::configure -verbose {body pass skip error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cases [file join $here cases mapping]
+set liberty [file join $root lib tolas__tt_025C_1v80.lib]
+set rtl [file join $cases add4.v]
+set top add4
+set models [lsort [glob -nocomplain [file join $root cells * *.v]]]
+
+# Keep the scratch folder short and in /tmp, because ABC hangs on a long TMPDIR where TERM is unset.
+# Yosys gets a TMPDIR of its own there, so that no other run shares its Liberty cache.
+set scratch /tmp/tolas-mapping-[pid]
+file delete -force $scratch
+file mkdir [file join $scratch tmp]
+
+# Yosys runs
+
+# Run one Yosys script and return its exit status and log, printing the log if it fails
+proc yosys {name lines} {
+    set script [file join $::scratch $name.ys]
+    set log [file join $::scratch $name.log]
+    file delete $log
+    set channel [open $script w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    set command [list env TMPDIR=[file join $::scratch tmp] yosys -q -l $log -s $script]
+    set status 0
+    if {[catch {exec {*}$command </dev/null 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        switch [lindex $code 0] {
+            CHILDSTATUS {set status [lindex $code 2]}
+            CHILDKILLED {set status "killed by [lindex $code 2]"}
+            default {set status "not run ([lindex $code end])"}
+        }
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+
+    # Fall back on what Yosys printed where it left no log
+    set text $output
+    if {[file readable $log]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+    }
+    if {$status ne "0"} {
+        puts "  yosys $name: exit $status, log follows"
+        foreach line [split [string trimright $text] \n] {
+            puts "    $line"
+        }
+    }
+    return [list $status $text]
+}
+
+# Return the first error line of a log, or the status where there is none
+proc firstError {status text} {
+    set line [lsearch -inline -glob [split $text \n] ERROR:*]
+    return [expr {$line eq "" ? "yosys exit $status" : $line}]
+}
+
+# Mapping
+
+# Map the RTL onto a Liberty and return the problems of the netlist, none when it holds tl_ cells only
+proc mapDesign {rtl liberty netlist} {
+    puts "  mapping [file tail $rtl] onto [file tail $liberty]"
+    file delete $netlist
+    lassign [yosys map [list \
+        "read_verilog \"$rtl\"" \
+        "synth -top $::top" \
+        "abc -liberty \"$liberty\"" \
+        "opt_clean" \
+        "select -assert-min 1 t:tl_*" \
+        "select -assert-none t:* t:tl_* %d" \
+        "write_verilog -noattr \"$netlist\""]] status text
+    if {$status ne "0"} {
+        return [list [firstError $status $text]]
+    }
+
+    # Count the instances and look for constants in the written netlist
+    set problems {}
+    set counts [dict create]
+    set channel [open $netlist r]
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {[regexp {^\s*(\S+)\s+\S+\s*\($} $line -> type]} {
+            dict incr counts $type
+            if {![string match tl_* $type]} {
+                lappend problems "line $number: cell $type is not a Tolas cell"
+            }
+        }
+        if {[regexp -nocase {\d+'s?[bodh]} $line]} {
+            lappend problems "line $number: constant in '[string trim $line]'"
+        }
+    }
+    close $channel
+    if {![dict size $counts]} {
+        lappend problems "no cell in the netlist"
+    }
+
+    set summary {}
+    dict for {type count} $counts {
+        lappend summary "$count $type"
+    }
+    puts "  netlist [file tail $netlist]: [join [lsort -index 1 $summary] {, }]"
+    foreach problem $problems {
+        puts "  problem: $problem"
+    }
+    return $problems
+}
+
+# Proof
+
+# Prove a netlist equal to the RTL and return proved, disproved (a counterexample was found) or failed with
+# the first error
+proc prove {rtl netlist models} {
+    puts "  proving [file tail $netlist] against [file tail $rtl]"
+    set lines [list "read_verilog \"$rtl\"" "rename $::top gold"]
+    foreach model $models {
+        lappend lines "read_verilog \"$model\""
+    }
+    lappend lines \
+        "read_verilog \"$netlist\"" \
+        "rename $::top gate" \
+        "hierarchy -check" \
+        "proc" \
+        "miter -equiv -flatten -make_assert gold gate miter" \
+        "hierarchy -top miter"
+
+    # Stop on any cell that flattening left in place, such as a blackbox, since the proof would not see its
+    # function
+    lappend lines \
+        "select -assert-none t:* t:\$* %d" \
+        "select -assert-count 1 t:\$assert" \
+        "sat -verify -prove-asserts -show-ports miter"
+    lassign [yosys proof $lines] status text
+
+    # Accept only the verdict lines of sat
+    if {$status eq "0" && [string match "*SAT proof finished - no model found: SUCCESS!*" $text]} {
+        set verdict proved
+    } elseif {$status eq "1" && [string match "*SAT proof finished - model found: FAIL!*" $text]} {
+        set verdict disproved
+    } else {
+        set verdict "failed ([firstError $status $text])"
+    }
+    puts "  proof of [file tail $netlist]: $verdict"
+    return $verdict
+}
+
+# Mapped adder
+
+# Give the outcome a listed miss expects: a row of signoff/pending whose key is the test's own
+proc listed {key} {
+    set channel [open [file join $::root signoff pending] r]
+    set text [read $channel]
+    close $channel
+    return [expr {[lsearch -regexp [split $text \n] "^[string map {: \\:} $key]\\s"] >= 0}]
+}
+
+# Report a result as a listed miss when signoff/pending holds its row, so that a row stays true
+proc missOr {key result good} {
+    if {$result ne $good && [listed $key]} {
+        puts "  listed miss $key: $result"
+        return "listed miss"
+    }
+    return $result
+}
+
+tcltest::test mapping-netlist "the adder maps onto tl_ cells of the tt Liberty, with no constant" -body {
+    missOr brief:mapping:netlist [mapDesign $rtl $liberty [file join $scratch add4_mapped.v]] {}
+} -result [expr {[listed brief:mapping:netlist] ? "listed miss" : ""}]
+
+tcltest::test mapping-proof "the adder mapped onto the tt Liberty is proved equal to its RTL" -body {
+    set netlist [file join $scratch add4_proved.v]
+    set problems [mapDesign $rtl $liberty $netlist]
+    if {[llength $problems]} {
+        return [missOr brief:mapping:proof "not mapped: [join $problems {; }]" proved]
+    }
+    missOr brief:mapping:proof [prove $rtl $netlist $models] proved
+} -result [expr {[listed brief:mapping:proof] ? "listed miss" : "proved"}]
+
+# Committed netlists
+
+tcltest::test mapping-nand-proof "the committed NAND netlist of the adder is proved equal to its RTL" -body {
+    prove $rtl [file join $cases add4_nand.v] $models
+} -result proved
+
+# Apply the deliberate test bug of a patch to a copy of the NAND netlist
+proc plantBug {patch} {
+    set folder [file join $::scratch planted]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases add4_nand.v] $folder
+    exec patch --quiet -p1 -d $folder -i [file join $::cases $patch]
+    return [file join $folder add4_nand.v]
+}
+
+tcltest::test mapping-bug "a NAND netlist with one input moved to the next bit is disproved" -body {
+    prove $rtl [plantBug add4_nand_bug.patch] $models
+} -result disproved
+
+# Models
+
+tcltest::test mapping-blackbox "a proof whose tl_nand2_1 is a blackbox fails" -body {
+    set partial [lsearch -all -inline -not -glob $models */tl_nand2_1.v]
+    prove $rtl [file join $cases add4_nand.v] [linsert $partial end [file join $cases tl_nand2_1_blackbox.v]]
+} -match glob -result {failed (ERROR: Assertion failed: selection is not empty: t:\* t:$\* %d)}
+
+tcltest::test mapping-missing-model "a proof without the tl_nand2_1 model fails" -body {
+    prove $rtl [file join $cases add4_nand.v] [lsearch -all -inline -not -glob $models */tl_nand2_1.v]
+} -match glob -result {failed (ERROR: Module `\\tl_nand2_1' referenced in module `\\gate' * is not part of the design.)}
+
+# Missing files
+
+tcltest::test mapping-missing-liberty "mapping onto a missing Liberty fails" -body {
+    set netlist [file join $scratch no_liberty.v]
+    set problems [mapDesign $rtl [file join $cases no_such_library.lib] $netlist]
+    list $problems [file exists $netlist]
+} -match glob -result {{{ERROR: *no_such_library.lib*}} 0}
+
+tcltest::test mapping-missing-rtl "mapping a missing RTL file fails" -body {
+    set netlist [file join $scratch no_rtl.v]
+    set problems [mapDesign [file join $cases no_such_adder.v] $liberty $netlist]
+    list $problems [file exists $netlist]
+} -match glob -result {{{ERROR: *no_such_adder.v*}} 0}
+
+tcltest::test mapping-missing-netlist "a proof of a missing netlist fails" -body {
+    prove $rtl [file join $cases no_such_netlist.v] $models
+} -match glob -result {failed (ERROR: File `*no_such_netlist.v* not found *)}
+
+tcltest::test mapping-proof-missing-rtl "a proof against a missing RTL file fails" -body {
+    prove [file join $cases no_such_adder.v] [file join $cases add4_nand.v] $models
+} -match glob -result {failed (ERROR: File `*no_such_adder.v* not found *)}
+
+file delete -force $scratch
+tcltest::cleanupTests

@@ -68,6 +68,20 @@ each, and the output levels of specification 6.1 (vol 0.72 V, voh 1.62 V). Table
 0.64 ns, doubling) by 7 loads (0.5 fF, then 2 to 64 fF, doubling). max_capacitance and max_transition are the
 last index values, so tools never extrapolate.
 
+Most arcs have one timing group for each related pin and no `when`. An input that moves the output both ways,
+as either input of an XOR does, has one group for each sense instead, under a `when` on the other inputs and an
+`sdf_cond` that says the same:
+
+| related pin | when | sdf_cond | timing_sense |
+|---|---|---|---|
+| A | !B | B == 1'b0 | positive_unate |
+| A | B | B == 1'b1 | negative_unate |
+| B | !A | A == 1'b0 | positive_unate |
+| B | A | A == 1'b1 | negative_unate |
+
+Each group holds the tables of the slowest side state that its `when` allows, and the internal_power group of
+the same pin carries the same `when`.
+
 Inside a block every input comes from a Tolas output, whose high follows PHI and whose low sits near 0.6 V, so
 the tables are measured the same way. Every input is driven between 0.6 and 1.8 V, and the side inputs of an arc
 are held at one of these levels. Inputs and outputs are timed at 1.2 V, so an output and the input that it
@@ -107,14 +121,18 @@ These are the factors of commit 7f6a698 (`make lib-update`), by output edge:
 | tl_nand2_1 | fall | 0.96 | 0.22 | 0.95 | 0.37 |
 
 OpenSTA applies `-rise` and `-fall` by the arc's input edge, so the file writes an inverting cell's rise factor
-under `-fall`. A late derate below 1 means that the tables are pessimistic for that edge in every run. Every late
-derate must lie below 2.0, above which OpenSTA prints warning 469, and `make derate` fails on one that reaches
-it. The least ratios of both falls (0.28 for tl_inv_1 and 0.23 for tl_nand2_1 at tt) come from a fanout-1 stage
-driven by a fanout-4 stage from the DC state, whose input OpenSTA takes as a ramp 1.5 times slower than the
-driver's output edge. The specify delays
-in the Verilog models are those of the tables, without derates. A gate-level simulation that needs derated
-delays reads the SDF, whose minimum delays carry the early derates and whose typical and maximum delays the late
-ones.
+under `-fall`. An input edge of a cell with split arcs gives both output edges, one in each side state, so each
+flag of such a cell carries the larger late and the smaller early factor of the two output edges. A late derate
+below 1 means that the tables are pessimistic for that edge in every run. Every late derate must lie below 2.0,
+above which OpenSTA prints warning 469, and `make derate` fails on one that reaches it. The least ratios of both
+falls (0.28 for tl_inv_1 and 0.23 for tl_nand2_1 at tt) come from a fanout-1 stage driven by a fanout-4 stage from
+the DC state, whose input OpenSTA takes as a ramp 1.5 times slower than the driver's output edge. The specify
+delays in the Verilog models are those of the tables, without derates, and a split arc gives a conditional path
+for each `when` (`if (!B) (A => X) = (rise, fall);`). A gate-level simulation that needs derated delays reads the
+SDF, whose minimum delays carry the early derates and whose typical and maximum delays the late ones. OpenSTA
+writes a split arc as one COND IOPATH for each `sdf_cond`, and char/sdf.tcl scales each output edge by the derates
+of the input edge that causes it. That is the same edge under a positive_unate condition and the opposite edge
+under a negative_unate one.
 
 The flow sets the arnoldi delay calculator and stops on a slack that is no sane figure. OpenSTA's
 effective-capacitance calculators (dmp_ceff_elmore, the default, dmp_ceff_two_pole and ccs_ceff) diverged on
@@ -127,7 +145,9 @@ tests/flow.test keeps both cases.
 `make lib` extracts each logic cell with `signoff extract` (build/extracted/), writes one ngspice deck per arc,
 cell and corner under build/char/, runs them side by side and writes build/lib/. Each table point is a
 transient of its own that starts from the DC operating point of its first input vector, because a Tolas low
-keeps falling for microseconds and a rise that starts later is faster. The input is a straight ramp between its
+keeps falling for microseconds and a rise that starts later is faster. An arc deck runs every side state that
+the arc allows, and each table point takes the slowest state at that point, with its slew. The deck of a split
+arc is named after its side states (A-X-rise-B0). The input is a straight ramp between its
 levels and the maximum step is 5 ps. The levels come from the [library] table of signoff/tolas.toml, and the
 characteriser stops on an input without levels, on levels outside 0 to 1.8 V, and on a point whose input or
 output never crosses its threshold. Input capacitance is the charge over the 1.2 V swing at 40 ps and 4 fF.
@@ -136,22 +156,27 @@ inputs at their levels, which is the in-block figure (332 pW for the resized tl_
 the drawn cell before read 630 pW, against 10 pW from a 0 V input). Internal energy is the supply energy of the edge less leakage and, on a rising output, C Vdd^2.
 The load is charged from the low level, not from 0 V, so rise energy is negative at large loads.
 
-`make derate` runs chains of each extracted logic cell in ngspice at fanouts of 1 and 4, and alternating 1 and
-4, once for each input with the other inputs held where the input switches the output (tl_nand2_1's other
-input at 1.8 V, on PHI). The chain input is a straight 0.6 to 1.8 V ramp of 40 ps slew. Every edge of a chain
-runs three times: from the DC state, and 2 ns and 10 ns after the opposite edge of the chain input. Each stage
-is timed at 1.2 V on both sides. OpenSTA times the same chains, and the ratio of a stage is its ngspice delay
-over OpenSTA's. For each cell and output edge the largest ratio over all runs, rounded up to 0.01, is the late
-derate, and the least, rounded down and at most 1, is the early derate.
+`make derate` runs chains of each extracted logic cell in ngspice at fanouts of 1 and 4, and alternating 1 and 4,
+once for each input with the other inputs held where the input switches the output (tl_nand2_1's other input at
+1.8 V, on PHI). An input that moves the output both ways has its chains once for each side state. For
+tl_xor2_1, which is not in the library yet (tests/char.test runs these chains on a schematic fixture), B is held
+at 0.6 V by a source of its own in tl_xor2_1/A/B0/fanout4 and every stage switches the same way, and in
+tl_xor2_1/A/B1/fanout4 B sits on PHI and the stages alternate. The chain's Verilog ties the side pin to a
+constant, so OpenSTA times each stage with the `when` group of that state. The chain input is a straight 0.6 to
+1.8 V ramp of 40 ps slew. Every edge of a chain runs three times: from the DC state, and 2 ns and 10 ns after the
+opposite edge of the chain input. Each stage is timed at 1.2 V on both sides. OpenSTA times the same chains, and
+the ratio of a stage is its ngspice delay over OpenSTA's. For each cell and output edge the largest ratio over all
+runs, rounded up to 0.01, is the late derate, and the least, rounded down and at most 1, is the early derate.
 
 It then checks chains that were not fitted (one stage, five stages, 1-1-4, the 5-stage fanout-4 chain of
 specification 6.3, and a tl_nand2_1 chain whose stages take A and B in turn), stage by stage and whole, in every
-run. A stage or path fails when its late-derated delay is below ngspice's or its early-derated delay above it,
-unless signoff/pending lists it, and a listed miss that no longer misses fails too. At commit 7f6a698 every stage
-and every whole path is bounded, the paths late-derated 0.9% to 50.1% above ngspice and early-derated 19.5% to
-76.8% below it. The chains are named CELL/PIN/SHAPE, and their decks
-and OpenSTA runs sit under build/derate/CORNER/CELL/PIN/SHAPE/, with every stage ratio in build/derate/stages.md
-and every path in build/derate/paths.md.
+run. A cell with split arcs has two of the last kind, one in the side states of each sense. A stage or path fails
+when its late-derated delay is below ngspice's or its early-derated delay above it, unless signoff/pending lists
+it, and a listed miss that no longer misses fails too. At commit 7f6a698 every stage and every whole path is
+bounded, the paths late-derated 0.9% to 50.1% above ngspice and early-derated 19.5% to 76.8% below it. The chains
+are named CELL/PIN/SHAPE, or CELL/PIN/STATE/SHAPE for an input with split arcs, and their decks and OpenSTA runs
+sit under build/derate/CORNER/ in a folder of that name, with every stage ratio in build/derate/stages.md and
+every path in build/derate/paths.md.
 
 After a change to a cell or to the characteriser, update the committed views and commit them:
 

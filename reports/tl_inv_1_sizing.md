@@ -50,7 +50,7 @@ high less 1.62 V and 0.72 V less the greatest low, over both clock sets.
 | 0.92 / 1.74 / 0.42 / 3.48, drawn before | extracted | 6 | 504 / 740 | 1244 | 47% | | 15.33 / 21.37 |
 | 1.26 / 0.65 / 0.42 / 6.96, first redraw | extracted | 7 | 349 / 549 | 898 | 57% | | 14.01 / 19.51 |
 | 0.92 / 0.42 / 0.42 / 10.44, drawn | extracted | 9 | 260 / 547 | 808 | 110% | 0.126 / 0.020 | 13.05 / 17.98 |
-| sky130_fd_sc_hd__inv_1 | kit | 3 | 18 / 199 | 217 | | | 35.81 (static 1.8 V) |
+| sky130_fd_sc_hd__inv_1 | kit | 3 of 2.72 um (3.75 um2) | 18 / 199 | 217 | | | 35.81 (static 1.8 V) |
 
 The drawn cell at ss reads 315 / 564 ps (880 ps) and 13.97 / 19.07 fJ, and the kit twin 26 / 217 ps and
 36.02 fJ. The 7.1 margins of the schematic rows come from the probe's single D2 of the same total width.

@@ -1,6 +1,6 @@
 # Tolas build and test
 
-CELLS := tl_inv_1 tl_nand2_1 tl_tap_1 tl_fill_1
+CELLS := tl_inv_1 tl_nand2_1 tl_xor2_1 tl_tap_1 tl_fill_1
 
 # ngspice links libgomp, whose spinning threads slowed two decks sharing two cores by 30 to 70 times
 export OMP_WAIT_POLICY := passive
@@ -15,7 +15,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 CDL := $(CELLS:%=build/cdl/%.cdl)
 LAYOUTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
 
-LOGIC_CELLS := tl_inv_1 tl_nand2_1
+LOGIC_CELLS := tl_inv_1 tl_nand2_1 tl_xor2_1
 EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
 CORNERS := tt ss
 LIBERTY := tolas__tt_025C_1v80 tolas__ss_100C_1v80

@@ -107,6 +107,92 @@ xnand2_1_11_10l2 nand2_1_11_10_y nand2_1_11_10_y_l2 phi phib vgnd tl_inv_1
 xnand2_1_11_10l3 nand2_1_11_10_y nand2_1_11_10_y_l3 phi phib vgnd tl_inv_1
 xnand2_1_11_10l4 nand2_1_11_10_y nand2_1_11_10_y_l4 phi phib vgnd tl_inv_1
 
+* tl_xor2_1: every vector entered from every other at 0.72 and 1.62 V
+vxor2_1_00_01_a xor2_1_00_01_a 0 pwl(0 0.72 1n 0.72 1.1n 0.72)
+vxor2_1_00_01_b xor2_1_00_01_b 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+xxor2_1_00_01 xor2_1_00_01_a xor2_1_00_01_b xor2_1_00_01_x phi phib vgnd tl_xor2_1
+xxor2_1_00_01l1 xor2_1_00_01_x xor2_1_00_01_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_00_01l2 xor2_1_00_01_x xor2_1_00_01_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_00_01l3 xor2_1_00_01_x xor2_1_00_01_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_00_01l4 xor2_1_00_01_x xor2_1_00_01_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_00_10_a xor2_1_00_10_a 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+vxor2_1_00_10_b xor2_1_00_10_b 0 pwl(0 0.72 1n 0.72 1.1n 0.72)
+xxor2_1_00_10 xor2_1_00_10_a xor2_1_00_10_b xor2_1_00_10_x phi phib vgnd tl_xor2_1
+xxor2_1_00_10l1 xor2_1_00_10_x xor2_1_00_10_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_00_10l2 xor2_1_00_10_x xor2_1_00_10_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_00_10l3 xor2_1_00_10_x xor2_1_00_10_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_00_10l4 xor2_1_00_10_x xor2_1_00_10_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_00_11_a xor2_1_00_11_a 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+vxor2_1_00_11_b xor2_1_00_11_b 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+xxor2_1_00_11 xor2_1_00_11_a xor2_1_00_11_b xor2_1_00_11_x phi phib vgnd tl_xor2_1
+xxor2_1_00_11l1 xor2_1_00_11_x xor2_1_00_11_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_00_11l2 xor2_1_00_11_x xor2_1_00_11_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_00_11l3 xor2_1_00_11_x xor2_1_00_11_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_00_11l4 xor2_1_00_11_x xor2_1_00_11_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_01_00_a xor2_1_01_00_a 0 pwl(0 0.72 1n 0.72 1.1n 0.72)
+vxor2_1_01_00_b xor2_1_01_00_b 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+xxor2_1_01_00 xor2_1_01_00_a xor2_1_01_00_b xor2_1_01_00_x phi phib vgnd tl_xor2_1
+xxor2_1_01_00l1 xor2_1_01_00_x xor2_1_01_00_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_01_00l2 xor2_1_01_00_x xor2_1_01_00_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_01_00l3 xor2_1_01_00_x xor2_1_01_00_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_01_00l4 xor2_1_01_00_x xor2_1_01_00_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_01_10_a xor2_1_01_10_a 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+vxor2_1_01_10_b xor2_1_01_10_b 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+xxor2_1_01_10 xor2_1_01_10_a xor2_1_01_10_b xor2_1_01_10_x phi phib vgnd tl_xor2_1
+xxor2_1_01_10l1 xor2_1_01_10_x xor2_1_01_10_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_01_10l2 xor2_1_01_10_x xor2_1_01_10_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_01_10l3 xor2_1_01_10_x xor2_1_01_10_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_01_10l4 xor2_1_01_10_x xor2_1_01_10_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_01_11_a xor2_1_01_11_a 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+vxor2_1_01_11_b xor2_1_01_11_b 0 pwl(0 1.62 1n 1.62 1.1n 1.62)
+xxor2_1_01_11 xor2_1_01_11_a xor2_1_01_11_b xor2_1_01_11_x phi phib vgnd tl_xor2_1
+xxor2_1_01_11l1 xor2_1_01_11_x xor2_1_01_11_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_01_11l2 xor2_1_01_11_x xor2_1_01_11_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_01_11l3 xor2_1_01_11_x xor2_1_01_11_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_01_11l4 xor2_1_01_11_x xor2_1_01_11_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_10_00_a xor2_1_10_00_a 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+vxor2_1_10_00_b xor2_1_10_00_b 0 pwl(0 0.72 1n 0.72 1.1n 0.72)
+xxor2_1_10_00 xor2_1_10_00_a xor2_1_10_00_b xor2_1_10_00_x phi phib vgnd tl_xor2_1
+xxor2_1_10_00l1 xor2_1_10_00_x xor2_1_10_00_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_10_00l2 xor2_1_10_00_x xor2_1_10_00_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_10_00l3 xor2_1_10_00_x xor2_1_10_00_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_10_00l4 xor2_1_10_00_x xor2_1_10_00_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_10_01_a xor2_1_10_01_a 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+vxor2_1_10_01_b xor2_1_10_01_b 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+xxor2_1_10_01 xor2_1_10_01_a xor2_1_10_01_b xor2_1_10_01_x phi phib vgnd tl_xor2_1
+xxor2_1_10_01l1 xor2_1_10_01_x xor2_1_10_01_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_10_01l2 xor2_1_10_01_x xor2_1_10_01_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_10_01l3 xor2_1_10_01_x xor2_1_10_01_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_10_01l4 xor2_1_10_01_x xor2_1_10_01_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_10_11_a xor2_1_10_11_a 0 pwl(0 1.62 1n 1.62 1.1n 1.62)
+vxor2_1_10_11_b xor2_1_10_11_b 0 pwl(0 0.72 1n 0.72 1.1n 1.62)
+xxor2_1_10_11 xor2_1_10_11_a xor2_1_10_11_b xor2_1_10_11_x phi phib vgnd tl_xor2_1
+xxor2_1_10_11l1 xor2_1_10_11_x xor2_1_10_11_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_10_11l2 xor2_1_10_11_x xor2_1_10_11_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_10_11l3 xor2_1_10_11_x xor2_1_10_11_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_10_11l4 xor2_1_10_11_x xor2_1_10_11_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_11_00_a xor2_1_11_00_a 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+vxor2_1_11_00_b xor2_1_11_00_b 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+xxor2_1_11_00 xor2_1_11_00_a xor2_1_11_00_b xor2_1_11_00_x phi phib vgnd tl_xor2_1
+xxor2_1_11_00l1 xor2_1_11_00_x xor2_1_11_00_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_11_00l2 xor2_1_11_00_x xor2_1_11_00_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_11_00l3 xor2_1_11_00_x xor2_1_11_00_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_11_00l4 xor2_1_11_00_x xor2_1_11_00_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_11_01_a xor2_1_11_01_a 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+vxor2_1_11_01_b xor2_1_11_01_b 0 pwl(0 1.62 1n 1.62 1.1n 1.62)
+xxor2_1_11_01 xor2_1_11_01_a xor2_1_11_01_b xor2_1_11_01_x phi phib vgnd tl_xor2_1
+xxor2_1_11_01l1 xor2_1_11_01_x xor2_1_11_01_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_11_01l2 xor2_1_11_01_x xor2_1_11_01_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_11_01l3 xor2_1_11_01_x xor2_1_11_01_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_11_01l4 xor2_1_11_01_x xor2_1_11_01_x_l4 phi phib vgnd tl_inv_1
+vxor2_1_11_10_a xor2_1_11_10_a 0 pwl(0 1.62 1n 1.62 1.1n 1.62)
+vxor2_1_11_10_b xor2_1_11_10_b 0 pwl(0 1.62 1n 1.62 1.1n 0.72)
+xxor2_1_11_10 xor2_1_11_10_a xor2_1_11_10_b xor2_1_11_10_x phi phib vgnd tl_xor2_1
+xxor2_1_11_10l1 xor2_1_11_10_x xor2_1_11_10_x_l1 phi phib vgnd tl_inv_1
+xxor2_1_11_10l2 xor2_1_11_10_x xor2_1_11_10_x_l2 phi phib vgnd tl_inv_1
+xxor2_1_11_10l3 xor2_1_11_10_x xor2_1_11_10_x_l3 phi phib vgnd tl_inv_1
+xxor2_1_11_10l4 xor2_1_11_10_x xor2_1_11_10_x_l4 phi phib vgnd tl_inv_1
+
 * tl_inv_1 in the 6.3 chain: five stages at fanout 4 after an ideal 50 ps ramp, stage 3 timed
 vinv_1_r2ns_in inv_1_r2ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})
 xinv_1_r2ns_s1 inv_1_r2ns_in inv_1_r2ns_s1 phi phib vgnd tl_inv_1
@@ -223,6 +309,22 @@ let nand2_1_low = max(max(l_nand2_1_00_11_y, l_nand2_1_01_11_y), l_nand2_1_10_11
 let nand2_1_high = min(min(min(min(min(min(min(min(l_nand2_1_00_01_y, l_nand2_1_00_10_y), l_nand2_1_01_00_y), l_nand2_1_01_10_y), l_nand2_1_10_00_y), l_nand2_1_10_01_y), l_nand2_1_11_00_y), l_nand2_1_11_01_y), l_nand2_1_11_10_y)
 echo "nand2_1_low_V = $&nand2_1_low"
 echo "nand2_1_high_V = $&nand2_1_high"
+meas tran l_xor2_1_00_01_x find v(xor2_1_00_01_x) at=11.1n
+meas tran l_xor2_1_00_10_x find v(xor2_1_00_10_x) at=11.1n
+meas tran l_xor2_1_00_11_x find v(xor2_1_00_11_x) at=11.1n
+meas tran l_xor2_1_01_00_x find v(xor2_1_01_00_x) at=11.1n
+meas tran l_xor2_1_01_10_x find v(xor2_1_01_10_x) at=11.1n
+meas tran l_xor2_1_01_11_x find v(xor2_1_01_11_x) at=11.1n
+meas tran l_xor2_1_10_00_x find v(xor2_1_10_00_x) at=11.1n
+meas tran l_xor2_1_10_01_x find v(xor2_1_10_01_x) at=11.1n
+meas tran l_xor2_1_10_11_x find v(xor2_1_10_11_x) at=11.1n
+meas tran l_xor2_1_11_00_x find v(xor2_1_11_00_x) at=11.1n
+meas tran l_xor2_1_11_01_x find v(xor2_1_11_01_x) at=11.1n
+meas tran l_xor2_1_11_10_x find v(xor2_1_11_10_x) at=11.1n
+let xor2_1_low = max(max(max(max(max(l_xor2_1_00_11_x, l_xor2_1_01_00_x), l_xor2_1_01_11_x), l_xor2_1_10_00_x), l_xor2_1_10_11_x), l_xor2_1_11_00_x)
+let xor2_1_high = min(min(min(min(min(l_xor2_1_00_01_x, l_xor2_1_00_10_x), l_xor2_1_01_10_x), l_xor2_1_10_01_x), l_xor2_1_11_01_x), l_xor2_1_11_10_x)
+echo "xor2_1_low_V = $&xor2_1_low"
+echo "xor2_1_high_V = $&xor2_1_high"
 meas tran d_inv_1_rise_dc trig v(inv_1_r2ns_s2) val=1.2 fall=1 targ v(inv_1_r2ns_s3) val=1.2 rise=1
 meas tran d_inv_1_rise_2ns trig v(inv_1_f2ns_s2) val=1.2 fall=1 targ v(inv_1_f2ns_s3) val=1.2 rise=1
 meas tran d_inv_1_rise_10ns trig v(inv_1_f10ns_s2) val=1.2 fall=1 targ v(inv_1_f10ns_s3) val=1.2 rise=1

@@ -35,14 +35,19 @@ namespace eval chain {
     }
 
     variable inputSlew 0.04
-    variable maxStep 5e-12
+
+    # A 10 ps step moved no stage delay by more than 0.6 ps from the 5 ps step of the Liberty runs (tl_inv_1,
+    # tl_nand2_1 and tl_xor2_1 chains at tt) and takes about two thirds of the time
+    variable maxStep 10e-12
 
     # Runs of each edge: from the DC state, and 2 ns and 10 ns after the opposite edge of the chain input
     variable runs {dc 0 2ns 2e-9 10ns 10e-9}
 
-    # Run 1 ns past the input edge plus 1 ns a stage, above the slowest stage seen (0.85 ns, ss fall at fanout 4)
+    # Run 1 ns past the input edge plus a time for each stage above the slowest stage seen: 1 ns for the
+    # one-stage cells (0.85 ns, ss fall at fanout 4), 2 ns for tl_xor2_1, whose two stages rise at fanout 4 in
+    # up to 1.5 ns
     variable tailFixed 1e-9
-    variable tailPerStage 1e-9
+    variable tailPerStage {default 1e-9 tl_xor2_1 2e-9}
 
     # OpenSTA warns above a derate of 2.0 (warning 469), and specification 6.2 keeps every late derate below it
     variable derateLimit 2.0
@@ -359,12 +364,23 @@ proc chain::inputWave {pin edge gap} {
     return [list [concat [lrange $first 0 5] [lrange $second 2 end]] $end]
 }
 
-# Write one chain's deck: each input edge from the DC state and after the opposite edge
+# Give the run time of each stage of a cell's chains
+proc chain::stageTail {cell} {
+    variable tailPerStage
+    if {[dict exists $tailPerStage $cell]} {
+        return [dict get $tailPerStage $cell]
+    }
+    return [dict get $tailPerStage default]
+}
+
+# Write one chain's deck: each input edge from the DC state and after the opposite edge. A stage after the
+# opposite edge is timed only if its output crossed the output threshold on that edge first: when the measured
+# edge catches a slow opposite edge before it reaches a stage, the stage and every later one never make the
+# opposite edge, and the deck records them as swallowed (passed=0) rather than timing nothing.
 proc chain::deck {corner name chain netlist {waves 0}} {
     variable maxStep
     variable runs
     variable tailFixed
-    variable tailPerStage
     set count [llength [dict get $chain fanouts]]
     set senses [dict get $chain senses]
     set pin [lindex [dict get $chain pins] 0]
@@ -386,27 +402,15 @@ proc chain::deck {corner name chain netlist {waves 0}} {
     foreach edge {rise fall} {
         foreach {run gap} $runs {
             lassign [inputWave $pin $edge $gap] pwl end
-            set stop [expr {$end + $tailFixed + $count * $tailPerStage}]
+            set stop [expr {$end + $tailFixed + $count * [stageTail [dict get $chain cell]]}]
             append text "alter @vin\[pwl\] = \[ $pwl \]\n"
             append text "tran [format %g $maxStep] [format %.6e $stop] 0 [format %g $maxStep]\n"
 
-            # Each node crosses once in each sense in a run, so the first crossing in the measured sense is
-            # that of the measured edge
-            for {set position 1} {$position <= $count} {incr position} {
-                set sense [stageEdge $edge $position $senses]
-                set from [net [expr {$position - 1}] $count]
-                set to [net $position $count]
-                set trigger [expr {$position == 1 ? $input : $output}]
-                append text "meas tran d$position trig v($from) val=$trigger $sense=1\
-                    targ v($to) val=$output [stageEdge $edge [expr {$position + 1}] $senses]=1\n"
+            set nodes {}
+            for {set position 0} {$position <= $count} {incr position} {
+                lappend nodes [net $position $count]
             }
-            set last [stageEdge $edge [expr {$count + 1}] $senses]
-            append text "meas tran path trig v(in) val=$input $edge=1 targ v(out) val=$output $last=1\n"
-            for {set position 1} {$position <= $count} {incr position} {
-                append text "echo \"== stage [incr stages] run=$run edge=[stageEdge $edge $position $senses]\
-                    position=$position delay=\$&d$position\"\n"
-            }
-            append text "echo \"== path [incr paths] run=$run edge=$edge delay=\$&path\"\n"
+            append text [runMeasures $edge $run $gap $senses $nodes $input $output $stop "" stages paths]
             if {$waves} {
                 append text "set wr_singlescale\n"
                 append text "wrdata wave_${edge}_$run.txt v(in) v([net 1 $count])\n"
@@ -416,6 +420,50 @@ proc chain::deck {corner name chain netlist {waves 0}} {
     }
     append text "quit\n.endc\n.end\n"
     return [list $text $stages $paths]
+}
+
+# Write the measurements and records of one run along the nodes of a path, the input first. Each node crosses
+# once in each sense in a run, so the first crossing in the measured sense is that of the measured edge; a
+# delay (td) can hold every trigger and target past an earlier edge. In a run after the opposite edge, a stage
+# is timed only if its output and every earlier one crossed on the opposite edge.
+proc chain::runMeasures {edge run gap senses nodes input output stop td stagesVar pathsVar} {
+    upvar 1 $stagesVar stages $pathsVar paths
+    set count [expr {[llength $nodes] - 1}]
+    set hold [expr {$td eq "" ? "" : " td=$td"}]
+    set text ""
+    set passed {}
+    for {set position 1} {$position <= $count} {incr position} {
+        set sense [stageEdge $edge $position $senses]
+        set from [lindex $nodes [expr {$position - 1}]]
+        set to [lindex $nodes $position]
+        set trigger [expr {$position == 1 ? $input : $output}]
+        set after [stageEdge $edge [expr {$position + 1}] $senses]
+        set measure "meas tran d$position trig v($from) val=$trigger $sense=1$hold targ v($to) val=$output $after=1$hold"
+        set record "== stage [incr stages] run=$run edge=$sense position=$position"
+        if {$gap == 0} {
+            append text "$measure\necho \"$record passed=1 delay=\$&d$position\"\n"
+            continue
+        }
+
+        # Read the output's extreme over the run to see whether it crossed on the opposite edge
+        set extreme [expr {$after eq "fall" ? "max" : "min"}]
+        set compare [expr {$after eq "fall" ? ">" : "<"}]
+        append text "meas tran x$position $extreme v($to) from=0 to=[format %.6e $stop]\n"
+        lappend passed "x$position $compare $output"
+        append text "if [join $passed { and }]\n$measure\necho \"$record passed=1 delay=\$&d$position\"\n"
+        append text "else\necho \"$record passed=0 delay=0\"\nend\n"
+    }
+    set last [stageEdge $edge [expr {$count + 1}] $senses]
+    set measure "meas tran path trig v([lindex $nodes 0]) val=$input $edge=1$hold\
+        targ v([lindex $nodes end]) val=$output $last=1$hold"
+    set record "== path [incr paths] run=$run edge=$edge"
+    if {$gap == 0} {
+        append text "$measure\necho \"$record passed=1 delay=\$&path\"\n"
+    } else {
+        append text "if [join $passed { and }]\n$measure\necho \"$record passed=1 delay=\$&path\"\n"
+        append text "else\necho \"$record passed=0 delay=0\"\nend\n"
+    }
+    return $text
 }
 
 # Give a deck's run folder
@@ -444,12 +492,16 @@ proc chain::writeDecks {} {
     puts "chain: $count decks in $build"
 }
 
-# Read a deck's stage and path delays in ns, keyed by the chain's input edge and the run
+# Read a deck's stage and path delays in ns, keyed by the chain's input edge and the run, and the runs whose
+# measured edge swallowed the opposite edge: {stages {EDGE {RUN {POSITION DELAY ...}}} paths {EDGE {RUN DELAY}}
+# swallowed {EDGE {RUN FIRST_POSITION}}}. A swallowed stage or path is left out of stages and paths.
 proc chain::spiceDelays {log count {senses {}}} {
     variable runs
     set names [dict keys $runs]
     set runCount [llength $names]
     set stages {}
+    set swallowed {}
+    set lost {}
     foreach record [char::records $log stage [expr {2 * $runCount * $count}]] {
         set index [expr {[dict get $record index] - 1}]
         set first [expr {$index < $runCount * $count ? "rise" : "fall"}]
@@ -465,7 +517,21 @@ proc chain::spiceDelays {log count {senses {}}} {
         if {[dict get $record edge] ne $expected} {
             error "$log: stage [dict get $record index] has input edge [dict get $record edge], expected $expected"
         }
-        dict set stages $first $run $position [expr {[dict get $record delay] * 1e9}]
+        set passed [passed $log stage $record]
+        if {!$passed && $run eq [lindex $names 0]} {
+            error "$log: stage [dict get $record index] swallowed a run from the DC state"
+        }
+        set earlier [dict exists $swallowed $first $run]
+        if {$earlier && $passed} {
+            error "$log: stage [dict get $record index] passed the opposite edge that stage\
+                [dict get $lost $first $run] swallowed"
+        }
+        if {$passed} {
+            dict set stages $first $run $position [expr {[dict get $record delay] * 1e9}]
+        } elseif {!$earlier} {
+            dict set swallowed $first $run $position
+            dict set lost $first $run [dict get $record index]
+        }
     }
     set paths {}
     set expected {}
@@ -480,9 +546,34 @@ proc chain::spiceDelays {log count {senses {}}} {
             error "$log: path [dict get $record index] is run [dict get $record run] on [dict get $record edge],\
                 expected $run on $edge"
         }
-        dict set paths $edge $run [expr {[dict get $record delay] * 1e9}]
+        set passed [passed $log path $record]
+        if {$passed == [dict exists $swallowed $edge $run]} {
+            error "$log: path [dict get $record index] says passed=$passed against its stages"
+        }
+        if {$passed} {
+            dict set paths $edge $run [expr {[dict get $record delay] * 1e9}]
+        }
     }
-    return [dict create stages $stages paths $paths]
+    return [dict create stages $stages paths $paths swallowed $swallowed]
+}
+
+# Read a record's passed field, 1 or 0
+proc chain::passed {log kind record} {
+    if {![dict exists $record passed] || [dict get $record passed] ni {0 1}} {
+        error "$log: $kind [dict get $record index] says neither passed=1 nor passed=0"
+    }
+    return [dict get $record passed]
+}
+
+# Describe the swallowed runs of a deck's delays, or give an empty string
+proc chain::swallowedText {delays} {
+    set parts {}
+    dict for {edge runs} [dict get $delays swallowed] {
+        dict for {run position} $runs {
+            lappend parts "input $edge $run swallowed from stage $position"
+        }
+    }
+    return [join $parts {, }]
 }
 
 # Check one deck's output and print its path delays
@@ -497,7 +588,8 @@ proc chain::progress {corner name} {
             lappend figures "input $edge $run [format %.4f $delay] ns"
         }
     }
-    puts "chain $corner $name: [llength $fanouts] stages, [join $figures {, }]"
+    set lost [swallowedText $delays]
+    puts "chain $corner $name: [llength $fanouts] stages, [join $figures {, }][expr {$lost eq "" ? "" : ", $lost"}]"
 }
 
 # Write the OpenSTA script that reports in to out on both input edges, late and early
@@ -683,7 +775,7 @@ proc chain::stages {libertyFolder} {
             set sta [parseReport [sta $folder $liberty $name $chain] $count $output $senses]
             foreach first {rise fall} {
                 dict for {run delays} [dict get $spice stages $first] {
-                    for {set position 1} {$position <= $count} {incr position} {
+                    foreach position [dict keys $delays] {
                         lappend stages [dict create corner $corner cell [dict get $chain cell] chain $name \
                             first $first run $run position $position \
                             input [stageEdge $first $position $senses] \
@@ -858,11 +950,57 @@ proc chain::pendingRows {path} {
     set rows {}
     foreach line [split [char::readText $path "pending list"] \n] {
         set key [lindex [split [string trim $line]] 0]
-        if {[string match brief:derate:* $key]} {
+        if {[string match brief:derate:* $key] || [string match brief:swallow:* $key]} {
             lappend rows $key
         }
     }
     return $rows
+}
+
+# Find the swallowed runs of every chain at every corner: cell -> lines naming them
+proc chain::swallowedRuns {} {
+    set found {}
+    foreach corner [dict keys $char::corners] {
+        dict for {name chain} [chains] {
+            set delays [spiceDelays [file join [folder $corner $name] ngspice.log] \
+                [llength [dict get $chain fanouts]] [dict get $chain senses]]
+            set lost [swallowedText $delays]
+            if {$lost ne ""} {
+                dict lappend found [dict get $chain cell] "$corner $name: $lost"
+            }
+        }
+    }
+    return $found
+}
+
+# A cell's chain whose measured edge swallows a run's opposite edge has no delay to bound there, so it passes
+# only under its pending row brief:swallow:CELL; fail on a cell that swallows without one and on a row
+# whose cell swallows nothing
+proc chain::swallowCheck {found rows} {
+    set unlisted {}
+    dict for {cell lines} $found {
+        foreach line $lines {
+            puts "chain: swallowed $cell $line"
+        }
+        if {"brief:swallow:$cell" ni $rows} {
+            lappend unlisted $cell
+        } else {
+            puts "chain: listed miss brief:swallow:$cell, on signoff/pending"
+        }
+    }
+    if {[llength $unlisted]} {
+        error "chains of [join $unlisted {, }] swallow an opposite edge and are not on signoff/pending\
+            (brief:swallow:CELL)"
+    }
+    set stale {}
+    foreach key $rows {
+        if {[string match brief:swallow:* $key] && ![dict exists $found [string range $key 14 end]]} {
+            lappend stale $key
+        }
+    }
+    if {[llength $stale]} {
+        error "nothing is swallowed under the pending rows [join $stale {, }]: remove them"
+    }
 }
 
 # Sort the misses into listed and unlisted, and find rows under which nothing misses: {listed unlisted stale}
@@ -886,7 +1024,7 @@ proc chain::settle {paths rows} {
     }
     set stale {}
     foreach key $rows {
-        if {$key ni $missed} {
+        if {[string match brief:derate:* $key] && $key ni $missed} {
             lappend stale $key
         }
     }
@@ -908,11 +1046,13 @@ proc chain::check {libertyFolder} {
             set output [lindex [ports [dict get $chain cell]] 2]
             set sta [parseReport [sta $folder $liberty $name $chain $sdc] $count $output $senses]
             foreach edge {rise fall} {
-                dict for {run delay} [dict get $spice paths $edge] {
+                dict for {run delays} [dict get $spice stages $edge] {
                     foreach {bound type} {late max early min} {
-                        lappend paths [dict create corner $corner name $name edge $edge run $run bound $bound \
-                            spice $delay sta [dict get $sta $type $edge arrival]]
-                        for {set position 1} {$position <= $count} {incr position} {
+                        if {[dict exists $spice paths $edge $run]} {
+                            lappend paths [dict create corner $corner name $name edge $edge run $run bound $bound \
+                                spice [dict get $spice paths $edge $run] sta [dict get $sta $type $edge arrival]]
+                        }
+                        foreach position [dict keys $delays] {
                             lappend paths [dict create corner $corner name $name/s$position edge $edge run $run \
                                 bound $bound spice [dict get $spice stages $edge $run $position] \
                                 sta [dict get $sta $type $edge stages $position]]
@@ -926,7 +1066,9 @@ proc chain::check {libertyFolder} {
     char::writeText [file join $build paths.md] $table
     puts "chain: wrote [file join $build paths.md]"
     variable root
-    lassign [settle $paths [pendingRows [file join $root signoff pending]]] listed unlisted stale
+    set rows [pendingRows [file join $root signoff pending]]
+    swallowCheck [swallowedRuns] $rows
+    lassign [settle $paths $rows] listed unlisted stale
     foreach key $listed {
         puts "chain: listed miss $key, on signoff/pending"
     }

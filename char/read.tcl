@@ -18,16 +18,24 @@ namespace eval char {
 proc char::records {path kind expected} {
     variable wordKeys
     variable failures
-    set text [readText $path "ngspice output"]
+    readText $path "ngspice output"
+
+    # Number lines by newlines alone, as an editor does: ngspice ends its progress lines with a bare carriage
+    # return, and a record that follows one on the same line is the text after the last of them
+    set in [open $path]
+    fconfigure $in -translation lf
+    set text [read $in]
+    close $in
     set records {}
     set number 0
-    foreach line [split $text \n] {
+    foreach whole [split $text \n] {
         incr number
         foreach pattern $failures {
-            if {[regexp -nocase $pattern $line]} {
-                error "ngspice: $path line $number: [string trim $line]"
+            if {[regexp -nocase $pattern $whole]} {
+                error "ngspice: $path line $number: [string trim [string map {\r " "} $whole]]"
             }
         }
+        set line [lindex [split $whole \r] end]
         set fields [split [string trim $line]]
         if {[lrange $fields 0 1] ne [list == $kind]} {
             continue

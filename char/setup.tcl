@@ -7,6 +7,7 @@ namespace eval char {
     variable cells {
         tl_inv_1 {Y !A}
         tl_nand2_1 {Y !(A&B)}
+        tl_xor2_1 {X (A^B)}
     }
 
     # Corners of specification section 5

@@ -42,6 +42,7 @@ proc char::specifyBlock {library cell} {
         error "no cell $cell in the Liberty"
     }
     set paths {}
+    set worst {}
     foreach pin [liberty::find [lindex $group 3] pin group] {
         foreach timing [liberty::find [lindex $pin 3] timing group] {
             set body [lindex $timing 3]
@@ -62,7 +63,19 @@ proc char::specifyBlock {library cell} {
             }
             set path "([liberty::attr $body related_pin] => [lindex $pin 2])"
             lappend paths "        $condition$path = ([join $delays {, }]);"
+            if {$condition ne ""} {
+                if {[dict exists $worst $path]} {
+                    set delays [lmap delay $delays known [dict get $worst $path] {expr {max($delay, $known)}}]
+                }
+                dict set worst $path $delays
+            }
         }
+    }
+
+    # Give each conditional path an ifnone of its slowest delays, which a simulator takes while the side
+    # input is unknown
+    dict for {path delays} $worst {
+        lappend paths "        ifnone $path = ([join [lmap delay $delays {format %.3f $delay}] {, }]);"
     }
     if {![llength $paths]} {
         error "cell $cell has no timing arc in the Liberty"

@@ -4,7 +4,7 @@ Design review
 This table follows every finding of the design review of the Tolas plan (R1 to R11), the cases of the second
 review (Q1, Q2), what the tl_inv_1 probe found (P1), the review of the flow and timing revision (F1 to F3, T1
 to T4), what characterisation found (C1 to C4), the review of the block-timing revision (L1 to L4), and what
-the wiring of the routed block showed (W1 to W3). Each row gives the failing case, its severity, the fix or
+the wiring of the routed block showed (W1 to W3), and what tl_xor2_1 showed (X1 to X5). Each row gives the failing case, its severity, the fix or
 the reason there is none, and the test or run that covers it. A cover that belongs to a later step of the order
 of work is named and marked as not built yet. The probe figures are those of the sizing report,
 reports/tl_inv_1_sizing.md, the block figures those of reports/first_block.md, and the timing figures those of
@@ -24,9 +24,13 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - The XOR's AOI stage charges through two 0.42 um pfets in series and reads 0.96 to 1.21 V for a 1 at
        100 MHz, against 1.62 V. The NOR2 high reads 1.58 V at ss.
      - Every stage is sized before it is drawn, on the 7.1 bench at 100 MHz and ss and on the 6.3 fixture.
-       tl_inv_1 was sized this way. The NOR2 and XOR start near 1.7 um series pull-ups when they are drawn.
+       tl_inv_1 and tl_nand2_1 were sized this way, and so was tl_xor2_1: its NOR2 takes 0.84 um series pull-ups
+       and its AOI21 1.26 um pull-ups, as wide as one finger in the p row. The AOI21's unsymmetrical low at ss,
+       not its high, bound the widths (reports/tl_xor2_1_sizing.md).
      - tests/cases/tl_inv_1_probe.sp for tl_inv_1 (extracted at 100 MHz: highs 1.79 and 1.75 V at tt and ss).
-       Rows CELL_sym_high and CELL_unsym_high: the swing benches are not built yet.
+       The tl_xor2_1 sizing runner, tests/cases/sizing/xor_chain.tcl (extracted at 100 MHz and ss: highs 1.729
+       and 1.720 V, lows 0.588 and 0.661 V in the two clock sets). Rows CELL_sym_high and CELL_unsym_high: the
+       swing benches are not built yet.
    * - R2
      - serious
      - The row of 7.2 and the adder's carry chain do not settle at 100 MHz, because a change needs four stages
@@ -318,6 +322,53 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        of a whole block. The stages are listed on signoff/pending.
      - make path: every path bound at both corners (after the resizing, late pessimism 8.6 to 25.3%, early 26.1
        to 38.6%); the stage table of reports/first_block.md.
+   * - X1
+     - serious
+     - tl_xor2_1 holds two stages, and the cell's output rises up to 1.53 ns after its input at fanout 4 (tt,
+       extracted). In
+       its derate chains the run 2 ns after the opposite edge loses that edge before the last stage: the chains
+       that pass the switching pin lose the 2 ns fall from stage 3 to 5, and the inverting fanout-4 chains lose
+       it from stage 4 to 6 (and A's the 2 ns rise from stage 5), at tt and ss. The chain deck then had no
+       crossing to time, and its measure would have failed or timed a partial swing.
+     - In a run after the opposite edge the chain deck times a stage only if its output and every earlier one
+       crossed 1.2 V on that edge first, and records the others as swallowed. The fit leaves them out, and
+       make derate prints them and fails on a cell that swallows a run without its row on signoff/pending. The
+       miss stays listed (brief:swallow:tl_xor2_1), with the sizing chains' figures beside the kit's xor2_1,
+       which carries the same pulse to stage 3.
+     - tests chain-swallow-spice (an extracted tl_xor2_1 chain that swallows at stage 3 in ngspice),
+       chain-swallow-* reader and listing cases, xor-sizing tests of the sizing runner; make derate.
+   * - X2
+     - serious
+     - With tl_xor2_1 in the Liberty, Yosys's default ``abc -liberty`` script, which ends in &nf, crashes ABC with
+       a segmentation fault after "genlib library reader cannot detect the buffer gate", and Yosys reports
+       "ABC failed with status B". Before the XOR, ABC refused the library ("only 2 cell classes").
+     - The mapping test gives ``abc -liberty`` the same script with the classic mapper (map) in place of &nf.
+       The adder maps onto 12 tl_nand2_1 and 8 tl_xor2_1 and is proved equal to its RTL. The default script stays
+       a listed miss until a buffer cell is drawn (brief:mapping:default_script).
+     - tests/mapping.test: mapping-netlist, mapping-proof, mapping-xor-bug (a planted bug, disproved),
+       mapping-default-script (listed miss).
+   * - X3
+     - moderate
+     - A derate chain of tl_xor2_1 at fanout 4 took 164 s of one core at a 5 ps step, and the 68 XOR chain decks
+       took about 80 core-minutes, which would have left CI near its 60-minute bound on two cores.
+     - The chains run at a 10 ps maximum step, which moved no stage delay by more than 0.58 ps (XOR fanout-4
+       chain) or 0.14 ps (tl_inv_1 and tl_nand2_1 chains) from 5 ps, and cut that deck to 124 s. The derates of
+       tl_inv_1 and tl_nand2_1 came out unchanged. The XOR chains run 2 ns a stage past the input edge instead of
+       1 ns.
+     - test chain-stage-tail; .ci/run stage times.
+   * - X4
+     - moderate
+     - The specify block of a split arc had one conditional path for each ``when`` and no ``ifnone``, so a
+       simulator gave the path no delay while the side input was unknown.
+     - The specify writer adds an ``ifnone`` path for each conditional one, with the slower rise and the slower
+       fall of its conditions.
+     - tests char-specify-split, char-specify-ifnone-worst and char-specify-unate-no-ifnone.
+   * - X5
+     - lesser
+     - The chain reader named the swallowing stage of a stage that passed after it by its position in the run
+       ("stage 1"), where every other message numbers stages by their record in the output.
+     - The message gives the record number.
+     - test chain-swallow-revived-name.
 
 Lesser notes
 ------------

@@ -8,9 +8,9 @@ namespace eval path {
     variable block chain
 
     # Longest path at tt in the block flow's report: the input port, each stage's input pin, the output port
-    variable start a\[0\]
-    variable stages {c0_s0/A c0_s1/A c0_s2/A c0_s3/A c0_s4/A c0_s5/A c0_s6/B c0_s7/A}
-    variable end y\[0\]
+    variable start a\[3\]
+    variable stages {c3_s0/A c3_s1/A c3_s2/A c2_s3/B c2_s4/A c2_s5/A c2_s6/B c2_s7/A}
+    variable end y\[2\]
 
     # Every output port drives one tl_inv_1 input, which the constraints' 4 fF load stands for
     variable loadCell tl_inv_1
@@ -536,6 +536,16 @@ proc path::inputSlew {constraints} {
     return [lindex $slews 0]
 }
 
+# Give the sense of each stage of a path from the edges that sides found
+proc path::stageSenses {sides} {
+    set edges [concat [dict get $sides edges] [list [dict get $sides sense]]]
+    set senses {}
+    foreach before [lrange $edges 0 end-1] after [lrange $edges 1 end] {
+        lappend senses [expr {$before eq $after ? "positive_unate" : "negative_unate"}]
+    }
+    return $senses
+}
+
 # Give the edge after a sense
 proc path::edgeAfter {edge sense} {
     return [expr {$sense eq "same" ? $edge : [chain::flip $edge]}]
@@ -652,6 +662,11 @@ proc path::deck {corner netlistPath spefPath constraints route} {
     }
     lappend points [spiceName [list port $end]]
     set source v[lindex $points 0]
+    set senses [stageSenses $sides]
+    set tail 0
+    foreach stage $walk {
+        set tail [expr {$tail + [chain::stageTail [dict get $netlist instances [lindex $stage 0] cell]]}]
+    }
     append text ".control\nset num_threads=1\n"
     set stageCount 0
     set pathCount 0
@@ -659,36 +674,13 @@ proc path::deck {corner netlistPath spefPath constraints route} {
         foreach {run gap} $chain::runs {
             lassign [chain::inputWave $startPin $edge $gap] pwl finish
             set delay [format %.6e [expr {$char::edgeStart + $gap}]]
-            set stop [expr {$finish + $chain::tailFixed + $count * $chain::tailPerStage}]
+            set stop [expr {$finish + $chain::tailFixed + $tail}]
             append text "alter @$source\[pwl\] = \[ $pwl \]\n"
             append text "tran [format %g $chain::maxStep] [format %.6e $stop] 0 [format %g $chain::maxStep]\n"
 
-            # Time from the edge's start, so that no crossing of the opposite edge is taken. The stage
-            # records must alternate in edge as chain::spiceDelays reads them, so every stage must invert.
-            for {set position 1} {$position <= $count} {incr position} {
-                set from [expr {$position - 1}]
-                set inputEdge [edgeAfter $edge [lindex [dict get $sides edges] $from]]
-                set outputEdge [chain::flip $inputEdge]
-                if {$position < $count} {
-                    set expected [edgeAfter $edge [lindex [dict get $sides edges] $position]]
-                } else {
-                    set expected [edgeAfter $edge [dict get $sides sense]]
-                }
-                if {$inputEdge ne [chain::stageEdge $edge $position] || $outputEdge ne $expected} {
-                    error "stage $position of the path does not invert"
-                }
-                set level [expr {$position == 1 ? $trigger : $target}]
-                append text "meas tran d$position trig v([lindex $points $from]) val=$level $inputEdge=1 td=$delay\
-                    targ v([lindex $points $position]) val=$target $outputEdge=1 td=$delay\n"
-            }
-            set last [edgeAfter $edge [dict get $sides sense]]
-            append text "meas tran path trig v([lindex $points 0]) val=$trigger $edge=1 td=$delay\
-                targ v([lindex $points end]) val=$target $last=1 td=$delay\n"
-            for {set position 1} {$position <= $count} {incr position} {
-                append text "echo \"== stage [incr stageCount] run=$run edge=[chain::stageEdge $edge $position]\
-                    position=$position delay=\$&d$position\"\n"
-            }
-            append text "echo \"== path [incr pathCount] run=$run edge=$edge delay=\$&path\"\n"
+            # Time from the edge's start, so that no crossing of the opposite edge is taken
+            append text [chain::runMeasures $edge $run $gap $senses $points $trigger $target $stop $delay \
+                stageCount pathCount]
             append text "destroy all\n"
         }
     }
@@ -916,11 +908,16 @@ proc path::check {folder corners} {
     }
     set route [route]
     set count [llength [dict get $route stages]]
+    set senses [stageSenses [sides [readVerilog [dict get [inputs] netlist]] $route]]
     set rows {}
     set misses {}
     set stageRows {}
     foreach corner $corners {
-        set spice [chain::spiceDelays [file join $folder $corner ngspice.log] $count]
+        set spice [chain::spiceDelays [file join $folder $corner ngspice.log] $count $senses]
+        set lost [chain::swallowedText $spice]
+        if {$lost ne ""} {
+            error "$corner: the path has no delay where its measured edge swallowed the opposite edge ($lost)"
+        }
         set sta [parseSta [char::readText [file join $folder $corner sta.log] "OpenSTA report"] $route]
         lassign [judge $corner [dict get $spice paths] $sta] cornerRows cornerMisses
         foreach row $cornerRows {

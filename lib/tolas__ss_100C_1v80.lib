@@ -379,4 +379,367 @@ library (tolas__ss_100C_1v80) {
             }
         }
     }
+    cell (tl_xor2_1) {
+        area : 50.6736;
+        cell_leakage_power : 5.75618;
+        leakage_power () {
+            when : "!A&!B";
+            value : 4.94503;
+        }
+        leakage_power () {
+            when : "!A&B";
+            value : 8.16072;
+        }
+        leakage_power () {
+            when : "A&!B";
+            value : 5.641;
+        }
+        leakage_power () {
+            when : "A&B";
+            value : 4.27797;
+        }
+        pg_pin (PHI) {
+            voltage_name : PHI;
+            pg_type : primary_power;
+        }
+        pg_pin (PHIB) {
+            voltage_name : PHIB;
+            pg_type : primary_ground;
+        }
+        pg_pin (VGND) {
+            voltage_name : VGND;
+            pg_type : pwell;
+        }
+        pin (A) {
+            direction : input;
+            related_power_pin : PHI;
+            related_ground_pin : PHIB;
+            input_voltage : tolas_input;
+            capacitance : 0.004433;
+            rise_capacitance : 0.004256;
+            fall_capacitance : 0.004610;
+        }
+        pin (B) {
+            direction : input;
+            related_power_pin : PHI;
+            related_ground_pin : PHIB;
+            input_voltage : tolas_input;
+            capacitance : 0.005018;
+            rise_capacitance : 0.004911;
+            fall_capacitance : 0.005126;
+        }
+        pin (X) {
+            direction : output;
+            function : "(A^B)";
+            related_power_pin : PHI;
+            related_ground_pin : PHIB;
+            output_voltage : tolas_output;
+            max_capacitance : 0.064;
+            max_transition : 0.64;
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                when : "!B";
+                sdf_cond : "B == 1'b0";
+                cell_rise (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.399081, 0.455825, 0.528910, 0.669850, 0.940434, 1.459740, 2.456590", \
+                            "0.405297, 0.462049, 0.535134, 0.676080, 0.946707, 1.466050, 2.462900", \
+                            "0.420076, 0.476794, 0.549854, 0.690801, 0.961489, 1.480940, 2.477850", \
+                            "0.455100, 0.511710, 0.584679, 0.725577, 0.996390, 1.516120, 2.513300", \
+                            "0.536584, 0.593028, 0.665893, 0.806782, 1.077810, 1.597980, 2.595620", \
+                            "0.711629, 0.767805, 0.840418, 0.981010, 1.251820, 1.771970, 2.769730", \
+                            "1.043870, 1.100170, 1.172270, 1.312060, 1.581940, 2.101310, 3.098670");
+                }
+                rise_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.100414, 0.132710, 0.174539, 0.255585, 0.411890, 0.712754, 1.292060", \
+                            "0.100395, 0.132694, 0.174546, 0.255578, 0.411881, 0.712748, 1.292060", \
+                            "0.100387, 0.132688, 0.174524, 0.255570, 0.411879, 0.712739, 1.292050", \
+                            "0.100365, 0.132690, 0.174547, 0.255588, 0.411880, 0.712729, 1.292030", \
+                            "0.100441, 0.132738, 0.174595, 0.255613, 0.411885, 0.712703, 1.291980", \
+                            "0.100935, 0.133139, 0.174940, 0.255896, 0.412094, 0.712844, 1.292060", \
+                            "0.103415, 0.135162, 0.176838, 0.257373, 0.413257, 0.713767, 1.292790");
+                }
+                cell_fall (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.410200, 0.433791, 0.463111, 0.521525, 0.652148, 0.897737, 1.361270", \
+                            "0.418967, 0.442602, 0.471963, 0.530475, 0.661182, 0.906806, 1.370320", \
+                            "0.437901, 0.461511, 0.490863, 0.549426, 0.680275, 0.925968, 1.389470", \
+                            "0.474477, 0.498008, 0.527292, 0.585811, 0.716770, 0.962589, 1.426120", \
+                            "0.543724, 0.567148, 0.596311, 0.654661, 0.785661, 1.031790, 1.495520", \
+                            "0.680693, 0.703920, 0.732839, 0.790824, 0.921803, 1.168810, 1.633310", \
+                            "0.941145, 0.966475, 0.997600, 1.058780, 1.192710, 1.441190, 1.906880");
+                }
+                fall_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.061502, 0.077949, 0.103420, 0.170511, 0.306139, 0.527341, 0.977706", \
+                            "0.061505, 0.077950, 0.103424, 0.170515, 0.306142, 0.527343, 0.977718", \
+                            "0.061503, 0.077948, 0.103419, 0.170531, 0.306163, 0.527336, 0.977728", \
+                            "0.061499, 0.077951, 0.103421, 0.170541, 0.306176, 0.527315, 0.977735", \
+                            "0.061508, 0.077956, 0.103405, 0.170477, 0.306171, 0.527293, 0.977739", \
+                            "0.061608, 0.078017, 0.103336, 0.170106, 0.306096, 0.527297, 0.977715", \
+                            "0.069318, 0.086137, 0.111640, 0.177473, 0.309926, 0.527885, 0.977663");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                when : "B";
+                sdf_cond : "B == 1'b1";
+                cell_rise (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.145638, 0.179739, 0.224356, 0.312443, 0.486970, 0.834728, 1.529090", \
+                            "0.153866, 0.188166, 0.233095, 0.321602, 0.496590, 0.844712, 1.539340", \
+                            "0.172362, 0.206598, 0.251621, 0.340480, 0.515987, 0.864640, 1.559650", \
+                            "0.211423, 0.245506, 0.290453, 0.379377, 0.555259, 0.904476, 1.600020", \
+                            "0.289766, 0.323894, 0.368774, 0.457624, 0.633630, 0.983234, 1.679290", \
+                            "0.429233, 0.474103, 0.525390, 0.615134, 0.791063, 1.140640, 1.836840", \
+                            "0.652443, 0.717567, 0.791911, 0.914664, 1.107980, 1.457200, 2.152680");
+                }
+                rise_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.064592, 0.085949, 0.114164, 0.170239, 0.281794, 0.504584, 0.949988", \
+                            "0.064597, 0.085946, 0.114180, 0.170245, 0.281807, 0.504588, 0.949996", \
+                            "0.064604, 0.085951, 0.114180, 0.170243, 0.281801, 0.504584, 0.949986", \
+                            "0.064630, 0.085956, 0.114179, 0.170246, 0.281802, 0.504588, 0.950000", \
+                            "0.067099, 0.086347, 0.114206, 0.170243, 0.281808, 0.504591, 0.950003", \
+                            "0.098234, 0.109393, 0.125290, 0.170955, 0.281801, 0.504579, 0.949969", \
+                            "0.156670, 0.169064, 0.185776, 0.218410, 0.291761, 0.504583, 0.949992");
+                }
+                cell_fall (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.067553, 0.085570, 0.112550, 0.181875, 0.377809, 0.796768, 1.629650", \
+                            "0.073160, 0.091147, 0.118082, 0.187165, 0.382888, 0.801906, 1.634810", \
+                            "0.085750, 0.103620, 0.130471, 0.199335, 0.394963, 0.814141, 1.647150", \
+                            "0.113924, 0.132796, 0.158813, 0.227270, 0.422748, 0.842153, 1.675310", \
+                            "0.153432, 0.183125, 0.220538, 0.293112, 0.487652, 0.906943, 1.740070", \
+                            "0.205693, 0.254531, 0.316694, 0.433104, 0.636986, 1.054330, 1.886380", \
+                            "0.290101, 0.372836, 0.478540, 0.670366, 0.955060, 1.370620, 2.198270");
+                }
+                fall_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.058963, 0.086172, 0.134827, 0.264474, 0.520853, 0.944625, 1.742380", \
+                            "0.058566, 0.085710, 0.134155, 0.263779, 0.520524, 0.944677, 1.742470", \
+                            "0.057411, 0.084693, 0.133249, 0.262926, 0.520155, 0.944700, 1.742520", \
+                            "0.068209, 0.090297, 0.134348, 0.261761, 0.519726, 0.944701, 1.742550", \
+                            "0.111175, 0.133029, 0.166641, 0.275547, 0.518928, 0.944690, 1.742560", \
+                            "0.194441, 0.231009, 0.276645, 0.357074, 0.540825, 0.944495, 1.742560", \
+                            "0.356394, 0.418765, 0.487567, 0.572054, 0.656744, 0.948823, 1.742560");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : positive_unate;
+                when : "!A";
+                sdf_cond : "A == 1'b0";
+                cell_rise (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.304363, 0.361932, 0.435754, 0.577657, 0.849263, 1.368860, 2.364000", \
+                            "0.311373, 0.368944, 0.442763, 0.584669, 0.856239, 1.375740, 2.370760", \
+                            "0.326350, 0.383900, 0.457715, 0.599622, 0.871196, 1.390640, 2.385530", \
+                            "0.360970, 0.418437, 0.492195, 0.634100, 0.905776, 1.425360, 2.420290", \
+                            "0.440777, 0.497842, 0.571273, 0.712894, 0.984516, 1.504300, 2.499510", \
+                            "0.604026, 0.660222, 0.732810, 0.873447, 1.144260, 1.663710, 2.659060", \
+                            "0.905514, 0.962702, 1.034500, 1.173500, 1.442450, 1.960530, 2.955350");
+                }
+                rise_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.092386, 0.123946, 0.165218, 0.245546, 0.400835, 0.700181, 1.277190", \
+                            "0.092377, 0.123917, 0.165197, 0.245532, 0.400824, 0.700176, 1.277190", \
+                            "0.092291, 0.123852, 0.165148, 0.245498, 0.400792, 0.700156, 1.277180", \
+                            "0.092220, 0.123802, 0.165103, 0.245451, 0.400756, 0.700118, 1.277150", \
+                            "0.092344, 0.123907, 0.165215, 0.245563, 0.400850, 0.700189, 1.277190", \
+                            "0.094578, 0.125347, 0.166351, 0.246492, 0.401620, 0.700838, 1.277740", \
+                            "0.108582, 0.133889, 0.171574, 0.249905, 0.404095, 0.702809, 1.279370");
+                }
+                cell_fall (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.371616, 0.394585, 0.422921, 0.478909, 0.606354, 0.853526, 1.317690", \
+                            "0.376307, 0.399295, 0.427638, 0.483594, 0.611031, 0.858398, 1.322680", \
+                            "0.389819, 0.412764, 0.441080, 0.497005, 0.624438, 0.871988, 1.336380", \
+                            "0.421611, 0.444469, 0.472696, 0.528518, 0.655949, 0.903699, 1.368220", \
+                            "0.489669, 0.512403, 0.540487, 0.596102, 0.723474, 0.971589, 1.436390", \
+                            "0.630145, 0.652703, 0.680571, 0.735847, 0.863063, 1.111980, 1.577500", \
+                            "0.885006, 0.911807, 0.943768, 1.004460, 1.137850, 1.388430, 1.854610");
+                }
+                fall_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.060636, 0.076306, 0.100278, 0.164538, 0.303660, 0.527668, 0.976866", \
+                            "0.060575, 0.076218, 0.100136, 0.164286, 0.303641, 0.527802, 0.976953", \
+                            "0.060545, 0.076155, 0.100021, 0.164110, 0.303634, 0.527912, 0.977039", \
+                            "0.060515, 0.076107, 0.099931, 0.163947, 0.303634, 0.527995, 0.977114", \
+                            "0.060506, 0.076076, 0.099848, 0.163703, 0.303581, 0.528064, 0.977168", \
+                            "0.060719, 0.076235, 0.099838, 0.163262, 0.303454, 0.528160, 0.977199", \
+                            "0.076720, 0.092470, 0.115685, 0.178132, 0.312410, 0.529762, 0.977328");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : negative_unate;
+                when : "A";
+                sdf_cond : "A == 1'b1";
+                cell_rise (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.174096, 0.207809, 0.252285, 0.340426, 0.515560, 0.864824, 1.562770", \
+                            "0.183286, 0.217212, 0.261864, 0.350247, 0.525627, 0.875085, 1.573160", \
+                            "0.202665, 0.236725, 0.281585, 0.370263, 0.546034, 0.895815, 1.594140", \
+                            "0.242158, 0.276289, 0.321241, 0.410206, 0.586405, 0.936699, 1.635460", \
+                            "0.320786, 0.354929, 0.399940, 0.489025, 0.665557, 1.016350, 1.715650", \
+                            "0.470839, 0.510584, 0.557530, 0.646670, 0.823219, 1.174100, 1.873630", \
+                            "0.713606, 0.771412, 0.838960, 0.953440, 1.140080, 1.490440, 2.189190");
+                }
+                rise_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.071328, 0.092624, 0.120860, 0.177093, 0.289267, 0.513284, 0.961525", \
+                            "0.071324, 0.092626, 0.120860, 0.177088, 0.289268, 0.513291, 0.961532", \
+                            "0.071323, 0.092625, 0.120856, 0.177079, 0.289266, 0.513287, 0.961533", \
+                            "0.071319, 0.092625, 0.120855, 0.177087, 0.289254, 0.513281, 0.961545", \
+                            "0.071574, 0.092630, 0.120841, 0.177062, 0.289240, 0.513264, 0.961533", \
+                            "0.091378, 0.104460, 0.125231, 0.177091, 0.289188, 0.513202, 0.961467", \
+                            "0.142802, 0.158383, 0.177667, 0.213395, 0.294671, 0.513069, 0.961337");
+                }
+                cell_fall (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.088205, 0.110125, 0.143563, 0.228261, 0.434011, 0.852084, 1.684200", \
+                            "0.093374, 0.115259, 0.148623, 0.233139, 0.438887, 0.857047, 1.689220", \
+                            "0.103444, 0.125323, 0.158629, 0.243025, 0.448915, 0.867289, 1.699610", \
+                            "0.126430, 0.148464, 0.181614, 0.265958, 0.472216, 0.891041, 1.723640", \
+                            "0.166559, 0.196222, 0.236178, 0.322776, 0.529710, 0.949390, 1.782590", \
+                            "0.228734, 0.277042, 0.338753, 0.456011, 0.669712, 1.090630, 1.924730", \
+                            "0.327465, 0.412725, 0.520208, 0.706216, 0.976000, 1.401360, 2.236010");
+                }
+                fall_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.074546, 0.109837, 0.168829, 0.299236, 0.537536, 0.946612, 1.744050", \
+                            "0.074123, 0.109292, 0.168185, 0.298728, 0.537378, 0.946611, 1.744050", \
+                            "0.073200, 0.108420, 0.167307, 0.298102, 0.537193, 0.946611, 1.744050", \
+                            "0.077710, 0.110197, 0.166891, 0.297231, 0.536971, 0.946608, 1.744050", \
+                            "0.106481, 0.136142, 0.185098, 0.303858, 0.536574, 0.946606, 1.744050", \
+                            "0.180905, 0.218014, 0.267029, 0.358158, 0.547168, 0.946570, 1.744050", \
+                            "0.340012, 0.396955, 0.454843, 0.525392, 0.622895, 0.949187, 1.744050");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "!B";
+                rise_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0109317, 0.0103763, 0.00963982, 0.00815752, 0.00521163, -0.000642714, -0.0123816", \
+                            "0.0108874, 0.010334, 0.00959411, 0.0081145, 0.00516789, -0.00068303, -0.0124178", \
+                            "0.0108326, 0.0102786, 0.00953813, 0.00805529, 0.00511444, -0.000731083, -0.0124578", \
+                            "0.0107711, 0.0102092, 0.00946309, 0.00798006, 0.00504299, -0.000782729, -0.0124855", \
+                            "0.0107201, 0.0101503, 0.00939958, 0.00791691, 0.00499352, -0.0008034, -0.0124671", \
+                            "0.0109394, 0.0103559, 0.00959187, 0.00809301, 0.00515666, -0.000640083, -0.0122809", \
+                            "0.0117334, 0.0111224, 0.0103282, 0.0087845, 0.00579037, -6.05492e-05, -0.0117142");
+                }
+                fall_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0184586, 0.0184235, 0.0184862, 0.0186421, 0.0188037, 0.0188708, 0.018847", \
+                            "0.0184041, 0.0183698, 0.0184373, 0.0185971, 0.0187615, 0.0188297, 0.018803", \
+                            "0.0183609, 0.0183263, 0.0183915, 0.0185552, 0.0187281, 0.0188008, 0.0187719", \
+                            "0.0183415, 0.0183052, 0.0183689, 0.018532, 0.0187128, 0.0187956, 0.018768", \
+                            "0.0183404, 0.0183002, 0.0183572, 0.018511, 0.0186979, 0.0188058, 0.0187952", \
+                            "0.0183968, 0.0183415, 0.0183792, 0.0185128, 0.0187095, 0.0188748, 0.0189252", \
+                            "0.0187909, 0.0187164, 0.018732, 0.0188353, 0.0190265, 0.0192467, 0.0193854");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "B";
+                rise_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0141205, 0.0136495, 0.012971, 0.0115426, 0.00859532, 0.00261913, -0.00941514", \
+                            "0.0139663, 0.0135157, 0.0128634, 0.0114726, 0.00856397, 0.00261856, -0.00939555", \
+                            "0.0138329, 0.0133778, 0.012733, 0.0113723, 0.00850776, 0.00260807, -0.00937256", \
+                            "0.0137524, 0.0132825, 0.0126332, 0.0112766, 0.00844555, 0.00259176, -0.00934639", \
+                            "0.0137479, 0.0132606, 0.0125987, 0.0112339, 0.00840861, 0.00258632, -0.00930845", \
+                            "0.0139986, 0.0134661, 0.0127617, 0.0113497, 0.00848701, 0.00264763, -0.00923797", \
+                            "0.0150365, 0.0144002, 0.0135916, 0.0120356, 0.0090085, 0.00301269, -0.0089854");
+                }
+                fall_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.00251128, 0.00251749, 0.00252775, 0.00254563, 0.00257099, 0.0026031, 0.00264749", \
+                            "0.00238401, 0.00239355, 0.00241168, 0.00243521, 0.00246388, 0.00250052, 0.00254533", \
+                            "0.00223704, 0.00225683, 0.00228321, 0.00231871, 0.00235791, 0.00240005, 0.00244855", \
+                            "0.00211834, 0.00214127, 0.00217273, 0.00221575, 0.00226782, 0.00231895, 0.00237352", \
+                            "0.00209465, 0.00210415, 0.00212513, 0.00216241, 0.00221315, 0.00226724, 0.00232334", \
+                            "0.00235277, 0.00231906, 0.00229631, 0.00227887, 0.00227885, 0.00229535, 0.0023259", \
+                            "0.00324059, 0.00312999, 0.00301904, 0.00287262, 0.00271499, 0.002581, 0.00249302");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                when : "!A";
+                rise_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0069198, 0.006388, 0.00567591, 0.00424446, 0.00137184, -0.00439087, -0.0160356", \
+                            "0.00689489, 0.00636318, 0.00565248, 0.00422102, 0.00134606, -0.00442186, -0.0160718", \
+                            "0.0068429, 0.00631128, 0.00560092, 0.00417073, 0.0012945, -0.00447468, -0.0161281", \
+                            "0.00677537, 0.00623995, 0.00552787, 0.00410019, 0.00123297, -0.00452685, -0.0161685", \
+                            "0.00683414, 0.00628022, 0.00555096, 0.00410655, 0.00123392, -0.00451438, -0.0161325", \
+                            "0.00728362, 0.00668846, 0.00591916, 0.00442219, 0.00149845, -0.00428316, -0.0159002", \
+                            "0.00839066, 0.00773834, 0.00691117, 0.00532978, 0.00229912, -0.00358599, -0.0152556");
+                }
+                fall_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0172164, 0.0171311, 0.0171561, 0.0172784, 0.0174244, 0.0175178, 0.0175472", \
+                            "0.0171121, 0.0170273, 0.017054, 0.0171786, 0.0173298, 0.0174274, 0.0174589", \
+                            "0.0170326, 0.016947, 0.0169735, 0.0171, 0.0172554, 0.0173576, 0.0173916", \
+                            "0.0170213, 0.0169327, 0.016957, 0.0170822, 0.017243, 0.0173543, 0.0173939", \
+                            "0.0171187, 0.0170237, 0.0170407, 0.0171569, 0.017323, 0.0174566, 0.0175147", \
+                            "0.0173754, 0.0172636, 0.0172601, 0.0173596, 0.0175335, 0.0177139, 0.0178252", \
+                            "0.0180705, 0.0179226, 0.0178787, 0.0179215, 0.0180543, 0.0182463, 0.0184121");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                when : "A";
+                rise_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0165094, 0.0159768, 0.0152525, 0.0137842, 0.0108162, 0.00484628, -0.00716516", \
+                            "0.0164437, 0.0159279, 0.0152201, 0.0137722, 0.0108245, 0.00487114, -0.00712752", \
+                            "0.0163829, 0.0158787, 0.0151877, 0.0137666, 0.0108515, 0.00492643, -0.00705225", \
+                            "0.0163469, 0.0158468, 0.0151669, 0.013769, 0.010891, 0.00500893, -0.00693411", \
+                            "0.0163508, 0.0158514, 0.0151722, 0.0137837, 0.0109325, 0.00509202, -0.00680584", \
+                            "0.0165606, 0.0160336, 0.0153303, 0.0139157, 0.0110465, 0.00520458, -0.00667528", \
+                            "0.0174845, 0.0168856, 0.0161052, 0.0145764, 0.0115688, 0.00558881, -0.00639077");
+                }
+                fall_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.00329025, 0.00329609, 0.0033032, 0.00331132, 0.00332431, 0.00333817, 0.00335753", \
+                            "0.00322989, 0.00324101, 0.00325168, 0.00326559, 0.00328242, 0.00329891, 0.00332026", \
+                            "0.00314437, 0.00316452, 0.00318585, 0.00321123, 0.00323873, 0.00326342, 0.00328919", \
+                            "0.00303904, 0.00306999, 0.00310163, 0.00314249, 0.00318853, 0.00322757, 0.00326275", \
+                            "0.00295418, 0.00298469, 0.00302066, 0.00307032, 0.00313274, 0.00318893, 0.00323787", \
+                            "0.00303302, 0.00303774, 0.00305027, 0.00307772, 0.00312527, 0.00317887, 0.00322975", \
+                            "0.00358742, 0.00352788, 0.00347199, 0.00340584, 0.00335305, 0.00332061, 0.00331214");
+                }
+            }
+        }
+    }
 }

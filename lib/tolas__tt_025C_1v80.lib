@@ -379,4 +379,367 @@ library (tolas__tt_025C_1v80) {
             }
         }
     }
+    cell (tl_xor2_1) {
+        area : 50.6736;
+        cell_leakage_power : 0.729946;
+        leakage_power () {
+            when : "!A&!B";
+            value : 0.754093;
+        }
+        leakage_power () {
+            when : "!A&B";
+            value : 1.07689;
+        }
+        leakage_power () {
+            when : "A&!B";
+            value : 0.734486;
+        }
+        leakage_power () {
+            when : "A&B";
+            value : 0.354315;
+        }
+        pg_pin (PHI) {
+            voltage_name : PHI;
+            pg_type : primary_power;
+        }
+        pg_pin (PHIB) {
+            voltage_name : PHIB;
+            pg_type : primary_ground;
+        }
+        pg_pin (VGND) {
+            voltage_name : VGND;
+            pg_type : pwell;
+        }
+        pin (A) {
+            direction : input;
+            related_power_pin : PHI;
+            related_ground_pin : PHIB;
+            input_voltage : tolas_input;
+            capacitance : 0.004363;
+            rise_capacitance : 0.004170;
+            fall_capacitance : 0.004556;
+        }
+        pin (B) {
+            direction : input;
+            related_power_pin : PHI;
+            related_ground_pin : PHIB;
+            input_voltage : tolas_input;
+            capacitance : 0.004946;
+            rise_capacitance : 0.004830;
+            fall_capacitance : 0.005061;
+        }
+        pin (X) {
+            direction : output;
+            function : "(A^B)";
+            related_power_pin : PHI;
+            related_ground_pin : PHIB;
+            output_voltage : tolas_output;
+            max_capacitance : 0.064;
+            max_transition : 0.64;
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                when : "!B";
+                sdf_cond : "B == 1'b0";
+                cell_rise (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.365357, 0.428274, 0.509521, 0.666512, 0.968594, 1.549540, 2.667210", \
+                            "0.372567, 0.435470, 0.516700, 0.673698, 0.975825, 1.556820, 2.674500", \
+                            "0.389142, 0.451970, 0.533129, 0.690076, 0.992283, 1.573480, 2.691320", \
+                            "0.427580, 0.490224, 0.571258, 0.728195, 1.030660, 1.612350, 2.730650", \
+                            "0.513542, 0.576133, 0.657198, 0.814333, 1.117260, 1.699610, 2.818550", \
+                            "0.687702, 0.750125, 0.831061, 0.988108, 1.291120, 1.873760, 2.993100", \
+                            "1.000060, 1.062350, 1.143360, 1.299950, 1.602550, 2.185030, 3.304520");
+                }
+                rise_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.106314, 0.143217, 0.190909, 0.283125, 0.460779, 0.801888, 1.456960", \
+                            "0.106304, 0.143211, 0.190907, 0.283119, 0.460775, 0.801882, 1.456960", \
+                            "0.106295, 0.143208, 0.190901, 0.283119, 0.460778, 0.801873, 1.456940", \
+                            "0.106299, 0.143220, 0.190920, 0.283138, 0.460772, 0.801843, 1.456900", \
+                            "0.106431, 0.143320, 0.190996, 0.283177, 0.460767, 0.801795, 1.456810", \
+                            "0.107051, 0.143863, 0.191455, 0.283549, 0.461043, 0.801975, 1.456910", \
+                            "0.107848, 0.145081, 0.193230, 0.285381, 0.462459, 0.803077, 1.457780");
+                }
+                cell_fall (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.416124, 0.439556, 0.468017, 0.524242, 0.648408, 0.861373, 1.254180", \
+                            "0.425661, 0.449121, 0.477608, 0.533911, 0.658171, 0.871178, 1.264000", \
+                            "0.447040, 0.470431, 0.498871, 0.555191, 0.679557, 0.892624, 1.285440", \
+                            "0.489691, 0.512985, 0.541342, 0.597610, 0.722058, 0.935202, 1.328010", \
+                            "0.571635, 0.594863, 0.623144, 0.679292, 0.803798, 1.017160, 1.410090", \
+                            "0.733724, 0.756818, 0.784916, 0.840762, 0.965259, 1.179270, 1.572750", \
+                            "1.054850, 1.078850, 1.107580, 1.163740, 1.288600, 1.503680, 1.898230");
+                }
+                fall_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.061275, 0.076833, 0.101100, 0.166657, 0.283427, 0.463349, 0.850057", \
+                            "0.061271, 0.076840, 0.101091, 0.166660, 0.283423, 0.463353, 0.850073", \
+                            "0.061287, 0.076831, 0.101108, 0.166684, 0.283420, 0.463340, 0.850085", \
+                            "0.061285, 0.076840, 0.101109, 0.166700, 0.283416, 0.463305, 0.850092", \
+                            "0.061290, 0.076837, 0.101101, 0.166670, 0.283424, 0.463257, 0.850095", \
+                            "0.061316, 0.076861, 0.101051, 0.166438, 0.283440, 0.463248, 0.850078", \
+                            "0.065048, 0.080104, 0.103419, 0.167397, 0.284017, 0.463364, 0.849993");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : negative_unate;
+                when : "B";
+                sdf_cond : "B == 1'b1";
+                cell_rise (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.146480, 0.183203, 0.231234, 0.325838, 0.513028, 0.885772, 1.629780", \
+                            "0.155331, 0.192083, 0.240357, 0.335422, 0.523179, 0.896418, 1.640750", \
+                            "0.175580, 0.212217, 0.260448, 0.355749, 0.544042, 0.917899, 1.662760", \
+                            "0.218551, 0.254988, 0.303110, 0.398401, 0.586970, 0.961401, 1.706860", \
+                            "0.305556, 0.341868, 0.389839, 0.485049, 0.673695, 1.048460, 1.794410", \
+                            "0.470211, 0.514550, 0.564465, 0.659460, 0.847947, 1.222730, 1.968880", \
+                            "0.743972, 0.810633, 0.885205, 1.005700, 1.198360, 1.572390, 2.318060");
+                }
+                rise_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.063746, 0.085713, 0.114738, 0.172450, 0.287300, 0.516830, 0.975633", \
+                            "0.063770, 0.085710, 0.114741, 0.172446, 0.287298, 0.516830, 0.975633", \
+                            "0.063756, 0.085715, 0.114728, 0.172452, 0.287304, 0.516829, 0.975639", \
+                            "0.063786, 0.085705, 0.114742, 0.172444, 0.287299, 0.516828, 0.975643", \
+                            "0.064492, 0.085778, 0.114730, 0.172443, 0.287303, 0.516832, 0.975650", \
+                            "0.089384, 0.099181, 0.118538, 0.172467, 0.287291, 0.516822, 0.975621", \
+                            "0.147773, 0.158597, 0.173112, 0.201364, 0.288211, 0.516822, 0.975632");
+                }
+                cell_fall (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.048892, 0.062778, 0.083848, 0.140283, 0.309640, 0.667837, 1.378480", \
+                            "0.055244, 0.069053, 0.090073, 0.146341, 0.315560, 0.673800, 1.384450", \
+                            "0.069740, 0.083035, 0.103840, 0.159892, 0.329039, 0.687385, 1.398090", \
+                            "0.096065, 0.113643, 0.135708, 0.190849, 0.359816, 0.718322, 1.429120", \
+                            "0.130056, 0.158786, 0.195009, 0.264027, 0.431323, 0.789780, 1.500580", \
+                            "0.171538, 0.221020, 0.284085, 0.402487, 0.591903, 0.948901, 1.659050", \
+                            "0.221404, 0.309896, 0.423650, 0.631456, 0.917559, 1.283040, 1.990400");
+                }
+                fall_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.040189, 0.060887, 0.099960, 0.214083, 0.439560, 0.804751, 1.495590", \
+                            "0.039663, 0.060503, 0.099481, 0.213593, 0.439333, 0.804782, 1.495660", \
+                            "0.040622, 0.059971, 0.098528, 0.212911, 0.439074, 0.804794, 1.495710", \
+                            "0.058176, 0.072557, 0.105016, 0.212679, 0.438726, 0.804791, 1.495720", \
+                            "0.099058, 0.120516, 0.149423, 0.237178, 0.438591, 0.804782, 1.495730", \
+                            "0.179113, 0.217439, 0.265376, 0.336043, 0.473618, 0.804597, 1.495730", \
+                            "0.338661, 0.409881, 0.489967, 0.574242, 0.610531, 0.816739, 1.495730");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : positive_unate;
+                when : "!A";
+                sdf_cond : "A == 1'b0";
+                cell_rise (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.283884, 0.347735, 0.429858, 0.587983, 0.891179, 1.472420, 2.588130", \
+                            "0.291614, 0.355469, 0.437599, 0.595731, 0.898905, 1.480050, 2.595600", \
+                            "0.308382, 0.372220, 0.454349, 0.612518, 0.915777, 1.496960, 2.612450", \
+                            "0.346704, 0.410451, 0.492537, 0.650780, 0.954313, 1.535870, 2.651640", \
+                            "0.430968, 0.494317, 0.576144, 0.734243, 1.037940, 1.619970, 2.736280", \
+                            "0.593396, 0.655740, 0.736771, 0.894088, 1.197310, 1.779400, 2.896180", \
+                            "0.881938, 0.942977, 1.022330, 1.178070, 1.479920, 2.061270, 3.178130");
+                }
+                rise_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.098268, 0.134507, 0.181634, 0.273025, 0.449488, 0.788742, 1.440990", \
+                            "0.098234, 0.134506, 0.181628, 0.273021, 0.449482, 0.788742, 1.441000", \
+                            "0.098228, 0.134483, 0.181608, 0.273003, 0.449466, 0.788727, 1.440990", \
+                            "0.098191, 0.134475, 0.181599, 0.272998, 0.449450, 0.788697, 1.440950", \
+                            "0.098442, 0.134693, 0.181807, 0.273172, 0.449587, 0.788799, 1.441020", \
+                            "0.100311, 0.136066, 0.182973, 0.274146, 0.450400, 0.789478, 1.441590", \
+                            "0.110784, 0.141922, 0.187242, 0.277762, 0.453139, 0.791649, 1.443390");
+                }
+                cell_fall (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.372935, 0.395937, 0.423604, 0.477367, 0.599309, 0.814897, 1.208540", \
+                            "0.378027, 0.401036, 0.428716, 0.482463, 0.604411, 0.820190, 1.213930", \
+                            "0.393112, 0.416049, 0.443696, 0.497383, 0.619334, 0.835277, 1.229110", \
+                            "0.428084, 0.450943, 0.478505, 0.532075, 0.654016, 0.870121, 1.264040", \
+                            "0.502049, 0.524817, 0.552255, 0.605639, 0.727526, 0.943938, 1.338050", \
+                            "0.654413, 0.677014, 0.704277, 0.757337, 0.879149, 1.096310, 1.491000", \
+                            "0.948525, 0.975179, 1.006340, 1.063920, 1.188830, 1.407170, 1.802600");
+                }
+                fall_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.060585, 0.075474, 0.098065, 0.160722, 0.282796, 0.464527, 0.849537", \
+                            "0.060537, 0.075434, 0.097957, 0.160529, 0.282843, 0.464662, 0.849621", \
+                            "0.060531, 0.075395, 0.097881, 0.160375, 0.282880, 0.464765, 0.849699", \
+                            "0.060514, 0.075368, 0.097814, 0.160229, 0.282899, 0.464838, 0.849761", \
+                            "0.060502, 0.075352, 0.097742, 0.160017, 0.282905, 0.464889, 0.849801", \
+                            "0.060598, 0.075400, 0.097657, 0.159531, 0.282888, 0.464986, 0.849822", \
+                            "0.074529, 0.089562, 0.110939, 0.169431, 0.287395, 0.465763, 0.849884");
+                }
+            }
+            timing () {
+                related_pin : "B";
+                timing_sense : negative_unate;
+                when : "A";
+                sdf_cond : "A == 1'b1";
+                cell_rise (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.176152, 0.212207, 0.259759, 0.353930, 0.541011, 0.913982, 1.659140", \
+                            "0.185988, 0.222297, 0.270049, 0.364542, 0.551979, 0.925239, 1.670600", \
+                            "0.206954, 0.243369, 0.291318, 0.386162, 0.574075, 0.947813, 1.693560", \
+                            "0.250208, 0.286635, 0.334667, 0.429764, 0.618160, 0.992510, 1.738830", \
+                            "0.337216, 0.373595, 0.421649, 0.516835, 0.705498, 1.080340, 1.827230", \
+                            "0.509529, 0.548232, 0.596243, 0.691286, 0.879912, 1.254860, 2.002020", \
+                            "0.803950, 0.862194, 0.929226, 1.040780, 1.230140, 1.604330, 2.350990");
+                }
+                rise_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.069967, 0.091857, 0.120853, 0.178612, 0.293809, 0.523830, 0.983995", \
+                            "0.069996, 0.091855, 0.120842, 0.178608, 0.293810, 0.523834, 0.984002", \
+                            "0.069990, 0.091858, 0.120840, 0.178616, 0.293809, 0.523835, 0.984014", \
+                            "0.069975, 0.091856, 0.120853, 0.178601, 0.293806, 0.523833, 0.984026", \
+                            "0.070023, 0.091866, 0.120856, 0.178602, 0.293791, 0.523822, 0.984023", \
+                            "0.081909, 0.096525, 0.121381, 0.178583, 0.293767, 0.523782, 0.983982", \
+                            "0.133129, 0.147225, 0.164338, 0.196995, 0.293802, 0.523708, 0.983902");
+                }
+                cell_fall (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.064610, 0.081768, 0.108499, 0.179914, 0.357295, 0.714378, 1.424240", \
+                            "0.070456, 0.087576, 0.114250, 0.185521, 0.362920, 0.720052, 1.429950", \
+                            "0.082710, 0.099756, 0.126367, 0.197548, 0.375058, 0.732334, 1.442320", \
+                            "0.108684, 0.127682, 0.154411, 0.225548, 0.403460, 0.761129, 1.471360", \
+                            "0.151565, 0.179563, 0.216256, 0.293446, 0.472292, 0.830968, 1.541860", \
+                            "0.213789, 0.263318, 0.326456, 0.442132, 0.632165, 0.992846, 1.705080", \
+                            "0.297537, 0.389971, 0.507478, 0.707889, 0.964859, 1.334360, 2.048930");
+                }
+                fall_transition (delay_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.052232, 0.080370, 0.131050, 0.247024, 0.455300, 0.808108, 1.498860", \
+                            "0.051901, 0.079995, 0.130599, 0.246660, 0.455209, 0.808107, 1.498860", \
+                            "0.051537, 0.079192, 0.129917, 0.246217, 0.455098, 0.808106, 1.498860", \
+                            "0.060166, 0.084492, 0.131862, 0.245515, 0.454952, 0.808105, 1.498860", \
+                            "0.092618, 0.117871, 0.157928, 0.257890, 0.454535, 0.808105, 1.498860", \
+                            "0.169202, 0.206540, 0.252173, 0.325008, 0.469701, 0.808085, 1.498870", \
+                            "0.329169, 0.395475, 0.459145, 0.513523, 0.555654, 0.812122, 1.498870");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "!B";
+                rise_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0098865, 0.00933263, 0.00858762, 0.00708636, 0.00407647, -0.00191793, -0.0140093", \
+                            "0.00985368, 0.00929968, 0.00855339, 0.00705034, 0.00404495, -0.00194855, -0.0140346", \
+                            "0.00980437, 0.00924442, 0.0084979, 0.00699233, 0.00398964, -0.00199126, -0.0140634", \
+                            "0.00971198, 0.00914534, 0.00839034, 0.00688459, 0.00389792, -0.00205184, -0.0140833", \
+                            "0.00956886, 0.00900104, 0.00824902, 0.00675641, 0.0037962, -0.00211216, -0.0140925", \
+                            "0.00957595, 0.00900125, 0.00824413, 0.00674683, 0.00379022, -0.0020987, -0.0140299", \
+                            "0.00990272, 0.00930937, 0.00853295, 0.0070083, 0.00402091, -0.00188565, -0.0137751");
+                }
+                fall_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0176084, 0.0175651, 0.0176514, 0.0178468, 0.0180484, 0.0181473, 0.0181484", \
+                            "0.0175548, 0.017513, 0.0176001, 0.0177986, 0.018005, 0.0181064, 0.0181048", \
+                            "0.0175231, 0.0174789, 0.0175659, 0.017765, 0.0179782, 0.018086, 0.0180837", \
+                            "0.0175161, 0.01747, 0.0175542, 0.0177535, 0.0179751, 0.018094, 0.0180928", \
+                            "0.0175164, 0.0174691, 0.0175497, 0.0177431, 0.0179735, 0.0181174, 0.0181311", \
+                            "0.0175469, 0.0174905, 0.0175557, 0.0177291, 0.0179617, 0.0181548, 0.0182231", \
+                            "0.0177394, 0.0176683, 0.0177154, 0.0178667, 0.0181026, 0.0183581, 0.018524");
+                }
+            }
+            internal_power () {
+                related_pin : "A";
+                when : "B";
+                rise_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0134019, 0.0129688, 0.0123307, 0.0109667, 0.00812179, 0.00232405, -0.00936953", \
+                            "0.0132475, 0.0128188, 0.0122011, 0.0108732, 0.00807388, 0.00231521, -0.00934975", \
+                            "0.0131353, 0.0126956, 0.0120774, 0.0107716, 0.0080148, 0.0023058, -0.0093192", \
+                            "0.0130759, 0.0126234, 0.0119952, 0.0106882, 0.0079553, 0.00229184, -0.00928689", \
+                            "0.0130618, 0.0125982, 0.0119629, 0.0106518, 0.00792451, 0.00228859, -0.00924928", \
+                            "0.0131426, 0.0126586, 0.0120068, 0.0106792, 0.00794447, 0.00231413, -0.00920287", \
+                            "0.0136326, 0.0130773, 0.012361, 0.0109535, 0.00814027, 0.00244837, -0.00910103");
+                }
+                fall_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.00184537, 0.00184563, 0.00185497, 0.0018727, 0.00189972, 0.00193995, 0.00199382", \
+                            "0.00174961, 0.00175326, 0.00176648, 0.00178827, 0.00181755, 0.00185876, 0.001912", \
+                            "0.00163695, 0.00164761, 0.00166846, 0.00169973, 0.00173565, 0.00178067, 0.00183538", \
+                            "0.00152096, 0.00154232, 0.00157122, 0.00161406, 0.00166376, 0.00171578, 0.00177294", \
+                            "0.00142595, 0.00144602, 0.00147767, 0.00152875, 0.00159215, 0.00165922, 0.00172578", \
+                            "0.00143303, 0.00143246, 0.00144705, 0.00148203, 0.00154029, 0.00161311, 0.00168698", \
+                            "0.00170269, 0.00166075, 0.00162904, 0.00160223, 0.00160048, 0.00163318, 0.00168622");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                when : "!A";
+                rise_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.00624355, 0.00571692, 0.00500197, 0.00354773, 0.000611782, -0.00529036, -0.0172806", \
+                            "0.00622599, 0.00569916, 0.00498718, 0.00353294, 0.000595911, -0.00531307, -0.0173058", \
+                            "0.00618419, 0.00565542, 0.00494156, 0.00348986, 0.00055823, -0.00534499, -0.0173365", \
+                            "0.00610859, 0.00557705, 0.00486087, 0.00341522, 0.000498348, -0.00538435, -0.017351", \
+                            "0.00608345, 0.00553512, 0.00480751, 0.00335341, 0.000443744, -0.00541339, -0.0173368", \
+                            "0.00627263, 0.00569445, 0.00493898, 0.00345157, 0.000514536, -0.00534836, -0.0172383", \
+                            "0.00686592, 0.00624379, 0.00544497, 0.00389699, 0.000888139, -0.00503344, -0.0169117");
+                }
+                fall_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0163937, 0.0162909, 0.0163325, 0.0164948, 0.0166791, 0.0168031, 0.0168567", \
+                            "0.0162913, 0.0161882, 0.0162301, 0.0163941, 0.0165813, 0.0167086, 0.0167638", \
+                            "0.0162249, 0.0161193, 0.0161607, 0.0163239, 0.0165145, 0.0166456, 0.0167029", \
+                            "0.0162262, 0.0161177, 0.0161557, 0.0163176, 0.0165125, 0.0166513, 0.0167131", \
+                            "0.0163183, 0.016205, 0.0162362, 0.0163898, 0.0165893, 0.016749, 0.0168273", \
+                            "0.016532, 0.0164038, 0.0164186, 0.0165548, 0.0167639, 0.0169711, 0.0171022", \
+                            "0.0170088, 0.0168555, 0.0168462, 0.0169502, 0.0171445, 0.0173874, 0.0175894");
+                }
+            }
+            internal_power () {
+                related_pin : "B";
+                when : "A";
+                rise_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.0156888, 0.0151812, 0.0144868, 0.0130685, 0.0101875, 0.00438122, -0.00729528", \
+                            "0.0156227, 0.0151318, 0.014456, 0.0130627, 0.0102087, 0.00442728, -0.0072341", \
+                            "0.0155653, 0.0150841, 0.0144232, 0.013058, 0.0102447, 0.00450068, -0.00713154", \
+                            "0.015533, 0.0150545, 0.0144033, 0.0130589, 0.0102835, 0.00458827, -0.00700021", \
+                            "0.0155295, 0.0150517, 0.0144001, 0.0130652, 0.0103138, 0.00465868, -0.00688336", \
+                            "0.0155971, 0.0151092, 0.0144504, 0.0131104, 0.0103619, 0.00472103, -0.00679365", \
+                            "0.0160144, 0.0154808, 0.0147773, 0.0133772, 0.0105665, 0.00487327, -0.00666823");
+                }
+                fall_power (energy_7x7) {
+                    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
+                    index_2 ("0.0005, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+                    values ("0.00260708, 0.00261093, 0.00261875, 0.00262984, 0.00264644, 0.00266989, 0.00270198", \
+                            "0.00256381, 0.00257246, 0.00258315, 0.00259725, 0.00261575, 0.00264202, 0.00267548", \
+                            "0.00250338, 0.00251801, 0.00253613, 0.00255816, 0.00258502, 0.00261515, 0.00265078", \
+                            "0.00241588, 0.00244181, 0.00246852, 0.00250515, 0.00254479, 0.00258673, 0.00262963", \
+                            "0.00231343, 0.00234407, 0.00237881, 0.00242902, 0.00249065, 0.00255042, 0.00260638", \
+                            "0.00225125, 0.0022734, 0.00230355, 0.00235373, 0.00242476, 0.00250333, 0.00257669", \
+                            "0.00233475, 0.00233179, 0.00233568, 0.00235448, 0.00240086, 0.00247373, 0.00255257");
+                }
+            }
+        }
+    }
 }

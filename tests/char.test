@@ -164,6 +164,27 @@ tcltest::test char-records-meas-failed {a failed measure fails even when its rec
     char::records [casePath point_meas_failed.log] point 3
 } -returnCodes error -match glob -result {ngspice: * line 22: meas tran delay * failed!}
 
+# Write a log whose progress line ends in bare carriage returns, as ngspice prints them
+proc progressLog {name tail} {
+    set path [file join $::scratch $name.log]
+    file mkdir $::scratch
+    set out [open $path w]
+    fconfigure $out -translation lf
+    puts -nonewline $out "Circuit: progress\n Reference value : 0.0\r Reference value : 1.0\r$tail\n"
+    close $out
+    return $path
+}
+
+tcltest::test char-records-progress {a record after a progress line's carriage return is read} -body {
+    lmap record [char::records [progressLog progress "== point 1 delay=2.5e-10\n== point 2 delay=3e-10"] point 2] {
+        dict get $record delay
+    }
+} -result {2.5e-10 3e-10}
+
+tcltest::test char-records-progress-line {a failure after progress lines is named by its line in an editor} -body {
+    char::records [progressLog progress_error "x\nError: no such vector v(y)"] point 1
+} -returnCodes error -match glob -result {ngspice: */progress_error.log line 3: Error: no such vector v(y)}
+
 tcltest::test char-records-timestep {a timestep too small fails} -body {
     char::records [casePath point_timestep.log] point 3
 } -returnCodes error -match glob -result {ngspice: * line 31: doAnalyses: TRAN:  Timestep too small*}
@@ -220,7 +241,7 @@ tcltest::test char-levels-committed {the committed configuration drives every in
         }
     }
     set result
-} -result {tl_inv_1 A {0.6 1.8} tl_nand2_1 A {0.6 1.8} tl_nand2_1 B {0.6 1.8}}
+} -result {tl_inv_1 A {0.6 1.8} tl_nand2_1 A {0.6 1.8} tl_nand2_1 B {0.6 1.8} tl_xor2_1 A {0.6 1.8} tl_xor2_1 B {0.6 1.8}}
 
 tcltest::test char-levels-missing-pin {an input without levels fails} -setup {
     useLevels no_b.toml
@@ -873,7 +894,17 @@ tcltest::test char-specify-no-liberty {a missing Liberty fails} -body {
 tcltest::test char-specify-split {a split arc gives a conditional path for each when, from its own tables} -body {
     set library [liberty::parse [liberty::library [xorLibrary]]]
     regexp -all -inline -line {^.*=>.*$} [char::specifyBlock $library tl_xor2_1]
-} -result {{        if (!B) (A => X) = (0.124, 0.224);} {        if (B) (A => X) = (0.324, 0.424);} {        if (!A) (B => X) = (0.524, 0.624);} {        if (A) (B => X) = (0.724, 0.824);}}
+} -result {{        if (!B) (A => X) = (0.124, 0.224);} {        if (B) (A => X) = (0.324, 0.424);} {        if (!A) (B => X) = (0.524, 0.624);} {        if (A) (B => X) = (0.724, 0.824);} {        ifnone (A => X) = (0.324, 0.424);} {        ifnone (B => X) = (0.724, 0.824);}}
+
+tcltest::test char-specify-ifnone-worst {an ifnone takes the slower rise and the slower fall of its paths, in either order} -body {
+    set text [string map {0.124 0.924 0.424 0.024} [liberty::library [xorLibrary]]]
+    set block [char::specifyBlock [liberty::parse $text] tl_xor2_1]
+    regexp -all -inline -line {^.*ifnone.*$} $block
+} -result {{        ifnone (A => X) = (0.924, 0.224);} {        ifnone (B => X) = (0.724, 0.824);}}
+
+tcltest::test char-specify-unate-no-ifnone {a cell without a when has no ifnone} -body {
+    regexp -all {ifnone} [char::specifyBlock [liberty::parse [char::readText $specifyLib file]] tl_inv_1]
+} -result 0
 
 tcltest::test char-specify-split-sum {a when of two products becomes a Verilog condition of two terms} -body {
     char::verilogCondition !B&!C|B&C

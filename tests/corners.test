@@ -448,7 +448,7 @@ case overhang-other-out "li 0.51 um past the cell's edge fails" \
 # Built and planted cells
 
 case built "every quad of the built row cells is clean" {} "corners: PASS, exit 0" \
-    {"64 windows, 48 distinct, 2592 quads" "2592 quads checked, 0 markers, 0 quads failing" "deck time *"}
+    {"80 windows, 56 distinct, 5392 quads" "5392 quads checked, 0 markers, 0 quads failing" "deck time *"}
 
 # Strip the implants from a copy of tl_fill_1
 proc plant {} {
@@ -580,7 +580,7 @@ foreach cell {tl_inv_1 tl_nand2_1 tl_tap_1 tl_fill_1} {
     }
 }
 
-tcltest::test corners-twelve-cells "twelve cells run as many quads as the four built cells" -body {
+tcltest::test corners-twelve-cells "twelve renamed copies of four built cells run as many quads as those four cells" -body {
     set started [clock milliseconds]
     set lines [variantRun twelve $twelveCases $twelveCells]
     puts "    run time [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"

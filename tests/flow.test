@@ -60,7 +60,7 @@ test flow-vgnd-stripes {a missing VGND stripe set fails the grid check} -body {
 } -result {1 1}
 
 test flow-core-edge {a core lower edge off the pair pitch stops the flow} -body {
-    set copy [faultyRoot edge chain/block.tcl "set core_area {5.52 8.16 42.32 40.80}" "set core_area {5.52 4.08 42.32 36.72}"]
+    set copy [faultyRoot edge chain/block.tcl "set core_area {5.52 8.16 42.32 48.96}" "set core_area {5.52 4.08 42.32 44.88}"]
     lassign [runFlow $copy] status errors
     list $status [string match "*core lower edge 4.08 um is not a multiple of 8.16 um*" $errors]
 } -result {1 1}

@@ -11,6 +11,12 @@ set rtl [file join $cases add4.v]
 set top add4
 set models [lsort [glob -nocomplain [file join $root cells * *.v]]]
 
+# ABC scripts for abc -liberty, where an empty script is Yosys's own default. Map with the classic mapper (map)
+# in place of the default's last step, because &nf crashes ABC on a Liberty without a buffer cell.
+set scripts [dict create \
+    default "" \
+    classic "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;dch,-f;map"]
+
 # Keep the scratch folder short and in /tmp, because ABC hangs on a long TMPDIR where TERM is unset.
 # Yosys gets a TMPDIR of its own there, so that no other run shares its Liberty cache.
 set scratch /tmp/tolas-mapping-[pid]
@@ -64,23 +70,9 @@ proc firstError {status text} {
 
 # Mapping
 
-# Map the RTL onto a Liberty and return the problems of the netlist, none when it holds tl_ cells only
-proc mapDesign {rtl liberty netlist} {
-    puts "  mapping [file tail $rtl] onto [file tail $liberty]"
-    file delete $netlist
-    lassign [yosys map [list \
-        "read_verilog \"$rtl\"" \
-        "synth -top $::top" \
-        "abc -liberty \"$liberty\"" \
-        "opt_clean" \
-        "select -assert-min 1 t:tl_*" \
-        "select -assert-none t:* t:tl_* %d" \
-        "write_verilog -noattr \"$netlist\""]] status text
-    if {$status ne "0"} {
-        return [list [firstError $status $text]]
-    }
-
-    # Count the instances and look for constants in the written netlist
+# Return the number of instances of each cell type in a netlist, and the problems of its lines: a cell that is not
+# a Tolas cell, or a constant
+proc readNetlist {netlist} {
     set problems {}
     set counts [dict create]
     set channel [open $netlist r]
@@ -98,10 +90,35 @@ proc mapDesign {rtl liberty netlist} {
         }
     }
     close $channel
+    return [list $counts $problems]
+}
+
+# Map the RTL onto a Liberty with a script of $scripts and return the problems of the netlist, none when it holds
+# tl_ cells only
+proc mapDesign {rtl liberty netlist {script classic}} {
+    puts "  mapping [file tail $rtl] onto [file tail $liberty] with the $script script"
+    file delete $netlist
+    set abc "abc -liberty \"$liberty\""
+    set steps [dict get $::scripts $script]
+    if {$steps ne ""} {
+        append abc " -script \"$steps\""
+    }
+    lassign [yosys map [list \
+        "read_verilog \"$rtl\"" \
+        "synth -top $::top" \
+        $abc \
+        "opt_clean" \
+        "select -assert-min 1 t:tl_*" \
+        "select -assert-none t:* t:tl_* %d" \
+        "write_verilog -noattr \"$netlist\""]] status text
+    if {$status ne "0"} {
+        return [list [firstError $status $text]]
+    }
+
+    lassign [readNetlist $netlist] counts problems
     if {![dict size $counts]} {
         lappend problems "no cell in the netlist"
     }
-
     set summary {}
     dict for {type count} $counts {
         lappend summary "$count $type"
@@ -109,6 +126,17 @@ proc mapDesign {rtl liberty netlist} {
     puts "  netlist [file tail $netlist]: [join [lsort -index 1 $summary] {, }]"
     foreach problem $problems {
         puts "  problem: $problem"
+    }
+    return $problems
+}
+
+# Map the adder onto the tt Liberty and return the problems of the netlist. The netlist must use tl_xor2_1, so
+# that a proof covers the function of the XOR as well.
+proc mapAdder {netlist {script classic}} {
+    set problems [mapDesign $::rtl $::liberty $netlist $script]
+    if {![llength $problems] && ![dict exists [lindex [readNetlist $netlist] 0] tl_xor2_1]} {
+        lappend problems "no tl_xor2_1 in the netlist"
+        puts "  problem: no tl_xor2_1 in the netlist"
     }
     return $problems
 }
@@ -163,45 +191,120 @@ proc listed {key} {
 
 # Report a result as a listed miss when signoff/pending holds its row, so that a row stays true
 proc missOr {key result good} {
-    if {$result ne $good && [listed $key]} {
+    if {![listed $key]} {
+        return $result
+    }
+    if {$result ne $good} {
         puts "  listed miss $key: $result"
         return "listed miss"
     }
+    puts "  stale row: $key is listed in signoff/pending, but the check passes"
     return $result
 }
 
-tcltest::test mapping-netlist "the adder maps onto tl_ cells of the tt Liberty, with no constant" -body {
-    missOr brief:mapping:netlist [mapDesign $rtl $liberty [file join $scratch add4_mapped.v]] {}
-} -result [expr {[listed brief:mapping:netlist] ? "listed miss" : ""}]
+tcltest::test mapping-netlist "the adder maps onto tl_ cells of the tt Liberty, tl_xor2_1 among them, with no constant" -body {
+    mapAdder [file join $scratch add4_mapped.v]
+} -result {}
 
 tcltest::test mapping-proof "the adder mapped onto the tt Liberty is proved equal to its RTL" -body {
     set netlist [file join $scratch add4_proved.v]
-    set problems [mapDesign $rtl $liberty $netlist]
+    set problems [mapAdder $netlist]
     if {[llength $problems]} {
-        return [missOr brief:mapping:proof "not mapped: [join $problems {; }]" proved]
+        return "not mapped: [join $problems {; }]"
     }
-    missOr brief:mapping:proof [prove $rtl $netlist $models] proved
-} -result [expr {[listed brief:mapping:proof] ? "listed miss" : "proved"}]
+    prove $rtl $netlist $models
+} -result proved
+
+tcltest::test mapping-default-script "the adder maps onto the tt Liberty with the default script of abc -liberty" -body {
+    set problems [mapAdder [file join $scratch add4_default.v] default]
+    missOr brief:mapping:default_script [join $problems {; }] {}
+} -result [expr {[listed brief:mapping:default_script] ? "listed miss" : ""}]
 
 # Committed netlists
+
+# Apply the deliberate test bug of a patch to a copy of a committed netlist
+proc plantBug {netlist patch} {
+    set folder [file join $::scratch planted]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases $netlist] $folder
+    exec patch --quiet -p1 -d $folder -i [file join $::cases $patch]
+    return [file join $folder $netlist]
+}
+
+# Return the banner that write_verilog puts first in a netlist, and the lines below it
+proc belowBanner {netlist} {
+    set channel [open $netlist r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set banner [lsearch -regexp $lines {^/\* Generated by Yosys }]
+    if {$banner < 0} {
+        error "no Yosys banner in [file tail $netlist]"
+    }
+    return [list [lindex $lines $banner] [lrange $lines $banner+1 end]]
+}
+
+# Compare a committed netlist with one written now, below their banners because a banner names the Yosys build,
+# and return current or the first line that differs
+proc compareNetlists {committed written} {
+    lassign [belowBanner $committed] committedBanner committedLines
+    lassign [belowBanner $written] writtenBanner writtenLines
+    puts "  comparing [file tail $committed] with [file tail $written] below their banners"
+    if {$committedBanner ne $writtenBanner} {
+        puts "  banners differ: '$committedBanner' and '$writtenBanner'"
+    }
+    set number 0
+    foreach old $committedLines new $writtenLines {
+        incr number
+        if {$old ne $new} {
+            return "stale at line $number below the banner: '[string trim $old]' where the mapping writes\
+                '[string trim $new]'"
+        }
+    }
+    return current
+}
+
+tcltest::test mapping-mapped-current "the committed mapped netlist is what the mapping writes today" -body {
+    set netlist [file join $scratch add4_current.v]
+    set problems [mapAdder $netlist]
+    if {[llength $problems]} {
+        return "not mapped: [join $problems {; }]"
+    }
+    compareNetlists [file join $cases add4_mapped.v] $netlist
+} -result current
+
+tcltest::test mapping-mapped-stale "a committed mapped netlist that differs from what the mapping writes is stale" -body {
+    set netlist [file join $scratch add4_current.v]
+    set problems [mapAdder $netlist]
+    if {[llength $problems]} {
+        return "not mapped: [join $problems {; }]"
+    }
+    compareNetlists [plantBug add4_mapped.v add4_xor_bug.patch] $netlist
+} -result {stale at line 120 below the banner: '.B(_09_),' where the mapping writes '.B(_06_),'}
+
+tcltest::test mapping-mapped-no-banner "comparing with a committed netlist that has no Yosys banner fails" -body {
+    compareNetlists [file join $cases add4_nand.v] [file join $cases add4_mapped.v]
+} -returnCodes error -result {no Yosys banner in add4_nand.v}
 
 tcltest::test mapping-nand-proof "the committed NAND netlist of the adder is proved equal to its RTL" -body {
     prove $rtl [file join $cases add4_nand.v] $models
 } -result proved
 
-# Apply the deliberate test bug of a patch to a copy of the NAND netlist
-proc plantBug {patch} {
-    set folder [file join $::scratch planted]
-    file delete -force $folder
-    file mkdir $folder
-    file copy [file join $::cases add4_nand.v] $folder
-    exec patch --quiet -p1 -d $folder -i [file join $::cases $patch]
-    return [file join $folder add4_nand.v]
-}
+tcltest::test mapping-mapped-proof "the committed mapped netlist of the adder is proved equal to its RTL" -body {
+    prove $rtl [file join $cases add4_mapped.v] $models
+} -result proved
 
 tcltest::test mapping-bug "a NAND netlist with one input moved to the next bit is disproved" -body {
-    prove $rtl [plantBug add4_nand_bug.patch] $models
+    prove $rtl [plantBug add4_nand.v add4_nand_bug.patch] $models
 } -result disproved
+
+tcltest::test mapping-xor-bug "a mapped netlist with one XOR input moved to the next carry is disproved" -body {
+    prove $rtl [plantBug add4_mapped.v add4_xor_bug.patch] $models
+} -result disproved
+
+tcltest::test mapping-constant "a mapped netlist with a constant on a pin fails the netlist check" -body {
+    lindex [readNetlist [plantBug add4_mapped.v add4_constant_bug.patch]] 1
+} -result {{line 57: constant in '.B(1'b1),'}}
 
 # Models
 
@@ -221,6 +324,26 @@ tcltest::test mapping-missing-liberty "mapping onto a missing Liberty fails" -bo
     set problems [mapDesign $rtl [file join $cases no_such_library.lib] $netlist]
     list $problems [file exists $netlist]
 } -match glob -result {{{ERROR: *no_such_library.lib*}} 0}
+
+tcltest::test mapping-garbled-liberty "mapping onto a tt Liberty cut in the middle of tl_xor2_1 fails" -body {
+    set channel [open $liberty r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set cell [lsearch -exact $lines "    cell (tl_xor2_1) \{"]
+    set cut [lsearch -start $cell -regexp $lines {^\s*function : }]
+    if {$cell < 0 || $cut < 0} {
+        error "no function of tl_xor2_1 in [file tail $liberty]"
+    }
+    set garbled [file join $scratch garbled.lib]
+    set channel [open $garbled w]
+    puts $channel [join [lrange $lines 0 $cut] \n]
+    close $channel
+    puts "  cut [file tail $liberty] after line [expr {$cut + 1}] of [llength $lines]"
+
+    set netlist [file join $scratch garbled.v]
+    set problems [mapDesign $rtl $garbled $netlist]
+    list $problems [file exists $netlist]
+} -match glob -result {{{ERROR: ABC failed with status *}} 0}
 
 tcltest::test mapping-missing-rtl "mapping a missing RTL file fails" -body {
     set netlist [file join $scratch no_rtl.v]

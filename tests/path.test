@@ -161,11 +161,12 @@ test path-deck-broken-route {a path whose pins do not follow one another fails} 
         [dict create start a stages {u1/A u2/B} end y]
 } -returnCodes error -result "path pin u2/B is on net b, not on n1"
 
-test path-sides-chain {in the chain block a[1] low and a[2] high let a[0] through, and a[2] low holds c0_s6/Y} -body {
+test path-sides-chain {in the chain block a[2] low and a[0] high let a[3] through, and a[2] high holds c2_s3/Y} -body {
     set sides [path::sides [path::readVerilog [dict get [path::inputs] netlist]] [path::route]]
     set state [join [lmap {port value} [dict get $sides state] {string cat $port = $value}]]
-    list $state [lsearch -inline -exact [dict get $sides report] "a\[3\]=0 a\[2\]=0 a\[1\]=0: c0_s6/Y holds"]
-} -result {{a[3]=0 a[2]=1 a[1]=0} {a[3]=0 a[2]=0 a[1]=0: c0_s6/Y holds}}
+    list $state [lsearch -inline -exact [dict get $sides report] "a\[2\]=1 a\[1\]=0 a\[0\]=0: c2_s3/Y holds"] \
+        [path::stageSenses $sides]
+} -result {{a[2]=0 a[1]=0 a[0]=1} {a[2]=1 a[1]=0 a[0]=0: c2_s3/Y holds} {negative_unate negative_unate negative_unate negative_unate negative_unate negative_unate negative_unate positive_unate}}
 
 # Chain block deck against its SPEF: the deck's capacitors on the path net n0[6], found through the deck's
 # resistors from the driver pin, must add up to the SPEF's total for the net
@@ -200,10 +201,8 @@ test path-chain-net-cap {the deck's capacitors on n0[6] add up to the SPEF's tot
     expr {abs($sum * 1e12 / $total - 1) < 0.01}
 } -result 1
 
-# Check, on a recorded run of the path from a[1] to y[0], the block's longest before the cells were resized
+# Check, on a recorded run of the block's longest path, from a[3] through the tl_xor2_1 c2_s7 to y[2]
 puts "path: check"
-set path::start {a[1]}
-set path::stages {c1_s0/A c1_s1/A c1_s2/A c0_s3/B c0_s4/A c0_s5/A c0_s6/B c0_s7/A}
 test path-late-equal {a late-derated delay equal to ngspice's worst run passes} -body {
     misses {dc 2.0 2ns 2.1 10ns 2.05} {dc 1.9 2ns 2.0 10ns 1.95} 2.1 1.9
 } -result {}
@@ -253,10 +252,10 @@ test path-check-missing-ngspice {a missing ngspice log fails} -body {
 
 test path-check-garbled-ngspice {an ngspice log whose measurement failed fails} -body {
     set folder [checkFolder garbledspice]
-    edited ngspice.log {"== path 2 run=2ns edge=rise delay=2.03502E-09" "== path 2 run=2ns edge=rise delay=failed"} \
+    edited ngspice.log {"== path 2 run=2ns edge=rise passed=1 delay=1.93659E-09" "== path 2 run=2ns edge=rise passed=1 delay=failed"} \
         [file join $folder tt ngspice.log]
     path::check $folder tt
-} -returnCodes error -match glob -result "ngspice: *line 18: == path 2 run=2ns edge=rise delay=failed"
+} -returnCodes error -match glob -result "ngspice: *line 97: == path 2 run=2ns edge=rise passed=1 delay=failed"
 
 test path-check-short-ngspice {an ngspice log that stops after five paths fails} -body {
     set folder [checkFolder shortspice]
@@ -279,20 +278,20 @@ test path-check-other-path {an OpenSTA report through another pin fails} -body {
     set folder [checkFolder otherpath]
     set text [caseText sta.log]
     set at [string first "== late rise" $text]
-    set text [string range $text 0 $at-1][string map {"^ c0_s6/B (tl_nand2_1)" "^ c0_s6/A (tl_nand2_1)"} \
+    set text [string range $text 0 $at-1][string map {"^ c2_s6/B (tl_nand2_1)" "^ c2_s6/A (tl_nand2_1)"} \
         [string range $text $at end]]
     char::writeText [file join $folder tt sta.log] $text
     path::check $folder tt
-} -returnCodes error -match glob -result "OpenSTA report: the late rise report runs through *c0_s6/A*, not along the path"
+} -returnCodes error -match glob -result "OpenSTA report: the late rise report runs through *c2_s6/A*, not along the path"
 
 test path-check-longest-elsewhere {a block whose longest path runs through another pin fails} -body {
     set folder [checkFolder longest]
     set text [caseText sta.log]
-    set at [string first "^ c0_s6/B (tl_nand2_1)" $text]
-    set text [string replace $text $at [expr {$at + 21}] "^ c0_s6/A (tl_nand2_1)"]
+    set at [string first "v c2_s6/B (tl_nand2_1)" $text]
+    set text [string replace $text $at [expr {$at + 21}] "v c2_s6/A (tl_nand2_1)"]
     char::writeText [file join $folder tt sta.log] $text
     path::check $folder tt
-} -returnCodes error -match glob -result "OpenSTA report: the longest report runs through *c0_s6/A*, not along the path"
+} -returnCodes error -match glob -result "OpenSTA report: the longest report runs through *c2_s6/A*, not along the path"
 
 test path-check-no-arrival {an OpenSTA report without an arrival fails} -body {
     set folder [checkFolder noarrival]
@@ -306,11 +305,11 @@ test path-check-miss {a late bound missed by a tenth of a picosecond fails the c
     set folder [checkFolder miss]
     set text [caseText sta.log]
     set at [string first "== late rise" $text]
-    set tail [string map {" 2.5635   data arrival time" " 2.4050   data arrival time"
-        "-2.5635   data arrival time" "-2.4050   data arrival time"} [string range $text $at end]]
+    set tail [string map {" 2.6177   data arrival time" " 1.9962   data arrival time"
+        "-2.6177   data arrival time" "-1.9962   data arrival time"} [string range $text $at end]]
     char::writeText [file join $folder tt sta.log] [string range $text 0 $at-1]$tail
     path::check $folder tt
-} -returnCodes error -match glob -result "1 bounds missed:\ntt input rise: late-derated OpenSTA 2.4050 ns is below ngspice's worst 2.4051 ns"
+} -returnCodes error -match glob -result "1 bounds missed:\ntt input rise: late-derated OpenSTA 1.9962 ns is below ngspice's worst 1.9963 ns"
 
 removeDirectory path-scratch
 cleanupTests

@@ -15,22 +15,26 @@ proc writeFile {name text} {
     return $path
 }
 
-# Write a chain log whose stage delays in ns are given by a command of the chain's input edge, run and position
+# Write a chain log as chain::deck records it, run by run, whose stage delays in ns are given by a command of the
+# chain's input edge, run and position; a delay of "swallowed" records a stage that the run's opposite edge never
+# reached
 proc chainLog {name delay} {
     set text ""
-    set index 0
+    set stages 0
+    set paths 0
     foreach first {rise fall} {
         foreach run {dc 2ns 10ns} {
+            set passed 1
             for {set position 1} {$position <= 5} {incr position} {
-                append text "== stage [incr index] run=$run edge=[chain::stageEdge $first $position]\
-                    position=$position delay=[expr {[{*}$delay $first $run $position] * 1e-9}]\n"
+                set value [{*}$delay $first $run $position]
+                if {$value eq "swallowed"} {
+                    set passed 0
+                }
+                set figures [expr {$passed ? "passed=1 delay=[expr {$value * 1e-9}]" : "passed=0 delay=0"}]
+                append text "== stage [incr stages] run=$run edge=[chain::stageEdge $first $position]\
+                    position=$position $figures\n"
             }
-        }
-    }
-    set index 0
-    foreach first {rise fall} {
-        foreach run {dc 2ns 10ns} {
-            append text "== path [incr index] run=$run edge=$first delay=1e-9\n"
+            append text "== path [incr paths] run=$run edge=$first passed=$passed delay=[expr {$passed ? 1e-9 : 0}]\n"
         }
     }
     return [writeFile $name $text]
@@ -42,6 +46,14 @@ proc stageThree {first run position} {
         return 0.1
     }
     return [expr {($first eq "rise" ? 0.2 : 0.4) + 0.01 * [lsearch {dc 2ns 10ns} $run]}]
+}
+
+# Swallow the 2 ns run of a falling chain input from a stage on
+proc swallowing {from first run position} {
+    if {$first eq "fall" && $run eq "2ns" && $position >= $from} {
+        return swallowed
+    }
+    return [stageThree $first $run $position]
 }
 
 # Points
@@ -170,9 +182,31 @@ test sizing-balance-orders {the imbalance divides by the smaller edge in both or
 } -result {{500.0 50.0} {500.0 50.0}}
 
 test sizing-stage-edges {a rising chain input times stage 3 falling} -body {
-    set edges [sizing::stageDelays [chainLog chain.log stageThree]]
+    set edges [dict get [sizing::stageDelays [chainLog chain.log stageThree]] edges]
     dict map {edge runs} $edges {dict map {run delay} $runs {format %.1f $delay}}
 } -result {fall {dc 200.0 2ns 210.0 10ns 220.0} rise {dc 400.0 2ns 410.0 10ns 420.0}}
+
+test sizing-stage-swallowed {a run swallowed from stage 3 has no stage 3 delay, one from stage 4 has one} -body {
+    lmap from {3 4} {
+        set figures [sizing::chainFigures [chainLog swallowed$from.log [list swallowing $from]]]
+        list [dict keys [dict get $figures edges rise]] [dict get $figures swallowed] \
+            [format "%s %.1f" [dict get $figures riseRun] [dict get $figures rise]]
+    }
+} -result {{{dc 10ns} {fall {} rise {2ns 3}} {10ns 420.0}} {{dc 2ns 10ns} {fall {} rise {2ns 4}} {10ns 420.0}}}
+
+test sizing-stage-swallowed-row {the row and the table name a run swallowed before stage 3} -body {
+    set figures [sizing::chainFigures [chainLog swallowed.log {swallowing 2}]]
+    set result [dict merge [sizing::point {tl_inv_1 kit tt}] $figures {
+        sum 620.0 imbalance 91.0 energies {static {energy 35.8 low 0 high 1.8}}
+    }]
+    list [regexp -inline {rise \(.*?\) ps, [^,]*,} [sizing::row $result]] \
+        [lindex [split [lindex [split [sizing::table [list $result]] \n] 2] |] 9]
+} -result {{{rise (dc 400, 10ns 420) ps, rise 2ns swallowed from stage 2,}} { 400 / swallowed / 420 }}
+
+test sizing-stage-swallowed-dc {a chain log whose run from the DC state is swallowed fails} -body {
+    set text [char::readText [chainLog chain.log stageThree] log]
+    sizing::stageDelays [writeFile dc.log [regsub {passed=1 delay=\S+} $text "passed=0 delay=0"]]
+} -returnCodes error -match glob -result {*stage 1 swallowed a run from the DC state}
 
 test sizing-stage-garbled {a chain log with a garbled delay fails} -body {
     set text [char::readText [chainLog chain.log stageThree] log]

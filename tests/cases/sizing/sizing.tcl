@@ -6,6 +6,7 @@ namespace eval sizing {
     variable root $::char::root
     variable build [file join $root build sizing]
     variable script [file normalize [info script]]
+    variable label sizing
 
     # Devices of a schematic point: name, drain, gate, source, body, type and the width that sets it
     variable devices {
@@ -24,7 +25,13 @@ namespace eval sizing {
             {xd2 X X PHIB VGND nfet wd2}
         }
     }
-    variable widthNames {wp wn wd1 wd2}
+    variable widthNames {
+        tl_inv_1 {wp wn wd1 wd2}
+        tl_nand2_1 {wp wn wd1 wd2}
+    }
+
+    # Widths that a point does not set, by cell
+    variable fixedWidths {}
 
     # Each schematic device has an unshared contacted diffusion of this length on both sides
     variable diffusion 0.29
@@ -95,7 +102,11 @@ proc sizing::total {width} {
 proc sizing::schematic {cell widths} {
     variable devices
     variable diffusion
+    variable fixedWidths
     lassign [ports $cell] ports
+    if {[dict exists $fixedWidths $cell]} {
+        set widths [dict merge [dict get $fixedWidths $cell] $widths]
+    }
     set text "* $cell schematic, [join [lmap {name width} $widths {list $name=$width}]]\n"
     append text ".subckt $cell $ports\n"
     foreach device [dict get $devices $cell] {
@@ -185,10 +196,11 @@ proc sizing::point {words} {
     set rest [lrange $words 3 end]
     switch -- $kind {
         schematic {
-            if {[llength $rest] != [llength $widthNames]} {
-                error "a schematic point takes [llength $widthNames] widths ([join $widthNames]), not '$rest'"
+            set names [dict get $widthNames $cell]
+            if {[llength $rest] != [llength $names]} {
+                error "a schematic point takes [llength $names] widths ([join $names]), not '$rest'"
             }
-            foreach name $widthNames width $rest {
+            foreach name $names width $rest {
                 fingers $width
                 dict set point widths $name $width
             }
@@ -261,34 +273,29 @@ proc sizing::window {} {
     return [list [expr {$skipped / $frequency}] [expr {($skipped + $periods) / $frequency}]]
 }
 
-# Write the energy deck: one copy of the cell on each supply set, the inputs of specification section 4, 10 fF
-# on the output, and the energy that the PHI and PHIB sources deliver over the window
-proc sizing::energyDeck {cell corner netlist supplies} {
-    variable frequency
-    variable load
+# Write the sources of a cell's inputs of specification section 4 at an input frequency: input k has period
+# 2^k / fx and switches half a period after its start
+proc sizing::inputSources {cell frequency} {
     variable vdd
     variable inputEdge
-    variable periods
-    variable energyStep
-    lassign [ports $cell] ports inputs output
-    lassign [window] from to
-    set clock [format %g [expr {4 * $frequency}]]
-
-    set text "* energy of $cell at $corner, written by tests/cases/sizing/sizing.tcl\n"
-    append text [char::header $corner]
-    append text ".include $netlist\n"
-    append text "vvgnd vgnd 0 0\n"
-
-    # Drive input k at period 2^k / fx, each switching half a period after its start
+    lassign [ports $cell] ports inputs
     set period [expr {1.0 / $frequency}]
+    set text ""
     foreach pin $inputs {
         set half [expr {$period / 2}]
         append text [format "v%s %s 0 pulse(0 %g %g %g %g %g %g)\n" [string tolower $pin] [string tolower $pin] \
             $vdd $half $inputEdge $inputEdge [expr {$half - $inputEdge}] $period]
         set period [expr {2 * $period}]
     }
+    return $text
+}
 
-    # Place one copy on each supply set
+# Place one copy of a cell on each supply set, at fc = 4 fx, its output on y_SET with the load
+proc sizing::supplyCopies {cell supplies frequency} {
+    variable load
+    lassign [ports $cell] ports inputs output
+    set clock [format %g [expr {4 * $frequency}]]
+    set text ""
     dict for {set sources} $supplies {
         lassign $sources phi phib
         append text "vphi_$set phi_$set 0 [string map [list FC $clock] $phi]\n"
@@ -306,9 +313,32 @@ proc sizing::energyDeck {cell corner netlist supplies} {
         append text "x$set $nets $cell\n"
         append text "cload_$set y_$set 0 [format %g $load]\n"
     }
-    append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
+    return $text
+}
 
+# Begin a deck of one copy of a cell on each supply set, driven by the inputs of section 4, up to its control
+# block
+proc sizing::copiesDeck {title cell corner netlist supplies frequency} {
+    set text "* $title\n"
+    append text [char::header $corner]
+    append text ".include $netlist\n"
+    append text "vvgnd vgnd 0 0\n"
+    append text [inputSources $cell $frequency]
+    append text [supplyCopies $cell $supplies $frequency]
+    append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
     append text ".control\nset num_threads=1\n"
+    return $text
+}
+
+# Write the energy deck: one copy of the cell on each supply set, the inputs of specification section 4, 10 fF
+# on the output, and the energy that the PHI and PHIB sources deliver over the window
+proc sizing::energyDeck {cell corner netlist supplies} {
+    variable frequency
+    variable periods
+    variable energyStep
+    lassign [window] from to
+    set text [copiesDeck "energy of $cell at $corner, written by tests/cases/sizing/sizing.tcl" $cell $corner \
+        $netlist $supplies $frequency]
     append text [format "tran %g %.6e 0 %g\n" $energyStep $to $energyStep]
     set index 0
     dict for {set sources} $supplies {
@@ -326,22 +356,33 @@ proc sizing::energyDeck {cell corner netlist supplies} {
 # Write a point's netlist and decks; return the make entries of its two decks
 proc sizing::prepare {point} {
     variable fanouts
-    variable script
-    set folder [folder $point]
     set cell [dict get $point cell]
     set corner [dict get $point corner]
-    set netlist [file join $folder cell.spice]
-    char::writeText $netlist [netlist $point]
+    set netlist [writeNetlist $point]
+    lassign [chain::deck $corner [name $point] [chain::make $cell A $fanouts] $netlist] chainDeck
+    return [writeDecks $point [dict create chain $chainDeck \
+        energy [energyDeck $cell $corner $netlist [supplies $point]]]]
+}
 
-    set chain [chain::make $cell A $fanouts]
-    lassign [chain::deck $corner [name $point] $chain $netlist] text
-    char::writeText [file join $folder chain deck.sp] $text
-    char::writeText [file join $folder energy deck.sp] [energyDeck $cell $corner $netlist [supplies $point]]
+# Write a point's netlist into its run folder and give its path
+proc sizing::writeNetlist {point} {
+    set path [file join [folder $point] cell.spice]
+    char::writeText $path [netlist $point]
+    return $path
+}
 
+# Write a point's decks, each kind in a folder of its own, and return their make entries, which check each
+# log with the runner's progress command
+proc sizing::writeDecks {point decks {runner sizing}} {
+    set script [set ${runner}::script]
     set count [dict size [supplies $point]]
-    return [list \
-        [file join $folder chain] "tclsh $script progress chain [file join $folder chain]" \
-        [file join $folder energy] "tclsh $script progress energy [file join $folder energy] $count"]
+    set entries {}
+    dict for {kind text} $decks {
+        set folder [file join [folder $point] $kind]
+        char::writeText [file join $folder deck.sp] $text
+        lappend entries $folder "tclsh $script progress $kind $folder $count"
+    }
+    return $entries
 }
 
 # Pick the worst of a run -> delay dictionary: {run delay}, the first of equal delays
@@ -358,19 +399,60 @@ proc sizing::worst {runs} {
     return $worst
 }
 
-# Read the measured stage's output edges of a chain log in ps: fall and rise, each run -> delay
-proc sizing::stageDelays {log} {
+# Read the measured stage of a chain log: edges, its output edge (fall, rise) -> run -> delay in ps, and
+# swallowed, its output edge -> run -> the first stage that the run's opposite edge never reached. A run
+# swallowed at the measured stage or before it has no delay.
+proc sizing::stageDelays {log {senses {}}} {
     variable fanouts
     variable stage
-    set delays [chain::spiceDelays $log [llength $fanouts]]
-    set edges {}
+    set delays [chain::spiceDelays $log [llength $fanouts] $senses]
+    set edges {fall {} rise {}}
+    set swallowed {fall {} rise {}}
     foreach first {rise fall} {
-        set output [chain::flip [chain::stageEdge $first $stage]]
+        set output [chain::stageEdge $first [expr {$stage + 1}] $senses]
         dict for {run positions} [dict get $delays stages $first] {
-            dict set edges $output $run [expr {1e3 * [dict get $positions $stage]}]
+            if {[dict exists $positions $stage]} {
+                dict set edges $output $run [expr {1e3 * [dict get $positions $stage]}]
+            }
+        }
+        if {[dict exists $delays swallowed $first]} {
+            dict for {run position} [dict get $delays swallowed $first] {
+                dict set swallowed $output $run $position
+            }
         }
     }
-    return [dict create fall [dict get $edges fall] rise [dict get $edges rise]]
+    return [dict create edges $edges swallowed $swallowed]
+}
+
+# Read a chain log's measured stage with its worst fall and rise over the runs that reached it
+proc sizing::chainFigures {log {senses {}}} {
+    set figures [stageDelays $log $senses]
+    foreach edge {fall rise} {
+        lassign [worst [dict get $figures edges $edge]] run delay
+        dict set figures $edge $delay
+        dict set figures ${edge}Run $run
+    }
+    return $figures
+}
+
+# Name the swallowed runs with the stage each lost its opposite edge at, or give an empty string
+proc sizing::swallowedText {swallowed} {
+    set parts {}
+    dict for {edge runs} $swallowed {
+        dict for {run position} $runs {
+            lappend parts "$edge $run swallowed from stage $position"
+        }
+    }
+    return [join $parts {, }]
+}
+
+# Describe a chain's worst figures and swallowed runs in words
+proc sizing::chainText {figures} {
+    variable stage
+    set text [format "stage %d worst fall %.0f ps (%s), worst rise %.0f ps (%s)" $stage [dict get $figures fall] \
+        [dict get $figures fallRun] [dict get $figures rise] [dict get $figures riseRun]]
+    set lost [swallowedText [dict get $figures swallowed]]
+    return [expr {$lost eq "" ? $text : "$text, $lost"}]
 }
 
 # Read an energy log: supply set -> energy per period of A in fJ, and the least and greatest output in V
@@ -399,13 +481,10 @@ proc sizing::balance {fall rise} {
 # Read a point's figures from its run folder
 proc sizing::measure {point} {
     set folder [folder $point]
-    set edges [stageDelays [file join $folder chain ngspice.log]]
-    lassign [worst [dict get $edges fall]] fallRun fall
-    lassign [worst [dict get $edges rise]] riseRun rise
-    lassign [balance $fall $rise] sum imbalance
+    set figures [chainFigures [file join $folder chain ngspice.log]]
+    lassign [balance [dict get $figures fall] [dict get $figures rise]] sum imbalance
     set energies [energies [file join $folder energy ngspice.log] [dict size [supplies $point]]]
-    return [dict merge $point [dict create edges $edges fall $fall fallRun $fallRun rise $rise riseRun $riseRun \
-        sum $sum imbalance $imbalance energies $energies]]
+    return [dict merge $point $figures [dict create sum $sum imbalance $imbalance energies $energies]]
 }
 
 # Describe a point's netlist in a few words
@@ -425,11 +504,11 @@ proc sizing::netlistText {result} {
     }
 }
 
-# Describe energies and output swings in words
-proc sizing::energyText {energies} {
+# Describe energies and the swings of an output in words
+proc sizing::energyText {energies {output Y}} {
     set parts {}
     dict for {set figures} $energies {
-        lappend parts [format "%s %.2f fJ (Y %.2f to %.2f V)" $set [dict get $figures energy] \
+        lappend parts [format "%s %.2f fJ (%s %.2f to %.2f V)" $set [dict get $figures energy] $output \
             [dict get $figures low] [dict get $figures high]]
     }
     return [join $parts {, }]
@@ -442,10 +521,15 @@ proc sizing::row {result} {
     append line " stage 3 fall ([join $runs {, }]) ps,"
     set runs [lmap {run delay} [dict get $result edges rise] {format "%s %.0f" $run $delay}]
     append line " rise ([join $runs {, }]) ps,"
+    set lost [swallowedText [dict get $result swallowed]]
+    if {$lost ne ""} {
+        append line " $lost,"
+    }
     append line [format " worst fall %.0f ps (%s), worst rise %.0f ps (%s), sum %.0f ps, imbalance %.0f%%," \
         [dict get $result fall] [dict get $result fallRun] [dict get $result rise] [dict get $result riseRun] \
         [dict get $result sum] [dict get $result imbalance]]
-    append line " energy per period of A [energyText [dict get $result energies]]"
+    set output [lindex [ports [dict get $result cell]] 2]
+    append line " energy per period of A [energyText [dict get $result energies] $output]"
     return $line
 }
 
@@ -537,6 +621,13 @@ proc sizing::probeFigures {result probes} {
     return {}
 }
 
+# Give an edge's delays of the chain runs in ps, a swallowed run as the word
+proc sizing::runFigures {delays} {
+    return [join [lmap run [dict keys $chain::runs] {
+        expr {[dict exists $delays $run] ? [format %.0f [dict get $delays $run]] : "swallowed"}
+    }] " / "]
+}
+
 # Tabulate points in Markdown, with the probe's figures where a probe row matches
 proc sizing::table {results {probes {}}} {
     variable clockSets
@@ -561,8 +652,7 @@ proc sizing::table {results {probes {}}} {
         if {$kind eq "extracted"} {
             set netlist "extracted [file tail [dict get $result netlist]]"
         }
-        set fall [join [lmap delay [dict values [dict get $result edges fall]] {format %.0f $delay}] " / "]
-        set rise [join [lmap delay [dict values [dict get $result edges rise]] {format %.0f $delay}] " / "]
+        lassign [lmap edge {fall rise} {runFigures [dict get $result edges $edge]}] fall rise
         append text "| [dict get $result cell] | $netlist | [dict get $result corner] | [join $widths { | }] | $fall |\
             $rise | [format "%.0f | %.0f | %.0f | %.0f" [dict get $result fall] [dict get $result rise] \
             [dict get $result sum] [dict get $result imbalance]] |"
@@ -588,16 +678,18 @@ proc sizing::table {results {probes {}}} {
     return $text
 }
 
-# Write every point's decks, run them with a number of parallel jobs, and read the figures
-proc sizing::run {points jobs} {
+# Write every point's decks, run them with a number of parallel jobs, and read the figures. The runner is the
+# namespace whose prepare and measure procs, script and label serve the points.
+proc sizing::run {points jobs {runner sizing}} {
     variable build
     set decks {}
     foreach point $points {
-        lappend decks {*}[prepare $point]
+        lappend decks {*}[${runner}::prepare $point]
     }
     set makefile [file join $build decks-[pid].mk]
-    set count [char::writeMakefile $makefile "Sizing decks, written by tests/cases/sizing/sizing.tcl" $decks]
-    puts "sizing: [llength $points] points, $count ngspice runs on $jobs jobs"
+    set script [file join tests cases sizing [file tail [set ${runner}::script]]]
+    set count [char::writeMakefile $makefile "Sizing decks, written by $script" $decks]
+    puts "[set ${runner}::label]: [llength $points] points, $count ngspice runs on $jobs jobs"
 
     # Name the makefile by process, so that two runs in one build folder keep apart, and remove it after the run
     set failed [catch {exec make -f $makefile -j $jobs >@ stdout 2>@ stderr} message]
@@ -605,45 +697,45 @@ proc sizing::run {points jobs} {
     if {$failed} {
         error "ngspice runs failed: $message"
     }
-    return [lmap point $points {measure $point}]
+    return [lmap point $points {${runner}::measure $point}]
 }
 
 # Print one deck's figures as make finishes it
 proc sizing::progress {kind folder {count 1}} {
     set log [file join $folder ngspice.log]
     if {$kind eq "chain"} {
-        set edges [stageDelays $log]
-        puts [format "sizing: %s, stage 3 worst fall %.0f ps, worst rise %.0f ps" $folder \
-            [lindex [worst [dict get $edges fall]] 1] [lindex [worst [dict get $edges rise]] 1]]
+        puts "sizing: $folder, [chainText [chainFigures $log]]"
     } else {
         set energies [energies $log $count]
         puts "sizing: $folder, energy per period of A [energyText $energies]"
     }
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
-    set usage "usage: tclsh tests/cases/sizing/sizing.tcl ?-jobs N? ?-read? ?-probe PROBE_OUTPUT?... POINT...\n\
-        POINT is one word of \"CELL schematic CORNER WP WN WD1 WD2\", \"CELL extracted CORNER ?NETLIST?\"\
-        or \"CELL kit CORNER\", a width N fingers as NxW. -read reads the run folders of an earlier run."
-    if {[lindex $argv 0] eq "progress"} {
-        if {[catch {sizing::progress {*}[lrange $argv 1 end]} message]} {
-            puts stderr "sizing: $message"
+# Read a runner's command line: -jobs, -read, the runner's own option that takes a word, and the points, or a
+# progress call from its makefile, which is run here. Exit with the usage on anything else. Give
+# {jobs readOnly values points}, values being the words given to the runner's option.
+proc sizing::commandLine {runner arguments usage option} {
+    set label [set ${runner}::label]
+    if {[lindex $arguments 0] eq "progress"} {
+        if {[catch {${runner}::progress {*}[lrange $arguments 1 end]} message]} {
+            puts stderr "$label: $message"
             exit 1
         }
         exit 0
     }
     set jobs 1
     set readOnly 0
-    set probeFiles {}
+    set values {}
     set words {}
-    for {set index 0} {$index < [llength $argv]} {incr index} {
-        set word [lindex $argv $index]
-        if {$word eq "-jobs" && [string is integer -strict [lindex $argv $index+1]] && [lindex $argv $index+1] > 0} {
-            set jobs [lindex $argv [incr index]]
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        set next [lindex $arguments $index+1]
+        if {$word eq "-jobs" && [string is integer -strict $next] && $next > 0} {
+            set jobs [lindex $arguments [incr index]]
         } elseif {$word eq "-read"} {
             set readOnly 1
-        } elseif {$word eq "-probe" && $index + 1 < [llength $argv]} {
-            lappend probeFiles [lindex $argv [incr index]]
+        } elseif {$word eq $option && $index + 1 < [llength $arguments]} {
+            lappend values [lindex $arguments [incr index]]
         } elseif {[string match -* $word]} {
             puts stderr $usage
             exit 2
@@ -655,15 +747,27 @@ if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
         puts stderr $usage
         exit 2
     }
+    return [list $jobs $readOnly $values $words]
+}
+
+# Run a runner's points, or with readOnly read the run folders of an earlier run
+proc sizing::results {runner points jobs readOnly} {
+    if {$readOnly} {
+        return [lmap point $points {${runner}::measure $point}]
+    }
+    return [run $points $jobs $runner]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
+    set usage "usage: tclsh tests/cases/sizing/sizing.tcl ?-jobs N? ?-read? ?-probe PROBE_OUTPUT?... POINT...\n\
+        POINT is one word of \"CELL schematic CORNER WP WN WD1 WD2\", \"CELL extracted CORNER ?NETLIST?\"\
+        or \"CELL kit CORNER\", a width N fingers as NxW. -read reads the run folders of an earlier run."
+    lassign [sizing::commandLine sizing $argv $usage -probe] jobs readOnly probeFiles words
     if {[catch {
         set start [clock milliseconds]
         set points [lmap word $words {sizing::point $word}]
         set probes [lmap path $probeFiles {sizing::probeRows $path}]
-        if {$readOnly} {
-            set results [lmap point $points {sizing::measure $point}]
-        } else {
-            set results [sizing::run $points $jobs]
-        }
+        set results [sizing::results sizing $points $jobs $readOnly]
         foreach result $results {
             puts [sizing::row $result]
         }

@@ -1,0 +1,26 @@
+// tl_xor2_1
+`timescale 1ns / 1ps
+
+module tl_xor2_1 (
+    input  A,
+    input  B,
+    output X
+`ifdef USE_POWER_PINS
+    ,
+    inout  PHI,
+    inout  PHIB,
+    inout  VGND
+`endif
+);
+    assign X = A ^ B;
+    // Specify block written by char/char.tcl from tolas__tt_025C_1v80,
+    // at an input slew of 0.04 ns and a load of 0.004 pF
+    specify
+        if (!B) (A => X) = (0.533, 0.499);
+        if (B) (A => X) = (0.260, 0.104);
+        if (!A) (B => X) = (0.454, 0.444);
+        if (A) (B => X) = (0.291, 0.126);
+        ifnone (A => X) = (0.533, 0.499);
+        ifnone (B => X) = (0.454, 0.444);
+    endspecify
+endmodule

@@ -1,0 +1,357 @@
+# XOR2 sizing runner tests
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set runner [file join $root tests cases sizing xor_chain.tcl]
+source $runner
+set scratch [makeDirectory xor-sizing-scratch]
+set sizing::build $scratch
+
+proc writeFile {name text} {
+    set path [file join $::scratch $name]
+    char::writeText $path $text
+    return $path
+}
+
+# Give the senses of a case's chain
+proc senses {case} {
+    return [dict get [xorchain::chain $case] senses]
+}
+
+# Write a chain log of one case as chain::deck records it, run by run, whose stage delays in ns come from a
+# command of the chain's input edge, run and position; a delay of "swallowed" records a stage that the run's
+# opposite edge never reached
+proc chainLog {name case delay} {
+    set text ""
+    set stages 0
+    set paths 0
+    foreach first {rise fall} {
+        foreach run {dc 2ns 10ns} {
+            set passed 1
+            for {set position 1} {$position <= 5} {incr position} {
+                set value [{*}$delay $first $run $position]
+                if {$value eq "swallowed"} {
+                    set passed 0
+                }
+                set figures [expr {$passed ? "passed=1 delay=[expr {$value * 1e-9}]" : "passed=0 delay=0"}]
+                append text "== stage [incr stages] run=$run edge=[chain::stageEdge $first $position [senses $case]]\
+                    position=$position $figures\n"
+            }
+            append text "== path [incr paths] run=$run edge=$first passed=$passed delay=[expr {$passed ? 1e-9 : 0}]\n"
+        }
+    }
+    return [writeFile $name $text]
+}
+
+# Swallow the 2 ns run of a rising chain input from a stage on
+proc swallowing {from first run position} {
+    if {$first eq "rise" && $run eq "2ns" && $position >= $from} {
+        return swallowed
+    }
+    return [rising $first $run $position]
+}
+
+# Give stage 3 a delay that rises with the run, and the other stages 0.1 ns
+proc rising {first run position} {
+    if {$position != 3} {
+        return 0.1
+    }
+    return [expr {($first eq "rise" ? 0.2 : 0.4) + 0.01 * [lsearch {dc 2ns 10ns} $run]}]
+}
+
+# Give stage 3 a delay that falls with the run
+proc falling {first run position} {
+    if {$position != 3} {
+        return 0.1
+    }
+    return [expr {($first eq "rise" ? 0.2 : 0.4) - 0.01 * [lsearch {dc 2ns 10ns} $run]}]
+}
+
+# Write a swing log: the samples of levels 4 to 7 in each clock set
+proc swingLog {name values} {
+    set text ""
+    set index 0
+    foreach set {symmetric unsymmetrical} {
+        foreach level {4 5 6 7} value [dict get $values $set] {
+            lassign [xorchain::levelInputs $level] a b
+            append text "== sample [incr index] run=$set level=$level a=$a b=$b expected=[expr {$a ^ $b}]\
+                at=2e-08 value=$value\n"
+        }
+    }
+    return [writeFile $name $text]
+}
+
+# Write a static log with one value for every pair whose output is 1 and another for every pair whose output is 0
+proc staticLog {name high low {special {}}} {
+    set text ""
+    set index 0
+    foreach from {00 01 10 11} {
+        foreach to {00 01 10 11} {
+            if {$from eq $to} {
+                continue
+            }
+            lassign [split $to ""] a b
+            set expected [expr {$a ^ $b}]
+            set value [expr {$expected ? $high : $low}]
+            if {[dict exists $special ${from}_$to]} {
+                set value [dict get $special ${from}_$to]
+            }
+            append text "== level [incr index] vector=${from}_$to expected=$expected value=$value\n"
+        }
+    }
+    return [writeFile $name $text]
+}
+
+# Points
+puts "xor: points"
+test xor-point-kind {an unknown netlist kind fails} -body {
+    xorchain::point {layout tt}
+} -returnCodes error -match glob -result {no netlist kind 'layout'*}
+
+test xor-point-corner {an unknown corner fails} -body {
+    xorchain::point {kit ff}
+} -returnCodes error -match glob -result {no corner 'ff'*}
+
+test xor-point-widths {a schematic point with seven widths fails} -body {
+    xorchain::point {schematic tt 0.84 0.42 5x1.74 1.26 1.26 0.74 0.74}
+} -returnCodes error -match glob -result {a schematic point takes 8 widths*}
+
+test xor-point-garbled-width {a width that is no number fails} -body {
+    xorchain::point {schematic tt 0.84 wide 5x1.74 1.26 1.26 0.74 0.74 11x1.74}
+} -returnCodes error -result {width 'wide' is no positive number}
+
+# Netlists
+puts "xor: netlists"
+test xor-schematic-stages {the AOI stage's N devices take the NOR output and D2 splits into fingers} -body {
+    set text [sizing::schematic tl_xor2_1 {nor_wp 0.84 nor_wn 0.42 nor_wd2 5x1.74 aoi_wp 1.26 aoi_wpn 1.26
+        aoi_wn 0.74 aoi_wnn 0.74 aoi_wd2 11x1.74}]
+    list [regexp -line {^\.subckt tl_xor2_1 A B X PHI PHIB VGND$} $text] \
+        [regexp -all -line -inline {^x[pn]n2 \S+ \S+ \S+} $text] [llength [regexp -all -line -inline {^xd22_\d+ } $text]] \
+        [regexp -all -line -inline {^xd1[12] \S+ \S+ \S+} $text]
+} -result {1 {{xpn2 X N P2} {xnn2 X N X2}} 11 {{xd11 N N PHI} {xd12 X X PHI}}}
+
+test xor-extracted-missing {a missing netlist fails} -body {
+    sizing::extracted tl_xor2_1 [file join $scratch none.spice]
+} -returnCodes error -match glob -result {no extracted netlist of tl_xor2_1*}
+
+test xor-extracted-garbled {a netlist without the cell's subcircuit fails} -body {
+    sizing::extracted tl_xor2_1 [writeFile garbled.spice "X0 PHIB x x VGND sky130_fd_pr__nfet_01v8 w=1.74\n%%\n"]
+} -returnCodes error -match glob -result {no subcircuit tl_xor2_1 in *}
+
+test xor-extracted-ports {a netlist whose cell lacks PHIB fails} -body {
+    sizing::extracted tl_xor2_1 [writeFile ports.spice ".subckt tl_xor2_1 A B X PHI VGND\n.ends\n"]
+} -returnCodes error -match glob -result {*tl_xor2_1 has ports A B X PHI VGND, expected A B X PHI PHIB VGND}
+
+test xor-kit-ports {the kit twin takes PHI on VPWR and VPB, and VGND on VGND and VNB} -body {
+    regexp -all -line -inline {^xtwin .*$} [sizing::kit tl_xor2_1]
+} -result {{xtwin A B VGND VGND PHI PHI X sky130_fd_sc_hd__xor2_1}}
+
+# Decks
+puts "xor: decks"
+test xor-decks-threads {every deck of a point runs ngspice on one thread} -body {
+    set point [xorchain::point {schematic tt 0.84 0.42 5x1.74 1.26 1.26 0.74 0.74 11x1.74}]
+    xorchain::prepare $point
+    lmap kind [xorchain::deckKinds $point] {
+        regexp {\.control\nset num_threads=1\n} [char::readText [file join [sizing::folder $point] $kind deck.sp] deck]
+    }
+} -result {1 1 1 1 1 1 1}
+
+test xor-decks-kit {the kit twin runs the four chains and energy, without the swing and static decks} -body {
+    xorchain::deckKinds [xorchain::point {kit tt}]
+} -result {chain_a_b0 chain_a_b1 chain_b_a0 chain_b_a1 energy}
+
+test xor-chain-held {a held 0 sits on a 0.6 V source and a held 1 on PHI, on every copy's other pin} -body {
+    lassign [chain::deck tt a_b0 [xorchain::chain a_b0] cell.spice] low
+    lassign [chain::deck tt b_a1 [xorchain::chain b_a1] cell.spice] high
+    list [regexp -all -line -inline {^vlow_.*$} $low] [regexp -all -line -inline {^vlow_.*$} $high] \
+        [llength [regexp -all -line -inline {^x\S+ \S+ low_b \S+ phi } $low]] \
+        [llength [regexp -all -line -inline {^x\S+ phi \S+ \S+ phi } $high]]
+} -result {{{vlow_b low_b 0 0.6}} {} 21 21}
+
+test xor-chain-senses {a held 0 passes the switching pin at every stage, a held 1 inverts it} -body {
+    list [lsort -unique [senses a_b0]] [lsort -unique [senses b_a1]] \
+        [lmap position {1 2 3 4} {chain::stageEdge rise $position [senses a_b0]}] \
+        [lmap position {1 2 3 4} {chain::stageEdge rise $position [senses a_b1]}]
+} -result {positive_unate negative_unate {rise rise rise rise} {rise fall rise fall}}
+
+test xor-chain-guard {after the opposite edge a stage is timed only if it and every earlier one crossed on it} -body {
+    lassign [chain::deck tt a_b0 [xorchain::chain a_b0] cell.spice] text
+    set run [string range $text [string first "2.100000e-09 0.6 2.233333e-09 1.8" $text] end]
+    list [regexp -line -inline {^if .*$} [string range $run [string first "meas tran x3 " $run] end]] \
+        [llength [regexp -all -line -inline {^meas tran d3 } $text]] [llength [regexp -all -line -inline {^if } $text]]
+} -result {{{if x1 < 1.20006 and x2 < 1.20006 and x3 < 1.20006}} 6 24}
+
+test xor-chain-ramp {the chain input ramps between 0.6 and 1.8 V in 40 ps from 50 to 80%, timed at 1.2 V} -body {
+    lassign [chain::deck tt a_b1 [xorchain::chain a_b1] cell.spice] text
+    list [lindex [regexp -all -line -inline {^alter @vin.*$} $text] 0] \
+        [regexp -line -inline {^meas tran d1 .*$} $text]
+} -result {{alter @vin[pwl] = [ 0 0.6 1.000000e-10 0.6 2.333333e-10 1.8 1 1.8 ]}\
+    {{meas tran d1 trig v(in) val=1.2 rise=1 targ v(n1) val=1.20006 fall=1}}}
+
+test xor-chain-tail {each run ends 1 ns past the measured input edge and 2 ns more for each of the five stages} -body {
+    lassign [chain::deck tt b_a0 [xorchain::chain b_a0] cell.spice] text
+    lmap line [regexp -all -line -inline {^tran .*$} $text] {lindex $line 2}
+} -result {1.123333e-08 1.323333e-08 2.123333e-08 1.123333e-08 1.323333e-08 2.123333e-08}
+
+test xor-swing-samples {the swing deck samples levels 4 to 7 at their last PHI crest at 100 MHz} -body {
+    regexp -all -line -inline {^meas tran s_symmetric_\d find \S+ at=\S+$} [xorchain::swingDeck ss cell.spice]
+} -result {{meas tran s_symmetric_4 find v(y_symmetric) at=2.312500e-08}\
+    {meas tran s_symmetric_5 find v(y_symmetric) at=2.812500e-08}\
+    {meas tran s_symmetric_6 find v(y_symmetric) at=3.312500e-08}\
+    {meas tran s_symmetric_7 find v(y_symmetric) at=3.812500e-08}}
+
+test xor-static-pairs {the static deck enters every vector from every other at 0.72 and 1.62 V} -body {
+    set text [xorchain::staticDeck ss cell.spice load.spice]
+    list [llength [regexp -all -line -inline {^xv\d\d_\d\d } $text]] \
+        [llength [regexp -all -line -inline {^xv\d\d_\d\d_l\d } $text]] \
+        [regexp -line -inline {^vv10_01_b .*$} $text]
+} -result {12 48 {{vv10_01_b v10_01_b 0 pwl(0 0.72 1e-09 0.72 1.1e-09 1.62)}}}
+
+# Readers
+puts "xor: readers"
+test xor-worst-last {the worst of three runs wins when it comes last} -body {
+    set figures [sizing::chainFigures [chainLog rising.log a_b1 rising] [senses a_b1]]
+    lmap edge {fall rise} {format "%s %.1f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
+} -result {{10ns 220.0} {10ns 420.0}}
+
+test xor-worst-first {the worst of three runs wins when it comes first} -body {
+    set figures [sizing::chainFigures [chainLog falling.log a_b1 falling] [senses a_b1]]
+    lmap edge {fall rise} {format "%s %.1f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
+} -result {{dc 200.0} {dc 400.0}}
+
+test xor-stage-sense {a held 0 times stage 3 on the chain input's own edge} -body {
+    dict map {edge runs} [dict get [sizing::stageDelays [chainLog same.log a_b0 rising] [senses a_b0]] edges] {
+        dict map {run delay} $runs {format %.1f $delay}
+    }
+} -result {fall {dc 400.0 2ns 410.0 10ns 420.0} rise {dc 200.0 2ns 210.0 10ns 220.0}}
+
+test xor-stage-swallowed {a run whose edge never reached stage 3 is listed, and the worst comes from the timed runs} -body {
+    set figures [sizing::chainFigures [chainLog swallowed.log a_b0 {swallowing 2}] [senses a_b0]]
+    list [dict get $figures swallowed] [format "%s %.1f" [dict get $figures riseRun] [dict get $figures rise]] \
+        [sizing::swallowedText [dict get $figures swallowed]]
+} -result {{fall {} rise {2ns 2}} {10ns 220.0} {rise 2ns swallowed from stage 2}}
+
+test xor-stage-swallowed-stage {a run swallowed from stage 3 has no stage 3 delay, one from stage 4 has one} -body {
+    lmap from {3 4} {
+        set read [sizing::stageDelays [chainLog swallowed$from.log a_b0 [list swallowing $from]] [senses a_b0]]
+        list [dict keys [dict get $read edges rise]] [dict get $read swallowed rise]
+    }
+} -result {{{dc 10ns} {2ns 3}} {{dc 2ns 10ns} {2ns 4}}}
+
+test xor-stage-swallowed-inverting {a held 1 names a swallowed run by stage 3's output edge} -body {
+    dict get [sizing::stageDelays [chainLog inverted.log a_b1 {swallowing 2}] [senses a_b1]] swallowed
+} -result {fall {2ns 2} rise {}}
+
+test xor-stage-swallowed-dc {a run from the DC state recorded as swallowed fails} -body {
+    set text [char::readText [chainLog good.log a_b0 rising] log]
+    sizing::stageDelays [writeFile dc.log [regsub {passed=1 delay=\S+} $text "passed=0 delay=0"]] [senses a_b0]
+} -returnCodes error -match glob -result {*stage 1 swallowed a run from the DC state}
+
+test xor-stage-unflagged {a stage record that says neither passed=1 nor passed=0 fails} -body {
+    set text [char::readText [chainLog good.log a_b0 rising] log]
+    sizing::stageDelays [writeFile unflagged.log [regsub {passed=1 } $text ""]] [senses a_b0]
+} -returnCodes error -match glob -result {*stage 1 says neither passed=1 nor passed=0}
+
+test xor-stage-garbled {a chain log with a garbled delay fails} -body {
+    set text [char::readText [chainLog good.log a_b0 rising] log]
+    sizing::stageDelays [writeFile garbled.log [regsub {delay=\S+\n} $text "delay=nan.\n"]] [senses a_b0]
+} -returnCodes error -match glob -result {*delay is 'nan.', which is no number}
+
+test xor-stage-missing {a missing chain log fails} -body {
+    sizing::stageDelays [file join $scratch none.log] [senses a_b0]
+} -returnCodes error -match glob -result {no ngspice output*}
+
+test xor-stage-short {a chain log short of a run fails} -body {
+    set lines [split [string trim [char::readText [chainLog good.log a_b0 rising] log]] \n]
+    sizing::stageDelays [writeFile short.log [join [lrange $lines 0 end-6] \n]\n] [senses a_b0]
+} -returnCodes error -match glob -result {*25 of 30 stages}
+
+test xor-stage-wrong-sense {a chain log of an inverting case read as a held 0 fails} -body {
+    sizing::stageDelays [chainLog inverting.log a_b1 rising] [senses a_b0]
+} -returnCodes error -match glob -result {*stage 2 has input edge fall, expected rise}
+
+test xor-stage-ngspice-error {a chain log with an ngspice complaint fails} -body {
+    set text [char::readText [chainLog good.log a_b0 rising] log]
+    sizing::stageDelays [writeFile error.log "Error: measure  d3  trig(TARG) : out of interval\n$text"] [senses a_b0]
+} -returnCodes error -match glob -result {ngspice: *out of interval}
+
+test xor-swing-orders {the high is the least sample while X is 1 and the low the greatest while X is 0, in both orders} -body {
+    set first [xorchain::swing [swingLog first.log {symmetric {0.60 1.70 1.75 0.55} unsymmetrical {0.65 1.72 1.71 0.70}}]]
+    set second [xorchain::swing [swingLog second.log {symmetric {0.55 1.75 1.70 0.60} unsymmetrical {0.70 1.71 1.72 0.65}}]]
+    list $first [expr {$first eq $second}]
+} -result {{symmetric {low 0.6 high 1.7} unsymmetrical {low 0.7 high 1.71}} 1}
+
+test xor-swing-margins {a level just past its bound gives a negative margin, one just inside a positive one} -body {
+    set past [xorchain::swingMargins [xorchain::swing [swingLog past.log \
+        {symmetric {0.60 1.619 1.75 0.55} unsymmetrical {0.65 1.72 1.71 0.721}}]]]
+    set inside [xorchain::swingMargins [xorchain::swing [swingLog inside.log \
+        {symmetric {0.60 1.621 1.75 0.55} unsymmetrical {0.65 1.72 1.71 0.719}}]]]
+    lmap margin [concat $past $inside] {format %.3f $margin}
+} -result {-0.001 -0.001 0.001 0.001}
+
+test xor-swing-garbled {a swing log with a sample that is no number fails} -body {
+    xorchain::swing [swingLog garbled.log {symmetric {0.60 1.70 nan 0.55} unsymmetrical {0.65 1.72 1.71 0.70}}]
+} -returnCodes error -match glob -result {*value is 'nan', which is no number}
+
+test xor-swing-wrong-level {a sample whose expected output contradicts the function fails} -body {
+    set text [char::readText [swingLog good.log {symmetric {0.60 1.70 1.75 0.55} unsymmetrical {0.65 1.72 1.71 0.70}}] log]
+    xorchain::swing [writeFile wrong.log [string map {"level=4 a=0 b=0 expected=0" "level=4 a=0 b=0 expected=1"} $text]]
+} -returnCodes error -match glob -result {*sample 1 expects 1, the function gives 0}
+
+test xor-swing-unknown-set {a sample of a clock set the runner does not drive fails} -body {
+    set text [char::readText [swingLog good.log {symmetric {0.60 1.70 1.75 0.55} unsymmetrical {0.65 1.72 1.71 0.70}}] log]
+    xorchain::swing [writeFile unknown.log [string map {"8 run=unsymmetrical" "8 run=nokit"} $text]]
+} -returnCodes error -match glob -result {*sample 8 is of no clock set 'nokit'}
+
+test xor-static-orders {the static rows take the worst pair in both orders} -body {
+    set first [xorchain::static [staticLog first.log 1.8 0.41 {00_01 1.70 01_11 0.45}]]
+    set second [xorchain::static [staticLog second.log 1.8 0.41 {11_10 1.70 10_00 0.45}]]
+    list $first $second
+} -result {{high 1.7 low 0.45} {high 1.7 low 0.45}}
+
+test xor-static-missing {a static log short of a pair fails} -body {
+    set lines [split [string trim [char::readText [staticLog good.log 1.8 0.41] log]] \n]
+    xorchain::static [writeFile short.log [join [lrange $lines 0 end-1] \n]\n]
+} -returnCodes error -match glob -result {*11 of 12 levels}
+
+test xor-static-one-sided {a static log whose vectors all give X = 1 fails} -body {
+    set text [char::readText [staticLog good.log 1.8 0.41] log]
+    xorchain::static [writeFile one.log [regsub -all {vector=\S+ expected=\d} $text "vector=00_01 expected=1"]]
+} -returnCodes error -match glob -result {*no low sample of the vectors}
+
+# Command line
+puts "xor: command line"
+test xor-usage {a run with no points is a usage error} -body {
+    catch {exec tclsh $runner -jobs 2} message options
+    list [lindex [dict get $options -errorcode] end] [string match usage:* $message]
+} -result {2 1}
+
+test xor-command-read {reading a point that was never run fails} -body {
+    catch {exec tclsh $runner -read "schematic tt 9.99 0.42 5x1.74 1.26 1.26 0.74 0.74 11x1.74"} message options
+    list [lindex [dict get $options -errorcode] end] [string match "xor: no ngspice output *" $message]
+} -result {1 1}
+
+# Energy against a hand figure: over two periods of A the output rises once, so the 10 fF load alone takes C Vdd^2 / 2
+# = 16.2 fJ an input period from the kit's 1.8 V supply, and the kit XOR's own nodes and crowbar current add less
+# than that again
+test xor-energy-kit {the kit XOR takes at least half of C Vdd^2 an input period, and less than C Vdd^2} -body {
+    puts "xor: running the kit twin's energy deck at tt"
+    set point [xorchain::point {kit tt}]
+    set folder [sizing::folder $point]
+    char::writeText [file join $folder energy deck.sp] \
+        [sizing::energyDeck tl_xor2_1 tt [sizing::writeNetlist $point] $sizing::kitSupplies]
+    set here [pwd]
+    cd [file join $folder energy]
+    set failed [catch {exec ngspice -b deck.sp > ngspice.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed: $message"
+    }
+    set energy [dict get [sizing::energies [file join $folder energy ngspice.log] 1] static energy]
+    puts [format "xor: kit twin %.2f fJ an input period" $energy]
+    expr {$energy >= 16.2 && $energy < 32.4}
+} -result 1
+
+cleanupTests

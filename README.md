@@ -13,6 +13,7 @@ The specification is doc/specification.md. Its limits are signoff/tolas.limits.t
 |---|---|---|---|
 | tl_inv_1 | Y = !A | 9 | drawn, characterised at tt and ss, through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met, 6.3 missed (99.4% at tt, on signoff/pending) |
 | tl_nand2_1 | Y = !(A & B) | 13 | drawn, characterised at tt and ss (arcs from A and B), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met |
+| tl_xor2_1 | X = A ^ B | 27 | drawn, characterised at tt and ss (arcs from A and B split by a `when` on the other input), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met; its fanout-4 chains lose a 2 ns pulse (on signoff/pending) |
 | tl_tap_1 | n-well to PHI, substrate to VGND | 1 | drawn, through the drawn and routed checks |
 | tl_fill_1 | rails, VGND track, n-well and implants | 1 | drawn, through the drawn and routed checks |
 
@@ -111,7 +112,8 @@ Read the derate file of the corner after the Liberty and the constraints:
 A real edge is not a straight ramp, and a stage that switched a few nanoseconds earlier starts from another state
 than one at rest, so each cell carries a late and an early derate for each output edge at each corner. They are
 fitted on extracted chains of the cell (see Characterising) and bound every stage of those chains in ngspice.
-These are the factors of commit 7f6a698 (`make lib-update`), by output edge:
+These are the factors of `make lib-update` at commit 7f6a698 for tl_inv_1 and tl_nand2_1, and with
+tl_xor2_1 added (the same factors for the first two), by output edge:
 
 | cell | output edge | late tt | early tt | late ss | early ss |
 |---|---|---|---|---|---|
@@ -119,6 +121,11 @@ These are the factors of commit 7f6a698 (`make lib-update`), by output edge:
 | tl_inv_1 | fall | 0.93 | 0.27 | 0.92 | 0.37 |
 | tl_nand2_1 | rise | 1.06 | 0.57 | 1.04 | 0.61 |
 | tl_nand2_1 | fall | 0.96 | 0.22 | 0.95 | 0.37 |
+| tl_xor2_1 | rise | 1.18 | 0.35 | 1.16 | 0.47 |
+| tl_xor2_1 | fall | 1.02 | 0.29 | 1.02 | 0.34 |
+
+Each input edge of tl_xor2_1 gives both output edges, so its file carries 1.18 and 0.29 at tt (1.16 and 0.34
+at ss) under both `-rise` and `-fall`.
 
 OpenSTA applies `-rise` and `-fall` by the arc's input edge, so the file writes an inverting cell's rise factor
 under `-fall`. An input edge of a cell with split arcs gives both output edges, one in each side state, so each
@@ -128,7 +135,8 @@ above which OpenSTA prints warning 469, and `make derate` fails on one that reac
 falls (0.28 for tl_inv_1 and 0.23 for tl_nand2_1 at tt) come from a fanout-1 stage driven by a fanout-4 stage from
 the DC state, whose input OpenSTA takes as a ramp 1.5 times slower than the driver's output edge. The specify
 delays in the Verilog models are those of the tables, without derates, and a split arc gives a conditional path
-for each `when` (`if (!B) (A => X) = (rise, fall);`). A gate-level simulation that needs derated delays reads the
+for each `when` (`if (!B) (A => X) = (rise, fall);`) and an `ifnone` path with the slower rise and fall of
+them, which a simulator takes while the side input is unknown. A gate-level simulation that needs derated delays reads the
 SDF, whose minimum delays carry the early derates and whose typical and maximum delays the late ones. OpenSTA
 writes a split arc as one COND IOPATH for each `sdf_cond`, and char/sdf.tcl scales each output edge by the derates
 of the input edge that causes it. That is the same edge under a positive_unate condition and the opposite edge
@@ -159,12 +167,17 @@ The load is charged from the low level, not from 0 V, so rise energy is negative
 `make derate` runs chains of each extracted logic cell in ngspice at fanouts of 1 and 4, and alternating 1 and 4,
 once for each input with the other inputs held where the input switches the output (tl_nand2_1's other input at
 1.8 V, on PHI). An input that moves the output both ways has its chains once for each side state. For
-tl_xor2_1, which is not in the library yet (tests/char.test runs these chains on a schematic fixture), B is held
-at 0.6 V by a source of its own in tl_xor2_1/A/B0/fanout4 and every stage switches the same way, and in
-tl_xor2_1/A/B1/fanout4 B sits on PHI and the stages alternate. The chain's Verilog ties the side pin to a
+tl_xor2_1, B is held at 0.6 V by a source of its own in tl_xor2_1/A/B0/fanout4 and every stage switches the same
+way, and in tl_xor2_1/A/B1/fanout4 B sits on PHI and the stages alternate. The chain's Verilog ties the side pin to a
 constant, so OpenSTA times each stage with the `when` group of that state. The chain input is a straight 0.6 to
 1.8 V ramp of 40 ps slew. Every edge of a chain runs three times: from the DC state, and 2 ns and 10 ns after the
-opposite edge of the chain input. Each stage is timed at 1.2 V on both sides. OpenSTA times the same chains, and
+opposite edge of the chain input. Each stage is timed at 1.2 V on both sides. A run lasts 1 ns past the input edge
+and 1 ns more for each stage (2 ns for tl_xor2_1), at a 10 ps maximum step, which moved no stage delay by more
+than 0.6 ps from a 5 ps step. In a run after the opposite edge a stage is timed only if its output crossed 1.2 V
+on that edge first. Where the second edge catches a slow first edge before it reaches a stage, that stage and
+every later one are recorded as swallowed and printed, and they are left out of the fit. `make derate` fails on a
+cell that swallows a run unless signoff/pending holds its row brief:swallow:CELL, and on such a row whose cell
+swallows nothing. OpenSTA times the same chains, and
 the ratio of a stage is its ngspice delay over OpenSTA's. For each cell and output edge the largest ratio over all
 runs, rounded up to 0.01, is the late derate, and the least, rounded down and at most 1, is the early derate.
 
@@ -172,8 +185,9 @@ It then checks chains that were not fitted (one stage, five stages, 1-1-4, the 5
 specification 6.3, and a tl_nand2_1 chain whose stages take A and B in turn), stage by stage and whole, in every
 run. A cell with split arcs has two of the last kind, one in the side states of each sense. A stage or path fails
 when its late-derated delay is below ngspice's or its early-derated delay above it, unless signoff/pending lists
-it, and a listed miss that no longer misses fails too. At commit 7f6a698 every stage and every whole path is
-bounded, the paths late-derated 0.9% to 50.1% above ngspice and early-derated 19.5% to 76.8% below it. The chains
+it, and a listed miss that no longer misses fails too. With tl_xor2_1 added every stage and every whole path is
+bounded, the paths late-derated 0.9% to 120.5% above ngspice and early-derated 19.5% to 76.8% below it. The
+largest late margins are those of tl_xor2_1's inverting fanout-4 chains in their 2 ns runs. The chains
 are named CELL/PIN/SHAPE, or CELL/PIN/STATE/SHAPE for an input with split arcs, and their decks and OpenSTA runs
 sit under build/derate/CORNER/ in a folder of that name, with every stage ratio in build/derate/stages.md and
 every path in build/derate/paths.md.
@@ -264,8 +278,9 @@ reaches more than 0.23 um past its edge, or any other layer more than 0.5 um. At
 junction only the distinct windows are kept, and one quad of whole cells is placed for each combination of them,
 with one cell and orientation standing in for each window. The kit's KLayout deck is run over the quads, and a
 failing quad names every cell and orientation that shares each of its windows, because the error holds for all of
-them. The four cells give 48 distinct windows of 64 and 2592 quads, which the deck checks in about 50 s on two
-cores, and twelve renamed copies of them give the same 2592 quads. tests/corners.test runs the check on the built
+them. The five row cells give 56 distinct windows of 80 and 5392 quads. Before tl_xor2_1, the four others gave 48
+distinct windows and 2592 quads, which the deck checked in about 50 s on two cores, and twelve renamed copies of
+them give the same 2592 quads. tests/corners.test runs the check on the built
 cells and on planted copies.
 
 The side that two cells share in one row is checked in full only where both cells stand in for their windows,
@@ -279,7 +294,8 @@ A block is a folder under flow/ with its structural netlist of Tolas cells and a
 module and sets the die, the core and the met4 strap pitch. The core's lower edge must lie on a multiple of
 8.16 um (two rows), because the VGND stripes are counted from it. The first block, flow/chain/, holds four
 chains of eight stages between the inputs a[3:0] and the outputs y[3:0]. Stages 3 and 6 of each chain are
-tl_nand2_1 gates that also take the neighbouring chain's net, and the others are tl_inv_1.
+tl_nand2_1 gates that also take the neighbouring chain's net, stage 7 is a tl_xor2_1 of the chain's own net and
+the next chain's, and the others are tl_inv_1.
 
     make block                         # route every block in BLOCKS of the Makefile
     make build/block/chain/chain.gds   # route one block
@@ -312,7 +328,7 @@ flow stops when the rules file is missing or when any driver's net is left witho
 because timing would then run on pin loads alone. flow/sdf.tcl writes the SDF of each corner from the same SPEF,
 which holds nominal wire RC at both corners. Any error stops the flow with a non-zero status.
 
-`make path` times the chain block's longest path (a[1] to y[0]) in ngspice, with the extracted cells and the
+`make path` times the chain block's longest path (a[3] to y[2], through the tl_xor2_1 c2_s7) in ngspice, with the extracted cells and the
 SPEF's wires, and fails unless OpenSTA's late-derated delay on the same SPEF is no less than ngspice's slowest run
 and the early-derated delay no more than its fastest (reports/first_block.md).
 
@@ -325,7 +341,8 @@ merged GDS named under [routed] in signoff/tolas.toml.
 You can place and route a combinational block of your own with the flow that routes the chain block. Your block
 is a folder flow/NAME/ holding a structural netlist of Tolas cells, a block.tcl and a constraints.sdc, and it is
 routed into build/block/NAME/ as described in Routing a block. The example here is eq4, a 4-bit equality
-comparator (`eq = (a == b)`).
+comparator (`eq = (a == b)`). The figures in this section come from a run of these commands on the working tree
+on top of commit 54c461f, with tl_xor2_1, using Yosys 0.69.
 
 Run the commands from the project's root with PDK_ROOT in the environment. None of them rebuilds the Liberty or the
 derates, because the flow times a block with the committed files in lib/. Start with the RTL:
@@ -344,30 +361,33 @@ derates, because the flow times a block with the committed files in lib/. Start 
 
 ### Synthesis
 
-Only tl_inv_1 and tl_nand2_1 carry logic so far, so a block can hold no flip-flop, buffer or tie cell. ABC
-cannot map onto the Tolas Liberty, and `abc -liberty` stops with `Library with only 2 cell classes cannot be
-used`. Map onto NAND and NOT gates instead and rename them, since the Yosys gates $_NOT_ (A, Y) and $_NAND_
-(A, B, Y) have the pins of tl_inv_1 and tl_nand2_1:
+Only tl_inv_1, tl_nand2_1 and tl_xor2_1 carry logic so far, so a block can hold no flip-flop, buffer or tie
+cell. Map with `abc -liberty` onto the tt Liberty, and give ABC the script below. It is Yosys's default script
+for a Liberty with its closing `&get -n; &dch -f; &nf; &put` replaced by `dch -f; map`, so that the classic
+mapper (map) runs in place of &nf. The Liberty has no buffer cell yet. With the default script ABC warns
+`genlib library reader cannot detect the buffer gate`, stops in &nf with `Cannot find buffer gate in the
+library` and then crashes, which Yosys reports as `ABC failed with status B`. Yosys reads the commas of the
+script as blanks.
 
     yosys -q -p '
     read_slang flow/eq4/eq4.sv
     synth -top eq4
-    abc -g NAND
+    abc -liberty lib/tolas__tt_025C_1v80.lib -script "+strash;&get,-n;&fraig,-x;&put;scorr;dc2;dretime;strash;dch,-f;map"
     opt_clean
-    chtype -map $_NOT_ tl_inv_1 -map $_NAND_ tl_nand2_1
     select -assert-none t:$*
     tee -a /dev/stdout stat -liberty lib/tolas__tt_025C_1v80.lib
     write_verilog -noattr flow/eq4/eq4.v'
 
-eq4 comes out as 13 tl_inv_1 and 15 tl_nand2_1, with 399.76 um2 of cells. `select -assert-none t:$*` stops on
-any gate that has no Tolas cell, such as the flip-flop of a register. Use read_verilog in place of read_slang
-for plain Verilog.
+eq4 comes out as 13 tl_inv_1 and 15 tl_nand2_1, with 585.56 um2 of cells, and ABC takes no tl_xor2_1 for it.
+`select -assert-none t:$*` stops on any gate that has no Tolas cell, such as the flip-flop of a register
+(`ERROR: Assertion failed: selection is not empty: t:$*`). Use read_verilog in place of read_slang for plain
+Verilog.
 
 There is no tie cell, so hilomap cannot be used and the netlist must hold no constant. Yosys folds constant
-inputs into the gates, but a constant output is written as `assign y = 1'h1;`, and the detailed router then stops
-with `[ERROR DRT-0305] Net one_ of signal type POWER is not routable by TritonRoute`. Drive such an output in the
-parent, or leave it out of the block. The command below must print nothing. An output that equals an input
-(`assign y = a;`) is routed as a plain wire between the two pins.
+inputs into the gates, but a constant output is written as `assign one = 1'h1;`, and the detailed router then
+stops with `[ERROR DRT-0305] Net one_ of signal type POWER is not routable by TritonRoute. Move to special nets.`
+Drive such an output in the parent, or leave it out of the block. The command below must print nothing. An
+output that equals an input (`assign z = a;`) is routed as a plain wire between the two pins.
 
     grep -n "'h" flow/eq4/eq4.v
 
@@ -380,9 +400,9 @@ block.tcl sets these variables, with lengths in um:
 | design | eq4 | top module of the netlist, and the top cell of the merged GDS |
 | netlist | eq4.v | structural netlist, in flow/NAME/ |
 | constraints | constraints.sdc | SDC, in flow/NAME/, read before the derates of the corner |
-| die_area | {0 0 44.16 40.80} | lower-left and upper-right corners of the die |
-| core_area | {5.52 8.16 38.64 32.64} | lower-left and upper-right corners of the rows |
-| strap_pitch | 16.56 | pitch of each set of met4 straps |
+| die_area | {0 0 46.92 48.96} | lower-left and upper-right corners of the die |
+| core_area | {5.52 8.16 41.40 40.80} | lower-left and upper-right corners of the rows |
+| strap_pitch | 17.94 | pitch of each set of met4 straps |
 | strap_offset | 4.60 | centre of the first PHIB strap, from the core's left edge |
 
 For eq4, copy the chain's constraints (a 10 ns virtual clock, zero port delays, 40 ps input edges and a 4 fF load
@@ -397,12 +417,12 @@ on each output), change their title line, and write block.tcl:
     set netlist eq4.v
     set constraints constraints.sdc
 
-    # Floorplan, in um: a core of 72 sites by 6 rows, its lower edge on two rows (8.16 um)
-    set die_area {0 0 44.16 40.80}
-    set core_area {5.52 8.16 38.64 32.64}
+    # Floorplan, in um: a core of 78 sites by 8 rows, its lower edge on two rows (8.16 um)
+    set die_area {0 0 46.92 48.96}
+    set core_area {5.52 8.16 41.40 40.80}
 
     # Power straps on met4 (pitch and offsets from the core's left edge)
-    set strap_pitch 16.56
+    set strap_pitch 17.94
     set strap_offset 4.60
     EOF
 
@@ -411,21 +431,22 @@ block again.
 
 ### Sizing the die
 
-Size the core from the cell area that `stat` prints:
+Size the core from the cell area that `stat` prints. Every Tolas cell is a whole number of 0.46 by 4.08 um
+sites (1.8768 um2), so eq4's 585.56 um2 is 312 sites.
 
-1. Divide the cell area by a utilisation of about 0.5. The taps take about 5% more, and global placement aims at
-   a density of 0.6. For eq4, 399.76 / 0.5 gives 800 um2.
-2. Choose a whole number of 4.08 um rows for the height. eq4 has 6 rows (24.48 um).
-3. Divide the area by the height and round up to a whole number of 0.46 um sites. For eq4, 800 / 24.48 is
-   32.7 um, which rounds up to 72 sites (33.12 um). The cells then fill 49.3% of the 810.78 um2 core.
+1. Divide the cell area by a utilisation of about 0.5. The taps take about 4% of the core as well, and global
+   placement aims at a density of 0.6. For eq4, 585.56 / 0.5 gives 1171.12 um2.
+2. Choose a whole number of 4.08 um rows for the height. eq4 has 8 rows (32.64 um).
+3. Divide the area by the height and round up to a whole number of 0.46 um sites. For eq4, 1171.12 / 32.64 is
+   35.88 um, exactly 78 sites. The cells then fill 50.0% of the 1171.12 um2 core.
 4. Put the core's lower-left corner on the site grid (x a multiple of 0.46 um) and its lower edge on a pair of
    rows (y a multiple of 8.16 um), because the VGND stripes are counted from it.
 5. Add margins for the pins. place_pins puts them on the die's edge, on met2 at the top and bottom and on met3
    at the sides, at least 2 um apart and 2 um from the corners. That gives a slot about every 2.3 um along the
    top and bottom and every 2.04 um along the sides, and flow.log gives the count (PPL-0001). eq4 takes the
-   chain's margins, 12 sites (5.52 um) at each side and two rows (8.16 um) below and above, so its die of 44.16
-   by 40.80 um has 72 slots for 9 pins. Keep a margin even when the pins fit without one, because the row
-   rails and the met4 straps reach 0.24 um beyond a core that lies on the die's edge.
+   chain's margins, 12 sites (5.52 um) at each side and two rows (8.16 um) below and above, so its die of 46.92
+   by 48.96 um has 82 slots for 9 pins. Keep a margin even when the pins fit without one, because the row
+   rails and the PHI and PHIB straps reach 0.24 um beyond the core's lower and upper edges.
 
 flow/pdn.tcl draws a set of three met4 straps, each 1.60 um wide, in every strap pitch. PHIB is centred at
 strap_offset from the core's left edge, PHI 3.20 um to its right, and VGND at strap_offset + strap_pitch / 2.
@@ -434,26 +455,34 @@ met1 to met4 between them. Two rules follow:
 
 - strap_pitch must be at least 11.04 um (24 sites). pdngen drops the VGND straps when they come within about
   0.6 um of the PHI straps, which happened at a pitch of 10.80 um and not at 10.84 um.
-- The first VGND strap must lie inside the core, so strap_offset + strap_pitch / 2 + 0.80 um must not exceed
-  the core's width.
+- The first VGND strap must end at least 0.80 um inside the core, so strap_offset + strap_pitch / 2 + 1.60 um
+  must not exceed the core's width. On eq4's 35.88 um core a pitch of 59.36 um routed, with the strap's centre
+  at 34.28 um, and a pitch of 59.80 um stopped with PDN-0185.
 
 The chain block takes a pitch of 18.40 um (40 sites) and an offset of 4.60 um, which gives its 36.80 um core two
-sets of straps. eq4 takes 16.56 um (36 sites) and 4.60 um, which gives its 33.12 um core two sets as well.
+sets of straps. eq4 takes 17.94 um (39 sites) and 4.60 um, which gives its 35.88 um core two sets as well.
 
-OpenROAD fits a core that is off the site grid, or not a whole number of sites or rows, to the grid without a
-message, and the flow stops on the other mistakes. These variants of eq4 were run:
+OpenROAD fits a core that is not a whole number of sites or rows to the grid without a message, and it moves a
+lower-left corner that is off the site grid to the next site with a warning. The flow stops on the other
+mistakes. The variants of eq4 below were run with the die narrowed together with the core in the utilisation
+rows, so that the margins stayed at 5.52 um.
 
 | change to eq4 | result |
 |---|---|
-| core_area {5.52 4.08 38.64 28.56} | `flow error: core lower edge 4.08 um is not a multiple of 8.16 um` |
-| core's right edge at 38.50 um | routed, with the core cut to 71 sites (right edge 38.18 um) |
-| core's upper edge at 31.00 um | routed, with the core cut to 5 rows (upper edge 28.56 um) |
-| core's left edge at 5.60 um | routed, with the core moved to the next site (5.98 um) |
-| core of 51 sites (utilisation 0.70) | routed after `[WARNING GPL-0302] Target density 0.6000 is too low for the available free area`, at a density of 0.74 |
-| core of 42 sites (utilisation 0.85) | `[ERROR DPL-0036] Detailed placement failed.` |
-| core of 44 sites by 3 rows | `[ERROR GPL-0301] Utilization 171.774 % exceeds 100%.` |
-| strap_pitch 10.12 | `[WARNING PDN-0213] No shapes were created for net VGND.`, then `[ERROR PSM-0025] VGND does not contain any terminals` |
-| strap_pitch 66.24 | `[ERROR PDN-0185] Insufficient width (33.12 um) to add straps on layer met4 in grid "substrate" with total strap width 1.6 um and offset 37.7 um.` |
+| core_area {5.52 4.08 41.40 36.72} | `flow error: core lower edge 4.08 um is not a multiple of 8.16 um` |
+| core's right edge at 41.26 um | routed, with the core cut to 77 sites (right edge 40.94 um) |
+| core's upper edge at 39.00 um | routed, with the core cut to 7 rows (upper edge 36.72 um), after `[WARNING GPL-0302] Target density 0.6000 is too low for the available free area`, at a density of 0.61 |
+| core's left edge at 5.60 um | routed after `[WARNING IFP-0028] Core area lower left (5.600, 8.160) snapped to (5.980, 8.160).`, with the core moved to the next site |
+| core of 56 sites (utilisation 0.70) | routed after GPL-0302, at a density of 0.74 |
+| core of 54 sites (utilisation 0.72) | routed after GPL-0302, at a density of 0.77 |
+| core of 53 sites (utilisation 0.74) | `[ERROR DPL-0036] Detailed placement failed.` |
+| core of 46 sites (utilisation 0.85) | `[ERROR DPL-0036] Detailed placement failed.` |
+| core of 46 sites by 4 rows | `[ERROR GPL-0301] Utilization 181.880 % exceeds 100%.` |
+| strap_pitch 10.12 or 10.80 | `[WARNING PDN-0200] Removing floating shape` for each VGND stripe on met1, `[WARNING PDN-0213] No shapes were created for net VGND.`, then `[ERROR PSM-0025] VGND does not contain any terminals` |
+| strap_pitch 10.84 or 11.04 | routed |
+| strap_pitch 59.36 | routed |
+| strap_pitch 59.80 | `[ERROR PDN-0185] Insufficient width (35.88 um) to add straps on layer met4 in grid "substrate" with total strap width 1.6 um and offset 34.5 um.` |
+| strap_pitch 71.76 | the same error, with an offset of 40.5 um |
 
 A block of 32 inverters (64 pins) on a die of 27.60 by 28.56 um without margins stopped with `[ERROR PPL-0024]
 Number of IO pins (64) exceeds maximum number of available positions (44). Increase the die perimeter from
@@ -465,17 +494,18 @@ Route the block, check its taps, merge its GDS and write the SDF of both corners
 
     make build/block/eq4/eq4_tt.sdf build/block/eq4/eq4_ss.sdf build/block/eq4/eq4.gds
 
-`make BLOCKS=eq4 block sdf` does the same, and `BLOCKS="chain eq4"` routes the chain block as well.
+`make BLOCKS=eq4 block sdf` does the same, and `BLOCKS="chain eq4"` routes the chain block as well. In a fresh
+tree make writes the cells' GDS into build/gds/ first, because the merge needs them.
 
 eq4 routes with these figures:
 
 | figure | value |
 |---|---|
-| instances | 13 tl_inv_1, 15 tl_nand2_1, 20 tl_tap_1, 199 tl_fill_1 |
-| core | 33.12 by 24.48 um (72 sites by 6 rows), 49.3% logic cells, 54% with the taps |
+| instances | 13 tl_inv_1, 15 tl_nand2_1, 26 tl_tap_1, 286 tl_fill_1 |
+| core | 35.88 by 32.64 um (78 sites by 8 rows), 50.0% logic cells, 54% with the taps |
 | largest tap gap | 25.76 um |
-| wires | 363 um (143 um on met1, 219 um on met2) and 117 vias, with no violation |
-| worst path | b[3] to eq through 8 cells, 2.066 ns at tt and 2.065 ns at ss (slack 7.93 ns) |
+| wires | 396 um (135 um on met1, 133 um on met2, 127 um on met3) and 139 vias, with no violation |
+| worst path | a[2] to eq through 8 cells, 1.350 ns at tt and 1.422 ns at ss (slack 8.65 and 8.58 ns) |
 
 ### DRC and LVS
 
@@ -511,7 +541,9 @@ folder of the GDS.
 
 For LVS, compare the merged GDS, extracted by Magic, with the routed netlist that has supply pins, NAME_pg.v,
 in netgen with the cells' schematics. (The plain NAME.v has no supply pins, and netgen would report PHI, PHIB
-and VGND as disconnected nodes and fail the top cell.)
+and VGND as disconnected nodes and fail the top cell.) Read the schematic of every Tolas cell, whether your block
+uses it or not. netgen makes an empty placeholder for a cell whose schematic is missing (`Creating placeholder
+cell definition for module tl_xor2_1.`) and still reports a match, without comparing that cell's layout.
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc <<'EOF'
     gds read build/block/$env(BLOCK)/$env(BLOCK).gds
@@ -525,7 +557,7 @@ and VGND as disconnected nodes and fail the top cell.)
 
     netgen -batch source /dev/stdin <<'EOF'
     set schematic [readnet spice cells/tl_inv_1/tl_inv_1.spice]
-    foreach cell {tl_nand2_1 tl_tap_1 tl_fill_1} {
+    foreach cell {tl_nand2_1 tl_xor2_1 tl_tap_1 tl_fill_1} {
         readnet spice cells/$cell/$cell.spice $schematic
     }
     readnet verilog build/block/$env(BLOCK)/$env(BLOCK)_pg.v $schematic
@@ -537,12 +569,12 @@ and VGND as disconnected nodes and fail the top cell.)
 
 netgen exits with status 0 whatever it finds, so read the report. Its final result must be `Circuits match
 uniquely.`, and it must list no cell with property errors. The tap and fill cells hold no device, and netgen
-flattens them away (`Flattening unmatched subcell tl_fill_1 in circuit eq4 (0)(199 instances)`), so eq4 matches
+flattens them away (`Flattening unmatched subcell tl_fill_1 in circuit eq4 (0)(286 instances)`), so eq4 matches
 with 28 cells and 39 nets on each side. Each cell's extracted layout is compared with its schematic on the way.
 The CDL in build/cdl/ gives the same result, but it is extracted from the layouts themselves and checks only the
 wiring between the cells.
 
-For eq4, the two DRC runs take about 1 s and 5 s, and the extraction about 5 s.
+For eq4, the Magic and KLayout DRC runs take about 1.5 s and 5 s, and the extraction about 5 s.
 
 Note that signoff's early run cannot judge your block before routing.
 `signoff run signoff/tolas.toml --early build/block/eq4/eq4.odb` stops with `SIGNOFF ERROR: --early takes a

@@ -186,3 +186,49 @@ that its resistors join to c0_s5/Y add up to the same within 1% (tests/path.test
 | check of both corners | 0.07 s |
 | make -j2 path, both corners on two cores | 21 to 25 s |
 | tests/path.test, 35 tests | 0.25 s |
+
+## With tl_xor2_1
+
+Stage 7 of each chain is now a tl_xor2_1 of the chain's own net and the next chain's (c0_s7 takes n0[7] and
+n1[7], and c3_s7 takes n3[7] and n0[7]), in place of the last inverter. The die grew by a pair of rows to 47.84
+by 57.12 um, with a core of 80 sites by 10 rows, so that the 202.69 um2 of XOR gates fit. The block then holds
+20 tl_inv_1, 8 tl_nand2_1 and 4 tl_xor2_1 (796 um2 of logic and taps, 53% of the core), 376 fill cells and 32 taps
+(440 instances). The flow routed it in 1.1 s with 531 um of wire and 154 vias and no violation, and the worst
+slack at tt with the derates is 7.29 ns. `signoff run signoff/tolas.toml` passed the routed check with 8 of 8
+items: uses of the five cells as now drawn, LVS with 184 devices matching, and no violation in Magic or KLayout.
+
+OpenSTA's longest path now runs from a[3] to y[2]. It leaves chain 3 on the B input of c2_s3 and ends in the XOR
+c2_s7, which it enters on A while B holds n3[7] steady, so that stage passes its input edge and the path's other
+seven stages invert. A rising a[3] therefore gives a falling y[2].
+
+| stage | instance | input pin | cell |
+|---|---|---|---|
+| 1 to 3 | c3_s0, c3_s1, c3_s2 | A | tl_inv_1 |
+| 4 | c2_s3 | B | tl_nand2_1 |
+| 5, 6 | c2_s4, c2_s5 | A | tl_inv_1 |
+| 7 | c2_s6 | B | tl_nand2_1 |
+| 8 | c2_s7 | A | tl_xor2_1 |
+
+flow/path.tcl takes the sense of each stage from the block's logic, so the deck times c2_s7's output on the same
+edge as its input, and OpenSTA's reports are asked for the matching output edge. With a[2] low, a[1] low and a[0]
+high, n2[3] is high on c2_s3/A, n0[3] is low so that c3_s3 holds n3[6] high on c2_s6/A, and n3[7] is then low on
+c2_s7/B, where the XOR's A passes unchanged. With a[2] high c2_s3 holds its output. The deck holds the 32
+extracted cells, four tl_inv_1 loads, 138 capacitors and 60 resistors of the 36 SPEF nets.
+
+| corner | a[3] edge | ngspice, DC (ns) | ngspice, 2 ns (ns) | ngspice, 10 ns (ns) | OpenSTA underated (ns) | OpenSTA late (ns) | OpenSTA early (ns) | late pessimism | early pessimism |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | rise | 1.8976 | 1.9366 | 1.9963 | 2.4674 | 2.6177 | 0.9549 | 31.1% | 49.7% |
+| tt | fall | 1.9226 | 1.8816 | 1.9745 | 2.5219 | 2.7121 | 1.1250 | 37.4% | 40.2% |
+| ss | rise | 1.9877 | 2.1637 | 2.2353 | 2.6642 | 2.7609 | 1.2082 | 23.5% | 39.2% |
+| ss | fall | 1.9540 | 2.0666 | 2.1770 | 2.5978 | 2.7306 | 1.2881 | 25.4% | 34.1% |
+
+Every bound holds, and so does every single stage: no stage of this path runs slower in ngspice than
+late-derated in OpenSTA at either corner. The XOR stage carries most of the pessimism. At tt it takes 0.58 ns
+rising and 0.55 ns falling in ngspice at its slowest run, against 0.82 ns underated and 0.97 ns late-derated in
+OpenSTA. OpenSTA hands c2_s6's output slew of about 0.23 ns to c2_s7's input as a ramp 1.5 times slower than
+that edge (see the README's Timing views), and the XOR's delay grows by about as much as its input slew: the
+tt fall table from A with B low reads 0.572 ns at a 0.16 ns slew and 0.734 ns at 0.32 ns, into 0.5 fF. The path from a[0], with
+the stage misses listed above, is no longer timed.
+
+These figures come from `make -j8 path` in the working tree of the commit that added tl_xor2_1, with the block
+that the same tree routed.

@@ -104,7 +104,9 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - Liberty runs use a 5 ps step and adiabatic decks 100 ps, make runs with -j, and .ci/run prints the time
        of each stage.
      - .ci/run stage times. At commit 9b6cc94, ``bash .ci/run`` on a clean clone on two cores took 77 s: set-up
-       5 s, views and the routed block 5 s, tests and sign-off 67 s.
+       5 s, views and the routed block 5 s, tests and sign-off 67 s. At commit 5babc4a, with tl_xor2_1 and its 68
+       derate chains, it took 2024 s: set-up 3 s, views 4 s, characterisation 80 s, derates, block, path and
+       benches 1355 s, tests and sign-off 582 s.
    * - R10
      - serious
      - Steps of the order of work bundled two to four issues, so an issue could not land with its CI.
@@ -346,7 +348,8 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        The adder maps onto 12 tl_nand2_1 and 8 tl_xor2_1 and is proved equal to its RTL. The default script stays
        a listed miss until a buffer cell is drawn (brief:mapping:default_script).
      - tests/mapping.test: mapping-netlist, mapping-proof, mapping-xor-bug (a planted bug, disproved),
-       mapping-default-script (listed miss).
+       mapping-liberty-proof and mapping-liberty-function-bug (the proof with the cells' Liberty functions, and
+       a Liberty copy whose tl_xor2_1 is an OR, disproved), mapping-default-script (listed miss).
    * - X3
      - moderate
      - A derate chain of tl_xor2_1 at fanout 4 took 164 s of one core at a 5 ps step, and the 68 XOR chain decks

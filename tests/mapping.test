@@ -149,7 +149,11 @@ proc prove {rtl netlist models} {
     puts "  proving [file tail $netlist] against [file tail $rtl]"
     set lines [list "read_verilog \"$rtl\"" "rename $::top gold"]
     foreach model $models {
-        lappend lines "read_verilog \"$model\""
+        if {[file extension $model] eq ".lib"} {
+            lappend lines "read_liberty \"$model\""
+        } else {
+            lappend lines "read_verilog \"$model\""
+        }
     }
     lappend lines \
         "read_verilog \"$netlist\"" \
@@ -273,6 +277,13 @@ tcltest::test mapping-mapped-current "the committed mapped netlist is what the m
     compareNetlists [file join $cases add4_mapped.v] $netlist
 } -result current
 
+tcltest::test mapping-mapped-command "the first line of the committed mapped netlist names the script the mapping uses" -body {
+    set channel [open [file join $cases add4_mapped.v] r]
+    gets $channel first
+    close $channel
+    string first "abc -liberty lib/tolas__tt_025C_1v80.lib -script \"[dict get $scripts classic]\"" $first
+} -match regexp -result {^[0-9]+$}
+
 tcltest::test mapping-mapped-stale "a committed mapped netlist that differs from what the mapping writes is stale" -body {
     set netlist [file join $scratch add4_current.v]
     set problems [mapAdder $netlist]
@@ -293,6 +304,24 @@ tcltest::test mapping-nand-proof "the committed NAND netlist of the adder is pro
 tcltest::test mapping-mapped-proof "the committed mapped netlist of the adder is proved equal to its RTL" -body {
     prove $rtl [file join $cases add4_mapped.v] $models
 } -result proved
+
+# Copy the tt Liberty and apply the deliberate test bug of a patch to the copy
+proc plantLibertyBug {patch} {
+    set folder [file join $::scratch planted_liberty]
+    file delete -force $folder
+    file mkdir $folder
+    file copy $::liberty $folder
+    exec patch --quiet -p1 -d $folder -i [file join $::cases $patch]
+    return [file join $folder [file tail $::liberty]]
+}
+
+tcltest::test mapping-liberty-proof "the committed mapped netlist is proved equal to its RTL with the cells' Liberty functions" -body {
+    prove $rtl [file join $cases add4_mapped.v] [list $liberty]
+} -result proved
+
+tcltest::test mapping-liberty-function-bug "a Liberty that gives tl_xor2_1 an OR function is disproved on the mapped netlist" -body {
+    prove $rtl [file join $cases add4_mapped.v] [list [plantLibertyBug xor_function_bug.patch]]
+} -result disproved
 
 tcltest::test mapping-bug "a NAND netlist with one input moved to the next bit is disproved" -body {
     prove $rtl [plantBug add4_nand.v add4_nand_bug.patch] $models

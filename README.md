@@ -341,8 +341,8 @@ merged GDS named under [routed] in signoff/tolas.toml.
 You can place and route a combinational block of your own with the flow that routes the chain block. Your block
 is a folder flow/NAME/ holding a structural netlist of Tolas cells, a block.tcl and a constraints.sdc, and it is
 routed into build/block/NAME/ as described in Routing a block. The example here is eq4, a 4-bit equality
-comparator (`eq = (a == b)`). The figures in this section come from a run of these commands on the working tree
-on top of commit 54c461f, with tl_xor2_1, using Yosys 0.69.
+comparator (`eq = (a == b)`). The figures in this section come from a run of these commands, with Yosys 0.69, on the
+working tree that became commit 5babc4a.
 
 Run the commands from the project's root with PDK_ROOT in the environment. None of them rebuilds the Liberty or the
 derates, because the flow times a block with the committed files in lib/. Start with the RTL:

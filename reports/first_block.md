@@ -230,5 +230,5 @@ that edge (see the README's Timing views), and the XOR's delay grows by about as
 tt fall table from A with B low reads 0.572 ns at a 0.16 ns slew and 0.734 ns at 0.32 ns, into 0.5 fF. The path from a[0], with
 the stage misses listed above, is no longer timed.
 
-These figures come from `make -j8 path` in the working tree of the commit that added tl_xor2_1, with the block
-that the same tree routed.
+These figures come from `make -j8 path` in the working tree that became commit 5babc4a, with the block that the
+same tree routed. The clean-clone CI run of that commit on two cores read the same figures.

@@ -23,8 +23,8 @@ these widths:
 | AOI21 | D1 (xd12), nfet_01v8 | X, X, PHI | 0.42 | one finger, sharing an X contact with pull-down A |
 | AOI21 | D2 (xd22), nfet_01v8 | X2, X2, PHIB | 19.14 | eleven fingers of 1.74 at the right edge |
 
-All lengths are 0.15 um. The cell is 27 sites wide (12.42 by 4.08 um, 50.67 um2), against 12 sites for
-sky130_fd_sc_hd__xor2_1. Every figure in this report comes from the working tree on top of commit 54c461f and the
+All lengths are 0.15 um. The cell is 27 sites wide (12.42 by 4.08 um, 50.67 um2), against 7 sites of the kit's
+own, shorter template for sky130_fd_sc_hd__xor2_1 (3.22 by 2.72 um, 8.76 um2), 5.8 times its area. Every figure in this report comes from the working tree on top of commit 54c461f and the
 commands listed under Runs.
 
 ## Layout
@@ -95,7 +95,7 @@ The extracted and kit rows come from the runner as it is now.
 | 0.65 / 0.42 / 5x1.74 | 1.5 / 1.5 / 0.74 / 0.42 / 11x1.74 | schematic | | 888 / 919 | 378 / 847 | 867 / 824 | 393 / 807 | 1807 | 0.114 / 0.063 | 15.15 / 17.30 |
 | 0.84 / 0.42 / 5x1.74 | 1.26 / 1.26 / 0.74 / 0.74 / 11x1.74 | schematic | | 654 / 1123 | 378 / 910 | 611 / 1001 | 388 / 847 | 1777 | 0.106 / 0.069 | 15.74 / 17.76 |
 | 0.84 / 0.42 / 8.70, drawn | 1.26 / 1.26 / 0.74 / 0.74 / 19.14, drawn | extracted | 27 | 906 / 1532, fall 2 ns swallowed from stage 3 | 628 / 1198, fall 2 ns swallowed from stage 5, rise 2 ns swallowed from stage 4 | 853 / 1387, fall 2 ns swallowed from stage 3 | 585 / 1057 | 2438 | 0.100 / 0.059 | 16.47 / 18.51 |
-| sky130_fd_sc_hd__xor2_1 | | kit | 12 | 346 / 830, fall 2 ns swallowed from stage 4 | 48 / 575 | 271 / 843, fall 2 ns swallowed from stage 4 | 55 / 500 | 1189 | | 28.09 (static 1.8 V) |
+| sky130_fd_sc_hd__xor2_1 | | kit | 7 | 346 / 830, fall 2 ns swallowed from stage 4 | 48 / 575 | 271 / 843, fall 2 ns swallowed from stage 4 | 55 / 500 | 1189 | | 28.09 (static 1.8 V) |
 
 The drawn cell at ss reads 896 / 1466, 719 / 1175, 865 / 1307 and 649 / 1034 ps in the four cases (2362 ps), and
 17.96 / 20.40 fJ. The 2 ns runs are swallowed as at tt, and the 2 ns rise of b_a1 is also lost, from stage 5. The

@@ -565,12 +565,13 @@ proc chain::passed {log kind record} {
     return [dict get $record passed]
 }
 
-# Describe the swallowed runs of a deck's delays, or give an empty string
-proc chain::swallowedText {delays} {
+# Describe swallowed runs, EDGE -> RUN -> first swallowed position, each edge after a label, or give an empty
+# string
+proc chain::swallowedText {swallowed {label "input "}} {
     set parts {}
-    dict for {edge runs} [dict get $delays swallowed] {
+    dict for {edge runs} $swallowed {
         dict for {run position} $runs {
-            lappend parts "input $edge $run swallowed from stage $position"
+            lappend parts "$label$edge $run swallowed from stage $position"
         }
     }
     return [join $parts {, }]
@@ -588,7 +589,7 @@ proc chain::progress {corner name} {
             lappend figures "input $edge $run [format %.4f $delay] ns"
         }
     }
-    set lost [swallowedText $delays]
+    set lost [swallowedText [dict get $delays swallowed]]
     puts "chain $corner $name: [llength $fanouts] stages, [join $figures {, }][expr {$lost eq "" ? "" : ", $lost"}]"
 }
 
@@ -964,7 +965,7 @@ proc chain::swallowedRuns {} {
         dict for {name chain} [chains] {
             set delays [spiceDelays [file join [folder $corner $name] ngspice.log] \
                 [llength [dict get $chain fanouts]] [dict get $chain senses]]
-            set lost [swallowedText $delays]
+            set lost [swallowedText [dict get $delays swallowed]]
             if {$lost ne ""} {
                 dict lappend found [dict get $chain cell] "$corner $name: $lost"
             }

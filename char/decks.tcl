@@ -2,12 +2,13 @@
 
 namespace eval char {}
 
-# Read a whole file, or fail naming what it was meant to be
-proc char::readText {path what} {
+# Read a whole file, or fail naming what it was meant to be; a translation of lf keeps bare carriage returns
+proc char::readText {path what {translation auto}} {
     if {![file readable $path]} {
         error "no $what $path"
     }
     set in [open $path]
+    fconfigure $in -translation $translation
     set text [read $in]
     close $in
     return $text

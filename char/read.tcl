@@ -18,14 +18,9 @@ namespace eval char {
 proc char::records {path kind expected} {
     variable wordKeys
     variable failures
-    readText $path "ngspice output"
-
     # Number lines by newlines alone, as an editor does: ngspice ends its progress lines with a bare carriage
     # return, and a record that follows one on the same line is the text after the last of them
-    set in [open $path]
-    fconfigure $in -translation lf
-    set text [read $in]
-    close $in
+    set text [readText $path "ngspice output" lf]
     set records {}
     set number 0
     foreach whole [split $text \n] {

@@ -914,7 +914,7 @@ proc path::check {folder corners} {
     set stageRows {}
     foreach corner $corners {
         set spice [chain::spiceDelays [file join $folder $corner ngspice.log] $count $senses]
-        set lost [chain::swallowedText $spice]
+        set lost [chain::swallowedText [dict get $spice swallowed]]
         if {$lost ne ""} {
             error "$corner: the path has no delay where its measured edge swallowed the opposite edge ($lost)"
         }

@@ -226,14 +226,14 @@ tcltest::test mapping-default-script "the adder maps onto the tt Liberty with th
 
 # Committed netlists
 
-# Apply the deliberate test bug of a patch to a copy of a committed netlist
-proc plantBug {netlist patch} {
+# Apply the deliberate test bug of a patch to a copy of a case file, or of a file given by its full path
+proc plantBug {file patch} {
     set folder [file join $::scratch planted]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join $::cases $netlist] $folder
+    file copy [expr {[file pathtype $file] eq "relative" ? [file join $::cases $file] : $file}] $folder
     exec patch --quiet -p1 -d $folder -i [file join $::cases $patch]
-    return [file join $folder $netlist]
+    return [file join $folder [file tail $file]]
 }
 
 # Return the banner that write_verilog puts first in a netlist, and the lines below it
@@ -305,22 +305,12 @@ tcltest::test mapping-mapped-proof "the committed mapped netlist of the adder is
     prove $rtl [file join $cases add4_mapped.v] $models
 } -result proved
 
-# Copy the tt Liberty and apply the deliberate test bug of a patch to the copy
-proc plantLibertyBug {patch} {
-    set folder [file join $::scratch planted_liberty]
-    file delete -force $folder
-    file mkdir $folder
-    file copy $::liberty $folder
-    exec patch --quiet -p1 -d $folder -i [file join $::cases $patch]
-    return [file join $folder [file tail $::liberty]]
-}
-
 tcltest::test mapping-liberty-proof "the committed mapped netlist is proved equal to its RTL with the cells' Liberty functions" -body {
     prove $rtl [file join $cases add4_mapped.v] [list $liberty]
 } -result proved
 
 tcltest::test mapping-liberty-function-bug "a Liberty that gives tl_xor2_1 an OR function is disproved on the mapped netlist" -body {
-    prove $rtl [file join $cases add4_mapped.v] [list [plantLibertyBug xor_function_bug.patch]]
+    prove $rtl [file join $cases add4_mapped.v] [list [plantBug $liberty xor_function_bug.patch]]
 } -result disproved
 
 tcltest::test mapping-bug "a NAND netlist with one input moved to the next bit is disproved" -body {

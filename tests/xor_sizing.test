@@ -83,25 +83,9 @@ proc swingLog {name values} {
     return [writeFile $name $text]
 }
 
-# Write a static log with one value for every pair whose output is 1 and another for every pair whose output is 0
-proc staticLog {name high low {special {}}} {
-    set text ""
-    set index 0
-    foreach from {00 01 10 11} {
-        foreach to {00 01 10 11} {
-            if {$from eq $to} {
-                continue
-            }
-            lassign [split $to ""] a b
-            set expected [expr {$a ^ $b}]
-            set value [expr {$expected ? $high : $low}]
-            if {[dict exists $special ${from}_$to]} {
-                set value [dict get $special ${from}_$to]
-            }
-            append text "== level [incr index] vector=${from}_$to expected=$expected value=$value\n"
-        }
-    }
-    return [writeFile $name $text]
+# Write a static log whose record gives the greatest low and the least high
+proc staticLog {name high low} {
+    return [writeFile $name "xor2_1_low_V = $low\nxor2_1_high_V = $high\n== level 1 low=$low high=$high\n"]
 }
 
 # Points
@@ -202,12 +186,23 @@ test xor-swing-samples {the swing deck samples levels 4 to 7 at their last PHI c
     {meas tran s_symmetric_6 find v(y_symmetric) at=3.312500e-08}\
     {meas tran s_symmetric_7 find v(y_symmetric) at=3.812500e-08}}
 
-test xor-static-pairs {the static deck enters every vector from every other at 0.72 and 1.62 V} -body {
+test xor-static-pairs {the static deck holds the static bench's level runs of tl_xor2_1 and echoes their worst levels} -body {
     set text [xorchain::staticDeck ss cell.spice load.spice]
-    list [llength [regexp -all -line -inline {^xv\d\d_\d\d } $text]] \
-        [llength [regexp -all -line -inline {^xv\d\d_\d\d_l\d } $text]] \
-        [regexp -line -inline {^vv10_01_b .*$} $text]
-} -result {12 48 {{vv10_01_b v10_01_b 0 pwl(0 0.72 1e-09 0.72 1.1e-09 1.62)}}}
+    list [llength [regexp -all -line -inline {^xxor2_1_\d\d_\d\d } $text]] \
+        [llength [regexp -all -line -inline {^xxor2_1_\d\d_\d\dl\d } $text]] \
+        [regexp -line -inline {^vxor2_1_10_01_b .*$} $text] \
+        [regexp -line -inline {^tran .*$} $text] [regexp -line -inline {^echo "== level .*$} $text]
+} -result {12 48 {{vxor2_1_10_01_b xor2_1_10_01_b 0 pwl(0 0.72 1n 0.72 1.1n 1.62)}} {{tran 5e-12 1.120000e-08 0 5e-12}} {{echo "== level 1 low=$&xor2_1_low high=$&xor2_1_high"}}}
+
+test xor-static-bench {the static deck's level runs are those of the committed static bench} -body {
+    set text [xorchain::staticDeck tt cell.spice load.spice]
+    set bench [char::readText [file join $root benches static.sp] "static bench"]
+    set runs [regexp -all -line -inline {^[vx]xor2_1_\S+ .*$} $text]
+    list [llength $runs] [expr {[llength $runs] == [llength [lmap line $runs {
+        if {[string first $line\n $bench] < 0} continue
+        set line
+    }]]}]
+} -result {84 1}
 
 # Readers
 puts "xor: readers"
@@ -230,7 +225,7 @@ test xor-stage-sense {a held 0 times stage 3 on the chain input's own edge} -bod
 test xor-stage-swallowed {a run whose edge never reached stage 3 is listed, and the worst comes from the timed runs} -body {
     set figures [sizing::chainFigures [chainLog swallowed.log a_b0 {swallowing 2}] [senses a_b0]]
     list [dict get $figures swallowed] [format "%s %.1f" [dict get $figures riseRun] [dict get $figures rise]] \
-        [sizing::swallowedText [dict get $figures swallowed]]
+        [chain::swallowedText [dict get $figures swallowed] ""]
 } -result {{fall {} rise {2ns 2}} {10ns 220.0} {rise 2ns swallowed from stage 2}}
 
 test xor-stage-swallowed-stage {a run swallowed from stage 3 has no stage 3 delay, one from stage 4 has one} -body {
@@ -305,21 +300,21 @@ test xor-swing-unknown-set {a sample of a clock set the runner does not drive fa
     xorchain::swing [writeFile unknown.log [string map {"8 run=unsymmetrical" "8 run=nokit"} $text]]
 } -returnCodes error -match glob -result {*sample 8 is of no clock set 'nokit'}
 
-test xor-static-orders {the static rows take the worst pair in both orders} -body {
-    set first [xorchain::static [staticLog first.log 1.8 0.41 {00_01 1.70 01_11 0.45}]]
-    set second [xorchain::static [staticLog second.log 1.8 0.41 {11_10 1.70 10_00 0.45}]]
-    list $first $second
-} -result {{high 1.7 low 0.45} {high 1.7 low 0.45}}
+test xor-static-levels {the static reader gives the echoed greatest low and least high} -body {
+    xorchain::static [staticLog good.log 1.7 0.45]
+} -result {high 1.7 low 0.45}
 
-test xor-static-missing {a static log short of a pair fails} -body {
-    set lines [split [string trim [char::readText [staticLog good.log 1.8 0.41] log]] \n]
-    xorchain::static [writeFile short.log [join [lrange $lines 0 end-1] \n]\n]
-} -returnCodes error -match glob -result {*11 of 12 levels}
+test xor-static-missing {a static log without its record fails} -body {
+    xorchain::static [writeFile short.log "xor2_1_low_V = 0.45\nxor2_1_high_V = 1.7\n"]
+} -returnCodes error -match glob -result {*0 of 1 levels}
 
-test xor-static-one-sided {a static log whose vectors all give X = 1 fails} -body {
-    set text [char::readText [staticLog good.log 1.8 0.41] log]
-    xorchain::static [writeFile one.log [regsub -all {vector=\S+ expected=\d} $text "vector=00_01 expected=1"]]
-} -returnCodes error -match glob -result {*no low sample of the vectors}
+test xor-static-no-high {a static record without its high fails} -body {
+    xorchain::static [writeFile nohigh.log "== level 1 low=0.45\n"]
+} -returnCodes error -match glob -result {*no high level}
+
+test xor-static-garbled {a static record whose level is no number fails} -body {
+    xorchain::static [writeFile garbled.log "== level 1 low=0.45 high=\n"]
+} -returnCodes error -match glob -result {*has no value of high}
 
 # Command line
 puts "xor: command line"

@@ -435,23 +435,12 @@ proc sizing::chainFigures {log {senses {}}} {
     return $figures
 }
 
-# Name the swallowed runs with the stage each lost its opposite edge at, or give an empty string
-proc sizing::swallowedText {swallowed} {
-    set parts {}
-    dict for {edge runs} $swallowed {
-        dict for {run position} $runs {
-            lappend parts "$edge $run swallowed from stage $position"
-        }
-    }
-    return [join $parts {, }]
-}
-
 # Describe a chain's worst figures and swallowed runs in words
 proc sizing::chainText {figures} {
     variable stage
     set text [format "stage %d worst fall %.0f ps (%s), worst rise %.0f ps (%s)" $stage [dict get $figures fall] \
         [dict get $figures fallRun] [dict get $figures rise] [dict get $figures riseRun]]
-    set lost [swallowedText [dict get $figures swallowed]]
+    set lost [chain::swallowedText [dict get $figures swallowed] ""]
     return [expr {$lost eq "" ? $text : "$text, $lost"}]
 }
 
@@ -521,7 +510,7 @@ proc sizing::row {result} {
     append line " stage 3 fall ([join $runs {, }]) ps,"
     set runs [lmap {run delay} [dict get $result edges rise] {format "%s %.0f" $run $delay}]
     append line " rise ([join $runs {, }]) ps,"
-    set lost [swallowedText [dict get $result swallowed]]
+    set lost [chain::swallowedText [dict get $result swallowed] ""]
     if {$lost ne ""} {
         append line " $lost,"
     }

@@ -1,6 +1,7 @@
 # XOR2 sizing runner
 
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+source [file join $sizing::root benches gen.tcl]
 
 namespace eval xorchain {
     variable script [file normalize [info script]]
@@ -27,11 +28,7 @@ namespace eval xorchain {
     variable swingFrequency 100e6
     variable swingLevels {4 5 6 7}
 
-    # Static levels of specification 6.1: each vector entered at 1 ns with 0.1 ns edges, read 10 ns later
-    variable staticEnter 1e-9
-    variable staticEdge 0.1e-9
-    variable staticHold 10e-9
-    variable staticLoads 4
+    # Load of the static deck's level runs, which come from the static bench's writer
     variable staticLoad tl_inv_1
 }
 
@@ -113,56 +110,27 @@ proc xorchain::swingDeck {corner netlist} {
     return $text
 }
 
-# Write the static deck of 6.1: every vector entered from every other at 0.72 and 1.62 V, four tl_inv_1
-# loads, the output read 10 ns after the edge
+# Write the static deck of 6.1 from the static bench's level runs of the cell, and echo its greatest low and
+# least high as one record
 proc xorchain::staticDeck {corner netlist loadNetlist} {
     variable cell
-    variable staticEnter
-    variable staticEdge
-    variable staticHold
-    variable staticLoads
-    variable staticLoad
     variable maxStep
-    lassign [chain::ports $cell] ports
-    set vdd [dict get $char::corners $corner vdd]
-    set levels [list $char::low $char::high]
-    set vectors {00 01 10 11}
-    set read [expr {$staticEnter + $staticEdge + $staticHold}]
+    set functions [dict get $char::cells $cell]
+    lassign [bench::pins $cell [file join $sizing::root cells $cell $cell.spice] $functions] ports inputs outputs
+    set figures [bench::figures [file join $sizing::root signoff tolas.limits.toml] static]
+    lassign [bench::levelRuns $cell $ports $inputs $outputs $functions $figures] lines control
+    set name [bench::prefix $cell]
+    set stop [expr {$bench::edgeStart + 2 * $bench::edgeTime + $bench::hold}]
 
     set text "* static levels of $cell at $corner, written by tests/cases/sizing/xor_chain.tcl\n"
     append text [char::header $corner]
     append text ".include $netlist\n.include $loadNetlist\n"
-    append text "vphi phi 0 $vdd\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
-    set pairs {}
-    foreach from $vectors {
-        foreach to $vectors {
-            if {$from eq $to} {
-                continue
-            }
-            set name v${from}_$to
-            lappend pairs $name $from $to
-            set nets [dict create X ${name}_x PHI phi PHIB phib VGND vgnd]
-            foreach pin {A B} first [split $from ""] second [split $to ""] {
-                set net ${name}_[string tolower $pin]
-                dict set nets $pin $net
-                append text [format "v%s %s 0 pwl(0 %g %g %g %g %g)\n" $net $net [lindex $levels $first] \
-                    $staticEnter [lindex $levels $first] [expr {$staticEnter + $staticEdge}] [lindex $levels $second]]
-            }
-            append text "x$name [join [lmap port $ports {dict get $nets $port}]] $cell\n"
-            for {set load 1} {$load <= $staticLoads} {incr load} {
-                append text "x${name}_l$load ${name}_x ${name}_l$load phi phib vgnd $staticLoad\n"
-            }
-        }
-    }
-    append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
+    append text "vphi phi 0 [dict get $char::corners $corner vdd]\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
+    append text $lines
     append text ".control\nset num_threads=1\n"
-    append text [format "tran %g %.6e 0 %g\n" $maxStep [expr {$read + $staticEdge}] $maxStep]
-    set index 0
-    foreach {name from to} $pairs {
-        lassign [split $to ""] a b
-        append text "meas tran $name find v(${name}_x) at=[format %.6e $read]\n"
-        append text "echo \"== level [incr index] vector=${from}_$to expected=[function $a $b] value=\$&$name\"\n"
-    }
+    append text [format "tran %g %.6e 0 %g\n" $maxStep $stop $maxStep]
+    append text $control
+    append text "echo \"== level 1 low=\$&${name}_low high=\$&${name}_high\"\n"
     append text "quit\n.endc\n.end\n"
     return $text
 }
@@ -272,13 +240,13 @@ proc xorchain::swing {log} {
 
 # Read a static log: the least output that should be 1 and the greatest that should be 0
 proc xorchain::static {log} {
-    set levels {}
-    foreach record [char::records $log level 12] {
-        lassign [split [lindex [split [dict get $record vector] _] 1] ""] a b
-        set levels [keepWorse $levels $log level $record $a $b]
+    set record [lindex [char::records $log level 1] 0]
+    foreach key {high low} {
+        if {![dict exists $record $key]} {
+            error "$log: no $key level"
+        }
     }
-    bothLevels $log $levels "the vectors"
-    return $levels
+    return [dict create high [dict get $record high] low [dict get $record low]]
 }
 
 # Give the margins of a pair of levels against 6.1: high less 1.62 V and 0.72 V less low
@@ -374,7 +342,7 @@ proc xorchain::table {results} {
             set falls {}
             set rises {}
             dict for {case figures} [dict get $result chains] {
-                set lost [sizing::swallowedText [dict get $figures swallowed]]
+                set lost [chain::swallowedText [dict get $figures swallowed] ""]
                 lappend cells [format "%.0f / %.0f%s" [dict get $figures fall] [dict get $figures rise] \
                     [expr {$lost eq "" ? "" : ", $lost"}]]
                 lappend falls [dict get $figures fall]

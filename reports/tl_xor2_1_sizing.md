@@ -55,7 +55,7 @@ makefile run come from the tl_inv_1 and tl_nand2_1 runner, tests/cases/sizing/si
 | chain | One deck for each case below. Five copies in a row, each driving the next and three more copies on the same pin, stage 5 driving four, so every stage has a fanout of 4. A held 0 sits on one source at 0.6 V and a held 1 on PHI. The chain input is a straight 0.6 to 1.8 V ramp of 40 ps (50 to 80%), and every node is timed at 1.2 V. Each edge runs from the DC state and 2 ns and 10 ns after the opposite edge of the chain input, each run lasting 1 ns past the measured input edge and 2 ns more for each stage. All five stages are timed, and stage 3's worst fall and worst rise over the three runs are taken. |
 | energy | The inputs of section 4 at fx = 10 MHz (A of period Ts, B of 2 Ts, 0 to 1.8 V, 0.1 ns edges) and 10 fF on X, in both clock sets. The energy is the work of the PHI and PHIB sources from 200 to 400 ns, per period of A. |
 | swing | 7.1 at 100 MHz with 10 fF, in both clock sets. X is sampled at the last PHI crest of input levels 4 to 7. The high is the least sample while X is 1 and the low the greatest sample while X is 0. |
-| static | 6.1 at 0.72 and 1.62 V. Every input vector is entered from every other one at 1 ns with 0.1 ns edges and read 10 ns later, with four extracted tl_inv_1 loads on X. |
+| static | 6.1 at 0.72 and 1.62 V. Every input vector is entered from every other one at 1 ns with 0.1 ns edges and read 10 ns later, with four extracted tl_inv_1 loads on X. These are the level runs that benches/gen.tcl writes into the static bench, and the deck echoes their greatest low and least high. |
 
 | case | switching pin | held pin | stage |
 |---|---|---|---|
@@ -170,6 +170,10 @@ today can differ from these tables by that much:
     tclsh tests/cases/sizing/xor_chain.tcl -jobs 2 "extracted tt" "extracted ss" "kit tt" "kit ss"
     make lef-update template CELLS="tl_inv_1 tl_nand2_1 tl_xor2_1 tl_tap_1 tl_fill_1"
     signoff run signoff/tolas.toml --only drc,abutment,lvs,pex,lef,original
+
+The static decks later moved onto the static bench's level runs. The extracted points were then rerun with
+`tclsh tests/cases/sizing/xor_chain.tcl -jobs 2 -decks static "extracted tt" "extracted ss"` (24 s) and read the
+same levels as above.
 
 The sign-off run passes drc, abutment, lvs (with the port order), pex, lef and original for tl_xor2_1.
 tests/xor_sizing.test checks the runner, and one energy figure against a hand bound: over two periods of A the kit

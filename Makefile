@@ -17,6 +17,7 @@ LAYOUTS := $(foreach cell,$(CELLS),cells/$(cell)/$(cell).mag)
 
 LOGIC_CELLS := tl_inv_1 tl_nand2_1 tl_xor2_1
 EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
+LIGHT := $(LOGIC_CELLS:%=build/extracted/c/%.spice)
 CORNERS := tt ss
 LIBERTY := tolas__tt_025C_1v80 tolas__ss_100C_1v80
 BUILT_LIB := $(LIBERTY:%=build/lib/%.lib)
@@ -25,7 +26,7 @@ BLOCKS := chain
 OPENROAD := openroad -exit -no_init -no_splash
 FLOW_THREADS ?= 2
 
-.PHONY: all views lib block sdf test signoff template lef-update lib-update specify clean derate bench bench-update
+.PHONY: all views lib block sdf test signoff template lef-update lib-update specify clean derate bench bench-update proof
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -62,6 +63,14 @@ build/extracted/%.spice: cells/$$*/$$*.mag
 	@signoff extract signoff/tolas.toml $* --to build/extracted --out build/run/extract/$* -j 1 \
 	    >build/run/extract/$*.log 2>&1 || { tail -n 20 build/run/extract/$*.log; exit 1; }
 
+# Extract the capacitance-only copy of each logic cell, which the chain decks take as loads for the cells on
+# chain::lightLoads
+build/extracted/c/%.spice: cells/$$*/$$*.mag
+	@mkdir -p build/run/extract_c/$* $(@D)
+	@echo "signoff extract $* (capacitance only)"
+	@signoff extract signoff/tolas.toml -D parasitics=c $* --to build/extracted/c --out build/run/extract_c/$* -j 1 \
+	    >build/run/extract_c/$*.log 2>&1 || { tail -n 20 build/run/extract_c/$*.log; exit 1; }
+
 # Characterise every logic cell at every corner: one ngspice process per deck, then Liberty
 lib: $(BUILT_LIB)
 
@@ -81,12 +90,23 @@ DERATE := $(CORNERS:%=build/derate/tolas_derate_%.sdc)
 derate: $(DERATE)
 	$(TCLSH) char/chain.tcl check $(DERATE_LIB)
 
-$(DERATE) &: $(EXTRACTED) char/chain.tcl $(CHAR_TCL) signoff/tolas.toml \
+$(DERATE) &: $(EXTRACTED) $(LIGHT) char/chain.tcl $(CHAR_TCL) signoff/tolas.toml \
         $(LIBERTY:%=$(DERATE_LIB)/%.lib)
 	@rm -f $(DERATE)
 	$(TCLSH) char/chain.tcl decks
 	@$(MAKE) --no-print-directory -f build/derate/decks.mk
 	$(TCLSH) char/chain.tcl fit $(DERATE_LIB)
+
+# Prove the chain decks against the decks they replace: PROOF=step reruns the chains at the 10 ps cap with Gear
+# integration, PROOF=loads with resistive loads, and each stage delay must stay within the proof's limit.
+# PROOF_CHAINS narrows the chains by a pattern, such as tl_inv_1/*
+PROOF ?= step
+PROOF_CHAINS ?= *
+
+proof: $(DERATE)
+	$(TCLSH) char/chain.tcl proof $(PROOF) '$(PROOF_CHAINS)'
+	@$(MAKE) --no-print-directory -f build/proof/$(PROOF)/decks.mk
+	$(TCLSH) char/chain.tcl proofcheck $(PROOF) '$(PROOF_CHAINS)'
 
 # Copy rebuilt Liberty over the committed files, write the specify blocks from the tt Liberty,
 # then fit the derates on the new Liberty and copy them too
@@ -151,7 +171,7 @@ bench: $(BUILT_BENCHES)
 	done
 	@echo "bench: $(BENCHES) equal to benches/gen.tcl's"
 
-$(BUILT_BENCHES) &: benches/gen.tcl char/setup.tcl char/decks.tcl signoff/tolas.limits.toml \
+$(BUILT_BENCHES) &: benches/gen.tcl char/chain.tcl $(CHAR_TCL) signoff/tolas.limits.toml \
         $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/$(cell).spice)
 	$(TCLSH) benches/gen.tcl build/benches
 

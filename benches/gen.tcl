@@ -15,25 +15,28 @@ namespace eval bench {
     # Cells timed in the 6.3 chain
     variable delayCells {tl_inv_1}
 
-    # Maximum step, the characteriser's
-    variable maxStep 5e-12
+    # Step left free up to 1 ns: within 0.2 ps and 1 uV of a 5 ps cap at tt and ss, 9 minutes a corner against 40
+    variable timeStep 5e-12
+    variable maxStep 1e-9
+
+    # Options of the chain decks. Under ngspice's defaults (trapezoidal, trtol=7) a free step moved delays by up
+    # to 90 ps, and a 5 ps cap outlasts sign-off's 30-minute limit for ngspice.
+    variable options {noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09}
 
     # Fanout of every level-run output (tl_inv_1 loads) and of every stage of the 6.3 chain
     variable fanout 4
 
-    # 6.3 chain: stage 3 of five is timed at 1.2 V, after an ideal 50 ps ramp
+    # 6.3 chain: stage 3 of five is timed at 1.2 V, after ideal 50 ps ramps in the edge trains of 6.2
     variable stages 5
     variable timedStage 3
     variable threshold 1.2
     variable rampTime 50e-12
 
-    # Gaps between the two source edges of a chain, and the time left after the last edge. Stage 3
-    # of the 10 ns chains crossed about 1.3 ns after its source edge at tt and at ss.
-    variable gaps {2ns 2e-9 10ns 10e-9}
+    # Time left after the last source edge of a train. Stage 3 of the 10 ns chains crossed 1.1 ns after
+    # their last source edge at tt and 1.3 ns at ss.
     variable tail 4e-9
 }
-source [file join $bench::root char setup.tcl]
-source [file join $bench::root char decks.tcl]
+source [file join $bench::root char chain.tcl]
 
 # Row name of a cell: tl_nand2_1 is nand2_1
 proc bench::prefix {cell} {
@@ -225,24 +228,81 @@ proc bench::flip {edge} {
     return [expr {$edge eq "rise" ? "fall" : "rise"}]
 }
 
-# Ideal source of a chain, with one 0 to vdd edge from the settled state and the opposite edge a gap later
-proc bench::chainSource {chain first gap} {
+# Ideal source of a chain: a train of 0 to vdd ramps from the settled state, the first in a given sense
+proc bench::trainSource {chain first spacing} {
     variable edgeStart
     variable rampTime
     set levels [list 0 {{vdd}}]
     lassign [expr {$first eq "rise" ? $levels : [lreverse $levels]}] from to
-    set points [list 0 $from [seconds $edgeStart] $from [seconds [expr {$edgeStart + $rampTime}]] $to]
-    lappend points [seconds [expr {$edgeStart + $gap}]] $to [seconds [expr {$edgeStart + $gap + $rampTime}]] $from
+    set points [list 0 $from]
+    for {set index 0} {$index < $::chain::trainEdges} {incr index} {
+        set start [expr {$edgeStart + $index * $spacing}]
+        lappend points [seconds $start] $from [seconds [expr {$start + $rampTime}]] $to
+        lassign [list $to $from] from to
+    }
     return "v${chain}_in ${chain}_in 0 pwl([join $points])\n"
 }
 
-# The 6.3 chain four times, one for each first edge of stage 3 and each gap. The chain whose stage 3
-# rises from the settled state and falls 2 ns later gives the settled rise and the fall 2 ns after a
-# rise. The 10 ns chains are timed on their second edge only.
-proc bench::delayRuns {cell ports inputs outputs functions figures} {
-    variable gaps
-    variable timedStage
+# Runs of stage 3 in one train as {INDEX EDGE RUN}: the first edge from the settled state, the second a
+# spacing after the opposite edge, and the last edge of the train. The dense train's first edge repeats
+# the settled run of the 10 ns train, so it is not timed.
+proc bench::trainRuns {first label sparse} {
+    set last $::chain::trainEdges
+    set runs {}
+    if {$label eq $sparse} {
+        lappend runs [list 1 $first dc]
+    }
+    lappend runs [list 2 [flip $first] $label]
+    lappend runs [list $last [expr {$last % 2 ? $first : [flip $first]}] ${label}_fifth]
+    return $runs
+}
+
+# Control lines of one chain. The crossings of every stage output up to stage 3 are counted first, and
+# stage 3 is timed only where each node crossed once for every edge of the train. A node short of that
+# swallowed an edge, so its later crossings belong to other edges than their count says.
+proc bench::trainControl {name chain sourceFirst label runs positive figure} {
     variable threshold
+    variable timedStage
+    set edges $::chain::trainEdges
+
+    # Count crossings
+    set text "let points = length(v(${chain}_s1))\n"
+    for {set stage 1} {$stage <= $timedStage} {incr stage} {
+        append text "let above = v(${chain}_s$stage) gt $threshold\n"
+        append text "let ${chain}_c$stage = mean(abs(above\[1,points-1\] - above\[0,points-2\])) * (points - 1)\n"
+    }
+    append text "let ${chain}_passed = 0\n"
+
+    # Report the first node off the count
+    for {set stage 1} {$stage <= $timedStage} {incr stage} {
+        set count ${chain}_c$stage
+        set lost [chain::swallowedText [dict create $label [dict create $sourceFirst $stage]]]
+        append text "if $count < [expr {$edges - 0.5}] or $count > [expr {$edges + 0.5}]\n"
+        append text "echo \"$chain: $lost (\$&$count of $edges crossings), so $figure is not printed\"\n"
+        append text "else\n"
+    }
+
+    # Time each run on the crossings of its edge, counted in the edge's own sense
+    set driving ${chain}_s[expr {$timedStage - 1}]
+    foreach entry $runs {
+        lassign $entry index edge run
+        set crossing [expr {($index + 1) / 2}]
+        set inputEdge [expr {$positive ? $edge : [flip $edge]}]
+        set measure d_${name}_${edge}_$run
+        set result ${name}_${edge}_${run}_ps
+        append text "meas tran $measure trig v($driving) val=$threshold $inputEdge=$crossing\
+            targ v(${chain}_s$timedStage) val=$threshold $edge=$crossing\n"
+        append text "let $result = $measure * 1e12\n"
+        append text "echo \"$result = \$&$result\"\n"
+    }
+    append text "let ${chain}_passed = 1\n"
+    append text [string repeat "end\n" $timedStage]
+    return $text
+}
+
+# The 6.3 chain four times, one for each first edge of stage 3 in each train of the cell: 10 ns and the
+# cell's dense spacing (char::spacings)
+proc bench::delayRuns {cell ports inputs outputs functions figures} {
     if {[llength $inputs] != 1 || [llength $outputs] != 1} {
         error "cell $cell has more than one input or output, and the 6.3 chain takes one of each"
     }
@@ -255,63 +315,65 @@ proc bench::delayRuns {cell ports inputs outputs functions figures} {
     if {$positive == [char::evaluate $function [list $input 0]]} {
         error "cell $cell: $output does not follow $input"
     }
+    set trains [chain::trains $cell]
+    set sparse [lindex [dict keys $trains] 0]
 
-    # Write the chains. Stage 3's input follows the source, so the source of an inverting cell starts
-    # with the edge opposite to stage 3's.
-    set netlist "\n* $cell in the 6.3 chain: five stages at fanout 4 after an ideal 50 ps ramp, stage 3 timed\n"
-    set chains {}
-    dict for {label gap} $gaps {
+    # Write and time the chains. Stage 3's input follows the source, so the source of an inverting cell
+    # starts with the edge opposite to stage 3's.
+    set netlist "\n* $cell in the 6.3 chain: five stages at fanout 4 after trains of ideal 50 ps ramps,\
+        stage 3 timed\n"
+    set control ""
+    set passes {}
+    set measures {rise {} fall {}}
+    dict for {label spacing} $trains {
         foreach first {rise fall} {
             set chain ${name}_[string index $first 0]$label
             set sourceFirst [expr {$positive ? $first : [flip $first]}]
-            append netlist [chainSource $chain $sourceFirst $gap]
+            append netlist [trainSource $chain $sourceFirst $spacing]
             append netlist [chain $cell $ports $input $output $chain]
-            dict set chains $first $label $chain
+            set runs [trainRuns $first $label $sparse]
+            append control [trainControl $name $chain $sourceFirst $label $runs $positive $figure]
+            lappend passes ${chain}_passed
+            foreach entry $runs {
+                lassign $entry - edge run
+                dict lappend measures $edge d_${name}_${edge}_$run
+            }
         }
     }
 
-    # Time each edge from the settled state and a gap after the opposite edge. Stage 3 crosses 1.2 V
-    # once each way in a chain, so rise=1 and fall=1 pick the measured edge.
-    set control ""
-    set driving [expr {$timedStage - 1}]
+    # Print the worst of each edge and the bound figure, only where every chain passed its trains
+    append control "if [join $passes { and }]\n"
     foreach edge {rise fall} {
-        set runs [list dc [dict get $chains $edge [lindex [dict keys $gaps] 0]]]
-        foreach label [dict keys $gaps] {
-            lappend runs $label [dict get $chains [flip $edge] $label]
-        }
-        set inputEdge [expr {$positive ? $edge : [flip $edge]}]
-        set measures {}
-        foreach {run chain} $runs {
-            set measure d_${name}_${edge}_$run
-            append control "meas tran $measure trig v(${chain}_s$driving) val=$threshold $inputEdge=1\
-                targ v(${chain}_s$timedStage) val=$threshold $edge=1\n"
-            lappend measures $measure
-        }
-        append control "let ${name}_$edge = [fold max $measures]\n"
-    }
-
-    # Print the bound figure, then each run and the worst of each edge
-    append control "let ${name}_imbalance = 100 * abs(${name}_rise - ${name}_fall)\
-        / min(${name}_rise, ${name}_fall)\n"
-    append control "echo \"$figure = \$&${name}_imbalance\"\n"
-    foreach edge {rise fall} {
-        foreach run [concat dc [dict keys $gaps]] {
-            append control "let ${name}_${edge}_${run}_ps = d_${name}_${edge}_$run * 1e12\n"
-            append control "echo \"${name}_${edge}_${run}_ps = \$&${name}_${edge}_${run}_ps\"\n"
-        }
+        append control "let ${name}_$edge = [fold max [dict get $measures $edge]]\n"
         append control "let ${name}_${edge}_ps = ${name}_$edge * 1e12\n"
         append control "echo \"${name}_${edge}_ps = \$&${name}_${edge}_ps\"\n"
     }
+    append control "let ${name}_imbalance = 100 * abs(${name}_rise - ${name}_fall)\
+        / min(${name}_rise, ${name}_fall)\n"
+    append control "echo \"$figure = \$&${name}_imbalance\"\n"
+    append control "end\n"
     return [list $netlist $control]
+}
+
+# Longest train of the 6.3 cells, from its first source edge to its last
+proc bench::trainLength {cells} {
+    set longest 0
+    foreach cell $cells {
+        foreach spacing [dict values [chain::trains $cell]] {
+            set longest [expr {max($longest, ($::chain::trainEdges - 1) * $spacing)}]
+        }
+    }
+    return $longest
 }
 
 # The static bench: each cell's level runs and the 6.3 chains, in one transient
 proc bench::staticDeck {cells delayCells cellFolder limits} {
+    variable timeStep
     variable maxStep
+    variable options
     variable hold
     variable edgeStart
     variable edgeTime
-    variable gaps
     variable tail
     set figures [figures $limits static]
     if {![llength $cells]} {
@@ -337,21 +399,23 @@ proc bench::staticDeck {cells delayCells cellFolder limits} {
         append control $cellControl
     }
 
-    # Stop after the level reads and after stage 3 of the last chain edge has crossed at ss
-    set lastGap [lindex [lsort -real [dict values $gaps]] end]
-    set stop [seconds [expr {max($edgeStart + $edgeTime + $hold, $edgeStart + $lastGap + $tail)}]]
-    set step [format %gp [expr {$maxStep * 1e12}]]
+    # Stop after the level reads and after stage 3 of the last train edge has crossed at ss
+    set chainEnd [expr {[llength $delayCells] ? $edgeStart + [trainLength $delayCells] + $tail : 0}]
+    set stop [seconds [expr {max($edgeStart + $edgeTime + $hold, $chainEnd)}]]
+    set first [format %gp [expr {$timeStep * 1e12}]]
     set text "* Static bench (specification 6.1 and 6.3), written by benches/gen.tcl: edit the writer, not this deck\n"
     append text "\n.param vdd=1.8\n"
     append text "\n* static mode: PHI at vdd, PHIB and VGND at 0 V\n"
     append text "vphi phi 0 {vdd}\nvphib phib 0 0\nvgnd vgnd 0 0\n"
     append text $netlist
-    append text "\n* one transient from the DC operating point, at a 5 ps maximum step\n"
+    append text "\n* one transient from the DC operating point, its step set by truncation-error control up to\
+        [format %g [expr {$maxStep * 1e9}]] ns\n"
+    append text ".option $options\n"
     append text ".control\n"
 
     # Run one thread, because ngspice ignores OMP_NUM_THREADS and starts two
     append text "set num_threads=1\n"
-    append text "tran $step $stop 0 $step\n"
+    append text "tran $first $stop 0 [seconds $maxStep]\n"
     append text $control
     append text ".endc\n.end\n"
     return $text

@@ -36,12 +36,39 @@ namespace eval chain {
 
     variable inputSlew 0.04
 
-    # A 10 ps step moved no stage delay by more than 0.6 ps from the 5 ps step of the Liberty runs (tl_inv_1,
-    # tl_nand2_1 and tl_xor2_1 chains at tt) and takes about two thirds of the time
-    variable maxStep 10e-12
+    # Trains of specification 6.2: five edges from the DC state, 10 ns apart and at each cell's dense spacing,
+    # one of 1, 2 and 4 ns (char::spacings)
+    variable trainEdges 5
+    variable sparse 10e-9
+    variable candidates {1e-9 2e-9 4e-9}
 
-    # Runs of each edge: from the DC state, and 2 ns and 10 ns after the opposite edge of the chain input
-    variable runs {dc 0 2ns 2e-9 10ns 10e-9}
+    # Solver settings of the chain decks: trapezoidal integration with the step left to the truncation-error
+    # control, and the loads of each stage merged into one copy. The step proof measures them against the decks
+    # as they ran before (Gear, 10 ps cap), and the load proof against one resistive copy for each load. A cap
+    # only around edges needs breakpoints, and ngspice restarts its integration at every breakpoint: on a
+    # tl_inv_1 chain they took four times the points of a plain 10 ps cap. Trapezoidal integration at trtol 0.1,
+    # or Gear with a 100 ps cap, moved tl_xor2_1 stage delays by up to 0.68 and 1.49 ps against the proof decks.
+    variable settings {
+        step 1e-9
+        options {noinit klu method=trap reltol=1e-3 chgtol=1e-16 trtol=0.05 abstol=1.8e-09}
+        merged 1
+    }
+    variable proofs {
+        step {step 10e-12 options {noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09}}
+        loads {merged 0}
+    }
+
+    # Limits of the proofs: no stage delay may move by more than 0.6 ps against the capped step, or by more than
+    # 1% against resistive loads
+    variable proofLimits {step {absolute 0.6e-3} loads {relative 0.01}}
+
+    # First step of every transient
+    variable timeStep 10e-12
+
+    # Cells whose chain loads take the capacitance-only copy, which is allowed only where the load proof holds for
+    # every chain of the cell at both corners. It holds for none today: capacitance-only loads moved stage delays
+    # of tl_inv_1 by up to 1.8%, tl_nand2_1 by 2.5% and tl_xor2_1 by 1.7%, so every load keeps its resistance.
+    variable lightLoads {}
 
     # Run 1 ns past the input edge plus a time for each stage above the slowest stage seen: 1 ns for the
     # one-stage cells (0.85 ns, ss fall at fanout 4), 2 ns for tl_xor2_1, whose two stages rise at fanout 4 in
@@ -303,16 +330,32 @@ proc chain::lowSources {chain} {
     return $text
 }
 
-# Write the stages and loads as SPICE instances, each load's output on a net of its own
-proc chain::spiceInstances {chain} {
+# Write the stages and loads as SPICE instances, each load's output on a net of its own. Merged, the loads of a
+# stage are one instance of a copy multiplied by their count: identical copies on one input net, each with an
+# open output, move together, so one copy with every device and capacitor multiplied and every resistor divided
+# by the count stands for them exactly.
+proc chain::spiceInstances {chain {merged 0}} {
     set cell [dict get $chain cell]
     set text ""
+    set grouped {}
     foreach instance [instances $chain] {
         lassign $instance name pin state from to
-        if {$to eq ""} {
-            set to $name
+        if {$to ne ""} {
+            append text "x$name [join [dict values [stageNets $cell $pin $state $from $to]]] $cell\n"
+        } elseif {!$merged} {
+            append text "x$name [join [dict values [stageNets $cell $pin $state $from $name]]] $cell\n"
+        } else {
+            regexp {^(l\d+)_\d+$} $name -> group
+            if {![dict exists $grouped $group]} {
+                dict set grouped $group [list $pin $state $from 0]
+            }
+            dict set grouped $group [lreplace [dict get $grouped $group] 3 3 \
+                [expr {[lindex [dict get $grouped $group] 3] + 1}]]
         }
-        append text "x$name [join [dict values [stageNets $cell $pin $state $from $to]]] $cell\n"
+    }
+    dict for {group load} $grouped {
+        lassign $load pin state from copies
+        append text "x$group [join [dict values [stageNets $cell $pin $state $from $group]]] [loadCell $cell $copies]\n"
     }
     return $text
 }
@@ -350,18 +393,71 @@ proc chain::verilog {name chain} {
     return $text
 }
 
-# Input wave of one run: the measured edge from the DC state, or the opposite edge first and the measured
-# edge a gap later; return the pwl points and the end of the measured edge
-proc chain::inputWave {pin edge gap} {
-    variable inputSlew
-    if {$gap == 0} {
-        return [char::ramp $inputSlew $edge $pin]
+# Spacings of a cell's trains, sparse first, as {LABEL SECONDS ...}
+proc chain::trains {cell} {
+    variable sparse
+    set trains {}
+    foreach spacing [list $sparse [denseSpacing $cell]] {
+        dict set trains [label $spacing] $spacing
     }
+    return $trains
+}
 
-    # Join the opposite edge up to its end and the measured edge from its start
-    set first [lindex [char::ramp $inputSlew [flip $edge] $pin] 0]
-    lassign [char::ramp $inputSlew $edge $pin [expr {$char::edgeStart + $gap}]] second end
-    return [list [concat [lrange $first 0 5] [lrange $second 2 end]] $end]
+# Name a spacing in whole nanoseconds, as 10ns
+proc chain::label {spacing} {
+    return [format %gns [expr {round($spacing * 1e10) / 10.0}]]
+}
+
+# Dense spacing of a cell's trains, checked to be one of the candidates
+proc chain::denseSpacing {cell} {
+    variable candidates
+    if {![dict exists $char::spacings $cell]} {
+        error "char::spacings gives $cell no dense spacing"
+    }
+    set spacing [lindex [dict get $char::spacings $cell] 0]
+    if {[lsearch -real $candidates $spacing] < 0} {
+        error "dense spacing $spacing of $cell is none of [join $candidates {, }] s"
+    }
+    return $spacing
+}
+
+# Chain that swallows the next denser train of a cell, with that spacing, or nothing at the densest candidate
+proc chain::denser {cell} {
+    variable candidates
+    set spacing [denseSpacing $cell]
+    set index [lsearch -real $candidates $spacing]
+    set named [lindex [dict get $char::spacings $cell] 1]
+    if {$index == 0} {
+        if {$named ne ""} {
+            error "$cell trains at the densest spacing, so no chain can swallow a denser one ($named)"
+        }
+        return {}
+    }
+    if {$named eq ""} {
+        error "$cell trains at [label $spacing] and names no chain that swallows the [label \
+            [lindex $candidates [expr {$index - 1}]]] train"
+    }
+    return [list $named [lindex $candidates [expr {$index - 1}]]]
+}
+
+# Input wave of a train: edges from the DC state at a spacing, the first in a given sense; return the pwl
+# points and the end of the last edge
+proc chain::trainWave {pin first spacing} {
+    variable inputSlew
+    variable trainEdges
+    set edge $first
+    set points {}
+    for {set index 0} {$index < $trainEdges} {incr index} {
+        lassign [char::ramp $inputSlew $edge $pin [expr {$char::edgeStart + $index * $spacing}]] ramp end
+        set ramp [lrange $ramp 2 5]
+        if {![llength $points]} {
+            set points [list 0 [lindex $ramp 1]]
+        }
+        lappend points {*}$ramp
+        set edge [flip $edge]
+    }
+    lappend points 1 [lindex $points end]
+    return [list $points $end]
 }
 
 # Give the run time of each stage of a cell's chains
@@ -373,97 +469,128 @@ proc chain::stageTail {cell} {
     return [dict get $tailPerStage default]
 }
 
-# Write one chain's deck: each input edge from the DC state and after the opposite edge. A stage after the
-# opposite edge is timed only if its output crossed the output threshold on that edge first: when the measured
-# edge catches a slow opposite edge before it reaches a stage, the stage and every later one never make the
-# opposite edge, and the deck records them as swallowed (passed=0) rather than timing nothing.
-proc chain::deck {corner name chain netlist {waves 0}} {
-    variable maxStep
-    variable runs
+# Write one chain's deck: a transient for each train and first edge. The loads of each stage are one merged
+# copy where a netlist of the copies is given and the settings merge loads. Overrides replace the settings,
+# and waves 1 among them writes every node's wave.
+proc chain::deck {corner name chain netlist {loads ""} {trains ""} {overrides {}}} {
+    variable settings
+    variable timeStep
     variable tailFixed
+    set used [dict merge $settings $overrides]
+    if {![dict get $used merged]} {
+        set loads ""
+    }
+    set cell [dict get $chain cell]
     set count [llength [dict get $chain fanouts]]
     set senses [dict get $chain senses]
     set pin [lindex [dict get $chain pins] 0]
     set input [char::inputThreshold $pin]
     set output [char::outputThreshold $corner]
+    if {$trains eq ""} {
+        set trains [trains $cell]
+    }
 
     set text "* chain $name at $corner, written by char/chain.tcl\n"
     append text [char::header $corner]
     append text ".include $netlist\n"
+    if {$loads ne ""} {
+        append text ".include $loads\n"
+    }
     append text "vphi phi 0 1.8\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
     set low [lindex [char::levels $pin] 0]
     append text "vin in 0 pwl(0 $low 1 $low)\n"
     append text [lowSources $chain]
-    append text [spiceInstances $chain]
-    append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
+    append text [spiceInstances $chain [expr {$loads ne ""}]]
+    append text ".option [dict get $used options]\n"
     append text ".control\nset num_threads=1\n"
-    set stages 0
-    set paths 0
-    foreach edge {rise fall} {
-        foreach {run gap} $runs {
-            lassign [inputWave $pin $edge $gap] pwl end
-            set stop [expr {$end + $tailFixed + $count * [stageTail [dict get $chain cell]]}]
+    set nodes {}
+    for {set position 0} {$position <= $count} {incr position} {
+        lappend nodes [net $position $count]
+    }
+    set records [dict create count 0 stage 0 path 0]
+    foreach first {rise fall} {
+        dict for {label spacing} $trains {
+            lassign [trainWave $pin $first $spacing] pwl end
+            set stop [expr {$end + $tailFixed + $count * [stageTail $cell]}]
             append text "alter @vin\[pwl\] = \[ $pwl \]\n"
-            append text "tran [format %g $maxStep] [format %.6e $stop] 0 [format %g $maxStep]\n"
-
-            set nodes {}
-            for {set position 0} {$position <= $count} {incr position} {
-                lappend nodes [net $position $count]
-            }
-            append text [runMeasures $edge $run $gap $senses $nodes $input $output $stop "" stages paths]
-            if {$waves} {
+            append text "tran [format %g $timeStep] [format %.6e $stop] 0 [format %g [dict get $used step]]\n"
+            append text [trainMeasures $first $label $senses $nodes $input $output records]
+            if {[dict exists $used waves] && [dict get $used waves]} {
                 append text "set wr_singlescale\n"
-                append text "wrdata wave_${edge}_$run.txt v(in) v([net 1 $count])\n"
+                append text "wrdata wave_${first}_$label.txt [join [lmap node $nodes {string cat v($node)}]]\n"
             }
             append text "destroy all\n"
         }
     }
     append text "quit\n.endc\n.end\n"
-    return [list $text $stages $paths]
+    return [list $text [dict get $records stage] [dict get $records path]]
 }
 
-# Write the measurements and records of one run along the nodes of a path, the input first. Each node crosses
-# once in each sense in a run, so the first crossing in the measured sense is that of the measured edge; a
-# delay (td) can hold every trigger and target past an earlier edge. In a run after the opposite edge, a stage
-# is timed only if its output and every earlier one crossed on the opposite edge.
-proc chain::runMeasures {edge run gap senses nodes input output stop td stagesVar pathsVar} {
-    upvar 1 $stagesVar stages $pathsVar paths
-    set count [expr {[llength $nodes] - 1}]
-    set hold [expr {$td eq "" ? "" : " td=$td"}]
-    set text ""
-    set passed {}
-    for {set position 1} {$position <= $count} {incr position} {
-        set sense [stageEdge $edge $position $senses]
-        set from [lindex $nodes [expr {$position - 1}]]
-        set to [lindex $nodes $position]
-        set trigger [expr {$position == 1 ? $input : $output}]
-        set after [stageEdge $edge [expr {$position + 1}] $senses]
-        set measure "meas tran d$position trig v($from) val=$trigger $sense=1$hold targ v($to) val=$output $after=1$hold"
-        set record "== stage [incr stages] run=$run edge=$sense position=$position"
-        if {$gap == 0} {
-            append text "$measure\necho \"$record passed=1 delay=\$&d$position\"\n"
-            continue
-        }
+# Parasitics of a cell's load copies: capacitance only for the cells of the light-load list
+proc chain::loadKind {cell} {
+    variable lightLoads
+    return [expr {$cell in $lightLoads ? "c" : "rc"}]
+}
 
-        # Read the output's extreme over the run to see whether it crossed on the opposite edge
-        set extreme [expr {$after eq "fall" ? "max" : "min"}]
-        set compare [expr {$after eq "fall" ? ">" : "<"}]
-        append text "meas tran x$position $extreme v($to) from=0 to=[format %.6e $stop]\n"
-        lappend passed "x$position $compare $output"
-        append text "if [join $passed { and }]\n$measure\necho \"$record passed=1 delay=\$&d$position\"\n"
-        append text "else\necho \"$record passed=0 delay=0\"\nend\n"
+# Name the subcircuit of a cell's copy that stands for a number of loads
+proc chain::loadCell {cell copies} {
+    return ${cell}_[loadKind $cell]$copies
+}
+
+# Write the measurements and records of one train along the nodes of a path, the input first. Each node's
+# crossings of its threshold are counted first. A node that passes every edge crosses once an edge, so edge k
+# is its k-th crossing, the ceil(k/2)-th in its own sense. A stage is timed only where it and every node
+# before it crossed on every edge of the train; otherwise an edge of the train was swallowed on the way, and
+# the crossings no longer belong to the edges that their count says.
+proc chain::trainMeasures {first label senses nodes input output recordsVar} {
+    variable trainEdges
+    upvar 1 $recordsVar records
+    set count [expr {[llength $nodes] - 1}]
+    set text "let points = length(v([lindex $nodes 0]))\n"
+    set guards {}
+    for {set position 0} {$position <= $count} {incr position} {
+        set node [lindex $nodes $position]
+        set level [expr {$position == 0 ? $input : $output}]
+        append text "let above = v($node) gt $level\n"
+        append text "let c$position = mean(abs(above\[1,points-1\] - above\[0,points-2\])) * (points - 1)\n"
+        append text "echo \"== count [nextRecord records count] train=$label first=$first node=$position\
+            crossings=\$&c$position\"\n"
+        lappend guards "c$position > [expr {$trainEdges - 0.5}]"
     }
-    set last [stageEdge $edge [expr {$count + 1}] $senses]
-    set measure "meas tran path trig v([lindex $nodes 0]) val=$input $edge=1$hold\
-        targ v([lindex $nodes end]) val=$output $last=1$hold"
-    set record "== path [incr paths] run=$run edge=$edge"
-    if {$gap == 0} {
-        append text "$measure\necho \"$record passed=1 delay=\$&path\"\n"
-    } else {
-        append text "if [join $passed { and }]\n$measure\necho \"$record passed=1 delay=\$&path\"\n"
+    set edge $first
+    for {set index 1} {$index <= $trainEdges} {incr index} {
+        set crossing [expr {($index + 1) / 2}]
+        set run $label/$index
+        for {set position 1} {$position <= $count} {incr position} {
+            set from [lindex $nodes [expr {$position - 1}]]
+            set to [lindex $nodes $position]
+            set sense [stageEdge $edge $position $senses]
+            set after [stageEdge $edge [expr {$position + 1}] $senses]
+            set trigger [expr {$position == 1 ? $input : $output}]
+            set record "== stage [nextRecord records stage] run=$run edge=$sense position=$position"
+            append text "if [join [lrange $guards 0 $position] { and }]\n"
+            append text "meas tran d$position trig v($from) val=$trigger $sense=$crossing\
+                targ v($to) val=$output $after=$crossing\n"
+            append text "echo \"$record passed=1 delay=\$&d$position\"\n"
+            append text "else\necho \"$record passed=0 delay=0\"\nend\n"
+        }
+        set last [stageEdge $edge [expr {$count + 1}] $senses]
+        set record "== path [nextRecord records path] run=$run edge=$edge"
+        append text "if [join $guards { and }]\n"
+        append text "meas tran path trig v([lindex $nodes 0]) val=$input $edge=$crossing\
+            targ v([lindex $nodes end]) val=$output $last=$crossing\n"
+        append text "echo \"$record passed=1 delay=\$&path\"\n"
         append text "else\necho \"$record passed=0 delay=0\"\nend\n"
+        set edge [flip $edge]
     }
     return $text
+}
+
+# Count one more record of a kind and give its number
+proc chain::nextRecord {recordsVar kind} {
+    upvar 1 $recordsVar records
+    dict incr records $kind
+    return [dict get $records $kind]
 }
 
 # Give a deck's run folder
@@ -472,83 +599,347 @@ proc chain::folder {corner name} {
     return [file join $build $corner $name]
 }
 
+# Write a cell's load copies for one to four loads, from its capacitance-only netlist where its loads are light
+# and from its resistive netlist otherwise, each transistor given the count as m, each capacitor multiplied and
+# each resistor divided by it
+proc chain::loadNetlist {cell} {
+    variable build
+    set kind [loadKind $cell]
+    set path [char::extracted $cell [expr {$kind eq "c" ? "c" : ""}]]
+    set body {}
+    set found 0
+    set number 0
+    foreach line [split [char::readText $path "$kind netlist of $cell"] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match {\**} $line]} {
+            continue
+        }
+        if {[regexp -nocase "^\\.subckt\\s+${cell}(\\s.*)?\$" $line -> ports]} {
+            set found 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            continue
+        }
+        if {!$found} {
+            error "$path line $number: '$line' outside the subcircuit $cell"
+        }
+        switch -regexp -- $line {
+            {^[Xx]} {lappend body [list x $line]}
+            {^[CcRr]} {
+                if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+                    error "$path line $number: unparsed element '$line'"
+                }
+                lappend body [list [string tolower [string index $line 0]] $line]
+            }
+            default {error "$path line $number: '$line' is no transistor, capacitor or resistor"}
+        }
+    }
+    if {!$found} {
+        error "$path holds no subcircuit $cell"
+    }
+    set text "* Copies of $cell for one to four loads, written by char/chain.tcl from $path\n"
+    for {set copies 1} {$copies <= 4} {incr copies} {
+        append text ".subckt [loadCell $cell $copies]$ports\n"
+        foreach element $body {
+            lassign $element kind line
+            switch -- $kind {
+                x {append text "$line m=$copies\n"}
+                c {append text "[lrange $line 0 2] [format %.6g [expr {[lindex $line 3] * $copies}]]\n"}
+                r {append text "[lrange $line 0 2] [format %.6g [expr {[lindex $line 3] / double($copies)}]]\n"}
+            }
+        }
+        append text ".ends [loadCell $cell $copies]\n"
+    }
+    set out [file join $build loads $cell.spice]
+    char::writeText $out $text
+    return $out
+}
+
 # Write every deck and the makefile that runs them
 proc chain::writeDecks {} {
     variable root
     variable build
     set decks {}
+    set loads {}
+    foreach cell [dict keys $char::cells] {
+        dict set loads $cell [loadNetlist $cell]
+    }
     foreach corner [dict keys $char::corners] {
         dict for {name chain} [chains] {
             set cell [dict get $chain cell]
-            set netlist [file join $root build extracted $cell.spice]
-            char::readText $netlist "extracted netlist of $cell"
             set folder [folder $corner $name]
-            lassign [deck $corner $name $chain $netlist] text
+            lassign [deck $corner $name $chain [char::extracted $cell] [dict get $loads $cell]] text
             char::writeText [file join $folder deck.sp] $text
             lappend decks $folder "tclsh [file join $root char chain.tcl] progress $corner $name"
+        }
+
+        # A spacing must pass at every corner, so one corner that swallows the denser train rules it out
+        if {$corner ne [lindex [dict keys $char::corners] 0]} {
+            continue
+        }
+        foreach cell [dict keys $char::cells] {
+            set denser [denser $cell]
+            if {![llength $denser]} {
+                continue
+            }
+            lassign $denser name spacing
+            set chains [chains]
+            if {![dict exists $chains $name]} {
+                error "$cell names $name as the chain that swallows the [label $spacing] train, but it has no such chain"
+            }
+            set folder [file join $build $corner denser $name]
+            lassign [deck $corner $name [dict get $chains $name] [char::extracted $cell] [dict get $loads $cell] \
+                [list [label $spacing] $spacing]] text
+            char::writeText [file join $folder deck.sp] $text
+            lappend decks $folder "tclsh [file join $root char chain.tcl] progress $corner $name denser"
         }
     }
     set count [char::writeMakefile [file join $build decks.mk] "Chain decks, written by char/chain.tcl" $decks]
     puts "chain: $count decks in $build"
 }
 
-# Read a deck's stage and path delays in ns, keyed by the chain's input edge and the run, and the runs whose
-# measured edge swallowed the opposite edge: {stages {EDGE {RUN {POSITION DELAY ...}}} paths {EDGE {RUN DELAY}}
-# swallowed {EDGE {RUN FIRST_POSITION}}}. A swallowed stage or path is left out of stages and paths.
-proc chain::spiceDelays {log count {senses {}}} {
-    variable runs
-    set names [dict keys $runs]
-    set runCount [llength $names]
-    set stages {}
-    set swallowed {}
-    set lost {}
-    foreach record [char::records $log stage [expr {2 * $runCount * $count}]] {
-        set index [expr {[dict get $record index] - 1}]
-        set first [expr {$index < $runCount * $count ? "rise" : "fall"}]
-        set run [lindex $names [expr {($index / $count) % $runCount}]]
-        set position [dict get $record position]
-        if {$position != $index % $count + 1} {
-            error "$log: stage [dict get $record index] sits at position $position, expected [expr {$index % $count + 1}]"
+# Write the proof decks of one kind for the chains whose names match a pattern, and the makefile that runs them
+proc chain::writeProofs {kind pattern} {
+    variable root
+    variable proofs
+    if {![dict exists $proofs $kind]} {
+        error "no proof $kind: [join [dict keys $proofs] {, }]"
+    }
+    set build [file join $root build proof $kind]
+    set decks {}
+    foreach corner [dict keys $char::corners] {
+        dict for {name chain} [chains] {
+            if {![string match $pattern $name]} {
+                continue
+            }
+            set cell [dict get $chain cell]
+            set folder [file join $build $corner $name]
+            lassign [deck $corner $name $chain [char::extracted $cell] [loadNetlist $cell] "" \
+                [dict get $proofs $kind]] text
+            char::writeText [file join $folder deck.sp] $text
+            lappend decks $folder true
         }
+    }
+    if {![llength $decks]} {
+        error "no chain matches $pattern"
+    }
+    set count [char::writeMakefile [file join $build decks.mk] "Proof decks ($kind), written by char/chain.tcl" $decks]
+    puts "chain: $count $kind proof decks in $build"
+}
+
+# Compare the stage and path delays of two readings of one chain, run by run: {largest absolute difference in
+# ns, largest relative difference, where each lies}; a run that one reading has and the other lacks fails.
+# Kinds narrows the comparison to stages or paths.
+proc chain::compareDelays {reference other {kinds {stages paths}}} {
+    set absolute 0.0
+    set relative 0.0
+    set whereAbsolute ""
+    set whereRelative ""
+    foreach kind {stages paths} {
+        foreach a [list $reference $other] b [list $other $reference] {
+            dict for {edge runs} [dict get $a $kind] {
+                dict for {run value} $runs {
+                    if {![dict exists $b $kind $edge $run]} {
+                        error "$kind of run $run on $edge are in one reading only"
+                    }
+                    if {$kind eq "stages"} {
+                        dict for {position -} $value {
+                            if {![dict exists $b $kind $edge $run $position]} {
+                                error "stage $position of run $run on $edge is in one reading only"
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        if {$kind ni $kinds} {
+            continue
+        }
+        dict for {edge runs} [dict get $reference $kind] {
+            dict for {run value} $runs {
+                set pairs [expr {$kind eq "stages" ? [dict keys $value] : [list path]}]
+                foreach position $pairs {
+                    if {$kind eq "stages"} {
+                        set one [dict get $value $position]
+                        set two [dict get $other $kind $edge $run $position]
+                        set where "input $edge $run stage $position"
+                    } else {
+                        set one $value
+                        set two [dict get $other $kind $edge $run]
+                        set where "input $edge $run path"
+                    }
+                    set difference [expr {abs($two - $one)}]
+                    if {$difference > $absolute} {
+                        set absolute $difference
+                        set whereAbsolute $where
+                    }
+                    if {$one > 0 && $difference / $one > $relative} {
+                        set relative [expr {$difference / $one}]
+                        set whereRelative $where
+                    }
+                }
+            }
+        }
+    }
+    return [list $absolute $relative $whereAbsolute $whereRelative]
+}
+
+# Check every proof deck of a kind against the chain deck of the same chain and corner, stage by stage
+proc chain::checkProofs {kind pattern} {
+    variable root
+    variable proofLimits
+    set build [file join $root build proof $kind]
+    lassign [dict get $proofLimits $kind] measure limit
+    set rows {}
+    set misses {}
+    set count 0
+    foreach corner [dict keys $char::corners] {
+        dict for {name chain} [chains] {
+            if {![string match $pattern $name]} {
+                continue
+            }
+            set cell [dict get $chain cell]
+            set fanouts [llength [dict get $chain fanouts]]
+            set senses [dict get $chain senses]
+            set trains [trains $cell]
+            set proof [spiceDelays [file join $build $corner $name ngspice.log] $fanouts $senses $trains]
+            set used [spiceDelays [file join [folder $corner $name] ngspice.log] $fanouts $senses $trains]
+            if {[dict get $proof swallowed] ne [dict get $used swallowed]} {
+                set lost [lmap reading [list $used $proof] {
+                    expr {[dict size [dict get $reading swallowed]] ? [swallowedText [dict get $reading swallowed]] : "nothing"}
+                }]
+                error "$corner $name: in the chain deck [lindex $lost 0], in the $kind proof [lindex $lost 1]"
+            }
+            lassign [compareDelays $proof $used stages] absolute relative whereAbsolute whereRelative
+            lassign [compareDelays $proof $used paths] pathAbsolute pathRelative
+            incr count
+            set line [format "%s %s: largest stage difference %.3f ps (%s), %.3f%% (%s); paths %.3f ps, %.3f%%" \
+                $corner $name [expr {$absolute * 1e3}] $whereAbsolute [expr {$relative * 100}] $whereRelative \
+                [expr {$pathAbsolute * 1e3}] [expr {$pathRelative * 100}]]
+            lappend rows [format "| %s | %s | %.3f | %s | %.3f | %s | %.3f | %.3f |" $corner $name \
+                [expr {$absolute * 1e3}] $whereAbsolute [expr {$relative * 100}] $whereRelative \
+                [expr {$pathAbsolute * 1e3}] [expr {$pathRelative * 100}]]
+            set value [expr {$measure eq "absolute" ? $absolute : $relative}]
+            if {$value > $limit} {
+                lappend misses $line
+                puts "chain: proof $kind MISS $line"
+            } else {
+                puts "chain: proof $kind $line"
+            }
+        }
+    }
+    if {!$count} {
+        error "no chain matches $pattern"
+    }
+    set table "| corner | chain | largest stage difference (ps) | where | largest stage difference (%) | where\
+        | largest path difference (ps) | largest path difference (%) |\n"
+    append table "|---|---|---|---|---|---|---|---|\n[join $rows \n]\n"
+    char::writeText [file join $build report.md] $table
+    puts "chain: wrote [file join $build report.md]"
+    if {[llength $misses]} {
+        set bound [expr {$measure eq "absolute" ? "[expr {$limit * 1e3}] ps" : "[expr {$limit * 100}]%"}]
+        error "[llength $misses] of $count chains move a stage delay by more than $bound in the $kind proof"
+    }
+    puts "chain: proof $kind holds on $count chains"
+}
+
+# Read a deck's crossing counts, stage and path delays in ns: {stages {EDGE {RUN {POSITION DELAY ...}}}
+# paths {EDGE {RUN DELAY}} swallowed {TRAIN {FIRST POSITION}}}, keyed by the chain input's edge and the run
+# (TRAIN/INDEX, the edge's place in its train). A node that crossed fewer times than the train has edges
+# swallowed an edge, and the train's stages from that node on and its path are left out.
+proc chain::spiceDelays {log count senses trains} {
+    variable trainEdges
+    set labels [dict keys $trains]
+    set nodes [expr {$count + 1}]
+    set order {}
+    foreach first {rise fall} {
+        foreach label $labels {
+            lappend order $first $label
+        }
+    }
+    set trainCount [expr {[llength $order] / 2}]
+
+    # Crossings of each node: the first node short of every edge swallows
+    set swallowed {}
+    set counts [char::records $log count [expr {$trainCount * $nodes}]]
+    foreach record $counts {
+        set index [expr {[dict get $record index] - 1}]
+        lassign [lrange $order [expr {2 * ($index / $nodes)}] end] first label
+        set position [expr {$index % $nodes}]
+        foreach {key expected} [list train $label first $first node $position] {
+            if {![dict exists $record $key] || [dict get $record $key] ne $expected} {
+                error "$log: count [dict get $record index] is not of $key $expected"
+            }
+        }
+        set value [dict get $record crossings]
+        set crossings [expr {round($value)}]
+        if {abs($value - $crossings) > 1e-3} {
+            error "$log: count [dict get $record index] gives $value crossings, which is no whole number"
+        }
+        if {$crossings > $trainEdges || $crossings % 2 != $trainEdges % 2} {
+            error "$log: node $position crossed $crossings times in the $label train from $first, which\
+                neither passes nor swallows its $trainEdges edges (a run too short, or a glitch)"
+        }
+        if {$crossings < $trainEdges} {
+            if {$position == 0} {
+                error "$log: the chain input crossed $crossings times in the $label train from $first"
+            }
+            if {![dict exists $swallowed $label $first]} {
+                dict set swallowed $label $first $position
+            }
+        }
+    }
+
+    # Stages of each edge of each train, timed only before the first node that swallowed
+    set stages {}
+    set records [char::records $log stage [expr {$trainCount * $trainEdges * $count}]]
+    foreach record $records {
+        set index [expr {[dict get $record index] - 1}]
+        set train [expr {$index / ($trainEdges * $count)}]
+        lassign [lrange $order [expr {2 * $train}] end] first label
+        set edgeIndex [expr {($index / $count) % $trainEdges + 1}]
+        set position [expr {$index % $count + 1}]
+        set run $label/$edgeIndex
+        set edge [expr {$edgeIndex % 2 ? $first : [flip $first]}]
         if {[dict get $record run] ne $run} {
             error "$log: stage [dict get $record index] belongs to run [dict get $record run], expected $run"
         }
-        set expected [stageEdge $first $position $senses]
+        if {[dict get $record position] != $position} {
+            error "$log: stage [dict get $record index] sits at position [dict get $record position], expected $position"
+        }
+        set expected [stageEdge $edge $position $senses]
         if {[dict get $record edge] ne $expected} {
             error "$log: stage [dict get $record index] has input edge [dict get $record edge], expected $expected"
         }
         set passed [passed $log stage $record]
-        if {!$passed && $run eq [lindex $names 0]} {
-            error "$log: stage [dict get $record index] swallowed a run from the DC state"
-        }
-        set earlier [dict exists $swallowed $first $run]
-        if {$earlier && $passed} {
-            error "$log: stage [dict get $record index] passed the opposite edge that stage\
-                [dict get $lost $first $run] swallowed"
+        set lost [expr {[dict exists $swallowed $label $first]
+            && $position >= [dict get $swallowed $label $first]}]
+        if {$passed == $lost} {
+            error "$log: stage [dict get $record index] says passed=$passed against the crossings of its train"
         }
         if {$passed} {
-            dict set stages $first $run $position [expr {[dict get $record delay] * 1e9}]
-        } elseif {!$earlier} {
-            dict set swallowed $first $run $position
-            dict set lost $first $run [dict get $record index]
+            dict set stages $edge $run $position [expr {[dict get $record delay] * 1e9}]
         }
     }
+
+    # Paths, timed only where every node passed every edge
     set paths {}
-    set expected {}
-    foreach edge {rise fall} {
-        foreach run $names {
-            lappend expected [list $edge $run]
-        }
-    }
-    foreach record [char::records $log path [llength $expected]] pair $expected {
-        lassign $pair edge run
+    set records [char::records $log path [expr {$trainCount * $trainEdges}]]
+    foreach record $records {
+        set index [expr {[dict get $record index] - 1}]
+        lassign [lrange $order [expr {2 * ($index / $trainEdges)}] end] first label
+        set edgeIndex [expr {$index % $trainEdges + 1}]
+        set run $label/$edgeIndex
+        set edge [expr {$edgeIndex % 2 ? $first : [flip $first]}]
         if {[dict get $record edge] ne $edge || [dict get $record run] ne $run} {
             error "$log: path [dict get $record index] is run [dict get $record run] on [dict get $record edge],\
                 expected $run on $edge"
         }
         set passed [passed $log path $record]
-        if {$passed == [dict exists $swallowed $edge $run]} {
-            error "$log: path [dict get $record index] says passed=$passed against its stages"
+        if {$passed == [dict exists $swallowed $label $first]} {
+            error "$log: path [dict get $record index] says passed=$passed against the crossings of its train"
         }
         if {$passed} {
             dict set paths $edge $run [expr {[dict get $record delay] * 1e9}]
@@ -565,32 +956,45 @@ proc chain::passed {log kind record} {
     return [dict get $record passed]
 }
 
-# Describe swallowed runs, EDGE -> RUN -> first swallowed position, each edge after a label, or give an empty
-# string
-proc chain::swallowedText {swallowed {label "input "}} {
+# Describe swallowed trains, TRAIN -> FIRST -> first swallowing node, or give an empty string
+proc chain::swallowedText {swallowed} {
     set parts {}
-    dict for {edge runs} $swallowed {
-        dict for {run position} $runs {
-            lappend parts "$label$edge $run swallowed from stage $position"
+    dict for {label firsts} $swallowed {
+        dict for {first position} $firsts {
+            lappend parts "the $label train from $first swallowed at stage $position"
         }
     }
     return [join $parts {, }]
 }
 
-# Check one deck's output and print its path delays
-proc chain::progress {corner name} {
+# Check one deck's output and print its path delays; a denser deck must swallow
+proc chain::progress {corner name {kind chain}} {
+    variable build
     set chain [dict get [chains] $name]
+    set cell [dict get $chain cell]
     set fanouts [dict get $chain fanouts]
+    if {$kind eq "denser"} {
+        lassign [denser $cell] - spacing
+        set log [file join $build $corner denser $name ngspice.log]
+        set delays [spiceDelays $log [llength $fanouts] [dict get $chain senses] [list [label $spacing] $spacing]]
+        set lost [swallowedText [dict get $delays swallowed]]
+        if {$lost eq ""} {
+            error "$corner $name passes every edge of the [label $spacing] train, so $cell could train at\
+                [label $spacing]"
+        }
+        puts "chain $corner $name at [label $spacing]: $lost, so $cell trains at [label [denseSpacing $cell]]"
+        return
+    }
     set delays [spiceDelays [file join [folder $corner $name] ngspice.log] [llength $fanouts] \
-        [dict get $chain senses]]
+        [dict get $chain senses] [trains $cell]]
     set figures {}
     dict for {edge runs} [dict get $delays paths] {
         dict for {run delay} $runs {
-            lappend figures "input $edge $run [format %.4f $delay] ns"
+            lappend figures "$edge $run [format %.4f $delay]"
         }
     }
     set lost [swallowedText [dict get $delays swallowed]]
-    puts "chain $corner $name: [llength $fanouts] stages, [join $figures {, }][expr {$lost eq "" ? "" : ", $lost"}]"
+    puts "chain $corner $name: [llength $fanouts] stages, paths (ns) [join $figures {, }][expr {$lost eq "" ? "" : ", $lost"}]"
 }
 
 # Write the OpenSTA script that reports in to out on both input edges, late and early
@@ -771,7 +1175,7 @@ proc chain::stages {libertyFolder} {
             set count [llength [dict get $chain fanouts]]
             set folder [folder $corner $name]
             set senses [dict get $chain senses]
-            set spice [spiceDelays [file join $folder ngspice.log] $count $senses]
+            set spice [spiceDelays [file join $folder ngspice.log] $count $senses [trains [dict get $chain cell]]]
             set output [lindex [ports [dict get $chain cell]] 2]
             set sta [parseReport [sta $folder $liberty $name $chain] $count $output $senses]
             foreach first {rise fall} {
@@ -958,30 +1362,48 @@ proc chain::pendingRows {path} {
     return $rows
 }
 
-# Find the swallowed runs of every chain at every corner: cell -> lines naming them
+# Find the swallowed trains of every chain at every corner: cell -> {LABEL {LINE ...}}
 proc chain::swallowedRuns {} {
     set found {}
     foreach corner [dict keys $char::corners] {
         dict for {name chain} [chains] {
+            set cell [dict get $chain cell]
             set delays [spiceDelays [file join [folder $corner $name] ngspice.log] \
-                [llength [dict get $chain fanouts]] [dict get $chain senses]]
-            set lost [swallowedText [dict get $delays swallowed]]
-            if {$lost ne ""} {
-                dict lappend found [dict get $chain cell] "$corner $name: $lost"
+                [llength [dict get $chain fanouts]] [dict get $chain senses] [trains $cell]]
+            dict for {label firsts} [dict get $delays swallowed] {
+                dict for {first position} $firsts {
+                    set lines {}
+                    if {[dict exists $found $cell $label]} {
+                        set lines [dict get $found $cell $label]
+                    }
+                    lappend lines "$corner $name: the $label train from $first swallowed at stage $position"
+                    dict set found $cell $label $lines
+                }
             }
         }
     }
     return $found
 }
 
-# A cell's chain whose measured edge swallows a run's opposite edge has no delay to bound there, so it passes
-# only under its pending row brief:swallow:CELL; fail on a cell that swallows without one and on a row
-# whose cell swallows nothing
+# A chain that swallows an edge of a train has no delay to bound there. Only the sparsest dense spacing may
+# swallow, under the cell's pending row brief:swallow:CELL, and its 10 ns trains then stand alone; a swallowed
+# 10 ns train, or a denser spacing that swallows, fails. A row whose cell swallows nothing fails too.
 proc chain::swallowCheck {found rows} {
+    variable sparse
+    variable candidates
+    set sparsest [label [lindex $candidates end]]
     set unlisted {}
-    dict for {cell lines} $found {
-        foreach line $lines {
-            puts "chain: swallowed $cell $line"
+    set wrong {}
+    dict for {cell labels} $found {
+        dict for {label lines} $labels {
+            foreach line $lines {
+                puts "chain: swallowed $cell $line"
+            }
+            if {$label eq [label $sparse]} {
+                lappend wrong "$cell swallows an edge of its $label train"
+            } elseif {$label ne $sparsest} {
+                lappend wrong "$cell swallows an edge of its $label train, so its dense spacing must be sparser"
+            }
         }
         if {"brief:swallow:$cell" ni $rows} {
             lappend unlisted $cell
@@ -989,8 +1411,11 @@ proc chain::swallowCheck {found rows} {
             puts "chain: listed miss brief:swallow:$cell, on signoff/pending"
         }
     }
+    if {[llength $wrong]} {
+        error [join $wrong {; }]
+    }
     if {[llength $unlisted]} {
-        error "chains of [join $unlisted {, }] swallow an opposite edge and are not on signoff/pending\
+        error "chains of [join $unlisted {, }] swallow an edge of a train and are not on signoff/pending\
             (brief:swallow:CELL)"
     }
     set stale {}
@@ -1043,7 +1468,7 @@ proc chain::check {libertyFolder} {
             set count [llength [dict get $chain fanouts]]
             set folder [folder $corner $name]
             set senses [dict get $chain senses]
-            set spice [spiceDelays [file join $folder ngspice.log] $count $senses]
+            set spice [spiceDelays [file join $folder ngspice.log] $count $senses [trains [dict get $chain cell]]]
             set output [lindex [ports [dict get $chain cell]] 2]
             set sta [parseReport [sta $folder $liberty $name $chain $sdc] $count $output $senses]
             foreach edge {rise fall} {
@@ -1090,10 +1515,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         switch -- $command {
             decks {chain::writeDecks}
+            proof {chain::writeProofs [lindex $argv 1] [expr {[llength $argv] > 2 ? [lindex $argv 2] : "*"}]}
+            proofcheck {chain::checkProofs [lindex $argv 1] [expr {[llength $argv] > 2 ? [lindex $argv 2] : "*"}]}
             progress {chain::progress {*}[lrange $argv 1 end]}
             fit {chain::writeDerates [lindex $argv 1]}
             check {chain::check [lindex $argv 1]}
-            default {error "usage: chain.tcl decks | progress CORNER CHAIN | fit LIBERTY_FOLDER | check LIBERTY_FOLDER"}
+            default {error "usage: chain.tcl decks | progress CORNER CHAIN | fit LIBERTY_FOLDER | check LIBERTY_FOLDER\
+                | proof KIND \[PATTERN\] | proofcheck KIND \[PATTERN\]"}
         }
     } message]} {
         puts stderr "chain: $message"

@@ -33,7 +33,7 @@ proc char::plan {} {
     set plan {}
     foreach corner [dict keys $corners] {
         foreach cell [dict keys $cells] {
-            set netlist [file join $root build extracted $cell.spice]
+            set netlist [extracted $cell]
             set ports [ports $netlist $cell]
             lassign [cellPins $cell $ports] inputs outputs functions
             foreach output $outputs {
@@ -62,7 +62,7 @@ proc char::writeDecks {} {
     foreach deck $plan {
         set cell [dict get $deck cell]
         set corner [dict get $deck corner]
-        set netlist [file join $root build extracted $cell.spice]
+        set netlist [extracted $cell]
         set ports [ports $netlist $cell]
         lassign [cellPins $cell $ports] inputs outputs functions
         if {[dict get $deck kind] eq "pins"} {
@@ -104,7 +104,7 @@ proc char::cellData {corner cell} {
             lappend plan $deck
         }
     }
-    set netlist [file join $root build extracted $cell.spice]
+    set netlist [extracted $cell]
     set ports [ports $netlist $cell]
     lassign [cellPins $cell $ports] inputs outputs functions
 

@@ -445,3 +445,95 @@ proc char::pinsDeck {cell corner netlist ports inputs outputs functions} {
     append text "quit\n.endc\n.end\n"
     return [list $text [expr {$count + $charges}]]
 }
+
+# Parasitics of a cell in a sign-off configuration: its own [[cell]] entry, else [library], else signoff's
+# default "c"; a value that names an entry of [vars] takes that entry
+proc char::readParasitics {path cell} {
+    set section ""
+    set current ""
+    set vars {}
+    set library ""
+    set own ""
+    set number 0
+    foreach line [split [readText $path "sign-off configuration"] \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^\[\[?\s*([A-Za-z_.]+)\s*\]\]?\s*(#.*)?$} $line -> section]} {
+            set current ""
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*?)\s*(#.*)?$} $line -> key value]} {
+            continue
+        }
+        if {$section eq "cell" && $key eq "name"} {
+            if {![regexp {^"([^"]*)"$} $value -> current]} {
+                error "$path line $number: unparsed cell name $value"
+            }
+            continue
+        }
+        if {$key ne "parasitics" && $section ne "vars"} {
+            continue
+        }
+        if {![regexp {^"([^"]*)"$} $value -> value]} {
+            error "$path line $number: $key is no string"
+        }
+        switch -- $section {
+            vars {dict set vars $key $value}
+            library {set library $value}
+            cell {
+                if {$current eq ""} {
+                    error "$path line $number: parasitics before the cell's name"
+                }
+                if {$current eq $cell} {
+                    set own $value
+                }
+            }
+        }
+    }
+    set value [expr {$own ne "" ? $own : $library ne "" ? $library : "c"}]
+    if {[regexp {^\$([A-Za-z_][A-Za-z0-9_]*)$} $value -> name]} {
+        if {![dict exists $vars $name]} {
+            error "$path: parasitics of $cell name \$$name, which \[vars\] does not give"
+        }
+        set value [dict get $vars $name]
+    }
+    if {$value ni {c rc}} {
+        error "$path: parasitics of $cell are '$value', neither c nor rc"
+    }
+    return $value
+}
+
+# Count the wire resistors of a netlist: every resistor but the high-value ties that Magic puts on floating nodes
+proc char::wireResistors {text} {
+    set count 0
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^r\S*\s+\S+\s+\S+\s+(\S+)} $line -> value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "resistor with value '$value': [string trim $line]"
+        }
+        if {$value < 1e9} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Path of a cell's extracted netlist, checked against its parasitics: resistors where the sign-off
+# configuration gives "rc" and none where it gives "c" or where the copy is the capacitance-only one
+proc char::extracted {cell {copy ""}} {
+    variable root
+    variable config
+    set parasitics [expr {$copy eq "c" ? "c" : [readParasitics $config $cell]}]
+    set folder [expr {$copy eq "c" ? [file join $root build extracted c] : [file join $root build extracted]}]
+    set path [file join $folder $cell.spice]
+    set count [wireResistors [readText $path "extracted netlist of $cell"]]
+    if {$parasitics eq "rc" && !$count} {
+        error "$path holds no wire resistor, but $cell is extracted with parasitics \"rc\""
+    }
+    if {$parasitics eq "c" && $count} {
+        error "$path holds $count wire resistors, but it is a capacitance-only netlist of $cell"
+    }
+    return $path
+}

@@ -1,7 +1,7 @@
 # ngspice output reader
 
 namespace eval char {
-    variable wordKeys {state vector pin edge run}
+    variable wordKeys {state vector pin edge run train first}
     variable failures {
         {^\s*error}
         {error:}
@@ -49,7 +49,7 @@ proc char::records {path kind expected} {
                 error "$path line $number: $kind [lindex $fields 0] has no value of $name"
             }
             if {$name ni $wordKeys && ![liberty::finite $value]} {
-                error "$path line $number: $name is '$value', which is no number"
+                error "$path line $number: $kind [lindex $fields 0]: $name is '$value', which is no number"
             }
             dict set record $name $value
         }

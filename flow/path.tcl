@@ -551,15 +551,70 @@ proc path::edgeAfter {edge sense} {
     return [expr {$sense eq "same" ? $edge : [chain::flip $edge]}]
 }
 
+# Cell of each stage of a walk
+proc path::pathCells {netlist walk} {
+    return [lmap stage $walk {dict get $netlist instances [lindex $stage 0] cell}]
+}
+
+# Spacings of the path's trains, as chain::trains gives them for the cell of the sparsest dense spacing, which
+# is the densest spacing that every stage passes
+proc path::trains {cells} {
+    if {![llength $cells]} {
+        error "a path of no stage has no trains"
+    }
+    set sparsest ""
+    foreach cell $cells {
+        set spacing [chain::denseSpacing $cell]
+        if {$sparsest eq "" || $spacing > $dense} {
+            set sparsest $cell
+            set dense $spacing
+        }
+    }
+    return [chain::trains $sparsest]
+}
+
+# Name every run of the trains, TRAIN/INDEX, in train order
+proc path::runNames {trains} {
+    set names {}
+    foreach label [dict keys $trains] {
+        for {set index 1} {$index <= $chain::trainEdges} {incr index} {
+            lappend names $label/$index
+        }
+    }
+    return $names
+}
+
+# Put each edge's path runs in the order of the names, failing on a run missing or not named
+proc path::ordered {paths names} {
+    set ordered {}
+    foreach edge {rise fall} {
+        if {![dict exists $paths $edge]} {
+            error "no run of the $edge edge"
+        }
+        set runs [dict get $paths $edge]
+        foreach run [dict keys $runs] {
+            if {$run ni $names} {
+                error "run $run of the $edge edge is none of [join $names {, }]"
+            }
+        }
+        foreach run $names {
+            if {![dict exists $runs $run]} {
+                error "no run $run of the $edge edge"
+            }
+            dict set ordered $edge $run [dict get $runs $run]
+        }
+    }
+    return $ordered
+}
+
 # Write the deck of the whole block at a corner: every logic cell, every net's wires, one tl_inv_1 on every
-# output, and the path's runs; return {text sides}
+# output, and the path input's trains; return {text sides trains}
 proc path::deck {corner netlistPath spefPath constraints route} {
-    variable root
     variable loadCell
     variable supplies
     set slew [inputSlew $constraints]
     if {$slew != $chain::inputSlew} {
-        error "input transition $slew ns of $constraints differs from the chain runs' $chain::inputSlew ns,\
+        error "input transition $slew ns of $constraints differs from the chain trains' $chain::inputSlew ns,\
             whose input waves the deck takes"
     }
     set netlist [readVerilog $netlistPath]
@@ -585,7 +640,7 @@ proc path::deck {corner netlistPath spefPath constraints route} {
     set cells [lsort -unique [concat $loadCell [lmap instance $logic {dict get $netlist instances $instance cell}]]]
     set ports {}
     foreach cell $cells {
-        set path [file join $root build extracted $cell.spice]
+        set path [char::extracted $cell]
         dict set ports $cell [string toupper [char::ports $path $cell]]
         append text ".include $path\n"
     }
@@ -648,54 +703,52 @@ proc path::deck {corner netlistPath spefPath constraints route} {
         }
     }
     append text $wireText
-    append text ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09\n"
+    append text ".option [dict get $chain::settings options]\n"
 
-    # Runs: each edge from the DC state and after the opposite edge, timed at each stage and along the path
+    # Trains of five edges on the path input, from the DC state
     set count [llength $walk]
     set startPin [drivenPin $netlist $start]
-    set trigger [char::inputThreshold $startPin]
-    set target [char::outputThreshold $corner]
-    set points [list [spiceName [list port $start]]]
+    set input [char::inputThreshold $startPin]
+    set output [char::outputThreshold $corner]
+    set nodes [list [spiceName [list port $start]]]
     foreach stage [lrange $walk 1 end] {
         lassign $stage instance pin
-        lappend points [spiceName [dict get [pinNodes $netlist $spef $instance] $pin]]
+        lappend nodes [spiceName [dict get [pinNodes $netlist $spef $instance] $pin]]
     }
-    lappend points [spiceName [list port $end]]
-    set source v[lindex $points 0]
+    lappend nodes [spiceName [list port $end]]
+    set source v[lindex $nodes 0]
     set senses [stageSenses $sides]
-    set tail 0
-    foreach stage $walk {
-        set tail [expr {$tail + [chain::stageTail [dict get $netlist instances [lindex $stage 0] cell]]}]
+    set stageCells [pathCells $netlist $walk]
+    set trains [trains $stageCells]
+    set tail $chain::tailFixed
+    foreach cell $stageCells {
+        set tail [expr {$tail + [chain::stageTail $cell]}]
     }
     append text ".control\nset num_threads=1\n"
-    set stageCount 0
-    set pathCount 0
-    foreach edge {rise fall} {
-        foreach {run gap} $chain::runs {
-            lassign [chain::inputWave $startPin $edge $gap] pwl finish
-            set delay [format %.6e [expr {$char::edgeStart + $gap}]]
-            set stop [expr {$finish + $chain::tailFixed + $tail}]
+    set records [dict create count 0 stage 0 path 0]
+    foreach first {rise fall} {
+        dict for {label spacing} $trains {
+            lassign [chain::trainWave $startPin $first $spacing] pwl finish
+            set stop [expr {$finish + $tail}]
             append text "alter @$source\[pwl\] = \[ $pwl \]\n"
-            append text "tran [format %g $chain::maxStep] [format %.6e $stop] 0 [format %g $chain::maxStep]\n"
-
-            # Time from the edge's start, so that no crossing of the opposite edge is taken
-            append text [chain::runMeasures $edge $run $gap $senses $points $trigger $target $stop $delay \
-                stageCount pathCount]
+            append text "tran [format %g $chain::timeStep] [format %.6e $stop] 0 [format %g [dict get $chain::settings step]]\n"
+            append text [chain::trainMeasures $first $label $senses $nodes $input $output records]
             append text "destroy all\n"
         }
     }
     append text "quit\n.endc\n.end\n"
-    return [list $text $sides]
+    return [list $text $sides $trains]
 }
 
 # Write a corner's deck in a folder
 proc path::writeDeck {corner folder} {
     set inputs [inputs]
     lassign [deck $corner [dict get $inputs netlist] [dict get $inputs spef] [dict get $inputs constraints] [route]] \
-        text sides
+        text sides trains
     foreach line [dict get $sides report] {
         puts "path: $line"
     }
+    puts "path: trains of [join [dict keys $trains] { and }] on [dict get [route] start]"
     set path [file join $folder deck.sp]
     char::writeText $path $text
     puts "path: wrote $path"
@@ -851,52 +904,67 @@ proc path::judge {corner spice sta} {
     set rows {}
     set misses {}
     foreach edge {rise fall} {
-        if {![dict exists $spice $edge] || ![dict exists $sta late $edge] || ![dict exists $sta early $edge]
-                || ![dict exists $sta underated $edge]} {
+        if {![dict exists $spice $edge] || ![dict size [dict get $spice $edge]] || ![dict exists $sta late $edge]
+                || ![dict exists $sta early $edge] || ![dict exists $sta underated $edge]} {
             error "$corner: no figures for the $edge edge"
         }
         set runs [dict get $spice $edge]
-        set delays [dict values $runs]
-        set worst [tcl::mathfunc::max {*}$delays]
-        set least [tcl::mathfunc::min {*}$delays]
+        set worstRun ""
+        set leastRun ""
+        dict for {run delay} $runs {
+            if {$worstRun eq "" || $delay > [dict get $runs $worstRun]} {
+                set worstRun $run
+            }
+            if {$leastRun eq "" || $delay < [dict get $runs $leastRun]} {
+                set leastRun $run
+            }
+        }
+        set worst [dict get $runs $worstRun]
+        set least [dict get $runs $leastRun]
         set late [dict get $sta late $edge arrival]
         set early [dict get $sta early $edge arrival]
         set underated [dict get $sta underated $edge arrival]
         set latePct [expr {100.0 * ($late / $worst - 1)}]
         set earlyPct [expr {100.0 * (1 - $early / $least)}]
-        set line [format "%s input %s: ngspice %s ns, OpenSTA underated %.4f, late %.4f (%+.1f%%), early %.4f (%+.1f%%) ns" \
-            $corner $edge [join [lmap {run delay} $runs {format "%s %.4f" $run $delay}] {, }] \
-            $underated $late $latePct $early $earlyPct]
+        set line [format "%s input %s: ngspice %s ns, worst %s, least %s, OpenSTA underated %.4f, late %.4f (%+.1f%%),\
+            early %.4f (%+.1f%%) ns" $corner $edge [join [lmap {run delay} $runs {format "%s %.4f" $run $delay}] {, }] \
+            $worstRun $leastRun $underated $late $latePct $early $earlyPct]
         if {$late < $worst} {
             lappend misses "$corner input $edge: late-derated OpenSTA [format %.4f $late] ns is below ngspice's worst\
-                [format %.4f $worst] ns"
+                [format %.4f $worst] ns ($worstRun)"
         }
         if {$early > $least} {
             lappend misses "$corner input $edge: early-derated OpenSTA [format %.4f $early] ns is above ngspice's least\
-                [format %.4f $least] ns"
+                [format %.4f $least] ns ($leastRun)"
         }
-        lappend rows [dict create corner $corner edge $edge runs $runs worst $worst least $least \
-            underated $underated late $late early $early latePct $latePct earlyPct $earlyPct line $line]
+        lappend rows [dict create corner $corner edge $edge runs $runs worst $worst worstRun $worstRun least $least \
+            leastRun $leastRun underated $underated late $late early $early latePct $latePct earlyPct $earlyPct \
+            line $line]
     }
     return [list $rows $misses]
 }
 
-# Tabulate the path figures and each stage of the worst ngspice run against OpenSTA
-proc path::table {rows stages} {
-    set names [dict keys $chain::runs]
-    set text "| corner | input edge | [join [lmap name $names {string cat "ngspice $name (ns)"}] { | }] | OpenSTA underated (ns)\
-        | late (ns) | early (ns) | late pessimism (%) | early pessimism (%) |\n"
-    append text "|[string repeat ---| [expr {[llength $names] + 7}]]\n"
+# Tabulate every run of each edge against OpenSTA, then each stage of the worst run
+proc path::table {rows stages names} {
+    set text "| corner | input edge | [join [lmap name $names {string cat "ngspice $name (ns)"}] { | }] | worst run\
+        | least run | OpenSTA underated (ns) | late (ns) | early (ns) | late pessimism (%) | early pessimism (%) |\n"
+    append text "|[string repeat ---| [expr {[llength $names] + 9}]]\n"
     foreach row $rows {
         dict with row {
-            append text [format "| %s | %s | %s | %.4f | %.4f | %.4f | %+.1f | %+.1f |\n" $corner $edge \
-                [join [lmap {run delay} $runs {format %.4f $delay}] " | "] $underated $late $early $latePct $earlyPct]
+            set delays [lmap name $names {
+                if {![dict exists $runs $name]} {
+                    error "$corner input $edge: no run $name"
+                }
+                format %.4f [dict get $runs $name]
+            }]
+            append text [format "| %s | %s | %s | %s | %s | %.4f | %.4f | %.4f | %+.1f | %+.1f |\n" $corner $edge \
+                [join $delays " | "] $worstRun $leastRun $underated $late $early $latePct $earlyPct]
         }
     }
-    append text "\n| corner | input edge | stage | ngspice worst run (ns) | OpenSTA underated (ns) | late (ns) |\n"
-    append text "|---|---|---|---|---|---|\n"
+    append text "\n| corner | input edge | worst run | stage | ngspice (ns) | OpenSTA underated (ns) | late (ns) |\n"
+    append text "|---|---|---|---|---|---|---|\n"
     foreach row $stages {
-        append text [format "| %s | %s | %d | %.4f | %.4f | %.4f |\n" {*}$row]
+        append text [format "| %s | %s | %s | %d | %.4f | %.4f | %.4f |\n" {*}$row]
     }
     return $text
 }
@@ -908,31 +976,34 @@ proc path::check {folder corners} {
     }
     set route [route]
     set count [llength [dict get $route stages]]
-    set senses [stageSenses [sides [readVerilog [dict get [inputs] netlist]] $route]]
+    set netlist [readVerilog [dict get [inputs] netlist]]
+    set sides [sides $netlist $route]
+    set senses [stageSenses $sides]
+    set trains [trains [pathCells $netlist [dict get $sides walk]]]
+    set names [runNames $trains]
     set rows {}
     set misses {}
     set stageRows {}
     foreach corner $corners {
-        set spice [chain::spiceDelays [file join $folder $corner ngspice.log] $count $senses]
+        set log [file join $folder $corner ngspice.log]
+        set spice [chain::spiceDelays $log $count $senses $trains]
         set lost [chain::swallowedText [dict get $spice swallowed]]
         if {$lost ne ""} {
-            error "$corner: the path has no delay where its measured edge swallowed the opposite edge ($lost)"
+            error "$corner: the path has no delay where a train swallowed an edge ($lost)"
+        }
+        if {[catch {ordered [dict get $spice paths] $names} paths]} {
+            error "$log: $paths"
         }
         set sta [parseSta [char::readText [file join $folder $corner sta.log] "OpenSTA report"] $route]
-        lassign [judge $corner [dict get $spice paths] $sta] cornerRows cornerMisses
+        lassign [judge $corner $paths $sta] cornerRows cornerMisses
         foreach row $cornerRows {
             puts "path: [dict get $row line]"
             set edge [dict get $row edge]
-            set worstRun ""
-            dict for {run delay} [dict get $row runs] {
-                if {$delay == [dict get $row worst] && $worstRun eq ""} {
-                    set worstRun $run
-                }
-            }
+            set worstRun [dict get $row worstRun]
             set underated [staStages [dict get $sta underated $edge] $route]
             set late [staStages [dict get $sta late $edge] $route]
             for {set position 1} {$position <= $count} {incr position} {
-                lappend stageRows [list $corner $edge $position \
+                lappend stageRows [list $corner $edge $worstRun $position \
                     [dict get $spice stages $edge $worstRun $position] \
                     [lindex $underated [expr {$position - 1}]] [lindex $late [expr {$position - 1}]]]
             }
@@ -941,7 +1012,7 @@ proc path::check {folder corners} {
         lappend misses {*}$cornerMisses
     }
     set path [file join $folder paths.md]
-    char::writeText $path [table $rows $stageRows]
+    char::writeText $path [table $rows $stageRows $names]
     puts "path: wrote $path"
     if {[llength $misses]} {
         error "[llength $misses] bounds missed:\n[join $misses \n]"

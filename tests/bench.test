@@ -13,6 +13,10 @@ set runs 0
 set nand2 {tl_nand2_1 {Y !(A&B)}}
 set inv {tl_inv_1 {Y !A}}
 
+# Dense spacings of the case cells that the library does not hold
+dict set char::spacings tl_inv_2 {2e-9}
+dict set char::spacings tl_buf_2 {4e-9}
+
 # Case helpers
 
 # Write the bench from the case schematics and a case limits file
@@ -43,61 +47,105 @@ proc level {bit} {
     return [expr {$bit ? 1.62 : 0.72}]
 }
 
-# Run a deck in ngspice in a folder of its own, and return the figures that it echoes
-proc ngspice {deck} {
+# Run a deck in ngspice in a folder of its own, and return what it prints
+proc ngspiceOutput {deck} {
     set folder [file join $::scratch run[incr ::runs]]
     char::writeText [file join $folder deck.sp] $deck
     set here [pwd]
     cd $folder
     try {
-        set output [exec ngspice -b deck.sp 2>@1]
+        return [exec ngspice -b deck.sp 2>@1]
     } finally {
         cd $here
     }
+}
 
+# Give the figures that an ngspice output echoes, to three decimals or as printed
+proc echoed {output {raw 0}} {
     set figures {}
     foreach {- name value} [regexp -all -line -inline {^(\w+) = (\S+)$} $output] {
-        dict set figures $name [format %.3f $value]
+        if {!$raw} {
+            set value [format %.3f $value]
+        }
+        dict set figures $name $value
     }
     return $figures
 }
 
-# Set each measure, run the deck's own let and echo lines in ngspice, and return the echoed figures
-proc figures {text values} {
-    set deck "* bench figures\nv1 a 0 1\nr1 a 0 1\n.control\nset num_threads=1\nop\n"
+# Run the deck's control lines without its transient and measures, on chain nodes driven by ideal sources
+# that cross 1.2 V five times or as counts says (node -> crossings), with each measure set by hand; return
+# what ngspice prints
+proc controlOutput {text values {counts {}}} {
+    set deck "* bench figures\nv1 a 0 1\nr1 a 0 1\n"
+    foreach {- node} [regexp -all -line -inline {^let above = v\((\w+)\) gt } $text] {
+        set crossings [expr {[dict exists $counts $node] ? [dict get $counts $node] : 5}]
+        set points {0 0}
+        for {set index 1} {$index <= $crossings} {incr index} {
+            set from [expr {$index % 2 ? 0 : 1.8}]
+            lappend points ${index}n $from $index.1n [expr {1.8 - $from}]
+        }
+        append deck "v$node $node 0 pwl($points)\n"
+    }
+    append deck ".control\nset num_threads=1\ntran 10p 8n\n"
     dict for {name value} $values {
         append deck "let $name = $value\n"
     }
     foreach line [split $text \n] {
-        if {[regexp {^(let|echo) } $line]} {
+        if {[regexp {^(let|echo|if|else|end)\M} $line]} {
             append deck $line\n
         }
     }
     append deck ".endc\n.end\n"
-    return [ngspice $deck]
+    return [ngspiceOutput $deck]
 }
 
-# Run a whole deck on the behavioural cells, which the level runs' tl_inv_1 loads need too
-proc simulate {text} {
+# Give the figures that the deck's control lines echo on those nodes
+proc figures {text values {counts {}}} {
+    return [echoed [controlOutput $text $values $counts]]
+}
+
+# Run a whole deck on behavioural cells, which the level runs' tl_inv_1 loads need too, and return what
+# ngspice prints
+proc simulateOutput {text {models behavioral}} {
     set lines [split $text \n]
-    foreach model [lsort [glob -directory [file join $::cases behavioral] *.spice]] {
+    foreach model [lsort [glob -directory [file join $::cases $models] *.spice]] {
         set lines [linsert $lines 1 ".include $model"]
     }
-    return [ngspice [join $lines \n]]
+    return [ngspiceOutput [join $lines \n]]
 }
 
 # Settled level runs of tl_inv_1, for decks whose delays are set by hand
 set levels {l_inv_1_0_1_y 0.5 l_inv_1_1_0_y 1.7}
 
-# Set the six delays of tl_inv_1 in ps, in the order rise dc, 2 ns, 10 ns, then fall
+# Runs of each edge of tl_inv_1: from the settled state, a spacing after the opposite edge at 10 ns and
+# at the dense spacing of char::spacings, and the fifth edge of both trains
+set dense [lindex [dict keys [chain::trains tl_inv_1]] 1]
+set runNames [list dc 10ns $dense 10ns_fifth ${dense}_fifth]
+
+# Set the ten delays of tl_inv_1 in ps, each edge's in the order of runNames
 proc delays {rises falls} {
     set values $::levels
     foreach edge {rise fall} list [list $rises $falls] {
-        foreach run {dc 2ns 10ns} value $list {
+        foreach run $::runNames value $list {
             dict set values d_inv_1_${edge}_$run ${value}e-12
         }
     }
     return $values
+}
+
+# Run the test body with char::spacings changed for one cell (no spacing removes the cell's entry)
+proc withSpacing {cell spacing body} {
+    set saved $char::spacings
+    if {$spacing eq ""} {
+        dict unset char::spacings $cell
+    } else {
+        dict set char::spacings $cell [list $spacing]
+    }
+    try {
+        uplevel 1 $body
+    } finally {
+        set char::spacings $saved
+    }
 }
 
 # Stage and load counts of one 6.3 chain of a one-input cell: the instances, those that are not the
@@ -138,25 +186,45 @@ proc nanoseconds {time} {
     return $value
 }
 
-# Which run a delay measure times: dc for the first edge of its chain's stage 3, or the gap in ns after
-# the opposite edge for the second; also whether its input and output edges agree with the cell's sense
-proc measuredRun {text measure positive} {
-    set pattern "^meas tran $measure trig v\\((\\w+)_s2\\) val=\\S+ (rise|fall)=1\
-        targ v\\((\\w+)_s3\\) val=\\S+ (rise|fall)=1\$"
-    if {![regexp -line $pattern $text -> chain inputEdge target edge] || $chain ne $target} {
-        error "no stage 3 measure $measure"
-    }
+# Source of a chain: its first edge and its spacing label, from the first two edges of its pwl
+proc train {text chain} {
     if {![regexp -line "^v${chain}_in ${chain}_in 0 pwl\\((.*)\\)\$" $text -> points]} {
         error "no source for chain $chain"
     }
-    lassign $points - from - - - - second
-    set sourceFirst [expr {$from eq "0" ? "rise" : "fall"}]
-    set stageFirst [expr {$positive ? $sourceFirst : [bench::flip $sourceFirst]}]
-    set sense [expr {($inputEdge eq $edge) == $positive}]
-    if {$edge eq $stageFirst} {
-        return [list dc $sense]
+    lassign $points - from first - - - second
+    set label [format %gns [expr {[nanoseconds $second] - [nanoseconds $first]}]]
+    return [list [expr {$from eq "0" ? "rise" : "fall"}] $label]
+}
+
+# Which edge of its train a delay measure times at stage 3, and the train's spacing, from the crossings
+# that it counts; also whether its input and output edges agree with the cell's sense
+proc measuredRun {text measure positive} {
+    set pattern "^meas tran $measure trig v\\((\\w+)_s2\\) val=\\S+ (rise|fall)=(\\d) targ v\\((\\w+)_s3\\)\
+        val=\\S+ (rise|fall)=(\\d)\$"
+    if {![regexp -line $pattern $text -> chain inputEdge inputCrossing target edge crossing]
+            || $chain ne $target || $inputCrossing ne $crossing} {
+        error "no stage 3 measure $measure"
     }
-    return [list [format %gns [expr {[nanoseconds $second] - [nanoseconds [lindex $points 2]]}]] $sense]
+    lassign [train $text $chain] sourceFirst label
+    set stageFirst [expr {$positive ? $sourceFirst : [bench::flip $sourceFirst]}]
+    set index [expr {$edge eq $stageFirst ? 2 * $crossing - 1 : 2 * $crossing}]
+    return [list $index $label [expr {($inputEdge eq $edge) == $positive}]]
+}
+
+# Which edge of its train each delay measure timed in ngspice, from its trigger time, as measure -> {INDEX
+# LABEL}
+proc simulatedRuns {text output} {
+    set found {}
+    foreach {- measure trigger} [regexp -all -line -inline {^(d_\w+?)\s*=\s*\S+ targ=\s*\S+ trig=\s*(\S+)$} $output] {
+        if {![regexp -line "^meas tran $measure trig v\\((\\w+)_s2\\)" $text -> chain]} {
+            error "no measure $measure in the deck"
+        }
+        lassign [train $text $chain] - label
+        set spacing [expr {[string map {ns {}} $label] * 1e-9}]
+        set index [expr {int(floor(($trigger - $bench::edgeStart) / $spacing)) + 1}]
+        dict set found $measure [list $index $label]
+    }
+    return $found
 }
 
 # Missing and garbled inputs
@@ -213,6 +281,14 @@ tcltest::test bench-chain-garbled {a 6.3 cell whose function names another pin f
     bench::delayRuns tl_inv_1 {A Y PHI PHIB VGND} A Y {Y !B} inv_1_imbalance_pct
 } -returnCodes error -result {function '!B' names a pin outside A}
 
+tcltest::test bench-spacing-missing {a 6.3 cell without a dense spacing in char::spacings fails} -body {
+    withSpacing tl_inv_1 "" {deck $inv tl_inv_1}
+} -returnCodes error -result {char::spacings gives tl_inv_1 no dense spacing}
+
+tcltest::test bench-spacing-garbled {a 6.3 cell whose dense spacing is none of 1, 2 and 4 ns fails} -body {
+    withSpacing tl_inv_1 3e-9 {deck $inv tl_inv_1}
+} -returnCodes error -result {dense spacing 3e-9 of tl_inv_1 is none of 1e-9, 2e-9, 4e-9 s}
+
 # Vectors
 
 tcltest::test bench-nand2-pairs {a two-input cell gets the twelve ordered pairs, each with its own sources} -body {
@@ -267,52 +343,115 @@ tcltest::test bench-worst-falling {the greatest low and least high are echoed fr
     list [dict get $figures nand2_1_low_V] [dict get $figures nand2_1_high_V]
 } -result {0.600 1.600}
 
-tcltest::test bench-worst-rise-last {the worst rise is the 10 ns run and the worst fall the settled run} -body {
-    set figures [figures [deck $inv tl_inv_1] [delays {500 600 700} {530 520 510}]]
+tcltest::test bench-worst-train {the worst rise is the fifth edge of the dense train and the worst fall the settled run} -body {
+    set figures [figures [deck $inv tl_inv_1] [delays {500 520 540 560 700} {530 525 520 515 510}]]
     dict with figures {
         list $inv_1_rise_ps $inv_1_fall_ps $inv_1_imbalance_pct
     }
 } -result {700.000 530.000 32.075}
 
-tcltest::test bench-worst-rise-first {the worst rise is the settled run and the worst fall the 10 ns run} -body {
-    set figures [figures [deck $inv tl_inv_1] [delays {700 600 500} {510 520 530}]]
+tcltest::test bench-worst-settled {the worst rise is the settled run and the worst fall the fifth edge of the dense train} -body {
+    set figures [figures [deck $inv tl_inv_1] [delays {700 560 540 520 500} {510 515 520 525 530}]]
     dict with figures {
         list $inv_1_rise_ps $inv_1_fall_ps $inv_1_imbalance_pct
     }
 } -result {700.000 530.000 32.075}
 
-tcltest::test bench-worst-middle {the worst of each edge is the 2 ns run} -body {
-    set figures [figures [deck $inv tl_inv_1] [delays {600 700 500} {520 530 510}]]
-    dict with figures {
-        list $inv_1_rise_ps $inv_1_fall_ps $inv_1_imbalance_pct
+tcltest::test bench-worst-each {each run of each edge is the worst where it is the slowest} -body {
+    set text [deck $inv tl_inv_1]
+    set found {}
+    for {set slow 0} {$slow < 5} {incr slow} {
+        set rises {}
+        set falls {}
+        for {set index 0} {$index < 5} {incr index} {
+            lappend rises [expr {$index == $slow ? 800 : 500 + $index}]
+            lappend falls [expr {$index == $slow ? 600 : 400 + $index}]
+        }
+        set figures [figures $text [delays $rises $falls]]
+        lappend found [list [dict get $figures inv_1_rise_ps] [dict get $figures inv_1_fall_ps]]
     }
-} -result {700.000 530.000 32.075}
+    set found
+} -result [lrepeat 5 {800.000 600.000}]
 
-tcltest::test bench-runs-printed {every run of each edge is printed in ps} -body {
-    set figures [figures [deck $inv tl_inv_1] [delays {501 502 503} {504 505 506}]]
-    dict with figures {
-        list $inv_1_rise_dc_ps $inv_1_rise_2ns_ps $inv_1_rise_10ns_ps $inv_1_fall_dc_ps $inv_1_fall_2ns_ps\
-            $inv_1_fall_10ns_ps
+tcltest::test bench-runs-printed {every run of each edge is printed in ps under its own name} -body {
+    set figures [figures [deck $inv tl_inv_1] [delays {501 502 503 504 505} {506 507 508 509 510}]]
+    set printed {}
+    foreach edge {rise fall} {
+        foreach run $runNames {
+            lappend printed inv_1_${edge}_${run}_ps [dict get $figures inv_1_${edge}_${run}_ps]
+        }
     }
-} -result {501.000 502.000 503.000 504.000 505.000 506.000}
+    list [lsort [dict keys $figures inv_1_*_*_ps]] [dict values $printed]
+} -result [list [lsort [lmap run [concat [lmap run $runNames {string cat rise_$run}] \
+    [lmap run $runNames {string cat fall_$run}]] {string cat inv_1_${run}_ps}]] \
+    {501.000 502.000 503.000 504.000 505.000 506.000 507.000 508.000 509.000 510.000}]
 
 # Imbalance near the 10% bound
 
 tcltest::test bench-imbalance-rise-over {a rise 10.1% slower than the fall reads 10.1} -body {
-    dict get [figures [deck $inv tl_inv_1] [delays {550.5 400 300} {500 450 400}]] inv_1_imbalance_pct
+    dict get [figures [deck $inv tl_inv_1] [delays {400 550.5 300 350 450} {500 450 400 480 490}]] \
+        inv_1_imbalance_pct
 } -result 10.100
 
 tcltest::test bench-imbalance-rise-under {a rise 9.9% slower than the fall reads 9.9} -body {
-    dict get [figures [deck $inv tl_inv_1] [delays {549.5 400 300} {500 450 400}]] inv_1_imbalance_pct
+    dict get [figures [deck $inv tl_inv_1] [delays {400 549.5 300 350 450} {500 450 400 480 490}]] \
+        inv_1_imbalance_pct
 } -result 9.900
 
 tcltest::test bench-imbalance-fall-over {a fall 10.1% slower than the rise divides by the rise and reads 10.1} -body {
-    dict get [figures [deck $inv tl_inv_1] [delays {300 400 500} {400 450 550.5}]] inv_1_imbalance_pct
+    dict get [figures [deck $inv tl_inv_1] [delays {300 400 500 450 350} {400 450 480 550.5 500}]] \
+        inv_1_imbalance_pct
 } -result 10.100
 
 tcltest::test bench-imbalance-fall-under {a fall 9.9% slower than the rise divides by the rise and reads 9.9} -body {
-    dict get [figures [deck $inv tl_inv_1] [delays {300 400 500} {400 450 549.5}]] inv_1_imbalance_pct
+    dict get [figures [deck $inv tl_inv_1] [delays {300 400 500 450 350} {400 450 480 549.5 500}]] \
+        inv_1_imbalance_pct
 } -result 9.900
+
+# Swallowed edges
+
+set balanced [delays {500 500 500 500 500} {480 480 480 480 480}]
+
+tcltest::test bench-count-five {chains whose nodes all cross five times print the bound figure} -body {
+    dict get [figures [deck $inv tl_inv_1] $balanced] inv_1_imbalance_pct
+} -result 4.167
+
+tcltest::test bench-swallow-input {a dense chain whose stage 3 input crossed three times prints no bound figure and names stage 2} -body {
+    set chain inv_1_f$dense
+    set output [controlOutput [deck $inv tl_inv_1] $balanced [list ${chain}_s2 3 ${chain}_s3 3]]
+    set figures [echoed $output]
+    list [dict exists $figures inv_1_imbalance_pct] [dict exists $figures inv_1_rise_ps] \
+        [dict exists $figures inv_1_fall_ps] [lsort [dict keys $figures inv_1_*_*_ps]] \
+        [regexp -all -line -inline {^inv_1_\w+: .*$} $output]
+} -result [list 0 0 0 [lsort [list inv_1_rise_dc_ps inv_1_rise_10ns_ps inv_1_rise_${dense}_fifth_ps \
+    inv_1_rise_10ns_fifth_ps inv_1_fall_dc_ps inv_1_fall_10ns_ps inv_1_fall_${dense}_ps \
+    inv_1_fall_10ns_fifth_ps]] [list "inv_1_f$dense: the $dense train from rise swallowed at stage 2 (3 of 5\
+    crossings), so inv_1_imbalance_pct is not printed"]]
+
+tcltest::test bench-swallow-first-stage {a chain whose first stage crossed once is named at stage 1} -body {
+    set chain inv_1_r$dense
+    set output [controlOutput [deck $inv tl_inv_1] $balanced [list ${chain}_s1 1 ${chain}_s2 1 ${chain}_s3 1]]
+    list [dict exists [echoed $output] inv_1_imbalance_pct] [regexp -all -line -inline {^inv_1_\w+: .*$} $output]
+} -result [list 0 [list "inv_1_r$dense: the $dense train from fall swallowed at stage 1 (1 of 5 crossings), so\
+    inv_1_imbalance_pct is not printed"]]
+
+tcltest::test bench-swallow-each-chain {a stage 3 output that crossed three times in any chain takes the bound figure away} -body {
+    set text [deck $inv tl_inv_1]
+    set found {}
+    foreach chain [list inv_1_r10ns inv_1_f10ns inv_1_r$dense inv_1_f$dense] {
+        set figures [figures $text $balanced [list ${chain}_s3 3]]
+        lappend found [dict exists $figures inv_1_imbalance_pct]
+    }
+    set found
+} -result {0 0 0 0}
+
+tcltest::test bench-count-four {a stage 3 output that crossed four times, one short, prints no bound figure} -body {
+    dict exists [figures [deck $inv tl_inv_1] $balanced {inv_1_r10ns_s3 4}] inv_1_imbalance_pct
+} -result 0
+
+tcltest::test bench-count-six {a stage 3 output that crossed six times, one over, prints no bound figure} -body {
+    dict exists [figures [deck $inv tl_inv_1] $balanced {inv_1_r10ns_s3 6}] inv_1_imbalance_pct
+} -result 0
 
 # Deck
 
@@ -320,9 +459,18 @@ tcltest::test bench-title {the title line names the writer} -body {
     string match {\* *written by benches/gen.tcl*} [lindex [split [deck $inv] \n] 0]
 } -result 1
 
-tcltest::test bench-step {the transient steps at 5 ps at most and stops 4 ns after the last chain edge} -body {
-    regexp -line -inline {^tran 5p \S+ 0 5p$} [deck $inv tl_inv_1]
-} -result {{tran 5p 15n 0 5p}}
+tcltest::test bench-step {the step is left free up to 1 ns, and the transient stops 4 ns after the last edge of the 10 ns train} -body {
+    regexp -line -inline {^tran .*$} [deck $inv tl_inv_1]
+} -result {{tran 5p 45n 0 1n}}
+
+tcltest::test bench-options {the deck takes the chain decks' integration options ahead of its control block} -body {
+    set lines [split [deck $inv tl_inv_1] \n]
+    lindex $lines [expr {[lsearch -exact $lines .control] - 1}]
+} -result {.option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09}
+
+tcltest::test bench-stop-levels {a bench without 6.3 cells stops after the level reads} -body {
+    regexp -line -inline {^tran \S+ \S+} [deck $nand2]
+} -result {{tran 5p 11.1n}}
 
 tcltest::test bench-threads {the control block starts by setting one thread} -body {
     set lines [split [deck $inv tl_inv_1] \n]
@@ -334,76 +482,145 @@ tcltest::test bench-threshold {every delay measure times its input and output at
     set measures [regexp -all -line -inline {^meas tran d_.*$} $text]
     set at12 [regexp -all -line -inline {^meas tran d_\w+ trig \S+ val=1.2 \S+ targ \S+ val=1.2 \S+$} $text]
     list [llength $measures] [expr {$measures eq $at12}]
-} -result {6 1}
+} -result {10 1}
 
-tcltest::test bench-chain-sources {each chain starts from an ideal 50 ps ramp at 1 ns and turns back 2 or 10 ns later} -body {
-    regexp -all -line -inline {^v\w+_in .*$} [deck $inv tl_inv_1]
-} -result {{vinv_1_r2ns_in inv_1_r2ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd})}\
-    {vinv_1_f2ns_in inv_1_f2ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0)}\
-    {vinv_1_r10ns_in inv_1_r10ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 11n 0 11.05n {vdd})}\
-    {vinv_1_f10ns_in inv_1_f10ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 11n {vdd} 11.05n 0)}}
+tcltest::test bench-measures-guarded {every delay measure sits inside the crossing checks of its chain} -body {
+    set depth 0
+    set found {}
+    foreach line [split [deck $inv tl_inv_1] \n] {
+        switch -regexp -- $line {
+            {^if } {incr depth}
+            {^end$} {incr depth -1}
+            {^meas tran d_} {lappend found $depth}
+        }
+    }
+    lsort -unique $found
+} -result 3
+
+tcltest::test bench-chain-sources {each chain takes five ideal 50 ps ramps from 1 ns, 10 ns apart or at its dense spacing} -body {
+    regexp -all -line -inline {^v\w+_in .*$} [deck {tl_inv_2 {Y !A}} tl_inv_2]
+} -result {{vinv_2_r10ns_in inv_2_r10ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd} 41n {vdd} 41.05n 0)}\
+    {vinv_2_f10ns_in inv_2_f10ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 11n {vdd} 11.05n 0 21n 0 21.05n {vdd} 31n {vdd} 31.05n 0 41n 0 41.05n {vdd})}\
+    {vinv_2_r2ns_in inv_2_r2ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd} 5n {vdd} 5.05n 0 7n 0 7.05n {vdd} 9n {vdd} 9.05n 0)}\
+    {vinv_2_f2ns_in inv_2_f2ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0 9n 0 9.05n {vdd})}}
+
+tcltest::test bench-dense-label {tl_inv_1's dense chains take the label of its spacing in char::spacings} -body {
+    lsort [regexp -all -line -inline {^vinv_1_\w+_in\M} [deck $inv tl_inv_1]]
+} -result [lsort [list vinv_1_r10ns_in vinv_1_f10ns_in vinv_1_r${dense}_in vinv_1_f${dense}_in]]
 
 tcltest::test bench-chain-shape {each chain holds five stages of tl_inv_1 at fanout 4, the fifth with four loads} -body {
     set text [deck $inv tl_inv_1]
     set shapes {}
-    foreach chain {r2ns f2ns r10ns f10ns} {
+    foreach chain [list r10ns f10ns r$dense f$dense] {
         lappend shapes [chainShape $text tl_inv_1 inv_1_$chain]
     }
     lsort -unique $shapes
 } -result {{21 0 {1 4 4 4 4 4} {1 1 1 1 1}}}
 
 tcltest::test bench-chain-own-cell {a buffer's chain and loads are copies of the buffer} -body {
-    chainShape [deck {tl_buf_2 {Y A}} tl_buf_2] tl_buf_2 buf_2_r2ns
+    chainShape [deck {tl_buf_2 {Y A}} tl_buf_2] tl_buf_2 buf_2_r4ns
 } -result {21 0 {1 4 4 4 4 4} {1 1 1 1 1}}
 
 tcltest::test bench-chain-port-order {a chain follows its cell's port order} -body {
     chainShape [deck {tl_inv_2 {Y !A}} tl_inv_2] tl_inv_2 inv_2_f10ns
 } -result {21 0 {1 4 4 4 4 4} {1 1 1 1 1}}
 
-tcltest::test bench-runs-inverter {each inverter measure times the run that its name says, on stage 3} -body {
-    set text [deck $inv tl_inv_1]
+tcltest::test bench-runs-inverter {each inverter measure times the edge of the train that its name says, on stage 3} -body {
+    set text [deck {tl_inv_2 {Y !A}} tl_inv_2]
     set found {}
-    foreach measure {rise_dc rise_2ns rise_10ns fall_dc fall_2ns fall_10ns} {
-        lappend found $measure [measuredRun $text d_inv_1_$measure 0]
+    foreach edge {rise fall} {
+        foreach run {dc 10ns 2ns 10ns_fifth 2ns_fifth} {
+            lappend found ${edge}_$run [measuredRun $text d_inv_2_${edge}_$run 0]
+        }
     }
     set found
-} -result {rise_dc {dc 1} rise_2ns {2ns 1} rise_10ns {10ns 1} fall_dc {dc 1} fall_2ns {2ns 1} fall_10ns {10ns 1}}
+} -result {rise_dc {1 10ns 1} rise_10ns {2 10ns 1} rise_2ns {2 2ns 1} rise_10ns_fifth {5 10ns 1} rise_2ns_fifth {5 2ns 1}\
+    fall_dc {1 10ns 1} fall_10ns {2 10ns 1} fall_2ns {2 2ns 1} fall_10ns_fifth {5 10ns 1} fall_2ns_fifth {5 2ns 1}}
 
-tcltest::test bench-runs-buffer {each buffer measure times the run that its name says, on stage 3} -body {
+tcltest::test bench-runs-buffer {each buffer measure times the edge of the train that its name says, on stage 3} -body {
     set text [deck {tl_buf_2 {Y A}} tl_buf_2]
     set found {}
-    foreach measure {rise_dc rise_2ns rise_10ns fall_dc fall_2ns fall_10ns} {
-        lappend found $measure [measuredRun $text d_buf_2_$measure 1]
+    foreach edge {rise fall} {
+        foreach run {dc 10ns 4ns 10ns_fifth 4ns_fifth} {
+            lappend found ${edge}_$run [measuredRun $text d_buf_2_${edge}_$run 1]
+        }
     }
     set found
-} -result {rise_dc {dc 1} rise_2ns {2ns 1} rise_10ns {10ns 1} fall_dc {dc 1} fall_2ns {2ns 1} fall_10ns {10ns 1}}
+} -result {rise_dc {1 10ns 1} rise_10ns {2 10ns 1} rise_4ns {2 4ns 1} rise_10ns_fifth {5 10ns 1} rise_4ns_fifth {5 4ns 1}\
+    fall_dc {1 10ns 1} fall_10ns {2 10ns 1} fall_4ns {2 4ns 1} fall_10ns_fifth {5 10ns 1} fall_4ns_fifth {5 4ns 1}}
 
 # Whole deck in ngspice on behavioural cells, which rise in 109.9 ps and fall in 20.3 ps at 1.2 V.
-# A measure on the wrong crossing would be off by about 2 ns or would fail.
+# A measure on the wrong crossing would be off by a spacing or would fail.
 
 tcltest::test bench-sim-inverter {every run of an inverter chain reads the model's delays} -body {
-    set figures [simulate [deck $inv tl_inv_1]]
+    set output [simulateOutput [deck $inv tl_inv_1]]
+    set figures [echoed $output]
     set delays {}
-    foreach name {rise_dc rise_2ns rise_10ns rise fall_dc fall_2ns fall_10ns fall} {
-        lappend delays [expr {round([dict get $figures inv_1_${name}_ps])}]
+    foreach edge {rise fall} {
+        foreach run [concat $runNames {{}}] {
+            set name [expr {$run eq "" ? "inv_1_${edge}_ps" : "inv_1_${edge}_${run}_ps"}]
+            lappend delays [expr {round([dict get $figures $name])}]
+        }
     }
-    dict with figures {
+    set raw [echoed $output 1]
+    dict with raw {
         set imbalance [expr {100 * ($inv_1_rise_ps - $inv_1_fall_ps) / $inv_1_fall_ps}]
         list $delays [expr {abs($inv_1_imbalance_pct - $imbalance) < 0.01}]
     }
-} -result {{110 110 110 110 20 20 20 20} 1}
+} -result {{110 110 110 110 110 110 20 20 20 20 20 20} 1}
 
 tcltest::test bench-sim-buffer {every run of a buffer chain reads the model's delays} -body {
-    set figures [simulate [deck {tl_buf_2 {Y A}} tl_buf_2]]
+    set output [simulateOutput [deck {tl_buf_2 {Y A}} tl_buf_2]]
+    set figures [echoed $output]
     set delays {}
-    foreach name {rise_dc rise_2ns rise_10ns rise fall_dc fall_2ns fall_10ns fall} {
-        lappend delays [expr {round([dict get $figures buf_2_${name}_ps])}]
+    foreach edge {rise fall} {
+        foreach run {dc 10ns 4ns 10ns_fifth 4ns_fifth {}} {
+            set name [expr {$run eq "" ? "buf_2_${edge}_ps" : "buf_2_${edge}_${run}_ps"}]
+            lappend delays [expr {round([dict get $figures $name])}]
+        }
     }
-    dict with figures {
+    set raw [echoed $output 1]
+    dict with raw {
         set imbalance [expr {100 * ($buf_2_rise_ps - $buf_2_fall_ps) / $buf_2_fall_ps}]
         list $delays [expr {abs($buf_2_imbalance_pct - $imbalance) < 0.01}]
     }
-} -result {{110 110 110 110 20 20 20 20} 1}
+} -result {{110 110 110 110 110 110 20 20 20 20 20 20} 1}
+
+tcltest::test bench-sim-edges-inverter {each inverter measure triggers on the edge of the train that its name says} -body {
+    set text [withSpacing tl_inv_1 2e-9 {deck $inv tl_inv_1}]
+    set found [simulatedRuns $text [simulateOutput $text]]
+    set named {}
+    foreach edge {rise fall} {
+        foreach run {dc 10ns 2ns 10ns_fifth 2ns_fifth} {
+            lappend named ${edge}_$run [dict get $found d_inv_1_${edge}_$run]
+        }
+    }
+    list [dict size $found] $named
+} -result {10 {rise_dc {1 10ns} rise_10ns {2 10ns} rise_2ns {2 2ns} rise_10ns_fifth {5 10ns} rise_2ns_fifth {5 2ns}\
+    fall_dc {1 10ns} fall_10ns {2 10ns} fall_2ns {2 2ns} fall_10ns_fifth {5 10ns} fall_2ns_fifth {5 2ns}}}
+
+tcltest::test bench-sim-edges-buffer {each buffer measure triggers on the edge of the train that its name says} -body {
+    set text [deck {tl_buf_2 {Y A}} tl_buf_2]
+    set found [simulatedRuns $text [simulateOutput $text]]
+    set named {}
+    foreach edge {rise fall} {
+        foreach run {dc 10ns 4ns 10ns_fifth 4ns_fifth} {
+            lappend named ${edge}_$run [dict get $found d_buf_2_${edge}_$run]
+        }
+    }
+    list [dict size $found] $named
+} -result {10 {rise_dc {1 10ns} rise_10ns {2 10ns} rise_4ns {2 4ns} rise_10ns_fifth {5 10ns} rise_4ns_fifth {5 4ns}\
+    fall_dc {1 10ns} fall_10ns {2 10ns} fall_4ns {2 4ns} fall_10ns_fifth {5 10ns} fall_4ns_fifth {5 4ns}}}
+
+tcltest::test bench-sim-swallow {an inverter whose rise outlasts a 1 ns spacing loses those trains at stage 1 and prints no bound figure} -body {
+    set output [withSpacing tl_inv_1 1e-9 {simulateOutput [deck $inv tl_inv_1] slow}]
+    set figures [echoed $output]
+    list [dict exists $figures inv_1_imbalance_pct] [lsort [dict keys $figures inv_1_*_*_ps]] \
+        [regexp -all -line -inline {^inv_1_\w+: .*$} $output] [regexp -all -line {^Error|failed} $output]
+} -result [list 0 {inv_1_fall_10ns_fifth_ps inv_1_fall_10ns_ps inv_1_fall_dc_ps inv_1_rise_10ns_fifth_ps\
+    inv_1_rise_10ns_ps inv_1_rise_dc_ps} [list \
+    "inv_1_r1ns: the 1ns train from fall swallowed at stage 1 (1 of 5 crossings), so inv_1_imbalance_pct is not printed" \
+    "inv_1_f1ns: the 1ns train from rise swallowed at stage 1 (1 of 5 crossings), so inv_1_imbalance_pct is not printed"] 0]
 
 # Committed deck
 

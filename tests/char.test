@@ -203,11 +203,11 @@ tcltest::test char-records-empty {an empty value, as ngspice echoes a failed mea
 
 tcltest::test char-records-word {a value with a unit stuck to it fails} -body {
     char::records [casePath point_word.log] point 3
-} -returnCodes error -match glob -result {* line 26: delay is '4.09497E-11s', which is no number}
+} -returnCodes error -match glob -result {* line 26: point *: delay is '4.09497E-11s', which is no number}
 
 tcltest::test char-records-nan {a delay of nan fails} -body {
     char::records [casePath point_nan.log] point 3
-} -returnCodes error -match glob -result {* line 26: delay is 'nan', which is no number}
+} -returnCodes error -match glob -result {* line 26: point *: delay is 'nan', which is no number}
 
 tcltest::test char-records-order {records out of order fail} -body {
     char::records [casePath point_order.log] point 3

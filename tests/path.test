@@ -9,14 +9,14 @@ set cases [file join $root tests cases path]
 set scratch [makeDirectory path-scratch]
 set small [dict create start a stages {u1/A u2/A} end y]
 
-# Read a case file
-proc caseText {name} {
-    return [char::readText [file join $::cases $name] "case $name"]
+# Read a case file, an ngspice log with its bare carriage returns kept
+proc caseText {name {translation auto}} {
+    return [char::readText [file join $::cases $name] "case $name" $translation]
 }
 
 # Copy a case file into the scratch folder with edits, each of which must match exactly once
 proc edited {name edits {target ""}} {
-    set text [caseText $name]
+    set text [caseText $name [expr {$name eq "ngspice.log" ? "lf" : "auto"}]]
     foreach {from to} $edits {
         set at [string first $from $text]
         if {$at < 0 || [string first $from $text [expr {$at + 1}]] >= 0} {
@@ -50,9 +50,18 @@ proc checkFolder {name {ngspice ngspice.log} {sta sta.log}} {
     return $folder
 }
 
+# Path runs of one edge, 10ns/1 to 10ns/5 then 4ns/1 to 4ns/5, from ten delays
+proc trainRuns {delays} {
+    set runs {}
+    foreach name [path::runNames {10ns 10e-9 4ns 4e-9}] delay $delays {
+        dict set runs $name $delay
+    }
+    return $runs
+}
+
 # Figures of one corner: ngspice runs of each edge, and OpenSTA's arrivals
 proc figures {rise fall late early {underated 1.0}} {
-    set spice [dict create rise $rise fall $fall]
+    set spice [dict create rise [trainRuns $rise] fall [trainRuns $fall]]
     set sta {}
     foreach edge {rise fall} {
         dict set sta late $edge arrival $late
@@ -65,6 +74,36 @@ proc figures {rise fall late early {underated 1.0}} {
 proc misses {rise fall late early} {
     lassign [figures $rise $fall $late $early] spice sta
     return [lindex [path::judge tt $spice $sta] 1]
+}
+
+# OpenSTA report with the arrival of one of its reports replaced
+proc staArrival {text label edge value} {
+    set at [string first "== $label $edge\n" $text]
+    if {$at < 0} {
+        error "no $label $edge report"
+    }
+    set next [string first "\n== " $text $at]
+    if {$next < 0} {
+        set next [string length $text]
+    }
+    set part [string range $text $at $next-1]
+    if {![regexp {\s(\d+\.\d+)   data arrival time} $part -> old]} {
+        error "no arrival in the $label $edge report"
+    }
+    set part [string map [list " $old   data arrival time" " $value   data arrival time" \
+        "-$old   data arrival time" "-$value   data arrival time"] $part]
+    return [string range $text 0 $at-1]$part[string range $text $next end]
+}
+
+# Case ngspice log with regsub edits, each of which must match at least once
+proc spiceEdited {folder edits} {
+    set text [caseText ngspice.log lf]
+    foreach {pattern replacement} $edits {
+        if {![regsub -all -line $pattern $text $replacement text]} {
+            error "edit '$pattern' matches nothing in ngspice.log"
+        }
+    }
+    char::writeText [file join $folder tt ngspice.log] $text
 }
 
 # SPEF to SPICE
@@ -136,6 +175,17 @@ test path-spef-unconnected-pin {a netlist pin that its SPEF net does not connect
 
 # Deck
 puts "path: deck"
+
+# Fix the dense spacings for the length of one test: 1 ns for the one-stage cells and 4 ns for tl_xor2_1
+proc fixSpacings {} {
+    set ::savedSpacings $char::spacings
+    set char::spacings {tl_inv_1 {1e-9} tl_nand2_1 {1e-9} tl_xor2_1 {4e-9 tl_xor2_1/A/B0/fanout4}}
+}
+
+proc restoreSpacings {} {
+    set char::spacings $::savedSpacings
+}
+
 test path-deck-threads {the deck runs ngspice on one thread} -body {
     set deck [smallDeck [file join $cases small.spef]]
     regexp -line {^\.control\nset num_threads=1$} $deck
@@ -146,15 +196,83 @@ test path-deck-sides {the side input of the NAND is held at its high level and t
     lsearch -all -inline -regexp [split $deck \n] {^v[ab] }
 } -result {{va a 0 pwl(0 0.6 1 0.6)} {vb b 0 pwl(0 1.8 1 1.8)}}
 
-test path-deck-runs {each edge runs from the DC state and 2 ns and 10 ns after the opposite edge} -body {
+test path-deck-runs {the path input runs four trains (10 ns and the 1 ns dense spacing, from each edge), each to 1 ns past its last edge and 1 ns more a stage} -setup {
+    fixSpacings
+} -body {
     set deck [smallDeck [file join $cases small.spef]]
-    llength [lsearch -all -regexp [split $deck \n] {^tran }]
-} -result 6
+    lsearch -all -inline -regexp [split $deck \n] {^tran }
+} -cleanup {
+    restoreSpacings
+} -result {{tran 1e-11 4.323333e-08 0 1e-09} {tran 1e-11 7.233333e-09 0 1e-09} {tran 1e-11 4.323333e-08 0 1e-09} {tran 1e-11 7.233333e-09 0 1e-09}}
 
-test path-deck-slew {an input transition other than the chain runs' fails} -body {
+test path-deck-waves {each train makes five edges from the DC state of its first edge} -setup {
+    fixSpacings
+} -body {
+    set deck [smallDeck [file join $cases small.spef]]
+    lmap line [lsearch -all -inline -regexp [split $deck \n] {^alter @va\[pwl\]}] {
+        regexp {= \[ (.*) \]$} $line -> points
+        regexp -inline -all {\S+ \S+} $points
+    }
+} -cleanup {
+    restoreSpacings
+} -result {{{0 0.6} {1.000000e-10 0.6} {2.333333e-10 1.8} {1.010000e-08 1.8} {1.023333e-08 0.6} {2.010000e-08 0.6} {2.023333e-08 1.8} {3.010000e-08 1.8} {3.023333e-08 0.6} {4.010000e-08 0.6} {4.023333e-08 1.8} {1 1.8}} {{0 0.6} {1.000000e-10 0.6} {2.333333e-10 1.8} {1.100000e-09 1.8} {1.233333e-09 0.6} {2.100000e-09 0.6} {2.233333e-09 1.8} {3.100000e-09 1.8} {3.233333e-09 0.6} {4.100000e-09 0.6} {4.233333e-09 1.8} {1 1.8}} {{0 1.8} {1.000000e-10 1.8} {2.333333e-10 0.6} {1.010000e-08 0.6} {1.023333e-08 1.8} {2.010000e-08 1.8} {2.023333e-08 0.6} {3.010000e-08 0.6} {3.023333e-08 1.8} {4.010000e-08 1.8} {4.023333e-08 0.6} {1 0.6}} {{0 1.8} {1.000000e-10 1.8} {2.333333e-10 0.6} {1.100000e-09 0.6} {1.233333e-09 1.8} {2.100000e-09 1.8} {2.233333e-09 0.6} {3.100000e-09 0.6} {3.233333e-09 1.8} {4.100000e-09 1.8} {4.233333e-09 0.6} {1 0.6}}}
+
+test path-deck-records {the deck echoes a count for each node of each train and a stage and path record for each edge} -body {
+    set deck [smallDeck [file join $cases small.spef]]
+    lmap kind {count stage path} {llength [lsearch -all -regexp [split $deck \n] "^echo \"== $kind .*passed=1|^echo \"== $kind .*crossings"]}
+} -result {12 40 20}
+
+test path-deck-extracted {the deck includes the extracted netlists that match their parasitics} -body {
+    set deck [smallDeck [file join $cases small.spef]]
+    lsearch -all -inline -regexp [split $deck \n] {^\.include .*/build/extracted/}
+} -match glob -result {{.include */build/extracted/tl_inv_1.spice} {.include */build/extracted/tl_nand2_1.spice}}
+
+test path-deck-parasitics {a netlist whose resistors do not match its configured parasitics fails} -setup {
+    set saved $char::config
+    set char::config [file join $scratch capacitance.toml]
+    char::writeText $char::config "\[library\]\nparasitics = \"c\"\n"
+} -body {
+    smallDeck [file join $cases small.spef]
+} -cleanup {
+    set char::config $saved
+} -returnCodes error -match glob -result "*tl_inv_1.spice holds * wire resistors, but it is a capacitance-only netlist of tl_inv_1"
+
+test path-trains-sparsest {the path trains at the sparsest dense spacing of its cells, whichever stage comes first} -setup {
+    fixSpacings
+} -body {
+    list [path::trains {tl_inv_1 tl_xor2_1}] [path::trains {tl_xor2_1 tl_inv_1}] [path::trains {tl_inv_1 tl_nand2_1}]
+} -cleanup {
+    restoreSpacings
+} -result {{10ns 10e-9 4ns 4e-9} {10ns 10e-9 4ns 4e-9} {10ns 10e-9 1ns 1e-9}}
+
+test path-trains-setup {the dense spacing comes from char::spacings} -setup {
+    set saved $char::spacings
+    dict set char::spacings tl_xor2_1 {2e-9 tl_xor2_1/A/B0/fanout4}
+} -body {
+    path::trains {tl_inv_1 tl_xor2_1 tl_nand2_1}
+} -cleanup {
+    set char::spacings $saved
+} -result {10ns 10e-9 2ns 2e-9}
+
+test path-trains-missing {a path cell that char::spacings does not give fails} -setup {
+    set saved $char::spacings
+    dict unset char::spacings tl_nand2_1
+} -body {
+    path::trains {tl_inv_1 tl_nand2_1}
+} -cleanup {
+    set char::spacings $saved
+} -returnCodes error -result "char::spacings gives tl_nand2_1 no dense spacing"
+
+test path-trains-chain {the chain block's path trains at 10 ns and 4 ns, tl_xor2_1's dense spacing} -body {
+    set netlist [path::readVerilog [dict get [path::inputs] netlist]]
+    set cells [path::pathCells $netlist [dict get [path::sides $netlist [path::route]] walk]]
+    list [lsort -unique $cells] [path::trains $cells]
+} -result {{tl_inv_1 tl_nand2_1 tl_xor2_1} {10ns 10e-9 4ns 4e-9}}
+
+test path-deck-slew {an input transition other than the chain trains' fails} -body {
     set sdc [edited small.sdc {"set_input_transition 0.04" "set_input_transition 0.08"}]
     path::deck tt [file join $cases small.v] [file join $cases small.spef] $sdc $small
-} -returnCodes error -match glob -result "input transition 0.08 ns of * differs from the chain runs' 0.04 ns*"
+} -returnCodes error -match glob -result "input transition 0.08 ns of * differs from the chain trains' 0.04 ns*"
 
 test path-deck-broken-route {a path whose pins do not follow one another fails} -body {
     path::deck tt [file join $cases small.v] [file join $cases small.spef] [file join $cases small.sdc] \
@@ -201,46 +319,93 @@ test path-chain-net-cap {the deck's capacitors on n0[6] add up to the SPEF's tot
     expr {abs($sum * 1e12 / $total - 1) < 0.01}
 } -result 1
 
-# Check, on a recorded run of the block's longest path, from a[3] through the tl_xor2_1 c2_s7 to y[2]
+# Check. tests/cases/path/ngspice.log and sta.log are the tt logs of `make -j2 path` in the working tree on
+# commit 1cd2ea8 with the resistive netlists, the edge trains and the Liberty and derates characterised on them.
+# Its worst runs are 2.71999 ns rising (4ns/5) and 2.64779 ns falling (4ns/3), its least 2.05884 ns rising
+# (10ns/1) and 2.08779 ns falling (4ns/2).
 puts "path: check"
+set rise {2.0 2.1 2.05 2.0 2.0 2.0 2.0 2.0 2.0 2.0}
+set fall {1.9 2.0 1.95 1.9 1.9 1.9 1.9 1.9 1.9 1.9}
+
 test path-late-equal {a late-derated delay equal to ngspice's worst run passes} -body {
-    misses {dc 2.0 2ns 2.1 10ns 2.05} {dc 1.9 2ns 2.0 10ns 1.95} 2.1 1.9
+    misses $rise $fall 2.1 1.9
 } -result {}
 
 test path-late-short {a late-derated delay just below ngspice's worst run fails} -body {
-    misses {dc 2.0 2ns 2.1 10ns 2.05} {dc 1.9 2ns 2.0 10ns 1.95} 2.0999 1.9
-} -result {{tt input rise: late-derated OpenSTA 2.0999 ns is below ngspice's worst 2.1000 ns}}
+    misses $rise $fall 2.0999 1.9
+} -result {{tt input rise: late-derated OpenSTA 2.0999 ns is below ngspice's worst 2.1000 ns (10ns/2)}}
 
 test path-early-equal {an early-derated delay equal to ngspice's least run passes} -body {
-    misses {dc 2.0 2ns 2.1 10ns 2.05} {dc 1.9 2ns 2.0 10ns 1.95} 2.2 1.9
+    misses $rise $fall 2.2 1.9
 } -result {}
 
 test path-early-long {an early-derated delay just above ngspice's least run fails} -body {
-    misses {dc 2.0 2ns 2.1 10ns 2.05} {dc 1.9 2ns 2.0 10ns 1.95} 2.2 1.9001
-} -result {{tt input fall: early-derated OpenSTA 1.9001 ns is above ngspice's least 1.9000 ns}}
+    misses $rise $fall 2.2 1.9001
+} -result {{tt input fall: early-derated OpenSTA 1.9001 ns is above ngspice's least 1.9000 ns (10ns/1)}}
 
-test path-worst-orders {the worst run is found whether it comes first or last} -body {
-    lassign [figures {dc 2.2 2ns 2.0 10ns 2.1} {dc 2.0 2ns 2.1 10ns 2.2} 2.19 1.0] spice sta
-    lmap row [lindex [path::judge tt $spice $sta] 0] {dict get $row worst}
-} -result {2.2 2.2}
+test path-worst-orders {the worst run is found whether it comes first or last among the train runs} -body {
+    lassign [figures {2.2 2.0 2.1 2.0 2.0 2.0 2.0 2.0 2.0 2.1} {2.0 2.1 2.0 2.0 2.0 2.0 2.0 2.0 2.1 2.2} 2.19 1.0] spice sta
+    lmap row [lindex [path::judge tt $spice $sta] 0] {list [dict get $row worst] [dict get $row worstRun]}
+} -result {{2.2 10ns/1} {2.2 4ns/5}}
 
-test path-least-orders {the least run is found whether it comes first or last} -body {
-    lassign [figures {dc 2.0 2ns 2.2 10ns 2.1} {dc 2.2 2ns 2.1 10ns 2.0} 3.0 2.01] spice sta
-    set result [lindex [path::judge tt $spice $sta] 0]
-    list [lmap row $result {dict get $row least}] [llength [lindex [path::judge tt $spice $sta] 1]]
-} -result {{2.0 2.0} 2}
+test path-least-orders {the least run is found whether it comes first or last among the train runs} -body {
+    lassign [figures {2.0 2.2 2.1 2.2 2.2 2.2 2.2 2.2 2.2 2.1} {2.2 2.1 2.2 2.2 2.2 2.2 2.2 2.2 2.1 2.0} 3.0 2.01] spice sta
+    set result [path::judge tt $spice $sta]
+    list [lmap row [lindex $result 0] {list [dict get $row least] [dict get $row leastRun]}] [llength [lindex $result 1]]
+} -result {{{2.0 10ns/1} {2.0 4ns/5}} 2}
 
 test path-pessimism {the pessimism is the late delay's excess over the worst run and the early delay's shortfall under the least} -body {
-    lassign [figures {dc 2.0 2ns 1.6 10ns 1.8} {dc 2.0 2ns 1.6 10ns 1.8} 2.5 1.2] spice sta
+    lassign [figures {2.0 1.6 1.8 1.6 1.6 1.6 1.6 1.6 1.6 1.6} {2.0 1.6 1.8 1.6 1.6 1.6 1.6 1.6 1.6 1.6} 2.5 1.2] spice sta
     set row [lindex [path::judge tt $spice $sta] 0 0]
     format "%.1f %.1f" [dict get $row latePct] [dict get $row earlyPct]
 } -result {25.0 25.0}
 
-test path-check-cases {the chain block's logs at tt pass and give the table} -body {
+test path-no-runs {an edge without runs fails} -body {
+    lassign [figures $rise $fall 2.1 1.9] spice sta
+    dict set spice fall {}
+    path::judge tt $spice $sta
+} -returnCodes error -result "tt: no figures for the fall edge"
+
+test path-ordered-missing {a path run missing from the trains fails} -body {
+    set paths [dict create rise [trainRuns $rise] fall [dict remove [trainRuns $fall] 4ns/3]]
+    path::ordered $paths [path::runNames {10ns 10e-9 4ns 4e-9}]
+} -returnCodes error -result "no run 4ns/3 of the fall edge"
+
+test path-ordered-extra {a path run of no train fails} -body {
+    set paths [dict create rise [dict merge [trainRuns $rise] {2ns/1 2.0}] fall [trainRuns $fall]]
+    path::ordered $paths [path::runNames {10ns 10e-9 4ns 4e-9}]
+} -returnCodes error -match glob -result "run 2ns/1 of the rise edge is none of 10ns/1, *, 4ns/5"
+
+test path-check-cases {the chain block's logs at tt pass the check and give the table} -body {
     set folder [checkFolder good]
+    set code [catch {path::check $folder tt} message]
+    set lines [split [string trim [char::readText [file join $folder paths.md] table]] \n]
+    list $code $message [llength $lines] [lindex $lines 2] [lindex $lines 3] [lindex $lines 7] [lindex $lines end]
+} -result {0 {} 23 {| tt | rise | 2.0588 | 2.1488 | 2.6710 | 2.6696 | 2.6729 | 2.0588 | 2.1146 | 2.7163 | 2.7137 | 2.7200 | 4ns/5 | 10ns/1 | 2.6482 | 3.9313 | 1.1137 | +44.5 | +45.9 |} {| tt | fall | 2.0936 | 2.1368 | 2.6242 | 2.6214 | 2.6220 | 2.0936 | 2.0878 | 2.6478 | 2.6417 | 2.6448 | 4ns/3 | 4ns/2 | 2.7230 | 3.7327 | 1.2883 | +41.0 | +38.3 |} {| tt | rise | 4ns/5 | 1 | 0.1409 | 0.0918 | 0.1559 |} {| tt | fall | 4ns/3 | 8 | 0.7431 | 0.8644 | 1.4433 |}}
+
+test path-check-held {late and early arrivals just past the worst and least runs pass the check} -body {
+    set folder [checkFolder held]
+    set text [staArrival [caseText sta.log] late rise 2.7200]
+    set text [staArrival $text late fall 2.6478]
+    set text [staArrival $text early rise 2.0588]
+    set text [staArrival $text early fall 2.0877]
+    char::writeText [file join $folder tt sta.log] $text
     path::check $folder tt
-    llength [split [string trim [char::readText [file join $folder paths.md] table]] \n]
-} -result 23
+} -output {*every derated bound holds*} -match glob -result {}
+
+test path-check-miss {a late bound missed by a tenth of a picosecond fails the check} -body {
+    set folder [checkFolder miss]
+    set text [staArrival [caseText sta.log] late rise 2.7200]
+    char::writeText [file join $folder tt sta.log] [staArrival $text late fall 2.6477]
+    path::check $folder tt
+} -returnCodes error -result "1 bounds missed:\ntt input fall: late-derated OpenSTA 2.6477 ns is below ngspice's worst 2.6478 ns (4ns/3)"
+
+test path-check-early-miss {an early bound missed by a tenth of a picosecond fails the check} -body {
+    set folder [checkFolder earlymiss]
+    set text [staArrival [caseText sta.log] late rise 2.7200]
+    char::writeText [file join $folder tt sta.log] [staArrival $text early fall 2.0879]
+    path::check $folder tt
+} -returnCodes error -result "1 bounds missed:\ntt input fall: early-derated OpenSTA 2.0879 ns is above ngspice's least 2.0878 ns (4ns/2)"
 
 test path-check-no-corner {a check of no corner fails} -body {
     path::check [checkFolder nocorner] {}
@@ -250,19 +415,65 @@ test path-check-missing-ngspice {a missing ngspice log fails} -body {
     path::check [checkFolder nospice "" sta.log] tt
 } -returnCodes error -match glob -result "no ngspice output *ngspice.log"
 
-test path-check-garbled-ngspice {an ngspice log whose measurement failed fails} -body {
+test path-check-garbled-ngspice {an ngspice log whose path measurement failed fails} -body {
     set folder [checkFolder garbledspice]
-    edited ngspice.log {"== path 2 run=2ns edge=rise passed=1 delay=1.93659E-09" "== path 2 run=2ns edge=rise passed=1 delay=failed"} \
+    edited ngspice.log {"== path 8 run=4ns/3 edge=rise passed=1 delay=2.71627E-09" "== path 8 run=4ns/3 edge=rise passed=1 delay=failed"} \
         [file join $folder tt ngspice.log]
     path::check $folder tt
-} -returnCodes error -match glob -result "ngspice: *line 97: == path 2 run=2ns edge=rise passed=1 delay=failed"
+} -returnCodes error -match glob -result "ngspice: *line 178: == path 8 run=4ns/3 edge=rise passed=1 delay=failed"
 
-test path-check-short-ngspice {an ngspice log that stops after five paths fails} -body {
-    set folder [checkFolder shortspice]
-    set text [caseText ngspice.log]
-    char::writeText [file join $folder tt ngspice.log] [string range $text 0 [string first "== stage 41 " $text]-1]
+test path-check-garbled-count {a crossing count that is no number fails} -body {
+    set folder [checkFolder garbledcount]
+    spiceEdited $folder {{^== count 14 (.*) crossings=5$} {== count 14 \1 crossings=five}}
     path::check $folder tt
-} -returnCodes error -match glob -result "*40 of 48 stages"
+} -returnCodes error -match glob -result "*ngspice.log line *: crossings is 'five', which is no number"
+
+test path-check-wrong-train {a count record of another train fails} -body {
+    set folder [checkFolder wrongtrain]
+    spiceEdited $folder {{^== count 10 train=4ns } {== count 10 train=2ns }}
+    path::check $folder tt
+} -returnCodes error -match glob -result "*ngspice.log: count 10 is not of train 4ns"
+
+test path-check-garbled-passed {a stage record that says neither passed nor not fails} -body {
+    set folder [checkFolder garbledpassed]
+    spiceEdited $folder {{^(== stage 45 \S+ \S+ \S+) passed=1 } {\1 passed=2 }}
+    path::check $folder tt
+} -returnCodes error -match glob -result "*ngspice.log: stage 45 says neither passed=1 nor passed=0"
+
+test path-check-missing-count {a log without one of its count records fails} -body {
+    set folder [checkFolder missingcount]
+    spiceEdited $folder {{^== count 10 .*\n} {}}
+    path::check $folder tt
+} -returnCodes error -match glob -result "*ngspice.log line *: count 11 out of order"
+
+test path-check-missing-path {a log without one of its path records fails} -body {
+    set folder [checkFolder missingpath]
+    spiceEdited $folder {{^== path 20 .*\n} {}}
+    path::check $folder tt
+} -returnCodes error -match glob -result "*ngspice.log: 19 of 20 paths"
+
+test path-check-short-ngspice {an ngspice log that stops after the first train fails} -body {
+    set folder [checkFolder shortspice]
+    set text [caseText ngspice.log lf]
+    char::writeText [file join $folder tt ngspice.log] [string range $text 0 [string first "== count 10 " $text]-1]
+    path::check $folder tt
+} -returnCodes error -match glob -result "*ngspice.log: 9 of 36 counts"
+
+test path-check-swallowed {a train that swallowed an edge on the way fails the check} -body {
+    set folder [checkFolder swallowed]
+    spiceEdited $folder {
+        {^== count 18 (.*) crossings=5$} {== count 18 \1 crossings=3}
+        {^== stage (48|56|64|72|80) (\S+ \S+ position=8) passed=1 delay=\S+$} {== stage \1 \2 passed=0 delay=0}
+        {^== path (6|7|8|9|10) (\S+ \S+) passed=1 delay=\S+$} {== path \1 \2 passed=0 delay=0}
+    }
+    path::check $folder tt
+} -returnCodes error -result "tt: the path has no delay where a train swallowed an edge (the 4ns train from rise swallowed at stage 8)"
+
+test path-check-swallowed-unmarked {a swallowing node whose records still say passed fails} -body {
+    set folder [checkFolder unmarked]
+    spiceEdited $folder {{^== count 18 (.*) crossings=5$} {== count 18 \1 crossings=3}}
+    path::check $folder tt
+} -returnCodes error -match glob -result "*ngspice.log: stage 48 says passed=1 against the crossings of its train"
 
 test path-check-missing-sta {a missing OpenSTA report fails} -body {
     path::check [checkFolder nosta ngspice.log ""] tt
@@ -287,8 +498,8 @@ test path-check-other-path {an OpenSTA report through another pin fails} -body {
 test path-check-longest-elsewhere {a block whose longest path runs through another pin fails} -body {
     set folder [checkFolder longest]
     set text [caseText sta.log]
-    set at [string first "v c2_s6/B (tl_nand2_1)" $text]
-    set text [string replace $text $at [expr {$at + 21}] "v c2_s6/A (tl_nand2_1)"]
+    set at [string first "c2_s6/B (tl_nand2_1)" $text [string first "== longest" $text]]
+    set text [string replace $text $at [expr {$at + 6}] "c2_s6/A"]
     char::writeText [file join $folder tt sta.log] $text
     path::check $folder tt
 } -returnCodes error -match glob -result "OpenSTA report: the longest report runs through *c2_s6/A*, not along the path"
@@ -300,16 +511,6 @@ test path-check-no-arrival {an OpenSTA report without an arrival fails} -body {
     char::writeText [file join $folder tt sta.log] [string range $text 0 $at-1]
     path::check $folder tt
 } -returnCodes error -result "OpenSTA report: the underated fall report has no arrival"
-
-test path-check-miss {a late bound missed by a tenth of a picosecond fails the check} -body {
-    set folder [checkFolder miss]
-    set text [caseText sta.log]
-    set at [string first "== late rise" $text]
-    set tail [string map {" 2.6177   data arrival time" " 1.9962   data arrival time"
-        "-2.6177   data arrival time" "-1.9962   data arrival time"} [string range $text $at end]]
-    char::writeText [file join $folder tt sta.log] [string range $text 0 $at-1]$tail
-    path::check $folder tt
-} -returnCodes error -match glob -result "1 bounds missed:\ntt input rise: late-derated OpenSTA 1.9962 ns is below ngspice's worst 1.9963 ns"
 
 removeDirectory path-scratch
 cleanupTests

@@ -15,45 +15,71 @@ proc writeFile {name text} {
     return $path
 }
 
-# Write a chain log as chain::deck records it, run by run, whose stage delays in ns are given by a command of the
-# chain's input edge, run and position; a delay of "swallowed" records a stage that the run's opposite edge never
-# reached
-proc chainLog {name delay} {
+# Pin the dense spacings of char::spacings for the reader tests, so that their runs have fixed names
+proc useSpacings {spacings} {
+    set ::savedSpacings $char::spacings
+    set char::spacings $spacings
+}
+
+proc restoreSpacings {} {
+    set char::spacings $::savedSpacings
+}
+
+set pinned {tl_inv_1 {2e-9 tl_inv_1/A/fanout4} tl_nand2_1 {2e-9 tl_nand2_1/A/fanout4}}
+
+# Write a tl_inv_1 chain log as chain::trainMeasures records it, train by train: each node's crossings, then the
+# stages and path of each edge. Stage delays in ns come from a command of the run's input edge, the run and the
+# position. A train in swallowed (TRAIN -> FIRST -> node) crosses three times from that node on, and its stages
+# from there and its path say passed=0.
+proc chainLog {name delay {swallowed {}}} {
     set text ""
+    set counts 0
     set stages 0
     set paths 0
     foreach first {rise fall} {
-        foreach run {dc 2ns 10ns} {
-            set passed 1
-            for {set position 1} {$position <= 5} {incr position} {
-                set value [{*}$delay $first $run $position]
-                if {$value eq "swallowed"} {
-                    set passed 0
-                }
-                set figures [expr {$passed ? "passed=1 delay=[expr {$value * 1e-9}]" : "passed=0 delay=0"}]
-                append text "== stage [incr stages] run=$run edge=[chain::stageEdge $first $position]\
-                    position=$position $figures\n"
+        foreach label [dict keys [chain::trains tl_inv_1]] {
+            set lost [expr {[dict exists $swallowed $label $first] ? [dict get $swallowed $label $first] : 6}]
+            for {set node 0} {$node <= 5} {incr node} {
+                append text "== count [incr counts] train=$label first=$first node=$node\
+                    crossings=[expr {$node < $lost ? 5 : 3}]\n"
             }
-            append text "== path [incr paths] run=$run edge=$first passed=$passed delay=[expr {$passed ? 1e-9 : 0}]\n"
+            set edge $first
+            for {set index 1} {$index <= 5} {incr index} {
+                set total 0.0
+                for {set position 1} {$position <= 5} {incr position} {
+                    set value [{*}$delay $edge $label/$index $position]
+                    set total [expr {$total + $value}]
+                    set figures [expr {$position < $lost ? "passed=1 delay=[expr {$value * 1e-9}]"
+                        : "passed=0 delay=0"}]
+                    append text "== stage [incr stages] run=$label/$index edge=[chain::stageEdge $edge $position]\
+                        position=$position $figures\n"
+                }
+                set figures [expr {$lost > 5 ? "passed=1 delay=[expr {$total * 1e-9}]" : "passed=0 delay=0"}]
+                append text "== path [incr paths] run=$label/$index edge=$edge $figures\n"
+                set edge [chain::flip $edge]
+            }
         }
     }
     return [writeFile $name $text]
 }
 
-# Give stage 3 a delay that names its input edge and run, and the other stages 0.1 ns
-proc stageThree {first run position} {
+# Give stage 3 a delay of 0.2 ns on a rising input and 0.4 ns on a falling one, plus 1 ps for each edge of the
+# train and 20 ps in the 2 ns train, and the other stages 0.1 ns
+proc stageThree {input run position} {
     if {$position != 3} {
         return 0.1
     }
-    return [expr {($first eq "rise" ? 0.2 : 0.4) + 0.01 * [lsearch {dc 2ns 10ns} $run]}]
+    lassign [split $run /] label index
+    return [expr {($input eq "rise" ? 0.2 : 0.4) + 0.001 * $index + ($label eq "2ns" ? 0.02 : 0)}]
 }
 
-# Swallow the 2 ns run of a falling chain input from a stage on
-proc swallowing {from first run position} {
-    if {$first eq "fall" && $run eq "2ns" && $position >= $from} {
-        return swallowed
+# Give stage 3 delays that fall with each edge of the train and are least in the 2 ns train
+proc stageFalling {input run position} {
+    if {$position != 3} {
+        return 0.1
     }
-    return [stageThree $first $run $position]
+    lassign [split $run /] label index
+    return [expr {($input eq "rise" ? 0.2 : 0.4) - 0.001 * $index - ($label eq "2ns" ? 0.02 : 0)}]
 }
 
 # Points
@@ -166,12 +192,12 @@ test sizing-energy-inputs {A has period 1/fx and B 2/fx, with 0.1 ns edges, and 
 # Readers
 puts "sizing: readers"
 test sizing-worst-last {the worst run wins when it comes last} -body {
-    sizing::worst {dc 0.2 2ns 0.3 10ns 0.5}
-} -result {10ns 0.5}
+    sizing::worst {10ns/1 0.2 10ns/2 0.3 2ns/5 0.5}
+} -result {2ns/5 0.5}
 
 test sizing-worst-first {the worst run wins when it comes first} -body {
-    sizing::worst {dc 0.5 2ns 0.3 10ns 0.2}
-} -result {dc 0.5}
+    sizing::worst {10ns/1 0.5 10ns/2 0.3 2ns/5 0.2}
+} -result {10ns/1 0.5}
 
 test sizing-worst-none {no runs fail} -body {
     sizing::worst {}
@@ -181,37 +207,122 @@ test sizing-balance-orders {the imbalance divides by the smaller edge in both or
     list [sizing::balance 200.0 300.0] [sizing::balance 300.0 200.0]
 } -result {{500.0 50.0} {500.0 50.0}}
 
-test sizing-stage-edges {a rising chain input times stage 3 falling} -body {
-    set edges [dict get [sizing::stageDelays [chainLog chain.log stageThree]] edges]
-    dict map {edge runs} $edges {dict map {run delay} $runs {format %.1f $delay}}
-} -result {fall {dc 200.0 2ns 210.0 10ns 220.0} rise {dc 400.0 2ns 410.0 10ns 420.0}}
+test sizing-stage-edges {a rising chain input times stage 3 falling, every run of both trains in train and edge order} -setup {
+    useSpacings $pinned
+} -body {
+    set edges [dict get [sizing::stageDelays [chainLog chain.log stageThree] tl_inv_1] edges]
+    dict map {edge runs} $edges {dict map {run delay} $runs {format %.0f $delay}}
+} -cleanup {
+    restoreSpacings
+} -result {fall {10ns/1 201 10ns/2 202 10ns/3 203 10ns/4 204 10ns/5 205 2ns/1 221 2ns/2 222 2ns/3 223 2ns/4 224 2ns/5 225}\
+    rise {10ns/1 401 10ns/2 402 10ns/3 403 10ns/4 404 10ns/5 405 2ns/1 421 2ns/2 422 2ns/3 423 2ns/4 424 2ns/5 425}}
 
-test sizing-stage-swallowed {a run swallowed from stage 3 has no stage 3 delay, one from stage 4 has one} -body {
+test sizing-stage-spacing {the dense train takes its name from char::spacings} -setup {
+    useSpacings [dict replace $pinned tl_inv_1 {1e-9}]
+} -body {
+    dict keys [dict get [sizing::stageDelays [chainLog dense.log stageThree] tl_inv_1] edges fall]
+} -cleanup {
+    restoreSpacings
+} -result {10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 1ns/1 1ns/2 1ns/3 1ns/4 1ns/5}
+
+test sizing-worst-runs-last {the worst of every run wins when it comes last, in the fifth edge of the 2 ns train} -setup {
+    useSpacings $pinned
+} -body {
+    set figures [sizing::chainFigures [chainLog rising.log stageThree] tl_inv_1]
+    lmap edge {fall rise} {format "%s %.0f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
+} -cleanup {
+    restoreSpacings
+} -result {{2ns/5 225} {2ns/5 425}}
+
+test sizing-worst-runs-first {the worst of every run wins when it comes first, in the run from the DC state} -setup {
+    useSpacings $pinned
+} -body {
+    set figures [sizing::chainFigures [chainLog falling.log stageFalling] tl_inv_1]
+    lmap edge {fall rise} {format "%s %.0f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
+} -cleanup {
+    restoreSpacings
+} -result {{10ns/1 199} {10ns/1 399}}
+
+test sizing-stage-swallowed {a dense train swallowed at stage 3 leaves out stage 3 in its runs, one swallowed at stage 4 keeps it} -setup {
+    useSpacings $pinned
+} -body {
     lmap from {3 4} {
-        set figures [sizing::chainFigures [chainLog swallowed$from.log [list swallowing $from]]]
+        set figures [sizing::chainFigures [chainLog swallowed$from.log stageThree [list 2ns [list fall $from]]] tl_inv_1]
         list [dict keys [dict get $figures edges rise]] [dict get $figures swallowed] \
-            [format "%s %.1f" [dict get $figures riseRun] [dict get $figures rise]]
+            [format "%s %.0f" [dict get $figures riseRun] [dict get $figures rise]]
     }
-} -result {{{dc 10ns} {fall {} rise {2ns 3}} {10ns 420.0}} {{dc 2ns 10ns} {fall {} rise {2ns 4}} {10ns 420.0}}}
+} -cleanup {
+    restoreSpacings
+} -result {{{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 2ns/2 2ns/4} {2ns {fall 3}} {2ns/4 424}}\
+    {{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 2ns/1 2ns/2 2ns/3 2ns/4 2ns/5} {2ns {fall 4}} {2ns/5 425}}}
 
-test sizing-stage-swallowed-row {the row and the table name a run swallowed before stage 3} -body {
-    set figures [sizing::chainFigures [chainLog swallowed.log {swallowing 2}]]
+test sizing-stage-swallowed-row {the row and the table name a dense train swallowed before stage 3, and the runs it lost} -setup {
+    useSpacings $pinned
+} -body {
+    set figures [sizing::chainFigures [chainLog swallowed.log stageThree {2ns {fall 2}}] tl_inv_1]
     set result [dict merge [sizing::point {tl_inv_1 kit tt}] $figures {
         sum 620.0 imbalance 91.0 energies {static {energy 35.8 low 0 high 1.8}}
     }]
     list [regexp -inline {rise \(.*?\) ps, [^,]*,} [sizing::row $result]] \
         [lindex [split [lindex [split [sizing::table [list $result]] \n] 2] |] 9]
-} -result {{{rise (dc 400, 10ns 420) ps, rise 2ns swallowed from stage 2,}} { 400 / swallowed / 420 }}
+} -cleanup {
+    restoreSpacings
+} -result {{{rise (10ns/1 401, 10ns/2 402, 10ns/3 403, 10ns/4 404, 10ns/5 405, 2ns/2 422, 2ns/4 424) ps, the 2ns train from fall swallowed at stage 2,}}\
+    { 10ns 401 / 402 / 403 / 404 / 405, 2ns swallowed / 422 / swallowed / 424 / swallowed }}
 
-test sizing-stage-swallowed-dc {a chain log whose run from the DC state is swallowed fails} -body {
-    set text [char::readText [chainLog chain.log stageThree] log]
-    sizing::stageDelays [writeFile dc.log [regsub {passed=1 delay=\S+} $text "passed=0 delay=0"]]
-} -returnCodes error -match glob -result {*stage 1 swallowed a run from the DC state}
+test sizing-stage-swallowed-sparse {a chain log whose 10 ns train is swallowed, losing its run from the DC state, fails} -setup {
+    useSpacings $pinned
+} -body {
+    sizing::stageDelays [chainLog sparse.log stageThree {10ns {rise 5}}] tl_inv_1
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*: the 10ns train from rise swallowed at stage 5, and a point must pass every edge of its 10 ns trains}
 
-test sizing-stage-garbled {a chain log with a garbled delay fails} -body {
+test sizing-stage-swallowed-dc {a chain log whose run from the DC state says passed=0 while its train passed fails} -setup {
+    useSpacings $pinned
+} -body {
     set text [char::readText [chainLog chain.log stageThree] log]
-    sizing::stageDelays [writeFile garbled.log [string map {delay=1e-9 delay=nan.} $text]]
-} -returnCodes error -match glob -result {*delay is 'nan.', which is no number}
+    sizing::stageDelays [writeFile dc.log [regsub {passed=1 delay=\S+} $text "passed=0 delay=0"]] tl_inv_1
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*: stage 1 says passed=0 against the crossings of its train}
+
+test sizing-stage-garbled {a chain log with a garbled delay fails} -setup {
+    useSpacings $pinned
+} -body {
+    set text [char::readText [chainLog chain.log stageThree] log]
+    sizing::stageDelays [writeFile garbled.log [regsub {(== stage 3 \S+ \S+ \S+ passed=1) delay=\S+} $text {\1 delay=nan.}]] \
+        tl_inv_1
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*stage 3: delay is 'nan.', which is no number}
+
+test sizing-stage-garbled-count {a chain log whose crossings are no number fails} -setup {
+    useSpacings $pinned
+} -body {
+    set text [char::readText [chainLog chain.log stageThree] log]
+    sizing::stageDelays [writeFile count.log [regsub {(== count 4 [^\n]*) crossings=5} $text {\1 crossings=many}]] tl_inv_1
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*count 4: crossings is 'many', which is no number}
+
+test sizing-stage-missing {a missing chain log fails} -setup {
+    useSpacings $pinned
+} -body {
+    sizing::stageDelays [file join $scratch none.log] tl_inv_1
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {no ngspice output*}
+
+test sizing-stage-other-spacing {a chain log of another dense spacing than char::spacings gives fails} -setup {
+    useSpacings $pinned
+} -body {
+    set log [chainLog chain.log stageThree]
+    dict set char::spacings tl_inv_1 {4e-9 tl_inv_1/A/fanout4}
+    sizing::stageDelays $log tl_inv_1
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*count 7 is not of train 4ns}
 
 test sizing-energy-read {an energy is per period of A in fJ} -body {
     sizing::energies [writeFile energy.log "== energy 1 run=symmetric periods=2 from=2e-07 to=4e-07\
@@ -265,12 +376,15 @@ test sizing-probe-headless {a probe output without its first line fails} -body {
 
 test sizing-table-figures {the table keeps two decimals of an energy and three of a probe level} -body {
     set result [dict merge [sizing::point {tl_inv_1 schematic ss 1.26 0.65 0.42 6.96}] {
-        edges {fall {dc 193.0 2ns 213.0 10ns 214.0} rise {dc 375.0 2ns 316.0 10ns 331.0}}
-        fall 214.0 rise 375.0 sum 589.0 imbalance 75.2
+        trains {10ns 1e-08 2ns 2e-09}
+        edges {fall {10ns/1 193.0 10ns/2 213.0 10ns/3 214.0 10ns/4 213.4 10ns/5 214.0 2ns/1 193.0 2ns/2 212.6 2ns/3 230.0
+            2ns/4 240.0 2ns/5 251.0} rise {10ns/1 375.0 10ns/2 316.0 10ns/3 331.0 10ns/4 330.0 10ns/5 331.0 2ns/1 375.0
+            2ns/2 318.0 2ns/3 330.0 2ns/4 329.0 2ns/5 333.0}}
+        fall 251.0 rise 375.0 sum 626.0 imbalance 49.4
         energies {symmetric {energy 8.6 low 0.4 high 1.8} unsymmetrical {energy 11.27 low 0.45 high 1.75}}
     }]
     lindex [split [sizing::table [list $result] [list [sizing::probeRows [writeFile probe.txt $probeText]]]] \n] 2
-} -result {| tl_inv_1 | schematic | ss | 1.26 | 0.65 | 0.42 | 6.96 | 193 / 213 / 214 | 375 / 316 / 331 | 214 | 375 | 589 | 75 | 8.60 | 11.27 | - | 1.796 | 0.570 | 1.748 | 0.614 | 1.800 | 0.405 |}
+} -result {| tl_inv_1 | schematic | ss | 1.26 | 0.65 | 0.42 | 6.96 | 10ns 193 / 213 / 214 / 213 / 214, 2ns 193 / 213 / 230 / 240 / 251 | 10ns 375 / 316 / 331 / 330 / 331, 2ns 375 / 318 / 330 / 329 / 333 | 251 | 375 | 626 | 49 | 8.60 | 11.27 | - | 1.796 | 0.570 | 1.748 | 0.614 | 1.800 | 0.405 |}
 
 # Command line
 puts "sizing: command line"

@@ -20,53 +20,69 @@ proc senses {case} {
     return [dict get [xorchain::chain $case] senses]
 }
 
-# Write a chain log of one case as chain::deck records it, run by run, whose stage delays in ns come from a
-# command of the chain's input edge, run and position; a delay of "swallowed" records a stage that the run's
-# opposite edge never reached
-proc chainLog {name case delay} {
+# Pin the dense spacing of char::spacings for the reader and deck tests, so that their runs have fixed names
+proc useSpacings {} {
+    set ::savedSpacings $char::spacings
+    dict set char::spacings tl_xor2_1 {4e-9 tl_xor2_1/A/B0/fanout4}
+}
+
+proc restoreSpacings {} {
+    set char::spacings $::savedSpacings
+}
+
+# Write a chain log of one case as chain::trainMeasures records it, train by train: each node's crossings, then
+# the stages and path of each edge. Stage delays in ns come from a command of the run's input edge, the run and
+# the position. A train in swallowed (TRAIN -> FIRST -> node) crosses three times from that node on, and its
+# stages from there and its path say passed=0.
+proc chainLog {name case delay {swallowed {}}} {
     set text ""
+    set counts 0
     set stages 0
     set paths 0
     foreach first {rise fall} {
-        foreach run {dc 2ns 10ns} {
-            set passed 1
-            for {set position 1} {$position <= 5} {incr position} {
-                set value [{*}$delay $first $run $position]
-                if {$value eq "swallowed"} {
-                    set passed 0
-                }
-                set figures [expr {$passed ? "passed=1 delay=[expr {$value * 1e-9}]" : "passed=0 delay=0"}]
-                append text "== stage [incr stages] run=$run edge=[chain::stageEdge $first $position [senses $case]]\
-                    position=$position $figures\n"
+        foreach label [dict keys [chain::trains tl_xor2_1]] {
+            set lost [expr {[dict exists $swallowed $label $first] ? [dict get $swallowed $label $first] : 6}]
+            for {set node 0} {$node <= 5} {incr node} {
+                append text "== count [incr counts] train=$label first=$first node=$node\
+                    crossings=[expr {$node < $lost ? 5 : 3}]\n"
             }
-            append text "== path [incr paths] run=$run edge=$first passed=$passed delay=[expr {$passed ? 1e-9 : 0}]\n"
+            set edge $first
+            for {set index 1} {$index <= 5} {incr index} {
+                set total 0.0
+                for {set position 1} {$position <= 5} {incr position} {
+                    set value [{*}$delay $edge $label/$index $position]
+                    set total [expr {$total + $value}]
+                    set figures [expr {$position < $lost ? "passed=1 delay=[expr {$value * 1e-9}]"
+                        : "passed=0 delay=0"}]
+                    append text "== stage [incr stages] run=$label/$index\
+                        edge=[chain::stageEdge $edge $position [senses $case]] position=$position $figures\n"
+                }
+                set figures [expr {$lost > 5 ? "passed=1 delay=[expr {$total * 1e-9}]" : "passed=0 delay=0"}]
+                append text "== path [incr paths] run=$label/$index edge=$edge $figures\n"
+                set edge [chain::flip $edge]
+            }
         }
     }
     return [writeFile $name $text]
 }
 
-# Swallow the 2 ns run of a rising chain input from a stage on
-proc swallowing {from first run position} {
-    if {$first eq "rise" && $run eq "2ns" && $position >= $from} {
-        return swallowed
-    }
-    return [rising $first $run $position]
-}
-
-# Give stage 3 a delay that rises with the run, and the other stages 0.1 ns
-proc rising {first run position} {
+# Give stage 3 a delay of 0.2 ns on a rising chain input and 0.4 ns on a falling one, plus 1 ps for each edge of
+# the train and 20 ps in the 4 ns train, and the other stages 0.1 ns
+proc rising {input run position} {
     if {$position != 3} {
         return 0.1
     }
-    return [expr {($first eq "rise" ? 0.2 : 0.4) + 0.01 * [lsearch {dc 2ns 10ns} $run]}]
+    lassign [split $run /] label index
+    return [expr {($input eq "rise" ? 0.2 : 0.4) + 0.001 * $index + ($label eq "4ns" ? 0.02 : 0)}]
 }
 
-# Give stage 3 a delay that falls with the run
-proc falling {first run position} {
+# Give stage 3 delays that fall with each edge of the train and are least in the 4 ns train
+proc falling {input run position} {
     if {$position != 3} {
         return 0.1
     }
-    return [expr {($first eq "rise" ? 0.2 : 0.4) - 0.01 * [lsearch {dc 2ns 10ns} $run]}]
+    lassign [split $run /] label index
+    return [expr {($input eq "rise" ? 0.2 : 0.4) - 0.001 * $index - ($label eq "4ns" ? 0.02 : 0)}]
 }
 
 # Write a swing log: the samples of levels 4 to 7 in each clock set
@@ -160,24 +176,48 @@ test xor-chain-senses {a held 0 passes the switching pin at every stage, a held 
         [lmap position {1 2 3 4} {chain::stageEdge rise $position [senses a_b1]}]
 } -result {positive_unate negative_unate {rise rise rise rise} {rise fall rise fall}}
 
-test xor-chain-guard {after the opposite edge a stage is timed only if it and every earlier one crossed on it} -body {
+test xor-chain-guard {stage 3 is timed only where every node up to its output crossed on every edge of the train} -setup {
+    useSpacings
+} -body {
     lassign [chain::deck tt a_b0 [xorchain::chain a_b0] cell.spice] text
-    set run [string range $text [string first "2.100000e-09 0.6 2.233333e-09 1.8" $text] end]
-    list [regexp -line -inline {^if .*$} [string range $run [string first "meas tran x3 " $run] end]] \
+    set before [string range $text 0 [string first "meas tran d3 " $text]]
+    list [regexp -line -inline {^if .*$} [string range $before [string last "\nif " $before] end]] \
         [llength [regexp -all -line -inline {^meas tran d3 } $text]] [llength [regexp -all -line -inline {^if } $text]]
-} -result {{{if x1 < 1.20006 and x2 < 1.20006 and x3 < 1.20006}} 6 24}
+} -cleanup {
+    restoreSpacings
+} -result {{{if c0 > 4.5 and c1 > 4.5 and c2 > 4.5 and c3 > 4.5}} 20 120}
 
-test xor-chain-ramp {the chain input ramps between 0.6 and 1.8 V in 40 ps from 50 to 80%, timed at 1.2 V} -body {
+test xor-chain-trains {the chain input runs a train of five edges 10 ns apart and one 4 ns apart from each level, between 0.6 and 1.8 V in 40 ps from 50 to 80%} -setup {
+    useSpacings
+} -body {
     lassign [chain::deck tt a_b1 [xorchain::chain a_b1] cell.spice] text
-    list [lindex [regexp -all -line -inline {^alter @vin.*$} $text] 0] \
-        [regexp -line -inline {^meas tran d1 .*$} $text]
-} -result {{alter @vin[pwl] = [ 0 0.6 1.000000e-10 0.6 2.333333e-10 1.8 1 1.8 ]}\
-    {{meas tran d1 trig v(in) val=1.2 rise=1 targ v(n1) val=1.20006 fall=1}}}
+    lrange [regexp -all -line -inline {^alter @vin.*$} $text] 0 1
+} -cleanup {
+    restoreSpacings
+} -result {{alter @vin[pwl] = [ 0 0.6 1.000000e-10 0.6 2.333333e-10 1.8 1.010000e-08 1.8 1.023333e-08 0.6 2.010000e-08 0.6 2.023333e-08 1.8 3.010000e-08 1.8 3.023333e-08 0.6 4.010000e-08 0.6 4.023333e-08 1.8 1 1.8 ]}\
+    {alter @vin[pwl] = [ 0 0.6 1.000000e-10 0.6 2.333333e-10 1.8 4.100000e-09 1.8 4.233333e-09 0.6 8.100000e-09 0.6 8.233333e-09 1.8 1.210000e-08 1.8 1.223333e-08 0.6 1.610000e-08 0.6 1.623333e-08 1.8 1 1.8 ]}}
 
-test xor-chain-tail {each run ends 1 ns past the measured input edge and 2 ns more for each of the five stages} -body {
+test xor-chain-edges {a held 1 times the first stage on each edge of a train in turn at 1.2 V, the k-th edge of a sense at its k-th crossing} -setup {
+    useSpacings
+} -body {
+    lassign [chain::deck tt a_b1 [xorchain::chain a_b1] cell.spice] text
+    lrange [regexp -all -line -inline {^meas tran d1 .*$} $text] 0 4
+} -cleanup {
+    restoreSpacings
+} -result {{meas tran d1 trig v(in) val=1.2 rise=1 targ v(n1) val=1.20006 fall=1}\
+    {meas tran d1 trig v(in) val=1.2 fall=1 targ v(n1) val=1.20006 rise=1}\
+    {meas tran d1 trig v(in) val=1.2 rise=2 targ v(n1) val=1.20006 fall=2}\
+    {meas tran d1 trig v(in) val=1.2 fall=2 targ v(n1) val=1.20006 rise=2}\
+    {meas tran d1 trig v(in) val=1.2 rise=3 targ v(n1) val=1.20006 fall=3}}
+
+test xor-chain-tail {each train ends 1 ns past its last input edge and 2 ns more for each of the five stages} -setup {
+    useSpacings
+} -body {
     lassign [chain::deck tt b_a0 [xorchain::chain b_a0] cell.spice] text
     lmap line [regexp -all -line -inline {^tran .*$} $text] {lindex $line 2}
-} -result {1.123333e-08 1.323333e-08 2.123333e-08 1.123333e-08 1.323333e-08 2.123333e-08}
+} -cleanup {
+    restoreSpacings
+} -result {5.123333e-08 2.723333e-08 5.123333e-08 2.723333e-08}
 
 test xor-swing-samples {the swing deck samples levels 4 to 7 at their last PHI crest at 100 MHz} -body {
     regexp -all -line -inline {^meas tran s_symmetric_\d find \S+ at=\S+$} [xorchain::swingDeck ss cell.spice]
@@ -206,70 +246,162 @@ test xor-static-bench {the static deck's level runs are those of the committed s
 
 # Readers
 puts "xor: readers"
-test xor-worst-last {the worst of three runs wins when it comes last} -body {
-    set figures [sizing::chainFigures [chainLog rising.log a_b1 rising] [senses a_b1]]
-    lmap edge {fall rise} {format "%s %.1f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
-} -result {{10ns 220.0} {10ns 420.0}}
+test xor-worst-last {the worst of every run wins when it comes last, in the fifth edge of the 4 ns train} -setup {
+    useSpacings
+} -body {
+    set figures [sizing::chainFigures [chainLog rising.log a_b1 rising] tl_xor2_1 [senses a_b1]]
+    lmap edge {fall rise} {format "%s %.0f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
+} -cleanup {
+    restoreSpacings
+} -result {{4ns/5 225} {4ns/5 425}}
 
-test xor-worst-first {the worst of three runs wins when it comes first} -body {
-    set figures [sizing::chainFigures [chainLog falling.log a_b1 falling] [senses a_b1]]
-    lmap edge {fall rise} {format "%s %.1f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
-} -result {{dc 200.0} {dc 400.0}}
+test xor-worst-first {the worst of every run wins when it comes first, in the run from the DC state} -setup {
+    useSpacings
+} -body {
+    set figures [sizing::chainFigures [chainLog falling.log a_b1 falling] tl_xor2_1 [senses a_b1]]
+    lmap edge {fall rise} {format "%s %.0f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
+} -cleanup {
+    restoreSpacings
+} -result {{10ns/1 199} {10ns/1 399}}
 
-test xor-stage-sense {a held 0 times stage 3 on the chain input's own edge} -body {
-    dict map {edge runs} [dict get [sizing::stageDelays [chainLog same.log a_b0 rising] [senses a_b0]] edges] {
-        dict map {run delay} $runs {format %.1f $delay}
+test xor-stage-sense {a held 0 times stage 3 on the chain input's own edge, every run of both trains in order} -setup {
+    useSpacings
+} -body {
+    dict map {edge runs} [dict get [sizing::stageDelays [chainLog same.log a_b0 rising] tl_xor2_1 [senses a_b0]] edges] {
+        dict map {run delay} $runs {format %.0f $delay}
     }
-} -result {fall {dc 400.0 2ns 410.0 10ns 420.0} rise {dc 200.0 2ns 210.0 10ns 220.0}}
+} -cleanup {
+    restoreSpacings
+} -result {fall {10ns/1 401 10ns/2 402 10ns/3 403 10ns/4 404 10ns/5 405 4ns/1 421 4ns/2 422 4ns/3 423 4ns/4 424 4ns/5 425}\
+    rise {10ns/1 201 10ns/2 202 10ns/3 203 10ns/4 204 10ns/5 205 4ns/1 221 4ns/2 222 4ns/3 223 4ns/4 224 4ns/5 225}}
 
-test xor-stage-swallowed {a run whose edge never reached stage 3 is listed, and the worst comes from the timed runs} -body {
-    set figures [sizing::chainFigures [chainLog swallowed.log a_b0 {swallowing 2}] [senses a_b0]]
-    list [dict get $figures swallowed] [format "%s %.1f" [dict get $figures riseRun] [dict get $figures rise]] \
-        [chain::swallowedText [dict get $figures swallowed] ""]
-} -result {{fall {} rise {2ns 2}} {10ns 220.0} {rise 2ns swallowed from stage 2}}
+test xor-stage-swallowed {a dense train swallowed before stage 3 is listed, and the worst comes from the timed runs} -setup {
+    useSpacings
+} -body {
+    set figures [sizing::chainFigures [chainLog swallowed.log a_b0 rising {4ns {rise 2}}] tl_xor2_1 [senses a_b0]]
+    list [dict get $figures swallowed] [format "%s %.0f" [dict get $figures riseRun] [dict get $figures rise]] \
+        [sizing::chainText $figures]
+} -cleanup {
+    restoreSpacings
+} -result {{4ns {rise 2}} {4ns/4 224} {stage 3 worst fall 425 ps (4ns/5), worst rise 224 ps (4ns/4), the 4ns train from rise swallowed at stage 2}}
 
-test xor-stage-swallowed-stage {a run swallowed from stage 3 has no stage 3 delay, one from stage 4 has one} -body {
+test xor-stage-swallowed-stage {a train swallowed at stage 3 has no stage 3 delay in its runs, one swallowed at stage 4 has one} -setup {
+    useSpacings
+} -body {
     lmap from {3 4} {
-        set read [sizing::stageDelays [chainLog swallowed$from.log a_b0 [list swallowing $from]] [senses a_b0]]
-        list [dict keys [dict get $read edges rise]] [dict get $read swallowed rise]
+        set read [sizing::stageDelays [chainLog swallowed$from.log a_b0 rising [list 4ns [list rise $from]]] tl_xor2_1 \
+            [senses a_b0]]
+        list [dict keys [dict get $read edges rise]] [dict get $read swallowed]
     }
-} -result {{{dc 10ns} {2ns 3}} {{dc 2ns 10ns} {2ns 4}}}
+} -cleanup {
+    restoreSpacings
+} -result {{{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 4ns/2 4ns/4} {4ns {rise 3}}}\
+    {{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 4ns/1 4ns/2 4ns/3 4ns/4 4ns/5} {4ns {rise 4}}}}
 
-test xor-stage-swallowed-inverting {a held 1 names a swallowed run by stage 3's output edge} -body {
-    dict get [sizing::stageDelays [chainLog inverted.log a_b1 {swallowing 2}] [senses a_b1]] swallowed
-} -result {fall {2ns 2} rise {}}
+test xor-stage-swallowed-inverting {a swallowed train loses its rising input edges on stage 3's fall with a held 1 and on its rise with a held 0} -setup {
+    useSpacings
+} -body {
+    lmap case {a_b1 a_b0} {
+        set read [sizing::stageDelays [chainLog $case.log $case rising {4ns {rise 2}}] tl_xor2_1 [senses $case]]
+        lmap edge {fall rise} {lsearch -all -inline [dict keys [dict get $read edges $edge]] 4ns/*}
+    }
+} -cleanup {
+    restoreSpacings
+} -result {{{4ns/2 4ns/4} {4ns/1 4ns/3 4ns/5}} {{4ns/1 4ns/3 4ns/5} {4ns/2 4ns/4}}}
 
-test xor-stage-swallowed-dc {a run from the DC state recorded as swallowed fails} -body {
+test xor-table-runs {the table gives each case's worst fall and rise with their runs, and the swallowed train} -setup {
+    useSpacings
+} -body {
+    set result [xorchain::point {kit tt}]
+    foreach case {a_b0 a_b1 b_a0 b_a1} {
+        set swallowed [expr {$case eq "a_b0" ? {4ns {rise 2}} : {}}]
+        dict set result chains $case [sizing::chainFigures [chainLog $case.log $case rising $swallowed] tl_xor2_1 \
+            [senses $case]]
+    }
+    lrange [split [lindex [split [xorchain::table [list $result]] \n] 2] |] 11 15
+} -cleanup {
+    restoreSpacings
+} -result {{ 425 (4ns/5) / 224 (4ns/4), the 4ns train from rise swallowed at stage 2 } { 225 (4ns/5) / 425 (4ns/5) }\
+    { 425 (4ns/5) / 225 (4ns/5) } { 225 (4ns/5) / 425 (4ns/5) } { 850 }}
+
+test xor-stage-swallowed-sparse {a chain log whose 10 ns train is swallowed, losing its run from the DC state, fails} -setup {
+    useSpacings
+} -body {
+    sizing::stageDelays [chainLog sparse.log a_b0 rising {10ns {fall 4}}] tl_xor2_1 [senses a_b0]
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*: the 10ns train from fall swallowed at stage 4, and a point must pass every edge of its 10 ns trains}
+
+test xor-stage-swallowed-dc {a run from the DC state that says passed=0 while its train passed fails} -setup {
+    useSpacings
+} -body {
     set text [char::readText [chainLog good.log a_b0 rising] log]
-    sizing::stageDelays [writeFile dc.log [regsub {passed=1 delay=\S+} $text "passed=0 delay=0"]] [senses a_b0]
-} -returnCodes error -match glob -result {*stage 1 swallowed a run from the DC state}
+    sizing::stageDelays [writeFile dc.log [regsub {passed=1 delay=\S+} $text "passed=0 delay=0"]] tl_xor2_1 [senses a_b0]
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*: stage 1 says passed=0 against the crossings of its train}
 
-test xor-stage-unflagged {a stage record that says neither passed=1 nor passed=0 fails} -body {
+test xor-stage-unflagged {a stage record that says neither passed=1 nor passed=0 fails} -setup {
+    useSpacings
+} -body {
     set text [char::readText [chainLog good.log a_b0 rising] log]
-    sizing::stageDelays [writeFile unflagged.log [regsub {passed=1 } $text ""]] [senses a_b0]
+    sizing::stageDelays [writeFile unflagged.log [regsub {passed=1 } $text ""]] tl_xor2_1 [senses a_b0]
+} -cleanup {
+    restoreSpacings
 } -returnCodes error -match glob -result {*stage 1 says neither passed=1 nor passed=0}
 
-test xor-stage-garbled {a chain log with a garbled delay fails} -body {
+test xor-stage-garbled {a chain log with a garbled delay fails} -setup {
+    useSpacings
+} -body {
     set text [char::readText [chainLog good.log a_b0 rising] log]
-    sizing::stageDelays [writeFile garbled.log [regsub {delay=\S+\n} $text "delay=nan.\n"]] [senses a_b0]
-} -returnCodes error -match glob -result {*delay is 'nan.', which is no number}
+    sizing::stageDelays [writeFile garbled.log [regsub {delay=\S+\n} $text "delay=nan.\n"]] tl_xor2_1 [senses a_b0]
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*stage 1: delay is 'nan.', which is no number}
 
-test xor-stage-missing {a missing chain log fails} -body {
-    sizing::stageDelays [file join $scratch none.log] [senses a_b0]
+test xor-stage-uneven {a chain log whose node crossed an even number of times fails} -setup {
+    useSpacings
+} -body {
+    set text [char::readText [chainLog good.log a_b0 rising] log]
+    sizing::stageDelays [writeFile uneven.log [regsub {(== count 3 [^\n]*) crossings=5} $text {\1 crossings=4}]] tl_xor2_1 \
+        [senses a_b0]
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*node 2 crossed 4 times in the 10ns train from rise*}
+
+test xor-stage-missing {a missing chain log fails} -setup {
+    useSpacings
+} -body {
+    sizing::stageDelays [file join $scratch none.log] tl_xor2_1 [senses a_b0]
+} -cleanup {
+    restoreSpacings
 } -returnCodes error -match glob -result {no ngspice output*}
 
-test xor-stage-short {a chain log short of a run fails} -body {
+test xor-stage-short {a chain log short of a run fails} -setup {
+    useSpacings
+} -body {
     set lines [split [string trim [char::readText [chainLog good.log a_b0 rising] log]] \n]
-    sizing::stageDelays [writeFile short.log [join [lrange $lines 0 end-6] \n]\n] [senses a_b0]
-} -returnCodes error -match glob -result {*25 of 30 stages}
+    sizing::stageDelays [writeFile short.log [join [lrange $lines 0 end-6] \n]\n] tl_xor2_1 [senses a_b0]
+} -cleanup {
+    restoreSpacings
+} -returnCodes error -match glob -result {*95 of 100 stages}
 
-test xor-stage-wrong-sense {a chain log of an inverting case read as a held 0 fails} -body {
-    sizing::stageDelays [chainLog inverting.log a_b1 rising] [senses a_b0]
+test xor-stage-wrong-sense {a chain log of an inverting case read as a held 0 fails} -setup {
+    useSpacings
+} -body {
+    sizing::stageDelays [chainLog inverting.log a_b1 rising] tl_xor2_1 [senses a_b0]
+} -cleanup {
+    restoreSpacings
 } -returnCodes error -match glob -result {*stage 2 has input edge fall, expected rise}
 
-test xor-stage-ngspice-error {a chain log with an ngspice complaint fails} -body {
+test xor-stage-ngspice-error {a chain log with an ngspice complaint fails} -setup {
+    useSpacings
+} -body {
     set text [char::readText [chainLog good.log a_b0 rising] log]
-    sizing::stageDelays [writeFile error.log "Error: measure  d3  trig(TARG) : out of interval\n$text"] [senses a_b0]
+    sizing::stageDelays [writeFile error.log "Error: measure  d3  trig(TARG) : out of interval\n$text"] tl_xor2_1 \
+        [senses a_b0]
+} -cleanup {
+    restoreSpacings
 } -returnCodes error -match glob -result {ngspice: *out of interval}
 
 test xor-swing-orders {the high is the least sample while X is 1 and the low the greatest while X is 0, in both orders} -body {

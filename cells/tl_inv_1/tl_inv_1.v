@@ -15,6 +15,6 @@ module tl_inv_1 (
     // Specify block written by char/char.tcl from tolas__tt_025C_1v80,
     // at an input slew of 0.04 ns and a load of 0.004 pF
     specify
-        (A => Y) = (0.178, 0.083);
+        (A => Y) = (0.191, 0.090);
     endspecify
 endmodule

@@ -16,7 +16,7 @@ module tl_nand2_1 (
     // Specify block written by char/char.tcl from tolas__tt_025C_1v80,
     // at an input slew of 0.04 ns and a load of 0.004 pF
     specify
-        (A => Y) = (0.186, 0.078);
-        (B => Y) = (0.209, 0.092);
+        (A => Y) = (0.200, 0.089);
+        (B => Y) = (0.224, 0.107);
     endspecify
 endmodule

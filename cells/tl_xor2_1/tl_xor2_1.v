@@ -16,11 +16,11 @@ module tl_xor2_1 (
     // Specify block written by char/char.tcl from tolas__tt_025C_1v80,
     // at an input slew of 0.04 ns and a load of 0.004 pF
     specify
-        if (!B) (A => X) = (0.533, 0.499);
-        if (B) (A => X) = (0.260, 0.104);
-        if (!A) (B => X) = (0.454, 0.444);
-        if (A) (B => X) = (0.291, 0.126);
-        ifnone (A => X) = (0.533, 0.499);
-        ifnone (B => X) = (0.454, 0.444);
+        if (!B) (A => X) = (0.563, 0.544);
+        if (B) (A => X) = (0.279, 0.136);
+        if (!A) (B => X) = (0.489, 0.483);
+        if (A) (B => X) = (0.309, 0.169);
+        ifnone (A => X) = (0.563, 0.544);
+        ifnone (B => X) = (0.489, 0.483);
     endspecify
 endmodule

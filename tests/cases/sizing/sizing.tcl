@@ -380,7 +380,7 @@ proc sizing::writeDecks {point decks {runner sizing}} {
     dict for {kind text} $decks {
         set folder [file join [folder $point] $kind]
         char::writeText [file join $folder deck.sp] $text
-        lappend entries $folder "tclsh $script progress $kind $folder $count"
+        lappend entries $folder "tclsh $script progress $kind $folder [dict get $point cell] $count"
     }
     return $entries
 }
@@ -399,34 +399,41 @@ proc sizing::worst {runs} {
     return $worst
 }
 
-# Read the measured stage of a chain log: edges, its output edge (fall, rise) -> run -> delay in ps, and
-# swallowed, its output edge -> run -> the first stage that the run's opposite edge never reached. A run
-# swallowed at the measured stage or before it has no delay.
-proc sizing::stageDelays {log {senses {}}} {
+# Read the measured stage of a cell's chain log: trains, as chain::trains gives them, edges, its output edge
+# (fall, rise) -> run -> delay in ps in train and edge order, and swallowed, train -> first edge -> the stage
+# that swallowed. A train swallowed at the measured stage or before it has no delay there.
+proc sizing::stageDelays {log cell {senses {}}} {
     variable fanouts
     variable stage
-    set delays [chain::spiceDelays $log [llength $fanouts] $senses]
+    set trains [chain::trains $cell]
+    set delays [chain::spiceDelays $log [llength $fanouts] $senses $trains]
+
+    # Refuse a swallowed 10 ns train, which takes its runs from the DC state with it
+    set sparse [chain::label $chain::sparse]
+    if {[dict exists $delays swallowed $sparse]} {
+        error "$log: [chain::swallowedText [dict create $sparse [dict get $delays swallowed $sparse]]], and a\
+            point must pass every edge of its 10 ns trains"
+    }
+
+    # Sort stage 3 by its output edge
     set edges {fall {} rise {}}
-    set swallowed {fall {} rise {}}
-    foreach first {rise fall} {
-        set output [chain::stageEdge $first [expr {$stage + 1}] $senses]
-        dict for {run positions} [dict get $delays stages $first] {
-            if {[dict exists $positions $stage]} {
-                dict set edges $output $run [expr {1e3 * [dict get $positions $stage]}]
-            }
-        }
-        if {[dict exists $delays swallowed $first]} {
-            dict for {run position} [dict get $delays swallowed $first] {
-                dict set swallowed $output $run $position
+    foreach label [dict keys $trains] {
+        for {set index 1} {$index <= $chain::trainEdges} {incr index} {
+            foreach input {rise fall} {
+                if {[dict exists $delays stages $input $label/$index $stage]} {
+                    set output [chain::stageEdge $input [expr {$stage + 1}] $senses]
+                    dict set edges $output $label/$index \
+                        [expr {1e3 * [dict get $delays stages $input $label/$index $stage]}]
+                }
             }
         }
     }
-    return [dict create edges $edges swallowed $swallowed]
+    return [dict create trains $trains edges $edges swallowed [dict get $delays swallowed]]
 }
 
 # Read a chain log's measured stage with its worst fall and rise over the runs that reached it
-proc sizing::chainFigures {log {senses {}}} {
-    set figures [stageDelays $log $senses]
+proc sizing::chainFigures {log cell {senses {}}} {
+    set figures [stageDelays $log $cell $senses]
     foreach edge {fall rise} {
         lassign [worst [dict get $figures edges $edge]] run delay
         dict set figures $edge $delay
@@ -440,7 +447,7 @@ proc sizing::chainText {figures} {
     variable stage
     set text [format "stage %d worst fall %.0f ps (%s), worst rise %.0f ps (%s)" $stage [dict get $figures fall] \
         [dict get $figures fallRun] [dict get $figures rise] [dict get $figures riseRun]]
-    set lost [chain::swallowedText [dict get $figures swallowed] ""]
+    set lost [chain::swallowedText [dict get $figures swallowed]]
     return [expr {$lost eq "" ? $text : "$text, $lost"}]
 }
 
@@ -470,7 +477,7 @@ proc sizing::balance {fall rise} {
 # Read a point's figures from its run folder
 proc sizing::measure {point} {
     set folder [folder $point]
-    set figures [chainFigures [file join $folder chain ngspice.log]]
+    set figures [chainFigures [file join $folder chain ngspice.log] [dict get $point cell]]
     lassign [balance [dict get $figures fall] [dict get $figures rise]] sum imbalance
     set energies [energies [file join $folder energy ngspice.log] [dict size [supplies $point]]]
     return [dict merge $point $figures [dict create sum $sum imbalance $imbalance energies $energies]]
@@ -510,7 +517,7 @@ proc sizing::row {result} {
     append line " stage 3 fall ([join $runs {, }]) ps,"
     set runs [lmap {run delay} [dict get $result edges rise] {format "%s %.0f" $run $delay}]
     append line " rise ([join $runs {, }]) ps,"
-    set lost [chain::swallowedText [dict get $result swallowed] ""]
+    set lost [chain::swallowedText [dict get $result swallowed]]
     if {$lost ne ""} {
         append line " $lost,"
     }
@@ -610,11 +617,18 @@ proc sizing::probeFigures {result probes} {
     return {}
 }
 
-# Give an edge's delays of the chain runs in ps, a swallowed run as the word
-proc sizing::runFigures {delays} {
-    return [join [lmap run [dict keys $chain::runs] {
-        expr {[dict exists $delays $run] ? [format %.0f [dict get $delays $run]] : "swallowed"}
-    }] " / "]
+# Give an edge's delays in ps train by train, runs 1 to 5 in turn, a run of a swallowed train as the word
+proc sizing::runFigures {trains delays} {
+    set parts {}
+    foreach label [dict keys $trains] {
+        set figures {}
+        for {set index 1} {$index <= $chain::trainEdges} {incr index} {
+            set run $label/$index
+            lappend figures [expr {[dict exists $delays $run] ? [format %.0f [dict get $delays $run]] : "swallowed"}]
+        }
+        lappend parts "$label [join $figures { / }]"
+    }
+    return [join $parts {, }]
 }
 
 # Tabulate points in Markdown, with the probe's figures where a probe row matches
@@ -624,8 +638,9 @@ proc sizing::table {results {probes {}}} {
     variable probeColumns
     variable twins
     set sets [concat [dict keys $clockSets] [dict keys $kitSupplies]]
-    set text "| cell | netlist | corner | wp | wn | wd1 | wd2 | fall dc / 2ns / 10ns (ps) | rise dc / 2ns / 10ns (ps) |\
-        worst fall (ps) | worst rise (ps) | sum (ps) | imbalance (%) |"
+    set text "| cell | netlist | corner | wp | wn | wd1 | wd2 | fall, runs 1 / 2 / 3 / 4 / 5 of each train (ps) |\
+        rise, runs 1 / 2 / 3 / 4 / 5 of each train (ps) | worst fall (ps) | worst rise (ps) | sum (ps) |\
+        imbalance (%) |"
     foreach set $sets {
         append text " E $set (fJ) |"
     }
@@ -641,7 +656,7 @@ proc sizing::table {results {probes {}}} {
         if {$kind eq "extracted"} {
             set netlist "extracted [file tail [dict get $result netlist]]"
         }
-        lassign [lmap edge {fall rise} {runFigures [dict get $result edges $edge]}] fall rise
+        lassign [lmap edge {fall rise} {runFigures [dict get $result trains] [dict get $result edges $edge]}] fall rise
         append text "| [dict get $result cell] | $netlist | [dict get $result corner] | [join $widths { | }] | $fall |\
             $rise | [format "%.0f | %.0f | %.0f | %.0f" [dict get $result fall] [dict get $result rise] \
             [dict get $result sum] [dict get $result imbalance]] |"
@@ -690,10 +705,10 @@ proc sizing::run {points jobs {runner sizing}} {
 }
 
 # Print one deck's figures as make finishes it
-proc sizing::progress {kind folder {count 1}} {
+proc sizing::progress {kind folder cell count} {
     set log [file join $folder ngspice.log]
     if {$kind eq "chain"} {
-        puts "sizing: $folder, [chainText [chainFigures $log]]"
+        puts "sizing: $folder, [chainText [chainFigures $log $cell]]"
     } else {
         set energies [energies $log $count]
         puts "sizing: $folder, energy per period of A [energyText $energies]"
@@ -764,9 +779,9 @@ if {[info exists argv0] && [file normalize $argv0] eq $sizing::script} {
         puts -nonewline [sizing::table $results $probes]
         puts ""
         puts [format "sizing: %d points in %.0f s. Stage 3 of the 6.3 chain is timed at 1.2 V on every netlist,\
-            the kit twins included (the kit's own Liberty times at 0.9 V). The energy is delivered by PHI and PHIB,\
-            or by the kit's VPWR and VPB at a static 1.8 V, per period of A over %.0f to %.0f ns (one period of B\
-            for tl_nand2_1)." \
+            the kit twins included (the kit's own Liberty times at 0.9 V), over every run of its 10 ns and dense\
+            trains. The energy is delivered by PHI and PHIB, or by the kit's VPWR and VPB at a static 1.8 V, per\
+            period of A over %.0f to %.0f ns (one period of B for tl_nand2_1)." \
             [llength $results] [expr {([clock milliseconds] - $start) / 1000.0}] \
             {*}[lmap time [sizing::window] {expr {$time * 1e9}}]]
     } message]} {

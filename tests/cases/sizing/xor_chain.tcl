@@ -257,12 +257,13 @@ proc xorchain::margins {levels} {
 # Read a point's figures from the run folders of its picked decks
 proc xorchain::measure {point} {
     variable cases
+    variable cell
     set folder [sizing::folder $point]
     set result $point
     set kinds [deckKinds $point]
     foreach case [dict keys $cases] {
         if {"chain_$case" in $kinds} {
-            dict set result chains $case [sizing::chainFigures [file join $folder chain_$case ngspice.log] \
+            dict set result chains $case [sizing::chainFigures [file join $folder chain_$case ngspice.log] $cell \
                 [dict get [chain $case] senses]]
         }
     }
@@ -321,7 +322,7 @@ proc xorchain::table {results} {
     set sets [concat [dict keys $sizing::clockSets] [dict keys $sizing::kitSupplies]]
     set header [list netlist corner {*}$widthNames]
     foreach case [dict keys $cases] {
-        lappend header "$case fall / rise (ps)"
+        lappend header "$case fall / rise (ps, worst run)"
     }
     lappend header "worst sum (ps)" "7.1 sym high / low (V)" "7.1 unsym high / low (V)" "7.1 margin high / low (V)" \
         "6.1 high / low (V)"
@@ -342,9 +343,9 @@ proc xorchain::table {results} {
             set falls {}
             set rises {}
             dict for {case figures} [dict get $result chains] {
-                set lost [chain::swallowedText [dict get $figures swallowed] ""]
-                lappend cells [format "%.0f / %.0f%s" [dict get $figures fall] [dict get $figures rise] \
-                    [expr {$lost eq "" ? "" : ", $lost"}]]
+                set lost [chain::swallowedText [dict get $figures swallowed]]
+                lappend cells [format "%.0f (%s) / %.0f (%s)%s" [dict get $figures fall] [dict get $figures fallRun] \
+                    [dict get $figures rise] [dict get $figures riseRun] [expr {$lost eq "" ? "" : ", $lost"}]]
                 lappend falls [dict get $figures fall]
                 lappend rises [dict get $figures rise]
             }
@@ -378,12 +379,12 @@ proc xorchain::table {results} {
 }
 
 # Check one deck's output as make finishes it, and print its figures
-proc xorchain::progress {kind folder {count 1}} {
+proc xorchain::progress {kind folder cell count} {
     set log [file join $folder ngspice.log]
     switch -glob -- $kind {
         chain_* {
             set senses [dict get [chain [string range $kind 6 end]] senses]
-            puts "xor: $folder, [sizing::chainText [sizing::chainFigures $log $senses]]"
+            puts "xor: $folder, [sizing::chainText [sizing::chainFigures $log $cell $senses]]"
         }
         energy {
             puts "xor: $folder, energy per period of A [sizing::energyText [sizing::energies $log $count] X]"
@@ -423,7 +424,8 @@ if {[info exists argv0] && [file normalize $argv0] eq $xorchain::script} {
         puts -nonewline [xorchain::table $results]
         puts ""
         puts [format "xor: %d points in %.0f s. Stage 3 of each fanout-4 chain is timed at 1.2 V, the kit twin\
-            included. Energy is per period of A over %.0f to %.0f ns, 7.1 at %.0f MHz and 6.1 with four %s loads." \
+            included, over every run of its 10 ns and dense trains. Energy is per period of A over %.0f to %.0f ns,\
+            7.1 at %.0f MHz and 6.1 with four %s loads." \
             [llength $results] [expr {([clock milliseconds] - $start) / 1000.0}] \
             {*}[lmap time [sizing::window] {expr {$time * 1e9}}] [expr {$xorchain::swingFrequency / 1e6}] \
             $xorchain::staticLoad]

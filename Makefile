@@ -161,7 +161,7 @@ endef
 $(foreach corner,$(CORNERS),$(eval $(call sdf_rule,$(corner))))
 
 # Write the benches afresh and compare them with the committed decks, which signoff runs
-BENCHES := static
+BENCHES := static bound
 BUILT_BENCHES := $(BENCHES:%=build/benches/%.sp)
 
 bench: $(BUILT_BENCHES)
@@ -171,7 +171,7 @@ bench: $(BUILT_BENCHES)
 	done
 	@echo "bench: $(BENCHES) equal to benches/gen.tcl's"
 
-$(BUILT_BENCHES) &: benches/gen.tcl char/chain.tcl $(CHAR_TCL) signoff/tolas.limits.toml \
+$(BUILT_BENCHES) &: benches/gen.tcl benches/bound.tcl char/chain.tcl $(CHAR_TCL) signoff/tolas.limits.toml \
         $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/$(cell).spice)
 	$(TCLSH) benches/gen.tcl build/benches
 

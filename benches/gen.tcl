@@ -15,6 +15,10 @@ namespace eval bench {
     # Cells timed in the 6.3 chain
     variable delayCells {tl_inv_1}
 
+    # Trains of the 6.3 chain: 10 ns, and 2 ns, the densest spacing that every stage of a tl_inv_1 fanout-4 chain
+    # passes (the derate chain tl_inv_1/A/fanout4 swallows its 1 ns trains)
+    variable trains {10ns 10e-9 2ns 2e-9}
+
     # Step left free up to 1 ns: within 0.2 ps and 1 uV of a 5 ps cap at tt and ss, 9 minutes a corner against 40
     variable timeStep 5e-12
     variable maxStep 1e-9
@@ -37,6 +41,7 @@ namespace eval bench {
     variable tail 4e-9
 }
 source [file join $bench::root char chain.tcl]
+source [file join $bench::root benches bound.tcl]
 
 # Row name of a cell: tl_nand2_1 is nand2_1
 proc bench::prefix {cell} {
@@ -300,8 +305,23 @@ proc bench::trainControl {name chain sourceFirst label runs positive figure} {
     return $text
 }
 
-# The 6.3 chain four times, one for each first edge of stage 3 in each train of the cell: 10 ns and the
-# cell's dense spacing (char::spacings)
+# Check the 6.3 trains: 10 ns, then one candidate dense spacing, each under its own label
+proc bench::checkTrains {} {
+    variable trains
+    set labels [dict keys $trains]
+    set candidates [lmap spacing $chain::candidates {chain::label $spacing}]
+    if {[llength $labels] != 2 || [lindex $labels 0] ne [chain::label $chain::sparse]
+            || [lindex $labels 1] ni $candidates} {
+        error "6.3 trains [join $labels {, }] are not 10ns and one of [join $candidates {, }]"
+    }
+    dict for {label spacing} $trains {
+        if {![string is double -strict $spacing] || [chain::label $spacing] ne $label} {
+            error "6.3 train $label runs at $spacing s"
+        }
+    }
+}
+
+# The 6.3 chain four times, one for each first edge of stage 3 in each of its trains
 proc bench::delayRuns {cell ports inputs outputs functions figures} {
     if {[llength $inputs] != 1 || [llength $outputs] != 1} {
         error "cell $cell has more than one input or output, and the 6.3 chain takes one of each"
@@ -315,7 +335,8 @@ proc bench::delayRuns {cell ports inputs outputs functions figures} {
     if {$positive == [char::evaluate $function [list $input 0]]} {
         error "cell $cell: $output does not follow $input"
     }
-    set trains [chain::trains $cell]
+    variable trains
+    checkTrains
     set sparse [lindex [dict keys $trains] 0]
 
     # Write and time the chains. Stage 3's input follows the source, so the source of an inverting cell
@@ -357,9 +378,10 @@ proc bench::delayRuns {cell ports inputs outputs functions figures} {
 
 # Longest train of the 6.3 cells, from its first source edge to its last
 proc bench::trainLength {cells} {
+    variable trains
     set longest 0
     foreach cell $cells {
-        foreach spacing [dict values [chain::trains $cell]] {
+        foreach spacing [dict values $trains] {
             set longest [expr {max($longest, ($::chain::trainEdges - 1) * $spacing)}]
         }
     }
@@ -428,6 +450,8 @@ proc bench::write {folder} {
         [file join $root signoff tolas.limits.toml]]
     char::writeText [file join $folder static.sp] $text
     puts "bench: wrote [file join $folder static.sp]"
+    char::writeText [file join $folder bound.sp] [bound::deck]
+    puts "bench: wrote [file join $folder bound.sp]"
 }
 
 if {[info script] eq $::argv0} {

@@ -36,8 +36,19 @@ namespace eval chain {
 
     variable inputSlew 0.04
 
-    # Trains of specification 6.2: five edges from the DC state, 10 ns apart and at each cell's dense spacing,
-    # one of 1, 2 and 4 ns (char::spacings)
+    # Fitted chains that repeat a cycle of stages twice, CELL standing for the chain's own cell and input, each
+    # stage driving the next and one more copy of its input: kind -> cycle. A rise from rest into tl_xor2_1
+    # inputs is slower than their Liberty capacitance gives, which chains loaded by the cell's own inputs never
+    # show. It was slowest behind a tl_inv_1 at tt and behind the chain input at ss, so both lead a cycle, and
+    # tl_xor2_1 loads with B high slowed it a little more than with B low.
+    variable cycles {
+        xor2 {{tl_inv_1 A {}} CELL {tl_xor2_1 A {B 1}}}
+        xor2_input {CELL {tl_xor2_1 A {B 1}} {tl_inv_1 A {}}}
+    }
+
+    # Trains of specification 6.2: five edges from the DC state, 10 ns apart and at each candidate dense spacing.
+    # Every chain runs them all, and each corner's fit takes the 10 ns trains and those of the densest candidate
+    # that every stage passes.
     variable trainEdges 5
     variable sparse 10e-9
     variable candidates {1e-9 2e-9 4e-9}
@@ -100,6 +111,51 @@ proc chain::make {cell pins fanouts {states {}}} {
     }
     set senses [lmap pin $pins state $states {sense $cell $pin $state}]
     return [dict create cell $cell pins $pins fanouts $fanouts states $states senses $senses]
+}
+
+# Describe a chain whose stages are cells of their own, each given as {cell pin side-state}; the chain belongs
+# to the cell given, or else to its first cell
+proc chain::mixed {stages fanouts {cell ""}} {
+    if {[llength $stages] != [llength $fanouts]} {
+        error "chain of [llength $stages] stages has [llength $fanouts] fanouts"
+    }
+    if {$cell eq ""} {
+        set cell [lindex $stages 0 0]
+    }
+    set chain [dict create cell $cell cells {} pins {} fanouts $fanouts states {} senses {}]
+    foreach stage $stages {
+        lassign $stage cell pin state
+        dict lappend chain cells $cell
+        dict lappend chain pins $pin
+        dict lappend chain states $state
+        dict lappend chain senses [sense $cell $pin $state]
+    }
+    return $chain
+}
+
+# Give the cell of a stage, counted from 0
+proc chain::stageCell {chain index} {
+    if {[dict exists $chain cells]} {
+        return [lindex [dict get $chain cells] $index]
+    }
+    return [dict get $chain cell]
+}
+
+# List the output pin of each stage
+proc chain::outputs {chain} {
+    set outputs {}
+    for {set index 0} {$index < [llength [dict get $chain fanouts]]} {incr index} {
+        lappend outputs [lindex [ports [stageCell $chain $index]] 2]
+    }
+    return $outputs
+}
+
+# List the cells of a chain, once each
+proc chain::chainCells {chain} {
+    if {[dict exists $chain cells]} {
+        return [lsort -unique [dict get $chain cells]]
+    }
+    return [list [dict get $chain cell]]
 }
 
 # Ports of a cell from its schematic, and its output
@@ -166,6 +222,7 @@ proc chain::plan {} {
     variable fitting
     variable unfitted
     variable mixed
+    variable cycles
     set plan [dict create fitting {} unfitted {}]
     foreach cell [dict keys $char::cells] {
         lassign [ports $cell] ports inputs
@@ -186,6 +243,18 @@ proc chain::plan {} {
                 }
                 dict for {kind fanouts} $unfitted {
                     dict set plan unfitted $prefix/$kind [make $cell $pin $fanouts [list $state]]
+                }
+                dict for {kind cycle} $cycles {
+                    # Skip the cell whose own chains already carry the loads of the stage after it
+                    set at [lsearch -exact $cycle CELL]
+                    set next [lindex $cycle [expr {($at + 1) % [llength $cycle]}]]
+                    if {[lindex $next 0] eq $cell} {
+                        continue
+                    }
+                    set own [list $cell $pin $state]
+                    set cycle [lmap stage $cycle {expr {$stage eq "CELL" ? $own : $stage}}]
+                    set stages [concat $cycle $cycle]
+                    dict set plan fitting $prefix/$kind [mixed $stages [lrepeat [llength $stages] 2] $cell]
                 }
             }
         }
@@ -288,26 +357,28 @@ proc chain::lowNet {pin} {
     return low_[string tolower $pin]
 }
 
-# Input pin and side state of the loads of a stage: those of the next stage, or the stage's own at the end
+# Input pin, side state and cell of the loads of a stage: those of the next stage, or the stage's own at the end
 proc chain::loadInput {chain position} {
     set pins [dict get $chain pins]
     set next [expr {min($position, [llength $pins] - 1)}]
-    return [list [lindex $pins $next] [lindex [dict get $chain states] $next]]
+    return [list [lindex $pins $next] [lindex [dict get $chain states] $next] [stageCell $chain $next]]
 }
 
-# List the stages and loads of a chain as {instance pin state input output}, loads with no output net
-proc chain::instances {chain} {
+# List the stages and loads of a chain as {instance pin state input output cell}, loads with no output net.
+# A prefix goes before every instance and chain net, so that several chains can share a deck.
+proc chain::instances {chain {prefix ""}} {
     set fanouts [dict get $chain fanouts]
     set count [llength $fanouts]
     set instances {}
     for {set position 1} {$position <= $count} {incr position} {
-        set from [net [expr {$position - 1}] $count]
-        set to [net $position $count]
+        set from $prefix[net [expr {$position - 1}] $count]
+        set to $prefix[net $position $count]
         set index [expr {$position - 1}]
-        lappend instances [list s$position [lindex [dict get $chain pins] $index] \
-            [lindex [dict get $chain states] $index] $from $to]
+        lappend instances [list ${prefix}s$position [lindex [dict get $chain pins] $index] \
+            [lindex [dict get $chain states] $index] $from $to [stageCell $chain $index]]
         for {set load 1} {$load <= [dummies $fanouts $position]} {incr load} {
-            lappend instances [list l${position}_$load {*}[loadInput $chain $position] $to ""]
+            lassign [loadInput $chain $position] pin state cell
+            lappend instances [list ${prefix}l${position}_$load $pin $state $to "" $cell]
         }
     }
     return $instances
@@ -334,27 +405,26 @@ proc chain::lowSources {chain} {
 # stage are one instance of a copy multiplied by their count: identical copies on one input net, each with an
 # open output, move together, so one copy with every device and capacitor multiplied and every resistor divided
 # by the count stands for them exactly.
-proc chain::spiceInstances {chain {merged 0}} {
-    set cell [dict get $chain cell]
+proc chain::spiceInstances {chain {merged 0} {prefix ""}} {
     set text ""
     set grouped {}
-    foreach instance [instances $chain] {
-        lassign $instance name pin state from to
+    foreach instance [instances $chain $prefix] {
+        lassign $instance name pin state from to cell
         if {$to ne ""} {
             append text "x$name [join [dict values [stageNets $cell $pin $state $from $to]]] $cell\n"
         } elseif {!$merged} {
             append text "x$name [join [dict values [stageNets $cell $pin $state $from $name]]] $cell\n"
         } else {
-            regexp {^(l\d+)_\d+$} $name -> group
+            regexp {^(.*l\d+)_\d+$} $name -> group
             if {![dict exists $grouped $group]} {
-                dict set grouped $group [list $pin $state $from 0]
+                dict set grouped $group [list $pin $state $from 0 $cell]
             }
             dict set grouped $group [lreplace [dict get $grouped $group] 3 3 \
                 [expr {[lindex [dict get $grouped $group] 3] + 1}]]
         }
     }
     dict for {group load} $grouped {
-        lassign $load pin state from copies
+        lassign $load pin state from copies cell
         append text "x$group [join [dict values [stageNets $cell $pin $state $from $group]]] [loadCell $cell $copies]\n"
     }
     return $text
@@ -378,7 +448,6 @@ proc chain::connections {cell pin state from to} {
 
 # Write the chain as a Verilog module
 proc chain::verilog {name chain} {
-    set cell [dict get $chain cell]
     set count [llength [dict get $chain fanouts]]
     set text "// Chain $name, written by char/chain.tcl\n"
     append text "module [module $name] (in, out);\n  input in;\n  output out;\n"
@@ -386,18 +455,19 @@ proc chain::verilog {name chain} {
         append text "  wire n$position;\n"
     }
     foreach instance [instances $chain] {
-        lassign $instance name pin state from to
+        lassign $instance name pin state from to cell
         append text "  $cell $name ([connections $cell $pin $state $from $to]);\n"
     }
     append text "endmodule\n"
     return $text
 }
 
-# Spacings of a cell's trains, sparse first, as {LABEL SECONDS ...}
-proc chain::trains {cell} {
+# Spacings of every chain's trains, sparse first, as {LABEL SECONDS ...}
+proc chain::trains {} {
     variable sparse
+    variable candidates
     set trains {}
-    foreach spacing [list $sparse [denseSpacing $cell]] {
+    foreach spacing [list $sparse {*}$candidates] {
         dict set trains [label $spacing] $spacing
     }
     return $trains
@@ -408,36 +478,51 @@ proc chain::label {spacing} {
     return [format %gns [expr {round($spacing * 1e10) / 10.0}]]
 }
 
-# Dense spacing of a cell's trains, checked to be one of the candidates
-proc chain::denseSpacing {cell} {
+# Give the label of the densest candidate spacing whose trains every stage passed in a reading of the trains,
+# or nothing where every candidate swallowed
+proc chain::dense {delays trains} {
     variable candidates
-    if {![dict exists $char::spacings $cell]} {
-        error "char::spacings gives $cell no dense spacing"
+    if {[catch {dict exists $delays swallowed} known] || !$known} {
+        error "a reading of the trains holds no swallowed trains"
     }
-    set spacing [lindex [dict get $char::spacings $cell] 0]
-    if {[lsearch -real $candidates $spacing] < 0} {
-        error "dense spacing $spacing of $cell is none of [join $candidates {, }] s"
+    foreach spacing $candidates {
+        set label [label $spacing]
+        if {![dict exists $trains $label]} {
+            error "no $label train was run"
+        }
     }
-    return $spacing
+    foreach spacing $candidates {
+        set label [label $spacing]
+        if {[dict exists $delays skipped $label]} {
+            set where [expr {[dict exists $delays log] ? "[dict get $delays log]: " : ""}]
+            error "${where}the $label train did not run, and no denser one passed"
+        }
+        if {![dict exists $delays swallowed $label]} {
+            return $label
+        }
+    }
+    return ""
 }
 
-# Chain that swallows the next denser train of a cell, with that spacing, or nothing at the densest candidate
-proc chain::denser {cell} {
-    variable candidates
-    set spacing [denseSpacing $cell]
-    set index [lsearch -real $candidates $spacing]
-    set named [lindex [dict get $char::spacings $cell] 1]
-    if {$index == 0} {
-        if {$named ne ""} {
-            error "$cell trains at the densest spacing, so no chain can swallow a denser one ($named)"
+# Keep a reading's runs of the sparse trains and of its dense spacing, and name the dense spacing
+proc chain::fitted {delays trains} {
+    variable sparse
+    set dense [dense $delays $trains]
+    set kept [list [label $sparse]]
+    if {$dense ne ""} {
+        lappend kept $dense
+    }
+    set result [dict create dense $dense swallowed [dict get $delays swallowed] stages {} paths {}]
+    foreach kind {stages paths} {
+        dict for {edge runs} [dict get $delays $kind] {
+            dict for {run value} $runs {
+                if {[lindex [split $run /] 0] in $kept} {
+                    dict set result $kind $edge $run $value
+                }
+            }
         }
-        return {}
     }
-    if {$named eq ""} {
-        error "$cell trains at [label $spacing] and names no chain that swallows the [label \
-            [lindex $candidates [expr {$index - 1}]]] train"
-    }
-    return [list $named [lindex $candidates [expr {$index - 1}]]]
+    return $result
 }
 
 # Input wave of a train: edges from the DC state at a spacing, the first in a given sense; return the pwl
@@ -470,31 +555,28 @@ proc chain::stageTail {cell} {
 }
 
 # Write one chain's deck: a transient for each train and first edge. The loads of each stage are one merged
-# copy where a netlist of the copies is given and the settings merge loads. Overrides replace the settings,
+# copy where netlists of the copies are given and the settings merge loads. Overrides replace the settings,
 # and waves 1 among them writes every node's wave.
 proc chain::deck {corner name chain netlist {loads ""} {trains ""} {overrides {}}} {
     variable settings
-    variable timeStep
     variable tailFixed
     set used [dict merge $settings $overrides]
     if {![dict get $used merged]} {
         set loads ""
     }
-    set cell [dict get $chain cell]
     set count [llength [dict get $chain fanouts]]
     set senses [dict get $chain senses]
     set pin [lindex [dict get $chain pins] 0]
     set input [char::inputThreshold $pin]
     set output [char::outputThreshold $corner]
     if {$trains eq ""} {
-        set trains [trains $cell]
+        set trains [trains]
     }
 
     set text "* chain $name at $corner, written by char/chain.tcl\n"
     append text [char::header $corner]
-    append text ".include $netlist\n"
-    if {$loads ne ""} {
-        append text ".include $loads\n"
+    foreach path [concat $netlist $loads] {
+        append text ".include $path\n"
     }
     append text "vphi phi 0 1.8\nvphib phib 0 0\nvvgnd vgnd 0 0\n"
     set low [lindex [char::levels $pin] 0]
@@ -507,23 +589,88 @@ proc chain::deck {corner name chain netlist {loads ""} {trains ""} {overrides {}
     for {set position 0} {$position <= $count} {incr position} {
         lappend nodes [net $position $count]
     }
-    set records [dict create count 0 stage 0 path 0]
-    foreach first {rise fall} {
-        dict for {label spacing} $trains {
-            lassign [trainWave $pin $first $spacing] pwl end
-            set stop [expr {$end + $tailFixed + $count * [stageTail $cell]}]
-            append text "alter @vin\[pwl\] = \[ $pwl \]\n"
-            append text "tran [format %g $timeStep] [format %.6e $stop] 0 [format %g [dict get $used step]]\n"
-            append text [trainMeasures $first $label $senses $nodes $input $output records]
-            if {[dict exists $used waves] && [dict get $used waves]} {
-                append text "set wr_singlescale\n"
-                append text "wrdata wave_${first}_$label.txt [join [lmap node $nodes {string cat v($node)}]]\n"
-            }
-            append text "destroy all\n"
-        }
+    set tail $tailFixed
+    for {set index 0} {$index < $count} {incr index} {
+        set tail [expr {$tail + [stageTail [stageCell $chain $index]]}]
     }
+    set waves [expr {[dict exists $used waves] && [dict get $used waves]}]
+    lassign [transients vin $pin $trains $senses $nodes $input $output $tail [dict get $used step] $waves] \
+        body records
+    append text $body
     append text "quit\n.endc\n.end\n"
     return [list $text [dict get $records stage] [dict get $records path]]
+}
+
+# Write the transients of a deck's trains in their order, both first edges of a spacing together, and give
+# {text records}. A train that is not the sparse one runs only while no earlier spacing has passed every edge
+# of both its trains, so that the candidates, densest first, stop at the dense spacing; a train that does not
+# run echoes its records as not run. Tail is the time that each transient runs past its last input edge.
+proc chain::transients {source pin trains senses nodes input output tail step {waves 0}} {
+    variable timeStep
+    variable sparse
+    set records [dict create count 0 stage 0 path 0]
+    set text "let dense = 0\nlet passed_rise = 0\nlet passed_fall = 0\n"
+    set started 0
+    dict for {label spacing} $trains {
+        set run ""
+        set skipped ""
+        set candidate [expr {$label ne [label $sparse]}]
+        foreach first {rise fall} {
+            lassign [trainWave $pin $first $spacing] pwl end
+            append run "alter @$source\[pwl\] = \[ $pwl \]\n"
+            append run "tran [format %g $timeStep] [format %.6e [expr {$end + $tail}]] 0 [format %g $step]\n"
+            set before $records
+            append run [trainMeasures $first $label $senses $nodes $input $output records \
+                [expr {$candidate ? "passed_$first" : ""}]]
+            if {$waves} {
+                append run "set wr_singlescale\n"
+                append run "wrdata wave_${first}_$label.txt [join [lmap node $nodes {string cat v($node)}]]\n"
+            }
+            append run "destroy all\n"
+            set after $records
+            set records $before
+            append skipped [trainSkipped $first $label $senses [llength $nodes] records]
+            if {$records ne $after} {
+                error "the records of the $label train from $first differ between its run and its skip"
+            }
+        }
+        if {!$candidate} {
+            append text $run
+            continue
+        }
+
+        # Mark the spacing dense once both trains pass
+        append run "if passed_rise and passed_fall\nlet dense = 1\nend\n"
+        if {!$started} {
+            append text $run
+        } else {
+            append text "if dense = 0\n${run}else\n${skipped}end\n"
+        }
+        set started 1
+    }
+    return [list $text $records]
+}
+
+# Echo the records of a train that does not run, numbered as its run would number them
+proc chain::trainSkipped {first label senses nodeCount recordsVar} {
+    variable trainEdges
+    upvar 1 $recordsVar records
+    set count [expr {$nodeCount - 1}]
+    set text ""
+    for {set position 0} {$position <= $count} {incr position} {
+        append text "echo \"== count [nextRecord records count] train=$label first=$first node=$position\
+            crossings=0 ran=0\"\n"
+    }
+    set edge $first
+    for {set index 1} {$index <= $trainEdges} {incr index} {
+        for {set position 1} {$position <= $count} {incr position} {
+            append text "echo \"== stage [nextRecord records stage] run=$label/$index\
+                edge=[stageEdge $edge $position $senses] position=$position passed=0 delay=0 ran=0\"\n"
+        }
+        append text "echo \"== path [nextRecord records path] run=$label/$index edge=$edge passed=0 delay=0 ran=0\"\n"
+        set edge [flip $edge]
+    }
+    return $text
 }
 
 # Parasitics of a cell's load copies: capacitance only for the cells of the light-load list
@@ -537,17 +684,19 @@ proc chain::loadCell {cell copies} {
     return ${cell}_[loadKind $cell]$copies
 }
 
-# Write the measurements and records of one train along the nodes of a path, the input first. Each node's
+# Write the measurements and records of one train along the nodes of a path, the input first, and set the
+# vector named by passed where one is given. Each node's
 # crossings of its threshold are counted first. A node that passes every edge crosses once an edge, so edge k
 # is its k-th crossing, the ceil(k/2)-th in its own sense. A stage is timed only where it and every node
 # before it crossed on every edge of the train; otherwise an edge of the train was swallowed on the way, and
 # the crossings no longer belong to the edges that their count says.
-proc chain::trainMeasures {first label senses nodes input output recordsVar} {
+proc chain::trainMeasures {first label senses nodes input output recordsVar {passed ""}} {
     variable trainEdges
     upvar 1 $recordsVar records
     set count [expr {[llength $nodes] - 1}]
     set text "let points = length(v([lindex $nodes 0]))\n"
     set guards {}
+    set tests {}
     for {set position 0} {$position <= $count} {incr position} {
         set node [lindex $nodes $position]
         set level [expr {$position == 0 ? $input : $output}]
@@ -556,6 +705,12 @@ proc chain::trainMeasures {first label senses nodes input output recordsVar} {
         append text "echo \"== count [nextRecord records count] train=$label first=$first node=$position\
             crossings=\$&c$position\"\n"
         lappend guards "c$position > [expr {$trainEdges - 0.5}]"
+        lappend tests "(c$position gt [expr {$trainEdges - 0.5}])"
+    }
+
+    # Keep whether every node passed every edge, in a vector that outlives the transient
+    if {$passed ne ""} {
+        append text "let $passed = [join $tests { and }]\n"
     }
     set edge $first
     for {set index 1} {$index <= $trainEdges} {incr index} {
@@ -657,6 +812,17 @@ proc chain::loadNetlist {cell} {
     return $out
 }
 
+# Extracted netlists and load copies of a chain's cells: {NETLISTS LOADS}
+proc chain::netlists {chain loads} {
+    set netlists {}
+    set copies {}
+    foreach cell [chainCells $chain] {
+        lappend netlists [char::extracted $cell]
+        lappend copies [dict get $loads $cell]
+    }
+    return [list $netlists $copies]
+}
+
 # Write every deck and the makefile that runs them
 proc chain::writeDecks {} {
     variable root
@@ -668,32 +834,10 @@ proc chain::writeDecks {} {
     }
     foreach corner [dict keys $char::corners] {
         dict for {name chain} [chains] {
-            set cell [dict get $chain cell]
             set folder [folder $corner $name]
-            lassign [deck $corner $name $chain [char::extracted $cell] [dict get $loads $cell]] text
+            lassign [deck $corner $name $chain {*}[netlists $chain $loads]] text
             char::writeText [file join $folder deck.sp] $text
             lappend decks $folder "tclsh [file join $root char chain.tcl] progress $corner $name"
-        }
-
-        # A spacing must pass at every corner, so one corner that swallows the denser train rules it out
-        if {$corner ne [lindex [dict keys $char::corners] 0]} {
-            continue
-        }
-        foreach cell [dict keys $char::cells] {
-            set denser [denser $cell]
-            if {![llength $denser]} {
-                continue
-            }
-            lassign $denser name spacing
-            set chains [chains]
-            if {![dict exists $chains $name]} {
-                error "$cell names $name as the chain that swallows the [label $spacing] train, but it has no such chain"
-            }
-            set folder [file join $build $corner denser $name]
-            lassign [deck $corner $name [dict get $chains $name] [char::extracted $cell] [dict get $loads $cell] \
-                [list [label $spacing] $spacing]] text
-            char::writeText [file join $folder deck.sp] $text
-            lappend decks $folder "tclsh [file join $root char chain.tcl] progress $corner $name denser"
         }
     }
     set count [char::writeMakefile [file join $build decks.mk] "Chain decks, written by char/chain.tcl" $decks]
@@ -714,10 +858,12 @@ proc chain::writeProofs {kind pattern} {
             if {![string match $pattern $name]} {
                 continue
             }
-            set cell [dict get $chain cell]
+            set loads {}
+            foreach cell [chainCells $chain] {
+                dict set loads $cell [loadNetlist $cell]
+            }
             set folder [file join $build $corner $name]
-            lassign [deck $corner $name $chain [char::extracted $cell] [loadNetlist $cell] "" \
-                [dict get $proofs $kind]] text
+            lassign [deck $corner $name $chain {*}[netlists $chain $loads] "" [dict get $proofs $kind]] text
             char::writeText [file join $folder deck.sp] $text
             lappend decks $folder true
         }
@@ -800,10 +946,9 @@ proc chain::checkProofs {kind pattern} {
             if {![string match $pattern $name]} {
                 continue
             }
-            set cell [dict get $chain cell]
             set fanouts [llength [dict get $chain fanouts]]
             set senses [dict get $chain senses]
-            set trains [trains $cell]
+            set trains [trains]
             set proof [spiceDelays [file join $build $corner $name ngspice.log] $fanouts $senses $trains]
             set used [spiceDelays [file join [folder $corner $name] ngspice.log] $fanouts $senses $trains]
             if {[dict get $proof swallowed] ne [dict get $used swallowed]} {
@@ -846,16 +991,17 @@ proc chain::checkProofs {kind pattern} {
 }
 
 # Read a deck's crossing counts, stage and path delays in ns: {stages {EDGE {RUN {POSITION DELAY ...}}}
-# paths {EDGE {RUN DELAY}} swallowed {TRAIN {FIRST POSITION}}}, keyed by the chain input's edge and the run
-# (TRAIN/INDEX, the edge's place in its train). A node that crossed fewer times than the train has edges
-# swallowed an edge, and the train's stages from that node on and its path are left out.
+# paths {EDGE {RUN DELAY}} swallowed {TRAIN {FIRST POSITION}} skipped {TRAIN {FIRST 1}}}, keyed by the chain
+# input's edge and the run (TRAIN/INDEX, the edge's place in its train). A node that crossed fewer times than
+# the train has edges swallowed an edge, and the train's stages from that node on and its path are left out.
+# A train that did not run has every record marked ran=0.
 proc chain::spiceDelays {log count senses trains} {
     variable trainEdges
     set labels [dict keys $trains]
     set nodes [expr {$count + 1}]
     set order {}
-    foreach first {rise fall} {
-        foreach label $labels {
+    foreach label $labels {
+        foreach first {rise fall} {
             lappend order $first $label
         }
     }
@@ -863,6 +1009,7 @@ proc chain::spiceDelays {log count senses trains} {
 
     # Crossings of each node: the first node short of every edge swallows
     set swallowed {}
+    set skipped {}
     set counts [char::records $log count [expr {$trainCount * $nodes}]]
     foreach record $counts {
         set index [expr {[dict get $record index] - 1}]
@@ -872,6 +1019,26 @@ proc chain::spiceDelays {log count senses trains} {
             if {![dict exists $record $key] || [dict get $record $key] ne $expected} {
                 error "$log: count [dict get $record index] is not of $key $expected"
             }
+        }
+        set ran [ran $log count $record]
+        if {![dict exists $record crossings]} {
+            error "$log: count [dict get $record index] gives no crossings"
+        }
+        if {$position == 0} {
+            if {!$ran && $label eq [label $chain::sparse]} {
+                error "$log: the $label train from $first did not run"
+            }
+            if {!$ran} {
+                dict set skipped $label $first 1
+            }
+        } elseif {$ran == [dict exists $skipped $label $first]} {
+            error "$log: count [dict get $record index] says ran=$ran against the input's count of its train"
+        }
+        if {!$ran} {
+            if {[dict get $record crossings] ne "0"} {
+                error "$log: count [dict get $record index] did not run but gives [dict get $record crossings] crossings"
+            }
+            continue
         }
         set value [dict get $record crossings]
         set crossings [expr {round($value)}]
@@ -889,6 +1056,13 @@ proc chain::spiceDelays {log count senses trains} {
             if {![dict exists $swallowed $label $first]} {
                 dict set swallowed $label $first $position
             }
+        }
+    }
+
+    # Skip both first edges of a spacing or neither
+    dict for {label firsts} $skipped {
+        if {[dict size $firsts] != 2} {
+            error "$log: the $label train ran from one first edge only"
         }
     }
 
@@ -912,6 +1086,9 @@ proc chain::spiceDelays {log count senses trains} {
         set expected [stageEdge $edge $position $senses]
         if {[dict get $record edge] ne $expected} {
             error "$log: stage [dict get $record index] has input edge [dict get $record edge], expected $expected"
+        }
+        if {[skippedRecord $log stage $record $skipped $label $first]} {
+            continue
         }
         set passed [passed $log stage $record]
         set lost [expr {[dict exists $swallowed $label $first]
@@ -937,6 +1114,9 @@ proc chain::spiceDelays {log count senses trains} {
             error "$log: path [dict get $record index] is run [dict get $record run] on [dict get $record edge],\
                 expected $run on $edge"
         }
+        if {[skippedRecord $log path $record $skipped $label $first]} {
+            continue
+        }
         set passed [passed $log path $record]
         if {$passed == [dict exists $swallowed $label $first]} {
             error "$log: path [dict get $record index] says passed=$passed against the crossings of its train"
@@ -945,7 +1125,31 @@ proc chain::spiceDelays {log count senses trains} {
             dict set paths $edge $run [expr {[dict get $record delay] * 1e9}]
         }
     }
-    return [dict create stages $stages paths $paths swallowed $swallowed]
+    return [dict create stages $stages paths $paths swallowed $swallowed skipped $skipped log $log]
+}
+
+# Read a record's ran field: 1 where it has none, 0 for a train that did not run
+proc chain::ran {log kind record} {
+    if {![dict exists $record ran]} {
+        return 1
+    }
+    if {[dict get $record ran] ni {0 1}} {
+        error "$log: $kind [dict get $record index] says neither ran=1 nor ran=0"
+    }
+    return [dict get $record ran]
+}
+
+# Tell whether a stage or path record belongs to a train that did not run, which must hold for every record of
+# that train and none other, and then must not have passed
+proc chain::skippedRecord {log kind record skipped label first} {
+    set ran [ran $log $kind $record]
+    if {$ran == [dict exists $skipped $label $first]} {
+        error "$log: $kind [dict get $record index] says ran=$ran against the counts of its train"
+    }
+    if {!$ran && [passed $log $kind $record]} {
+        error "$log: $kind [dict get $record index] did not run but says passed=1"
+    }
+    return [expr {!$ran}]
 }
 
 # Read a record's passed field, 1 or 0
@@ -967,34 +1171,23 @@ proc chain::swallowedText {swallowed} {
     return [join $parts {, }]
 }
 
-# Check one deck's output and print its path delays; a denser deck must swallow
-proc chain::progress {corner name {kind chain}} {
+# Check one deck's output and print its dense spacing and path delays
+proc chain::progress {corner name} {
     variable build
     set chain [dict get [chains] $name]
-    set cell [dict get $chain cell]
     set fanouts [dict get $chain fanouts]
-    if {$kind eq "denser"} {
-        lassign [denser $cell] - spacing
-        set log [file join $build $corner denser $name ngspice.log]
-        set delays [spiceDelays $log [llength $fanouts] [dict get $chain senses] [list [label $spacing] $spacing]]
-        set lost [swallowedText [dict get $delays swallowed]]
-        if {$lost eq ""} {
-            error "$corner $name passes every edge of the [label $spacing] train, so $cell could train at\
-                [label $spacing]"
-        }
-        puts "chain $corner $name at [label $spacing]: $lost, so $cell trains at [label [denseSpacing $cell]]"
-        return
-    }
-    set delays [spiceDelays [file join [folder $corner $name] ngspice.log] [llength $fanouts] \
-        [dict get $chain senses] [trains $cell]]
+    set delays [fitted [spiceDelays [file join [folder $corner $name] ngspice.log] [llength $fanouts] \
+        [dict get $chain senses] [trains]] [trains]]
     set figures {}
     dict for {edge runs} [dict get $delays paths] {
         dict for {run delay} $runs {
             lappend figures "$edge $run [format %.4f $delay]"
         }
     }
+    set dense [dict get $delays dense]
+    set spacing [expr {$dense eq "" ? "no dense spacing" : "dense spacing $dense"}]
     set lost [swallowedText [dict get $delays swallowed]]
-    puts "chain $corner $name: [llength $fanouts] stages, paths (ns) [join $figures {, }][expr {$lost eq "" ? "" : ", $lost"}]"
+    puts "chain $corner $name: [llength $fanouts] stages, $spacing, paths (ns) [join $figures {, }][expr {$lost eq "" ? "" : ", $lost"}]"
 }
 
 # Write the OpenSTA script that reports in to out on both input edges, late and early
@@ -1035,7 +1228,7 @@ proc chain::sta {folder liberty name chain {sdc ""}} {
 }
 
 # Read each stage's delay and the arrival at out from the report, keyed by the path type (max is late,
-# min early) and the input edge
+# min early) and the input edge. Output is the output pin of every stage, or a list of one for each.
 proc chain::parseReport {text count {output Y} {senses {}}} {
     set number {(-?[0-9]+\.[0-9]+)}
     set paths {}
@@ -1070,7 +1263,8 @@ proc chain::parseReport {text count {output Y} {senses {}}} {
             error "OpenSTA report line $lineNumber: '$line' before the path's input"
         }
         if {[regexp "^\\s*$number\\s+$number\\s+(\[v^\])\\s+(\\S+) \\((\\S+)\\)$" $line -> delay time sign pin kind]} {
-            if {[regexp "^s(\[0-9\]+)/$output\$" $pin -> position]} {
+            if {[regexp {^s([0-9]+)/([A-Za-z0-9_]+)$} $pin -> position port]
+                    && $port eq [lindex $output [expr {[llength $output] == 1 ? 0 : $position - 1}]]} {
                 if {[dict exists $paths $type $edge stages $position]} {
                     error "OpenSTA report line $lineNumber: stage $position twice on the $type $edge path"
                 }
@@ -1175,13 +1369,13 @@ proc chain::stages {libertyFolder} {
             set count [llength [dict get $chain fanouts]]
             set folder [folder $corner $name]
             set senses [dict get $chain senses]
-            set spice [spiceDelays [file join $folder ngspice.log] $count $senses [trains [dict get $chain cell]]]
-            set output [lindex [ports [dict get $chain cell]] 2]
-            set sta [parseReport [sta $folder $liberty $name $chain] $count $output $senses]
+            set spice [fitted [spiceDelays [file join $folder ngspice.log] $count $senses [trains]] [trains]]
+            set sta [parseReport [sta $folder $liberty $name $chain] $count [outputs $chain] $senses]
             foreach first {rise fall} {
                 dict for {run delays} [dict get $spice stages $first] {
                     foreach position [dict keys $delays] {
-                        lappend stages [dict create corner $corner cell [dict get $chain cell] chain $name \
+                        set cell [stageCell $chain [expr {$position - 1}]]
+                        lappend stages [dict create corner $corner cell $cell chain $name \
                             first $first run $run position $position \
                             input [stageEdge $first $position $senses] \
                             output [stageEdge $first [expr {$position + 1}] $senses] \
@@ -1362,15 +1556,22 @@ proc chain::pendingRows {path} {
     return $rows
 }
 
-# Find the swallowed trains of every chain at every corner: cell -> {LABEL {LINE ...}}
+# Find the swallowed trains that count against a chain: those of the sparse trains, and every train of a chain
+# with no dense spacing. Denser candidates that swallow only set the dense spacing. A mixed chain stands under
+# the cell it belongs to. Gives cell -> {LABEL {LINE ...}}.
 proc chain::swallowedRuns {} {
     set found {}
     foreach corner [dict keys $char::corners] {
         dict for {name chain} [chains] {
             set cell [dict get $chain cell]
             set delays [spiceDelays [file join [folder $corner $name] ngspice.log] \
-                [llength [dict get $chain fanouts]] [dict get $chain senses] [trains $cell]]
-            dict for {label firsts} [dict get $delays swallowed] {
+                [llength [dict get $chain fanouts]] [dict get $chain senses] [trains]]
+            set lost [dict get $delays swallowed]
+            set dense [dense $delays [trains]]
+            dict for {label firsts} $lost {
+                if {$dense ne "" && $label ne [label $chain::sparse]} {
+                    continue
+                }
                 dict for {first position} $firsts {
                     set lines {}
                     if {[dict exists $found $cell $label]} {
@@ -1385,13 +1586,12 @@ proc chain::swallowedRuns {} {
     return $found
 }
 
-# A chain that swallows an edge of a train has no delay to bound there. Only the sparsest dense spacing may
-# swallow, under the cell's pending row brief:swallow:CELL, and its 10 ns trains then stand alone; a swallowed
-# 10 ns train, or a denser spacing that swallows, fails. A row whose cell swallows nothing fails too.
+# A chain that swallows an edge of a train has no delay to bound there. A chain that swallows every candidate
+# spacing stands under its cell's pending row brief:swallow:CELL, and its 10 ns trains then stand alone; a
+# swallowed 10 ns train fails. A row whose cell swallows nothing fails too.
 proc chain::swallowCheck {found rows} {
     variable sparse
     variable candidates
-    set sparsest [label [lindex $candidates end]]
     set unlisted {}
     set wrong {}
     dict for {cell labels} $found {
@@ -1401,8 +1601,8 @@ proc chain::swallowCheck {found rows} {
             }
             if {$label eq [label $sparse]} {
                 lappend wrong "$cell swallows an edge of its $label train"
-            } elseif {$label ne $sparsest} {
-                lappend wrong "$cell swallows an edge of its $label train, so its dense spacing must be sparser"
+            } elseif {[lsearch -exact [lmap spacing $candidates {label $spacing}] $label] < 0} {
+                lappend wrong "$cell swallows an edge of a $label train, which is no spacing of the trains"
             }
         }
         if {"brief:swallow:$cell" ni $rows} {
@@ -1415,7 +1615,7 @@ proc chain::swallowCheck {found rows} {
         error [join $wrong {; }]
     }
     if {[llength $unlisted]} {
-        error "chains of [join $unlisted {, }] swallow an edge of a train and are not on signoff/pending\
+        error "chains of [join $unlisted {, }] swallow an edge of every dense train and are not on signoff/pending\
             (brief:swallow:CELL)"
     }
     set stale {}
@@ -1468,9 +1668,8 @@ proc chain::check {libertyFolder} {
             set count [llength [dict get $chain fanouts]]
             set folder [folder $corner $name]
             set senses [dict get $chain senses]
-            set spice [spiceDelays [file join $folder ngspice.log] $count $senses [trains [dict get $chain cell]]]
-            set output [lindex [ports [dict get $chain cell]] 2]
-            set sta [parseReport [sta $folder $liberty $name $chain $sdc] $count $output $senses]
+            set spice [fitted [spiceDelays [file join $folder ngspice.log] $count $senses [trains]] [trains]]
+            set sta [parseReport [sta $folder $liberty $name $chain $sdc] $count [outputs $chain] $senses]
             foreach edge {rise fall} {
                 dict for {run delays} [dict get $spice stages $edge] {
                     foreach {bound type} {late max early min} {

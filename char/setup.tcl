@@ -10,14 +10,6 @@ namespace eval char {
         tl_xor2_1 {X (A^B)}
     }
 
-    # Dense spacing of each cell's edge trains (specification 6.2): the densest of 1, 2 and 4 ns that every
-    # stage of its chains passes. A cell above 1 ns names a chain that swallows the next denser train.
-    variable spacings {
-        tl_inv_1 {2e-9 tl_inv_1/A/fanout4}
-        tl_nand2_1 {2e-9 tl_nand2_1/A/fanout4}
-        tl_xor2_1 {4e-9 tl_xor2_1/A/B0/fanout4}
-    }
-
     # Corners of specification section 5
     variable corners {
         tt {process tt temp 25 vdd 1.8 condition tt_025C_1v80 library tolas__tt_025C_1v80}

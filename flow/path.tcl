@@ -556,21 +556,12 @@ proc path::pathCells {netlist walk} {
     return [lmap stage $walk {dict get $netlist instances [lindex $stage 0] cell}]
 }
 
-# Spacings of the path's trains, as chain::trains gives them for the cell of the sparsest dense spacing, which
-# is the densest spacing that every stage passes
+# Spacings of the path's trains: those of every chain
 proc path::trains {cells} {
     if {![llength $cells]} {
         error "a path of no stage has no trains"
     }
-    set sparsest ""
-    foreach cell $cells {
-        set spacing [chain::denseSpacing $cell]
-        if {$sparsest eq "" || $spacing > $dense} {
-            set sparsest $cell
-            set dense $spacing
-        }
-    }
-    return [chain::trains $sparsest]
+    return [chain::trains]
 }
 
 # Name every run of the trains, TRAIN/INDEX, in train order
@@ -725,17 +716,8 @@ proc path::deck {corner netlistPath spefPath constraints route} {
         set tail [expr {$tail + [chain::stageTail $cell]}]
     }
     append text ".control\nset num_threads=1\n"
-    set records [dict create count 0 stage 0 path 0]
-    foreach first {rise fall} {
-        dict for {label spacing} $trains {
-            lassign [chain::trainWave $startPin $first $spacing] pwl finish
-            set stop [expr {$finish + $tail}]
-            append text "alter @$source\[pwl\] = \[ $pwl \]\n"
-            append text "tran [format %g $chain::timeStep] [format %.6e $stop] 0 [format %g [dict get $chain::settings step]]\n"
-            append text [chain::trainMeasures $first $label $senses $nodes $input $output records]
-            append text "destroy all\n"
-        }
-    }
+    append text [lindex [chain::transients $source $startPin $trains $senses $nodes $input $output $tail \
+        [dict get $chain::settings step]] 0]
     append text "quit\n.endc\n.end\n"
     return [list $text $sides $trains]
 }
@@ -944,21 +926,36 @@ proc path::judge {corner spice sta} {
     return [list $rows $misses]
 }
 
-# Tabulate every run of each edge against OpenSTA, then each stage of the worst run
-proc path::table {rows stages names} {
-    set text "| corner | input edge | [join [lmap name $names {string cat "ngspice $name (ns)"}] { | }] | worst run\
-        | least run | OpenSTA underated (ns) | late (ns) | early (ns) | late pessimism (%) | early pessimism (%) |\n"
-    append text "|[string repeat ---| [expr {[llength $names] + 9}]]\n"
+# Tabulate every run of each edge against OpenSTA, the sparse trains' runs first, then each stage of the worst
+# run. Each row names the runs it takes, the sparse trains' and its dense spacing's, all of one count.
+proc path::table {rows stages} {
+    if {![llength $rows]} {
+        error "no path runs to tabulate"
+    }
+    set count [llength [dict get [lindex $rows 0] names]]
+    set half [expr {$count / 2}]
+    set columns {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend columns [expr {$index <= $half ? "sparse/$index" : "dense/[expr {$index - $half}]"}]
+    }
+    set text "| corner | input edge | dense spacing | [join [lmap name $columns {string cat "ngspice $name (ns)"}] { | }]\
+        | worst run | least run | OpenSTA underated (ns) | late (ns) | early (ns) | late pessimism (%)\
+        | early pessimism (%) |\n"
+    append text "|[string repeat ---| [expr {$count + 10}]]\n"
     foreach row $rows {
         dict with row {
+            if {[llength $names] != $count} {
+                error "$corner input $edge: [llength $names] runs against $count"
+            }
             set delays [lmap name $names {
                 if {![dict exists $runs $name]} {
                     error "$corner input $edge: no run $name"
                 }
                 format %.4f [dict get $runs $name]
             }]
-            append text [format "| %s | %s | %s | %s | %s | %.4f | %.4f | %.4f | %+.1f | %+.1f |\n" $corner $edge \
-                [join $delays " | "] $worstRun $leastRun $underated $late $early $latePct $earlyPct]
+            set dense [lindex [split [lindex $names end] /] 0]
+            append text [format "| %s | %s | %s | %s | %s | %s | %.4f | %.4f | %.4f | %+.1f | %+.1f |\n" $corner \
+                $edge $dense [join $delays " | "] $worstRun $leastRun $underated $late $early $latePct $earlyPct]
         }
     }
     append text "\n| corner | input edge | worst run | stage | ngspice (ns) | OpenSTA underated (ns) | late (ns) |\n"
@@ -980,22 +977,26 @@ proc path::check {folder corners} {
     set sides [sides $netlist $route]
     set senses [stageSenses $sides]
     set trains [trains [pathCells $netlist [dict get $sides walk]]]
-    set names [runNames $trains]
     set rows {}
     set misses {}
     set stageRows {}
     foreach corner $corners {
         set log [file join $folder $corner ngspice.log]
-        set spice [chain::spiceDelays $log $count $senses $trains]
-        set lost [chain::swallowedText [dict get $spice swallowed]]
-        if {$lost ne ""} {
-            error "$corner: the path has no delay where a train swallowed an edge ($lost)"
+        set spice [chain::fitted [chain::spiceDelays $log $count $senses $trains] $trains]
+        set dense [dict get $spice dense]
+        set sparse [chain::label $chain::sparse]
+        if {[dict exists $spice swallowed $sparse] || $dense eq ""} {
+            error "$corner: the path has no delay where a train swallowed an edge\
+                ([chain::swallowedText [dict get $spice swallowed]])"
         }
+        set names [runNames [dict create $sparse {} $dense {}]]
+        puts "path: $corner dense spacing $dense"
         if {[catch {ordered [dict get $spice paths] $names} paths]} {
             error "$log: $paths"
         }
         set sta [parseSta [char::readText [file join $folder $corner sta.log] "OpenSTA report"] $route]
         lassign [judge $corner $paths $sta] cornerRows cornerMisses
+        set cornerRows [lmap row $cornerRows {dict set row names $names}]
         foreach row $cornerRows {
             puts "path: [dict get $row line]"
             set edge [dict get $row edge]
@@ -1012,7 +1013,7 @@ proc path::check {folder corners} {
         lappend misses {*}$cornerMisses
     }
     set path [file join $folder paths.md]
-    char::writeText $path [table $rows $stageRows $names]
+    char::writeText $path [table $rows $stageRows]
     puts "path: wrote $path"
     if {[llength $misses]} {
         error "[llength $misses] bounds missed:\n[join $misses \n]"

@@ -13,10 +13,6 @@ set runs 0
 set nand2 {tl_nand2_1 {Y !(A&B)}}
 set inv {tl_inv_1 {Y !A}}
 
-# Dense spacings of the case cells that the library does not hold
-dict set char::spacings tl_inv_2 {2e-9}
-dict set char::spacings tl_buf_2 {4e-9}
-
 # Case helpers
 
 # Write the bench from the case schematics and a case limits file
@@ -118,8 +114,8 @@ proc simulateOutput {text {models behavioral}} {
 set levels {l_inv_1_0_1_y 0.5 l_inv_1_1_0_y 1.7}
 
 # Runs of each edge of tl_inv_1: from the settled state, a spacing after the opposite edge at 10 ns and
-# at the dense spacing of char::spacings, and the fifth edge of both trains
-set dense [lindex [dict keys [chain::trains tl_inv_1]] 1]
+# at the dense spacing of bench::trains, and the fifth edge of both trains
+set dense [lindex [dict keys $bench::trains] 1]
 set runNames [list dc 10ns $dense 10ns_fifth ${dense}_fifth]
 
 # Set the ten delays of tl_inv_1 in ps, each edge's in the order of runNames
@@ -133,18 +129,14 @@ proc delays {rises falls} {
     return $values
 }
 
-# Run the test body with char::spacings changed for one cell (no spacing removes the cell's entry)
-proc withSpacing {cell spacing body} {
-    set saved $char::spacings
-    if {$spacing eq ""} {
-        dict unset char::spacings $cell
-    } else {
-        dict set char::spacings $cell [list $spacing]
-    }
+# Run the test body with other trains of the 6.3 chain, and restore them after it
+proc withTrains {trains body} {
+    set saved $bench::trains
+    set bench::trains $trains
     try {
         uplevel 1 $body
     } finally {
-        set char::spacings $saved
+        set bench::trains $saved
     }
 }
 
@@ -281,13 +273,17 @@ tcltest::test bench-chain-garbled {a 6.3 cell whose function names another pin f
     bench::delayRuns tl_inv_1 {A Y PHI PHIB VGND} A Y {Y !B} inv_1_imbalance_pct
 } -returnCodes error -result {function '!B' names a pin outside A}
 
-tcltest::test bench-spacing-missing {a 6.3 cell without a dense spacing in char::spacings fails} -body {
-    withSpacing tl_inv_1 "" {deck $inv tl_inv_1}
-} -returnCodes error -result {char::spacings gives tl_inv_1 no dense spacing}
+tcltest::test bench-trains-no-dense {6.3 trains of 10 ns alone, without a dense train, fail} -body {
+    withTrains {10ns 10e-9} {deck $inv tl_inv_1}
+} -returnCodes error -match glob -result *
 
-tcltest::test bench-spacing-garbled {a 6.3 cell whose dense spacing is none of 1, 2 and 4 ns fails} -body {
-    withSpacing tl_inv_1 3e-9 {deck $inv tl_inv_1}
-} -returnCodes error -result {dense spacing 3e-9 of tl_inv_1 is none of 1e-9, 2e-9, 4e-9 s}
+tcltest::test bench-trains-garbled {a 6.3 train whose label is not its spacing fails} -body {
+    withTrains {10ns 10e-9 2ns 4e-9} {deck $inv tl_inv_1}
+} -returnCodes error -match glob -result *
+
+tcltest::test bench-trains-not-candidate {a 6.3 dense spacing that is none of 1, 2 and 4 ns fails} -body {
+    withTrains {10ns 10e-9 3ns 3e-9} {deck $inv tl_inv_1}
+} -returnCodes error -match glob -result *
 
 # Vectors
 
@@ -497,16 +493,24 @@ tcltest::test bench-measures-guarded {every delay measure sits inside the crossi
     lsort -unique $found
 } -result 3
 
-tcltest::test bench-chain-sources {each chain takes five ideal 50 ps ramps from 1 ns, 10 ns apart or at its dense spacing} -body {
-    regexp -all -line -inline {^v\w+_in .*$} [deck {tl_inv_2 {Y !A}} tl_inv_2]
+tcltest::test bench-chain-sources {each chain takes five ideal 50 ps ramps from 1 ns, 10 ns apart or at the 2 ns of its dense train} -body {
+    regexp -all -line -inline {^v\w+_in .*$} [withTrains {10ns 10e-9 2ns 2e-9} {deck {tl_inv_2 {Y !A}} tl_inv_2}]
 } -result {{vinv_2_r10ns_in inv_2_r10ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 11n 0 11.05n {vdd} 21n {vdd} 21.05n 0 31n 0 31.05n {vdd} 41n {vdd} 41.05n 0)}\
     {vinv_2_f10ns_in inv_2_f10ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 11n {vdd} 11.05n 0 21n 0 21.05n {vdd} 31n {vdd} 31.05n 0 41n 0 41.05n {vdd})}\
     {vinv_2_r2ns_in inv_2_r2ns_in 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3n 0 3.05n {vdd} 5n {vdd} 5.05n 0 7n 0 7.05n {vdd} 9n {vdd} 9.05n 0)}\
     {vinv_2_f2ns_in inv_2_f2ns_in 0 pwl(0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 5n 0 5.05n {vdd} 7n {vdd} 7.05n 0 9n 0 9.05n {vdd})}}
 
-tcltest::test bench-dense-label {tl_inv_1's dense chains take the label of its spacing in char::spacings} -body {
-    lsort [regexp -all -line -inline {^vinv_1_\w+_in\M} [deck $inv tl_inv_1]]
-} -result [lsort [list vinv_1_r10ns_in vinv_1_f10ns_in vinv_1_r${dense}_in vinv_1_f${dense}_in]]
+tcltest::test bench-dense-label {the dense chains take the label of the dense train in bench::trains, 2 ns as committed and 4 ns when it says so} -body {
+    list [lsort [regexp -all -line -inline {^vinv_1_\w+_in\M} [deck $inv tl_inv_1]]] \
+        [lsort [regexp -all -line -inline {^vinv_1_\w+_in\M} [withTrains {10ns 10e-9 4ns 4e-9} {deck $inv tl_inv_1}]]]
+} -result {{vinv_1_f10ns_in vinv_1_f2ns_in vinv_1_r10ns_in vinv_1_r2ns_in}\
+    {vinv_1_f10ns_in vinv_1_f4ns_in vinv_1_r10ns_in vinv_1_r4ns_in}}
+
+tcltest::test bench-trains-every-cell {every 6.3 cell runs the trains of bench::trains} -body {
+    set text [deck {tl_inv_1 {Y !A} tl_inv_2 {Y !A} tl_buf_2 {Y A}} {tl_inv_1 tl_inv_2 tl_buf_2}]
+    lsort [regexp -all -line -inline {^v\w+_[rf]\d+ns_in\M} $text]
+} -result {vbuf_2_f10ns_in vbuf_2_f2ns_in vbuf_2_r10ns_in vbuf_2_r2ns_in vinv_1_f10ns_in vinv_1_f2ns_in vinv_1_r10ns_in\
+    vinv_1_r2ns_in vinv_2_f10ns_in vinv_2_f2ns_in vinv_2_r10ns_in vinv_2_r2ns_in}
 
 tcltest::test bench-chain-shape {each chain holds five stages of tl_inv_1 at fanout 4, the fifth with four loads} -body {
     set text [deck $inv tl_inv_1]
@@ -518,7 +522,7 @@ tcltest::test bench-chain-shape {each chain holds five stages of tl_inv_1 at fan
 } -result {{21 0 {1 4 4 4 4 4} {1 1 1 1 1}}}
 
 tcltest::test bench-chain-own-cell {a buffer's chain and loads are copies of the buffer} -body {
-    chainShape [deck {tl_buf_2 {Y A}} tl_buf_2] tl_buf_2 buf_2_r4ns
+    chainShape [deck {tl_buf_2 {Y A}} tl_buf_2] tl_buf_2 buf_2_r$dense
 } -result {21 0 {1 4 4 4 4 4} {1 1 1 1 1}}
 
 tcltest::test bench-chain-port-order {a chain follows its cell's port order} -body {
@@ -526,7 +530,7 @@ tcltest::test bench-chain-port-order {a chain follows its cell's port order} -bo
 } -result {21 0 {1 4 4 4 4 4} {1 1 1 1 1}}
 
 tcltest::test bench-runs-inverter {each inverter measure times the edge of the train that its name says, on stage 3} -body {
-    set text [deck {tl_inv_2 {Y !A}} tl_inv_2]
+    set text [withTrains {10ns 10e-9 2ns 2e-9} {deck {tl_inv_2 {Y !A}} tl_inv_2}]
     set found {}
     foreach edge {rise fall} {
         foreach run {dc 10ns 2ns 10ns_fifth 2ns_fifth} {
@@ -537,8 +541,8 @@ tcltest::test bench-runs-inverter {each inverter measure times the edge of the t
 } -result {rise_dc {1 10ns 1} rise_10ns {2 10ns 1} rise_2ns {2 2ns 1} rise_10ns_fifth {5 10ns 1} rise_2ns_fifth {5 2ns 1}\
     fall_dc {1 10ns 1} fall_10ns {2 10ns 1} fall_2ns {2 2ns 1} fall_10ns_fifth {5 10ns 1} fall_2ns_fifth {5 2ns 1}}
 
-tcltest::test bench-runs-buffer {each buffer measure times the edge of the train that its name says, on stage 3} -body {
-    set text [deck {tl_buf_2 {Y A}} tl_buf_2]
+tcltest::test bench-runs-buffer {each buffer measure times the edge of the train that its name says, on stage 3, in 4 ns trains} -body {
+    set text [withTrains {10ns 10e-9 4ns 4e-9} {deck {tl_buf_2 {Y A}} tl_buf_2}]
     set found {}
     foreach edge {rise fall} {
         foreach run {dc 10ns 4ns 10ns_fifth 4ns_fifth} {
@@ -569,8 +573,8 @@ tcltest::test bench-sim-inverter {every run of an inverter chain reads the model
     }
 } -result {{110 110 110 110 110 110 20 20 20 20 20 20} 1}
 
-tcltest::test bench-sim-buffer {every run of a buffer chain reads the model's delays} -body {
-    set output [simulateOutput [deck {tl_buf_2 {Y A}} tl_buf_2]]
+tcltest::test bench-sim-buffer {every run of a buffer chain reads the model's delays, in 4 ns trains} -body {
+    set output [simulateOutput [withTrains {10ns 10e-9 4ns 4e-9} {deck {tl_buf_2 {Y A}} tl_buf_2}]]
     set figures [echoed $output]
     set delays {}
     foreach edge {rise fall} {
@@ -587,7 +591,7 @@ tcltest::test bench-sim-buffer {every run of a buffer chain reads the model's de
 } -result {{110 110 110 110 110 110 20 20 20 20 20 20} 1}
 
 tcltest::test bench-sim-edges-inverter {each inverter measure triggers on the edge of the train that its name says} -body {
-    set text [withSpacing tl_inv_1 2e-9 {deck $inv tl_inv_1}]
+    set text [withTrains {10ns 10e-9 2ns 2e-9} {deck $inv tl_inv_1}]
     set found [simulatedRuns $text [simulateOutput $text]]
     set named {}
     foreach edge {rise fall} {
@@ -599,8 +603,8 @@ tcltest::test bench-sim-edges-inverter {each inverter measure triggers on the ed
 } -result {10 {rise_dc {1 10ns} rise_10ns {2 10ns} rise_2ns {2 2ns} rise_10ns_fifth {5 10ns} rise_2ns_fifth {5 2ns}\
     fall_dc {1 10ns} fall_10ns {2 10ns} fall_2ns {2 2ns} fall_10ns_fifth {5 10ns} fall_2ns_fifth {5 2ns}}}
 
-tcltest::test bench-sim-edges-buffer {each buffer measure triggers on the edge of the train that its name says} -body {
-    set text [deck {tl_buf_2 {Y A}} tl_buf_2]
+tcltest::test bench-sim-edges-buffer {each buffer measure triggers on the edge of the train that its name says, in 4 ns trains} -body {
+    set text [withTrains {10ns 10e-9 4ns 4e-9} {deck {tl_buf_2 {Y A}} tl_buf_2}]
     set found [simulatedRuns $text [simulateOutput $text]]
     set named {}
     foreach edge {rise fall} {
@@ -613,7 +617,7 @@ tcltest::test bench-sim-edges-buffer {each buffer measure triggers on the edge o
     fall_dc {1 10ns} fall_10ns {2 10ns} fall_4ns {2 4ns} fall_10ns_fifth {5 10ns} fall_4ns_fifth {5 4ns}}}
 
 tcltest::test bench-sim-swallow {an inverter whose rise outlasts a 1 ns spacing loses those trains at stage 1 and prints no bound figure} -body {
-    set output [withSpacing tl_inv_1 1e-9 {simulateOutput [deck $inv tl_inv_1] slow}]
+    set output [withTrains {10ns 10e-9 1ns 1e-9} {simulateOutput [deck $inv tl_inv_1] slow}]
     set figures [echoed $output]
     list [dict exists $figures inv_1_imbalance_pct] [lsort [dict keys $figures inv_1_*_*_ps]] \
         [regexp -all -line -inline {^inv_1_\w+: .*$} $output] [regexp -all -line {^Error|failed} $output]
@@ -630,6 +634,14 @@ tcltest::test bench-committed {benches/static.sp is the deck the writer gives fo
     set committed [char::readText [file join $root benches static.sp] deck]
     expr {$fresh eq $committed ? "agree" : "benches/static.sp differs from the writer"}
 } -result agree
+
+tcltest::test bench-write {the writer writes static.sp and bound.sp into its folder, each equal to the committed deck} -body {
+    set folder [file join $scratch written]
+    bench::write $folder
+    lmap name {static.sp bound.sp} {
+        expr {[char::readText [file join $folder $name] deck] eq [char::readText [file join $root benches $name] deck]}
+    }
+} -output "bench: wrote */static.sp\nbench: wrote */bound.sp\n" -match glob -result {1 1}
 
 tcltest::removeDirectory bench-scratch
 tcltest::cleanupTests

@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow path.tcl]
 set cases [file join $root tests cases path]
+source [file join $cases trains.tcl]
 set scratch [makeDirectory path-scratch]
 set small [dict create start a stages {u1/A u2/A} end y]
 
@@ -95,6 +96,13 @@ proc staArrival {text label edge value} {
     return [string range $text 0 $at-1]$part[string range $text $next end]
 }
 
+# Write a corner's ngspice log made from the two-train log, the 1 ns and 2 ns trains swallowing as lost says
+# (train -> stage, 0 where the train passes) and the candidates after the first that passes not run
+proc madeLog {folder corner lost} {
+    char::writeText [file join $folder $corner ngspice.log] \
+        [pathlog::make [file join $::cases two_trains.log] $lost]
+}
+
 # Case ngspice log with regsub edits, each of which must match at least once
 proc spiceEdited {folder edits} {
     set text [caseText ngspice.log lf]
@@ -176,16 +184,6 @@ test path-spef-unconnected-pin {a netlist pin that its SPEF net does not connect
 # Deck
 puts "path: deck"
 
-# Fix the dense spacings for the length of one test: 1 ns for the one-stage cells and 4 ns for tl_xor2_1
-proc fixSpacings {} {
-    set ::savedSpacings $char::spacings
-    set char::spacings {tl_inv_1 {1e-9} tl_nand2_1 {1e-9} tl_xor2_1 {4e-9 tl_xor2_1/A/B0/fanout4}}
-}
-
-proc restoreSpacings {} {
-    set char::spacings $::savedSpacings
-}
-
 test path-deck-threads {the deck runs ngspice on one thread} -body {
     set deck [smallDeck [file join $cases small.spef]]
     regexp -line {^\.control\nset num_threads=1$} $deck
@@ -196,31 +194,42 @@ test path-deck-sides {the side input of the NAND is held at its high level and t
     lsearch -all -inline -regexp [split $deck \n] {^v[ab] }
 } -result {{va a 0 pwl(0 0.6 1 0.6)} {vb b 0 pwl(0 1.8 1 1.8)}}
 
-test path-deck-runs {the path input runs four trains (10 ns and the 1 ns dense spacing, from each edge), each to 1 ns past its last edge and 1 ns more a stage} -setup {
-    fixSpacings
-} -body {
+test path-deck-runs {the path input runs eight trains (10, 1, 2 and 4 ns, from each edge in turn), each to 1 ns past its last edge and 1 ns more a stage} -body {
     set deck [smallDeck [file join $cases small.spef]]
     lsearch -all -inline -regexp [split $deck \n] {^tran }
-} -cleanup {
-    restoreSpacings
-} -result {{tran 1e-11 4.323333e-08 0 1e-09} {tran 1e-11 7.233333e-09 0 1e-09} {tran 1e-11 4.323333e-08 0 1e-09} {tran 1e-11 7.233333e-09 0 1e-09}}
+} -result [concat [lrepeat 2 {tran 1e-11 4.323333e-08 0 1e-09}] [lrepeat 2 {tran 1e-11 7.233333e-09 0 1e-09}] \
+    [lrepeat 2 {tran 1e-11 1.123333e-08 0 1e-09}] [lrepeat 2 {tran 1e-11 1.923333e-08 0 1e-09}]]
 
-test path-deck-waves {each train makes five edges from the DC state of its first edge} -setup {
-    fixSpacings
-} -body {
+test path-deck-waves {each train makes five edges from the DC state of its first edge, at its own spacing, the train from a rise first at each spacing} -body {
     set deck [smallDeck [file join $cases small.spef]]
     lmap line [lsearch -all -inline -regexp [split $deck \n] {^alter @va\[pwl\]}] {
         regexp {= \[ (.*) \]$} $line -> points
         regexp -inline -all {\S+ \S+} $points
     }
-} -cleanup {
-    restoreSpacings
-} -result {{{0 0.6} {1.000000e-10 0.6} {2.333333e-10 1.8} {1.010000e-08 1.8} {1.023333e-08 0.6} {2.010000e-08 0.6} {2.023333e-08 1.8} {3.010000e-08 1.8} {3.023333e-08 0.6} {4.010000e-08 0.6} {4.023333e-08 1.8} {1 1.8}} {{0 0.6} {1.000000e-10 0.6} {2.333333e-10 1.8} {1.100000e-09 1.8} {1.233333e-09 0.6} {2.100000e-09 0.6} {2.233333e-09 1.8} {3.100000e-09 1.8} {3.233333e-09 0.6} {4.100000e-09 0.6} {4.233333e-09 1.8} {1 1.8}} {{0 1.8} {1.000000e-10 1.8} {2.333333e-10 0.6} {1.010000e-08 0.6} {1.023333e-08 1.8} {2.010000e-08 1.8} {2.023333e-08 0.6} {3.010000e-08 0.6} {3.023333e-08 1.8} {4.010000e-08 1.8} {4.023333e-08 0.6} {1 0.6}} {{0 1.8} {1.000000e-10 1.8} {2.333333e-10 0.6} {1.100000e-09 0.6} {1.233333e-09 1.8} {2.100000e-09 1.8} {2.233333e-09 0.6} {3.100000e-09 0.6} {3.233333e-09 1.8} {4.100000e-09 1.8} {4.233333e-09 0.6} {1 0.6}}}
+} -result {{{0 0.6} {1.000000e-10 0.6} {2.333333e-10 1.8} {1.010000e-08 1.8} {1.023333e-08 0.6} {2.010000e-08 0.6} {2.023333e-08 1.8} {3.010000e-08 1.8} {3.023333e-08 0.6} {4.010000e-08 0.6} {4.023333e-08 1.8} {1 1.8}}\
+    {{0 1.8} {1.000000e-10 1.8} {2.333333e-10 0.6} {1.010000e-08 0.6} {1.023333e-08 1.8} {2.010000e-08 1.8} {2.023333e-08 0.6} {3.010000e-08 0.6} {3.023333e-08 1.8} {4.010000e-08 1.8} {4.023333e-08 0.6} {1 0.6}}\
+    {{0 0.6} {1.000000e-10 0.6} {2.333333e-10 1.8} {1.100000e-09 1.8} {1.233333e-09 0.6} {2.100000e-09 0.6} {2.233333e-09 1.8} {3.100000e-09 1.8} {3.233333e-09 0.6} {4.100000e-09 0.6} {4.233333e-09 1.8} {1 1.8}}\
+    {{0 1.8} {1.000000e-10 1.8} {2.333333e-10 0.6} {1.100000e-09 0.6} {1.233333e-09 1.8} {2.100000e-09 1.8} {2.233333e-09 0.6} {3.100000e-09 0.6} {3.233333e-09 1.8} {4.100000e-09 1.8} {4.233333e-09 0.6} {1 0.6}}\
+    {{0 0.6} {1.000000e-10 0.6} {2.333333e-10 1.8} {2.100000e-09 1.8} {2.233333e-09 0.6} {4.100000e-09 0.6} {4.233333e-09 1.8} {6.100000e-09 1.8} {6.233333e-09 0.6} {8.100000e-09 0.6} {8.233333e-09 1.8} {1 1.8}}\
+    {{0 1.8} {1.000000e-10 1.8} {2.333333e-10 0.6} {2.100000e-09 0.6} {2.233333e-09 1.8} {4.100000e-09 1.8} {4.233333e-09 0.6} {6.100000e-09 0.6} {6.233333e-09 1.8} {8.100000e-09 1.8} {8.233333e-09 0.6} {1 0.6}}\
+    {{0 0.6} {1.000000e-10 0.6} {2.333333e-10 1.8} {4.100000e-09 1.8} {4.233333e-09 0.6} {8.100000e-09 0.6} {8.233333e-09 1.8} {1.210000e-08 1.8} {1.223333e-08 0.6} {1.610000e-08 0.6} {1.623333e-08 1.8} {1 1.8}}\
+    {{0 1.8} {1.000000e-10 1.8} {2.333333e-10 0.6} {4.100000e-09 0.6} {4.233333e-09 1.8} {8.100000e-09 1.8} {8.233333e-09 0.6} {1.210000e-08 0.6} {1.223333e-08 1.8} {1.610000e-08 1.8} {1.623333e-08 0.6} {1 0.6}}}
 
-test path-deck-records {the deck echoes a count for each node of each train and a stage and path record for each edge} -body {
-    set deck [smallDeck [file join $cases small.spef]]
-    lmap kind {count stage path} {llength [lsearch -all -regexp [split $deck \n] "^echo \"== $kind .*passed=1|^echo \"== $kind .*crossings"]}
-} -result {12 40 20}
+test path-deck-records {the deck echoes a count for each node of each train and a stage and path record for each edge, and echoes those of the 2 ns and 4 ns trains again as not run} -body {
+    set lines [split [smallDeck [file join $cases small.spef]] \n]
+    list [lmap kind {count stage path} {
+        llength [lsearch -all -regexp $lines "^echo \"== $kind .*passed=1 delay=\\S+\"$|^echo \"== $kind .*crossings=\\S+\"$"]
+    }] [lmap kind {count stage path} {llength [lsearch -all -regexp $lines "^echo \"== $kind .* ran=0\"$"]}]
+} -result {{24 80 40} {12 40 20}}
+
+test path-deck-skip {the deck runs the 10 ns and 1 ns trains unconditionally and each of the 2 ns and 4 ns spacings only while no denser spacing has passed} -body {
+    set lines [split [smallDeck [file join $cases small.spef]] \n]
+    set transients [lsearch -all -regexp $lines {^tran }]
+    set skips [lsearch -all -exact $lines "if dense = 0"]
+    list [llength $skips] [expr {[lindex $transients 3] < [lindex $skips 0] && [lindex $skips 0] < [lindex $transients 4]}] \
+        [expr {[lindex $transients 5] < [lindex $skips 1] && [lindex $skips 1] < [lindex $transients 6]}] \
+        [llength [lsearch -all -exact $lines "if passed_rise and passed_fall"]]
+} -result {2 1 1 3}
 
 test path-deck-extracted {the deck includes the extracted netlists that match their parasitics} -body {
     set deck [smallDeck [file join $cases small.spef]]
@@ -237,37 +246,19 @@ test path-deck-parasitics {a netlist whose resistors do not match its configured
     set char::config $saved
 } -returnCodes error -match glob -result "*tl_inv_1.spice holds * wire resistors, but it is a capacitance-only netlist of tl_inv_1"
 
-test path-trains-sparsest {the path trains at the sparsest dense spacing of its cells, whichever stage comes first} -setup {
-    fixSpacings
-} -body {
-    list [path::trains {tl_inv_1 tl_xor2_1}] [path::trains {tl_xor2_1 tl_inv_1}] [path::trains {tl_inv_1 tl_nand2_1}]
-} -cleanup {
-    restoreSpacings
-} -result {{10ns 10e-9 4ns 4e-9} {10ns 10e-9 4ns 4e-9} {10ns 10e-9 1ns 1e-9}}
+test path-trains-every {a path trains at 10 ns and at every candidate dense spacing, whatever its cells} -body {
+    list [path::trains {tl_inv_1}] [path::trains {tl_xor2_1 tl_inv_1}] [path::trains {tl_inv_1 tl_nand2_1}]
+} -result [lrepeat 3 {10ns 10e-9 1ns 1e-9 2ns 2e-9 4ns 4e-9}]
 
-test path-trains-setup {the dense spacing comes from char::spacings} -setup {
-    set saved $char::spacings
-    dict set char::spacings tl_xor2_1 {2e-9 tl_xor2_1/A/B0/fanout4}
-} -body {
-    path::trains {tl_inv_1 tl_xor2_1 tl_nand2_1}
-} -cleanup {
-    set char::spacings $saved
-} -result {10ns 10e-9 2ns 2e-9}
+test path-trains-none {a path of no stage fails} -body {
+    path::trains {}
+} -returnCodes error -result "a path of no stage has no trains"
 
-test path-trains-missing {a path cell that char::spacings does not give fails} -setup {
-    set saved $char::spacings
-    dict unset char::spacings tl_nand2_1
-} -body {
-    path::trains {tl_inv_1 tl_nand2_1}
-} -cleanup {
-    set char::spacings $saved
-} -returnCodes error -result "char::spacings gives tl_nand2_1 no dense spacing"
-
-test path-trains-chain {the chain block's path trains at 10 ns and 4 ns, tl_xor2_1's dense spacing} -body {
+test path-trains-chain {the chain block's path trains at 10 ns and at 1, 2 and 4 ns} -body {
     set netlist [path::readVerilog [dict get [path::inputs] netlist]]
     set cells [path::pathCells $netlist [dict get [path::sides $netlist [path::route]] walk]]
     list [lsort -unique $cells] [path::trains $cells]
-} -result {{tl_inv_1 tl_nand2_1 tl_xor2_1} {10ns 10e-9 4ns 4e-9}}
+} -result {{tl_inv_1 tl_nand2_1 tl_xor2_1} {10ns 10e-9 1ns 1e-9 2ns 2e-9 4ns 4e-9}}
 
 test path-deck-slew {an input transition other than the chain trains' fails} -body {
     set sdc [edited small.sdc {"set_input_transition 0.04" "set_input_transition 0.08"}]
@@ -319,9 +310,13 @@ test path-chain-net-cap {the deck's capacitors on n0[6] add up to the SPEF's tot
     expr {abs($sum * 1e12 / $total - 1) < 0.01}
 } -result 1
 
-# Check. tests/cases/path/ngspice.log and sta.log are the tt logs of `make -j2 path` in the working tree on
-# commit 1cd2ea8 with the resistive netlists, the edge trains and the Liberty and derates characterised on them.
-# Its worst runs are 2.71999 ns rising (4ns/5) and 2.64779 ns falling (4ns/3), its least 2.05884 ns rising
+# Check. tests/cases/path/two_trains.log and sta.log are the tt logs of `make -j2 path` in the working tree on
+# commit 1cd2ea8 with the resistive netlists, trains of 10 ns and 4 ns, and the Liberty and derates characterised
+# on them. tests/cases/path/ngspice.log is made from two_trains.log by tests/cases/path/trains.tcl in the deck's
+# order, both first edges of a spacing together: it adds 1 ns and 2 ns trains, copies of the 4 ns records, that
+# swallow at stage 8, so its dense spacing is 4 ns and no train is skipped. Each train from one first edge holds
+# 9 counts, 40 stages and 5 paths; the 4 ns train from a rise holds counts 55 to 63, stages 241 to 280 and paths 31
+# to 35. Its worst runs are 2.71999 ns rising (4ns/5) and 2.64779 ns falling (4ns/3), its least 2.05884 ns rising
 # (10ns/1) and 2.08779 ns falling (4ns/2).
 puts "path: check"
 set rise {2.0 2.1 2.05 2.0 2.0 2.0 2.0 2.0 2.0 2.0}
@@ -376,12 +371,93 @@ test path-ordered-extra {a path run of no train fails} -body {
     path::ordered $paths [path::runNames {10ns 10e-9 4ns 4e-9}]
 } -returnCodes error -match glob -result "run 2ns/1 of the rise edge is none of 10ns/1, *, 4ns/5"
 
-test path-check-cases {the chain block's logs at tt pass the check and give the table} -body {
+# Give a table row of one edge whose runs are named by the trains; the table copies the other figures as they are
+proc tableRow {edge trains delays} {
+    set names [path::runNames $trains]
+    set runs {}
+    foreach name $names delay $delays {
+        dict set runs $name $delay
+    }
+    return [dict create corner tt edge $edge runs $runs names $names worstRun [lindex $names end] \
+        leastRun [lindex $names 0] underated 2.0 late 2.5 early 1.5 latePct 10.0 earlyPct 10.0]
+}
+
+test path-table-empty {a table of no rows fails} -body {
+    path::table {} {}
+} -returnCodes error -result "no path runs to tabulate"
+
+test path-table-uneven {a row with fewer runs than the first row fails} -body {
+    path::table [list [tableRow rise {10ns 10e-9 2ns 2e-9} $rise] [tableRow fall {10ns 10e-9} [lrange $fall 0 4]]] {}
+} -returnCodes error -result "tt input fall: 5 runs against 10"
+
+test path-table-missing-run {a row that names a run it does not hold fails} -body {
+    set row [tableRow rise {10ns 10e-9 2ns 2e-9} $rise]
+    dict unset row runs 2ns/4
+    path::table [list $row] {}
+} -returnCodes error -result "tt input rise: no run 2ns/4"
+
+test path-table-spacings {rows of different dense spacings share the dense columns and name their spacing} -body {
+    set text [path::table [list [tableRow rise {10ns 10e-9 1ns 1e-9} $rise] [tableRow fall {10ns 10e-9 4ns 4e-9} $fall]] {}]
+    lmap line [lrange [split $text \n] 2 3] {lmap column [lrange [split $line |] 1 13] {string trim $column}}
+} -result {{tt rise 1ns 2.0000 2.1000 2.0500 2.0000 2.0000 2.0000 2.0000 2.0000 2.0000 2.0000}\
+    {tt fall 4ns 1.9000 2.0000 1.9500 1.9000 1.9000 1.9000 1.9000 1.9000 1.9000 1.9000}}
+
+test path-case-log {the committed four-train log is the one that trains.tcl makes from the two-train log} -body {
+    expr {[caseText ngspice.log lf] eq [pathlog::make [file join $cases two_trains.log] $pathlog::lost]}
+} -result 1
+
+test path-check-cases {the chain block's logs at tt pass the check at a 4 ns dense spacing and give the table} -body {
     set folder [checkFolder good]
     set code [catch {path::check $folder tt} message]
     set lines [split [string trim [char::readText [file join $folder paths.md] table]] \n]
     list $code $message [llength $lines] [lindex $lines 2] [lindex $lines 3] [lindex $lines 7] [lindex $lines end]
-} -result {0 {} 23 {| tt | rise | 2.0588 | 2.1488 | 2.6710 | 2.6696 | 2.6729 | 2.0588 | 2.1146 | 2.7163 | 2.7137 | 2.7200 | 4ns/5 | 10ns/1 | 2.6482 | 3.9313 | 1.1137 | +44.5 | +45.9 |} {| tt | fall | 2.0936 | 2.1368 | 2.6242 | 2.6214 | 2.6220 | 2.0936 | 2.0878 | 2.6478 | 2.6417 | 2.6448 | 4ns/3 | 4ns/2 | 2.7230 | 3.7327 | 1.2883 | +41.0 | +38.3 |} {| tt | rise | 4ns/5 | 1 | 0.1409 | 0.0918 | 0.1559 |} {| tt | fall | 4ns/3 | 8 | 0.7431 | 0.8644 | 1.4433 |}}
+} -output {*path: tt dense spacing 4ns*} -match glob -result {0 {} 23 {| tt | rise | 4ns | 2.0588 | 2.1488 | 2.6710 | 2.6696 | 2.6729 | 2.0588 | 2.1146 | 2.7163 | 2.7137 | 2.7200 | 4ns/5 | 10ns/1 | 2.6482 | 3.9313 | 1.1137 | +44.5 | +45.9 |} {| tt | fall | 4ns | 2.0936 | 2.1368 | 2.6242 | 2.6214 | 2.6220 | 2.0936 | 2.0878 | 2.6478 | 2.6417 | 2.6448 | 4ns/3 | 4ns/2 | 2.7230 | 3.7327 | 1.2883 | +41.0 | +38.3 |} {| tt | rise | 4ns/5 | 1 | 0.1409 | 0.0918 | 0.1559 |} {| tt | fall | 4ns/3 | 8 | 0.7431 | 0.8644 | 1.4433 |}}
+
+test path-check-header {the table names the sparse and dense runs and gives a dense spacing column after the input edge} -body {
+    set folder [checkFolder header]
+    path::check $folder tt
+    lrange [split [lindex [split [char::readText [file join $folder paths.md] table] \n] 0] |] 1 end-1
+} -output {*every derated bound holds*} -match glob -result {{ corner } { input edge } { dense spacing }\
+    { ngspice sparse/1 (ns) } { ngspice sparse/2 (ns) } { ngspice sparse/3 (ns) } { ngspice sparse/4 (ns) }\
+    { ngspice sparse/5 (ns) } { ngspice dense/1 (ns) } { ngspice dense/2 (ns) } { ngspice dense/3 (ns) }\
+    { ngspice dense/4 (ns) } { ngspice dense/5 (ns) } { worst run } { least run } { OpenSTA underated (ns) }\
+    { late (ns) } { early (ns) } { late pessimism (%) } { early pessimism (%) }}
+
+test path-check-two-trains {a log of the 10 ns and 4 ns trains alone fails} -body {
+    path::check [checkFolder twotrains two_trains.log] tt
+} -returnCodes error -match glob -result "*ngspice.log: 36 of 72 counts"
+
+test path-check-densest {the dense spacing is the densest that passes, at 1 ns or at 2 ns, in a log whose sparser candidates did not run} -body {
+    set found {}
+    foreach lost {{1ns 0 2ns 8} {1ns 8 2ns 0}} {
+        set folder [checkFolder densest ""]
+        madeLog $folder tt $lost
+        path::check $folder tt
+        set row [lindex [split [char::readText [file join $folder paths.md] table] \n] 2]
+        set skipped [regexp -all -inline -line {^== count \d+ train=(\S+) first=rise node=0 crossings=0 ran=0$} \
+            [char::readText [file join $folder tt ngspice.log] log lf]]
+        lappend found [lmap column [lrange [split $row |] 3 15] {string trim $column}] [lmap {- label} $skipped {set label}]
+    }
+    set found
+} -output {*path: tt dense spacing 1ns*path: tt dense spacing 2ns*} -match glob -result {{1ns 2.0588 2.1488 2.6710 2.6696 2.6729 2.0588 2.1146 2.7163 2.7137 2.7200 1ns/5 10ns/1} {2ns 4ns}\
+    {2ns 2.0588 2.1488 2.6710 2.6696 2.6729 2.0588 2.1146 2.7163 2.7137 2.7200 2ns/5 10ns/1} 4ns}
+
+test path-check-corner-spacings {each corner takes its own dense spacing, and the table gives it on the corner's rows} -body {
+    set folder [checkFolder corners]
+    file mkdir [file join $folder ss]
+    file copy [file join $cases sta.log] [file join $folder ss sta.log]
+    madeLog $folder ss {1ns 8 2ns 0}
+    path::check $folder {tt ss}
+    set lines [split [char::readText [file join $folder paths.md] table] \n]
+    set rows [lmap line [lrange $lines 2 5] {lmap column [lrange [split $line |] 1 3] {string trim $column}}]
+    set worst [lmap line $lines {
+        if {![regexp {^\| ss \| \w+ \| (\S+) \| \d \|} $line -> run]} {
+            continue
+        }
+        set run
+    }]
+    list $rows [lsort -unique $worst]
+} -output {*path: tt dense spacing 4ns*path: ss dense spacing 2ns*} -match glob -result {{{tt rise 4ns} {tt fall 4ns} {ss rise 2ns} {ss fall 2ns}} {2ns/3 2ns/5}}
 
 test path-check-held {late and early arrivals just past the worst and least runs pass the check} -body {
     set folder [checkFolder held]
@@ -417,28 +493,28 @@ test path-check-missing-ngspice {a missing ngspice log fails} -body {
 
 test path-check-garbled-ngspice {an ngspice log whose path measurement failed fails} -body {
     set folder [checkFolder garbledspice]
-    edited ngspice.log {"== path 8 run=4ns/3 edge=rise passed=1 delay=2.71627E-09" "== path 8 run=4ns/3 edge=rise passed=1 delay=failed"} \
+    edited ngspice.log {"== path 33 run=4ns/3 edge=rise passed=1 delay=2.71627E-09" "== path 33 run=4ns/3 edge=rise passed=1 delay=failed"} \
         [file join $folder tt ngspice.log]
     path::check $folder tt
-} -returnCodes error -match glob -result "ngspice: *line 178: == path 8 run=4ns/3 edge=rise passed=1 delay=failed"
+} -returnCodes error -match glob -result "ngspice: *line 499: == path 33 run=4ns/3 edge=rise passed=1 delay=failed"
 
 test path-check-garbled-count {a crossing count that is no number fails} -body {
     set folder [checkFolder garbledcount]
-    spiceEdited $folder {{^== count 14 (.*) crossings=5$} {== count 14 \1 crossings=five}}
+    spiceEdited $folder {{^== count 59 (.*) crossings=5$} {== count 59 \1 crossings=five}}
     path::check $folder tt
 } -returnCodes error -match glob -result "*ngspice.log line *: crossings is 'five', which is no number"
 
 test path-check-wrong-train {a count record of another train fails} -body {
     set folder [checkFolder wrongtrain]
-    spiceEdited $folder {{^== count 10 train=4ns } {== count 10 train=2ns }}
+    spiceEdited $folder {{^== count 55 train=4ns } {== count 55 train=2ns }}
     path::check $folder tt
-} -returnCodes error -match glob -result "*ngspice.log: count 10 is not of train 4ns"
+} -returnCodes error -match glob -result "*ngspice.log: count 55 is not of train 4ns"
 
 test path-check-garbled-passed {a stage record that says neither passed nor not fails} -body {
     set folder [checkFolder garbledpassed]
-    spiceEdited $folder {{^(== stage 45 \S+ \S+ \S+) passed=1 } {\1 passed=2 }}
+    spiceEdited $folder {{^(== stage 245 \S+ \S+ \S+) passed=1 } {\1 passed=2 }}
     path::check $folder tt
-} -returnCodes error -match glob -result "*ngspice.log: stage 45 says neither passed=1 nor passed=0"
+} -returnCodes error -match glob -result "*ngspice.log: stage 245 says neither passed=1 nor passed=0"
 
 test path-check-missing-count {a log without one of its count records fails} -body {
     set folder [checkFolder missingcount]
@@ -448,32 +524,46 @@ test path-check-missing-count {a log without one of its count records fails} -bo
 
 test path-check-missing-path {a log without one of its path records fails} -body {
     set folder [checkFolder missingpath]
-    spiceEdited $folder {{^== path 20 .*\n} {}}
+    spiceEdited $folder {{^== path 40 .*\n} {}}
     path::check $folder tt
-} -returnCodes error -match glob -result "*ngspice.log: 19 of 20 paths"
+} -returnCodes error -match glob -result "*ngspice.log: 39 of 40 paths"
 
 test path-check-short-ngspice {an ngspice log that stops after the first train fails} -body {
     set folder [checkFolder shortspice]
     set text [caseText ngspice.log lf]
     char::writeText [file join $folder tt ngspice.log] [string range $text 0 [string first "== count 10 " $text]-1]
     path::check $folder tt
-} -returnCodes error -match glob -result "*ngspice.log: 9 of 36 counts"
+} -returnCodes error -match glob -result "*ngspice.log: 9 of 72 counts"
 
-test path-check-swallowed {a train that swallowed an edge on the way fails the check} -body {
+test path-check-swallowed {a 4 ns train that swallowed at the last stage from one edge, with the denser trains, leaves no dense spacing and fails} -body {
     set folder [checkFolder swallowed]
+    spiceEdited $folder {
+        {^== count 63 (.*) crossings=5$} {== count 63 \1 crossings=3}
+        {^== stage (248|256|264|272|280) (\S+ \S+ position=8) passed=1 delay=\S+$} {== stage \1 \2 passed=0 delay=0}
+        {^== path (31|32|33|34|35) (\S+ \S+) passed=1 delay=\S+$} {== path \1 \2 passed=0 delay=0}
+    }
+    path::check $folder tt
+} -returnCodes error -result "tt: the path has no delay where a train swallowed an edge (the 1ns train from rise\
+    swallowed at stage 8, the 1ns train from fall swallowed at stage 8, the 2ns train from rise swallowed at stage 8,\
+    the 2ns train from fall swallowed at stage 8, the 4ns train from rise swallowed at stage 8)"
+
+test path-check-swallowed-sparse {a 10 ns train that swallowed at the last stage fails, though the 4 ns trains pass} -body {
+    set folder [checkFolder swallowedsparse]
     spiceEdited $folder {
         {^== count 18 (.*) crossings=5$} {== count 18 \1 crossings=3}
         {^== stage (48|56|64|72|80) (\S+ \S+ position=8) passed=1 delay=\S+$} {== stage \1 \2 passed=0 delay=0}
         {^== path (6|7|8|9|10) (\S+ \S+) passed=1 delay=\S+$} {== path \1 \2 passed=0 delay=0}
     }
     path::check $folder tt
-} -returnCodes error -result "tt: the path has no delay where a train swallowed an edge (the 4ns train from rise swallowed at stage 8)"
+} -returnCodes error -result "tt: the path has no delay where a train swallowed an edge (the 10ns train from fall\
+    swallowed at stage 8, the 1ns train from rise swallowed at stage 8, the 1ns train from fall swallowed at stage 8,\
+    the 2ns train from rise swallowed at stage 8, the 2ns train from fall swallowed at stage 8)"
 
 test path-check-swallowed-unmarked {a swallowing node whose records still say passed fails} -body {
     set folder [checkFolder unmarked]
-    spiceEdited $folder {{^== count 18 (.*) crossings=5$} {== count 18 \1 crossings=3}}
+    spiceEdited $folder {{^== count 63 (.*) crossings=5$} {== count 63 \1 crossings=3}}
     path::check $folder tt
-} -returnCodes error -match glob -result "*ngspice.log: stage 48 says passed=1 against the crossings of its train"
+} -returnCodes error -match glob -result "*ngspice.log: stage 248 says passed=1 against the crossings of its train"
 
 test path-check-missing-sta {a missing OpenSTA report fails} -body {
     path::check [checkFolder nosta ngspice.log ""] tt

@@ -15,33 +15,28 @@ proc writeFile {name text} {
     return $path
 }
 
-# Pin the dense spacings of char::spacings for the reader tests, so that their runs have fixed names
-proc useSpacings {spacings} {
-    set ::savedSpacings $char::spacings
-    set char::spacings $spacings
-}
-
-proc restoreSpacings {} {
-    set char::spacings $::savedSpacings
-}
-
-set pinned {tl_inv_1 {2e-9 tl_inv_1/A/fanout4} tl_nand2_1 {2e-9 tl_nand2_1/A/fanout4}}
-
-# Write a tl_inv_1 chain log as chain::trainMeasures records it, train by train: each node's crossings, then the
-# stages and path of each edge. Stage delays in ns come from a command of the run's input edge, the run and the
-# position. A train in swallowed (TRAIN -> FIRST -> node) crosses three times from that node on, and its stages
-# from there and its path say passed=0.
-proc chainLog {name delay {swallowed {}}} {
+# Write a tl_inv_1 chain log as chain::transients records it, spacing by spacing with both first edges of a
+# spacing together: each node's crossings, then the stages and path of each edge. Stage delays in ns come from a
+# command of the run's input edge, the run and the position. A train in swallowed (TRAIN -> FIRST -> node) crosses
+# three times from that node on, and its stages from there and its path say passed=0. The trains are those of
+# chain::trains unless labels names some, and the trains of the labels in skipped did not run: their records say
+# ran=0, as chain::trainSkipped echoes them.
+proc chainLog {name delay {swallowed {}} {labels {}} {skipped {}}} {
+    if {![llength $labels]} {
+        set labels [dict keys [chain::trains]]
+    }
     set text ""
     set counts 0
     set stages 0
     set paths 0
-    foreach first {rise fall} {
-        foreach label [dict keys [chain::trains tl_inv_1]] {
+    foreach label $labels {
+        foreach first {rise fall} {
+            set ran [expr {$label ni $skipped}]
+            set mark [expr {$ran ? "" : " ran=0"}]
             set lost [expr {[dict exists $swallowed $label $first] ? [dict get $swallowed $label $first] : 6}]
             for {set node 0} {$node <= 5} {incr node} {
                 append text "== count [incr counts] train=$label first=$first node=$node\
-                    crossings=[expr {$node < $lost ? 5 : 3}]\n"
+                    crossings=[expr {!$ran ? 0 : $node < $lost ? 5 : 3}]$mark\n"
             }
             set edge $first
             for {set index 1} {$index <= 5} {incr index} {
@@ -49,13 +44,13 @@ proc chainLog {name delay {swallowed {}}} {
                 for {set position 1} {$position <= 5} {incr position} {
                     set value [{*}$delay $edge $label/$index $position]
                     set total [expr {$total + $value}]
-                    set figures [expr {$position < $lost ? "passed=1 delay=[expr {$value * 1e-9}]"
+                    set figures [expr {$ran && $position < $lost ? "passed=1 delay=[expr {$value * 1e-9}]"
                         : "passed=0 delay=0"}]
                     append text "== stage [incr stages] run=$label/$index edge=[chain::stageEdge $edge $position]\
-                        position=$position $figures\n"
+                        position=$position $figures$mark\n"
                 }
-                set figures [expr {$lost > 5 ? "passed=1 delay=[expr {$total * 1e-9}]" : "passed=0 delay=0"}]
-                append text "== path [incr paths] run=$label/$index edge=$edge $figures\n"
+                set figures [expr {$ran && $lost > 5 ? "passed=1 delay=[expr {$total * 1e-9}]" : "passed=0 delay=0"}]
+                append text "== path [incr paths] run=$label/$index edge=$edge $figures$mark\n"
                 set edge [chain::flip $edge]
             }
         }
@@ -63,24 +58,32 @@ proc chainLog {name delay {swallowed {}}} {
     return [writeFile $name $text]
 }
 
+# Train offsets of stage 3 in ps: the 1 ns and 4 ns trains are slower than the 2 ns trains, so that a reader that
+# kept them beside a dense spacing of 2 ns would take its worst run from them
+set offsets {10ns 0 1ns 30 2ns 20 4ns 40}
+
 # Give stage 3 a delay of 0.2 ns on a rising input and 0.4 ns on a falling one, plus 1 ps for each edge of the
-# train and 20 ps in the 2 ns train, and the other stages 0.1 ns
+# train and the train's offset, and the other stages 0.1 ns
 proc stageThree {input run position} {
     if {$position != 3} {
         return 0.1
     }
     lassign [split $run /] label index
-    return [expr {($input eq "rise" ? 0.2 : 0.4) + 0.001 * $index + ($label eq "2ns" ? 0.02 : 0)}]
+    return [expr {($input eq "rise" ? 0.2 : 0.4) + 0.001 * $index + 0.001 * [dict get $::offsets $label]}]
 }
 
-# Give stage 3 delays that fall with each edge of the train and are least in the 2 ns train
+# Give stage 3 delays that fall with each edge of the train and by the train's offset
 proc stageFalling {input run position} {
     if {$position != 3} {
         return 0.1
     }
     lassign [split $run /] label index
-    return [expr {($input eq "rise" ? 0.2 : 0.4) - 0.001 * $index - ($label eq "2ns" ? 0.02 : 0)}]
+    return [expr {($input eq "rise" ? 0.2 : 0.4) - 0.001 * $index - 0.001 * [dict get $::offsets $label]}]
 }
+
+# Swallowed trains of a tl_inv_1 fanout-4 chain as the derate chains find it: its 1 ns trains swallow at stage 2,
+# so its dense spacing is 2 ns
+set denseTwo {1ns {rise 2 fall 2}}
 
 # Points
 puts "sizing: points"
@@ -207,122 +210,101 @@ test sizing-balance-orders {the imbalance divides by the smaller edge in both or
     list [sizing::balance 200.0 300.0] [sizing::balance 300.0 200.0]
 } -result {{500.0 50.0} {500.0 50.0}}
 
-test sizing-stage-edges {a rising chain input times stage 3 falling, every run of both trains in train and edge order} -setup {
-    useSpacings $pinned
-} -body {
-    set edges [dict get [sizing::stageDelays [chainLog chain.log stageThree] tl_inv_1] edges]
-    dict map {edge runs} $edges {dict map {run delay} $runs {format %.0f $delay}}
-} -cleanup {
-    restoreSpacings
-} -result {fall {10ns/1 201 10ns/2 202 10ns/3 203 10ns/4 204 10ns/5 205 2ns/1 221 2ns/2 222 2ns/3 223 2ns/4 224 2ns/5 225}\
-    rise {10ns/1 401 10ns/2 402 10ns/3 403 10ns/4 404 10ns/5 405 2ns/1 421 2ns/2 422 2ns/3 423 2ns/4 424 2ns/5 425}}
+test sizing-stage-edges {a rising chain input times stage 3 falling, every run of the 10 ns and dense trains in train and edge order} -body {
+    set read [sizing::stageDelays [chainLog chain.log stageThree $denseTwo] tl_inv_1]
+    list [dict get $read trains] [dict get $read dense] \
+        [dict map {edge runs} [dict get $read edges] {dict map {run delay} $runs {format %.0f $delay}}]
+} -result {{10ns 10e-9 2ns 2e-9} 2ns {fall {10ns/1 201 10ns/2 202 10ns/3 203 10ns/4 204 10ns/5 205 2ns/1 221 2ns/2 222\
+    2ns/3 223 2ns/4 224 2ns/5 225} rise {10ns/1 401 10ns/2 402 10ns/3 403 10ns/4 404 10ns/5 405 2ns/1 421 2ns/2 422\
+    2ns/3 423 2ns/4 424 2ns/5 425}}}
 
-test sizing-stage-spacing {the dense train takes its name from char::spacings} -setup {
-    useSpacings [dict replace $pinned tl_inv_1 {1e-9}]
-} -body {
-    dict keys [dict get [sizing::stageDelays [chainLog dense.log stageThree] tl_inv_1] edges fall]
-} -cleanup {
-    restoreSpacings
-} -result {10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 1ns/1 1ns/2 1ns/3 1ns/4 1ns/5}
+test sizing-stage-spacing {the dense train is the densest that every stage passed, whether a sparser one passed or swallowed} -body {
+    lmap swallowed {{} {1ns {fall 5}} {1ns {rise 2} 2ns {fall 4}} {2ns {rise 2}}} {
+        set read [sizing::stageDelays [chainLog dense.log stageThree $swallowed] tl_inv_1]
+        list [dict get $read dense] [lsort -unique [lmap run [dict keys [dict get $read edges fall]] {
+            lindex [split $run /] 0
+        }]]
+    }
+} -result {{1ns {10ns 1ns}} {2ns {10ns 2ns}} {4ns {10ns 4ns}} {1ns {10ns 1ns}}}
 
-test sizing-worst-runs-last {the worst of every run wins when it comes last, in the fifth edge of the 2 ns train} -setup {
-    useSpacings $pinned
-} -body {
-    set figures [sizing::chainFigures [chainLog rising.log stageThree] tl_inv_1]
+test sizing-worst-runs-last {the worst of the kept runs wins when it comes last, in the fifth edge of the 2 ns train} -body {
+    set figures [sizing::chainFigures [chainLog rising.log stageThree $denseTwo] tl_inv_1]
     lmap edge {fall rise} {format "%s %.0f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
-} -cleanup {
-    restoreSpacings
 } -result {{2ns/5 225} {2ns/5 425}}
 
-test sizing-worst-runs-first {the worst of every run wins when it comes first, in the run from the DC state} -setup {
-    useSpacings $pinned
-} -body {
-    set figures [sizing::chainFigures [chainLog falling.log stageFalling] tl_inv_1]
+test sizing-worst-runs-first {the worst of the kept runs wins when it comes first, in the run from the DC state} -body {
+    set figures [sizing::chainFigures [chainLog falling.log stageFalling $denseTwo] tl_inv_1]
     lmap edge {fall rise} {format "%s %.0f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
-} -cleanup {
-    restoreSpacings
 } -result {{10ns/1 199} {10ns/1 399}}
 
-test sizing-stage-swallowed {a dense train swallowed at stage 3 leaves out stage 3 in its runs, one swallowed at stage 4 keeps it} -setup {
-    useSpacings $pinned
-} -body {
+test sizing-stage-swallowed {a 2 ns train swallowed at stage 3, or at stage 4 past the measured stage, moves the dense spacing to 4 ns} -body {
     lmap from {3 4} {
-        set figures [sizing::chainFigures [chainLog swallowed$from.log stageThree [list 2ns [list fall $from]]] tl_inv_1]
+        set figures [sizing::chainFigures [chainLog swallowed$from.log stageThree [dict merge $denseTwo \
+            [list 2ns [list fall $from]]]] tl_inv_1]
         list [dict keys [dict get $figures edges rise]] [dict get $figures swallowed] \
             [format "%s %.0f" [dict get $figures riseRun] [dict get $figures rise]]
     }
-} -cleanup {
-    restoreSpacings
-} -result {{{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 2ns/2 2ns/4} {2ns {fall 3}} {2ns/4 424}}\
-    {{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 2ns/1 2ns/2 2ns/3 2ns/4 2ns/5} {2ns {fall 4}} {2ns/5 425}}}
+} -result {{{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 4ns/1 4ns/2 4ns/3 4ns/4 4ns/5} {1ns {rise 2 fall 2} 2ns {fall 3}} {4ns/5 445}}\
+    {{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 4ns/1 4ns/2 4ns/3 4ns/4 4ns/5} {1ns {rise 2 fall 2} 2ns {fall 4}} {4ns/5 445}}}
 
-test sizing-stage-swallowed-row {the row and the table name a dense train swallowed before stage 3, and the runs it lost} -setup {
-    useSpacings $pinned
-} -body {
-    set figures [sizing::chainFigures [chainLog swallowed.log stageThree {2ns {fall 2}}] tl_inv_1]
+test sizing-stage-swallowed-row {the row names the swallowed trains, and the row and the table give the runs of the dense train} -body {
+    set figures [sizing::chainFigures [chainLog swallowed.log stageThree [dict merge $denseTwo {2ns {fall 2}}]] tl_inv_1]
     set result [dict merge [sizing::point {tl_inv_1 kit tt}] $figures {
         sum 620.0 imbalance 91.0 energies {static {energy 35.8 low 0 high 1.8}}
     }]
-    list [regexp -inline {rise \(.*?\) ps, [^,]*,} [sizing::row $result]] \
+    list [regexp -inline {rise \(.*?\) ps, [^,]*, [^,]*, [^,]*,} [sizing::row $result]] \
         [lindex [split [lindex [split [sizing::table [list $result]] \n] 2] |] 9]
-} -cleanup {
-    restoreSpacings
-} -result {{{rise (10ns/1 401, 10ns/2 402, 10ns/3 403, 10ns/4 404, 10ns/5 405, 2ns/2 422, 2ns/4 424) ps, the 2ns train from fall swallowed at stage 2,}}\
-    { 10ns 401 / 402 / 403 / 404 / 405, 2ns swallowed / 422 / swallowed / 424 / swallowed }}
+} -result {{{rise (10ns/1 401, 10ns/2 402, 10ns/3 403, 10ns/4 404, 10ns/5 405, 4ns/1 441, 4ns/2 442, 4ns/3 443, 4ns/4 444, 4ns/5 445) ps, the 1ns train from rise swallowed at stage 2, the 1ns train from fall swallowed at stage 2, the 2ns train from fall swallowed at stage 2,}}\
+    { 10ns 401 / 402 / 403 / 404 / 405, 4ns 441 / 442 / 443 / 444 / 445 }}
 
-test sizing-stage-swallowed-sparse {a chain log whose 10 ns train is swallowed, losing its run from the DC state, fails} -setup {
-    useSpacings $pinned
-} -body {
-    sizing::stageDelays [chainLog sparse.log stageThree {10ns {rise 5}}] tl_inv_1
-} -cleanup {
-    restoreSpacings
+test sizing-stage-no-dense {a chain that swallows every candidate keeps its 10 ns runs alone and says it has no dense spacing} -body {
+    set figures [sizing::chainFigures [chainLog nodense.log stageThree [dict merge $denseTwo {2ns {rise 3} 4ns {fall 5}}]] \
+        tl_inv_1]
+    list [dict get $figures trains] [dict keys [dict get $figures edges fall]] [sizing::chainText $figures]
+} -result {{10ns 10e-9} {10ns/1 10ns/2 10ns/3 10ns/4 10ns/5} {stage 3 worst fall 205 ps (10ns/5), worst rise 405 ps (10ns/5), no dense spacing, the 1ns train from rise swallowed at stage 2, the 1ns train from fall swallowed at stage 2, the 2ns train from rise swallowed at stage 3, the 4ns train from fall swallowed at stage 5}}
+
+test sizing-stage-skipped {a chain log whose 4 ns trains did not run after its 2 ns trains passed reads at 2 ns, and one whose 2 ns trains did not run behind a swallowed 1 ns train fails} -body {
+    set read [sizing::stageDelays [chainLog skipped.log stageThree $denseTwo {} {4ns}] tl_inv_1]
+    list [dict get $read dense] [dict keys [dict get $read edges rise]] \
+        [catch {sizing::stageDelays [chainLog behind.log stageThree $denseTwo {} {2ns 4ns}] tl_inv_1} message] \
+        [file tail $message]
+} -result {2ns {10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 2ns/1 2ns/2 2ns/3 2ns/4 2ns/5} 1 {behind.log: the 2ns train did not run, and no denser one passed}}
+
+test sizing-stage-text {the chain's words name its dense spacing} -body {
+    sizing::chainText [sizing::chainFigures [chainLog chain.log stageThree $denseTwo] tl_inv_1]
+} -result {stage 3 worst fall 225 ps (2ns/5), worst rise 425 ps (2ns/5), dense spacing 2ns, the 1ns train from rise swallowed at stage 2, the 1ns train from fall swallowed at stage 2}
+
+test sizing-stage-swallowed-sparse {a chain log whose 10 ns train is swallowed at the last stage, past the measured one, fails} -body {
+    sizing::stageDelays [chainLog sparse.log stageThree [dict merge $denseTwo {10ns {rise 5}}]] tl_inv_1
 } -returnCodes error -match glob -result {*: the 10ns train from rise swallowed at stage 5, and a point must pass every edge of its 10 ns trains}
 
-test sizing-stage-swallowed-dc {a chain log whose run from the DC state says passed=0 while its train passed fails} -setup {
-    useSpacings $pinned
-} -body {
-    set text [char::readText [chainLog chain.log stageThree] log]
+test sizing-stage-swallowed-dc {a chain log whose run from the DC state says passed=0 while its train passed fails} -body {
+    set text [char::readText [chainLog chain.log stageThree $denseTwo] log]
     sizing::stageDelays [writeFile dc.log [regsub {passed=1 delay=\S+} $text "passed=0 delay=0"]] tl_inv_1
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {*: stage 1 says passed=0 against the crossings of its train}
 
-test sizing-stage-garbled {a chain log with a garbled delay fails} -setup {
-    useSpacings $pinned
-} -body {
-    set text [char::readText [chainLog chain.log stageThree] log]
+test sizing-stage-garbled {a chain log with a garbled delay fails} -body {
+    set text [char::readText [chainLog chain.log stageThree $denseTwo] log]
     sizing::stageDelays [writeFile garbled.log [regsub {(== stage 3 \S+ \S+ \S+ passed=1) delay=\S+} $text {\1 delay=nan.}]] \
         tl_inv_1
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {*stage 3: delay is 'nan.', which is no number}
 
-test sizing-stage-garbled-count {a chain log whose crossings are no number fails} -setup {
-    useSpacings $pinned
-} -body {
-    set text [char::readText [chainLog chain.log stageThree] log]
+test sizing-stage-garbled-count {a chain log whose crossings are no number fails} -body {
+    set text [char::readText [chainLog chain.log stageThree $denseTwo] log]
     sizing::stageDelays [writeFile count.log [regsub {(== count 4 [^\n]*) crossings=5} $text {\1 crossings=many}]] tl_inv_1
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {*count 4: crossings is 'many', which is no number}
 
-test sizing-stage-missing {a missing chain log fails} -setup {
-    useSpacings $pinned
-} -body {
+test sizing-stage-missing {a missing chain log fails} -body {
     sizing::stageDelays [file join $scratch none.log] tl_inv_1
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {no ngspice output*}
 
-test sizing-stage-other-spacing {a chain log of another dense spacing than char::spacings gives fails} -setup {
-    useSpacings $pinned
-} -body {
-    set log [chainLog chain.log stageThree]
-    dict set char::spacings tl_inv_1 {4e-9 tl_inv_1/A/fanout4}
-    sizing::stageDelays $log tl_inv_1
-} -cleanup {
-    restoreSpacings
-} -returnCodes error -match glob -result {*count 7 is not of train 4ns}
+test sizing-stage-two-trains {a chain log of the 10 ns and 2 ns trains alone, without the other candidates, fails} -body {
+    sizing::stageDelays [chainLog two.log stageThree {} {10ns 2ns}] tl_inv_1
+} -returnCodes error -match glob -result {*: 24 of 48 counts}
+
+test sizing-stage-other-order {a chain log whose trains ran in another order fails} -body {
+    sizing::stageDelays [chainLog order.log stageThree {} {10ns 2ns 1ns 4ns}] tl_inv_1
+} -returnCodes error -match glob -result {*count 13 is not of train 1ns}
 
 test sizing-energy-read {an energy is per period of A in fJ} -body {
     sizing::energies [writeFile energy.log "== energy 1 run=symmetric periods=2 from=2e-07 to=4e-07\

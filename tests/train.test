@@ -42,6 +42,18 @@ proc handFigures {log} {
     return $figures
 }
 
+# Write a cell's load copies under the scratch folder. A derate run may be reading the copies of the chain decks
+# under build/derate, so no test rewrites them.
+proc scratchLoads {cell} {
+    set built $chain::build
+    set chain::build [file join $::scratch derate]
+    try {
+        return [chain::loadNetlist $cell]
+    } finally {
+        set chain::build $built
+    }
+}
+
 # The hand deck: three tl_inv_1 at fanout 1 on the built netlist, a 2 ns train and two lone runs
 puts "train: the hand-written deck"
 set text [string map [list @COMBINED@ $::env(PDK_ROOT)/sky130A/libs.tech/combined @NETLIST@ $netlist] \
@@ -56,9 +68,9 @@ puts "train: hand deck stage 3 fifth edge [format %.2f [expr {[dict get $hand fi
 # the solver and loads of the hand deck
 set chain [chain::make tl_inv_1 A {1 1 1}]
 set trains {2ns 2e-9}
-lassign [chain::deck tt hand $chain $netlist [chain::loadNetlist tl_inv_1] $trains] text
+lassign [chain::deck tt hand $chain $netlist [scratchLoads tl_inv_1] $trains] text
 set used [chain::spiceDelays [runDeck [file join $scratch used] $text] 3 [dict get $chain senses] $trains]
-lassign [chain::deck tt hand $chain $netlist "" $trains [dict merge [dict get $chain::proofs step] {light 0}]] text
+lassign [chain::deck tt hand $chain $netlist "" $trains [dict get $chain::proofs step]] text
 set like [chain::spiceDelays [runDeck [file join $scratch like] $text] 3 [dict get $chain senses] $trains]
 
 test train-hand-fifth {the characteriser's fifth edge of a 2 ns train at stage 3 is the hand deck's within 2%} -body {
@@ -96,15 +108,36 @@ test train-nested-second {the second edge of a train that falls first is the lon
     expr {abs($ours - $theirs) <= 0.6e-3}
 } -result 1
 
+# A deck of every train on three tl_inv_1 at fanout 1, whose 1 ns trains pass: it runs the 10 ns and 1 ns trains
+# and echoes the records of the 2 ns and 4 ns trains as not run
+puts "train: a deck that skips the sparser candidates"
+set skipChain [chain::make tl_inv_1 A {1 1 1}]
+lassign [chain::deck tt skip $skipChain $netlist [scratchLoads tl_inv_1]] text
+set skipLog [runDeck [file join $scratch skip] $text]
+
+test train-skip-sparser {ngspice runs four transients of three tl_inv_1 at fanout 1, skips the 2 ns and 4 ns trains once the 1 ns trains pass, and the reader gives them as skipped and trains at 1 ns} -body {
+    set delays [chain::spiceDelays $skipLog 3 [dict get $skipChain senses] [chain::trains]]
+    set fitted [chain::fitted $delays [chain::trains]]
+    set lines [split [char::readText $skipLog "ngspice output" lf] \n]
+    set kept [lsort -unique [lmap run [dict keys [dict get $fitted paths rise]] {lindex [split $run /] 0}]]
+    puts "train: skipping deck, [llength [lsearch -all -regexp $lines {^Doing analysis }]] transients, dense spacing\
+        [dict get $fitted dense], path 1ns/5 from a rise [format %.1f [expr {[dict get $fitted paths rise 1ns/5] * 1e3}]] ps"
+    list [llength [lsearch -all -regexp $lines {^Doing analysis }]] [llength [lsearch -all -regexp $lines { ran=0$}]] \
+        [dict get $delays skipped] [dict get $delays swallowed] [dict get $fitted dense] $kept
+} -result {4 96 {2ns {rise 1 fall 1} 4ns {rise 1 fall 1}} {} 1ns {10ns 1ns}}
+
 # The built tl_inv_1 fanout-4 chain: stage 3 falls on a rising chain input
 puts "train: the built tl_inv_1 chain"
 set log [file join $root build derate tt tl_inv_1 A fanout4 ngspice.log]
 
-test train-inv-fifth-slower {in the built tl_inv_1 fanout-4 chain at tt, stage 3 falls slower as the fifth edge of the dense train than after a rise from rest at either spacing} -body {
+test train-inv-fifth-slower {in the built tl_inv_1 fanout-4 chain at tt, stage 3 falls slower as the fifth edge of the train at the chain's dense spacing than after a rise from rest at either spacing} -body {
     set chain [dict get [chain::chains] tl_inv_1/A/fanout4]
-    set trains [chain::trains tl_inv_1]
+    set trains [chain::trains]
     set delays [chain::spiceDelays $log 6 [dict get $chain senses] $trains]
-    set dense [lindex [dict keys $trains] 1]
+    set dense [chain::dense $delays $trains]
+    if {$dense eq ""} {
+        error "$log: the chain swallows every candidate train, so it has no dense spacing"
+    }
     set fifth [dict get $delays stages rise $dense/5 3]
     set after [list [dict get $delays stages rise 10ns/2 3] [dict get $delays stages rise $dense/2 3]]
     puts "train: stage 3 fall, fifth edge of the $dense train [format %.1f [expr {$fifth * 1e3}]] ps, after a\
@@ -121,10 +154,13 @@ puts "train: proofs on the built chains"
 # share of the proof's delay}
 proc proof {kind corner name} {
     set chain [dict get [chain::chains] $name]
-    set cell [dict get $chain cell]
-    set trains [chain::trains $cell]
+    set trains [chain::trains]
     set count [llength [dict get $chain fanouts]]
-    lassign [chain::deck $corner $name $chain [char::extracted $cell] [chain::loadNetlist $cell] $trains \
+    set loads {}
+    foreach cell [chain::chainCells $chain] {
+        dict set loads $cell [scratchLoads $cell]
+    }
+    lassign [chain::deck $corner $name $chain {*}[chain::netlists $chain $loads] $trains \
         [dict get $chain::proofs $kind]] text
     set folder [file join $::scratch proof_$kind [string map {/ _} $name]_$corner]
     set proof [chain::spiceDelays [runDeck $folder $text] $count [dict get $chain senses] $trains]

@@ -20,27 +20,17 @@ proc senses {case} {
     return [dict get [xorchain::chain $case] senses]
 }
 
-# Pin the dense spacing of char::spacings for the reader and deck tests, so that their runs have fixed names
-proc useSpacings {} {
-    set ::savedSpacings $char::spacings
-    dict set char::spacings tl_xor2_1 {4e-9 tl_xor2_1/A/B0/fanout4}
-}
-
-proc restoreSpacings {} {
-    set char::spacings $::savedSpacings
-}
-
-# Write a chain log of one case as chain::trainMeasures records it, train by train: each node's crossings, then
-# the stages and path of each edge. Stage delays in ns come from a command of the run's input edge, the run and
-# the position. A train in swallowed (TRAIN -> FIRST -> node) crosses three times from that node on, and its
-# stages from there and its path say passed=0.
+# Write a chain log of one case as chain::transients records it, spacing by spacing with both first edges of a
+# spacing together: each node's crossings, then the stages and path of each edge. Stage delays in ns come from a
+# command of the run's input edge, the run and the position. A train in swallowed (TRAIN -> FIRST -> node) crosses
+# three times from that node on, and its stages from there and its path say passed=0.
 proc chainLog {name case delay {swallowed {}}} {
     set text ""
     set counts 0
     set stages 0
     set paths 0
-    foreach first {rise fall} {
-        foreach label [dict keys [chain::trains tl_xor2_1]] {
+    foreach label [dict keys [chain::trains]] {
+        foreach first {rise fall} {
             set lost [expr {[dict exists $swallowed $label $first] ? [dict get $swallowed $label $first] : 6}]
             for {set node 0} {$node <= 5} {incr node} {
                 append text "== count [incr counts] train=$label first=$first node=$node\
@@ -66,24 +56,32 @@ proc chainLog {name case delay {swallowed {}}} {
     return [writeFile $name $text]
 }
 
+# Train offsets of stage 3 in ps: the 1 ns and 2 ns trains are slower than the 4 ns trains, so that a reader that
+# kept them beside a dense spacing of 4 ns would take its worst run from them
+set offsets {10ns 0 1ns 30 2ns 30 4ns 20}
+
 # Give stage 3 a delay of 0.2 ns on a rising chain input and 0.4 ns on a falling one, plus 1 ps for each edge of
-# the train and 20 ps in the 4 ns train, and the other stages 0.1 ns
+# the train and the train's offset, and the other stages 0.1 ns
 proc rising {input run position} {
     if {$position != 3} {
         return 0.1
     }
     lassign [split $run /] label index
-    return [expr {($input eq "rise" ? 0.2 : 0.4) + 0.001 * $index + ($label eq "4ns" ? 0.02 : 0)}]
+    return [expr {($input eq "rise" ? 0.2 : 0.4) + 0.001 * $index + 0.001 * [dict get $::offsets $label]}]
 }
 
-# Give stage 3 delays that fall with each edge of the train and are least in the 4 ns train
+# Give stage 3 delays that fall with each edge of the train and by the train's offset
 proc falling {input run position} {
     if {$position != 3} {
         return 0.1
     }
     lassign [split $run /] label index
-    return [expr {($input eq "rise" ? 0.2 : 0.4) - 0.001 * $index - ($label eq "4ns" ? 0.02 : 0)}]
+    return [expr {($input eq "rise" ? 0.2 : 0.4) - 0.001 * $index - 0.001 * [dict get $::offsets $label]}]
 }
+
+# Swallowed trains of a tl_xor2_1 fanout-4 chain with a 4 ns dense spacing: its 1 ns train from rise swallows at
+# stage 2 and its 2 ns train from rise at stage 4, past the measured stage; the trains from fall pass
+set denseFour {1ns {rise 2} 2ns {rise 4}}
 
 # Write a swing log: the samples of levels 4 to 7 in each clock set
 proc swingLog {name values} {
@@ -176,48 +174,41 @@ test xor-chain-senses {a held 0 passes the switching pin at every stage, a held 
         [lmap position {1 2 3 4} {chain::stageEdge rise $position [senses a_b1]}]
 } -result {positive_unate negative_unate {rise rise rise rise} {rise fall rise fall}}
 
-test xor-chain-guard {stage 3 is timed only where every node up to its output crossed on every edge of the train} -setup {
-    useSpacings
-} -body {
+test xor-chain-guard {stage 3 is timed only where every node up to its output crossed on every edge of the train} -body {
     lassign [chain::deck tt a_b0 [xorchain::chain a_b0] cell.spice] text
     set before [string range $text 0 [string first "meas tran d3 " $text]]
     list [regexp -line -inline {^if .*$} [string range $before [string last "\nif " $before] end]] \
-        [llength [regexp -all -line -inline {^meas tran d3 } $text]] [llength [regexp -all -line -inline {^if } $text]]
-} -cleanup {
-    restoreSpacings
-} -result {{{if c0 > 4.5 and c1 > 4.5 and c2 > 4.5 and c3 > 4.5}} 20 120}
+        [llength [regexp -all -line -inline {^meas tran d3 } $text]] [llength [regexp -all -line -inline {^if c0 } $text]]
+} -result {{{if c0 > 4.5 and c1 > 4.5 and c2 > 4.5 and c3 > 4.5}} 40 240}
 
-test xor-chain-trains {the chain input runs a train of five edges 10 ns apart and one 4 ns apart from each level, between 0.6 and 1.8 V in 40 ps from 50 to 80%} -setup {
-    useSpacings
-} -body {
+test xor-chain-trains {the chain input runs trains of five edges 10, 1, 2 and 4 ns apart, each spacing from a rise and then from a fall, between 0.6 and 1.8 V in 40 ps from 50 to 80%} -body {
     lassign [chain::deck tt a_b1 [xorchain::chain a_b1] cell.spice] text
-    lrange [regexp -all -line -inline {^alter @vin.*$} $text] 0 1
-} -cleanup {
-    restoreSpacings
+    set waves [regexp -all -line -inline {^alter @vin.*$} $text]
+    set falls [lmap index {1 3 5 7} {
+        set swapped [join [lmap word [split [lindex $waves $index-1]] {
+            switch -exact -- $word 0.6 {string cat 1.8} 1.8 {string cat 0.6} default {set word}
+        }]]
+        expr {[lindex $waves $index] eq $swapped}
+    }]
+    list {*}[lmap index {0 2 4 6} {lindex $waves $index}] $falls
 } -result {{alter @vin[pwl] = [ 0 0.6 1.000000e-10 0.6 2.333333e-10 1.8 1.010000e-08 1.8 1.023333e-08 0.6 2.010000e-08 0.6 2.023333e-08 1.8 3.010000e-08 1.8 3.023333e-08 0.6 4.010000e-08 0.6 4.023333e-08 1.8 1 1.8 ]}\
-    {alter @vin[pwl] = [ 0 0.6 1.000000e-10 0.6 2.333333e-10 1.8 4.100000e-09 1.8 4.233333e-09 0.6 8.100000e-09 0.6 8.233333e-09 1.8 1.210000e-08 1.8 1.223333e-08 0.6 1.610000e-08 0.6 1.623333e-08 1.8 1 1.8 ]}}
+    {alter @vin[pwl] = [ 0 0.6 1.000000e-10 0.6 2.333333e-10 1.8 1.100000e-09 1.8 1.233333e-09 0.6 2.100000e-09 0.6 2.233333e-09 1.8 3.100000e-09 1.8 3.233333e-09 0.6 4.100000e-09 0.6 4.233333e-09 1.8 1 1.8 ]}\
+    {alter @vin[pwl] = [ 0 0.6 1.000000e-10 0.6 2.333333e-10 1.8 2.100000e-09 1.8 2.233333e-09 0.6 4.100000e-09 0.6 4.233333e-09 1.8 6.100000e-09 1.8 6.233333e-09 0.6 8.100000e-09 0.6 8.233333e-09 1.8 1 1.8 ]}\
+    {alter @vin[pwl] = [ 0 0.6 1.000000e-10 0.6 2.333333e-10 1.8 4.100000e-09 1.8 4.233333e-09 0.6 8.100000e-09 0.6 8.233333e-09 1.8 1.210000e-08 1.8 1.223333e-08 0.6 1.610000e-08 0.6 1.623333e-08 1.8 1 1.8 ]} {1 1 1 1}}
 
-test xor-chain-edges {a held 1 times the first stage on each edge of a train in turn at 1.2 V, the k-th edge of a sense at its k-th crossing} -setup {
-    useSpacings
-} -body {
+test xor-chain-edges {a held 1 times the first stage on each edge of a train in turn at 1.2 V, the k-th edge of a sense at its k-th crossing} -body {
     lassign [chain::deck tt a_b1 [xorchain::chain a_b1] cell.spice] text
     lrange [regexp -all -line -inline {^meas tran d1 .*$} $text] 0 4
-} -cleanup {
-    restoreSpacings
 } -result {{meas tran d1 trig v(in) val=1.2 rise=1 targ v(n1) val=1.20006 fall=1}\
     {meas tran d1 trig v(in) val=1.2 fall=1 targ v(n1) val=1.20006 rise=1}\
     {meas tran d1 trig v(in) val=1.2 rise=2 targ v(n1) val=1.20006 fall=2}\
     {meas tran d1 trig v(in) val=1.2 fall=2 targ v(n1) val=1.20006 rise=2}\
     {meas tran d1 trig v(in) val=1.2 rise=3 targ v(n1) val=1.20006 fall=3}}
 
-test xor-chain-tail {each train ends 1 ns past its last input edge and 2 ns more for each of the five stages} -setup {
-    useSpacings
-} -body {
+test xor-chain-tail {each train ends 1 ns past its last input edge and 2 ns more for each of the five stages} -body {
     lassign [chain::deck tt b_a0 [xorchain::chain b_a0] cell.spice] text
     lmap line [regexp -all -line -inline {^tran .*$} $text] {lindex $line 2}
-} -cleanup {
-    restoreSpacings
-} -result {5.123333e-08 2.723333e-08 5.123333e-08 2.723333e-08}
+} -result {5.123333e-08 5.123333e-08 1.523333e-08 1.523333e-08 1.923333e-08 1.923333e-08 2.723333e-08 2.723333e-08}
 
 test xor-swing-samples {the swing deck samples levels 4 to 7 at their last PHI crest at 100 MHz} -body {
     regexp -all -line -inline {^meas tran s_symmetric_\d find \S+ at=\S+$} [xorchain::swingDeck ss cell.spice]
@@ -246,162 +237,104 @@ test xor-static-bench {the static deck's level runs are those of the committed s
 
 # Readers
 puts "xor: readers"
-test xor-worst-last {the worst of every run wins when it comes last, in the fifth edge of the 4 ns train} -setup {
-    useSpacings
-} -body {
-    set figures [sizing::chainFigures [chainLog rising.log a_b1 rising] tl_xor2_1 [senses a_b1]]
+test xor-worst-last {the worst of the kept runs wins when it comes last, in the fifth edge of the 4 ns train} -body {
+    set figures [sizing::chainFigures [chainLog rising.log a_b1 rising $denseFour] tl_xor2_1 [senses a_b1]]
     lmap edge {fall rise} {format "%s %.0f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
-} -cleanup {
-    restoreSpacings
 } -result {{4ns/5 225} {4ns/5 425}}
 
-test xor-worst-first {the worst of every run wins when it comes first, in the run from the DC state} -setup {
-    useSpacings
-} -body {
-    set figures [sizing::chainFigures [chainLog falling.log a_b1 falling] tl_xor2_1 [senses a_b1]]
+test xor-worst-first {the worst of the kept runs wins when it comes first, in the run from the DC state} -body {
+    set figures [sizing::chainFigures [chainLog falling.log a_b1 falling $denseFour] tl_xor2_1 [senses a_b1]]
     lmap edge {fall rise} {format "%s %.0f" [dict get $figures ${edge}Run] [dict get $figures $edge]}
-} -cleanup {
-    restoreSpacings
 } -result {{10ns/1 199} {10ns/1 399}}
 
-test xor-stage-sense {a held 0 times stage 3 on the chain input's own edge, every run of both trains in order} -setup {
-    useSpacings
-} -body {
-    dict map {edge runs} [dict get [sizing::stageDelays [chainLog same.log a_b0 rising] tl_xor2_1 [senses a_b0]] edges] {
+test xor-stage-sense {a held 0 times stage 3 on the chain input's own edge, every run of the 10 ns and dense trains in order} -body {
+    dict map {edge runs} [dict get [sizing::stageDelays [chainLog same.log a_b0 rising $denseFour] tl_xor2_1 \
+            [senses a_b0]] edges] {
         dict map {run delay} $runs {format %.0f $delay}
     }
-} -cleanup {
-    restoreSpacings
 } -result {fall {10ns/1 401 10ns/2 402 10ns/3 403 10ns/4 404 10ns/5 405 4ns/1 421 4ns/2 422 4ns/3 423 4ns/4 424 4ns/5 425}\
     rise {10ns/1 201 10ns/2 202 10ns/3 203 10ns/4 204 10ns/5 205 4ns/1 221 4ns/2 222 4ns/3 223 4ns/4 224 4ns/5 225}}
 
-test xor-stage-swallowed {a dense train swallowed before stage 3 is listed, and the worst comes from the timed runs} -setup {
-    useSpacings
-} -body {
-    set figures [sizing::chainFigures [chainLog swallowed.log a_b0 rising {4ns {rise 2}}] tl_xor2_1 [senses a_b0]]
+test xor-stage-sense-inverting {a held 1 times stage 3 on the edge opposite the chain input's, every run of the 10 ns and dense trains in order} -body {
+    dict map {edge runs} [dict get [sizing::stageDelays [chainLog inverting.log a_b1 rising $denseFour] tl_xor2_1 \
+            [senses a_b1]] edges] {
+        dict map {run delay} $runs {format %.0f $delay}
+    }
+} -result {fall {10ns/1 201 10ns/2 202 10ns/3 203 10ns/4 204 10ns/5 205 4ns/1 221 4ns/2 222 4ns/3 223 4ns/4 224 4ns/5 225}\
+    rise {10ns/1 401 10ns/2 402 10ns/3 403 10ns/4 404 10ns/5 405 4ns/1 421 4ns/2 422 4ns/3 423 4ns/4 424 4ns/5 425}}
+
+test xor-stage-swallowed {a chain that swallows a train of every candidate keeps its 10 ns runs, and its words list the swallowed trains} -body {
+    set figures [sizing::chainFigures [chainLog swallowed.log a_b0 rising [dict merge $denseFour {4ns {rise 2}}]] \
+        tl_xor2_1 [senses a_b0]]
     list [dict get $figures swallowed] [format "%s %.0f" [dict get $figures riseRun] [dict get $figures rise]] \
         [sizing::chainText $figures]
-} -cleanup {
-    restoreSpacings
-} -result {{4ns {rise 2}} {4ns/4 224} {stage 3 worst fall 425 ps (4ns/5), worst rise 224 ps (4ns/4), the 4ns train from rise swallowed at stage 2}}
+} -result {{1ns {rise 2} 2ns {rise 4} 4ns {rise 2}} {10ns/5 205} {stage 3 worst fall 405 ps (10ns/5), worst rise 205 ps (10ns/5), no dense spacing, the 1ns train from rise swallowed at stage 2, the 2ns train from rise swallowed at stage 4, the 4ns train from rise swallowed at stage 2}}
 
-test xor-stage-swallowed-stage {a train swallowed at stage 3 has no stage 3 delay in its runs, one swallowed at stage 4 has one} -setup {
-    useSpacings
-} -body {
+test xor-stage-swallowed-stage {a 2 ns train swallowed at stage 3, or at stage 4 past the measured stage, leaves the runs of the 4 ns trains} -body {
     lmap from {3 4} {
-        set read [sizing::stageDelays [chainLog swallowed$from.log a_b0 rising [list 4ns [list rise $from]]] tl_xor2_1 \
-            [senses a_b0]]
-        list [dict keys [dict get $read edges rise]] [dict get $read swallowed]
+        set read [sizing::stageDelays [chainLog swallowed$from.log a_b0 rising [list 1ns {rise 2} 2ns [list rise $from]]] \
+            tl_xor2_1 [senses a_b0]]
+        list [dict keys [dict get $read edges rise]] [dict get $read swallowed] [dict get $read dense]
     }
-} -cleanup {
-    restoreSpacings
-} -result {{{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 4ns/2 4ns/4} {4ns {rise 3}}}\
-    {{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 4ns/1 4ns/2 4ns/3 4ns/4 4ns/5} {4ns {rise 4}}}}
+} -result {{{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 4ns/1 4ns/2 4ns/3 4ns/4 4ns/5} {1ns {rise 2} 2ns {rise 3}} 4ns}\
+    {{10ns/1 10ns/2 10ns/3 10ns/4 10ns/5 4ns/1 4ns/2 4ns/3 4ns/4 4ns/5} {1ns {rise 2} 2ns {rise 4}} 4ns}}
 
-test xor-stage-swallowed-inverting {a swallowed train loses its rising input edges on stage 3's fall with a held 1 and on its rise with a held 0} -setup {
-    useSpacings
-} -body {
-    lmap case {a_b1 a_b0} {
-        set read [sizing::stageDelays [chainLog $case.log $case rising {4ns {rise 2}}] tl_xor2_1 [senses $case]]
-        lmap edge {fall rise} {lsearch -all -inline [dict keys [dict get $read edges $edge]] 4ns/*}
-    }
-} -cleanup {
-    restoreSpacings
-} -result {{{4ns/2 4ns/4} {4ns/1 4ns/3 4ns/5}} {{4ns/1 4ns/3 4ns/5} {4ns/2 4ns/4}}}
-
-test xor-table-runs {the table gives each case's worst fall and rise with their runs, and the swallowed train} -setup {
-    useSpacings
-} -body {
+test xor-table-runs {the table gives each case's worst fall and rise with their runs, and the swallowed trains} -body {
     set result [xorchain::point {kit tt}]
     foreach case {a_b0 a_b1 b_a0 b_a1} {
-        set swallowed [expr {$case eq "a_b0" ? {4ns {rise 2}} : {}}]
+        set swallowed [expr {$case eq "a_b0" ? [dict merge $denseFour {4ns {rise 2}}] : $denseFour}]
         dict set result chains $case [sizing::chainFigures [chainLog $case.log $case rising $swallowed] tl_xor2_1 \
             [senses $case]]
     }
     lrange [split [lindex [split [xorchain::table [list $result]] \n] 2] |] 11 15
-} -cleanup {
-    restoreSpacings
-} -result {{ 425 (4ns/5) / 224 (4ns/4), the 4ns train from rise swallowed at stage 2 } { 225 (4ns/5) / 425 (4ns/5) }\
-    { 425 (4ns/5) / 225 (4ns/5) } { 225 (4ns/5) / 425 (4ns/5) } { 850 }}
+} -result {{ 405 (10ns/5) / 205 (10ns/5), the 1ns train from rise swallowed at stage 2, the 2ns train from rise swallowed at stage 4, the 4ns train from rise swallowed at stage 2 }\
+    { 225 (4ns/5) / 425 (4ns/5), the 1ns train from rise swallowed at stage 2, the 2ns train from rise swallowed at stage 4 }\
+    { 425 (4ns/5) / 225 (4ns/5), the 1ns train from rise swallowed at stage 2, the 2ns train from rise swallowed at stage 4 }\
+    { 225 (4ns/5) / 425 (4ns/5), the 1ns train from rise swallowed at stage 2, the 2ns train from rise swallowed at stage 4 }\
+    { 850 }}
 
-test xor-stage-swallowed-sparse {a chain log whose 10 ns train is swallowed, losing its run from the DC state, fails} -setup {
-    useSpacings
-} -body {
-    sizing::stageDelays [chainLog sparse.log a_b0 rising {10ns {fall 4}}] tl_xor2_1 [senses a_b0]
-} -cleanup {
-    restoreSpacings
+test xor-stage-swallowed-sparse {a chain log whose 10 ns train is swallowed, losing its run from the DC state, fails} -body {
+    sizing::stageDelays [chainLog sparse.log a_b0 rising [dict merge $denseFour {10ns {fall 4}}]] tl_xor2_1 [senses a_b0]
 } -returnCodes error -match glob -result {*: the 10ns train from fall swallowed at stage 4, and a point must pass every edge of its 10 ns trains}
 
-test xor-stage-swallowed-dc {a run from the DC state that says passed=0 while its train passed fails} -setup {
-    useSpacings
-} -body {
+test xor-stage-swallowed-dc {a run from the DC state that says passed=0 while its train passed fails} -body {
     set text [char::readText [chainLog good.log a_b0 rising] log]
     sizing::stageDelays [writeFile dc.log [regsub {passed=1 delay=\S+} $text "passed=0 delay=0"]] tl_xor2_1 [senses a_b0]
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {*: stage 1 says passed=0 against the crossings of its train}
 
-test xor-stage-unflagged {a stage record that says neither passed=1 nor passed=0 fails} -setup {
-    useSpacings
-} -body {
+test xor-stage-unflagged {a stage record that says neither passed=1 nor passed=0 fails} -body {
     set text [char::readText [chainLog good.log a_b0 rising] log]
     sizing::stageDelays [writeFile unflagged.log [regsub {passed=1 } $text ""]] tl_xor2_1 [senses a_b0]
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {*stage 1 says neither passed=1 nor passed=0}
 
-test xor-stage-garbled {a chain log with a garbled delay fails} -setup {
-    useSpacings
-} -body {
+test xor-stage-garbled {a chain log with a garbled delay fails} -body {
     set text [char::readText [chainLog good.log a_b0 rising] log]
     sizing::stageDelays [writeFile garbled.log [regsub {delay=\S+\n} $text "delay=nan.\n"]] tl_xor2_1 [senses a_b0]
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {*stage 1: delay is 'nan.', which is no number}
 
-test xor-stage-uneven {a chain log whose node crossed an even number of times fails} -setup {
-    useSpacings
-} -body {
+test xor-stage-uneven {a chain log whose node crossed an even number of times fails} -body {
     set text [char::readText [chainLog good.log a_b0 rising] log]
     sizing::stageDelays [writeFile uneven.log [regsub {(== count 3 [^\n]*) crossings=5} $text {\1 crossings=4}]] tl_xor2_1 \
         [senses a_b0]
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {*node 2 crossed 4 times in the 10ns train from rise*}
 
-test xor-stage-missing {a missing chain log fails} -setup {
-    useSpacings
-} -body {
+test xor-stage-missing {a missing chain log fails} -body {
     sizing::stageDelays [file join $scratch none.log] tl_xor2_1 [senses a_b0]
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {no ngspice output*}
 
-test xor-stage-short {a chain log short of a run fails} -setup {
-    useSpacings
-} -body {
+test xor-stage-short {a chain log short of a run fails} -body {
     set lines [split [string trim [char::readText [chainLog good.log a_b0 rising] log]] \n]
     sizing::stageDelays [writeFile short.log [join [lrange $lines 0 end-6] \n]\n] tl_xor2_1 [senses a_b0]
-} -cleanup {
-    restoreSpacings
-} -returnCodes error -match glob -result {*95 of 100 stages}
+} -returnCodes error -match glob -result {*195 of 200 stages}
 
-test xor-stage-wrong-sense {a chain log of an inverting case read as a held 0 fails} -setup {
-    useSpacings
-} -body {
+test xor-stage-wrong-sense {a chain log of an inverting case read as a held 0 fails} -body {
     sizing::stageDelays [chainLog inverting.log a_b1 rising] tl_xor2_1 [senses a_b0]
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {*stage 2 has input edge fall, expected rise}
 
-test xor-stage-ngspice-error {a chain log with an ngspice complaint fails} -setup {
-    useSpacings
-} -body {
+test xor-stage-ngspice-error {a chain log with an ngspice complaint fails} -body {
     set text [char::readText [chainLog good.log a_b0 rising] log]
     sizing::stageDelays [writeFile error.log "Error: measure  d3  trig(TARG) : out of interval\n$text"] tl_xor2_1 \
         [senses a_b0]
-} -cleanup {
-    restoreSpacings
 } -returnCodes error -match glob -result {ngspice: *out of interval}
 
 test xor-swing-orders {the high is the least sample while X is 1 and the low the greatest while X is 0, in both orders} -body {

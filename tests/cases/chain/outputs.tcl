@@ -11,7 +11,6 @@ namespace eval outputs {
     variable cases {
         inv_two.log {tl_inv_1 A {1 1} {} {10ns 10e-9 2ns 2e-9}}
         xor_swallowed.log {tl_xor2_1 A {4 1 4} {{B 0}} {2ns 2e-9}}
-        inv_single_1ns.log {tl_inv_1 A {1} {} {1ns 1e-9}}
     }
 }
 

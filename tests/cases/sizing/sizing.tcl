@@ -399,14 +399,14 @@ proc sizing::worst {runs} {
     return $worst
 }
 
-# Read the measured stage of a cell's chain log: trains, as chain::trains gives them, edges, its output edge
-# (fall, rise) -> run -> delay in ps in train and edge order, and swallowed, train -> first edge -> the stage
-# that swallowed. A train swallowed at the measured stage or before it has no delay there.
+# Read the measured stage of a cell's chain log over the runs of its 10 ns trains and of its own dense spacing,
+# the densest candidate whose trains every stage passed: trains, those two as chain::trains gives them, dense,
+# the dense label or nothing where every candidate swallowed, edges, its output edge (fall, rise) -> run -> delay
+# in ps in train and edge order, and swallowed, train -> first edge -> the stage that swallowed, of every train
 proc sizing::stageDelays {log cell {senses {}}} {
     variable fanouts
     variable stage
-    set trains [chain::trains $cell]
-    set delays [chain::spiceDelays $log [llength $fanouts] $senses $trains]
+    set delays [chain::fitted [chain::spiceDelays $log [llength $fanouts] $senses [chain::trains]] [chain::trains]]
 
     # Refuse a swallowed 10 ns train, which takes its runs from the DC state with it
     set sparse [chain::label $chain::sparse]
@@ -415,23 +415,24 @@ proc sizing::stageDelays {log cell {senses {}}} {
             point must pass every edge of its 10 ns trains"
     }
 
+    # Keep the 10 ns trains and those of the dense spacing
+    set dense [dict get $delays dense]
+    set trains [dict filter [chain::trains] script {label spacing} {expr {$label in [list $sparse $dense]}}]
+
     # Sort stage 3 by its output edge
     set edges {fall {} rise {}}
     foreach label [dict keys $trains] {
         for {set index 1} {$index <= $chain::trainEdges} {incr index} {
             foreach input {rise fall} {
-                if {[dict exists $delays stages $input $label/$index $stage]} {
-                    set output [chain::stageEdge $input [expr {$stage + 1}] $senses]
-                    dict set edges $output $label/$index \
-                        [expr {1e3 * [dict get $delays stages $input $label/$index $stage]}]
-                }
+                set output [chain::stageEdge $input [expr {$stage + 1}] $senses]
+                dict set edges $output $label/$index [expr {1e3 * [dict get $delays stages $input $label/$index $stage]}]
             }
         }
     }
-    return [dict create trains $trains edges $edges swallowed [dict get $delays swallowed]]
+    return [dict create trains $trains dense $dense edges $edges swallowed [dict get $delays swallowed]]
 }
 
-# Read a chain log's measured stage with its worst fall and rise over the runs that reached it
+# Read a chain log's measured stage with its worst fall and rise over its runs
 proc sizing::chainFigures {log cell {senses {}}} {
     set figures [stageDelays $log $cell $senses]
     foreach edge {fall rise} {
@@ -442,11 +443,13 @@ proc sizing::chainFigures {log cell {senses {}}} {
     return $figures
 }
 
-# Describe a chain's worst figures and swallowed runs in words
+# Describe a chain's worst figures, dense spacing and swallowed trains in words
 proc sizing::chainText {figures} {
     variable stage
-    set text [format "stage %d worst fall %.0f ps (%s), worst rise %.0f ps (%s)" $stage [dict get $figures fall] \
-        [dict get $figures fallRun] [dict get $figures rise] [dict get $figures riseRun]]
+    set dense [dict get $figures dense]
+    set text [format "stage %d worst fall %.0f ps (%s), worst rise %.0f ps (%s), %s" $stage [dict get $figures fall] \
+        [dict get $figures fallRun] [dict get $figures rise] [dict get $figures riseRun] \
+        [expr {$dense eq "" ? "no dense spacing" : "dense spacing $dense"}]]
     set lost [chain::swallowedText [dict get $figures swallowed]]
     return [expr {$lost eq "" ? $text : "$text, $lost"}]
 }
@@ -617,14 +620,13 @@ proc sizing::probeFigures {result probes} {
     return {}
 }
 
-# Give an edge's delays in ps train by train, runs 1 to 5 in turn, a run of a swallowed train as the word
+# Give an edge's delays in ps train by train, runs 1 to 5 in turn
 proc sizing::runFigures {trains delays} {
     set parts {}
     foreach label [dict keys $trains] {
         set figures {}
         for {set index 1} {$index <= $chain::trainEdges} {incr index} {
-            set run $label/$index
-            lappend figures [expr {[dict exists $delays $run] ? [format %.0f [dict get $delays $run]] : "swallowed"}]
+            lappend figures [format %.0f [dict get $delays $label/$index]]
         }
         lappend parts "$label [join $figures { / }]"
     }

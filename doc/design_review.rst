@@ -4,7 +4,8 @@ Design review
 This table follows every finding of the design review of the Tolas plan (R1 to R11), the cases of the second
 review (Q1, Q2), what the tl_inv_1 probe found (P1), the review of the flow and timing revision (F1 to F3, T1
 to T4), what characterisation found (C1 to C4), the review of the block-timing revision (L1 to L4), and what
-the wiring of the routed block showed (W1 to W3), and what tl_xor2_1 showed (X1 to X5). Each row gives the failing case, its severity, the fix or
+the wiring of the routed block showed (W1 to W3), what tl_xor2_1 showed (X1 to X5), and the review of the timing
+revision for resistance and activity (A1, A2) with what the derate bound bench showed (A3). Each row gives the failing case, its severity, the fix or
 the reason there is none, and the test or run that covers it. A cover that belongs to a later step of the order
 of work is named and marked as not built yet. The probe figures are those of the sizing report,
 reports/tl_inv_1_sizing.md, the block figures those of reports/first_block.md, and the timing figures those of
@@ -337,8 +338,10 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
        make derate prints them and fails on a cell that swallows a run without its row on signoff/pending. The
        miss stays listed (brief:swallow:tl_xor2_1), with the sizing chains' figures beside the kit's xor2_1,
        which carries the same pulse to stage 3.
-     - tests chain-swallow-spice (an extracted tl_xor2_1 chain that swallows at stage 3 in ngspice),
-       chain-swallow-* reader and listing cases, xor-sizing tests of the sizing runner; make derate.
+     - Since the trains of A2, a node that crosses fewer times than its train has edges marks the train swallowed
+       from that stage on. Tests chain-swallow-rerun (an extracted tl_xor2_1 chain that swallows its 2 ns train at
+       stage 3 in ngspice), chain-swallow-* reader and listing cases, xor-sizing tests of the sizing runner;
+       make derate.
    * - X2
      - serious
      - With tl_xor2_1 in the Liberty, Yosys's default ``abc -liberty`` script, which ends in &nf, crashes ABC with
@@ -371,7 +374,45 @@ reports/tl_inv_1_char.md. Each names the commands and the commit.
      - The chain reader named the swallowing stage of a stage that passed after it by its position in the run
        ("stage 1"), where every other message numbers stages by their record in the output.
      - The message gives the record number.
-     - test chain-swallow-revived-name.
+     - test chain-swallow-revived-name, until the trains of A2 replaced the runs; the train reader names every
+       record by its number (tests chain-records-*).
+   * - A1
+     - serious
+     - On resistive netlists and with edge trains, the chain decks of three cells would take about 100 minutes on
+       two cores. Here a resistive tl_xor2_1 fanout-4 deck of the old runs took 330 s of one core, against 124 s
+       for its capacitance-only deck (row X3).
+     - The runs are nested in four to eight transients a chain (10 ns and the candidate spacings, densest first and
+       up to the first that passes, by two first edges). The three loads of a
+       stage are one copy with every device and capacitor multiplied and every resistor divided by the count,
+       which is exact for identical copies on one net. Capacitance-only loads moved stage delays by up to 1.8%
+       (tl_inv_1), 2.5% (tl_nand2_1) and 1.7% (tl_xor2_1) against resistive loads, so no cell takes them. A step
+       cap only around edges needs breakpoints, after each of which ngspice restarts its integration (four times
+       the points of a plain cap), so the step is left to the truncation-error control with trapezoidal
+       integration at trtol 0.05. Against the decks as they ran before (Gear, 10 ps cap), 29 of the 130 decks
+       move a stage by more than the proof's 0.6 ps, by up to 6.75 ps, all in the dense trains of A2, where a
+       2 ps cap puts the 10 ps reference itself 10 to 11 ps off; the miss is listed (brief:proof:step). No
+       chain, run or check is dropped.
+     - make proof (PROOF=step, PROOF=loads) over every chain; tests train-proof-step and train-proof-loads on one
+       built chain each in CI, train-nested-first and train-nested-second (the first two edges of a train against
+       lone runs), chain-load-equivalent (merged loads against separate copies), chain-proof-* (the limits);
+       .ci/run's stage times.
+   * - A2
+     - moderate
+     - The five-edge train at 2 ns is not the worst history: stage 3 of the resistive tl_inv_1 chain fell in
+       491.1 ps in a 2 ns train and 514.3 ps in a 1 ns train at ss, while longer trains saturate.
+     - Every chain runs trains of five edges at 10 ns and at its own dense spacing at each corner: the deck runs
+       1, 2 and 4 ns in turn and stops at the first that every stage passes. A chain that swallows all three is
+       listed (brief:swallow:tl_xor2_1) and its 10 ns trains stand alone. A train that swallowed an edge on the
+       way times none of its later stages.
+     - tests chain-dense-*, chain-fitted-*, chain-skipped-*, chain-deck-skip-*, chain-swallow-check-*,
+       train-skip-sparser (a built tl_inv_1 chain skips 2 and 4 ns after 1 ns passes), train-inv-fifth-slower,
+       train-hand-*; make derate.
+   * - A3
+     - moderate
+     - Stages ran 9.6% past late derates: fanout-1 chains never ran their 1 ns trains, and no fitted chain loaded
+       tl_nand2_1 with tl_xor2_1 inputs.
+     - Dense spacing per chain; fitted xor2 chains.
+     - bench bound, rows bound_*.
 
 Lesser notes
 ------------

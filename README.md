@@ -11,13 +11,15 @@ The specification is doc/specification.md. Its limits are signoff/tolas.limits.t
 
 | cell | function | width (sites) | state |
 |---|---|---|---|
-| tl_inv_1 | Y = !A | 9 | drawn, characterised at tt and ss, through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met, 6.3 missed (99.4% at tt, on signoff/pending) |
-| tl_nand2_1 | Y = !(A & B) | 13 | drawn, characterised at tt and ss (arcs from A and B), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met |
-| tl_xor2_1 | X = A ^ B | 27 | drawn, characterised at tt and ss (arcs from A and B split by a `when` on the other input), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met; its fanout-4 chains lose a 2 ns pulse (on signoff/pending) |
+| tl_inv_1 | Y = !A | 9 | drawn, characterised at tt and ss on its resistive extraction, through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met, 6.3 missed (27.4% at tt, 15.3% at ss, on signoff/pending) |
+| tl_nand2_1 | Y = !(A & B) | 13 | drawn, characterised at tt and ss on its resistive extraction (arcs from A and B), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met |
+| tl_xor2_1 | X = A ^ B | 27 | drawn, characterised at tt and ss on its resistive extraction (arcs from A and B split by a `when` on the other input), through the drawn, logic, liberty, arcs and routed checks, static rows of 6.1 met; three of its derate chains swallow every dense train (on signoff/pending) |
 | tl_tap_1 | n-well to PHI, substrate to VGND | 1 | drawn, through the drawn and routed checks |
 | tl_fill_1 | rails, VGND track, n-well and implants | 1 | drawn, through the drawn and routed checks |
 
-The other cells of the specification are on the pending list, signoff/pending.
+The other cells of the specification are on the pending list, signoff/pending. The Liberty, the derates and every
+figure in this file hold at tt and 25 C and at ss and 100 C only. Tolas cells slow down as they cool, so slow
+silicon below 100 C is slower than the tables and fails the 100 MHz swing of specification 7.1 (see Timing views).
 
 ## Building and testing
 
@@ -63,6 +65,14 @@ These are the files that a timing engineer reads:
 | lib/tolas_derate_tt.sdc, lib/tolas_derate_ss.sdc | late and early cell derates of each corner, for OpenSTA |
 | cells/NAME/NAME.v | Verilog models, with specify delays from the tt tables |
 | build/block/NAME/NAME_CORNER.sdf | SDF of a routed block with the early and late derates applied (`make sdf`) |
+
+The tables, the derates and every timing figure here hold at tt and 25 C and at ss and 100 C only. Slow silicon
+below 100 C is slower than the tables and fails the 100 MHz swing. At ss and 25 C, every point of both tl_inv_1
+arcs was slower than the tt table, and every rise and every fall into more than 4 fF slower than the ss table (by
+24 to 49% and by 8 to 39%). At ss and 25 C the tl_xor2_1 sizing runner's 7.1 deck at 100 MHz read a high of 1.56 V
+with symmetric clocks and 1.23 V with unsymmetrical ones, against 1.62 V, and a low of 0.81 V against 0.72 V. These
+runs added an ss 25 C corner to the characteriser's arc decks and to tests/cases/sizing/xor_chain.tcl, on the
+extractions of commit d20a6fc.
 
 Each Liberty file has the pg_pins PHI (primary_power), PHIB (primary_ground) and VGND (pwell), a voltage_map for
 each, and the output levels of specification 6.1 (vol 0.72 V, voh 1.62 V). Tables are 7 input slews (0.01 to
@@ -111,28 +121,36 @@ Read the derate file of the corner after the Liberty and the constraints:
 
 A real edge is not a straight ramp, and a stage that switched a few nanoseconds earlier starts from another state
 than one at rest, so each cell carries a late and an early derate for each output edge at each corner. They are
-fitted on extracted chains of the cell (see Characterising) and bound every stage of those chains in ngspice.
-These are the factors of `make lib-update` at commit 7f6a698 for tl_inv_1 and tl_nand2_1, and with
-tl_xor2_1 added (the same factors for the first two), by output edge:
+fitted on extracted chains of the cell driven by edge trains (see Characterising) and bound every stage of those
+chains in ngspice. The inner node X of a stage fills during a fall and empties over microseconds, so a fall that
+follows earlier falls is the slowest: stage 3 of the tl_inv_1 fanout-4 derate chain falls in 190 ps from the DC
+state at tt and in 429 ps as the fifth edge of the 2 ns train. These are the factors in lib/ by output edge, from
+`make derate` at commit d20a6fc:
 
 | cell | output edge | late tt | early tt | late ss | early ss |
 |---|---|---|---|---|---|
-| tl_inv_1 | rise | 1.05 | 0.65 | 1.02 | 0.67 |
-| tl_inv_1 | fall | 0.93 | 0.27 | 0.92 | 0.37 |
-| tl_nand2_1 | rise | 1.06 | 0.57 | 1.04 | 0.61 |
-| tl_nand2_1 | fall | 0.96 | 0.22 | 0.95 | 0.37 |
-| tl_xor2_1 | rise | 1.18 | 0.35 | 1.16 | 0.47 |
-| tl_xor2_1 | fall | 1.02 | 0.29 | 1.02 | 0.34 |
+| tl_inv_1 | rise | 1.18 | 0.57 | 1.15 | 0.32 |
+| tl_inv_1 | fall | 1.80 | 0.29 | 1.81 | 0.38 |
+| tl_nand2_1 | rise | 1.17 | 0.44 | 1.14 | 0.24 |
+| tl_nand2_1 | fall | 1.88 | 0.28 | 1.67 | 0.40 |
+| tl_xor2_1 | rise | 1.17 | 0.47 | 1.15 | 0.31 |
+| tl_xor2_1 | fall | 1.85 | 0.35 | 1.73 | 0.30 |
 
-Each input edge of tl_xor2_1 gives both output edges, so its file carries 1.18 and 0.29 at tt (1.16 and 0.34
-at ss) under both `-rise` and `-fall`.
+The falls take the largest factors, all from the fifth edge of a 1 ns train: 1.88 for the tl_nand2_1 fall at tt
+comes from stage 3 of its alternating chain, and 1.85 for the tl_xor2_1 fall from the first stage of its
+fanout-1 chain on A with B on PHI. The rises of tl_inv_1 and tl_nand2_1 come from the chains that load them with
+tl_xor2_1 inputs (see Characterising): a rise from
+the DC state into two tl_xor2_1 inputs, behind a tl_inv_1 (tl_nand2_1 at tt) or behind the chain input (both
+cells at ss), and for tl_inv_1 at tt a stage driven by tl_xor2_1 as the third edge of a 1 ns train. Each
+input edge of tl_xor2_1 gives both output edges, so its file carries 1.85 and 0.35 at tt (1.73 and 0.30 at ss)
+under both `-rise` and `-fall`.
 
 OpenSTA applies `-rise` and `-fall` by the arc's input edge, so the file writes an inverting cell's rise factor
 under `-fall`. An input edge of a cell with split arcs gives both output edges, one in each side state, so each
 flag of such a cell carries the larger late and the smaller early factor of the two output edges. A late derate
 below 1 means that the tables are pessimistic for that edge in every run. Every late derate must lie below 2.0,
 above which OpenSTA prints warning 469, and `make derate` fails on one that reaches it. The least ratios of both
-falls (0.28 for tl_inv_1 and 0.23 for tl_nand2_1 at tt) come from a fanout-1 stage driven by a fanout-4 stage from
+falls at tt (0.29 for tl_inv_1 and 0.28 for tl_nand2_1) come from a fanout-1 stage driven by a fanout-4 stage from
 the DC state, whose input OpenSTA takes as a ramp 1.5 times slower than the driver's output edge. The specify
 delays in the Verilog models are those of the tables, without derates, and a split arc gives a conditional path
 for each `when` (`if (!B) (A => X) = (rise, fall);`) and an `ifnone` path with the slower rise and fall of
@@ -150,15 +168,24 @@ tests/flow.test keeps both cases.
 
 ### Characterising
 
-`make lib` extracts each logic cell with `signoff extract` (build/extracted/), writes one ngspice deck per arc,
-cell and corner under build/char/, runs them side by side and writes build/lib/. Each table point is a
+`make lib` extracts each logic cell with `signoff extract` (build/extracted/) with resistance and capacitance, as
+specification 5 requires: signoff/tolas.toml sets `parasitics` for every cell from its [vars] entry `parasitics =
+"rc"`, and tl_tap_1 and tl_fill_1 keep "c", because Magic's resistance extraction fails on a cell with no
+transistor. The characteriser reads each cell's parasitics from the same file and stops on a netlist that holds no
+wire resistor where "rc" is set, or one where "c" is set. It writes one ngspice deck per arc, cell and corner
+under build/char/, runs them side by side and writes build/lib/. Each table point is a
 transient of its own that starts from the DC operating point of its first input vector, because a Tolas low
 keeps falling for microseconds and a rise that starts later is faster. An arc deck runs every side state that
 the arc allows, and each table point takes the slowest state at that point, with its slew. The deck of a split
 arc is named after its side states (A-X-rise-B0). The input is a straight ramp between its
 levels and the maximum step is 5 ps. The levels come from the [library] table of signoff/tolas.toml, and the
 characteriser stops on an input without levels, on levels outside 0 to 1.8 V, and on a point whose input or
-output never crosses its threshold. Input capacitance is the charge over the 1.2 V swing at 40 ps and 4 fF.
+output never crosses its threshold. Input capacitance is the charge over the 1.2 V swing at 40 ps and 4 fF, in the
+first side state in which the pin moves the output (tl_nand2_1's other input high, tl_xor2_1's other input low).
+Another side state can draw more: tl_xor2_1 A takes 5.24 fF with B high against 4.36 fF with B low at tt (5.31
+and 4.43 fF at ss), a fifth more, while tl_xor2_1 B takes 4.53 fF with A high against 4.94 fF with A low. These
+come from the characteriser's capacitance edges (char::edgeRun) run in each side state on the extraction of
+commit d20a6fc.
 Leakage is the power of every source, inputs included, at the DC operating point of every input state with the
 inputs at their levels, which is the in-block figure (332 pW for the resized tl_inv_1 with A low at tt, where
 the drawn cell before read 630 pW, against 10 pW from a 0 V input). Internal energy is the supply energy of the edge less leakage and, on a rising output, C Vdd^2.
@@ -166,31 +193,78 @@ The load is charged from the low level, not from 0 V, so rise energy is negative
 
 `make derate` runs chains of each extracted logic cell in ngspice at fanouts of 1 and 4, and alternating 1 and 4,
 once for each input with the other inputs held where the input switches the output (tl_nand2_1's other input at
-1.8 V, on PHI). An input that moves the output both ways has its chains once for each side state. For
+1.8 V, on PHI). A stage of a fanout-N chain drives the next stage and N - 1 more copies of its input. tl_inv_1
+and tl_nand2_1 have two more fitted chains for each input, which run the cycle of tl_inv_1, the cell and
+tl_xor2_1 (A, with B on PHI) twice at fanout 2, so that the cell's stage is loaded by tl_xor2_1 inputs alone.
+CELL/PIN/xor2 starts the cycle at tl_inv_1 and CELL/PIN/xor2_input at the cell, so that the cell is driven by a
+Tolas output in one and by the chain input in the other. A rise from the DC state into such a load is slower than
+its Liberty capacitance says, and slowest behind a tl_inv_1 at tt and behind the chain input at ss.
+
+An input that moves the output both ways has its chains once for each side state. For
 tl_xor2_1, B is held at 0.6 V by a source of its own in tl_xor2_1/A/B0/fanout4 and every stage switches the same
 way, and in tl_xor2_1/A/B1/fanout4 B sits on PHI and the stages alternate. The chain's Verilog ties the side pin to a
-constant, so OpenSTA times each stage with the `when` group of that state. The chain input is a straight 0.6 to
-1.8 V ramp of 40 ps slew. Every edge of a chain runs three times: from the DC state, and 2 ns and 10 ns after the
-opposite edge of the chain input. Each stage is timed at 1.2 V on both sides. A run lasts 1 ns past the input edge
-and 1 ns more for each stage (2 ns for tl_xor2_1), at a 10 ps maximum step, which moved no stage delay by more
-than 0.6 ps from a 5 ps step. In a run after the opposite edge a stage is timed only if its output crossed 1.2 V
-on that edge first. Where the second edge catches a slow first edge before it reaches a stage, that stage and
-every later one are recorded as swallowed and printed, and they are left out of the fit. `make derate` fails on a
-cell that swallows a run unless signoff/pending holds its row brief:swallow:CELL, and on such a row whose cell
-swallows nothing. OpenSTA times the same chains, and
-the ratio of a stage is its ngspice delay over OpenSTA's. For each cell and output edge the largest ratio over all
-runs, rounded up to 0.01, is the late derate, and the least, rounded down and at most 1, is the early derate.
+constant, so OpenSTA times each stage with the `when` group of that state. Each stage is timed at 1.2 V on both
+sides.
+
+Every chain is driven by trains of five edges from the DC state, each edge a straight 0.6 to 1.8 V ramp of 40 ps
+slew: one train of each polarity (a rising or a falling first edge) 10 ns apart, and at the chain's own dense
+spacing, the densest of 1, 2 and 4 ns at which every stage passes every edge of both trains at that corner. Every
+edge of a train is a run, named after its train and place (10ns/1 to 10ns/5, 1ns/1 to 1ns/5). The first edge of
+a train is the run from the DC state, the second follows the opposite edge by the spacing, and the fifth follows
+two earlier edges of its own direction. A chain deck runs the 10 ns trains and then the candidates densest first,
+both polarities of a spacing in turn, and stops at the first spacing that passes, so a chain runs between four
+and eight transients. A node that passes every edge of a train crosses 1.2 V once an edge, so the deck counts
+each node's crossings and times edge k as the k-th crossing. A slow edge that the next one catches on the way is
+swallowed, and the later crossings then belong to other edges, so a train is timed only at the stages before the
+first node that crossed fewer than five times. The fit and the check take the 10 ns runs and those of the dense
+spacing; the denser candidates, which swallowed, only set it. `make derate` fails on a swallowed 10 ns train, and
+on a cell with a chain that swallows all three candidates unless signoff/pending lists it under
+brief:swallow:CELL; specification 6.2 then lets the chain's 10 ns trains stand alone.
+
+The chains of each cell took these dense spacings in `make derate` at commit d20a6fc:
+
+| cell | fitted chains | tt: 1, 2, 4 ns, none | ss: 1, 2, 4 ns, none |
+|---|---|---|---|
+| tl_inv_1 | 6 | 5, 1, 0, 0 | 2, 4, 0, 0 |
+| tl_nand2_1 | 12 | 9, 3, 0, 0 | 5, 7, 0, 0 |
+| tl_xor2_1 | 16 | 2, 6, 6, 2 | 2, 5, 8, 1 |
+
+The fanout-4 chains of tl_inv_1 and tl_nand2_1 swallow their 1 ns trains. tl_xor2_1/A/B0/fanout4 (tt and ss) and
+tl_xor2_1/B/A0/fanout4 (tt) swallow all three candidates, as does the unfitted tl_xor2_1/A/B0/chain63 at tt.
+
+OpenSTA times the same chains, and the ratio of a stage is its ngspice delay over OpenSTA's. For each cell and
+output edge the largest ratio over every run, rounded up to 0.01, is the late derate, and the least, rounded down
+and at most 1, is the early derate.
+
+The chain decks are built to run in the time that CI has. The three loads of a fanout-4 stage are one copy of the
+resistive netlist with every transistor given m=3, every capacitor multiplied and every resistor divided by 3,
+which is exact for identical copies on one input net. The step is left to ngspice's truncation-error control,
+with trapezoidal integration at trtol 0.05. `make proof` checks both against the decks as they ran before:
+
+    make proof PROOF=step    # every chain again at a 10 ps cap with Gear integration: no stage may move by 0.6 ps
+    make proof PROOF=loads   # every chain again with one resistive copy for each load: no stage may move by 1%
+
+Run after the decks of `make derate`, each takes longer than the derates themselves, so CI runs them on one
+chain each (tests/train.test) and you run them in full after a change to a cell or to the decks. At commit
+d20a6fc the step proof fails on 29 of the 130 decks, by up to 6.75 ps, all in the dense trains, where a 2 ps cap
+showed its own 10 ps reference 10 to 11 ps off; signoff/pending lists it (brief:proof:step). char/chain.tcl
+can give a cell capacitance-only loads (chain::lightLoads), which the load proof must then pass on every chain of
+the cell at both corners; today no cell does, because capacitance-only loads moved stage delays by up to 1.8%
+(tl_inv_1), 2.5% (tl_nand2_1) and 1.7% (tl_xor2_1).
 
 It then checks chains that were not fitted (one stage, five stages, 1-1-4, the 5-stage fanout-4 chain of
 specification 6.3, and a tl_nand2_1 chain whose stages take A and B in turn), stage by stage and whole, in every
 run. A cell with split arcs has two of the last kind, one in the side states of each sense. A stage or path fails
 when its late-derated delay is below ngspice's or its early-derated delay above it, unless signoff/pending lists
-it, and a listed miss that no longer misses fails too. With tl_xor2_1 added every stage and every whole path is
-bounded, the paths late-derated 0.9% to 120.5% above ngspice and early-derated 19.5% to 76.8% below it. The
-largest late margins are those of tl_xor2_1's inverting fanout-4 chains in their 2 ns runs. The chains
-are named CELL/PIN/SHAPE, or CELL/PIN/STATE/SHAPE for an input with split arcs, and their decks and OpenSTA runs
-sit under build/derate/CORNER/ in a folder of that name, with every stage ratio in build/derate/stages.md and
-every path in build/derate/paths.md.
+it, and a listed miss that no longer misses fails too. At commit d20a6fc eight misses are listed, all in 1 ns
+trains. The single tl_xor2_1 stage on A with B on PHI, into one open copy, falls as the fifth edge 0.6% (tt) and
+1.4% (ss) slower than late-derated, and two stages of the tl_nand2_1 chain that takes A and B in turn fall as
+the fifth edge 1.1% and 2.0% slower at ss. The third stage of the tl_xor2_1 1-1-4 chains, at fanout 4, reads
+3.5% (tt) and 37.9% (ss) faster than early-derated, as an edge that arrives before the output has settled from
+the one before. Every other whole path is bounded, late-derated 0.1% to 261.4% above ngspice and early-derated
+26.6% to 84.2% below it. The chains are named CELL/PIN/SHAPE, or CELL/PIN/STATE/SHAPE for an input with
+split arcs, and their decks and OpenSTA runs sit under build/derate/CORNER/ in a folder of that name, with every
+stage ratio in build/derate/stages.md and every path in build/derate/paths.md.
 
 After a change to a cell or to the characteriser, update the committed views and commit them:
 
@@ -202,9 +276,9 @@ tables again.
 ## Static bench
 
 benches/gen.tcl writes benches/static.sp, the deck that sign-off runs at tt and ss on the extracted cells for
-specification 6.1 and 6.3. The deck is committed, and `make bench` (part of `make`) fails when it differs from
-what the writer gives. After adding a cell to char/setup.tcl or changing the writer, run `make bench-update` and
-commit the deck.
+specification 6.1 and 6.3, and benches/bound.sp (see Derate bound bench). The decks are committed, and `make
+bench` (part of `make`) fails when one differs from what the writer gives. After adding a cell to char/setup.tcl
+or changing the writer, run `make bench-update` and commit the decks.
 
 For each logic cell the deck enters every input vector from every other one at the worst levels of another
 Tolas output (0.72 V for 0, 1.62 V for 1): one instance for each ordered pair, settled at the first vector, moved
@@ -213,36 +287,95 @@ output that should be 0 as CELL_low_V and the least that should be 1 as CELL_hig
 two-input cell has twelve pairs.
 
 For delay balance, tl_inv_1 is also timed as stage 3 of a chain of five copies of itself, and you add a cell
-to these runs in bench::delayCells. An ideal 0 to 1.8 V ramp of 50 ps drives stage 1. Stages 1 to 4 each drive
-the next stage and three more copies of the cell, and stage 5 drives four copies, so every stage has a fanout of
-4. The source of a chain makes one edge at 1 ns from the DC operating point and the opposite edge 2 ns or 10 ns
-later, counted from the start of one edge to the start of the next. Four chains give the three runs of each
-edge of stage 3:
+to these runs in bench::delayCells. Stages 1 to 4 each drive the next stage and three more copies of the cell,
+and stage 5 drives four copies, so every stage has a fanout of 4. Stage 1 is driven by a train of five ideal
+0 to 1.8 V ramps of 50 ps from the DC operating point, the first at 1 ns. The edges of a train are 10 ns apart,
+or 2 ns apart (bench::trains), the dense spacing of the tl_inv_1 fanout-4 derate chain, whose first five stages
+this chain repeats, counted from the start of one edge to the start of the next. The deck holds four chains, one for each first
+edge of stage 3 at each spacing, and each chain is named after that edge and its spacing:
 
 | chain | stage 3 moves | runs timed |
 |---|---|---|
-| inv_1_r2ns | rises, then falls 2 ns later | rise from the DC point, fall 2 ns after a rise |
-| inv_1_f2ns | falls, then rises 2 ns later | fall from the DC point, rise 2 ns after a fall |
-| inv_1_r10ns | rises, then falls 10 ns later | fall 10 ns after a rise |
-| inv_1_f10ns | falls, then rises 10 ns later | rise 10 ns after a fall |
+| inv_1_r10ns | rises first, 10 ns apart | rise from the DC point, fall 10 ns after a rise, fifth edge (a rise) |
+| inv_1_f10ns | falls first, 10 ns apart | fall from the DC point, rise 10 ns after a fall, fifth edge (a fall) |
+| inv_1_r2ns | rises first, 2 ns apart | fall 2 ns after a rise, fifth edge (a rise) |
+| inv_1_f2ns | falls first, 2 ns apart | rise 2 ns after a fall, fifth edge (a fall) |
 
-Each delay runs from stage 3's input crossing 1.2 V to its output crossing 1.2 V. A node crosses 1.2 V once in
-each direction in a chain, so every measure takes the first rising or falling crossing. The worst of the three
-runs of each edge gives tr and tf, from which the deck prints the figure that the inv_1_rise_fall row bounds at
-tt. It prints all of these figures at both corners (CELL is the cell name without the tl_ prefix):
+The first edge of a dense train repeats the run from the DC point, so it is not timed. Each delay runs from
+stage 3's input crossing 1.2 V to its output crossing 1.2 V. The k-th edge of a train is the k-th crossing of
+each node, which a measure picks as the crossing (k + 1) / 2, rounded down, in the edge's own direction.
+
+That holds only while every stage passes every edge. A slow edge that the next edge catches before it reaches
+1.2 V is swallowed, and every later crossing then belongs to another edge than its count says. The deck
+therefore counts the 1.2 V crossings of the outputs of stages 1 to 3 over the whole transient, and it times a
+chain only where each of them crossed exactly five times. Otherwise it prints a line such as
+
+    inv_1_f2ns: the 2ns train from rise swallowed at stage 2 (3 of 5 crossings), so inv_1_imbalance_pct is not printed
+
+and prints neither that chain's runs nor the worst delays nor the bound figure, so sign-off finds the figure
+missing and fails the row. The line names the train by the first edge of the chain input, as the chain derates
+do, and the chain name gives stage 3's first edge.
+
+The worst of the five runs of each edge gives tr and tf, from which the deck prints the figure that the
+inv_1_rise_fall row bounds at tt. It prints these figures at both corners (CELL is the cell name without the
+tl_ prefix, and DENSE the dense spacing, such as 2ns):
 
 | figure | value |
 |---|---|
 | CELL_imbalance_pct | 100 \|tr - tf\| / min(tr, tf) |
-| CELL_rise_dc_ps, CELL_rise_2ns_ps, CELL_rise_10ns_ps | stage 3 rise from the DC point, and 2 ns and 10 ns after a fall |
-| CELL_fall_dc_ps, CELL_fall_2ns_ps, CELL_fall_10ns_ps | stage 3 fall from the DC point, and 2 ns and 10 ns after a rise |
-| CELL_rise_ps, CELL_fall_ps | tr and tf, the worst of the three runs of each edge |
+| CELL_rise_dc_ps, CELL_fall_dc_ps | stage 3 from the DC point |
+| CELL_rise_10ns_ps, CELL_rise_DENSE_ps | stage 3 rise 10 ns or the dense spacing after a fall |
+| CELL_fall_10ns_ps, CELL_fall_DENSE_ps | stage 3 fall 10 ns or the dense spacing after a rise |
+| CELL_rise_10ns_fifth_ps, CELL_rise_DENSE_fifth_ps | stage 3 rise as the fifth edge of a train |
+| CELL_fall_10ns_fifth_ps, CELL_fall_DENSE_fifth_ps | stage 3 fall as the fifth edge of a train |
+| CELL_rise_ps, CELL_fall_ps | tr and tf, the worst of the five runs of each edge |
 
-The deck runs one transient to 15 ns at a 5 ps maximum step. Stage 3 of the 10 ns chains crosses about 1 ns
-after its source edge at tt and at ss. The control block sets num_threads=1, because ngspice ignores
-OMP_NUM_THREADS and otherwise runs the transient on two threads.
+For tl_inv_1 the slowest rise is the one from the DC point at both corners, and the slowest fall is the fifth
+edge of the 2 ns train. `signoff sim signoff/tolas.toml static` at commit d18fb89 printed these runs of stage 3
+(ps):
 
-While you design, `signoff sim signoff/tolas.toml static --corner tt` prints every figure of the deck.
+| run | rise tt | fall tt | rise ss | fall ss |
+|---|---|---|---|---|
+| from the DC point | 547.1 | 189.6 | 566.4 | 211.1 |
+| 10 ns after the opposite edge | 485.4 | 278.9 | 529.8 | 333.6 |
+| 2 ns after the opposite edge | 459.6 | 278.9 | 494.2 | 334.7 |
+| fifth edge, 10 ns train | 466.4 | 399.5 | 518.1 | 443.0 |
+| fifth edge, 2 ns train | 432.7 | 429.4 | 467.1 | 491.3 |
+| worst | 547.1 | 429.4 | 566.4 | 491.3 |
+
+The worst rise and fall lie 27.4% apart at tt against the 10% of row inv_1_rise_fall, a listed miss, and 15.3%
+at ss.
+
+The deck runs one transient to 45 ns, which ends 4 ns after the last edge of the 10 ns trains. Stage 3 crosses
+1.1 ns after that edge at tt and 1.3 ns after it at ss. The step is left to ngspice's truncation-error control
+up to 1 ns, with Gear integration at trtol 0.15. This moved no delay by more than 0.2 ps and no level by more
+than 1 uV from a 5 ps cap at either corner. A 5 ps cap takes about 40 minutes a corner, beyond the 30 minutes that
+sign-off allows an ngspice run, and ngspice's default options (trapezoidal integration, trtol 7) with a free step
+moved delays by up to 90 ps. The
+control block sets num_threads=1, because ngspice ignores OMP_NUM_THREADS and otherwise runs the transient on
+two threads.
+
+While you design, `signoff sim signoff/tolas.toml static --corner tt --out /tmp/static_tt` prints every figure
+of the deck. Give `--out` a folder of your own, because the command empties it first.
+
+## Derate bound bench
+
+benches/bound.sp times four chains of extracted cells against the shipped Liberty and late derates, each stage
+driven and loaded by Tolas cells. Sign-off runs it at tt and ss, and its post script, benches/bound.tcl, times the
+same chains in OpenSTA with lib/ and prints each stage's ngspice delay over its late-derated delay, in every run.
+The chain input is a 0.6 to 1.8 V ramp of 40 ps, as in the derate chains, and OpenSTA takes the same input slew.
+Each row must stay at or below 1 for every stage and run at both corners:
+
+| row | chain | trains | largest ratio tt | largest ratio ss |
+|---|---|---|---|---|
+| bound_inv_1_fanout1 | six tl_inv_1 at fanout 1 | 1 ns | 0.983 | 1.000 |
+| bound_nand2_1_fanout1 | six tl_nand2_1 on A at fanout 1, B on PHI | 1 ns | 0.948 | 0.993 |
+| bound_nand2_1_xor | tl_inv_1, tl_nand2_1 A, tl_xor2_1 A (B low), tl_inv_1, tl_xor2_1 B, tl_nand2_1 B, each at fanout 2 | 10 ns | 0.993 | 0.967 |
+| bound_nand2_1_xor_b1 | the same with tl_xor2_1 A at B high | 10 ns | 0.995 | 0.969 |
+
+The ratios come from `signoff sim signoff/tolas.toml bound` at commit d20a6fc. The largest at ss, 0.9997 for stage
+5 of the tl_inv_1 chain as the fifth edge of a 1 ns train, is the fitted chain tl_inv_1/A/fanout1 itself, whose
+ratio set the fall derate of 1.81.
 
 ## Implants at row corners
 
@@ -328,9 +461,23 @@ flow stops when the rules file is missing or when any driver's net is left witho
 because timing would then run on pin loads alone. flow/sdf.tcl writes the SDF of each corner from the same SPEF,
 which holds nominal wire RC at both corners. Any error stops the flow with a non-zero status.
 
-`make path` times the chain block's longest path (a[3] to y[2], through the tl_xor2_1 c2_s7) in ngspice, with the extracted cells and the
-SPEF's wires, and fails unless OpenSTA's late-derated delay on the same SPEF is no less than ngspice's slowest run
-and the early-derated delay no more than its fastest (reports/first_block.md).
+`make path` times the chain block's longest path (a[3] to y[2], through the tl_xor2_1 c2_s7) in ngspice, with the
+extracted cells and the SPEF's wires. The path input is driven by trains of five edges from the DC state, one of
+each polarity at 10 ns and at the path's own dense spacing, found as for the derate chains, which gives ten runs
+of each input edge. The check fails unless OpenSTA's late-derated delay on the same SPEF is no less than ngspice's
+slowest run of an input edge and the early-derated delay no more than its fastest, and it fails on a swallowed
+10 ns train or a path with no dense spacing. build/block/chain/path/paths.md lists every run of each edge and the
+stages of the slowest run. At commit d20a6fc (`make path`) the path takes 2 ns trains at both corners and reads:
+
+| corner | input edge | ngspice slowest (run) | ngspice fastest (run) | late-derated OpenSTA | early-derated OpenSTA | late pessimism | early pessimism |
+|---|---|---|---|---|---|---|---|
+| tt | rise | 2.7494 ns (2ns/5) | 2.0588 ns (2ns/1) | 4.2697 ns | 1.0174 ns | +55.3% | +50.6% |
+| tt | fall | 2.6575 ns (2ns/3) | 2.0424 ns (2ns/2) | 4.0972 ns | 1.1445 ns | +54.2% | +44.0% |
+| ss | rise | 2.9865 ns (2ns/5) | 2.1402 ns (2ns/1) | 4.3376 ns | 0.9162 ns | +45.2% | +57.2% |
+| ss | fall | 2.8174 ns (2ns/3) | 2.1120 ns (2ns/1) | 4.0097 ns | 0.8560 ns | +42.3% | +59.5% |
+
+From the third edge of a train on, the path is about 0.6 ns slower than on its first edge. Every stage of the
+slowest run of each edge is bounded by its late-derated delay too, though the check judges only the whole path.
 
 After the flow, check/tapgap.tcl reads the DEF, prints the largest tap gap of every row and fails on a row that
 does not start with a tap or has taps more than 26 um apart. Sign-off's routed check reads the ODB and the

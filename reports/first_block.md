@@ -232,3 +232,24 @@ the stage misses listed above, is no longer timed.
 
 These figures come from `make -j8 path` in the working tree that became commit 5babc4a, with the block that the
 same tree routed. The clean-clone CI run of that commit on two cores read the same figures.
+
+## On resistive netlists, with edge trains
+
+The cells of the path deck are their resistive extractions, and a[3] is driven by trains of five edges from the
+DC state, one of each polarity at 10 ns and at the path's own dense spacing: the deck runs 1, 2 and 4 ns in turn
+and keeps the first that every stage passes, 2 ns at both corners (the 1 ns trains swallow an edge). Each input
+edge then has ten runs, and the check takes the slowest and the fastest. The path and its side inputs are those
+of the previous section. These figures come from `make -j5 block sdf path` at commit d20a6fc, with the Liberty
+and derates in lib/ at that commit.
+
+| corner | a[3] edge | slowest run (ns) | fastest run (ns) | OpenSTA underated (ns) | OpenSTA late (ns) | OpenSTA early (ns) | late pessimism | early pessimism |
+|---|---|---|---|---|---|---|---|---|
+| tt | rise | 2.7494 (2ns/5) | 2.0588 (2ns/1) | 2.6482 | 4.2697 | 1.0174 | 55.3% | 50.6% |
+| tt | fall | 2.6575 (2ns/3) | 2.0424 (2ns/2) | 2.7230 | 4.0972 | 1.1445 | 54.2% | 44.0% |
+| ss | rise | 2.9865 (2ns/5) | 2.1402 (2ns/1) | 2.8315 | 4.3376 | 0.9162 | 45.2% | 57.2% |
+| ss | fall | 2.8174 (2ns/3) | 2.1120 (2ns/1) | 2.7807 | 4.0097 | 0.8560 | 42.3% | 59.5% |
+
+The runs from the DC state match those of the previous section within 0.2 ns: the resistive cells are a little
+slower. From the third edge of a train on, the path is about 0.6 ns slower, and the slowest runs are those of the
+2 ns trains. The late derates grew with the trains (the falls of tl_inv_1 from 0.93 to 1.80 at tt), so the late
+pessimism grew with them. Every stage of the slowest run of each edge is bounded by its late-derated delay.

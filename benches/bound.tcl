@@ -1,7 +1,9 @@
 # Derate bound bench
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. char chain.tcl]
+# Load the chain writer unless the bench writer has
+if {![namespace exists ::chain]} {
+    source [file join [file dirname [file normalize [info script]]] .. char chain.tcl]
+}
 
 namespace eval bound {
     variable root [file normalize [file join [file dirname [info script]] ..]]

@@ -376,14 +376,12 @@ proc bench::delayRuns {cell ports inputs outputs functions figures} {
     return [list $netlist $control]
 }
 
-# Longest train of the 6.3 cells, from its first source edge to its last
-proc bench::trainLength {cells} {
+# Longest train of the 6.3 chain, from its first source edge to its last
+proc bench::trainLength {} {
     variable trains
     set longest 0
-    foreach cell $cells {
-        foreach spacing [dict values $trains] {
-            set longest [expr {max($longest, ($::chain::trainEdges - 1) * $spacing)}]
-        }
+    foreach spacing [dict values $trains] {
+        set longest [expr {max($longest, ($::chain::trainEdges - 1) * $spacing)}]
     }
     return $longest
 }
@@ -422,7 +420,7 @@ proc bench::staticDeck {cells delayCells cellFolder limits} {
     }
 
     # Stop after the level reads and after stage 3 of the last train edge has crossed at ss
-    set chainEnd [expr {[llength $delayCells] ? $edgeStart + [trainLength $delayCells] + $tail : 0}]
+    set chainEnd [expr {[llength $delayCells] ? $edgeStart + [trainLength] + $tail : 0}]
     set stop [seconds [expr {max($edgeStart + $edgeTime + $hold, $chainEnd)}]]
     set first [format %gp [expr {$timeStep * 1e12}]]
     set text "* Static bench (specification 6.1 and 6.3), written by benches/gen.tcl: edit the writer, not this deck\n"

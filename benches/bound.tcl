@@ -88,11 +88,7 @@ proc bound::deck {} {
                 set pin [lindex [dict get $chain pins] 0]
                 set spacing [dict get $trains $label]
                 lassign [chain::trainWave $pin $first $spacing] pwl end
-                set caseStop [expr {$end + $chain::tailFixed}]
-                for {set index 0} {$index < [llength [dict get $chain fanouts]]} {incr index} {
-                    set caseStop [expr {$caseStop + [chain::stageTail [chain::stageCell $chain $index]]}]
-                }
-                set stop [expr {max($stop, $caseStop)}]
+                set stop [expr {max($stop, $end + [chain::tail [chain::stageCells $chain]])}]
                 append text "alter @v${name}_in\[pwl\] = \[ $pwl \]\n"
                 set count [llength [dict get $chain fanouts]]
                 set nodes {}

@@ -143,11 +143,7 @@ proc chain::stageCell {chain index} {
 
 # List the output pin of each stage
 proc chain::outputs {chain} {
-    set outputs {}
-    for {set index 0} {$index < [llength [dict get $chain fanouts]]} {incr index} {
-        lappend outputs [lindex [ports [stageCell $chain $index]] 2]
-    }
-    return $outputs
+    return [lmap cell [stageCells $chain] {lindex [ports $cell] 2}]
 }
 
 # List the cells of a chain, once each
@@ -554,12 +550,30 @@ proc chain::stageTail {cell} {
     return [dict get $tailPerStage default]
 }
 
+# Give the run time past the last input edge of a path of stages: the fixed time and each stage's own
+proc chain::tail {cells} {
+    variable tailFixed
+    set tail $tailFixed
+    foreach cell $cells {
+        set tail [expr {$tail + [stageTail $cell]}]
+    }
+    return $tail
+}
+
+# List the cell of each stage
+proc chain::stageCells {chain} {
+    set cells {}
+    for {set index 0} {$index < [llength [dict get $chain fanouts]]} {incr index} {
+        lappend cells [stageCell $chain $index]
+    }
+    return $cells
+}
+
 # Write one chain's deck: a transient for each train and first edge. The loads of each stage are one merged
 # copy where netlists of the copies are given and the settings merge loads. Overrides replace the settings,
 # and waves 1 among them writes every node's wave.
 proc chain::deck {corner name chain netlist {loads ""} {trains ""} {overrides {}}} {
     variable settings
-    variable tailFixed
     set used [dict merge $settings $overrides]
     if {![dict get $used merged]} {
         set loads ""
@@ -589,10 +603,7 @@ proc chain::deck {corner name chain netlist {loads ""} {trains ""} {overrides {}
     for {set position 0} {$position <= $count} {incr position} {
         lappend nodes [net $position $count]
     }
-    set tail $tailFixed
-    for {set index 0} {$index < $count} {incr index} {
-        set tail [expr {$tail + [stageTail [stageCell $chain $index]]}]
-    }
+    set tail [tail [stageCells $chain]]
     set waves [expr {[dict exists $used waves] && [dict get $used waves]}]
     lassign [transients vin $pin $trains $senses $nodes $input $output $tail [dict get $used step] $waves] \
         body records

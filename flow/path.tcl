@@ -711,10 +711,7 @@ proc path::deck {corner netlistPath spefPath constraints route} {
     set senses [stageSenses $sides]
     set stageCells [pathCells $netlist $walk]
     set trains [trains $stageCells]
-    set tail $chain::tailFixed
-    foreach cell $stageCells {
-        set tail [expr {$tail + [chain::stageTail $cell]}]
-    }
+    set tail [chain::tail $stageCells]
     append text ".control\nset num_threads=1\n"
     append text [lindex [chain::transients $source $startPin $trains $senses $nodes $input $output $tail \
         [dict get $chain::settings step]] 0]
